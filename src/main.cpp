@@ -1,1 +1,61 @@
-int main() { return 0; }
+#include "core/error.hpp"
+#include "device/bench.hpp"
+#include "spice/pool.hpp"
+#include "stages/stages.hpp"
+
+#include <CLI/CLI.hpp>
+
+#include <filesystem>
+#include <iostream>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path own_executable() { return fs::read_symlink("/proc/self/exe"); }
+
+int run_stages(const std::string& profile, const std::vector<std::string>& stages) {
+  rove::RunContext run = rove::open_run(profile, own_executable());
+  int status = 0;
+  for (const auto& stage : stages) {
+    if (stage == "devices") status |= rove::report_missing(run, stage, rove::stage_devices(run));
+    else throw rove::FatalError("unknown stage " + stage);
+  }
+  return status;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"rove-bench: SG13G2 cell and device characterisation"};
+  app.set_version_flag("--version", ROVE_VERSION);
+  app.require_subcommand(1);
+
+  std::string profile;
+  std::string shard;
+  bool bench = false;
+
+  auto* run = app.add_subcommand("run", "every stage built so far, in order (devices)");
+  run->add_option("profile", profile, "run profile (TOML)")->required();
+  auto* devices = app.add_subcommand("devices", "the devices stage alone, or signoff's command bench");
+  devices->add_option("profile", profile, "run profile (TOML)");
+  devices->add_flag("--bench", bench, "run under signoff: models and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST");
+  auto* worker = app.add_subcommand("worker", "runs one shard of simulation jobs (started by the pool)");
+  worker->add_option("shard", shard, "shard file")->required();
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    if (worker->parsed()) return rove::spice::run_worker(shard, rove::project_measurements());
+    if (run->parsed()) return run_stages(profile, {"devices"});
+    if (devices->parsed()) {
+      if (bench) return rove::run_device_bench(std::cout);
+      if (profile.empty()) throw rove::FatalError("devices needs a profile, or --bench under signoff");
+      return run_stages(profile, {"devices"});
+    }
+  } catch (const rove::FatalError& e) {
+    std::cerr << "rove-bench: " << e.what() << "\n";
+    return 2;
+  }
+  return 2;
+}

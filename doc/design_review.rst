@@ -1,0 +1,258 @@
+Design review
+=============
+
+The plan was reviewed in three rounds before any of it was built, as the plan's design review
+describes, and the architecture was fixed after each round. The figures below come from those
+rounds and were measured by the plan's reviewers, not by this project. Each finding is tracked
+here to a unit test, a run or a row of ``signoff/pending`` named by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - DR-1
+     - The plan's review measured a 39 mV drop in the lv nMOS threshold at tt between
+       Vds = 0.325 V and 1.175 V, which a plain alpha-power model cannot follow. A fit of that
+       form missed the current bound by about 8% and the threshold bound by about 15 mV.
+     - high
+     - The device model gains DIBL, a smooth overdrive, a subthreshold drain factor, mobility
+       reduction and a smooth saturation turn, and its form is settled at tt, ss and ff before
+       arcs depend on it.
+     - Pending row ``rove-bench:device-fit``.
+   * - DR-2
+     - With A high and a capacitive load, the plan's review saw Z of ``sg13g2_ebufn_2`` stay
+       between 1.18 V and 1.26 V through both TE_B edges. Neither enable nor disable crosses
+       50%, and the floating output fails the settle check, so the arc is lost.
+     - high
+     - Enable starts Z at the opposite rail through a switch released before the edge, disable
+       pulls Z toward the opposite rail through a resistor, and a floating output is exempt
+       from the settle check.
+     - Pending row ``rove-bench:cell:sg13g2_ebufn_2``.
+   * - DR-3
+     - An SDF that gives the flip-flop only setup, hold, recovery and removal leaves two width
+       checks unannotated in OpenSTA. Port nets without INTERCONNECT count as unannotated
+       delays too, and the zero-unannotated check fails on every clean run.
+     - high
+     - The SDF writes WIDTH for both CLK edges and the falling RESET_B, and INTERCONNECT for
+       port nets, and the parser accepts WIDTH.
+     - Pending rows ``rove-bench:sdf`` and ``rove-bench:sdf:opensta``.
+   * - DR-4
+     - Pin A of ``sg13g2_xor2_1`` and of ``sg13g2_buf_8`` has no side state in which the output
+       stays quiet. A quiet-output measurement gives them no capacitance, and the XOR chain's
+       net loads are incomplete.
+     - high
+     - Capacitance is the charge over the swing with the output free to switch into no load,
+       taken over every side state and written with its range.
+     - Pending row ``rove-bench:pin-capacitance``.
+   * - DR-5
+     - OpenSTA's ``write_sdf`` from the kit Liberty writes an unconditional IOPATH that is not
+       the slowest state, an empty or zero RESET_B to Q, and two values for TE_B to Z. The
+       plan's review found that matching by instance and pins alone shows 14 to 24% error for a
+       perfect model, and the parser refused the empty value.
+     - medium
+     - Each value is matched against the greatest OpenSTA entry for the same pins and edge
+       with COND entries included, three-state values are mapped by the IEEE 1497 rule, zero
+       or empty references are left out and listed, and the parser accepts ``()``.
+     - Pending rows ``rove-bench:sdf:write_sdf`` and ``rove-bench:sdf``.
+   * - DR-6
+     - A point sets the load with ``alter`` and then the slew with ``alterparam`` and
+       ``reset``, which reloads the circuit and puts the load back to the deck's 10 fF. The
+       point is then cached and fitted as 100 fF with no error line.
+     - high
+     - Every point issues ``alterparam`` and ``reset`` first and its ``alter`` commands after
+       the last ``reset``, and the driver reads the values back before each run and fails the
+       point on a difference.
+     - Unit tests ``DriverTest.AlterBeforeResetIsCaughtByReadBack`` and
+       ``DriverTest.AlterAfterParameterResetHolds`` in ``tests/unit/spice/test_driver.cpp``.
+   * - DR-7
+     - The kit's ``.spiceinit`` puts the kit's model folder first on the ``sourcepath``, so a
+       drop's relative includes load the kit's files. The plan's review measured 451.8 mV for
+       both the kit and a drop with ``vfbo`` moved by 50 mV, and the drift report would name
+       nothing.
+     - high
+     - The drop is staged under ``build/models/HASH/`` with every relative include rewritten to
+       an absolute path inside the copy, and a test requires a 50 mV shift to move the fitted
+       threshold by 50 mV within 10 mV.
+     - Pending row ``rove-bench:model-drop``.
+   * - DR-8
+     - With D and RESET_B high, Q of ``sg13g2_dfrbp_1`` is already 1 at the operating point, and
+       a clock pulse gives no Q crossing. Every bisection trial in which Q never moves then
+       counts as a failed point, and the flip-flop's arcs and checks are lost.
+     - high
+     - Each arc kind has its own stimulus and measures only its active edge, and a bisection
+       trial is judged pass or fail by Q's final level and push-out, never as an error.
+     - Pending row ``rove-bench:cell:sg13g2_dfrbp_1``.
+   * - DR-9
+     - The plan's review found every input pin of the reference cells 12 to 16% larger at ff
+       than at ss. With one SPEF the interconnect delay is then largest at ff, the
+       fast:typ:slow triplet comes out reversed and the writer stops.
+     - high
+     - Interconnect and timing-check triplets hold the least, typical and greatest values over
+       the corners with the corner of each bound reported, and only IOPATH triplets follow
+       fast:typ:slow.
+     - Pending row ``rove-bench:sdf``.
+   * - DR-10
+     - A doubled length on the a21oi A1 pull-down moves the A1 to Y fall delay by only a few
+       percent over most of the grid, because the lv nMOS has a strong reverse short-channel
+       effect. The plan's review saw 58% at tt only at the largest slew and smallest load,
+       which the sampled arcs check of ``signoff`` hits by luck alone.
+     - medium
+     - Our own kit-netlist check compares each arc's table at its largest slew and smallest
+       load with a direct run of the kit's netlist.
+     - Pending rows ``rove-bench:fault:a21oi-double-length`` and
+       ``rove-bench:kit-netlist-check``.
+   * - DR-11
+     - The model-card fault needs a baseline that only a release writes, and a release needs a
+       pending list without that fault, so the fault could never be caught. An xor2 rise and
+       fall swap made in the SDF writer alone also passes the per-edge check, because the
+       plan's review found the two delays within 3% at the parity chain.
+     - medium
+     - The first baseline is written when the drift stage is built, the fault's test writes
+       its baseline from the unpatched run in the same job, and the xor2 swap is planted in
+       characterisation, where the rise transition is about twice the fall.
+     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
+       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+   * - DR-12
+     - The plan's first delay model, trained on 8 by 8 points over the kit's range, missed
+       held-out points of multi-stage cells. The plan's review measured misses of 13.2% on
+       buf_8 and 16.1% on xor2 for delay, and up to 61% for slew.
+     - high
+     - The model becomes a physical base from the device parameters times the exponential of
+       a degree-3 polynomial in ln s and ln C, with its own base for slew, and multi-stage
+       cells must hold the bound before they are built on.
+     - Pending rows ``rove-bench:arcs``, ``rove-bench:cell:sg13g2_buf_8``,
+       ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
+   * - DR-13
+     - At the between-point that ``signoff`` samples for the a21oi A1 to Y fall, the plan's
+       review found the model 2.2% from ngspice and the table interpolation a further 4.7%
+       off. The written table is then 6.8% from ngspice and fails ``signoff``, which cannot
+       leave it pending.
+     - high
+     - The model is designed for 3% or 1.2 ps, and the table grid gains points until its
+       interpolation lies within 1.5% or 0.5 ps of the model at every midpoint.
+     - Pending row ``rove-bench:liberty-tables``.
+   * - DR-14
+     - The plan's review simulated the a21oi B1 to Y stage at 154.5 ps with A1 and A2 low,
+       while OpenSTA reports the slowest state (A1 high) at 203.9 ps. A stage that makes up
+       40% of a path pushes the path past the 10% bound.
+     - medium
+     - Paths are simulated with every side input held constant, OpenSTA gets
+       ``set_case_analysis`` on the same inputs, and the a21oi B1 path is tested both ways.
+     - Pending row ``rove-bench:timed-paths``.
+   * - DR-15
+     - The plan's review estimated that a model-card fault built as a whole run misses the
+       cache and repeats about 40 core-minutes on one core, which takes CI past 60 minutes. A
+       patch fault built in a copied CMake tree printed an error, exited with 0 and kept the
+       unpatched binary.
+     - medium
+     - The model-card fault runs only ``devices`` and ``drift`` at one corner, each patch
+       fault characterises one cell at one corner in a fresh build folder, and CI is timed
+       once on two cores with the figure kept.
+     - Pending row ``rove-bench:ci-timing``. CI is to be timed once on two cores when the
+       faults exist.
+   * - DR-16
+     - A run on a drop whose ss fit misses writes no new ss file but leaves the old one from
+       the kit's models, and later stages read it as current. Rerunning ``devices`` alone and
+       then ``drift`` likewise mixes new devices with old arcs, and a clean CI build never
+       shows it.
+     - high
+     - Every stage file carries a stamp over everything that made it, a stage deletes its old
+       outputs for the corners it runs, and a reader refuses a file whose stamp differs.
+     - Unit tests ``Stamps.StaleFileIsRefusedAndCurrentOneRead``,
+       ``Stamps.DeviceStampFollowsModelsCornerAndOptions`` and
+       ``DevicesStage.FailedCornerLeavesNoOldFile`` in ``tests/unit/stages/``. Arcs, Liberty
+       and drift are not built yet, so only the sweep file carries a stamp now. The same rule
+       applies to them as they are built (pending rows ``rove-bench:arcs`` and
+       ``rove-bench:drift``).
+   * - DR-17
+     - Setup and hold tables of 4 by 4 points were checked only at their points, yet over the
+       490 ps to 2.5 ns interval a slope change of 0.02 ps/ps already puts the midpoint 5 ps
+       off. OpenSTA and the SDF could then use values tens of ps wrong while every check
+       passes.
+     - high
+     - Each constraint table is bisected again at the midpoints of its intervals, and points
+       are added until every midpoint lies within 3 ps of the bilinear interpolation.
+     - Pending row ``rove-bench:constraints``.
+   * - DR-18
+     - Drift sampled each arc only along the diagonal of its grid, while the a21oi length
+       change moves the A1 fall delay by 58% at the largest slew and smallest load and by a
+       few percent elsewhere. A model-card change with a similar effect could stay under the
+       threshold at every sampled point.
+     - high
+     - Arc figures are taken at the four corners of the training grid and at its centre, and
+       each baseline line is keyed by side state, edge, slew and load.
+     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
+       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+   * - DR-19
+     - A corner with no shipped Liberty at the same conditions (sf, fs, or tt at 85 C) stopped
+       the run, because header facts were read from the shipped file of the same corner. sf
+       and fs could not run, and a drop that changes only the sf section went unreported.
+     - medium
+     - Header facts come from one named shipped Liberty for every corner, and only the kit
+       comparison is left out where no shipped file matches, with the reason given.
+     - ``profiles/sg13g2.toml`` holds sf and fs with header facts from one named shipped
+       Liberty, unit test ``Profile.KitLibraryIsOptionalPerCorner`` covers a corner without a
+       kit Liberty, and the sf and fs sweeps run in the CI profile. The Liberty part is pending
+       under the ``rove-bench:cell:*`` rows and ``rove:liberty``.
+   * - DR-20
+     - The model-card fault runs ``devices`` and then ``drift`` at tt in a copy of the build,
+       and the new device stamp makes ``drift`` refuse the copied arc files, as DR-16 demands.
+       No report is written, and rerunning ``arcs`` would miss the cache everywhere at about
+       45 core-minutes for one fault.
+     - high
+     - ``drift --scope devices`` reads only device files and says in its first line that arcs
+       were not compared, and the fault uses that scope.
+     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
+       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+   * - DR-21
+     - CI characterises one arc at each corner other than tt, yet the SDF needs every reference
+       cell at ff, tt and ss. The SDF and its checks could not run and ``signoff`` would miss 28
+       cell and corner pairs, which the plan's review put at about 180 core-minutes to fill in
+       CI.
+     - high
+     - A full run commits the release's models under ``models/``, and CI reproduces its sample
+       within 0.1% and writes every view from the models.
+     - Pending row ``rove-bench:release-models``.
+   * - DR-22
+     - A rebuilt ``psp103.osdi`` or a changed option in the kit's ``.spiceinit`` leaves the
+       rendered decks unchanged, so an old ``build/`` gives cache hits, equal stamps and a
+       silent drift report. Staged model files also hold absolute paths, which tied the keys to
+       the checkout's location.
+     - high
+     - The stamp and the cache key cover the ``.spiceinit``, every OSDI file it loads, the
+       ngspice version and the simulator options, and hash model files before the include
+       rewrite.
+     - Unit tests ``CacheKeyTest.SpiceinitAndOsdiChangeKey``,
+       ``CacheKeyTest.PointAndVersionsChangeKey`` and
+       ``Stamps.DeviceStampFollowsModelsCornerAndOptions``.
+   * - DR-23
+     - The midpoint refinement of DR-17 needs a 10 by 11 index and about 200 bisections a
+       table at 11 s each. The plan's review put that at about 3.5 core-hours a corner against
+       a budget of 25 core-minutes.
+     - high
+     - The budget carries the refined tables, the search is seeded from its neighbours and
+       steps by secant on the push-out, and CI runs only a 4 by 4 subset of one table.
+     - Pending row ``rove-bench:constraints``.
+   * - DR-24
+     - The plan put both the input-stage term and the (ln s)^4 term into multi-stage delay but
+       quoted figures from two other forms. Fitted that way, the plan's review found the mux2
+       A0 fall delay at ss 1.14 times the bound at 2026 ps and 1 fF, from every knee start
+       between 10 and 300 ps.
+     - medium
+     - The input-stage term sits outside the exponential correction, and the fit starts from
+       knees of 30 ps, 300 ps and 1 ns and from the solution without the (ln s)^4 term, keeping
+       the smallest worst case.
+     - Pending rows ``rove-bench:arcs``, ``rove-bench:cell:sg13g2_buf_8``,
+       ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
+
+Still open
+----------
+
+Most findings are still covered only by a pending row, because their parts are not built yet.
+This table is updated as each part is built, when its pending row gives way to the test or run
+that covers the finding. The CI time on two cores will be recorded here once the faults exist.

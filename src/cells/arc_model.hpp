@@ -1,0 +1,41 @@
+#pragma once
+#include "cells/delay_form.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace rove {
+
+enum class Edge { rise, fall };  // of the output
+
+std::string to_string(Edge edge);
+
+// Delay and output slew of one arc and side state, in seconds, from input slew (s, 20 to 80%)
+// and load (F). Built from the stage file, so that views and checks evaluate exactly the
+// model the arcs stage fitted.
+class ArcModel {
+ public:
+  static ArcModel from_json(const nlohmann::json& j);  // throws FatalError on a garbled model
+  nlohmann::json to_json() const;
+
+  double delay(Edge edge, double slew, double load) const;
+  double transition(Edge edge, double slew, double load) const;
+
+ private:
+  struct Driver {
+    std::string device;  // sg13_lv_pmos for a rising output
+    SurfaceDevice values;
+  };
+
+  const SurfaceCoefficients& surface(bool transition, Edge edge) const;
+  const Driver& driver(Edge edge) const;
+
+  double vdd_ = 0;
+  LogRange range_;
+  Driver rise_driver_, fall_driver_;
+  SurfaceCoefficients delay_rise_, delay_fall_, transition_rise_, transition_fall_;
+};
+
+}  // namespace rove

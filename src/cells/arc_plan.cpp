@@ -1,0 +1,61 @@
+#include "cells/arc_plan.hpp"
+#include "core/error.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+
+namespace rove {
+
+std::vector<double> log_spaced(double least, double greatest, int count) {
+  if (count < 2 || !(least > 0) || !(greatest > least))
+    throw FatalError("log spacing needs two or more points over a positive rising range");
+  std::vector<double> values;
+  double ratio = std::log(greatest / least) / (count - 1);
+  for (int i = 0; i < count; ++i) values.push_back(least * std::exp(ratio * i));
+  values.back() = greatest;
+  return values;
+}
+
+double log_uniform(std::uint32_t raw, double least, double greatest) {
+  double fraction = static_cast<double>(raw) / 4294967296.0;
+  return least * std::pow(greatest / least, fraction);
+}
+
+std::vector<SlewLoad> training_points() {
+  std::vector<SlewLoad> points;
+  for (double slew : log_spaced(kSlewLeast, kSlewGreatest, kGridSize))
+    for (double load : log_spaced(kLoadLeast, kLoadGreatest, kGridSize))
+      points.emplace_back(slew, load);
+  return points;
+}
+
+std::vector<SlewLoad> holdout_points() {
+  std::vector<double> slews = log_spaced(kSlewLeast, kSlewGreatest, kGridSize);
+  std::vector<double> loads = log_spaced(kLoadLeast, kLoadGreatest, kGridSize);
+  std::vector<SlewLoad> points;
+  for (int i = 0; i + 1 < kGridSize; ++i)
+    for (int j = 0; j + 1 < kGridSize; ++j)
+      points.emplace_back(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]));
+
+  std::mt19937 generator(kHoldoutSeed);
+  for (int i = 0; i < kRandomHoldoutPoints; ++i) {
+    double slew = log_uniform(static_cast<std::uint32_t>(generator()), kSlewLeast, kSlewGreatest);
+    double load = log_uniform(static_cast<std::uint32_t>(generator()), kLoadLeast, kLoadGreatest);
+    points.emplace_back(slew, load);
+  }
+  return points;
+}
+
+double ArcStimulus::step() const { return std::min(ramp() / kStepsPerRamp, kLongestStep); }
+
+std::vector<double> ArcStimulus::pulse() const {
+  double width = wait();
+  return {0.0, vdd, kLead, ramp(), ramp(), width, 2 * stop()};
+}
+
+long ArcStimulus::max_points() const {
+  return 2 * static_cast<long>(std::ceil(stop() / step())) + 20000;
+}
+
+}  // namespace rove

@@ -1,0 +1,63 @@
+#pragma once
+#include <cstdint>
+#include <utility>
+#include <vector>
+
+namespace rove {
+
+// The characterised range, the kit's index range
+inline constexpr double kSlewLeast = 18.6e-12;      // s, 20 to 80 %
+inline constexpr double kSlewGreatest = 2.5074e-9;  // s
+inline constexpr double kLoadLeast = 1e-15;         // F
+inline constexpr double kLoadGreatest = 300e-15;    // F
+inline constexpr int kGridSize = 8;
+inline constexpr int kRandomHoldoutPoints = 10;
+inline constexpr std::uint32_t kHoldoutSeed = 20240613;
+
+// (slew, load) pairs in seconds and farads
+using SlewLoad = std::pair<double, double>;
+
+// count values from least to greatest with equal ratios
+std::vector<double> log_spaced(double least, double greatest, int count);
+
+// Maps a raw 32-bit generator output onto [least, greatest) log-uniformly, as
+// least * (greatest / least)^(raw / 2^32), so that the points do not depend on the
+// standard library's distributions
+double log_uniform(std::uint32_t raw, double least, double greatest);
+
+// 8 x 8, slew-major
+std::vector<SlewLoad> training_points();
+
+// 7 x 7 geometric midpoints of the training grid, then 10 points drawn from std::mt19937
+// seeded with kHoldoutSeed, slew then load from consecutive outputs
+std::vector<SlewLoad> holdout_points();
+
+// Source and window of one transient point. The related pin rises after a short lead, holds
+// long enough for the output to settle, then falls, and the run goes on as long again.
+// The wait grows with the load at 100 kOhm, about three times the 1 % settling time
+// measured on a21oi A1 rising into 300 fF at ss with a 2.5 ns slew.
+struct ArcStimulus {
+  double vdd = 0;
+  double slew = 0;  // s, 20 to 80 %
+  double load = 0;  // F
+
+  static constexpr double kLead = 100e-12;
+  static constexpr double kWaitBase = 1e-9;
+  static constexpr double kWaitPerFarad = 1e5;  // s/F
+  static constexpr int kStepsPerRamp = 50;
+  static constexpr double kLongestStep = 20e-12;
+
+  double ramp() const { return slew / 0.6; }  // rail to rail
+  double wait() const { return kWaitBase + kWaitPerFarad * load; }
+  double fall_start() const { return kLead + ramp() + wait(); }
+  double stop() const { return fall_start() + ramp() + wait(); }
+  double step() const;
+
+  // pulse(v1 v2 td tr tf pw per) of the input source, one pulse in the run
+  std::vector<double> pulse() const;
+
+  // Twice the steps the run needs at its step, and room for the edges
+  long max_points() const;
+};
+
+}  // namespace rove

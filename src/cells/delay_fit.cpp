@@ -1,0 +1,318 @@
+#include "cells/delay_fit.hpp"
+#include "core/error.hpp"
+#include "fit/lm.hpp"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace rove {
+
+namespace {
+
+// Scale of the LM variables, so that every one is of order one
+constexpr double kTimeScale = 1e-12;
+constexpr double kLoadScale = 1e-15;
+
+// Residual given to a point where the form is undefined
+constexpr double kUndefinedResidual = 1e3;
+
+constexpr int kVariables = kBaseCoefficients + kCorrectionCoefficients;
+
+std::vector<double> base_from(const Eigen::VectorXd& x) {
+  std::vector<double> base(x.data(), x.data() + kBaseCoefficients);
+  base[0] *= kTimeScale;
+  base[2] *= kLoadScale;
+  return base;
+}
+
+Eigen::VectorXd variables_from(const SurfaceCoefficients& surface, bool with_correction) {
+  Eigen::VectorXd x(with_correction ? kVariables : kBaseCoefficients);
+  for (int i = 0; i < kBaseCoefficients; ++i) x[i] = surface.base[i];
+  x[0] /= kTimeScale;
+  x[2] /= kLoadScale;
+  if (with_correction)
+    for (int i = 0; i < kCorrectionCoefficients; ++i) x[kBaseCoefficients + i] = surface.correction[i];
+  return x;
+}
+
+SurfaceCoefficients coefficients_from(const Eigen::VectorXd& x) {
+  SurfaceCoefficients surface;
+  surface.base = base_from(x);
+  if (x.size() == kVariables)
+    surface.correction.assign(x.data() + kBaseCoefficients, x.data() + kVariables);
+  return surface;
+}
+
+double worst_ratio_of(const SurfaceCoefficients& surface, const std::vector<ArcSample>& samples,
+                      const SurfaceDevice& device, const LogRange& range) {
+  double worst = 0;
+  for (const auto& sample : samples) {
+    double ratio = error_ratio(surface_value(surface, device, range, sample.slew, sample.load), sample.value);
+    if (std::isnan(ratio)) return std::numeric_limits<double>::infinity();
+    worst = std::max(worst, ratio);
+  }
+  return worst;
+}
+
+double cost_of(const SurfaceCoefficients& surface, const std::vector<ArcSample>& samples,
+               const SurfaceDevice& device, const LogRange& range) {
+  double cost = 0;
+  for (const auto& sample : samples) {
+    double r = (surface_value(surface, device, range, sample.slew, sample.load) - sample.value) /
+               error_bound(sample.value);
+    cost += std::isfinite(r) ? r * r : kUndefinedResidual * kUndefinedResidual;
+  }
+  return cost;
+}
+
+// Starting bases: tau from a line through the smallest-slew samples, then rational shapes
+std::vector<SurfaceCoefficients> base_starts(const std::vector<ArcSample>& samples,
+                                             const SurfaceDevice& device) {
+  double least_slew = samples.front().slew;
+  for (const auto& sample : samples) least_slew = std::min(least_slew, sample.slew);
+  double sum_c = 0, sum_y = 0, sum_cc = 0, sum_cy = 0;
+  int count = 0;
+  for (const auto& sample : samples) {
+    if (sample.slew > least_slew * (1 + 1e-9)) continue;
+    sum_c += sample.load;
+    sum_y += sample.value;
+    sum_cc += sample.load * sample.load;
+    sum_cy += sample.load * sample.value;
+    ++count;
+  }
+  double slope = 0, intercept = 0;
+  double spread = count * sum_cc - sum_c * sum_c;
+  if (count >= 2 && spread > 0) {
+    slope = (count * sum_cy - sum_c * sum_y) / spread;
+    intercept = (sum_y - slope * sum_c) / count;
+  }
+  if (!(slope > 0)) slope = 1e3;  // 1 ps/fF
+  double a1 = slope * device.drive / device.vdd;
+  double a0 = std::max(intercept, 1e-12);
+
+  const std::vector<std::vector<double>> shapes = {
+      {0.5, 0, 0, 0, 0, 0},
+      {1, 0.1, 0, 0.5, 0, 0},
+      {0.5, 0.05, 0.001, 0.3, 0.01, 0},
+      {0.2, 0, 0, 0, 0, 0.5},
+  };
+  std::vector<SurfaceCoefficients> starts;
+  for (const auto& shape : shapes) {
+    SurfaceCoefficients start;
+    start.base = {a0, a1, 0, shape[0], shape[1], shape[2], shape[3], shape[4], shape[5]};
+    starts.push_back(start);
+  }
+  return starts;
+}
+
+SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
+                             const LogRange& range) {
+  auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
+    std::vector<double> base = base_from(x);
+    for (size_t i = 0; i < samples.size(); ++i) {
+      double value = base_value(base, device, samples[i].slew, samples[i].load);
+      double residual = (value - samples[i].value) / error_bound(samples[i].value);
+      r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
+    }
+  };
+  SurfaceCoefficients best;
+  double best_cost = std::numeric_limits<double>::infinity();
+  for (const auto& start : base_starts(samples, device)) {
+    LmResult result = levenberg_marquardt(residuals, variables_from(start, false),
+                                          static_cast<int>(samples.size()));
+    SurfaceCoefficients fitted = coefficients_from(result.x);
+    double cost = cost_of(fitted, samples, device, range);
+    if (cost < best_cost) {
+      best_cost = cost;
+      best = fitted;
+    }
+  }
+  return best;
+}
+
+// Weighted least squares on ln(simulated / base); a point where the base has the other
+// sign carries no log and is left to the joint fit
+std::vector<double> fit_correction(const std::vector<ArcSample>& samples,
+                                   const std::vector<double>& base, const SurfaceDevice& device,
+                                   const LogRange& range) {
+  std::vector<int> usable;
+  for (size_t i = 0; i < samples.size(); ++i) {
+    double ratio = samples[i].value / base_value(base, device, samples[i].slew, samples[i].load);
+    if (std::isfinite(ratio) && ratio > 0) usable.push_back(static_cast<int>(i));
+  }
+  if (usable.size() < static_cast<size_t>(kCorrectionCoefficients))
+    return std::vector<double>(kCorrectionCoefficients, 0.0);
+
+  Eigen::MatrixXd a(usable.size(), kCorrectionCoefficients);
+  Eigen::VectorXd b(usable.size());
+  for (size_t row = 0; row < usable.size(); ++row) {
+    const auto& sample = samples[usable[row]];
+    double weight = std::abs(sample.value) / error_bound(sample.value);
+    auto terms = correction_terms(range, sample.slew, sample.load);
+    for (int k = 0; k < kCorrectionCoefficients; ++k) a(static_cast<int>(row), k) = weight * terms[k];
+    b[static_cast<int>(row)] =
+        weight * std::log(sample.value / base_value(base, device, sample.slew, sample.load));
+  }
+  Eigen::VectorXd solution = a.colPivHouseholderQr().solve(b);
+  return std::vector<double>(solution.data(), solution.data() + kCorrectionCoefficients);
+}
+
+SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
+                              const SurfaceDevice& device, const LogRange& range) {
+  auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
+    SurfaceCoefficients surface = coefficients_from(x);
+    for (size_t i = 0; i < samples.size(); ++i) {
+      double value = surface_value(surface, device, range, samples[i].slew, samples[i].load);
+      double residual = (value - samples[i].value) / error_bound(samples[i].value);
+      r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
+    }
+  };
+  LmResult result = levenberg_marquardt(residuals, variables_from(start, true),
+                                        static_cast<int>(samples.size()));
+  return coefficients_from(result.x);
+}
+
+}  // namespace
+
+double error_bound(double simulated) {
+  return std::max(kBoundFraction * std::abs(simulated), kBoundFloor);
+}
+
+double error_ratio(double model, double simulated) {
+  if (!std::isfinite(model) || !std::isfinite(simulated)) return std::numeric_limits<double>::quiet_NaN();
+  return std::abs(model - simulated) / error_bound(simulated);
+}
+
+bool within_bound(double model, double simulated) {
+  double ratio = error_ratio(model, simulated);
+  return std::isfinite(ratio) && ratio <= 1;
+}
+
+SurfaceDevice driving_device(const DeviceParams& params, double vdd, double temp) {
+  double drive = drain_current(params, vdd, vdd, 1.0, 1.0, temp);
+  if (!std::isfinite(drive) || drive <= 0)
+    throw PointError("driving device: no current at Vgs = Vds = " + std::to_string(vdd) + " V");
+  return {vdd, drive, params.vth};
+}
+
+SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
+                       const LogRange& range) {
+  if (samples.size() < static_cast<size_t>(kVariables))
+    throw PointError("arc fit: " + std::to_string(samples.size()) + " samples for " +
+                     std::to_string(kVariables) + " coefficients");
+  for (const auto& sample : samples)
+    if (!(sample.slew > 0) || !(sample.load > 0) || !std::isfinite(sample.slew) ||
+        !std::isfinite(sample.load) || !std::isfinite(sample.value))
+      throw PointError("arc fit: a sample is not finite with positive slew and load");
+  if (!(device.vdd > 0) || !(device.drive > 0) || !std::isfinite(device.vth))
+    throw PointError("arc fit: the driving device has no positive supply and drive");
+
+  SurfaceFit fit;
+  SurfaceCoefficients base = fit_base(samples, device, range);
+  fit.base_worst_ratio = worst_ratio_of(base, samples, device, range);
+
+  SurfaceCoefficients sequential = base;
+  sequential.correction = fit_correction(samples, base.base, device, range);
+  SurfaceCoefficients joint = fit_joint(samples, sequential, device, range);
+
+  bool joint_better = cost_of(joint, samples, device, range) < cost_of(sequential, samples, device, range);
+  fit.coefficients = joint_better ? joint : sequential;
+  fit.worst_ratio = worst_ratio_of(fit.coefficients, samples, device, range);
+  return fit;
+}
+
+nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
+                          const LogRange& range, const SurfaceCoefficients& delay_rise,
+                          const SurfaceCoefficients& delay_fall,
+                          const SurfaceCoefficients& transition_rise,
+                          const SurfaceCoefficients& transition_fall) {
+  auto surface = [](const SurfaceCoefficients& s) {
+    return nlohmann::json{{"base", s.base}, {"correction", s.correction}};
+  };
+  return {{"form", "base times exp(P3)"},
+          {"vdd", fall_driver.vdd},
+          {"range",
+           {{"slew", {range.slew_least, range.slew_greatest}},
+            {"load", {range.load_least, range.load_greatest}}}},
+          {"devices",
+           {{"rise", {{"device", "sg13_lv_pmos"}, {"drive", rise_driver.drive}, {"vth", rise_driver.vth}}},
+            {"fall", {{"device", "sg13_lv_nmos"}, {"drive", fall_driver.drive}, {"vth", fall_driver.vth}}}}},
+          {"delay", {{"rise", surface(delay_rise)}, {"fall", surface(delay_fall)}}},
+          {"transition", {{"rise", surface(transition_rise)}, {"fall", surface(transition_fall)}}}};
+}
+
+ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
+               const SurfaceDevice& fall_driver, const LogRange& range) {
+  SurfaceFit delay_rise = fit_surface(training.delay_rise, rise_driver, range);
+  SurfaceFit delay_fall = fit_surface(training.delay_fall, fall_driver, range);
+  SurfaceFit transition_rise = fit_surface(training.transition_rise, rise_driver, range);
+  SurfaceFit transition_fall = fit_surface(training.transition_fall, fall_driver, range);
+
+  ArcFit fit;
+  fit.model = ArcModel::from_json(model_json(rise_driver, fall_driver, range, delay_rise.coefficients,
+                                             delay_fall.coefficients, transition_rise.coefficients,
+                                             transition_fall.coefficients));
+  fit.training_worst_ratio = std::max({delay_rise.worst_ratio, delay_fall.worst_ratio,
+                                       transition_rise.worst_ratio, transition_fall.worst_ratio});
+  return fit;
+}
+
+ArcModel with_devices(const ArcModel& model, const SurfaceDevice& rise_driver,
+                      const SurfaceDevice& fall_driver) {
+  nlohmann::json j = model.to_json();
+  j["vdd"] = fall_driver.vdd;
+  j["devices"]["rise"]["drive"] = rise_driver.drive;
+  j["devices"]["rise"]["vth"] = rise_driver.vth;
+  j["devices"]["fall"]["drive"] = fall_driver.drive;
+  j["devices"]["fall"]["vth"] = fall_driver.vth;
+  return ArcModel::from_json(j);
+}
+
+std::string to_string(Quantity quantity) {
+  return quantity == Quantity::delay ? "delay" : "transition";
+}
+
+HoldoutPoint compare_point(const ArcModel& model, double slew, double load, Edge edge,
+                           Quantity quantity, double simulated) {
+  HoldoutPoint point;
+  point.slew = slew;
+  point.load = load;
+  point.edge = edge;
+  point.quantity = quantity;
+  point.simulated = simulated;
+  point.model = quantity == Quantity::delay ? model.delay(edge, slew, load)
+                                            : model.transition(edge, slew, load);
+  point.error_ps = (point.model - simulated) / 1e-12;
+  point.error_pct = 100 * (point.model - simulated) / std::abs(simulated);
+  point.ratio = error_ratio(point.model, simulated);
+  return point;
+}
+
+const HoldoutPoint& worst_point(const std::vector<HoldoutPoint>& points) {
+  if (points.empty()) throw PointError("hold-out: no point to judge");
+  const HoldoutPoint* worst = &points.front();
+  for (const auto& point : points) {
+    if (std::isnan(worst->ratio)) break;
+    if (std::isnan(point.ratio) || point.ratio > worst->ratio) worst = &point;
+  }
+  return *worst;
+}
+
+nlohmann::json to_json(const HoldoutPoint& point) {
+  auto number = [](double value) {
+    return std::isfinite(value) ? nlohmann::json(value) : nlohmann::json(nullptr);
+  };
+  return {{"slew", point.slew},
+          {"load", point.load},
+          {"edge", to_string(point.edge)},
+          {"quantity", to_string(point.quantity)},
+          {"simulated", number(point.simulated)},
+          {"model", number(point.model)},
+          {"error_pct", number(point.error_pct)},
+          {"error_ps", number(point.error_ps)}};
+}
+
+}  // namespace rove

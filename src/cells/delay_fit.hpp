@@ -1,0 +1,93 @@
+#pragma once
+#include "cells/arc_model.hpp"
+#include "cells/delay_form.hpp"
+#include "device/compact_model.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace rove {
+
+// Hold-out bound of an arc model against the transistor run, and the design target
+inline constexpr double kBoundFraction = 0.05;
+inline constexpr double kBoundFloor = 2e-12;  // s
+inline constexpr double kDesignFraction = 0.03;
+inline constexpr double kDesignFloor = 1.2e-12;  // s
+
+// max(5 % of |simulated|, 2 ps); the two meet at 40 ps
+double error_bound(double simulated);
+
+// |model - simulated| over the bound; NaN when either value is not finite
+double error_ratio(double model, double simulated);
+
+bool within_bound(double model, double simulated);
+
+struct ArcSample {
+  double slew = 0;   // s
+  double load = 0;   // F
+  double value = 0;  // s, simulated
+};
+
+// Current per square at Vgs = Vds = Vdd and the threshold of one fitted device
+SurfaceDevice driving_device(const DeviceParams& params, double vdd, double temp);
+
+struct SurfaceFit {
+  SurfaceCoefficients coefficients;
+  double base_worst_ratio = 0;  // the base alone, before the correction
+  double worst_ratio = 0;       // on the samples it was fitted to
+};
+
+// Base by LM weighted by 1 / error_bound from a few fixed starts, then the correction by
+// weighted linear least squares on ln(simulated / base), then both together by LM.
+// Throws PointError on fewer samples than coefficients or a sample that is not finite and
+// positive in slew and load.
+SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
+                       const LogRange& range);
+
+struct ArcTraining {
+  std::vector<ArcSample> delay_rise, delay_fall, transition_rise, transition_fall;
+};
+
+struct ArcFit {
+  ArcModel model;
+  double training_worst_ratio = 0;
+};
+
+// nMOS drives the falling output and pMOS the rising one
+ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
+               const SurfaceDevice& fall_driver, const LogRange& range);
+
+nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
+                          const LogRange& range, const SurfaceCoefficients& delay_rise,
+                          const SurfaceCoefficients& delay_fall,
+                          const SurfaceCoefficients& transition_rise,
+                          const SurfaceCoefficients& transition_fall);
+
+// The same coefficients on another corner's supply and devices, for the cross-corner figure
+ArcModel with_devices(const ArcModel& model, const SurfaceDevice& rise_driver,
+                      const SurfaceDevice& fall_driver);
+
+enum class Quantity { delay, transition };
+std::string to_string(Quantity quantity);
+
+struct HoldoutPoint {
+  double slew = 0, load = 0;
+  Edge edge = Edge::rise;
+  Quantity quantity = Quantity::delay;
+  double simulated = 0, model = 0;
+  double error_pct = 0;  // signed, (model - simulated) / |simulated|
+  double error_ps = 0;   // signed
+  double ratio = 0;      // |error| over its bound
+};
+
+HoldoutPoint compare_point(const ArcModel& model, double slew, double load, Edge edge,
+                           Quantity quantity, double simulated);
+
+// The largest ratio wins and a NaN beats every finite ratio; an empty list throws PointError
+const HoldoutPoint& worst_point(const std::vector<HoldoutPoint>& points);
+
+nlohmann::json to_json(const HoldoutPoint& point);
+
+}  // namespace rove

@@ -1,0 +1,54 @@
+#include "cells/delay_form.hpp"
+
+#include <cmath>
+#include <limits>
+
+namespace rove {
+
+namespace {
+
+constexpr double kNotDefined = std::numeric_limits<double>::quiet_NaN();
+
+// Denominators below this are treated as a pole
+constexpr double kSmallestDenominator = 1e-3;
+
+double unit_position(double value, double least, double greatest) {
+  return 2 * std::log(value / least) / std::log(greatest / least) - 1;
+}
+
+}  // namespace
+
+double base_value(const std::vector<double>& base, const SurfaceDevice& device, double slew,
+                  double load) {
+  const double* b = base.data();
+  double tau = b[0] + b[1] * device.vdd * (load + b[2]) / device.drive;
+  if (!(tau > 0)) return kNotDefined;
+  double z = slew / tau;
+  double numerator = 1 + z * (b[3] + z * (b[4] + z * b[5]));
+  double denominator = 1 + z * (b[6] + z * b[7]);
+  if (!(denominator > kSmallestDenominator)) return kNotDefined;
+  return tau * numerator / denominator + b[8] * slew * device.vth / device.vdd;
+}
+
+std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& range, double slew,
+                                                             double load) {
+  double u = unit_position(slew, range.slew_least, range.slew_greatest);
+  double v = unit_position(load, range.load_least, range.load_greatest);
+  return {1, u, v, u * u, u * v, v * v, u * u * u, u * u * v, u * v * v, v * v * v};
+}
+
+double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,
+                        double load) {
+  auto terms = correction_terms(range, slew, load);
+  double sum = 0;
+  for (int i = 0; i < kCorrectionCoefficients; ++i) sum += correction[i] * terms[i];
+  return sum;
+}
+
+double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
+                     const LogRange& range, double slew, double load) {
+  return base_value(surface.base, device, slew, load) *
+         std::exp(correction_value(surface.correction, range, slew, load));
+}
+
+}  // namespace rove

@@ -1,0 +1,287 @@
+#include "device/sweeps.hpp"
+
+#include "core/error.hpp"
+#include "spice/driver.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <sstream>
+
+namespace rove {
+
+namespace {
+
+using nlohmann::json;
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  return text;
+}
+
+std::string format(double value) {
+  std::ostringstream out;
+  out.precision(12);
+  out << value;
+  return out.str();
+}
+
+[[noreturn]] void fail(const spice::Job& job, const std::string& reason) { throw PointError(job.id + ": " + reason); }
+
+const std::vector<double>& vector_of(const spice::Job& job, const spice::Result& result, const std::string& name,
+                                     size_t length) {
+  auto found = result.vectors.find(name);
+  if (found == result.vectors.end()) fail(job, "no vector " + name);
+  if (length && found->second.size() != length)
+    fail(job, name + " has " + std::to_string(found->second.size()) + " points where " + std::to_string(length) +
+                  " were planned");
+  return found->second;
+}
+
+// The width probes carry the point's widths in micrometres
+void check_widths(const spice::Job& job, const spice::Result& result) {
+  for (const auto& [probe, key] : {std::pair{"v(wnprobe)", "wn"}, std::pair{"v(wpprobe)", "wp"}}) {
+    double planned = job.context.at(key).get<double>() * 1e6;
+    for (double value : vector_of(job, result, probe, 0))
+      if (std::fabs(value - planned) > 1e-9 * std::fabs(planned))
+        fail(job, std::string(key) + " reads back " + format(value * 1e-6) + " m where the job set " +
+                      format(planned * 1e-6) + " m");
+  }
+}
+
+std::vector<double> axis_of(const spice::Job& job) {
+  return sweep_axis(job.context.at("vdd").get<double>(), job.context.at("step").get<double>());
+}
+
+json measure_iv(const spice::Job& job, const spice::Result& result) {
+  check_widths(job, result);
+  std::vector<double> axis = axis_of(job);
+  size_t n = axis.size();
+  const auto& vgn = vector_of(job, result, "v(gn)", n * n);
+  const auto& vdn = vector_of(job, result, "v(dn)", n * n);
+  const auto& vgp = vector_of(job, result, "v(gp)", n * n);
+  const auto& vdp = vector_of(job, result, "v(dp)", n * n);
+  const auto& in = vector_of(job, result, "i(vidn)", n * n);
+  const auto& ip = vector_of(job, result, "i(vidp)", n * n);
+
+  // Gate index runs inside the drain index
+  json nmos = json::array(), pmos = json::array();
+  std::vector<std::vector<double>> idn(n, std::vector<double>(n)), idp(n, std::vector<double>(n));
+  for (size_t k = 0; k < n * n; ++k) {
+    size_t i = k % n, j = k / n;
+    bool same = std::fabs(vgn[k] - axis[i]) <= 1e-9 && std::fabs(vdn[k] - axis[j]) <= 1e-9 &&
+                std::fabs(vgp[k] + axis[i]) <= 1e-9 && std::fabs(vdp[k] + axis[j]) <= 1e-9;
+    if (!same)
+      fail(job, "bias reads back Vgs " + format(vgn[k]) + " / " + format(vgp[k]) + " V and Vds " + format(vdn[k]) +
+                    " / " + format(vdp[k]) + " V where the sweep planned " + format(axis[i]) + " and " +
+                    format(axis[j]) + " V");
+    idn[i][j] = in[k];
+    idp[i][j] = -ip[k];
+  }
+
+  // At full bias both devices must conduct in their own direction
+  for (const auto& [name, id] : {std::pair{kNmos, &idn}, std::pair{kPmos, &idp}})
+    if (!((*id)[n - 1][n - 1] > 0))
+      fail(job, std::string(name) + " drain current at full bias is " + format((*id)[n - 1][n - 1]) +
+                    " A, not a positive magnitude");
+
+  return {{"vgs", axis}, {"vds", axis}, {kNmos, idn}, {kPmos, idp}, {"points", n * n}};
+}
+
+// Charge on the gate, as a magnitude, at each value of the axis
+std::vector<double> gate_charge(const spice::Job& job, const std::vector<double>& time,
+                                const std::vector<double>& gate, const std::vector<double>& current, double sign,
+                                const std::vector<double>& axis) {
+  std::vector<double> charge(time.size(), 0.0), level(time.size());
+  for (size_t k = 0; k < time.size(); ++k) {
+    level[k] = sign * gate[k];
+    if (k > 0) {
+      if (!(time[k] > time[k - 1])) fail(job, "time does not increase at point " + std::to_string(k));
+      if (level[k] < level[k - 1] - 1e-12) fail(job, "the gate ramp falls at " + format(time[k]) + " s");
+      charge[k] = charge[k - 1] - sign * 0.5 * (current[k] + current[k - 1]) * (time[k] - time[k - 1]);
+    }
+  }
+  if (std::fabs(level.front()) > 1e-9) fail(job, "the gate ramp starts at " + format(level.front()) + " V");
+  if (std::fabs(level.back() - axis.back()) > 1e-9)
+    fail(job, "the gate ramp ends at " + format(level.back()) + " V, not at " + format(axis.back()) + " V");
+
+  std::vector<double> on_axis;
+  size_t k = 1;
+  for (double v : axis) {
+    if (v <= level.front()) {
+      on_axis.push_back(charge.front());
+      continue;
+    }
+    while (k < level.size() - 1 && level[k] < v) ++k;
+    double span = level[k] - level[k - 1];
+    double share = span > 0 ? (v - level[k - 1]) / span : 1.0;
+    on_axis.push_back(charge[k - 1] + share * (charge[k] - charge[k - 1]));
+  }
+
+  double greatest = *std::max_element(on_axis.begin(), on_axis.end());
+  if (!(greatest > 0)) fail(job, "the gate took no charge");
+  for (size_t i = 1; i < on_axis.size(); ++i)
+    if (on_axis[i] < on_axis[i - 1] - 1e-6 * greatest)
+      fail(job, "the gate charge falls between " + format(axis[i - 1]) + " and " + format(axis[i]) +
+                    " V, so the capacitance would be negative");
+  return on_axis;
+}
+
+json measure_cv(const spice::Job& job, const spice::Result& result) {
+  check_widths(job, result);
+  std::vector<double> axis = axis_of(job);
+  const auto& time = vector_of(job, result, "time", 0);
+  size_t n = time.size();
+  if (n < 2 * axis.size()) fail(job, "the C-V run gave only " + std::to_string(n) + " time points");
+  json values = {{"vgs", axis}, {"points", n}};
+  values[kNmos] = gate_charge(job, time, vector_of(job, result, "v(gn)", n), vector_of(job, result, "i(vgn)", n),
+                              1.0, axis);
+  values[kPmos] = gate_charge(job, time, vector_of(job, result, "v(gp)", n), vector_of(job, result, "i(vgp)", n),
+                              -1.0, axis);
+  return values;
+}
+
+// One line of a netlist with its + continuations joined
+std::vector<std::string> logical_lines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (!line.empty() && line[0] == '+' && !lines.empty()) lines.back() += " " + line.substr(1);
+    else lines.push_back(line);
+  }
+  return lines;
+}
+
+}  // namespace
+
+std::vector<double> sweep_axis(double vdd, double step) {
+  if (!(vdd > 0) || !(step > 0) || !std::isfinite(vdd) || vdd / step > 10000)
+    throw FatalError("no sweep from 0 to " + format(vdd) + " V in steps of " + format(step) + " V");
+  std::vector<double> axis;
+  for (int k = 0;; ++k) {
+    double v = k * step;
+    if (v >= vdd - 1e-9) {
+      axis.push_back(vdd);
+      break;
+    }
+    axis.push_back(v);
+  }
+  return axis;
+}
+
+std::vector<SizePair> sweep_sizes(const std::string& cell_netlist_text) {
+  const std::string cell = "sg13g2_inv_1";
+  bool inside = false, found = false;
+  double wn = 0, wp = 0;
+  for (const std::string& line : logical_lines(cell_netlist_text)) {
+    std::istringstream words(lower(line));
+    std::vector<std::string> tokens;
+    std::string word;
+    while (words >> word) tokens.push_back(word);
+    if (tokens.empty()) continue;
+    if (tokens[0] == ".subckt") {
+      inside = tokens.size() > 1 && tokens[1] == cell;
+      found = found || inside;
+      continue;
+    }
+    if (tokens[0] == ".ends") inside = false;
+    if (!inside || tokens[0][0] != 'x') continue;
+
+    std::string model;
+    double w = 0, l = 0;
+    for (const std::string& token : tokens) {
+      if (token == kNmos || token == kPmos) model = token;
+      try {
+        if (token.rfind("w=", 0) == 0) w = spice::spice_number(token.substr(2));
+        if (token.rfind("l=", 0) == 0) l = spice::spice_number(token.substr(2));
+      } catch (const std::invalid_argument&) {
+        throw FatalError(cell + " in the cell netlist has a garbled size: " + line);
+      }
+    }
+    if (model.empty()) throw FatalError(cell + " in the cell netlist holds a device other than the lv pair: " + line);
+    if (!(w > 0) || std::fabs(l - kGateLength) > 1e-12)
+      throw FatalError(cell + " in the cell netlist has a size other than W > 0 and L = 0.13 um: " + line);
+    (model == kNmos ? wn : wp) = w;
+  }
+  if (!found) throw FatalError("the cell netlist holds no " + cell);
+  if (!(wn > 0) || !(wp > 0)) throw FatalError(cell + " in the cell netlist lacks an lv nMOS or pMOS");
+  return {{"reference", kReferenceWidth, kReferenceWidth}, {"inv_1", wn, wp}};
+}
+
+std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<SizePair>& sizes,
+                                        const SweepDecks& decks) {
+  std::string options;
+  for (const auto& option : decks.options) options += ".option " + option + "\n";
+  json common = {{"corner", corner.name}, {"models", decks.models}, {"temp", corner.temp},
+                 {"options", options},    {"vdd", corner.vdd}};
+  size_t n = sweep_axis(corner.vdd, kSweepStep).size();
+  double tstep = kChargeRamp / kChargeStepsPerRamp;
+
+  std::vector<spice::Job> jobs;
+  for (const auto& size : sizes) {
+    json context = {{"corner", corner.name}, {"size", size.name}, {"wn", size.wn},
+                    {"wp", size.wp},         {"vdd", corner.vdd}, {"step", kSweepStep}};
+
+    spice::Job iv;
+    iv.id = corner.name + "/devices/iv/" + size.name;
+    iv.measure = "device_iv";
+    iv.deck = "device_iv.sp";
+    iv.deck_values = common;
+    iv.deck_values["step"] = kSweepStep;
+    iv.parameters = {{"wn", size.wn}, {"wp", size.wp}};
+    iv.analysis = "dc vgi 0 " + std::to_string(n - 1) + " 1 vdi 0 " + std::to_string(n - 1) + " 1";
+    iv.saves = {"v(gn)", "v(dn)", "v(gp)", "v(dp)", "i(vidn)", "i(vidp)", "v(wnprobe)", "v(wpprobe)"};
+    iv.max_points = static_cast<long>(n * n);
+    iv.context = context;
+    jobs.push_back(iv);
+
+    spice::Job cv;
+    cv.id = corner.name + "/devices/cv/" + size.name;
+    cv.measure = "device_cv";
+    cv.deck = "device_cv.sp";
+    cv.deck_values = common;
+    cv.deck_values["tramp"] = kChargeRamp;
+    cv.parameters = iv.parameters;
+    cv.analysis = "tran " + format(tstep) + " " + format(kChargeRamp) + " 0 " + format(tstep);
+    cv.saves = {"v(gn)", "v(gp)", "i(vgn)", "i(vgp)", "v(wnprobe)", "v(wpprobe)"};
+    cv.max_points = 4L * kChargeStepsPerRamp;
+    cv.context = context;
+    jobs.push_back(cv);
+  }
+  return jobs;
+}
+
+void add_sweep_measurements(spice::Measurements& registry) {
+  registry["device_iv"] = {kSweepMeasurementVersion, measure_iv};
+  registry["device_cv"] = {kSweepMeasurementVersion, measure_cv};
+}
+
+json assemble_sweeps(const std::vector<spice::Job>& jobs, const std::vector<json>& values) {
+  if (jobs.size() != values.size() || jobs.size() % 2 != 0)
+    throw FatalError("sweep results do not pair with their jobs");
+  json devices = json::array();
+  for (size_t k = 0; k < jobs.size(); k += 2) {
+    const auto& iv = jobs[k];
+    const auto& cv = jobs[k + 1];
+    if (iv.measure != "device_iv" || cv.measure != "device_cv" || iv.context != cv.context)
+      throw FatalError("sweep jobs " + iv.id + " and " + cv.id + " are not one size's pair");
+    for (const char* device : {kNmos, kPmos}) {
+      bool is_n = std::string(device) == kNmos;
+      devices.push_back({{"device", device},
+                         {"size", iv.context.at("size")},
+                         {"w", iv.context.at(is_n ? "wn" : "wp")},
+                         {"l", kGateLength},
+                         {"vgs", values[k].at("vgs")},
+                         {"vds", values[k].at("vds")},
+                         {"id", values[k].at(device)},
+                         {"cv_vgs", values[k + 1].at("vgs")},
+                         {"qg", values[k + 1].at(device)}});
+    }
+  }
+  return devices;
+}
+
+}  // namespace rove

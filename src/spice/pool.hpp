@@ -1,0 +1,55 @@
+#pragma once
+#include "spice/job.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace rove::spice {
+
+// A measurement kind turns one run's vectors into numbers and throws PointError when a
+// point check fails. Its version enters the cache key, so it must change with the code.
+struct Measurement {
+  int version;
+  std::function<nlohmann::json(const Job&, const Result&)> measure;
+};
+using Measurements = std::map<std::string, Measurement>;
+
+struct PoolOptions {
+  std::filesystem::path executable;  // started as EXECUTABLE worker SHARD_FILE
+  std::filesystem::path run_root;    // holds one run folder wN per worker
+  std::filesystem::path cache_dir;
+  std::filesystem::path decks_dir;
+  std::filesystem::path spiceinit;   // the kit's .spiceinit, copied into each run folder
+  std::filesystem::path model_dir;   // the kit model folder on the .spiceinit sourcepath
+  std::vector<std::string> options;  // ngspice commands issued once per instance
+  int workers = 1;
+};
+
+struct JobOutcome {
+  bool ok = false;
+  nlohmann::json values;
+  std::string error;
+  bool cached = false;
+  double cpu_seconds = 0;  // of the worker process, for the cost report only
+  bool not_run = false;    // the worker's ngspice exited before this job; the pool runs it again
+};
+
+// Outcomes come back in the order of jobs, whatever the sharding. Jobs that a worker could
+// not run because its ngspice exited go to a fresh worker process, so one point that makes
+// ngspice exit fails alone.
+std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
+
+// Body of `rove-bench worker SHARD_FILE`; returns the process exit status
+int run_worker(const std::filesystem::path& shard_file, const Measurements& measurements);
+
+void to_json(nlohmann::json& j, const PoolOptions& options);
+void from_json(const nlohmann::json& j, PoolOptions& options);
+void to_json(nlohmann::json& j, const JobOutcome& outcome);
+void from_json(const nlohmann::json& j, JobOutcome& outcome);
+
+}  // namespace rove::spice

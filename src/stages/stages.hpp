@@ -1,0 +1,58 @@
+#pragma once
+#include "core/kit.hpp"
+#include "core/profile.hpp"
+#include "spice/pool.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <filesystem>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace rove {
+
+// What every stage needs: the profile, the kit, the models in use and the worker pool.
+// Stage files carry a stamp, a hash of every input that made them, and a reader refuses a
+// file whose stamp differs from the one the current inputs give, so a file left behind by
+// an earlier run with other models, simulator or profile is never taken as current.
+struct RunContext {
+  Profile profile;
+  Kit kit;
+  std::filesystem::path root;   // project root, holding decks/ and signoff/
+  std::filesystem::path build;  // root/build
+  std::filesystem::path model_dir;
+  std::string model_hash;      // model files as given
+  std::string simulator_hash;  // the .spiceinit, each OSDI file it loads, the ngspice version
+  std::string decks_hash;      // every deck template
+  spice::PoolOptions pool;
+};
+
+struct Missing {
+  std::string key;     // the pending key, rove-bench:devices:CORNER
+  std::string reason;  // with the failed points or the measured error
+};
+
+RunContext open_run(const std::filesystem::path& profile, const std::filesystem::path& executable);
+
+spice::Measurements project_measurements();
+
+// Hash of every file under the folder by its relative path and content, so that it does not
+// depend on where the folder lies
+std::string hash_folder(const std::filesystem::path& folder);
+
+// Hash of the .spiceinit, every OSDI file it names and the ngspice version string
+std::string simulator_hash(const std::filesystem::path& spiceinit, const std::string& ngspice_version);
+
+std::string device_stamp(const RunContext& run, const Corner& corner);
+
+// Reads a stage file and refuses a missing, garbled or stale one with FatalError
+nlohmann::json read_stage_file(const std::filesystem::path& path, const std::string& stamp);
+
+// Sweeps every corner into build/devices/CORNER.sweeps.json
+std::vector<Missing> stage_devices(const RunContext& run);
+
+// Writes build/reports/missing-STAGE.md; zero only when signoff/pending holds every key
+int report_missing(const RunContext& run, const std::string& stage, const std::vector<Missing>& missing);
+
+}  // namespace rove

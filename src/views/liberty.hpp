@@ -1,0 +1,97 @@
+#pragma once
+#include <filesystem>
+#include <functional>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace rove {
+
+// Units, thresholds and slew derate of a shipped Liberty; our libraries repeat them
+struct HeaderFacts {
+  std::string time_unit, voltage_unit, current_unit, pulling_resistance_unit, leakage_power_unit;
+  double capacitive_load_unit_value = 0;
+  std::string capacitive_load_unit_name;
+  double input_threshold_pct_rise = 0, input_threshold_pct_fall = 0;
+  double output_threshold_pct_rise = 0, output_threshold_pct_fall = 0;
+  double slew_lower_threshold_pct_rise = 0, slew_lower_threshold_pct_fall = 0;
+  double slew_upper_threshold_pct_rise = 0, slew_upper_threshold_pct_fall = 0;
+  double slew_derate_from_library = 0;
+};
+
+// Reads the library-level attributes before the first cell and never a table.
+// A missing, repeated or garbled attribute throws FatalError naming it.
+HeaderFacts read_header_facts(const std::filesystem::path& shipped_liberty);
+HeaderFacts parse_header_facts(const std::string& text, const std::string& source);
+
+// Seconds per time_unit and farads per capacitive_load_unit
+double time_scale(const HeaderFacts& header);
+double capacitance_scale(const HeaderFacts& header);
+double voltage_scale(const HeaderFacts& header);
+
+// A model of one table: seconds out. Delay arcs take (input slew s, load F); constraint
+// arcs take (constrained pin slew s, related pin slew s); min_pulse_width takes (slew s, 0).
+using Surface = std::function<double(double slew_s, double load_f)>;
+
+// An empty Surface writes no table (a clear arc has only the fall tables)
+struct TimingTables {
+  Surface cell_rise, cell_fall, rise_transition, fall_transition;
+  Surface rise_constraint, fall_constraint;
+};
+
+struct TimingArc {
+  std::string related_pin;
+  std::string timing_sense;  // positive_unate negative_unate non_unate, empty for a constraint
+  std::string timing_type = "combinational";
+  std::string when;          // empty: the default arc
+  TimingTables tables;
+};
+
+// Farads and seconds in memory
+struct Pin {
+  std::string name;
+  std::string direction;    // input output
+  std::string function;     // outputs, Liberty syntax
+  std::string three_state;  // outputs that float when this expression is true
+  bool clock = false;
+  double rise_capacitance = 0, fall_capacitance = 0;
+  std::pair<double, double> rise_capacitance_range{0, 0}, fall_capacitance_range{0, 0};
+  double max_capacitance = 0, max_transition = 0;
+  std::vector<TimingArc> arcs;
+};
+
+struct FlipFlop {
+  std::string state = "IQ", inverted_state = "IQN";
+  std::string next_state, clocked_on, clear, preset;
+};
+
+struct Cell {
+  std::string name;
+  double area = 0;          // um^2
+  std::vector<Pin> pins;    // in the kit netlist's port order
+  std::optional<FlipFlop> ff;
+};
+
+struct Library {
+  std::string name;         // rove_sg13g2_CORNER
+  std::string corner;
+  double voltage = 0, temperature = 0, process = 1;
+  HeaderFacts header;
+  std::vector<Cell> cells;
+  std::vector<double> slew_grid, load_grid;  // every delay table, seconds and farads
+  std::vector<double> constraint_grid;       // both axes of every constraint table, seconds
+};
+
+// The arcs of one pin as written: several states of one related pin and timing type
+// gain a default arc without `when` whose every table is the pointwise greatest over
+// the states (the slowest), and whose sense is theirs when they agree, else non_unate.
+std::vector<TimingArc> arcs_with_defaults(const Pin& pin);
+
+// Every delay and transition surface the library's tables are made of, defaults included,
+// so that refine_grid can give them all one grid; labels name each for its messages
+std::vector<Surface> delay_surfaces(const Library& library, std::vector<std::string>* labels = nullptr);
+
+std::string write_liberty(const Library& library);
+
+}  // namespace rove

@@ -1,0 +1,34 @@
+* Small CDL for the cell description tests (pins as in the kit, devices left out)
+
+.SUBCKT sg13g2_inv_1 Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_nand2_1 Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_a21oi_1 Y A1 A2 B1
++ VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_ebufn_2 Z A TE_B VDD VSS
+*.PININFO A:I TE_B:I Z:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_only_cdl Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_swapped_pininfo Y A VDD VSS
+*.PININFO A:O Y:I VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_reordered Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_extra_port Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS

@@ -1,0 +1,23 @@
+* Small SPICE netlist for the cell description tests (ports as in the kit, devices left out)
+
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+
+.subckt sg13g2_a21oi_1 Y A1 A2
++ B1 VDD VSS
+.ends
+
+.subckt sg13g2_ebufn_2 Z A TE_B VDD VSS
+.ends
+
+.subckt sg13g2_only_spice Y A VDD VSS
+.ends
+
+.subckt sg13g2_reordered A Y VDD VSS
+.ends
+
+.subckt sg13g2_extra_port Y A VDD VSS VNW
+.ends

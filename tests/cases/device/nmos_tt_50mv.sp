@@ -1,0 +1,41 @@
+* unit-test fixture: sg13_lv_nmos I-V grid and gate charge at tt, 50 mV steps
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.option gmin=1e-15 reltol=1e-6 abstol=1e-15
+
+vg g 0 0
+vd d 0 0
+x1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
+
+* gate ramp for charge, fast enough that gate leakage stays below 0.1% of the charging current
+vramp r 0 pwl(0 0 10n 1.2)
+vqd rd 0 0
+x2 rd r 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.control
+set num_threads=1
+set file = nmos_tt_50mv.txt
+echo "sg13_lv_nmos W=1u L=0.13u mos_tt 1.2 V 25 C, written by ngspice -b nmos_tt_50mv.sp in this folder with the kit's .spiceinit beside it" > $file
+let axis = vector(25) * 0.05
+echo vgs $&axis >> $file
+echo vds $&axis >> $file
+
+* one Vds sweep per Vgs row
+let row = 0
+while row < 25
+  let vgs = row * 0.05
+  alter vg dc = $&vgs
+  dc vd 0 1.2001 0.05
+  let id = -i(vd)
+  echo id $&id >> $file
+  let row = row + 1
+end
+
+* gate charge on the same Vgs points
+tran 416.666666667p 10n 0 10p
+let qg = integ(-i(vramp))
+linearize qg
+echo qg $&qg >> $file
+quit
+.endc
+.end

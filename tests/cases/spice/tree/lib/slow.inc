@@ -1,0 +1,1 @@
+.param rslow=2k

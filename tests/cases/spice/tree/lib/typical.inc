@@ -1,0 +1,1 @@
+.param rtyp=1k

@@ -1,0 +1,2 @@
+.include nested.inc
+.param flat=1

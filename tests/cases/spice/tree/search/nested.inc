@@ -1,0 +1,1 @@
+.param nested=1

@@ -1,0 +1,203 @@
+#include "core/error.hpp"
+#include "core/io.hpp"
+#include "core/kit.hpp"
+#include "stages/stages.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <unistd.h>
+
+using namespace rove;
+
+namespace {
+
+RunContext small_run() {
+  RunContext run;
+  run.profile.simulator_options = {};
+  run.profile.corners = {{"ss", "ss", 1.08, 125, ""}};
+  run.model_hash = sha256_hex("kit models");
+  run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
+  run.decks_hash = sha256_hex("decks");
+  return run;
+}
+
+fs::path scratch() {
+  fs::path path = fs::temp_directory_path() / ("rove_stamps_" + std::to_string(::getpid()));
+  fs::remove_all(path);
+  fs::create_directories(path);
+  return path;
+}
+
+}  // namespace
+
+// a drop with other models makes every earlier file stale
+TEST(Stamps, DeviceStampFollowsModelsCornerAndOptions) {
+  RunContext run = small_run();
+  const Corner& corner = run.profile.corners[0];
+  std::string kit = device_stamp(run, corner);
+  EXPECT_EQ(kit, device_stamp(run, corner));
+
+  RunContext drop = run;
+  drop.model_hash = sha256_hex("dropped models");
+  EXPECT_NE(kit, device_stamp(drop, corner));
+
+  RunContext options = run;
+  options.profile.simulator_options = {"reltol=1e-4"};
+  EXPECT_NE(kit, device_stamp(options, corner));
+
+  Corner hotter = corner;
+  hotter.temp = 124;
+  EXPECT_NE(kit, device_stamp(run, hotter));
+}
+
+// second review, case 1: an old ss file from other models is refused
+TEST(Stamps, StaleFileIsRefusedAndCurrentOneRead) {
+  RunContext run = small_run();
+  const Corner& corner = run.profile.corners[0];
+  fs::path file = scratch() / "ss.json";
+
+  RunContext old_models = run;
+  old_models.model_hash = sha256_hex("last release models");
+  write_json_atomic(file, json{{"stamp", device_stamp(old_models, corner)}, {"devices", json::object()}});
+  EXPECT_THROW(read_stage_file(file, device_stamp(run, corner)), FatalError);
+
+  write_json_atomic(file, json{{"stamp", device_stamp(run, corner)}, {"devices", json::object()}});
+  EXPECT_NO_THROW(read_stage_file(file, device_stamp(run, corner)));
+}
+
+TEST(Stamps, MissingUnstampedOrGarbledFileIsRefused) {
+  RunContext run = small_run();
+  std::string stamp = device_stamp(run, run.profile.corners[0]);
+  fs::path folder = scratch();
+  EXPECT_THROW(read_stage_file(folder / "absent.json", stamp), FatalError);
+
+  write_json_atomic(folder / "unstamped.json", json{{"devices", json::object()}});
+  EXPECT_THROW(read_stage_file(folder / "unstamped.json", stamp), FatalError);
+
+  write_text_atomic(folder / "garbled.json", "{\"stamp\": ");
+  EXPECT_THROW(read_stage_file(folder / "garbled.json", stamp), FatalError);
+}
+
+// a miss passes the stage only when signoff/pending holds its key
+TEST(Missing, ListedKeyPassesAndUnlistedOneFails) {
+  RunContext run = small_run();
+  run.root = scratch();
+  run.build = run.root / "build";
+  write_text_atomic(run.root / "signoff/pending",
+                    "rove:liberty:sg13g2_inv_1/ss/present   arc missed by 6%\n# a comment line\n");
+
+  EXPECT_EQ(report_missing(run, "arcs", {}), 0);
+  EXPECT_EQ(report_missing(run, "arcs", {{"rove:liberty:sg13g2_inv_1/ss/present", "6%"}}), 0);
+  EXPECT_EQ(report_missing(run, "arcs", {{"rove:liberty:sg13g2_inv_1/tt/present", "6%"}}), 1);
+  EXPECT_EQ(report_missing(run, "arcs",
+                           {{"rove:liberty:sg13g2_inv_1/ss/present", "6%"},
+                            {"rove:liberty:sg13g2_nand2_1/ss/present", "7%"}}),
+            1);
+  EXPECT_TRUE(fs::exists(run.build / "reports/missing-arcs.md"));
+}
+
+TEST(Missing, NoPendingFileListsNothing) {
+  RunContext run = small_run();
+  run.root = scratch();
+  run.build = run.root / "build";
+  EXPECT_EQ(report_missing(run, "devices", {{"rove:liberty:ss/present", "fit missed"}}), 1);
+}
+
+namespace {
+
+fs::path copy_of(const fs::path& file, const fs::path& folder) {
+  fs::create_directories(folder);
+  fs::copy_file(file, folder / file.filename(), fs::copy_options::overwrite_existing);
+  return folder / file.filename();
+}
+
+}  // namespace
+
+// A changed model file, a changed .spiceinit and a changed option each give another stamp
+TEST(Stamps, ChangedModelFileSpiceinitOrOptionChangesTheStamp) {
+  ::setenv("PDK", "ihp-sg13g2", 1);
+  Kit kit = open_kit();
+  fs::path folder = scratch();
+  fs::path models = folder / "models";
+  copy_of(kit.models / "cornerMOSlv.lib", models);
+  copy_of(kit.models / "sg13g2_moslv_parm.lib", models);
+  fs::path spiceinit = copy_of(kit.spiceinit, folder / "init");
+
+  RunContext run = small_run();
+  run.model_hash = hash_folder(models);
+  run.simulator_hash = simulator_hash(spiceinit, "ngspice-45");
+  const Corner& corner = run.profile.corners[0];
+  std::string stamp = device_stamp(run, corner);
+
+  // the same files under another folder give the same stamp
+  fs::path moved = folder / "moved";
+  fs::create_directories(moved / "models");
+  fs::copy(models, moved / "models", fs::copy_options::recursive);
+  RunContext elsewhere = run;
+  elsewhere.model_hash = hash_folder(moved / "models");
+  EXPECT_EQ(stamp, device_stamp(elsewhere, corner));
+
+  write_text_atomic(models / "sg13g2_moslv_parm.lib", read_text(models / "sg13g2_moslv_parm.lib") + "\n* edited\n");
+  RunContext model = run;
+  model.model_hash = hash_folder(models);
+  EXPECT_NE(stamp, device_stamp(model, corner));
+
+  write_text_atomic(spiceinit, read_text(spiceinit) + "\noption klu\n");
+  RunContext init = run;
+  init.simulator_hash = simulator_hash(spiceinit, "ngspice-45");
+  EXPECT_NE(stamp, device_stamp(init, corner));
+
+  RunContext version = run;
+  version.simulator_hash = simulator_hash(copy_of(kit.spiceinit, folder / "init2"), "ngspice-46");
+  EXPECT_NE(stamp, device_stamp(version, corner));
+
+  RunContext option = run;
+  option.profile.simulator_options = {"reltol=1e-4"};
+  EXPECT_NE(stamp, device_stamp(option, corner));
+
+  EXPECT_THROW(hash_folder(folder / "absent"), FatalError);
+}
+
+// second review, case 1: a corner whose sweeps fail keeps no file from an earlier run,
+// while a corner that runs is written with its stamp
+TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
+  const char* executable = std::getenv("ROVE_BENCH");
+  ASSERT_TRUE(executable) << "ROVE_BENCH must name the rove-bench executable (ctest sets it)";
+  ::setenv("PDK", "ihp-sg13g2", 1);
+
+  RunContext run;
+  run.root = scratch();
+  run.build = run.root / "build";
+  run.kit = open_kit();
+  run.profile.corners = {{"tt", "tt", 1.2, 25, ""}, {"ss", "ss", 1.08, 125, ""}};
+
+  // tt's section defines no device, so its decks do not load; ss loads the kit's section
+  run.model_dir = run.root / "models";
+  write_text_atomic(run.model_dir / "cornerMOSlv.lib",
+                    ".LIB mos_tt\n.param nothing=0\n.ENDL mos_tt\n\n"
+                    ".LIB mos_ss\n.lib " + (run.kit.models / "cornerMOSlv.lib").string() + " mos_ss\n.ENDL mos_ss\n");
+  run.model_hash = hash_folder(run.model_dir);
+  run.simulator_hash = simulator_hash(run.kit.spiceinit, "ngspice-45");
+  run.decks_hash = hash_folder(fs::path(ROVE_SOURCE_DIR) / "decks");
+  run.pool.executable = executable;
+  run.pool.run_root = run.build / "run";
+  run.pool.cache_dir = run.build / "cache";
+  run.pool.decks_dir = fs::path(ROVE_SOURCE_DIR) / "decks";
+  run.pool.spiceinit = run.kit.spiceinit;
+  run.pool.model_dir = run.model_dir;
+  run.pool.workers = 2;
+
+  fs::path old_tt = run.build / "devices/tt.sweeps.json";
+  write_json_atomic(old_tt, json{{"stamp", device_stamp(run, run.profile.corners[0])}, {"devices", json::array()}});
+
+  std::vector<Missing> missing = stage_devices(run);
+  ASSERT_EQ(missing.size(), 1u) << missing[0].reason;
+  EXPECT_EQ(missing[0].key, "rove-bench:devices:tt");
+  EXPECT_NE(missing[0].reason.find("tt/devices/"), std::string::npos) << missing[0].reason;
+  EXPECT_FALSE(fs::exists(old_tt));
+
+  json ss = read_stage_file(run.build / "devices/ss.sweeps.json", device_stamp(run, run.profile.corners[1]));
+  EXPECT_EQ(ss["devices"].size(), 4u);
+  EXPECT_EQ(ss["devices"][0]["vgs"].size(), 45u);
+}

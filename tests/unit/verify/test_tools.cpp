@@ -1,0 +1,345 @@
+#include "verify/tools.hpp"
+#include "core/error.hpp"
+#include "core/io.hpp"
+
+#include <gtest/gtest.h>
+#include <cstdlib>
+#include <string>
+#include <vector>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kSource = ROVE_SOURCE_DIR;
+const fs::path kScript = kSource / "sta/read_liberty.tcl";
+const fs::path kDesign = kSource / "tests/cases/map/map_logic.v";
+
+fs::path shipped_liberty(const std::string& name) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return "PDK_ROOT-unset";
+  return fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / (name + ".lib");
+}
+
+const fs::path kTypical = shipped_liberty("sg13g2_stdcell_typ_1p20V_25C");
+
+// a fresh folder per test, because ctest runs the tests in parallel
+fs::path work_folder() {
+  const auto* test = testing::UnitTest::GetInstance()->current_test_info();
+  fs::path folder = fs::temp_directory_path() /
+                    ("rove_tools_" + std::string(test->name()) + "_" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+// A small library of our own, for the cases the kit's library cannot show
+std::string small_liberty(bool with_buffer) {
+  struct Cell {
+    const char* name;
+    std::vector<const char*> inputs;
+    const char* function;
+    const char* sense;
+  };
+  std::vector<Cell> cells = {{"small_inv", {"A"}, "!A", "negative_unate"},
+                             {"small_nand2", {"A", "B"}, "!(A&B)", "negative_unate"},
+                             {"small_nor2", {"A", "B"}, "!(A|B)", "negative_unate"}};
+  if (with_buffer) cells.push_back({"small_buf", {"A"}, "A", "positive_unate"});
+
+  const std::string index = "        index_1 (\"0.01, 0.1, 1.0\");\n"
+                            "        index_2 (\"0.001, 0.02, 0.2\");\n";
+  std::string text = "library (small) {\n"
+                     "  delay_model : table_lookup;\n"
+                     "  time_unit : \"1ns\";\n"
+                     "  voltage_unit : \"1V\";\n"
+                     "  current_unit : \"1uA\";\n"
+                     "  capacitive_load_unit (1, pf);\n"
+                     "  default_max_transition : 1.0;\n"
+                     "  lu_table_template (delay_3x3) {\n"
+                     "    variable_1 : input_net_transition;\n"
+                     "    variable_2 : total_output_net_capacitance;\n" +
+                     index + "  }\n";
+  for (const auto& cell : cells) {
+    text += "  cell (" + std::string(cell.name) + ") {\n    area : " +
+            std::to_string(cell.inputs.size()) + ";\n";
+    for (const char* pin : cell.inputs)
+      text += "    pin (" + std::string(pin) + ") { direction : input; capacitance : 0.001; }\n";
+    text += "    pin (Y) {\n      direction : output;\n      max_capacitance : 0.2;\n"
+            "      function : \"" + std::string(cell.function) + "\";\n";
+    for (const char* pin : cell.inputs) {
+      text += "      timing () {\n        related_pin : \"" + std::string(pin) + "\";\n" +
+              "        timing_sense : " + cell.sense + ";\n";
+      for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        text += "        " + std::string(table) + " (delay_3x3) {\n" + index +
+                "          values (\"0.01, 0.05, 0.5\", \"0.03, 0.07, 0.52\", "
+                "\"0.1, 0.15, 0.6\");\n        }\n";
+      text += "      }\n";
+    }
+    text += "    }\n  }\n";
+  }
+  return text + "}\n";
+}
+
+}  // namespace
+
+TEST(RunTool, ReportsExitStatusAndLog) {
+  fs::path folder = work_folder();
+  auto exit = rove::run_tool({"sh", "-c", "echo out; echo err >&2; exit 3"}, folder / "sh.log",
+                             folder);
+  EXPECT_EQ(exit.code, 3);
+  EXPECT_FALSE(exit.clean());
+  EXPECT_EQ(rove::read_text(folder / "sh.log"), "out\nerr\n");
+}
+
+TEST(RunTool, PassesEnvironmentAndFolder) {
+  fs::path folder = work_folder();
+  auto exit = rove::run_tool({"sh", "-c", "echo $ROVE_PROBE; pwd"}, folder / "sh.log", folder,
+                             {"ROVE_PROBE=seen"});
+  EXPECT_TRUE(exit.clean());
+  EXPECT_EQ(rove::read_text(folder / "sh.log"), "seen\n" + folder.string() + "\n");
+}
+
+TEST(RunTool, ReportsSignal) {
+  fs::path folder = work_folder();
+  auto exit = rove::run_tool({"sh", "-c", "kill -SEGV $$"}, folder / "sh.log", folder);
+  EXPECT_EQ(exit.signal, 11);
+  EXPECT_FALSE(exit.clean());
+}
+
+TEST(RunTool, MissingToolThrows) {
+  fs::path folder = work_folder();
+  EXPECT_THROW(rove::run_tool({"rove-no-such-tool"}, folder / "x.log", folder), rove::FatalError);
+  EXPECT_THROW(rove::run_tool({(folder / "absent").string()}, folder / "x.log", folder),
+               rove::FatalError);
+}
+
+TEST(LibertyCellNames, PlainAndQuotedNames) {
+  auto names = rove::liberty_cell_names(
+      "library (x) {\n cell (a_1) {\n cell_footprint : \"a\";\n }\n cell(\"b_2\") { }\n}\n");
+  ASSERT_EQ(names.size(), 2u);
+  EXPECT_EQ(names[0], "a_1");
+  EXPECT_EQ(names[1], "b_2");
+}
+
+// OpenSTA 3.1.0 reads the shipped typ library and prints nothing but our count line
+TEST(OpenStaRead, ShippedTypicalLibrary) {
+  ASSERT_TRUE(fs::exists(kTypical)) << "PDK_ROOT must hold ihp-sg13g2: " << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_opensta_read({kTypical}, folder, "sta", kScript);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_EQ(result.log, folder / "opensta_read.log");
+  EXPECT_EQ(rove::read_text(result.log), "read_liberty done: 1\n");
+}
+
+TEST(OpenStaRead, EveryShippedLibraryInOneRun) {
+  std::vector<fs::path> libs;
+  for (const char* name :
+       {"sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C",
+        "sg13g2_stdcell_fast_1p32V_m40C", "sg13g2_stdcell_typ_1p50V_25C",
+        "sg13g2_stdcell_slow_1p35V_125C", "sg13g2_stdcell_fast_1p65V_m40C"}) {
+    libs.push_back(shipped_liberty(name));
+    ASSERT_TRUE(fs::exists(libs.back())) << libs.back();
+  }
+  fs::path folder = work_folder();
+  auto result = rove::run_opensta_read(libs, folder, "sta", kScript);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_EQ(rove::read_text(result.log), "read_liberty done: 6\n");
+}
+
+TEST(OpenStaRead, GarbledLibraryFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  std::string text = rove::read_text(kTypical).substr(0, 3000) + "\n  cell (x) { area : ; \n";
+  rove::write_text_atomic(folder / "garbled.lib", text);
+  auto result = rove::run_opensta_read({folder / "garbled.lib"}, folder, "sta", kScript);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("syntax error"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("exit status 1"), std::string::npos) << result.summary;
+}
+
+TEST(OpenStaRead, WarningAloneFails) {
+  fs::path folder = work_folder();
+  std::string text = small_liberty(true);
+  text.replace(text.find("direction : output"), 18, "direction : outward");
+  rove::write_text_atomic(folder / "warned.lib", text);
+  auto result = rove::run_opensta_read({folder / "warned.lib"}, folder, "sta", kScript);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("unknown port direction"), std::string::npos) << result.summary;
+  EXPECT_EQ(result.summary.find("exit status"), std::string::npos) << result.summary;
+}
+
+TEST(OpenStaRead, OwnSmallLibraryPasses) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  auto result = rove::run_opensta_read({folder / "small.lib"}, folder, "sta", kScript);
+  EXPECT_TRUE(result.pass) << result.summary;
+}
+
+TEST(OpenStaRead, MissingLibraryFileFails) {
+  fs::path folder = work_folder();
+  auto result = rove::run_opensta_read({folder / "absent.lib"}, folder, "sta", kScript);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("cannot read file"), std::string::npos) << result.summary;
+}
+
+TEST(OpenStaRead, NoLibraryFails) {
+  fs::path folder = work_folder();
+  EXPECT_FALSE(rove::run_opensta_read({}, folder, "sta", kScript).pass);
+}
+
+TEST(OpenStaRead, MissingToolFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_opensta_read({kTypical}, folder, folder / "no-sta", kScript);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("tool not found"), std::string::npos) << result.summary;
+}
+
+TEST(OpenStaRead, MissingScriptFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_opensta_read({kTypical}, folder, "sta", folder / "absent.tcl");
+  EXPECT_FALSE(result.pass);
+}
+
+TEST(OpenStaRead, ScriptThatStopsEarlyFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "early.tcl", "exit 0\n");
+  auto result = rove::run_opensta_read({kTypical}, folder, "sta", folder / "early.tcl");
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("no line 'read_liberty done: 1'"), std::string::npos)
+      << result.summary;
+}
+
+TEST(OpenStaRead, CountBelowTheFilesGivenFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "short.tcl", "puts \"read_liberty done: 1\"\n");
+  auto result =
+      rove::run_opensta_read({kTypical, kTypical}, folder, "sta", folder / "short.tcl");
+  EXPECT_FALSE(result.pass);
+}
+
+TEST(OpenStaRead, UnusableWorkFolderFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "plain_file", "x\n");
+  auto result = rove::run_opensta_read({kTypical}, folder / "plain_file/sub", "sta", kScript);
+  EXPECT_FALSE(result.pass);
+}
+
+TEST(OpenStaRead, CrashFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "crash.tcl",
+                          "puts \"read_liberty done: 1\"\nexec kill -SEGV [pid]\n");
+  auto result = rove::run_opensta_read({folder / "any.lib"}, folder, "sta", folder / "crash.tcl");
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("killed by signal 11"), std::string::npos) << result.summary;
+}
+
+TEST(YosysMap, DesignOntoShippedTypicalLibrary) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_yosys_map(kTypical, kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("Yosys mapped map_logic onto sg13g2_stdcell_typ_1p20V_25C.lib"),
+            std::string::npos)
+      << result.summary;
+  EXPECT_TRUE(fs::exists(result.log));
+}
+
+TEST(YosysMap, DesignOntoOwnSmallLibrary) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_EQ(result.summary.find("sg13g2"), std::string::npos) << result.summary;
+}
+
+TEST(YosysMap, CellOutsideTheLibraryFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  rove::write_text_atomic(folder / "outside.v",
+                          "(* blackbox *) module foreign_gate (input A, output Y); endmodule\n"
+                          "module outside (input a, b, output y);\n"
+                          "  wire n = ~(a & b);\n"
+                          "  foreign_gate u1 (.A(n), .Y(y));\n"
+                          "endmodule\n");
+  auto result = rove::run_yosys_map(folder / "small.lib", folder / "outside.v", folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("cells not in small.lib: foreign_gate"), std::string::npos)
+      << result.summary;
+}
+
+TEST(YosysMap, FlipFlopWithoutOneInTheLibraryFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  rove::write_text_atomic(folder / "register.v",
+                          "module register (input clk, d, output reg q);\n"
+                          "  always @(posedge clk) q <= ~d;\n"
+                          "endmodule\n");
+  auto result = rove::run_yosys_map(folder / "small.lib", folder / "register.v", folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("$_DFF_P_"), std::string::npos) << result.summary;
+}
+
+TEST(YosysMap, EmptyNetlistFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  rove::write_text_atomic(folder / "wires.v", "module wires (input a, output y);\n"
+                                              "  assign y = a;\n"
+                                              "endmodule\n");
+  auto result = rove::run_yosys_map(folder / "small.lib", folder / "wires.v", folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("holds no cell"), std::string::npos) << result.summary;
+}
+
+// abc crashes in its mapper on a library with no buffer, and yosys stops with an error
+TEST(YosysMap, LibraryWithoutBufferFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(false));
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("ERROR: ABC failed"), std::string::npos) << result.summary;
+}
+
+TEST(YosysMap, GarbledLibraryFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  std::string text = rove::read_text(kTypical).substr(0, 3000) + "\n  cell (x) { area : ; \n";
+  rove::write_text_atomic(folder / "garbled.lib", text);
+  auto result = rove::run_yosys_map(folder / "garbled.lib", kDesign, folder);
+  EXPECT_FALSE(result.pass) << result.summary;
+}
+
+TEST(YosysMap, MissingLibraryFails) {
+  fs::path folder = work_folder();
+  auto result = rove::run_yosys_map(folder / "absent.lib", kDesign, folder);
+  EXPECT_FALSE(result.pass);
+}
+
+TEST(YosysMap, MissingDesignFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_yosys_map(kTypical, folder / "absent.v", folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("exit status 1"), std::string::npos) << result.summary;
+}
+
+TEST(YosysMap, UnusableWorkFolderFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "plain_file", "x\n");
+  auto result = rove::run_yosys_map(kTypical, kDesign, folder / "plain_file/sub");
+  EXPECT_FALSE(result.pass);
+}
+
+TEST(YosysMap, MissingToolFails) {
+  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
+  fs::path folder = work_folder();
+  auto result = rove::run_yosys_map(kTypical, kDesign, folder, folder / "no-yosys");
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("tool not found"), std::string::npos) << result.summary;
+}

@@ -1,0 +1,352 @@
+#include "sample_library.hpp"
+#include "views/library_builder.hpp"
+#include "views/liberty_reader.hpp"
+#include "views/table.hpp"
+#include "core/error.hpp"
+#include "core/io.hpp"
+
+#include <gtest/gtest.h>
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using sample::fF;
+using sample::ps;
+
+namespace {
+
+constexpr double kSlewMin = 18.6 * ps, kSlewMax = 2507.4 * ps, kLoadMin = 1 * fF, kLoadMax = 300 * fF;
+
+fs::path shipped_typical() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return "PDK_ROOT-unset";
+  return fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+}
+
+rove::PinCap cap(double rise_fF, double fall_fF) {
+  rove::PinCap c;
+  c.rise = rise_fF * fF;
+  c.fall = fall_fF * fF;
+  c.rise_range = {0.9 * c.rise, c.rise};
+  c.fall_range = {0.8 * c.fall, c.fall};
+  return c;
+}
+
+rove::ArcTiming arc(const std::string& related, const std::string& output, std::map<std::string, int> side,
+                    double rise_ps, double fall_ps, double rise_ohm, double fall_ohm,
+                    const std::string& sense = "negative_unate") {
+  rove::ArcTiming a;
+  a.related = related;
+  a.output = output;
+  a.sense = sense;
+  a.side_state = std::move(side);
+  a.delay_rise = sample::gate(rise_ps * ps, rise_ohm);
+  a.delay_fall = sample::gate(fall_ps * ps, fall_ohm);
+  a.transition_rise = sample::transition(3 * ps, rise_ohm);
+  a.transition_fall = sample::transition(2 * ps, fall_ohm);
+  return a;
+}
+
+rove::CellTiming timing(const std::string& name) {
+  rove::CellTiming t;
+  t.name = name;
+  t.slew_min = kSlewMin;
+  t.slew_max = kSlewMax;
+  t.load_min = kLoadMin;
+  t.load_max = kLoadMax;
+  return t;
+}
+
+rove::CellView inverter_view() {
+  return {"sg13g2_inv_1", 5.4432, {{"A", "input"}, {"Y", "output"}}, {{"Y", "!A"}}, {}, {}};
+}
+
+rove::CellTiming inverter_timing() {
+  rove::CellTiming t = timing("sg13g2_inv_1");
+  t.pins["A"] = cap(2.1, 2.3);
+  t.arcs.push_back(arc("A", "Y", {}, 9, 7, 5.5e3, 4.1e3));
+  return t;
+}
+
+rove::CellView aoi_view() {
+  return {"sg13g2_a21oi_1",
+          7.2576,
+          {{"A1", "input"}, {"A2", "input"}, {"B1", "input"}, {"Y", "output"}},
+          {{"Y", "!((A1*A2)+B1)"}},
+          {},
+          {}};
+}
+
+// B1 has three side states with unequal delays, A1 one
+rove::CellTiming aoi_timing() {
+  rove::CellTiming t = timing("sg13g2_a21oi_1");
+  t.pins["A1"] = cap(2.9, 3.1);
+  t.pins["A2"] = cap(3.0, 2.8);
+  t.pins["B1"] = cap(2.7, 2.6);
+  t.arcs.push_back(arc("A1", "Y", {{"A2", 1}, {"B1", 0}}, 14, 11, 8.9e3, 5.3e3));
+  t.arcs.push_back(arc("A2", "Y", {{"A1", 1}, {"B1", 0}}, 15, 12, 8.9e3, 5.6e3));
+  t.arcs.push_back(arc("B1", "Y", {{"A1", 0}, {"A2", 0}}, 11, 8, 7.9e3, 4.0e3));
+  t.arcs.push_back(arc("B1", "Y", {{"A1", 0}, {"A2", 1}}, 22, 10, 8.1e3, 4.2e3));
+  t.arcs.push_back(arc("B1", "Y", {{"A1", 1}, {"A2", 0}}, 12, 9, 8.1e3, 4.2e3));
+  return t;
+}
+
+rove::CellView ebufn_view() {
+  return {"sg13g2_ebufn_2", 14.5152, {{"Z", "output"}, {"A", "input"}, {"TE_B", "input"}},
+          {{"Z", "A"}}, {{"Z", "TE_B"}}, {}};
+}
+
+rove::CellTiming ebufn_timing() {
+  rove::CellTiming t = timing("sg13g2_ebufn_2");
+  t.pins["A"] = cap(2.6, 2.5);
+  t.pins["TE_B"] = cap(6.5, 6.2);
+  t.pins["Z"] = cap(4.5, 7.4);
+  t.arcs.push_back(arc("A", "Z", {{"TE_B", 0}}, 30, 28, 2.8e3, 2.1e3, "positive_unate"));
+  rove::ArcTiming enable = arc("TE_B", "Z", {{"A", 1}}, 25, 27, 2.9e3, 2.2e3);
+  enable.kind = "three_state_enable";
+  rove::ArcTiming disable = arc("TE_B", "Z", {{"A", 1}}, 35, 33, 2.9e3, 2.2e3, "positive_unate");
+  disable.kind = "three_state_disable";
+  t.arcs.push_back(enable);
+  t.arcs.push_back(disable);
+  return t;
+}
+
+rove::Library build(const std::vector<rove::CellView>& views, const std::vector<rove::CellTiming>& timings) {
+  return rove::build_library("tt", 1.2, 25, sample::header(), views, timings);
+}
+
+rove::Library reference() {
+  return build({inverter_view(), aoi_view(), ebufn_view()}, {inverter_timing(), aoi_timing(), ebufn_timing()});
+}
+
+const rove::WrittenArc& find_arc(const rove::WrittenPin& pin, const std::string& related, const std::string& when,
+                                 const std::string& type = "combinational") {
+  for (const rove::WrittenArc& a : pin.arcs)
+    if (a.related_pin == related && a.when == when && a.timing_type == type) return a;
+  throw rove::FatalError("no arc " + related + " when " + when);
+}
+
+template <typename Call>
+void expect_fatal(Call call, const std::string& words) {
+  try {
+    call();
+    ADD_FAILURE() << "accepted input that should fail with: " << words;
+  } catch (const rove::FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find(words), std::string::npos) << e.what();
+  }
+}
+
+}  // namespace
+
+TEST(WhenOf, SideStateInPinOrderOfTheMap) {
+  rove::ArcTiming a = arc("B1", "Y", {{"A2", 0}, {"A1", 1}}, 1, 1, 1e3, 1e3);
+  EXPECT_EQ(rove::when_of(a), "A1&!A2");
+  a.when = "A1*!A2";
+  EXPECT_EQ(rove::when_of(a), "A1*!A2");
+  a.when.clear();
+  a.side_state["A2"] = 2;
+  expect_fatal([&] { rove::when_of(a); }, "held at 2");
+}
+
+TEST(BuildLibrary, NameCornerAndPins) {
+  rove::Library library = reference();
+  EXPECT_EQ(library.name, "rove_sg13g2_tt");
+  EXPECT_EQ(library.corner, "tt");
+  EXPECT_DOUBLE_EQ(library.voltage, 1.2);
+  EXPECT_DOUBLE_EQ(library.temperature, 25);
+  ASSERT_EQ(library.cells.size(), 3u);
+
+  const rove::Cell& aoi = library.cells[1];
+  ASSERT_EQ(aoi.pins.size(), 4u);
+  EXPECT_EQ(aoi.pins[0].name, "A1");
+  EXPECT_EQ(aoi.pins[3].name, "Y");
+  EXPECT_DOUBLE_EQ(aoi.pins[0].rise_capacitance, 2.9 * fF);
+  EXPECT_DOUBLE_EQ(aoi.pins[0].fall_capacitance_range.first, 0.8 * 3.1 * fF);
+  EXPECT_DOUBLE_EQ(aoi.pins[0].max_transition, kSlewMax);
+  EXPECT_DOUBLE_EQ(aoi.pins[3].max_capacitance, kLoadMax);
+  EXPECT_EQ(aoi.pins[3].function, "!((A1*A2)+B1)");
+  EXPECT_DOUBLE_EQ(aoi.pins[3].rise_capacitance, 0.0);
+
+  const rove::Pin& z = library.cells[2].pins[0];
+  EXPECT_EQ(z.three_state, "TE_B");
+  EXPECT_DOUBLE_EQ(z.fall_capacitance, 7.4 * fF);
+}
+
+TEST(BuildLibrary, WrittenCapacitanceIsTheGreaterOfRiseAndFallInEitherOrder) {
+  rove::WrittenLibrary written =
+      rove::parse_written_liberty(rove::write_liberty(reference()), "built.lib");
+  const rove::WrittenCell& aoi = written.cell("sg13g2_a21oi_1");
+  EXPECT_NEAR(aoi.pin("A1").capacitance, 3.1 * fF, 1e-6 * fF);  // fall greater
+  EXPECT_NEAR(aoi.pin("A2").capacitance, 3.0 * fF, 1e-6 * fF);  // rise greater
+  EXPECT_NEAR(written.cell("sg13g2_ebufn_2").pin("Z").capacitance, 7.4 * fF, 1e-6 * fF);
+  EXPECT_NEAR(aoi.pin("Y").max_capacitance, kLoadMax, 1e-6 * kLoadMax);
+  EXPECT_NEAR(aoi.pin("B1").max_transition, kSlewMax, 1e-6 * kSlewMax);
+}
+
+TEST(BuildLibrary, SeveralSideStatesGetWhenAndTheSlowestDefault) {
+  rove::Library library = reference();
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+  const rove::WrittenPin& y = written.cell("sg13g2_a21oi_1").pin("Y");
+
+  // A1 has one state, so only a default; B1 has three and a default
+  EXPECT_EQ(std::count_if(y.arcs.begin(), y.arcs.end(), [](const auto& a) { return a.related_pin == "A1"; }), 1);
+  EXPECT_TRUE(find_arc(y, "A1", "").tables.count("cell_rise"));
+  EXPECT_EQ(std::count_if(y.arcs.begin(), y.arcs.end(), [](const auto& a) { return a.related_pin == "B1"; }), 4);
+  const rove::LibertyTable& slow = find_arc(y, "B1", "!A1&A2").tables.at("cell_rise");
+  const rove::LibertyTable& fast = find_arc(y, "B1", "!A1&!A2").tables.at("cell_rise");
+  const rove::LibertyTable& middle = find_arc(y, "B1", "A1&!A2").tables.at("cell_rise");
+  const rove::LibertyTable& fallback = find_arc(y, "B1", "").tables.at("cell_rise");
+  for (size_t i = 0; i < fallback.index_1.size(); ++i)
+    for (size_t j = 0; j < fallback.index_2.size(); ++j)
+      EXPECT_DOUBLE_EQ(fallback.values[i][j],
+                       std::max({slow.values[i][j], fast.values[i][j], middle.values[i][j]}));
+  EXPECT_GT(slow.values[0][0], fast.values[0][0]);
+}
+
+TEST(BuildLibrary, ThreeStateArcsKeepTheirKind) {
+  rove::WrittenLibrary written =
+      rove::parse_written_liberty(rove::write_liberty(reference()), "built.lib");
+  const rove::WrittenPin& z = written.cell("sg13g2_ebufn_2").pin("Z");
+  EXPECT_EQ(z.three_state, "TE_B");
+  EXPECT_EQ(find_arc(z, "TE_B", "", "three_state_enable").timing_sense, "negative_unate");
+  EXPECT_EQ(find_arc(z, "TE_B", "", "three_state_disable").timing_sense, "positive_unate");
+  EXPECT_EQ(find_arc(z, "A", "").timing_sense, "positive_unate");
+}
+
+TEST(BuildLibrary, GridSpansTheRangeAndEveryTablePassesTheInterpolationCheck) {
+  rove::Library library = reference();
+  EXPECT_DOUBLE_EQ(library.slew_grid.front(), kSlewMin);
+  EXPECT_DOUBLE_EQ(library.slew_grid.back(), kSlewMax);
+  EXPECT_DOUBLE_EQ(library.load_grid.front(), kLoadMin);
+  EXPECT_DOUBLE_EQ(library.load_grid.back(), kLoadMax);
+  EXPECT_GE(library.slew_grid.size(), 7u);
+  EXPECT_GE(library.load_grid.size(), 7u);
+
+  std::vector<std::string> labels;
+  std::vector<rove::Surface> surfaces = rove::delay_surfaces(library, &labels);
+  ASSERT_FALSE(surfaces.empty());
+  for (size_t k = 0; k < surfaces.size(); ++k) {
+    rove::LibertyTable table = rove::tabulate(surfaces[k], library.slew_grid, library.load_grid);
+    rove::InterpolationCheck check = rove::check_interpolation(table, surfaces[k]);
+    EXPECT_TRUE(check.pass) << labels[k] << " worst ratio " << check.worst_ratio;
+  }
+}
+
+TEST(BuildLibrary, PlaneModelsKeepTheSevenStartPoints) {
+  rove::CellTiming t = inverter_timing();
+  rove::Surface plane = [](double s, double l) { return 5 * ps + 0.3 * s + 4e3 * l; };
+  t.arcs[0].delay_rise = t.arcs[0].delay_fall = t.arcs[0].transition_rise = t.arcs[0].transition_fall = plane;
+  rove::Library library = build({inverter_view()}, {t});
+  ASSERT_EQ(library.slew_grid.size(), 7u);
+  ASSERT_EQ(library.load_grid.size(), 7u);
+  EXPECT_NEAR(library.slew_grid[1] / library.slew_grid[0], library.slew_grid[6] / library.slew_grid[5], 1e-9);
+  EXPECT_NEAR(library.load_grid[1] / library.load_grid[0], library.load_grid[6] / library.load_grid[5], 1e-9);
+}
+
+TEST(BuildLibrary, CurvedModelsRefineTheGrid) {
+  rove::CellTiming t = inverter_timing();
+  t.arcs[0].delay_rise = [](double s, double l) { return 5 * ps + 40 * ps * std::sqrt(s / (10 * ps)) * (1 + l / fF); };
+  rove::Library library = build({inverter_view()}, {t});
+  EXPECT_GT(library.slew_grid.size() + library.load_grid.size(), 14u);
+}
+
+TEST(BuildLibrary, MissingPinCapacitanceFails) {
+  rove::CellTiming t = aoi_timing();
+  t.pins.erase("A2");
+  expect_fatal([&] { build({aoi_view()}, {t}); }, "pin A2 has no measured capacitance");
+  rove::CellTiming z = ebufn_timing();
+  z.pins.erase("Z");
+  expect_fatal([&] { build({ebufn_view()}, {z}); }, "pin Z has no measured capacitance");
+}
+
+TEST(BuildLibrary, MissingOrExtraTimingFails) {
+  expect_fatal([&] { build({inverter_view(), aoi_view()}, {inverter_timing()}); }, "timing for 1 cells");
+  expect_fatal([&] { build({inverter_view()}, {aoi_timing()}); }, "sg13g2_inv_1 has no timing");
+  expect_fatal([&] { build({inverter_view(), inverter_view()}, {inverter_timing(), inverter_timing()}); },
+               "given twice");
+  expect_fatal([&] { build({}, {}); }, "no cells");
+}
+
+TEST(BuildLibrary, RangesMustAgreeJustPastTheLimitInEitherOrder) {
+  rove::CellTiming close = aoi_timing();
+  close.load_max *= 1 + 5e-7;
+  EXPECT_NO_THROW(build({inverter_view(), aoi_view()}, {inverter_timing(), close}));
+  rove::CellTiming apart = aoi_timing();
+  apart.load_max *= 1 + 2e-6;
+  expect_fatal([&] { build({inverter_view(), aoi_view()}, {inverter_timing(), apart}); }, "another slew or load");
+  expect_fatal([&] { build({aoi_view(), inverter_view()}, {apart, inverter_timing()}); }, "another slew or load");
+  rove::CellTiming reversed = inverter_timing();
+  std::swap(reversed.slew_min, reversed.slew_max);
+  expect_fatal([&] { build({inverter_view()}, {reversed}); }, "slew range");
+}
+
+TEST(BuildLibrary, BrokenArcsFail) {
+  rove::CellTiming twice = aoi_timing();
+  twice.arcs.push_back(twice.arcs[2]);
+  expect_fatal([&] { build({aoi_view()}, {twice}); }, "given twice");
+
+  rove::CellTiming unnamed = aoi_timing();
+  unnamed.arcs[2].side_state.clear();
+  expect_fatal([&] { build({aoi_view()}, {unnamed}); }, "names none");
+
+  rove::CellTiming no_model = inverter_timing();
+  no_model.arcs[0].transition_fall = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_model}); }, "lacks a delay or transition model");
+
+  rove::CellTiming stray = inverter_timing();
+  stray.arcs[0].output = "X";
+  expect_fatal([&] { build({inverter_view()}, {stray}); }, "ends at no output");
+
+  rove::CellTiming not_finite = inverter_timing();
+  not_finite.arcs[0].delay_fall = [](double s, double) { return s > 1e-9 ? NAN : 1e-11; };
+  expect_fatal([&] { build({inverter_view()}, {not_finite}); }, "not finite");
+}
+
+TEST(BuildLibrary, HeaderRepeatsTheShippedTypicalHeader) {
+  ASSERT_TRUE(fs::exists(shipped_typical())) << "PDK_ROOT must hold ihp-sg13g2: " << shipped_typical();
+  rove::HeaderFacts shipped = rove::read_header_facts(shipped_typical());
+  rove::Library library = rove::build_library("tt", 1.2, 25, shipped, {inverter_view()}, {inverter_timing()});
+  rove::HeaderFacts ours = rove::parse_header_facts(rove::write_liberty(library), "built.lib");
+  EXPECT_EQ(ours.time_unit, shipped.time_unit);
+  EXPECT_EQ(ours.capacitive_load_unit_value, shipped.capacitive_load_unit_value);
+  EXPECT_EQ(ours.capacitive_load_unit_name, shipped.capacitive_load_unit_name);
+  EXPECT_EQ(ours.input_threshold_pct_rise, shipped.input_threshold_pct_rise);
+  EXPECT_EQ(ours.output_threshold_pct_fall, shipped.output_threshold_pct_fall);
+  EXPECT_EQ(ours.slew_lower_threshold_pct_rise, shipped.slew_lower_threshold_pct_rise);
+  EXPECT_EQ(ours.slew_upper_threshold_pct_fall, shipped.slew_upper_threshold_pct_fall);
+  EXPECT_EQ(ours.slew_derate_from_library, shipped.slew_derate_from_library);
+}
+
+TEST(WriteVerilogCell, SpecifyDelayIsTheTableAtTheMiddleGridPoint) {
+  rove::Library library = reference();
+  std::string text = rove::write_verilog_cell(library, "sg13g2_a21oi_1");
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+  const rove::WrittenArc& a1 = find_arc(written.cell("sg13g2_a21oi_1").pin("Y"), "A1", "");
+  const rove::LibertyTable& rise = a1.tables.at("cell_rise");
+  const rove::LibertyTable& fall = a1.tables.at("cell_fall");
+  size_t i = (rise.index_1.size() - 1) / 2, j = (rise.index_2.size() - 1) / 2;
+  char expected[96];
+  std::snprintf(expected, sizeof expected, "(A1 => Y) = (%.6g, %.6g);", rise.values[i][j] * 1e9,
+                fall.values[i][j] * 1e9);
+  EXPECT_NE(text.find(expected), std::string::npos) << expected << "\n" << text;
+  expect_fatal([&] { rove::write_verilog_cell(library, "sg13g2_nokit_1"); }, "no cell sg13g2_nokit_1");
+}
+
+TEST(WriteVerilogCell, IcarusAcceptsEveryCellWithSpecify) {
+  ASSERT_EQ(std::system("command -v iverilog > /dev/null"), 0) << "Icarus Verilog (iverilog) is not on PATH";
+  rove::Library library = reference();
+  fs::path folder = fs::temp_directory_path() / ("rove-builder-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  std::string modules;
+  for (const rove::Cell& cell : library.cells) modules += rove::write_verilog_cell(library, cell.name);
+  rove::write_text_atomic(folder / "cells.v", modules);
+  std::string command = "cd '" + folder.string() + "' && iverilog -gspecify -o cells.vvp cells.v > iverilog.log 2>&1";
+  int status = std::system(command.c_str());
+  std::string log = rove::read_text(folder / "iverilog.log");
+  EXPECT_EQ(status, 0) << log;
+  EXPECT_TRUE(log.empty()) << log;
+  fs::remove_all(folder);
+}

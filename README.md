@@ -1,0 +1,54 @@
+# rove-bench
+
+rove-bench characterises the lv MOS devices and the standard cells of the IHP SG13G2 kit with ngspice, fits a compact device model and a delay and slew model per timing arc, and writes Liberty and Verilog views from those models. It is a regression bench: when the model cards, the `.spiceinit` options or the corner files change, a run on the new drop shows what the change did to the devices and to the delays.
+
+Every number in the written views comes from our own ngspice runs through libngspice. No table is taken from the kit's shipped Liberty.
+
+This release builds the simulation core and the first half of the `devices` stage: I-V and C-V sweeps of `sg13_lv_nmos` and `sg13_lv_pmos` at the five MOS corners. Everything not built yet is listed in `signoff/pending`.
+
+## Commands
+
+Both commands work on a fresh Debian machine that has the kit under `$PDK_ROOT` and the EDA tools on `PATH`. They install the Debian packages they need (with `sudo` when not run as root).
+
+| command | what it does |
+| --- | --- |
+| `scripts/characterise` | sets up, builds, and runs every stage built so far on `profiles/sg13g2.toml` |
+| `scripts/test` | sets up, builds, and runs the GoogleTest unit tests |
+
+`scripts/test` fails when a test fails, except the cases listed in `tests/known_misses`, which run and are printed but do not gate. `.ci/run` is what CI runs on a clean clone: the unit tests, `rove-bench run profiles/ci.toml`, and then `signoff run signoff/rove.toml`, after which it prints `signoff/pending`.
+
+## Tools it needs
+
+| tool | use |
+| --- | --- |
+| ngspice 45 with libngspice | every simulation, through the shared-library API; the command line serves as a second simulation in the tests |
+| the ihp-sg13g2 kit | models (`cornerMOSlv.lib`, PSP through OSDI), the `.spiceinit`, cell netlists, CDL, LEF and the shipped Liberty header |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | read the written views (used by the unit tests of the view writers so far) |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/rove.toml` judges the written libraries against fresh ngspice runs and the kit's tables, and runs our device bench (`rove-bench devices --bench`) under the models and netlist it supplies for each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which lists every part not built or not met yet, and no release is cut while it holds a row.
+
+## Stages
+
+| stage | writes |
+| --- | --- |
+| `devices` | `build/devices/CORNER.sweeps.json`: I-V (Vgs and Vds from 0 to Vdd in 25 mV steps) and gate charge against Vgs, for each device at the reference size (W = 1 um) and at the sizes of `sg13g2_inv_1`, with the sweep cost |
+
+`rove-bench run PROFILE` runs the stages in order, and `rove-bench devices PROFILE` runs one. Each stage file carries a stamp over the corner, the simulator options, the model files as given, the `.spiceinit`, every OSDI file it loads, the ngspice version, the deck templates and the measurement version. A stage deletes its old outputs for the corners it runs before it simulates, and a reader refuses a file whose stamp does not match, so a file left from an earlier run is never taken as current.
+
+Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
+
+## Layout
+
+| path | content |
+| --- | --- |
+| `src/` | C++17 sources, one folder per module (`core`, `fit`, `spice`, `device`, `cells`, `views`, `verify`, `stages`) |
+| `decks/` | SPICE deck templates |
+| `cells/sg13g2.toml` | cell descriptions, confirmed against the kit's CDL and netlist |
+| `profiles/` | run profiles (`sg13g2.toml` has every corner, `ci.toml` the CI sample) |
+| `sta/` | OpenSTA Tcl |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, our own test inputs (`cases/`) and `known_misses` |
+| `doc/` | method notes and the design review table |
+
+The `cells`, `views` and `verify` modules (cell descriptions, pin capacitance, Liberty and Verilog writers, OpenSTA and Yosys reading checks) are built and unit-tested, but no stage calls them yet.
