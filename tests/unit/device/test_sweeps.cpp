@@ -109,6 +109,23 @@ std::string with_control(std::string deck, const std::string& control) {
   return deck.substr(0, end) + ".control\n" + control + ".endc\n.end\n";
 }
 
+// The stage's tt jobs and measurements on the kit
+struct TypicalSweeps : ::testing::Test {
+  Kit k = kit();
+  spice::Measurements m = [] {
+    spice::Measurements registry;
+    add_sweep_measurements(registry);
+    return registry;
+  }();
+  std::vector<spice::Job> jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+
+  // The job run through libngspice as the stage runs it
+  nlohmann::json stage_values(const spice::Job& job, const fs::path& folder) {
+    spice::Simulator simulator(folder, k.spiceinit, {});
+    return m.at(job.measure).measure(job, simulator.run(job, spice::render_deck(decks_dir(), job)));
+  }
+};
+
 }  // namespace
 
 TEST(SweepAxis, LastStepIsClippedToTheSupply) {
@@ -161,9 +178,7 @@ TEST(SweepSizes, RefusesAMissingCellAnOtherLengthOrAGarbledSize) {
   EXPECT_THROW(sweep_sizes(std::regex_replace(good, std::regex("sg13_lv_pmos"), "sg13_hv_pmos")), FatalError);
 }
 
-TEST(SweepPlan, EverySizeGetsAnIvAndACvJobOnOneDeckPerKind) {
-  Kit k = kit();
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, EverySizeGetsAnIvAndACvJobOnOneDeckPerKind) {
   ASSERT_EQ(jobs.size(), 4u);
   EXPECT_EQ(jobs[0].id, "tt/devices/iv/reference");
   EXPECT_EQ(jobs[3].id, "tt/devices/cv/inv_1");
@@ -178,11 +193,7 @@ TEST(SweepPlan, EverySizeGetsAnIvAndACvJobOnOneDeckPerKind) {
   EXPECT_EQ(deck.find("{corner}"), std::string::npos);
 }
 
-TEST(SweepMeasure, IdealIvReadsBackAndKeepsMagnitudes) {
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  Kit k = kit();
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, IdealIvReadsBackAndKeepsMagnitudes) {
   auto values = m.at("device_iv").measure(jobs[0], ideal_iv(jobs[0]));
   // id[i_vgs][i_vds] at Vgs = 1.2 V, Vds = 0.5 V
   EXPECT_NEAR(values[kNmos][48][20].get<double>(), 1e-4 * 1.2 * 0.5, 1e-15);
@@ -190,11 +201,7 @@ TEST(SweepMeasure, IdealIvReadsBackAndKeepsMagnitudes) {
   EXPECT_NEAR(values[kNmos][20][48].get<double>(), 1e-4 * 0.5 * 1.2, 1e-15);
 }
 
-TEST(SweepMeasure, IvBiasWidthOrSignThatDiffersFails) {
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  Kit k = kit();
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, IvBiasWidthOrSignThatDiffersFails) {
 
   auto shifted = ideal_iv(jobs[0]);
   shifted.vectors["v(dn)"][100] += 1e-6;
@@ -218,11 +225,7 @@ TEST(SweepMeasure, IvBiasWidthOrSignThatDiffersFails) {
 }
 
 // Hand calculation: a constant current C Vdd / T on a linear ramp leaves C V on the gate
-TEST(SweepMeasure, GateChargeOfIdealCapacitorsIsCTimesV) {
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  Kit k = kit();
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, GateChargeOfIdealCapacitorsIsCTimesV) {
   auto values = m.at("device_cv").measure(jobs[1], ideal_cv(jobs[1], 2e-15, 1.5e-15, 997));
   EXPECT_NEAR(values[kNmos][30].get<double>(), 2e-15 * 0.75, 1e-21);
   EXPECT_NEAR(values[kPmos][30].get<double>(), 1.5e-15 * 0.75, 1e-21);
@@ -230,11 +233,7 @@ TEST(SweepMeasure, GateChargeOfIdealCapacitorsIsCTimesV) {
   EXPECT_DOUBLE_EQ(values[kNmos][0].get<double>(), 0.0);
 }
 
-TEST(SweepMeasure, NegativeCapacitanceOrShortRampFails) {
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  Kit k = kit();
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, NegativeCapacitanceOrShortRampFails) {
 
   auto falling = ideal_cv(jobs[1], 2e-15, 1.5e-15, 997);
   for (size_t i = 500; i < 600; ++i) falling.vectors["i(vgn)"][i] = 4e-6;
@@ -250,19 +249,11 @@ TEST(SweepMeasure, NegativeCapacitanceOrShortRampFails) {
 }
 
 // Second simulation of the driver: the stage's I-V point against the ngspice command line
-TEST(SweepAgainstCommandLine, IvPointAgrees) {
-  Kit k = kit();
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, IvPointAgrees) {
   std::string deck = spice::render_deck(decks_dir(), jobs[0]);
   fs::path folder = scratch("iv");
 
-  nlohmann::json values;
-  {
-    spice::Simulator simulator(folder / "driver", k.spiceinit, {});
-    values = m.at("device_iv").measure(jobs[0], simulator.run(jobs[0], deck));
-  }
+  nlohmann::json values = stage_values(jobs[0], folder / "driver");
 
   // Vgs = 0.75 V (index 30), Vds = 0.5 V (index 20)
   size_t point = 20 * 49 + 30;
@@ -284,19 +275,11 @@ TEST(SweepAgainstCommandLine, IvPointAgrees) {
   fs::remove_all(folder);
 }
 
-TEST(SweepAgainstCommandLine, CvPointAgrees) {
-  Kit k = kit();
-  spice::Measurements m;
-  add_sweep_measurements(m);
-  auto jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), kit_decks(k, "tt"));
+TEST_F(TypicalSweeps, CvPointAgrees) {
   std::string deck = spice::render_deck(decks_dir(), jobs[1]);
   fs::path folder = scratch("cv");
 
-  nlohmann::json values;
-  {
-    spice::Simulator simulator(folder / "driver", k.spiceinit, {});
-    values = m.at("device_cv").measure(jobs[1], simulator.run(jobs[1], deck));
-  }
+  nlohmann::json values = stage_values(jobs[1], folder / "driver");
 
   std::string output = ngspice_batch(folder / "batch",
                                      with_control(deck, jobs[1].analysis + "\nlet qn = -integ(i(vgn))\n"
