@@ -228,8 +228,10 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        ngspice version and the simulator options, and hash model files before the include
        rewrite.
      - Unit tests ``CacheKeyTest.SpiceinitAndOsdiChangeKey``,
-       ``CacheKeyTest.PointAndVersionsChangeKey`` and
-       ``Stamps.DeviceStampFollowsModelsCornerAndOptions``.
+       ``CacheKeyTest.PointAndVersionsChangeKey``,
+       ``Stamps.DeviceStampFollowsModelsCornerAndOptions``,
+       ``Stamps.ChangedModelFileSpiceinitOrOptionChangesTheStamp`` and
+       ``TypicalSweeps.ProfileOptionsReachTheDeck``.
    * - DR-23
      - The midpoint refinement of DR-17 needs a 10 by 11 index and about 200 bisections a
        table at 11 s each. The plan's review put that at about 3.5 core-hours a corner against
@@ -250,9 +252,22 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - Pending rows ``rove-bench:arcs``, ``rove-bench:cell:sg13g2_buf_8``,
        ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
 
+Cases of the second review
+--------------------------
+
+The four cases that a second reading of the plan raised are DR-16 to DR-19 above. Stale stage
+files (DR-16) are refused for the sweep files that exist now, and the rule carries to each later
+stage. Constraint midpoints (DR-17) and the drift sampling points (DR-18) wait for their parts
+and are pending. Corners without a shipped Liberty (DR-19) run through the sweeps in CI today.
+
 Still open
 ----------
 
 Most findings are still covered only by a pending row, because their parts are not built yet.
 This table is updated as each part is built, when its pending row gives way to the test or run
-that covers the finding. The CI time on two cores will be recorded here once the faults exist.
+that covers the finding.
+
+CI was timed once on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean
+clone and an empty HOME (2026-12-22). The whole run took 184 s, including the package setup,
+the build, the unit tests, the sweeps at five corners and ``signoff run``. That figure will grow
+by far once arcs and the faults exist, and it is taken again then (``rove-bench:ci-timing``).

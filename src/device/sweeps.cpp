@@ -43,7 +43,9 @@ const std::vector<double>& vector_of(const spice::Job& job, const spice::Result&
 void check_widths(const spice::Job& job, const spice::Result& result) {
   for (const auto& [probe, key] : {std::pair{"v(wnprobe)", "wn"}, std::pair{"v(wpprobe)", "wp"}}) {
     double planned = job.context.at(key).get<double>() * 1e6;
-    for (double value : vector_of(job, result, probe, 0))
+    const auto& values = vector_of(job, result, probe, 0);
+    if (values.empty()) fail(job, std::string(probe) + " streamed no value");
+    for (double value : values)
       if (std::fabs(value - planned) > 1e-9 * std::fabs(planned))
         fail(job, std::string(key) + " reads back " + format(value * 1e-6) + " m where the job set " +
                       format(planned * 1e-6) + " m");

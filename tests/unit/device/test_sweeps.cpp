@@ -193,6 +193,16 @@ TEST_F(TypicalSweeps, EverySizeGetsAnIvAndACvJobOnOneDeckPerKind) {
   EXPECT_EQ(deck.find("{corner}"), std::string::npos);
 }
 
+// The profile's options go into the rendered deck, so a changed option is another cache key
+TEST_F(TypicalSweeps, ProfileOptionsReachTheDeck) {
+  SweepDecks tighter = kit_decks(k, "tt");
+  tighter.options = {"reltol=1e-4"};
+  auto other = plan_sweep_jobs(kTypical, sweep_sizes(read_text(k.cell_spice)), tighter);
+  std::string deck = spice::render_deck(decks_dir(), other[0]);
+  EXPECT_NE(deck.find(".option reltol=1e-4"), std::string::npos);
+  EXPECT_NE(deck, spice::render_deck(decks_dir(), jobs[0]));
+}
+
 TEST_F(TypicalSweeps, IdealIvReadsBackAndKeepsMagnitudes) {
   auto values = m.at("device_iv").measure(jobs[0], ideal_iv(jobs[0]));
   // id[i_vgs][i_vds] at Vgs = 1.2 V, Vds = 0.5 V
@@ -210,6 +220,10 @@ TEST_F(TypicalSweeps, IvBiasWidthOrSignThatDiffersFails) {
   auto width = ideal_iv(jobs[2]);
   width.vectors["v(wnprobe)"][0] = 1.0;  // the reference width where the job set 0.74 um
   EXPECT_NE(point_error(m, jobs[2], width).find("wn reads back"), std::string::npos);
+
+  auto no_probe = ideal_iv(jobs[0]);
+  no_probe.vectors["v(wpprobe)"].clear();
+  EXPECT_NE(point_error(m, jobs[0], no_probe).find("v(wpprobe) streamed no value"), std::string::npos);
 
   auto reversed = ideal_iv(jobs[0]);
   for (auto& value : reversed.vectors["i(vidp)"]) value = -value;
