@@ -13,6 +13,8 @@
 #include <sstream>
 #include <thread>
 
+#include <sched.h>
+
 namespace rove {
 
 namespace {
@@ -41,6 +43,14 @@ std::vector<spice::JobOutcome> run_all(const RunContext& run, const std::vector<
 std::string probe_ngspice_version(const fs::path& run_folder, const fs::path& spiceinit) {
   spice::Simulator simulator(run_folder, spiceinit, {});
   return spice::ngspice_version();
+}
+
+// Cores this process may run on, which taskset or a scheduler can make fewer than the machine's
+int usable_cores() {
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+  return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 }
 
 }  // namespace
@@ -90,8 +100,7 @@ RunContext open_run(const fs::path& profile_path, const fs::path& executable) {
   run.pool.decks_dir = run.root / "decks";
   run.pool.spiceinit = run.kit.spiceinit;
   run.pool.model_dir = run.model_dir;
-  run.pool.workers = run.profile.workers > 0 ? run.profile.workers
-                                             : std::max(1u, std::thread::hardware_concurrency());
+  run.pool.workers = run.profile.workers > 0 ? run.profile.workers : usable_cores();
   return run;
 }
 

@@ -36,7 +36,7 @@ Both commands work on a fresh Debian machine that has the kit under `$PDK_ROOT` 
 
 `rove-bench run PROFILE` runs the stages in order, and `rove-bench devices PROFILE` runs one. Each stage file carries a stamp over the corner, the simulator options, the model files as given, the `.spiceinit`, every OSDI file it loads, the ngspice version, the deck templates and the measurement version. A stage deletes its old outputs for the corners it runs before it simulates, and a reader refuses a file whose stamp does not match, so a file left from an earlier run is never taken as current.
 
-Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
+Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`, one worker for each core the process may use (`taskset` counts) unless the profile sets `workers`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
 
 ## Layout
 
