@@ -1,6 +1,7 @@
 #include "cells/cell_library.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "core/toml_text.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -20,11 +21,6 @@ std::string join(const std::vector<std::string>& items, const std::string& separ
   return out;
 }
 
-std::string lower(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
 bool is_identifier(const std::string& text) {
   if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_'))
     return false;
@@ -37,16 +33,6 @@ bool is_identifier(const std::string& text) {
 
 std::string at_line(const std::string& where, const toml::node& node) {
   return where + ":" + std::to_string(node.source().begin.line);
-}
-
-void refuse_unknown_keys(const toml::table& table, const std::vector<std::string>& allowed,
-                         const std::string& where) {
-  for (const auto& [key, node] : table) {
-    std::string name(key.str());
-    if (std::find(allowed.begin(), allowed.end(), name) == allowed.end())
-      throw FatalError(at_line(where, node) + ": unknown key '" + name + "' (allowed: " +
-                       join(allowed) + ")");
-  }
 }
 
 std::string required_text(const toml::table& table, const std::string& key,
@@ -546,14 +532,7 @@ bool sensitises_an_output(const CellDescription& cell, const std::string& input,
 }
 
 CellLibrary parse_cell_descriptions(const std::string& text, const std::string& source_name) {
-  toml::table root;
-  try {
-    root = toml::parse(text, source_name);
-  } catch (const toml::parse_error& e) {
-    std::ostringstream message;
-    message << source_name << ":" << e.source().begin.line << ": " << e.description();
-    throw FatalError(message.str());
-  }
+  toml::table root = parse_toml(text, source_name);
   refuse_unknown_keys(root, {"supply", "cell"}, source_name);
 
   CellLibrary library;

@@ -3,6 +3,7 @@
 
 #include <openssl/evp.h>
 
+#include <cctype>
 #include <fstream>
 #include <iomanip>
 #include <random>
@@ -58,6 +59,11 @@ std::string sha256_hex(const std::string& data) {
   for (unsigned int i = 0; i < length; ++i)
     hex << std::hex << std::setw(2) << std::setfill('0') << static_cast<int>(digest[i]);
   return hex.str();
+}
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
 }
 
 std::string render_template(const std::string& text, const json& values) {

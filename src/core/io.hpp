@@ -19,6 +19,9 @@ json read_json(const fs::path& path);
 
 std::string sha256_hex(const std::string& data);
 
+// ASCII lower case, for SPICE names, which ngspice compares without case
+std::string lower(std::string text);
+
 // {name} substitution for the names given; other braces are SPICE expressions and stay
 std::string render_template(const std::string& text, const json& values);
 

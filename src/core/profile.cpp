@@ -1,6 +1,7 @@
 #include "core/profile.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "core/toml_text.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -18,15 +19,6 @@ std::string join(const std::vector<std::string>& items) {
   std::string out;
   for (const auto& item : items) out += (out.empty() ? "" : ", ") + item;
   return out;
-}
-
-void refuse_unknown_keys(const toml::table& table, const std::vector<std::string>& allowed,
-                         const std::string& where) {
-  for (const auto& [key, node] : table) {
-    std::string name(key.str());
-    if (std::find(allowed.begin(), allowed.end(), name) == allowed.end())
-      throw FatalError(where + ": unknown key '" + name + "' (allowed: " + join(allowed) + ")");
-  }
 }
 
 template <typename T>
@@ -54,14 +46,7 @@ std::vector<std::string> string_list(const toml::table& table, const std::string
 }  // namespace
 
 Profile parse_profile(const std::string& text, const std::string& source_name) {
-  toml::table root;
-  try {
-    root = toml::parse(text, source_name);
-  } catch (const toml::parse_error& e) {
-    std::ostringstream message;
-    message << source_name << ":" << e.source().begin.line << ": " << e.description();
-    throw FatalError(message.str());
-  }
+  toml::table root = parse_toml(text, source_name);
   refuse_unknown_keys(root, {"name", "simulator", "header_lib", "corner", "cells", "workers"},
                       source_name);
 

@@ -1,4 +1,5 @@
 #include "device/sweeps.hpp"
+#include "core/io.hpp"
 
 #include "core/error.hpp"
 #include "spice/driver.hpp"
@@ -13,12 +14,6 @@ namespace rove {
 namespace {
 
 using nlohmann::json;
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
 
 std::string format(double value) {
   std::ostringstream out;
