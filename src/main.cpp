@@ -14,14 +14,25 @@ namespace {
 
 fs::path own_executable() { return fs::read_symlink("/proc/self/exe"); }
 
-int run_stages(const std::string& profile, const std::vector<std::string>& stages) {
+int run_stages(const std::string& profile, const std::vector<std::string>& stages, bool release,
+               const std::string& command) {
   rove::RunContext run = rove::open_run(profile, own_executable());
+  run.command = command;
   int status = 0;
   for (const auto& stage : stages) {
-    if (stage == "devices") status |= rove::report_missing(run, stage, rove::stage_devices(run));
-    else throw rove::FatalError("unknown stage " + stage);
+    if (stage != "devices") throw rove::FatalError("unknown stage " + stage);
+    rove::DevicesOutcome outcome = rove::stage_devices(run, release);
+    status |= rove::report_missing(run, stage, outcome.missing);
+    if (!outcome.failures.empty()) status |= 1;
   }
   return status;
+}
+
+// The command as it was typed, for the generated_by field of model files
+std::string command_line(int argc, char** argv) {
+  std::string line = "rove-bench";
+  for (int i = 1; i < argc; ++i) line += std::string(" ") + argv[i];
+  return line;
 }
 
 }  // namespace
@@ -34,9 +45,11 @@ int main(int argc, char** argv) {
   std::string profile;
   std::string shard;
   bool bench = false;
+  bool release = false;
 
   auto* run = app.add_subcommand("run", "every stage built so far, in order (devices)");
   run->add_option("profile", profile, "run profile (TOML)")->required();
+  run->add_flag("--release", release, "write the release models under models/ in place of comparing with them");
   auto* devices = app.add_subcommand("devices", "the devices stage alone, or signoff's command bench");
   devices->add_option("profile", profile, "run profile (TOML)");
   devices->add_flag("--bench", bench, "run under signoff: models and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST");
@@ -47,11 +60,11 @@ int main(int argc, char** argv) {
 
   try {
     if (worker->parsed()) return rove::spice::run_worker(shard, rove::project_measurements());
-    if (run->parsed()) return run_stages(profile, {"devices"});
+    if (run->parsed()) return run_stages(profile, {"devices"}, release, command_line(argc, argv));
     if (devices->parsed()) {
       if (bench) return rove::run_device_bench(std::cout);
       if (profile.empty()) throw rove::FatalError("devices needs a profile, or --bench under signoff");
-      return run_stages(profile, {"devices"});
+      return run_stages(profile, {"devices"}, false, command_line(argc, argv));
     }
   } catch (const rove::FatalError& e) {
     std::cerr << "rove-bench: " << e.what() << "\n";

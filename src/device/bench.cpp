@@ -3,9 +3,12 @@
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "core/kit.hpp"
+#include "device/device_models.hpp"
 #include "device/sweeps.hpp"
 #include "spice/driver.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <iostream>
 #include <ostream>
@@ -66,13 +69,28 @@ int run_device_bench(std::ostream& out) {
       }
     }
   }
-  nlohmann::json devices = assemble_sweeps(jobs, values);
-  write_json_atomic(folder / "sweeps.json", devices);
+  nlohmann::json sweeps = {{"devices", assemble_sweeps(jobs, values)}};
+  write_json_atomic(folder / "sweeps.json", sweeps);
 
-  out << "sweeps = " << jobs.size() << "\n";
-  std::cerr << "rove-bench devices --bench: " << jobs.size() << " sweeps at " << corner.name
-            << " passed their point checks; the device fit is not built yet, so no error figure is printed\n";
-  return 1;
+  // Both reference fits; the figures are the worse device's, as magnitudes
+  double worst_current = 0, worst_threshold = 0;
+  for (const DeviceSweep& sweep : reference_sweeps(sweeps, corner)) {
+    DeviceFitResult fit = fit_device(sweep.iv, sweep.cv, sweep.thresholds);
+    std::cerr << "rove-bench devices --bench: " << corner.name << " " << fit.device << " held-out current "
+              << fit.worst_current.error_pct << "% at Vgs " << fit.worst_current.vgs << " V Vds "
+              << fit.worst_current.vds << " V, threshold " << fit.worst_threshold.error_mv << " mV at Vds "
+              << fit.worst_threshold.vds << " V, " << fit.evaluations << " evaluations\n";
+    double current = std::fabs(fit.worst_current.error_pct), threshold = std::fabs(fit.worst_threshold.error_mv);
+    if (!std::isfinite(current) || !std::isfinite(threshold)) {
+      std::cerr << "rove-bench devices --bench: the " << fit.device << " fit gives no finite error\n";
+      return 1;
+    }
+    worst_current = std::max(worst_current, current);
+    worst_threshold = std::max(worst_threshold, threshold);
+  }
+  out << "worst_current_error_pct = " << worst_current << "\n";
+  out << "worst_threshold_error_mv = " << worst_threshold << "\n";
+  return 0;
 }
 
 }  // namespace rove

@@ -5,8 +5,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <limits>
-#include <sstream>
+#include <random>
 
 namespace rove {
 
@@ -29,19 +30,6 @@ std::vector<double> column(const IvGrid& iv, int j) {
   return out;
 }
 
-// The training grid keeps the even indices of both axes
-IvGrid training_grid(const IvGrid& iv) {
-  IvGrid t = iv;
-  t.vgs.clear();
-  t.vds.clear();
-  for (size_t i = 0; i < iv.vgs.size(); i += 2) t.vgs.push_back(iv.vgs[i]);
-  for (size_t j = 0; j < iv.vds.size(); j += 2) t.vds.push_back(iv.vds[j]);
-  t.id.resize(static_cast<int>(t.vgs.size()), static_cast<int>(t.vds.size()));
-  for (int i = 0; i < t.id.rows(); ++i)
-    for (int j = 0; j < t.id.cols(); ++j) t.id(i, j) = iv.id(2 * i, 2 * j);
-  return t;
-}
-
 int nearest_index(const std::vector<double>& axis, double value) {
   int best = 0;
   for (size_t i = 1; i < axis.size(); ++i)
@@ -49,112 +37,111 @@ int nearest_index(const std::vector<double>& axis, double value) {
   return best;
 }
 
-// Classical extractions on the training grid
-DeviceParams classical_start(const IvGrid& t) {
-  const int nv = static_cast<int>(t.vgs.size());
-  const int last = static_cast<int>(t.vds.size()) - 1;
-  const double vt = thermal_voltage(t.temp);
-  const double ratio = t.w / t.l;
-  const double i_crit = critical_current(t.w, t.l);
-  DeviceParams p;
+using Values = std::array<double, kModelParameterCount>;
 
-  // threshold from the maximum-transconductance line at the lowest nonzero Vds
-  int low = 0;
-  while (low < last && t.vds[low] <= 0) ++low;
-  double vds_low = t.vds[low];
-  int best = 1;
-  double best_gm = -kInfinity;
-  for (int i = 1; i + 1 < nv; ++i) {
-    double gm = (t.id(i + 1, low) - t.id(i - 1, low)) / (t.vgs[i + 1] - t.vgs[i - 1]);
-    if (gm > best_gm) {
-      best_gm = gm;
-      best = i;
-    }
+// Unit box coordinates of the physical ranges
+Eigen::VectorXd to_unit(const DeviceParams& p) {
+  Values values = to_array(p);
+  Eigen::VectorXd x(kModelParameterCount);
+  for (int i = 0; i < kModelParameterCount; ++i) {
+    const auto& range = parameter_ranges()[i];
+    double v = std::clamp(values[i], range.lower, range.upper);
+    x[i] = range.logarithmic ? std::log(v / range.lower) / std::log(range.upper / range.lower)
+                             : (v - range.lower) / (range.upper - range.lower);
   }
-  double vth_low = t.vgs[best] - t.id(best, low) / best_gm - vds_low / 2;
-
-  // threshold lowering between a quarter of the top Vds and the top Vds
-  int quarter = std::max(low, nearest_index(t.vds, t.vds[last] / 4));
-  double vcc_quarter = constant_current_threshold(t.vgs, column(t, quarter), i_crit);
-  double vcc_last = constant_current_threshold(t.vgs, column(t, last), i_crit);
-  p.sigma = quarter < last ? std::max(0.0, (vcc_quarter - vcc_last) / (t.vds[last] - t.vds[quarter])) : 0;
-  p.vth = vth_low + p.sigma * vds_low;
-
-  // slope factor from the steepest subthreshold step at the top Vds
-  double steepest = 0;
-  for (int i = 0; i + 1 < nv; ++i) {
-    double a = t.id(i, last), b = t.id(i + 1, last);
-    if (a > 0 && b > a && b < i_crit)
-      steepest = std::max(steepest, std::log(b / a) / (t.vgs[i + 1] - t.vgs[i]));
-  }
-  p.n = steepest > 0 ? std::clamp(1 / (steepest * vt), 1.0, 3.0) : 1.5;
-
-  // alpha from saturation currents at full and half overdrive
-  double vth_sat = p.vth - p.sigma * t.vds[last];
-  double vov_full = t.vgs[nv - 1] - vth_sat;
-  int half = nearest_index(t.vgs, vth_sat + vov_full / 2);
-  double vov_half = t.vgs[half] - vth_sat;
-  double i_full = t.id(nv - 1, last), i_half = t.id(half, last);
-  p.alpha = 1.3;
-  if (vov_half > 0 && vov_full > vov_half && i_half > 0 && i_full > i_half)
-    p.alpha = std::clamp(std::log(i_full / i_half) / std::log(vov_full / vov_half), 1.0, 2.0);
-
-  // output slope, drive factor and saturation voltage at full gate drive
-  double i_prev = t.id(nv - 1, last - 1);
-  p.lambda = i_prev > 0 ? std::clamp((i_full - i_prev) / ((t.vds[last] - t.vds[last - 1]) * i_prev), 0.0, 0.5) : 0;
-  p.k = i_full / (ratio * std::pow(std::max(vov_full, 0.05), p.alpha) * (1 + p.lambda * t.vds[last]));
-  double gds_low = t.id(nv - 1, low) / vds_low;
-  double vdsat = gds_low > 0 ? 2 * i_full / gds_low : vov_full / 2;
-  p.kv = std::max(vdsat - 2 * vt, 0.05) / std::pow(std::max(vov_full, 0.05), p.alpha / 2);
-  p.m = 2;
-  p.theta = 0;
-  p.theta2 = 0;
-  p.floor = 2;
-  p.knee = 1;
-  return p;
-}
-
-constexpr int kFitted = 12;
-
-Eigen::VectorXd pack(const DeviceParams& p) {
-  Eigen::VectorXd x(kFitted);
-  x << p.vth, std::log(p.k), p.alpha, p.lambda, p.sigma, std::log(p.n), std::log(p.kv), std::log(p.m), p.theta,
-      p.theta2, std::log(p.floor), std::log(p.knee);
   return x;
 }
 
-DeviceParams unpack(const Eigen::VectorXd& x, double cg) {
-  DeviceParams p;
-  p.vth = x[0];
-  p.k = std::exp(x[1]);
-  p.alpha = x[2];
-  p.lambda = x[3];
-  p.sigma = x[4];
-  p.n = std::exp(x[5]);
-  p.kv = std::exp(x[6]);
-  p.m = std::exp(x[7]);
-  p.theta = x[8];
-  p.theta2 = x[9];
-  p.floor = std::exp(x[10]);
-  p.knee = std::exp(x[11]);
-  p.cg = cg;
-  return p;
+DeviceParams from_unit(const Eigen::VectorXd& x) {
+  Values values{};
+  for (int i = 0; i < kModelParameterCount; ++i) {
+    const auto& range = parameter_ranges()[i];
+    values[i] = range.logarithmic ? range.lower * std::pow(range.upper / range.lower, x[i])
+                                  : range.lower + x[i] * (range.upper - range.lower);
+  }
+  return from_array(values);
 }
 
-// Fixed perturbations of the classical start, so a rerun keeps the same fit
-std::vector<DeviceParams> starts(const DeviceParams& p) {
-  std::vector<DeviceParams> out{p};
-  auto add = [&](auto change) {
-    DeviceParams q = p;
-    change(q);
-    out.push_back(q);
-  };
-  add([](DeviceParams& q) { q.vth -= 0.03; q.alpha += 0.3; q.knee = 0.3; });
-  add([](DeviceParams& q) { q.vth += 0.03; q.alpha -= 0.2; q.theta = 0.3; });
-  add([](DeviceParams& q) { q.kv *= 1.5; q.m = 4; q.floor = 4; });
-  add([](DeviceParams& q) { q.kv *= 0.67; q.m = 1.3; q.n *= 0.8; });
-  add([](DeviceParams& q) { q.alpha += 0.6; q.theta = -0.5; q.theta2 = 0.5; q.knee = 0.3; });
-  return out;
+// Classical extractions on the training points: maximum-transconductance threshold at
+// 50 mV, slope factor from the subthreshold swing, lowering from the threshold shift,
+// k from the peak transconductance and lambda from the output slope
+DeviceParams classical_start(const IvGrid& iv, const std::vector<int>& rows, const std::vector<int>& cols) {
+  const double vt = thermal_voltage(iv.temp);
+  const double ratio = iv.w / iv.l;
+  const double i_crit = critical_current(iv.w, iv.l);
+  const int top = cols.back();
+  const int full = rows.back();
+
+  int low = cols[nearest_index([&] {
+    std::vector<double> v;
+    for (int j : cols) v.push_back(iv.vds[j]);
+    return v;
+  }(), kLowDrainVoltage)];
+  if (!(iv.vds[low] > 0)) low = cols.at(1);
+  double vds_low = iv.vds[low];
+
+  size_t peak = 1;
+  double peak_gm = -kInfinity;
+  for (size_t k = 1; k + 1 < rows.size(); ++k) {
+    double gm = (iv.id(rows[k + 1], low) - iv.id(rows[k - 1], low)) / (iv.vgs[rows[k + 1]] - iv.vgs[rows[k - 1]]);
+    if (gm > peak_gm) {
+      peak_gm = gm;
+      peak = k;
+    }
+  }
+
+  DeviceParams p;
+  p.vth = iv.vgs[rows[peak]] - iv.id(rows[peak], low) / peak_gm - vds_low / 2;
+  p.k = peak_gm / (ratio * vds_low);
+
+  std::vector<double> gate, at_low, at_top;
+  for (int i : rows) {
+    gate.push_back(iv.vgs[i]);
+    at_low.push_back(iv.id(i, low));
+    at_top.push_back(iv.id(i, top));
+  }
+  double shift = constant_current_threshold(gate, at_low, i_crit) - constant_current_threshold(gate, at_top, i_crit);
+  p.sigma = std::max(0.0, shift / (iv.vds[top] - vds_low));
+  p.vdibl = 1.0;
+
+  double steepest = 0;
+  for (size_t k = 0; k + 1 < rows.size(); ++k) {
+    double a = at_low[k], b = at_low[k + 1];
+    if (a > 0 && b > a && b < i_crit) steepest = std::max(steepest, std::log(b / a) / (gate[k + 1] - gate[k]));
+  }
+  p.n = steepest > 0 ? 1 / (steepest * vt) : 1.5;
+
+  double i_prev = iv.id(full, cols[cols.size() - 2]);
+  double i_full = iv.id(full, top);
+  p.lambda = i_prev > 0 ? (i_full - i_prev) / ((iv.vds[top] - iv.vds[cols[cols.size() - 2]]) * i_prev) : 0;
+
+  p.mstar = 0.5;
+  p.weak = 1.0;
+  p.theta = 0.5;
+  p.vc = 1.0;
+  p.delta = 0.01;
+  p.wsat = 2.0;
+  p.rds = 100.0;
+  return from_unit(to_unit(p));
+}
+
+struct TrainingPoint {
+  double vgs, vds, id, scale;
+};
+
+// Largest relative error over the points above the gated current
+CurrentError worst_over(const DeviceParams& p, const IvGrid& iv, const std::vector<TrainingPoint>& points) {
+  std::vector<CurrentError> errors;
+  for (const auto& point : points)
+    if (point.id > kGatedCurrent)
+      errors.push_back(
+          {point.vgs, point.vds, 100 * (drain_current(p, point.vgs, point.vds, iv.w, iv.l, iv.temp) / point.id - 1)});
+  return worst_current_error(errors);
+}
+
+// Uniform in [-1, 1) from the generator's raw output, which the standard fixes for mt19937
+double symmetric_draw(std::mt19937& generator) {
+  return 2.0 * (static_cast<double>(generator()) / 4294967296.0) - 1.0;
 }
 
 }  // namespace
@@ -241,98 +228,220 @@ bool current_gate_met(double error_pct) { return std::fabs(error_pct) <= kCurren
 
 bool threshold_gate_met(double error_mv) { return std::fabs(error_mv) <= kThresholdBoundMv; }
 
-void to_json(nlohmann::json& j, const DeviceFitResult& r) {
-  nlohmann::json thresholds = nlohmann::json::array();
-  for (const auto& t : r.threshold_errors) thresholds.push_back({{"vds", t.vds}, {"error_mv", t.error_mv}});
-  j = nlohmann::json{{"params", r.params},
-                     {"worst_current_error_pct", r.worst_current_error_pct},
-                     {"worst_vgs", r.worst_vgs},
-                     {"worst_vds", r.worst_vds},
-                     {"worst_threshold_error_mv", r.worst_threshold_error_mv},
-                     {"worst_threshold_vds", r.worst_threshold_vds},
-                     {"current_errors_pct", r.current_errors_pct},
-                     {"threshold_errors", thresholds},
-                     {"training_rms_pct", r.training_rms_pct},
-                     {"training_points", r.training_points},
-                     {"start_index", r.start_index},
-                     {"passed", r.passed}};
+DerivedParams derive_parameters(const DeviceParams& p, double w, double l, double vdd, double temp, double cg) {
+  const double ratio = w / l;
+  const double i_crit = critical_current(w, l);
+  auto current = [&](double vgs, double vds) { return drain_current(p, vgs, vds, w, l, temp); };
+
+  DerivedParams d;
+  d.vth_low = model_threshold(p, kLowDrainVoltage, w, l, temp, i_crit, vdd);
+  d.vth_vdd = model_threshold(p, vdd, w, l, temp, i_crit, vdd);
+
+  // ln Id = ln(k W/L) + alpha ln(Vgs - Vth) by least squares on 25 mV steps
+  double sx = 0, sy = 0, sxx = 0, sxy = 0;
+  int count = 0;
+  for (double vgs = vdd / 2; vgs <= vdd + 1e-9; vgs += 0.025) {
+    double overdrive = vgs - d.vth_vdd;
+    double id = current(vgs, vdd);
+    if (!(overdrive > 0) || !(id > 0)) throw FatalError("alpha-power fit: no overdrive or current at Vgs " + std::to_string(vgs));
+    double x = std::log(overdrive), y = std::log(id);
+    sx += x;
+    sy += y;
+    sxx += x * x;
+    sxy += x * y;
+    ++count;
+  }
+  d.alpha = (count * sxy - sx * sy) / (count * sxx - sx * sx);
+  d.k = std::exp((sy - d.alpha * sx) / count) / ratio;
+
+  const double h = 1e-3;
+  double id_full = current(vdd, vdd);
+  d.lambda = (current(vdd, vdd + h) - current(vdd, vdd - h)) / (2 * h) / id_full;
+  d.idsat = id_full / ratio;
+  d.cg = cg;
+  for (double value : {d.vth_low, d.vth_vdd, d.k, d.alpha, d.lambda, d.idsat, d.cg})
+    if (!std::isfinite(value)) throw FatalError("a derived device parameter is not finite");
+  return d;
 }
 
-DeviceFitResult fit_device(const IvGrid& iv, const CvCurve& cv) {
-  check_grid(iv);
-  const double cg = gate_capacitance_per_area(cv, iv.vdd);
-  const double i_crit = critical_current(iv.w, iv.l);
-  const IvGrid t = training_grid(iv);
+void to_json(nlohmann::json& j, const DerivedParams& d) {
+  j = nlohmann::json{{"vth_low", d.vth_low}, {"vth_vdd", d.vth_vdd}, {"k", d.k},        {"alpha", d.alpha},
+                     {"lambda", d.lambda},   {"idsat", d.idsat},     {"cg", d.cg}};
+}
 
-  // Training residuals are relative and weighted by I / (I + i_crit), so points far below the
-  // threshold current shape the turn-on without pulling the fit away from the gated region.
-  struct Point { double vgs, vds, id, weight; };
-  std::vector<Point> train;
-  for (int i = 0; i < t.id.rows(); ++i)
-    for (int j = 0; j < t.id.cols(); ++j) {
-      double id = t.id(i, j);
-      if (id > i_crit / 100) train.push_back({t.vgs[i], t.vds[j], id, id / (id + i_crit)});
-    }
-  if (train.size() < 2 * kFitted) throw FatalError("I-V grid: too few training points above the current floor");
-
-  auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
-    DeviceParams p = unpack(x, cg);
-    for (size_t k = 0; k < train.size(); ++k)
-      r[k] = train[k].weight * (drain_current(p, train[k].vgs, train[k].vds, iv.w, iv.l, iv.temp) / train[k].id - 1);
+void from_json(const nlohmann::json& j, DerivedParams& d) {
+  auto read = [&](const char* key) {
+    if (!j.is_object() || !j.contains(key) || !j.at(key).is_number())
+      throw FatalError(std::string("derived device parameters: missing or non-numeric '") + key + "'");
+    return j.at(key).get<double>();
   };
+  d.vth_low = read("vth_low");
+  d.vth_vdd = read("vth_vdd");
+  d.k = read("k");
+  d.alpha = read("alpha");
+  d.lambda = read("lambda");
+  d.idsat = read("idsat");
+  d.cg = read("cg");
+}
 
-  // classical start, then the fixed perturbed starts; the lowest training cost is kept
-  DeviceFitResult result;
-  double best_cost = kInfinity;
-  std::vector<DeviceParams> tries = starts(classical_start(t));
-  for (size_t s = 0; s < tries.size(); ++s) {
-    LmResult lm = levenberg_marquardt(residuals, pack(tries[s]), static_cast<int>(train.size()));
-    if (std::isfinite(lm.cost) && lm.cost < best_cost) {
-      best_cost = lm.cost;
-      result.params = unpack(lm.x, cg);
-      result.start_index = static_cast<int>(s);
-    }
-  }
-  if (!std::isfinite(best_cost)) throw FatalError("device fit: no start gave a finite training cost");
-  result.training_points = static_cast<int>(train.size());
-  result.training_rms_pct = 100 * std::sqrt(best_cost / train.size());
+void to_json(nlohmann::json& j, const DeviceFitResult& r) {
+  nlohmann::json currents = nlohmann::json::array(), thresholds = nlohmann::json::array();
+  for (const auto& e : r.current_errors) currents.push_back({e.vgs, e.vds, e.error_pct});
+  for (const auto& t : r.threshold_errors) thresholds.push_back({t.vds, t.error_mv});
+  j = nlohmann::json{
+      {"device", r.device},
+      {"params", r.params},
+      {"derived", r.derived},
+      {"held_out",
+       {{"worst_current_error_pct", r.worst_current.error_pct},
+        {"worst_current_bias", {{"vgs", r.worst_current.vgs}, {"vds", r.worst_current.vds}}},
+        {"worst_threshold_error_mv", r.worst_threshold.error_mv},
+        {"worst_threshold_vds", r.worst_threshold.vds},
+        {"current_errors_pct", currents},
+        {"threshold_errors_mv", thresholds}}},
+      {"training",
+       {{"worst_current_error_pct", r.worst_training.error_pct},
+        {"worst_current_bias", {{"vgs", r.worst_training.vgs}, {"vds", r.worst_training.vds}}},
+        {"rms_pct", r.training_rms_pct},
+        {"points", r.training_points}}},
+      {"start_index", r.start_index},
+      {"lawson_round", r.lawson_round},
+      {"evaluations", r.evaluations},
+      {"passed", r.passed}};
+}
+
+void judge_fit(const IvGrid& iv, const ThresholdSweep& thresholds, DeviceFitResult& result) {
   const DeviceParams& p = result.params;
+  const double i_crit = critical_current(iv.w, iv.l);
 
-  // hold-out currents
-  std::vector<CurrentError> current_errors;
+  result.current_errors.clear();
   for (int i = 0; i < iv.id.rows(); ++i)
     for (int j = 0; j < iv.id.cols(); ++j) {
       if (i % 2 == 0 && j % 2 == 0) continue;
       if (!(iv.id(i, j) > kGatedCurrent)) continue;
       double model = drain_current(p, iv.vgs[i], iv.vds[j], iv.w, iv.l, iv.temp);
-      current_errors.push_back({iv.vgs[i], iv.vds[j], 100 * (model / iv.id(i, j) - 1)});
-      result.current_errors_pct.push_back(current_errors.back().error_pct);
+      result.current_errors.push_back({iv.vgs[i], iv.vds[j], 100 * (model / iv.id(i, j) - 1)});
     }
 
-  // Hold-out thresholds, one per odd Vds. The model is sampled on the same Vgs points and
-  // interpolated the same way, so the interpolation error of the grid cancels.
-  for (int j = 1; j < iv.id.cols(); j += 2) {
-    double vds = iv.vds[j];
-    double simulated = constant_current_threshold(iv.vgs, column(iv, j), i_crit);
-    std::vector<double> model(iv.vgs.size());
-    for (size_t i = 0; i < model.size(); ++i) model[i] = drain_current(p, iv.vgs[i], vds, iv.w, iv.l, iv.temp);
+  // one simulated threshold at every held-out Vds, from the 1 mV sweep
+  std::vector<double> held_out;
+  for (size_t j = 1; j < iv.vds.size(); j += 2) held_out.push_back(iv.vds[j]);
+  if (thresholds.vds.size() != held_out.size() || thresholds.vth.size() != held_out.size())
+    throw FatalError("threshold sweep has " + std::to_string(thresholds.vds.size()) + " drain voltages where " +
+                     std::to_string(held_out.size()) + " are held out");
+  result.threshold_errors.clear();
+  for (size_t k = 0; k < held_out.size(); ++k) {
+    if (std::fabs(thresholds.vds[k] - held_out[k]) > 1e-9)
+      throw FatalError("threshold sweep drain voltage " + std::to_string(thresholds.vds[k]) + " V is not the held-out " +
+                       std::to_string(held_out[k]) + " V");
+    if (!std::isfinite(thresholds.vth[k])) throw FatalError("threshold sweep: non-finite threshold");
     double error_mv = kInfinity;
     try {
-      error_mv = 1000 * (constant_current_threshold(iv.vgs, model, i_crit) - simulated);
+      error_mv = 1000 * (model_threshold(p, held_out[k], iv.w, iv.l, iv.temp, i_crit, iv.vdd) - thresholds.vth[k]);
     } catch (const FatalError&) {
-      // the fitted model never reaches i_crit here, so the gate fails with an unbounded error
+      // the model never reaches i_crit here, so the gate fails with an unbounded error
     }
-    result.threshold_errors.push_back({vds, error_mv});
+    result.threshold_errors.push_back({held_out[k], error_mv});
   }
 
-  CurrentError worst_current = worst_current_error(current_errors);
-  ThresholdError worst_threshold = worst_threshold_error(result.threshold_errors);
-  result.worst_current_error_pct = worst_current.error_pct;
-  result.worst_vgs = worst_current.vgs;
-  result.worst_vds = worst_current.vds;
-  result.worst_threshold_error_mv = worst_threshold.error_mv;
-  result.worst_threshold_vds = worst_threshold.vds;
-  result.passed = current_gate_met(worst_current.error_pct) && threshold_gate_met(worst_threshold.error_mv);
+  result.worst_current = worst_current_error(result.current_errors);
+  result.worst_threshold = worst_threshold_error(result.threshold_errors);
+  result.passed = current_gate_met(result.worst_current.error_pct) && threshold_gate_met(result.worst_threshold.error_mv);
+}
+
+DeviceFitResult fit_device(const IvGrid& iv, const CvCurve& cv, const ThresholdSweep& thresholds,
+                           const FitOptions& options) {
+  check_grid(iv);
+  const double cg = gate_capacitance_per_area(cv, iv.vdd);
+
+  std::vector<int> rows, cols;
+  for (int i = 0; i < iv.id.rows(); i += 2) rows.push_back(i);
+  for (int j = 0; j < iv.id.cols(); j += 2) cols.push_back(j);
+  std::vector<TrainingPoint> train;
+  for (int i : rows)
+    for (int j : cols)
+      if (iv.id(i, j) > kTrainingFloor)
+        train.push_back({iv.vgs[i], iv.vds[j], iv.id(i, j), std::max(iv.id(i, j), kResidualFloor)});
+  if (train.size() < 4 * kModelParameterCount)
+    throw FatalError("I-V grid: " + std::to_string(train.size()) + " training points above 1 nA, too few for the fit");
+  const int count = static_cast<int>(train.size());
+
+  DeviceFitResult result;
+  result.device = iv.device;
+  Eigen::VectorXd weights = Eigen::VectorXd::Ones(count);
+  auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
+    DeviceParams p = from_unit(x);
+    for (int k = 0; k < count; ++k) {
+      const auto& point = train[k];
+      r[k] = weights[k] * (drain_current(p, point.vgs, point.vds, iv.w, iv.l, iv.temp) - point.id) / point.scale;
+    }
+  };
+  auto worst_training = [&](const Eigen::VectorXd& x) {
+    double worst = std::fabs(worst_over(from_unit(x), iv, train).error_pct);
+    return std::isfinite(worst) ? worst : kInfinity;
+  };
+
+  // the classical start, then the same one perturbed with a fixed seed
+  std::vector<Eigen::VectorXd> starts{to_unit(classical_start(iv, rows, cols))};
+  std::mt19937 generator(options.seed);
+  while (static_cast<int>(starts.size()) < options.starts) {
+    Eigen::VectorXd x = starts.front();
+    for (int i = 0; i < x.size(); ++i) x[i] += options.perturbation * symmetric_draw(generator);
+    starts.push_back(clip_to_unit_box(x));
+  }
+
+  BoundedLmOptions lm;
+  lm.max_function_evaluations = options.evaluations_per_start;
+  Eigen::VectorXd best;
+  double best_worst = kInfinity, best_cost = kInfinity;
+  for (size_t s = 0; s < starts.size(); ++s) {
+    LmResult fitted = bounded_levenberg_marquardt(residuals, starts[s], count, lm);
+    result.evaluations += fitted.function_evaluations;
+    double worst = worst_training(fitted.x);
+    if (worst < best_worst || (worst == best_worst && fitted.cost < best_cost)) {
+      best = fitted.x;
+      best_worst = worst;
+      best_cost = fitted.cost;
+      result.start_index = static_cast<int>(s);
+    }
+  }
+  if (!std::isfinite(best_worst)) throw FatalError(iv.device + ": no start gave a finite fit");
+
+  // Lawson rounds: each point's weight grows with its last error, which pulls the least
+  // squares toward the smallest worst case; the round with the smallest worst case is kept
+  Eigen::VectorXd x = best;
+  Eigen::VectorXd plain(count);
+  Eigen::VectorXd share = Eigen::VectorXd::Constant(count, 1.0 / count);
+  lm.max_function_evaluations = options.evaluations_per_round;
+  for (int round = 1; round <= options.lawson_rounds; ++round) {
+    weights.setOnes();
+    residuals(x, plain);
+    share = share.cwiseProduct(plain.cwiseAbs());
+    double total = share.sum();
+    if (!(total > 0) || !std::isfinite(total)) break;
+    share /= total;
+    weights = (share * count).cwiseSqrt();
+
+    LmResult fitted = bounded_levenberg_marquardt(residuals, x, count, lm);
+    result.evaluations += fitted.function_evaluations;
+    x = fitted.x;
+    double worst = worst_training(x);
+    if (worst < best_worst) {
+      best = x;
+      best_worst = worst;
+      result.lawson_round = round;
+    }
+  }
+
+  // figures of the kept fit
+  weights.setOnes();
+  residuals(best, plain);
+  result.params = from_unit(best);
+  result.training_points = count;
+  result.training_rms_pct = 100 * std::sqrt(plain.squaredNorm() / count);
+  result.worst_training = worst_over(result.params, iv, train);
+  result.derived = derive_parameters(result.params, iv.w, iv.l, iv.vdd, iv.temp, cg);
+  judge_fit(iv, thresholds, result);
   return result;
 }
 

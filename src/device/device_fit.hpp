@@ -25,10 +25,19 @@ struct CvCurve {
   double w = 0, l = 0;      // metres
 };
 
+// Simulated constant-current thresholds from the 1 mV gate sweep, one per held-out Vds
+struct ThresholdSweep {
+  std::vector<double> vds;  // volts
+  std::vector<double> vth;  // volts
+};
+
 inline constexpr double kCurrentBoundPct = 5.0;
 inline constexpr double kThresholdBoundMv = 10.0;
-inline constexpr double kGatedCurrent = 1e-6;               // A, hold-out points below are not gated
+inline constexpr double kGatedCurrent = 1e-6;                // A, hold-out points below are not gated
+inline constexpr double kResidualFloor = 1e-6;               // A, relative residuals use at least this
+inline constexpr double kTrainingFloor = 1e-9;               // A, training points below are left out
 inline constexpr double kCriticalCurrentPerSquare = 100e-9;  // A, constant-current threshold
+inline constexpr double kLowDrainVoltage = 0.05;             // V, the linear-region threshold's Vds
 
 double critical_current(double w, double l);
 
@@ -60,23 +69,56 @@ ThresholdError worst_threshold_error(const std::vector<ThresholdError>& errors);
 bool current_gate_met(double error_pct);
 bool threshold_gate_met(double error_mv);
 
+// The parameters that we report, carry into the arc models and compare in the drift report.
+// They come from the fitted model, because its 13 raw values are not unique.
+struct DerivedParams {
+  double vth_low = 0;  // V, constant-current threshold at Vds = 50 mV
+  double vth_vdd = 0;  // V, the same at Vds = Vdd
+  double k = 0;        // A/V^alpha per square, k (W/L) (Vgs - vth_vdd)^alpha over Vdd/2 to Vdd
+  double alpha = 0;
+  double lambda = 0;   // 1/V, (1/Id) dId/dVds at Vgs = Vds = Vdd
+  double idsat = 0;    // A per square, Id(Vdd, Vdd) L / W
+  double cg = 0;       // F/m^2, dQg/dVgs at Vgs = Vdd over W L, from the C-V sweep
+};
+
+DerivedParams derive_parameters(const DeviceParams& p, double w, double l, double vdd, double temp, double cg);
+
+void to_json(nlohmann::json& j, const DerivedParams& d);
+void from_json(const nlohmann::json& j, DerivedParams& d);
+
+struct FitOptions {
+  int starts = 8;                     // the classical extraction and the perturbed ones
+  int evaluations_per_start = 4000;   // counts, never times
+  int lawson_rounds = 12;
+  int evaluations_per_round = 800;
+  double perturbation = 0.05;         // share of each parameter's range
+  unsigned seed = 1497;
+};
+
 struct DeviceFitResult {
+  std::string device;
   DeviceParams params;
-  double worst_current_error_pct = 0;
-  double worst_vgs = 0, worst_vds = 0;
-  double worst_threshold_error_mv = 0;
-  double worst_threshold_vds = 0;
-  std::vector<double> current_errors_pct;  // every hold-out point above 1 uA, signed
+  DerivedParams derived;
+  CurrentError worst_current;
+  ThresholdError worst_threshold;
+  std::vector<CurrentError> current_errors;      // every hold-out point above 1 uA
   std::vector<ThresholdError> threshold_errors;  // one per hold-out Vds
+  CurrentError worst_training;                   // over training points above 1 uA
   double training_rms_pct = 0;
   int training_points = 0;
-  int start_index = 0;  // which fixed start gave the kept fit
+  int start_index = 0;  // which start the kept fit grew from
+  int lawson_round = 0;  // 0 when no reweighting round beat the start
+  int evaluations = 0;  // residual evaluations, each over every training point, of all starts and rounds
   bool passed = false;
 };
 
 void to_json(nlohmann::json& j, const DeviceFitResult& r);
 
-// Training points have even indices in both axes, every other point is held out
-DeviceFitResult fit_device(const IvGrid& iv, const CvCurve& cv);
+// Every other Vgs and Vds value trains (even indices) and the rest are held out
+DeviceFitResult fit_device(const IvGrid& iv, const CvCurve& cv, const ThresholdSweep& thresholds,
+                           const FitOptions& options = {});
+
+// The gates on a given parameter set, as fit_device applies them to its result
+void judge_fit(const IvGrid& iv, const ThresholdSweep& thresholds, DeviceFitResult& result);
 
 }  // namespace rove

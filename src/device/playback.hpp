@@ -5,9 +5,10 @@
 
 namespace rove {
 
-// Current of the fitted model as an ngspice B-source expression in v(g) and v(d), source at
-// ground, nMOS convention. Evaluates the same formula as drain_current() with every constant
-// written in full precision.
-std::string playback_expression(const DeviceParams& p, double w, double l, double temp);
+// The fitted model as ngspice behavioural sources: one voltage node for each step of
+// drain_current() and a current source bmodel from node dm to ground, driven by v(g) and
+// v(d) with the source at ground, nMOS convention. Every constant is written in full
+// precision.
+std::string playback_sources(const DeviceParams& p, double w, double l, double temp);
 
 }  // namespace rove

@@ -1,13 +1,16 @@
 #include "device/sweeps.hpp"
-#include "core/io.hpp"
 
 #include "core/error.hpp"
+#include "core/io.hpp"
+#include "device/device_fit.hpp"
 #include "spice/driver.hpp"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <map>
 #include <sstream>
+#include <tuple>
 
 namespace rove {
 
@@ -51,6 +54,16 @@ std::vector<double> axis_of(const spice::Job& job) {
   return sweep_axis(job.context.at("vdd").get<double>(), job.context.at("step").get<double>());
 }
 
+// Vgs and Vds of the point k of a gate-inside-drain index sweep, read back for both devices
+void check_bias(const spice::Job& job, size_t k, const std::vector<double>& vgn, const std::vector<double>& vdn,
+                const std::vector<double>& vgp, const std::vector<double>& vdp, double vgs, double vds) {
+  bool same = std::fabs(vgn[k] - vgs) <= 1e-9 && std::fabs(vdn[k] - vds) <= 1e-9 && std::fabs(vgp[k] + vgs) <= 1e-9 &&
+              std::fabs(vdp[k] + vds) <= 1e-9;
+  if (!same)
+    fail(job, "bias reads back Vgs " + format(vgn[k]) + " / " + format(vgp[k]) + " V and Vds " + format(vdn[k]) +
+                  " / " + format(vdp[k]) + " V where the sweep planned " + format(vgs) + " and " + format(vds) + " V");
+}
+
 json measure_iv(const spice::Job& job, const spice::Result& result) {
   check_widths(job, result);
   std::vector<double> axis = axis_of(job);
@@ -67,12 +80,7 @@ json measure_iv(const spice::Job& job, const spice::Result& result) {
   std::vector<std::vector<double>> idn(n, std::vector<double>(n)), idp(n, std::vector<double>(n));
   for (size_t k = 0; k < n * n; ++k) {
     size_t i = k % n, j = k / n;
-    bool same = std::fabs(vgn[k] - axis[i]) <= 1e-9 && std::fabs(vdn[k] - axis[j]) <= 1e-9 &&
-                std::fabs(vgp[k] + axis[i]) <= 1e-9 && std::fabs(vdp[k] + axis[j]) <= 1e-9;
-    if (!same)
-      fail(job, "bias reads back Vgs " + format(vgn[k]) + " / " + format(vgp[k]) + " V and Vds " + format(vdn[k]) +
-                    " / " + format(vdp[k]) + " V where the sweep planned " + format(axis[i]) + " and " +
-                    format(axis[j]) + " V");
+    check_bias(job, k, vgn, vdn, vgp, vdp, axis[i], axis[j]);
     idn[i][j] = in[k];
     idp[i][j] = -ip[k];
   }
@@ -84,6 +92,49 @@ json measure_iv(const spice::Job& job, const spice::Result& result) {
                     " A, not a positive magnitude");
 
   return {{"vgs", axis}, {"vds", axis}, {kNmos, idn}, {kPmos, idp}, {"points", n * n}};
+}
+
+// Constant-current thresholds (100 nA W/L) from the 1 mV gate sweep at every held-out Vds.
+// The current must cross the critical current exactly once on the way up.
+json measure_vth(const spice::Job& job, const spice::Result& result) {
+  check_widths(job, result);
+  std::vector<double> gate = sweep_axis(job.context.at("vdd").get<double>(), kThresholdStep);
+  std::vector<double> drain = held_out_drain_voltages(axis_of(job));
+  size_t n = gate.size(), total = n * drain.size();
+  const auto& vgn = vector_of(job, result, "v(gn)", total);
+  const auto& vdn = vector_of(job, result, "v(dn)", total);
+  const auto& vgp = vector_of(job, result, "v(gp)", total);
+  const auto& vdp = vector_of(job, result, "v(dp)", total);
+  const auto& in = vector_of(job, result, "i(vidn)", total);
+  const auto& ip = vector_of(job, result, "i(vidp)", total);
+
+  json values = {{"vds", drain}, {"points", total}};
+  for (const auto& [name, currents, sign, width] :
+       {std::tuple{kNmos, &in, 1.0, job.context.at("wn").get<double>()},
+        std::tuple{kPmos, &ip, -1.0, job.context.at("wp").get<double>()}}) {
+    double i_crit = critical_current(width, kGateLength);
+    std::vector<double> thresholds;
+    for (size_t j = 0; j < drain.size(); ++j) {
+      std::vector<double> id(n);
+      for (size_t i = 0; i < n; ++i) {
+        size_t k = j * n + i;
+        check_bias(job, k, vgn, vdn, vgp, vdp, gate[i], drain[j]);
+        id[i] = sign * (*currents)[k];
+      }
+      size_t crossings = 0;
+      for (size_t i = 0; i + 1 < n; ++i) crossings += (id[i] < i_crit) != (id[i + 1] < i_crit);
+      if (crossings != 1)
+        fail(job, std::string(name) + " current crosses " + format(i_crit) + " A " + std::to_string(crossings) +
+                      " times at Vds " + format(drain[j]) + " V, where the threshold needs exactly one rising crossing");
+      try {
+        thresholds.push_back(constant_current_threshold(gate, id, i_crit));
+      } catch (const FatalError& e) {
+        fail(job, std::string(name) + " at Vds " + format(drain[j]) + " V: " + e.what());
+      }
+    }
+    values[name] = thresholds;
+  }
+  return values;
 }
 
 // Charge on the gate, as a magnitude, at each value of the axis
@@ -169,6 +220,12 @@ std::vector<double> sweep_axis(double vdd, double step) {
   return axis;
 }
 
+std::vector<double> held_out_drain_voltages(const std::vector<double>& axis) {
+  std::vector<double> held_out;
+  for (size_t j = 1; j < axis.size(); j += 2) held_out.push_back(axis[j]);
+  return held_out;
+}
+
 std::vector<SizePair> sweep_sizes(const std::string& cell_netlist_text) {
   const std::string cell = "sg13g2_inv_1";
   bool inside = false, found = false;
@@ -214,7 +271,10 @@ std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<
   for (const auto& option : decks.options) options += ".option " + option + "\n";
   json common = {{"corner", corner.name}, {"models", decks.models}, {"temp", corner.temp},
                  {"options", options},    {"vdd", corner.vdd}};
-  size_t n = sweep_axis(corner.vdd, kSweepStep).size();
+  std::vector<double> axis = sweep_axis(corner.vdd, kSweepStep);
+  size_t n = axis.size();
+  size_t gate_last = sweep_axis(corner.vdd, kThresholdStep).size() - 1;
+  size_t drain_held_out = held_out_drain_voltages(axis).size();
   double tstep = kChargeRamp / kChargeStepsPerRamp;
 
   std::vector<spice::Job> jobs;
@@ -227,8 +287,7 @@ std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<
     iv.measure = "device_iv";
     iv.deck = "device_iv.sp";
     iv.deck_values = common;
-    iv.deck_values["step"] = kSweepStep;
-    iv.parameters = {{"wn", size.wn}, {"wp", size.wp}};
+    iv.parameters = {{"wn", size.wn}, {"wp", size.wp}, {"gstep", kSweepStep}, {"dstep", kSweepStep}};
     iv.analysis = "dc vgi 0 " + std::to_string(n - 1) + " 1 vdi 0 " + std::to_string(n - 1) + " 1";
     iv.saves = {"v(gn)", "v(dn)", "v(gp)", "v(dp)", "i(vidn)", "i(vidp)", "v(wnprobe)", "v(wpprobe)"};
     iv.max_points = static_cast<long>(n * n);
@@ -241,12 +300,22 @@ std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<
     cv.deck = "device_cv.sp";
     cv.deck_values = common;
     cv.deck_values["tramp"] = kChargeRamp;
-    cv.parameters = iv.parameters;
+    cv.parameters = {{"wn", size.wn}, {"wp", size.wp}};
     cv.analysis = "tran " + format(tstep) + " " + format(kChargeRamp) + " 0 " + format(tstep);
     cv.saves = {"v(gn)", "v(gp)", "i(vgn)", "i(vgp)", "v(wnprobe)", "v(wpprobe)"};
     cv.max_points = 4L * kChargeStepsPerRamp;
     cv.context = context;
     jobs.push_back(cv);
+
+    // The fit's threshold gate is judged on the reference devices only
+    if (size.name != "reference") continue;
+    spice::Job vth = iv;
+    vth.id = corner.name + "/devices/vth/" + size.name;
+    vth.measure = "device_vth";
+    vth.parameters = {{"wn", size.wn}, {"wp", size.wp}, {"gstep", kThresholdStep}, {"dstep", kSweepStep}};
+    vth.analysis = "dc vgi 0 " + std::to_string(gate_last) + " 1 vdi 1 " + std::to_string(2 * drain_held_out - 1) + " 2";
+    vth.max_points = static_cast<long>((gate_last + 1) * drain_held_out);
+    jobs.push_back(vth);
   }
   return jobs;
 }
@@ -254,28 +323,46 @@ std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<
 void add_sweep_measurements(spice::Measurements& registry) {
   registry["device_iv"] = {kSweepMeasurementVersion, measure_iv};
   registry["device_cv"] = {kSweepMeasurementVersion, measure_cv};
+  registry["device_vth"] = {kSweepMeasurementVersion, measure_vth};
 }
 
 json assemble_sweeps(const std::vector<spice::Job>& jobs, const std::vector<json>& values) {
-  if (jobs.size() != values.size() || jobs.size() % 2 != 0)
-    throw FatalError("sweep results do not pair with their jobs");
+  if (jobs.size() != values.size()) throw FatalError("sweep results do not pair with their jobs");
+
+  // each size's I-V and C-V, and the thresholds where the size has them, in planned order
+  std::vector<std::string> order;
+  std::map<std::string, std::map<std::string, size_t>> by_size;
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    std::string size = jobs[k].context.at("size");
+    if (!by_size.count(size)) order.push_back(size);
+    if (!by_size[size].emplace(jobs[k].measure, k).second)
+      throw FatalError("sweep job " + jobs[k].id + " is planned twice");
+  }
+
   json devices = json::array();
-  for (size_t k = 0; k < jobs.size(); k += 2) {
-    const auto& iv = jobs[k];
-    const auto& cv = jobs[k + 1];
-    if (iv.measure != "device_iv" || cv.measure != "device_cv" || iv.context != cv.context)
-      throw FatalError("sweep jobs " + iv.id + " and " + cv.id + " are not one size's pair");
+  for (const std::string& size : order) {
+    const auto& kinds = by_size[size];
+    if (!kinds.count("device_iv") || !kinds.count("device_cv"))
+      throw FatalError("the " + size + " sweeps lack their I-V or C-V job");
+    const spice::Job& iv = jobs[kinds.at("device_iv")];
+    const json& iv_values = values[kinds.at("device_iv")];
+    const json& cv_values = values[kinds.at("device_cv")];
     for (const char* device : {kNmos, kPmos}) {
       bool is_n = std::string(device) == kNmos;
-      devices.push_back({{"device", device},
-                         {"size", iv.context.at("size")},
-                         {"w", iv.context.at(is_n ? "wn" : "wp")},
-                         {"l", kGateLength},
-                         {"vgs", values[k].at("vgs")},
-                         {"vds", values[k].at("vds")},
-                         {"id", values[k].at(device)},
-                         {"cv_vgs", values[k + 1].at("vgs")},
-                         {"qg", values[k + 1].at(device)}});
+      json entry = {{"device", device},
+                    {"size", size},
+                    {"w", iv.context.at(is_n ? "wn" : "wp")},
+                    {"l", kGateLength},
+                    {"vgs", iv_values.at("vgs")},
+                    {"vds", iv_values.at("vds")},
+                    {"id", iv_values.at(device)},
+                    {"cv_vgs", cv_values.at("vgs")},
+                    {"qg", cv_values.at(device)}};
+      if (kinds.count("device_vth")) {
+        const json& vth_values = values[kinds.at("device_vth")];
+        entry["thresholds"] = {{"vds", vth_values.at("vds")}, {"vth", vth_values.at(device)}};
+      }
+      devices.push_back(entry);
     }
   }
   return devices;

@@ -26,3 +26,22 @@ LmResult levenberg_marquardt(const ResidualFunction& residuals, const Eigen::Vec
                              int residual_count, const LmOptions& options = {});
 
 }  // namespace rove
+
+namespace rove {
+
+struct BoundedLmOptions {
+  int max_function_evaluations = 3000;  // a count, never a time
+  double relative_tolerance = 1e-9;     // stop when a step lowers the cost by less than this share
+  double difference_step = 1e-6;        // forward-difference step in the unit box
+};
+
+// Levenberg-Marquardt in the unit box [0, 1]^n. Every trial step is clipped back into the
+// box before it is evaluated, so no variable can leave its physical range; a step whose
+// residuals are not finite counts as a failed step. Eigen's own solver has no bounds.
+LmResult bounded_levenberg_marquardt(const ResidualFunction& residuals, const Eigen::VectorXd& start,
+                                     int residual_count, const BoundedLmOptions& options = {});
+
+// x + step clipped into [0, 1] in each component
+Eigen::VectorXd clip_to_unit_box(const Eigen::VectorXd& x);
+
+}  // namespace rove

@@ -2,11 +2,15 @@
 
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "device/device_models.hpp"
 #include "device/sweeps.hpp"
 #include "spice/cache.hpp"
 #include "spice/driver.hpp"
 
 #include <algorithm>
+#include <atomic>
+#include <cmath>
+#include <ctime>
 #include <iomanip>
 #include <iostream>
 #include <set>
@@ -107,7 +111,19 @@ RunContext open_run(const fs::path& profile_path, const fs::path& executable) {
 spice::Measurements project_measurements() {
   spice::Measurements registry;
   add_sweep_measurements(registry);
+  add_playback_measurements(registry);
   return registry;
+}
+
+json load_committed(const fs::path& path, const std::string& stamp) {
+  if (!fs::exists(path))
+    throw FatalError(path.string() + " is missing; run `rove-bench run profiles/sg13g2.toml --release` and commit it");
+  json file = read_json(path);
+  if (!file.is_object() || file.value("stamp", "") != stamp)
+    throw FatalError(path.string() + " was made from other inputs (kit models, .spiceinit, OSDI files, ngspice "
+                     "version, profile, decks or fit); run `rove-bench run profiles/sg13g2.toml --release` to make "
+                     "the release models again");
+  return file;
 }
 
 std::string device_stamp(const RunContext& run, const Corner& corner) {
@@ -129,29 +145,102 @@ json read_stage_file(const fs::path& path, const std::string& stamp) {
   return file;
 }
 
-std::vector<Missing> stage_devices(const RunContext& run) {
+namespace {
+
+struct FitTask {
+  size_t corner;
+  DeviceSweep sweep;
+  DeviceFitResult fit;
+  std::string error;
+  double cpu_seconds = 0;
+};
+
+double thread_seconds() {
+  timespec now{};
+  clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
+// Each fit is single-threaded and deterministic; the fits share the workers' cores
+void run_fits(std::vector<FitTask>& tasks, int threads, const FitOptions& options) {
+  std::atomic<size_t> next{0};
+  auto work = [&] {
+    for (size_t k = next++; k < tasks.size(); k = next++) {
+      double start = thread_seconds();
+      try {
+        tasks[k].fit = fit_device(tasks[k].sweep.iv, tasks[k].sweep.cv, tasks[k].sweep.thresholds, options);
+      } catch (const FatalError& e) {
+        tasks[k].error = e.what();
+      }
+      tasks[k].cpu_seconds = thread_seconds() - start;
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int t = 0; t < std::max(1, std::min<int>(threads, static_cast<int>(tasks.size()))); ++t) pool.emplace_back(work);
+  for (auto& thread : pool) thread.join();
+}
+
+std::string fixed(double value, int digits) {
+  std::ostringstream out;
+  out << std::fixed << std::setprecision(digits) << value;
+  return out.str();
+}
+
+// Counts of |error| / bound in tenths, and past the bound
+std::string histogram(const std::vector<double>& shares) {
+  std::vector<int> bins(11, 0);
+  for (double share : shares) bins[std::isfinite(share) ? std::min(10, static_cast<int>(std::fabs(share) * 10)) : 10]++;
+  int largest = *std::max_element(bins.begin(), bins.end());
+  std::ostringstream out;
+  for (int b = 0; b < 11; ++b) {
+    std::string label = b < 10 ? fixed(b / 10.0, 1) + "-" + fixed((b + 1) / 10.0, 1) : "  > 1.0";
+    int bar = largest > 0 ? (40 * bins[b] + largest - 1) / largest : 0;
+    out << "    " << label << " | " << std::setw(4) << bins[b] << " " << std::string(bar, '#') << "\n";
+  }
+  return out.str();
+}
+
+}  // namespace
+
+json load_device_model(const RunContext& run, const Corner& corner) {
+  std::string stamp = fit_stamp(device_stamp(run, corner), FitOptions{});
+  fs::path fresh = run.build / "devices" / (corner.name + ".json");
+  if (fs::exists(fresh)) return read_stage_file(fresh, stamp);
+  return load_committed(run.root / "models" / corner.name / "devices.json", stamp);
+}
+
+DevicesOutcome stage_devices(const RunContext& run, bool release) {
   std::vector<SizePair> sizes = sweep_sizes(read_text(run.kit.cell_spice));
   SweepDecks decks;
   decks.models = ".lib " + (run.model_dir / "cornerMOSlv.lib").string() + " mos_{process}";
   decks.options = run.profile.simulator_options;
-
-  // A corner's old file goes before anything runs, so a failed sweep leaves no file behind
-  std::vector<spice::Job> jobs;
-  std::vector<size_t> first;
-  for (const auto& corner : run.profile.corners) {
-    fs::remove(run.build / "devices" / (corner.name + ".sweeps.json"));
+  auto decks_of = [&](const Corner& corner) {
     SweepDecks corner_decks = decks;
     corner_decks.models = render_template(decks.models, json{{"process", corner.process}});
+    return corner_decks;
+  };
+  const auto& corners = run.profile.corners;
+
+  // A corner's old files go before anything runs, so a failed sweep or fit leaves none behind
+  std::vector<spice::Job> jobs;
+  std::vector<size_t> first;
+  for (const auto& corner : corners) {
+    fs::remove(run.build / "devices" / (corner.name + ".sweeps.json"));
+    fs::remove(run.build / "devices" / (corner.name + ".json"));
+    if (release) fs::remove(run.root / "models" / corner.name / "devices.json");
     first.push_back(jobs.size());
-    auto planned = plan_sweep_jobs(corner, sizes, corner_decks);
+    auto planned = plan_sweep_jobs(corner, sizes, decks_of(corner));
     jobs.insert(jobs.end(), planned.begin(), planned.end());
   }
   first.push_back(jobs.size());
   auto outcomes = run_all(run, jobs, "devices");
 
-  std::vector<Missing> missing;
-  for (size_t c = 0; c < run.profile.corners.size(); ++c) {
-    const Corner& corner = run.profile.corners[c];
+  // sweeps
+  DevicesOutcome result;
+  std::vector<json> sweep_files(corners.size());
+  std::vector<json> costs(corners.size());
+  for (size_t c = 0; c < corners.size(); ++c) {
+    const Corner& corner = corners[c];
     std::string errors;
     std::vector<spice::Job> corner_jobs;
     std::vector<json> values;
@@ -167,25 +256,136 @@ std::vector<Missing> stage_devices(const RunContext& run) {
       if (outcomes[i].ok) points += outcomes[i].values.value("points", 0L);
     }
     if (!errors.empty()) {
-      missing.push_back({"rove-bench:devices:" + corner.name, "sweeps failed: " + errors});
+      result.missing.push_back({"rove-bench:devices:" + corner.name, "sweeps failed: " + errors});
       continue;
     }
-
-    json file = {{"stamp", device_stamp(run, corner)},
-                 {"generated_by", "rove-bench devices"},
-                 {"corner", corner_json(corner)},
-                 {"step", kSweepStep},
-                 {"devices", assemble_sweeps(corner_jobs, values)},
-                 {"cost", {{"jobs", corner_jobs.size()}, {"cached", cached}, {"points", points},
-                           {"cpu_seconds", seconds}}}};
-    write_json_atomic(run.build / "devices" / (corner.name + ".sweeps.json"), file);
-
-    std::ostringstream line;
-    line << "devices " << corner.name << ": " << corner_jobs.size() << " sweeps, " << points << " points, "
-         << std::fixed << std::setprecision(2) << seconds << " s of one core, " << cached << " from the cache";
-    log_line(line.str());
+    costs[c] = {{"jobs", corner_jobs.size()}, {"cached", cached}, {"points", points}, {"cpu_seconds", seconds}};
+    sweep_files[c] = {{"stamp", device_stamp(run, corner)},
+                      {"generated_by", "rove-bench devices"},
+                      {"corner", corner_json(corner)},
+                      {"step", kSweepStep},
+                      {"devices", assemble_sweeps(corner_jobs, values)},
+                      {"cost", costs[c]}};
+    write_json_atomic(run.build / "devices" / (corner.name + ".sweeps.json"), sweep_files[c]);
+    log_line("devices " + corner.name + ": " + std::to_string(corner_jobs.size()) + " sweeps, " +
+             std::to_string(points) + " points, " + fixed(seconds, 2) + " s of one core, " + std::to_string(cached) +
+             " from the cache");
   }
-  return missing;
+
+  // fits of the reference devices
+  std::vector<FitTask> tasks;
+  for (size_t c = 0; c < corners.size(); ++c) {
+    if (sweep_files[c].is_null()) continue;
+    for (auto& sweep : reference_sweeps(sweep_files[c], corners[c])) tasks.push_back({c, sweep, {}, {}, 0});
+  }
+  log_line("devices: " + std::to_string(tasks.size()) + " fits on " + std::to_string(run.pool.workers) + " threads");
+  run_fits(tasks, run.pool.workers, FitOptions{});
+
+  // playback of every fit that ran
+  std::vector<spice::Job> playback_jobs;
+  std::vector<size_t> playback_task;
+  for (size_t k = 0; k < tasks.size(); ++k) {
+    if (!tasks[k].error.empty()) continue;
+    auto planned = plan_playback_jobs(corners[tasks[k].corner], {tasks[k].fit}, {tasks[k].sweep},
+                                      decks_of(corners[tasks[k].corner]));
+    playback_jobs.push_back(planned.at(0));
+    playback_task.push_back(k);
+  }
+  auto playback_outcomes = run_all(run, playback_jobs, "devices playback");
+  std::vector<json> entries(tasks.size());
+  for (size_t p = 0; p < playback_jobs.size(); ++p) {
+    FitTask& task = tasks[playback_task[p]];
+    if (!playback_outcomes[p].ok) {
+      task.error = "playback failed: " + playback_outcomes[p].error;
+      continue;
+    }
+    try {
+      entries[playback_task[p]] = device_entry(task.fit, task.sweep, playback_figures(task.fit, task.sweep.iv, playback_outcomes[p].values));
+    } catch (const FatalError& e) {
+      task.error = e.what();
+    }
+  }
+
+  // one model file a corner, written only when both devices pass
+  std::ostringstream report;
+  report << "# Device fit accuracy\n\nHeld-out drain-current errors above 1 uA as a share of the 5% bound, from "
+         << run.command << ".\n";
+  for (size_t c = 0; c < corners.size(); ++c) {
+    const Corner& corner = corners[c];
+    if (sweep_files[c].is_null()) continue;
+    json devices = json::array();
+    bool complete = true;
+    double fit_seconds = 0;
+    for (size_t k = 0; k < tasks.size(); ++k) {
+      if (tasks[k].corner != c) continue;
+      const FitTask& task = tasks[k];
+      const std::string& device = task.sweep.iv.device;
+      std::string key = "rove-bench:devices:" + corner.name + ":" + device;
+      fit_seconds += task.cpu_seconds;
+      if (!task.error.empty()) {
+        result.missing.push_back({key, task.error});
+        complete = false;
+        continue;
+      }
+      const DeviceFitResult& fit = task.fit;
+      const DerivedParams& d = fit.derived;
+      log_line("devices " + corner.name + " " + device + ": held-out current " + fixed(fit.worst_current.error_pct, 2) +
+               "% at Vgs " + fixed(fit.worst_current.vgs, 3) + " V Vds " + fixed(fit.worst_current.vds, 3) +
+               " V, threshold " + fixed(fit.worst_threshold.error_mv, 2) + " mV at Vds " +
+               fixed(fit.worst_threshold.vds, 3) + " V, playback " +
+               fixed(entries[k]["playback"]["worst_current_error_pct"].get<double>(), 2) + "%, " +
+               std::to_string(fit.evaluations) + " evaluations, " + fixed(task.cpu_seconds, 1) + " s");
+      log_line("devices " + corner.name + " " + device + ": Vth " + fixed(d.vth_low, 4) + " / " + fixed(d.vth_vdd, 4) +
+               " V, k " + fixed(d.k * 1e6, 2) + " uA/V^alpha, alpha " + fixed(d.alpha, 3) + ", lambda " +
+               fixed(d.lambda, 3) + " /V, Id,sat " + fixed(d.idsat * 1e6, 2) + " uA per square, Cg " +
+               fixed(d.cg * 1e3, 3) + " fF/um^2");
+
+      std::vector<double> shares;
+      for (const auto& e : fit.current_errors) shares.push_back(e.error_pct / kCurrentBoundPct);
+      report << "\n## " << corner.name << " " << device << "\n\nWorst " << fixed(fit.worst_current.error_pct, 2)
+             << "% at Vgs " << fixed(fit.worst_current.vgs, 3) << " V and Vds " << fixed(fit.worst_current.vds, 3)
+             << " V over " << shares.size() << " points; worst threshold " << fixed(fit.worst_threshold.error_mv, 2)
+             << " mV at Vds " << fixed(fit.worst_threshold.vds, 3) << " V.\n\n" << histogram(shares);
+      if (!fit.passed) {
+        result.missing.push_back({key, "fit misses: held-out current " + fixed(fit.worst_current.error_pct, 2) +
+                                           "% at Vgs " + fixed(fit.worst_current.vgs, 3) + " V Vds " +
+                                           fixed(fit.worst_current.vds, 3) + " V, threshold " +
+                                           fixed(fit.worst_threshold.error_mv, 2) + " mV at Vds " +
+                                           fixed(fit.worst_threshold.vds, 3) + " V"});
+        complete = false;
+        continue;
+      }
+      devices.push_back(entries[k]);
+    }
+    if (!complete) continue;
+
+    json cost = costs[c];
+    cost["fit_cpu_seconds"] = fit_seconds;
+    json file = {{"stamp", fit_stamp(device_stamp(run, corner), FitOptions{})},
+                 {"sweep_stamp", sweep_files[c]["stamp"]},
+                 {"generated_by", run.command},
+                 {"corner", corner_json(corner)},
+                 {"devices", devices},
+                 {"cost", cost}};
+    write_json_atomic(run.build / "devices" / (corner.name + ".json"), file);
+
+    // The committed model is the release's; a fresh fit must reproduce it
+    fs::path committed = run.root / "models" / corner.name / "devices.json";
+    if (release) {
+      write_json_atomic(committed, release_model(file));
+      continue;
+    }
+    try {
+      json model = load_committed(committed, file["stamp"]);
+      for (const auto& difference : compare_device_models(file, model, corner)) result.failures.push_back(difference);
+    } catch (const FatalError& e) {
+      result.failures.push_back(e.what());
+    }
+  }
+  write_text_atomic(run.build / "reports" / "accuracy.md", report.str());
+  std::cout << report.str() << std::flush;
+  for (const auto& failure : result.failures) std::cerr << "devices: " << failure << "\n";
+  return result;
 }
 
 int report_missing(const RunContext& run, const std::string& stage, const std::vector<Missing>& missing) {

@@ -26,6 +26,7 @@ struct RunContext {
   std::string simulator_hash;  // the .spiceinit, each OSDI file it loads, the ngspice version
   std::string decks_hash;      // every deck template
   spice::PoolOptions pool;
+  std::string command;  // the command line, written into every model file
 };
 
 struct Missing {
@@ -49,8 +50,23 @@ std::string device_stamp(const RunContext& run, const Corner& corner);
 // Reads a stage file and refuses a missing, garbled or stale one with FatalError
 nlohmann::json read_stage_file(const std::filesystem::path& path, const std::string& stamp);
 
-// Sweeps every corner into build/devices/CORNER.sweeps.json
-std::vector<Missing> stage_devices(const RunContext& run);
+// A committed model file, refused with the command to rerun when it is missing or its stamp
+// differs
+nlohmann::json load_committed(const std::filesystem::path& path, const std::string& stamp);
+
+// The device models of a corner: build/devices/CORNER.json where the run has made one,
+// the committed models/CORNER/devices.json otherwise, each refused when its stamp differs
+nlohmann::json load_device_model(const RunContext& run, const Corner& corner);
+
+struct DevicesOutcome {
+  std::vector<Missing> missing;       // corners and devices not written, with the reason
+  std::vector<std::string> failures;  // fresh fits that do not reproduce the committed models
+};
+
+// Sweeps every corner into build/devices/CORNER.sweeps.json, fits the reference devices
+// into build/devices/CORNER.json, plays each fit back against PSP, and with release writes
+// models/CORNER/devices.json; without it the fresh fits are compared with those files
+DevicesOutcome stage_devices(const RunContext& run, bool release);
 
 // Writes build/reports/missing-STAGE.md; zero only when signoff/pending holds every key
 int report_missing(const RunContext& run, const std::string& stage, const std::vector<Missing>& missing);

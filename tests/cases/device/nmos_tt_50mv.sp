@@ -31,6 +31,15 @@ while row < 25
   let row = row + 1
 end
 
+* Constant-current threshold (100 nA W/L) from a 1 mV gate sweep at each held-out Vds,
+* the odd points of the 50 mV axis
+foreach vds 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15
+  alter vd dc = $vds
+  dc vg 0 1.2001 0.001
+  meas dc vth when i(vd)=-7.692307692e-07 cross=1
+  echo vth $vds $&vth >> $file
+end
+
 * gate charge on the same Vgs points
 tran 416.666666667p 10n 0 10p
 let qg = integ(-i(vramp))

@@ -10,10 +10,12 @@
 namespace rove::test {
 
 // tests/cases/device/nmos_tt_50mv.txt: a header line, then rows "vgs ...", "vds ...",
-// one "id ..." row per Vgs and "qg ..." on the Vgs axis
+// one "id ..." row per Vgs, one "vth VDS VTH" row per held-out Vds from a 1 mV gate sweep,
+// and "qg ..." on the Vgs axis
 struct Fixture {
   IvGrid iv;
   CvCurve cv;
+  ThresholdSweep thresholds;
 };
 
 inline Fixture load_fixture() {
@@ -23,6 +25,7 @@ inline Fixture load_fixture() {
   std::getline(in, line);
 
   std::vector<double> vgs, vds, qg;
+  ThresholdSweep thresholds;
   std::vector<std::vector<double>> rows;
   while (std::getline(in, line)) {
     std::istringstream words(line);
@@ -35,6 +38,10 @@ inline Fixture load_fixture() {
     if (key == "vds") vds = values;
     if (key == "id") rows.push_back(values);
     if (key == "qg") qg = values;
+    if (key == "vth" && values.size() == 2) {
+      thresholds.vds.push_back(values[0]);
+      thresholds.vth.push_back(values[1]);
+    }
   }
 
   Fixture f;
@@ -52,26 +59,37 @@ inline Fixture load_fixture() {
   f.cv.qg = qg;
   f.cv.w = 1e-6;
   f.cv.l = 0.13e-6;
+  f.thresholds = thresholds;
   return f;
 }
 
-// A typical lv nMOS parameter set, close to the tt fit
+// A typical lv nMOS parameter set, near the tt fit, with every value inside its range
 inline DeviceParams typical_params() {
   DeviceParams p;
-  p.vth = 0.41;
-  p.k = 6.2e-5;
-  p.alpha = 2.47;
-  p.lambda = 0.067;
-  p.cg = 0.0154;
-  p.sigma = 0.16;
-  p.n = 1.03;
-  p.kv = 0.53;
-  p.m = 2.08;
-  p.theta = -0.89;
-  p.theta2 = 0.90;
-  p.floor = 1.6;
-  p.knee = 0.28;
+  p.vth = 0.39;
+  p.sigma = 0.11;
+  p.vdibl = 1.2;
+  p.n = 1.19;
+  p.mstar = 0.82;
+  p.weak = 1.25;
+  p.k = 3.7e-4;
+  p.theta = 0.2;
+  p.vc = 0.8;
+  p.delta = 0.015;
+  p.wsat = 0.5;
+  p.rds = 240;
+  p.lambda = 0.095;
   return p;
+}
+
+// The 1 mV thresholds that the model itself gives at the held-out drain voltages of a grid
+inline ThresholdSweep model_thresholds(const DeviceParams& p, const IvGrid& iv) {
+  ThresholdSweep t;
+  for (size_t j = 1; j < iv.vds.size(); j += 2) {
+    t.vds.push_back(iv.vds[j]);
+    t.vth.push_back(model_threshold(p, iv.vds[j], iv.w, iv.l, iv.temp, critical_current(iv.w, iv.l), iv.vdd));
+  }
+  return t;
 }
 
 }  // namespace rove::test

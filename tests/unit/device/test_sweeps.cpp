@@ -179,14 +179,21 @@ TEST(SweepSizes, RefusesAMissingCellAnOtherLengthOrAGarbledSize) {
 }
 
 TEST_F(TypicalSweeps, EverySizeGetsAnIvAndACvJobOnOneDeckPerKind) {
-  ASSERT_EQ(jobs.size(), 4u);
+  ASSERT_EQ(jobs.size(), 5u);
   EXPECT_EQ(jobs[0].id, "tt/devices/iv/reference");
-  EXPECT_EQ(jobs[3].id, "tt/devices/cv/inv_1");
+  EXPECT_EQ(jobs[2].id, "tt/devices/vth/reference");
+  EXPECT_EQ(jobs[4].id, "tt/devices/cv/inv_1");
   EXPECT_EQ(jobs[0].analysis, "dc vgi 0 48 1 vdi 0 48 1");
   EXPECT_EQ(jobs[0].max_points, 49 * 49);
-  // the sizes change by alterparam, so both sizes render the same deck and load the models once
+  // the sizes and steps change by alterparam, so every I-V and threshold job renders the same
+  // deck and loads the models once
+  EXPECT_EQ(spice::render_deck(decks_dir(), jobs[0]), spice::render_deck(decks_dir(), jobs[3]));
   EXPECT_EQ(spice::render_deck(decks_dir(), jobs[0]), spice::render_deck(decks_dir(), jobs[2]));
-  EXPECT_EQ(jobs[2].parameters, (std::vector<std::pair<std::string, double>>{{"wn", 0.74e-6}, {"wp", 1.12e-6}}));
+  EXPECT_EQ(jobs[3].parameters, (std::vector<std::pair<std::string, double>>{
+                                    {"wn", 0.74e-6}, {"wp", 1.12e-6}, {"gstep", 0.025}, {"dstep", 0.025}}));
+  // the threshold sweep: 1 mV gate steps at the 24 held-out drain voltages 25, 75, ... 1175 mV
+  EXPECT_EQ(jobs[2].analysis, "dc vgi 0 1200 1 vdi 1 47 2");
+  EXPECT_EQ(jobs[2].max_points, 1201 * 24);
   std::string deck = spice::render_deck(decks_dir(), jobs[1]);
   EXPECT_NE(deck.find("mos_tt"), std::string::npos);
   EXPECT_NE(deck.find(".temp 25"), std::string::npos);
@@ -217,9 +224,9 @@ TEST_F(TypicalSweeps, IvBiasWidthOrSignThatDiffersFails) {
   shifted.vectors["v(dn)"][100] += 1e-6;
   EXPECT_NE(point_error(m, jobs[0], shifted).find("bias reads back"), std::string::npos);
 
-  auto width = ideal_iv(jobs[2]);
+  auto width = ideal_iv(jobs[3]);
   width.vectors["v(wnprobe)"][0] = 1.0;  // the reference width where the job set 0.74 um
-  EXPECT_NE(point_error(m, jobs[2], width).find("wn reads back"), std::string::npos);
+  EXPECT_NE(point_error(m, jobs[3], width).find("wn reads back"), std::string::npos);
 
   auto no_probe = ideal_iv(jobs[0]);
   no_probe.vectors["v(wpprobe)"].clear();
@@ -236,6 +243,55 @@ TEST_F(TypicalSweeps, IvBiasWidthOrSignThatDiffersFails) {
   auto missing = ideal_iv(jobs[0]);
   missing.vectors.erase("i(vidn)");
   EXPECT_NE(point_error(m, jobs[0], missing).find("no vector i(vidn)"), std::string::npos);
+}
+
+// A threshold-sweep result whose currents rise a decade per 80 mV from 1 nA at 0 V, shifted
+// right by 10 mV for each held-out drain index
+spice::Result ideal_vth(const spice::Job& job) {
+  std::vector<double> gate = sweep_axis(job.context["vdd"], kThresholdStep);
+  std::vector<double> drain = held_out_drain_voltages(sweep_axis(job.context["vdd"], kSweepStep));
+  spice::Result r;
+  for (size_t j = 0; j < drain.size(); ++j)
+    for (double vgs : gate) {
+      double id = 1e-9 * std::pow(10.0, (vgs - 0.01 * j) / 0.08);
+      r.vectors["v(gn)"].push_back(vgs);
+      r.vectors["v(dn)"].push_back(drain[j]);
+      r.vectors["v(gp)"].push_back(-vgs);
+      r.vectors["v(dp)"].push_back(-drain[j]);
+      r.vectors["i(vidn)"].push_back(id);
+      r.vectors["i(vidp)"].push_back(-id / 2);
+    }
+  r.vectors["v(wnprobe)"] = {1.0};
+  r.vectors["v(wpprobe)"] = {1.0};
+  return r;
+}
+
+// 100 nA W/L is 769 nA, reached at 80 mV log10(769) above zero
+TEST_F(TypicalSweeps, ThresholdOfAnExponentialIsExact) {
+  auto values = m.at("device_vth").measure(jobs[2], ideal_vth(jobs[2]));
+  double expected = 0.08 * std::log10(100.0 / 0.13);
+  ASSERT_EQ(values["vds"].size(), 24u);
+  EXPECT_NEAR(values["vds"][0].get<double>(), 0.025, 1e-12);
+  EXPECT_NEAR(values["vds"][23].get<double>(), 1.175, 1e-12);
+  EXPECT_NEAR(values[kNmos][0].get<double>(), expected, 1e-9);
+  EXPECT_NEAR(values[kNmos][5].get<double>(), expected + 0.05, 1e-9);
+  // the pMOS current is half, so its threshold sits 80 mV log10(2) higher
+  EXPECT_NEAR(values[kPmos][0].get<double>(), expected + 0.08 * std::log10(2.0), 1e-9);
+}
+
+TEST_F(TypicalSweeps, ThresholdCrossedTwiceOrNeverFails) {
+  auto twice = ideal_vth(jobs[2]);
+  // a dip back under the critical current just above the crossing in the first column
+  for (size_t i = 300; i < 310; ++i) twice.vectors["i(vidn)"][i] = 1e-7;
+  EXPECT_NE(point_error(m, jobs[2], twice).find("3 times at Vds 0.025"), std::string::npos);
+
+  auto never = ideal_vth(jobs[2]);
+  for (auto& id : never.vectors["i(vidp)"]) id = -1e-9;
+  EXPECT_NE(point_error(m, jobs[2], never).find("0 times"), std::string::npos);
+
+  auto shifted = ideal_vth(jobs[2]);
+  shifted.vectors["v(dn)"][1201] += 1e-3;
+  EXPECT_NE(point_error(m, jobs[2], shifted).find("bias reads back"), std::string::npos);
 }
 
 // Hand calculation: a constant current C Vdd / T on a linear ramp leaves C V on the gate

@@ -1,6 +1,7 @@
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "core/kit.hpp"
+#include "device/device_models.hpp"
 #include "stages/stages.hpp"
 
 #include <gtest/gtest.h>
@@ -191,13 +192,52 @@ TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
   fs::path old_tt = run.build / "devices/tt.sweeps.json";
   write_json_atomic(old_tt, json{{"stamp", device_stamp(run, run.profile.corners[0])}, {"devices", json::array()}});
 
-  std::vector<Missing> missing = stage_devices(run);
-  ASSERT_EQ(missing.size(), 1u) << missing[0].reason;
-  EXPECT_EQ(missing[0].key, "rove-bench:devices:tt");
-  EXPECT_NE(missing[0].reason.find("tt/devices/"), std::string::npos) << missing[0].reason;
+  run.command = "rove-bench run test --release";
+  DevicesOutcome first = stage_devices(run, true);
+  ASSERT_EQ(first.missing.size(), 1u) << first.missing[0].reason;
+  EXPECT_EQ(first.missing[0].key, "rove-bench:devices:tt");
+  EXPECT_NE(first.missing[0].reason.find("tt/devices/"), std::string::npos) << first.missing[0].reason;
+  EXPECT_TRUE(first.failures.empty());
   EXPECT_FALSE(fs::exists(old_tt));
 
   json ss = read_stage_file(run.build / "devices/ss.sweeps.json", device_stamp(run, run.profile.corners[1]));
   EXPECT_EQ(ss["devices"].size(), 4u);
   EXPECT_EQ(ss["devices"][0]["vgs"].size(), 45u);
+
+  // the release run wrote the committed model, and a second run reproduces it
+  json model = load_committed(run.root / "models/ss/devices.json",
+                              fit_stamp(device_stamp(run, run.profile.corners[1]), FitOptions{}));
+  EXPECT_EQ(model["generated_by"], "rove-bench run test --release");
+  EXPECT_EQ(model["devices"].size(), 2u);
+  run.command = "rove-bench run test";
+  DevicesOutcome second = stage_devices(run, false);
+  EXPECT_TRUE(second.failures.empty()) << second.failures[0];
+  EXPECT_EQ(load_device_model(run, run.profile.corners[1])["generated_by"], "rove-bench run test");
+}
+
+// A committed model from other inputs is refused with the run that makes it again, and the
+// loader serves the committed model where the run made no fresh one
+TEST(DeviceModels, LoaderRefusesAStaleCommittedModel) {
+  RunContext run = small_run();
+  run.root = scratch();
+  run.build = run.root / "build";
+  const Corner& corner = run.profile.corners[0];
+  std::string stamp = fit_stamp(device_stamp(run, corner), FitOptions{});
+
+  EXPECT_THROW(load_device_model(run, corner), FatalError);
+  write_json_atomic(run.root / "models/ss/devices.json", json{{"stamp", stamp}, {"devices", json::array()}});
+  EXPECT_EQ(load_device_model(run, corner)["stamp"], stamp);
+
+  RunContext newer = run;
+  newer.simulator_hash = sha256_hex("kit spiceinit and ngspice-46");
+  try {
+    load_device_model(newer, corner);
+    ADD_FAILURE() << "a stale committed model was served";
+  } catch (const FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("rove-bench run profiles/sg13g2.toml --release"), std::string::npos) << e.what();
+  }
+
+  // a stale fresh file is refused too, never passed over for the committed one
+  write_json_atomic(run.build / "devices/ss.json", json{{"stamp", "other"}, {"devices", json::array()}});
+  EXPECT_THROW(load_device_model(run, corner), FatalError);
 }

@@ -1,0 +1,146 @@
+#include "core/error.hpp"
+#include "core/io.hpp"
+#include "core/kit.hpp"
+#include "device/device_models.hpp"
+#include "spice/driver.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <unistd.h>
+
+using namespace rove;
+
+namespace {
+
+const Corner kTypical{"tt", "tt", 1.2, 25, ""};
+
+fs::path scratch(const std::string& name) {
+  fs::path path = fs::temp_directory_path() / ("rove_kit_fit_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(path);
+  fs::create_directories(path);
+  return path;
+}
+
+// The reference sweeps at tt run through libngspice as the stage runs them, and both fits
+struct KitFit : ::testing::Test {
+  static inline Kit kit;
+  static inline SweepDecks decks;
+  static inline std::vector<DeviceSweep> sweeps;
+  static inline std::vector<DeviceFitResult> fits;
+
+  static void SetUpTestSuite() {
+    ::setenv("PDK", "ihp-sg13g2", 1);
+    kit = open_kit();
+    decks = {".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_tt", {}};
+    spice::Measurements measurements;
+    add_sweep_measurements(measurements);
+    std::vector<spice::Job> jobs = plan_sweep_jobs(kTypical, sweep_sizes(read_text(kit.cell_spice)), decks);
+    jobs.resize(3);  // the reference I-V, C-V and threshold sweeps
+
+    std::vector<nlohmann::json> values;
+    fs::path folder = scratch("sweeps");
+    {
+      spice::Simulator simulator(folder, kit.spiceinit, {});
+      for (const auto& job : jobs)
+        values.push_back(measurements.at(job.measure).measure(
+            job, simulator.run(job, spice::render_deck(fs::path(ROVE_SOURCE_DIR) / "decks", job))));
+    }
+    fs::remove_all(folder);
+    sweeps = reference_sweeps({{"devices", assemble_sweeps(jobs, values)}}, kTypical);
+    for (const auto& sweep : sweeps) fits.push_back(fit_device(sweep.iv, sweep.cv, sweep.thresholds));
+  }
+
+  static std::vector<double> column(const IvGrid& iv, int j) {
+    std::vector<double> out;
+    for (int i = 0; i < iv.id.rows(); ++i) out.push_back(iv.id(i, j));
+    return out;
+  }
+};
+
+}  // namespace
+
+TEST_F(KitFit, BothDevicesPassTheirGates) {
+  ASSERT_EQ(fits.size(), 2u);
+  for (const auto& fit : fits) {
+    EXPECT_TRUE(fit.passed) << fit.device << " " << fit.worst_current.error_pct << "% " << fit.worst_threshold.error_mv
+                            << " mV";
+    EXPECT_EQ(fit.threshold_errors.size(), 24u);
+  }
+  EXPECT_EQ(fits[0].device, kNmos);
+  EXPECT_EQ(fits[1].device, kPmos);
+}
+
+// The reported thresholds against the simulated constant-current threshold read from the
+// sweep, and Id,sat against the simulated Id(Vdd, Vdd); a pMOS sign slip or a factor of 2 in
+// W/L cannot pass
+TEST_F(KitFit, ReportedThresholdAndSaturationCurrentAgreeWithTheSweep) {
+  for (size_t k = 0; k < fits.size(); ++k) {
+    const IvGrid& iv = sweeps[k].iv;
+    const DerivedParams& d = fits[k].derived;
+    double i_crit = critical_current(iv.w, iv.l);
+    int last = static_cast<int>(iv.vds.size()) - 1;
+    ASSERT_NEAR(iv.vds[2], 0.05, 1e-12);
+    EXPECT_NEAR(d.vth_low, constant_current_threshold(iv.vgs, column(iv, 2), i_crit), 0.010) << fits[k].device;
+    EXPECT_NEAR(d.vth_vdd, constant_current_threshold(iv.vgs, column(iv, last), i_crit), 0.010) << fits[k].device;
+    double simulated = iv.id(last, last) * iv.l / iv.w;
+    EXPECT_NEAR(d.idsat / simulated, 1, 0.05) << fits[k].device;
+    EXPECT_GT(d.vth_low, 0.3);
+    EXPECT_LT(d.vth_low, 0.6);
+  }
+  // the nMOS carries about twice the pMOS current per square at tt
+  EXPECT_GT(fits[0].derived.idsat / fits[1].derived.idsat, 1.5);
+}
+
+// The playback deck's model in ngspice at one bias point against the C++ model
+TEST_F(KitFit, PlaybackAgreesWithTheModelAtOneBiasPoint) {
+  spice::Measurements measurements;
+  add_playback_measurements(measurements);
+  auto jobs = plan_playback_jobs(kTypical, fits, sweeps, decks);
+  ASSERT_EQ(jobs.size(), 2u);
+  fs::path folder = scratch("playback");
+  {
+    spice::Simulator simulator(folder, kit.spiceinit, {});
+    for (size_t k = 0; k < jobs.size(); ++k) {
+      auto values = measurements.at("device_playback")
+                        .measure(jobs[k], simulator.run(jobs[k], spice::render_deck(fs::path(ROVE_SOURCE_DIR) / "decks", jobs[k])));
+      const IvGrid& iv = sweeps[k].iv;
+      // Vgs 0.9 V, Vds 0.625 V
+      double played = values["model"][36][25];
+      double own = drain_current(fits[k].params, 0.9, 0.625, iv.w, iv.l, iv.temp);
+      EXPECT_NEAR(played, own, 1e-3 * own) << fits[k].device;
+      // the playback PSP is the sweep's device
+      EXPECT_NEAR(values["psp"][36][25].get<double>(), iv.id(36, 25), 2e-3 * iv.id(36, 25)) << fits[k].device;
+      PlaybackFigures figures = playback_figures(fits[k], iv, values);
+      EXPECT_LE(figures.model_agreement_pct, kPlaybackAgreement);
+      EXPECT_LE(std::fabs(figures.worst.error_pct), kCurrentBoundPct);
+    }
+  }
+  fs::remove_all(folder);
+}
+
+// Second simulation of Cg: the gate current of an AC run at Vgs = Vdd
+TEST_F(KitFit, GateCapacitanceAgreesWithAnAcRun) {
+  spice::Job job;
+  job.id = "tt/devices/gate_ac";
+  job.measure = "none";
+  job.deck = "gate_ac.sp";
+  job.deck_values = {{"corner", "tt"}, {"models", decks.models}, {"temp", 25}, {"vdd", 1.2}};
+  job.analysis = "ac lin 1 1meg 1meg";
+  job.saves = {"i(vgn)", "i(vgp)"};
+  fs::path folder = scratch("ac");
+  spice::Result result;
+  {
+    spice::Simulator simulator(folder, kit.spiceinit, {});
+    result = simulator.run(job, spice::render_deck(fs::path(ROVE_SOURCE_DIR) / "tests/cases/device", job));
+  }
+  fs::remove_all(folder);
+  for (const auto& [vector, k] : {std::pair{"i(vgn)#imag", 0}, std::pair{"i(vgp)#imag", 1}}) {
+    ASSERT_EQ(result.vectors.count(vector), 1u) << vector;
+    double ac = -result.vectors.at(vector).at(0) / (2 * M_PI * 1e6);
+    double swept = fits[k].derived.cg * sweeps[k].iv.w * sweeps[k].iv.l;
+    EXPECT_GT(ac, 1e-15);
+    EXPECT_NEAR(swept / ac, 1, 0.02) << vector << " " << swept << " " << ac;
+  }
+}
