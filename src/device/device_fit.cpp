@@ -24,12 +24,6 @@ void check_axis(const std::vector<double>& axis, const std::string& what) {
   }
 }
 
-std::vector<double> column(const IvGrid& iv, int j) {
-  std::vector<double> out(iv.vgs.size());
-  for (size_t i = 0; i < out.size(); ++i) out[i] = iv.id(static_cast<int>(i), j);
-  return out;
-}
-
 int nearest_index(const std::vector<double>& axis, double value) {
   int best = 0;
   for (size_t i = 1; i < axis.size(); ++i)
@@ -304,6 +298,7 @@ void to_json(nlohmann::json& j, const DeviceFitResult& r) {
         {"worst_current_bias", {{"vgs", r.worst_training.vgs}, {"vds", r.worst_training.vds}}},
         {"rms_pct", r.training_rms_pct},
         {"points", r.training_points}}},
+      {"start_worst_pct", r.start_worst_pct},
       {"start_index", r.start_index},
       {"lawson_round", r.lawson_round},
       {"evaluations", r.evaluations},
@@ -398,6 +393,7 @@ DeviceFitResult fit_device(const IvGrid& iv, const CvCurve& cv, const ThresholdS
     LmResult fitted = bounded_levenberg_marquardt(residuals, starts[s], count, lm);
     result.evaluations += fitted.function_evaluations;
     double worst = worst_training(fitted.x);
+    result.start_worst_pct.push_back(worst);
     if (worst < best_worst || (worst == best_worst && fitted.cost < best_cost)) {
       best = fitted.x;
       best_worst = worst;

@@ -106,6 +106,7 @@ struct DeviceFitResult {
   CurrentError worst_training;                   // over training points above 1 uA
   double training_rms_pct = 0;
   int training_points = 0;
+  std::vector<double> start_worst_pct;  // worst training error of each start before reweighting
   int start_index = 0;  // which start the kept fit grew from
   int lawson_round = 0;  // 0 when no reweighting round beat the start
   int evaluations = 0;  // residual evaluations, each over every training point, of all starts and rounds

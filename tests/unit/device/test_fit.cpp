@@ -44,6 +44,7 @@ TEST(DeviceFit, FixturePassesBothGates) {
   EXPECT_EQ(r.threshold_errors.size(), 12u);
   EXPECT_NEAR(r.derived.cg, 0.0154, 0.0004);
   EXPECT_GT(r.evaluations, 8);
+  ASSERT_EQ(r.start_worst_pct.size(), 8u);
 }
 
 TEST(DeviceFit, WorstIsTheLargestHoldOutError) {
@@ -219,8 +220,8 @@ TEST(DerivedParameters, JsonMissingOrGarbledFails) {
 TEST(DeviceFit, ResultJson) {
   auto f = synthetic(test::typical_params());
   nlohmann::json j = fit_device(f.iv, f.cv, f.thresholds);
-  for (const char* key : {"device", "params", "derived", "held_out", "training", "start_index", "lawson_round",
-                          "evaluations", "passed"})
+  for (const char* key : {"device", "params", "derived", "held_out", "training", "start_worst_pct", "start_index",
+                          "lawson_round", "evaluations", "passed"})
     EXPECT_TRUE(j.contains(key)) << key;
   for (const char* key : {"worst_current_error_pct", "worst_current_bias", "worst_threshold_error_mv",
                           "worst_threshold_vds", "current_errors_pct", "threshold_errors_mv"})

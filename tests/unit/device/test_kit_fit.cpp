@@ -52,6 +52,14 @@ struct KitFit : ::testing::Test {
     for (const auto& sweep : sweeps) fits.push_back(fit_device(sweep.iv, sweep.cv, sweep.thresholds));
   }
 
+  // (1/Id) dId/dVds at Vgs = Vds = Vdd by the one-sided three-point formula on the grid
+  static double sweep_output_slope(const IvGrid& iv) {
+    int n = static_cast<int>(iv.vds.size()) - 1;
+    double h = iv.vds[n] - iv.vds[n - 1];
+    double f0 = iv.id(n, n - 2), f1 = iv.id(n, n - 1), f2 = iv.id(n, n);
+    return (3 * f2 - 4 * f1 + f0) / (2 * h) / f2;
+  }
+
   static std::vector<double> column(const IvGrid& iv, int j) {
     std::vector<double> out;
     for (int i = 0; i < iv.id.rows(); ++i) out.push_back(iv.id(i, j));
@@ -89,8 +97,25 @@ TEST_F(KitFit, ReportedThresholdAndSaturationCurrentAgreeWithTheSweep) {
     EXPECT_GT(d.vth_low, 0.3);
     EXPECT_LT(d.vth_low, 0.6);
   }
+  // the alpha-power pair against the simulated current at Vgs = Vds = Vdd, and lambda against
+  // the sweep's output slope at full bias closely enough to catch a factor of 2 or a sign
+  for (size_t k = 0; k < fits.size(); ++k) {
+    const IvGrid& iv = sweeps[k].iv;
+    const DerivedParams& d = fits[k].derived;
+    int last = static_cast<int>(iv.vds.size()) - 1;
+    double alpha_power = d.k * (iv.w / iv.l) * std::pow(iv.vdd - d.vth_vdd, d.alpha);
+    EXPECT_NEAR(alpha_power / iv.id(last, last), 1, 0.06) << fits[k].device;
+    double ratio = d.lambda / sweep_output_slope(iv);
+    EXPECT_LT(std::fabs(std::log(ratio)), std::log(1.5)) << fits[k].device << " " << ratio;
+  }
+
   // the nMOS carries about twice the pMOS current per square at tt
   EXPECT_GT(fits[0].derived.idsat / fits[1].derived.idsat, 1.5);
+}
+
+TEST_F(KitFit, OutputConductanceWithinThirtyPercentOfTheSweep) {
+  for (size_t k = 0; k < fits.size(); ++k)
+    EXPECT_NEAR(fits[k].derived.lambda / sweep_output_slope(sweeps[k].iv), 1, 0.3) << fits[k].device;
 }
 
 // The playback deck's model in ngspice at one bias point against the C++ model
