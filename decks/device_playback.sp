@@ -3,6 +3,10 @@
 .temp {temp}
 {options}
 
+* Tolerances well below the 0.1% at which the played-back model must agree with the C++ one;
+* ngspice's default reltol alone allows 0.1% in each node of the source chain.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-12
+
 .param vdd={vdd}
 .param step={step}
 
