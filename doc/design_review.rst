@@ -23,7 +23,10 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - The device model gains DIBL, a smooth overdrive, a subthreshold drain factor, mobility
        reduction and a smooth saturation turn, and its form is settled at tt, ss and ff before
        arcs depend on it.
-     - Pending row ``rove-bench:device-fit``.
+     - The 13-parameter form of ``doc/device_model.rst`` meets both bounds for both devices
+       at all five corners in the release run (worst 4.31% and 2.44 mV, ff nMOS). Unit tests
+       ``KitFit.BothDevicesPassTheirGates``, ``DeviceFit.FixturePassesBothGates`` and the
+       ``DeviceFit.HoldOut*`` cases, and the two ``[[spec]]`` rows of ``signoff run``.
    * - DR-2
      - With A high and a capacitive load, the plan's review saw Z of ``sg13g2_ebufn_2`` stay
        between 1.18 V and 1.26 V through both TE_B edges. Neither enable nor disable crosses
@@ -165,10 +168,11 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        outputs for the corners it runs, and a reader refuses a file whose stamp differs.
      - Unit tests ``Stamps.StaleFileIsRefusedAndCurrentOneRead``,
        ``Stamps.DeviceStampFollowsModelsCornerAndOptions`` and
-       ``DevicesStage.FailedCornerLeavesNoOldFile`` in ``tests/unit/stages/``. Arcs, Liberty
-       and drift are not built yet, so only the sweep file carries a stamp now. The same rule
-       applies to them as they are built (pending rows ``rove-bench:arcs`` and
-       ``rove-bench:drift``).
+       ``DevicesStage.FailedCornerLeavesNoOldFile`` and
+       ``DeviceModels.LoaderRefusesAStaleCommittedModel`` in ``tests/unit/stages/``. The sweep
+       file and the device model file carry stamps, the model file's over the sweep file's.
+       Arcs, Liberty and drift are not built yet, and the same rule applies to them as they are
+       built (pending rows ``rove-bench:arcs`` and ``rove-bench:drift``).
    * - DR-17
      - Setup and hold tables of 4 by 4 points were checked only at their points, yet over the
        490 ps to 2.5 ns interval a slope change of 0.02 ps/ps already puts the midpoint 5 ps
@@ -217,7 +221,11 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - A full run commits the release's models under ``models/``, and CI reproduces its sample
        within 0.1% and writes every view from the models.
-     - Pending row ``rove-bench:release-models``.
+     - Built for the device models: ``models/CORNER/devices.json``, the loader, and CI's 0.1%
+       reproduction of every corner's fresh fit. Unit tests
+       ``DeviceModelFile.FreshFitJustInsideAndJustPastTheReproductionBound`` and
+       ``DevicesStage.FailedCornerLeavesNoOldFile``. Arc models are pending under
+       ``rove-bench:arcs``.
    * - DR-22
      - A rebuilt ``psp103.osdi`` or a changed option in the kit's ``.spiceinit`` leaves the
        rendered decks unchanged, so an old ``build/`` gives cache hits, equal stamps and a
@@ -256,8 +264,8 @@ Cases of the second review
 --------------------------
 
 The four cases that a second reading of the plan raised are DR-16 to DR-19 above. Stale stage
-files (DR-16) are refused for the sweep files that exist now, and the rule carries to each later
-stage. Constraint midpoints (DR-17) and the drift sampling points (DR-18) wait for their parts
+files (DR-16) are refused for the sweep and device model files that exist now, and the rule
+carries to each later stage. Constraint midpoints (DR-17) and the drift sampling points (DR-18) wait for their parts
 and are pending. Corners without a shipped Liberty (DR-19) run through the sweeps in CI today.
 
 Still open

@@ -1,11 +1,12 @@
 Device sweeps
 =============
 
-The ``devices`` stage sweeps the lv nMOS and pMOS at every corner of the profile. Both devices
-sit in one deck (``decks/device_iv.sp`` for I-V, ``decks/device_cv.sp`` for gate charge), and
-their widths are ``.param`` values set with ``alterparam`` and ``reset``. So each corner's model
-cards are read once per worker, and the second size is a new point on the loaded circuit
-rather than a new deck.
+The ``devices`` stage sweeps the lv nMOS and pMOS at every corner of the profile, and
+``doc/device_model.rst`` describes the fit that uses the sweeps. Both devices sit in one deck
+(``decks/device_iv.sp`` for I-V and the threshold sweep, ``decks/device_cv.sp`` for gate
+charge), and their widths and sweep steps are ``.param`` values set with ``alterparam`` and
+``reset``. So each corner's model cards are read once per worker, and the second size or the
+finer step is a new point on the loaded circuit rather than a new deck.
 
 Sizes
 -----
@@ -40,6 +41,16 @@ controlled sources of value ``min(index * 25 mV, Vdd)``. The pMOS gets the same 
 below ground with source and bulk at ground. Currents are read from 0 V sources in series
 with each drain and kept as magnitudes.
 
+Threshold sweep
+---------------
+
+The fit's threshold gate needs the simulated constant-current threshold (100 nA times W/L) at
+every held-out drain voltage, the odd points of the 25 mV axis (25 mV, 75 mV, and so on). The
+I-V deck runs again at the reference size with a 1 mV gate step and the drain index stepping
+by two from 1, which is 1201 by 24 points at 1.2 V. The measurement finds where each column
+crosses the critical current, log-interpolated between the 1 mV points, and requires exactly
+one crossing.
+
 C-V
 ---
 
@@ -58,6 +69,7 @@ value or the stop time, no value that is not finite) and these of the measuremen
 - Two probe sources carry the point's widths, so the widths that reached the circuit after
   ``reset`` are read back and compared with the job's.
 - Both devices conduct in their own direction at full bias.
+- In the threshold sweep the current crosses 100 nA W/L exactly once at each drain voltage.
 - The gate ramp starts at 0 and ends at Vdd, and the gate charge never falls, which would mean a
   negative capacitance.
 
@@ -68,41 +80,49 @@ started.
 Second simulation
 -----------------
 
-The tests ``SweepAgainstCommandLine.IvPointAgrees`` and ``SweepAgainstCommandLine.CvPointAgrees``
+The tests ``TypicalSweeps.IvPointAgrees`` and ``TypicalSweeps.CvPointAgrees``
 render the stage's tt deck, run it through libngspice as the stage does, and run the same deck
 with a control block through the ``ngspice`` command line. They compare the nMOS and pMOS
 drain currents at Vgs = 0.75 V and Vds = 0.5 V, and the nMOS gate charge at 0.75 V, within
-0.1%. ``SweepMeasure.GateChargeOfIdealCapacitorsIsCTimesV`` checks the charge integration
-against the hand result Q = C V on two ideal capacitors.
+0.1%. ``TypicalSweeps.GateChargeOfIdealCapacitorsIsCTimesV`` checks the charge integration
+against the hand result Q = C V on two ideal capacitors, and
+``TypicalSweeps.ThresholdOfAnExponentialIsExact`` the threshold against the hand result on an
+exponential current.
 
 Cost
 ----
 
 A run of ``rove-bench run`` on ``profiles/sg13g2.toml`` with one worker and an empty cache
-(2026-12-22, this project's machine) gave these figures per corner. Each corner has four jobs
-(I-V and C-V at two sizes), and the time includes reading the deck and model cards.
+(2026-12-22, commit ``a21abe6``, this project's machine) gave these figures per corner. Each
+corner has five jobs (I-V and C-V at two sizes, and the threshold sweep), and the time
+includes reading the deck and model cards. The fits of the same run are given beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - points
-     - seconds of one core
+     - sweeps, seconds of one core
+     - both fits, seconds of one core
    * - tt (1.2 V, 25 C)
-     - 8818
-     - 0.80
+     - 37642
+     - 1.12
+     - 5.58
    * - ss (1.08 V, 125 C)
-     - 8066
-     - 0.74
+     - 31848
+     - 1.09
+     - 4.93
    * - ff (1.32 V, -40 C)
-     - 9848
-     - 0.85
+     - 45515
+     - 1.38
+     - 6.58
    * - sf (1.2 V, 25 C)
-     - 8818
-     - 0.84
+     - 37642
+     - 1.34
+     - 5.64
    * - fs (1.2 V, 25 C)
-     - 8818
-     - 0.84
+     - 37642
+     - 1.18
+     - 5.35
 
-The whole run took 4.3 s of wall time and 27 MB of memory. The 1 mV gate sweeps for the
-threshold at held-out Vds belong to the fit and are not run yet.
+The whole run, with the playback of every fit, took 37 s of wall time and 32 MB of memory.
