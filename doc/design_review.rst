@@ -276,6 +276,8 @@ This table is updated as each part is built, when its pending row gives way to t
 that covers the finding.
 
 CI was timed once on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean
-clone and an empty HOME (2026-12-22), with two workers. The whole run took 210 s, including the package setup,
-the build, the unit tests, the sweeps at five corners and ``signoff run``. That figure will grow
-by far once arcs and the faults exist, and it is taken again then (``rove-bench:ci-timing``).
+clone of commit ``6516cf9`` (2026-12-22) and an empty HOME, with two
+workers. The whole run took 272 s, including the package setup, the build, the unit tests, the
+sweeps, fits and playback at five corners, their comparison with the committed models and
+``signoff run``. That figure will grow by far once arcs and the faults exist, and it is taken
+again then (``rove-bench:ci-timing``).

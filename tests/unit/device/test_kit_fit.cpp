@@ -2,6 +2,7 @@
 #include "core/io.hpp"
 #include "core/kit.hpp"
 #include "device/device_models.hpp"
+#include "kit_session.hpp"
 #include "spice/driver.hpp"
 
 #include <gtest/gtest.h>
@@ -16,12 +17,7 @@ namespace {
 
 const Corner kTypical{"tt", "tt", 1.2, 25, ""};
 
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_kit_fit_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
+using test::scratch;
 
 // The reference sweeps at tt run through libngspice as the stage runs them, and both fits
 struct KitFit : ::testing::Test {
@@ -31,8 +27,7 @@ struct KitFit : ::testing::Test {
   static inline std::vector<DeviceFitResult> fits;
 
   static void SetUpTestSuite() {
-    ::setenv("PDK", "ihp-sg13g2", 1);
-    kit = open_kit();
+    kit = test::kit();
     decks = {".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_tt", {}};
     spice::Measurements measurements;
     add_sweep_measurements(measurements);

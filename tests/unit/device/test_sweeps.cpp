@@ -2,6 +2,7 @@
 #include "core/io.hpp"
 #include "core/kit.hpp"
 #include "device/sweeps.hpp"
+#include "kit_session.hpp"
 #include "spice/driver.hpp"
 
 #include <gtest/gtest.h>
@@ -19,17 +20,8 @@ namespace {
 
 const Corner kTypical{"tt", "tt", 1.2, 25, ""};
 
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_sweeps_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
-
-Kit kit() {
-  ::setenv("PDK", "ihp-sg13g2", 1);
-  return open_kit();
-}
+using test::kit;
+using test::scratch;
 
 SweepDecks kit_decks(const Kit& kit, const std::string& process) {
   return {".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_" + process, {}};
