@@ -1,6 +1,7 @@
 #include "stages/stages.hpp"
 
 #include "core/error.hpp"
+#include "core/histogram.hpp"
 #include "core/io.hpp"
 #include "device/device_models.hpp"
 #include "device/sweeps.hpp"
@@ -186,20 +187,6 @@ std::string fixed(double value, int digits) {
   return out.str();
 }
 
-// Counts of |error| / bound in tenths, and past the bound
-std::string histogram(const std::vector<double>& shares) {
-  std::vector<int> bins(11, 0);
-  for (double share : shares) bins[std::isfinite(share) ? std::min(10, static_cast<int>(std::fabs(share) * 10)) : 10]++;
-  int largest = *std::max_element(bins.begin(), bins.end());
-  std::ostringstream out;
-  for (int b = 0; b < 11; ++b) {
-    std::string label = b < 10 ? fixed(b / 10.0, 1) + "-" + fixed((b + 1) / 10.0, 1) : "  > 1.0";
-    int bar = largest > 0 ? (40 * bins[b] + largest - 1) / largest : 0;
-    out << "    " << label << " | " << std::setw(4) << bins[b] << " " << std::string(bar, '#') << "\n";
-  }
-  return out.str();
-}
-
 }  // namespace
 
 json load_device_model(const RunContext& run, const Corner& corner) {
@@ -345,7 +332,13 @@ DevicesOutcome stage_devices(const RunContext& run, bool release) {
       report << "\n## " << corner.name << " " << device << "\n\nWorst " << fixed(fit.worst_current.error_pct, 2)
              << "% at Vgs " << fixed(fit.worst_current.vgs, 3) << " V and Vds " << fixed(fit.worst_current.vds, 3)
              << " V over " << shares.size() << " points; worst threshold " << fixed(fit.worst_threshold.error_mv, 2)
-             << " mV at Vds " << fixed(fit.worst_threshold.vds, 3) << " V.\n\n" << histogram(shares);
+             << " mV at Vds " << fixed(fit.worst_threshold.vds, 3) << " V.\n\n```\n";
+      try {
+        report << text_histogram(shares, 10, "held-out current error", "of the 5% bound");
+      } catch (const FatalError& e) {
+        report << e.what() << "\n";
+      }
+      report << "```\n";
       if (!fit.passed) {
         result.missing.push_back({key, "fit misses: held-out current " + fixed(fit.worst_current.error_pct, 2) +
                                            "% at Vgs " + fixed(fit.worst_current.vgs, 3) + " V Vds " +

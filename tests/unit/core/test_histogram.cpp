@@ -1,4 +1,4 @@
-#include "verify/histogram.hpp"
+#include "core/histogram.hpp"
 #include "core/error.hpp"
 
 #include <gtest/gtest.h>
