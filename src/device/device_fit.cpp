@@ -24,13 +24,6 @@ void check_axis(const std::vector<double>& axis, const std::string& what) {
   }
 }
 
-int nearest_index(const std::vector<double>& axis, double value) {
-  int best = 0;
-  for (size_t i = 1; i < axis.size(); ++i)
-    if (std::fabs(axis[i] - value) < std::fabs(axis[best] - value)) best = static_cast<int>(i);
-  return best;
-}
-
 using Values = std::array<double, kModelParameterCount>;
 
 // Unit box coordinates of the physical ranges
@@ -66,12 +59,10 @@ DeviceParams classical_start(const IvGrid& iv, const std::vector<int>& rows, con
   const int top = cols.back();
   const int full = rows.back();
 
-  int low = cols[nearest_index([&] {
-    std::vector<double> v;
-    for (int j : cols) v.push_back(iv.vds[j]);
-    return v;
-  }(), kLowDrainVoltage)];
-  if (!(iv.vds[low] > 0)) low = cols.at(1);
+  // the training drain voltage nearest 50 mV, never Vds = 0
+  int low = cols.at(1);
+  for (int j : cols)
+    if (iv.vds[j] > 0 && std::fabs(iv.vds[j] - kLowDrainVoltage) < std::fabs(iv.vds[low] - kLowDrainVoltage)) low = j;
   double vds_low = iv.vds[low];
 
   size_t peak = 1;

@@ -170,8 +170,8 @@ void run_fits(std::vector<FitTask>& tasks, int threads, const FitOptions& option
       double start = thread_seconds();
       try {
         tasks[k].fit = fit_device(tasks[k].sweep.iv, tasks[k].sweep.cv, tasks[k].sweep.thresholds, options);
-      } catch (const FatalError& e) {
-        tasks[k].error = e.what();
+      } catch (const std::exception& e) {
+        tasks[k].error = e.what();  // a throw must not leave the thread, or the process ends
       }
       tasks[k].cpu_seconds = thread_seconds() - start;
     }
