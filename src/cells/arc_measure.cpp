@@ -140,11 +140,6 @@ ArcMeasurement measure_arc(const std::vector<double>& time, const std::vector<do
 }
 
 nlohmann::json measure_arc_point(const spice::Job& job, const spice::Result& result) {
-  auto vector = [&](const std::string& name) -> const std::vector<double>& {
-    auto found = result.vectors.find(name);
-    if (found == result.vectors.end()) throw PointError("no vector " + name);
-    return found->second;
-  };
   auto pulse = std::find_if(job.alters.begin(), job.alters.end(), [](const spice::Alter& alter) {
     return alter.element == "vin" && alter.parameter == "pulse";
   });
@@ -154,10 +149,11 @@ nlohmann::json measure_arc_point(const spice::Job& job, const spice::Result& res
     throw PointError(job.id + ": the job context gives no supply");
   const auto& p = pulse->values;
   double fall_start = p[2] + p[3] + p[5];
+  const auto& time = spice::vector_of(job, result, "time");
+  const auto& input = spice::vector_of(job, result, "v(in)");
+  const auto& output = spice::vector_of(job, result, "v(out)");
   try {
-    return measure_arc(vector("time"), vector("v(in)"), vector("v(out)"),
-                       job.context.at("vdd").get<double>(), fall_start)
-        .values();
+    return measure_arc(time, input, output, job.context.at("vdd").get<double>(), fall_start).values();
   } catch (const PointError& e) {
     throw PointError(job.id + ": " + e.what());
   }

@@ -50,12 +50,7 @@ json measure_playback(const spice::Job& job, const spice::Result& result) {
   std::vector<double> axis = sweep_axis(job.context.at("vdd").get<double>(), kSweepStep);
   size_t n = axis.size();
   auto vector = [&](const std::string& name) -> const std::vector<double>& {
-    auto found = result.vectors.find(name);
-    if (found == result.vectors.end()) throw PointError(job.id + ": no vector " + name);
-    if (found->second.size() != n * n)
-      throw PointError(job.id + ": " + name + " has " + std::to_string(found->second.size()) + " points where " +
-                       std::to_string(n * n) + " were planned");
-    return found->second;
+    return spice::vector_of(job, result, name, n * n);
   };
   const auto& gate = vector("v(g)");
   const auto& drain = vector("v(d)");

@@ -17,6 +17,7 @@ namespace rove {
 namespace {
 
 using nlohmann::json;
+using spice::vector_of;
 
 std::string format(double value) {
   std::ostringstream out;
@@ -26,16 +27,6 @@ std::string format(double value) {
 }
 
 [[noreturn]] void fail(const spice::Job& job, const std::string& reason) { throw PointError(job.id + ": " + reason); }
-
-const std::vector<double>& vector_of(const spice::Job& job, const spice::Result& result, const std::string& name,
-                                     size_t length) {
-  auto found = result.vectors.find(name);
-  if (found == result.vectors.end()) fail(job, "no vector " + name);
-  if (length && found->second.size() != length)
-    fail(job, name + " has " + std::to_string(found->second.size()) + " points where " + std::to_string(length) +
-                  " were planned");
-  return found->second;
-}
 
 // The width probes carry the point's widths in micrometres
 void check_widths(const spice::Job& job, const spice::Result& result) {

@@ -1,6 +1,17 @@
 #include "spice/job.hpp"
 
+#include "core/error.hpp"
+
 namespace rove::spice {
+
+const std::vector<double>& vector_of(const Job& job, const Result& result, const std::string& name, size_t length) {
+  auto found = result.vectors.find(name);
+  if (found == result.vectors.end()) throw PointError(job.id + ": no vector " + name);
+  if (length && found->second.size() != length)
+    throw PointError(job.id + ": " + name + " has " + std::to_string(found->second.size()) + " points where " +
+                     std::to_string(length) + " were planned");
+  return found->second;
+}
 
 void to_json(nlohmann::json& j, const Alter& a) {
   j = {{"element", a.element}, {"parameter", a.parameter}, {"values", a.values}};

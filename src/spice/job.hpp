@@ -37,6 +37,11 @@ struct Result {
   std::vector<std::string> log;  // every SendChar line
 };
 
+// The named vector of a run; a missing one, or one of another length where length is not
+// zero, is a PointError naming the job
+const std::vector<double>& vector_of(const Job& job, const Result& result, const std::string& name,
+                                     size_t length = 0);
+
 void to_json(nlohmann::json& j, const Alter& a);
 void from_json(const nlohmann::json& j, Alter& a);
 void to_json(nlohmann::json& j, const Job& job);
