@@ -20,10 +20,17 @@ int run_stages(const std::string& profile, const std::vector<std::string>& stage
   run.command = command;
   int status = 0;
   for (const auto& stage : stages) {
-    if (stage != "devices") throw rove::FatalError("unknown stage " + stage);
-    rove::DevicesOutcome outcome = rove::stage_devices(run, release);
-    status |= rove::report_missing(run, stage, outcome.missing);
-    if (!outcome.failures.empty()) status |= 1;
+    if (stage == "devices") {
+      rove::DevicesOutcome outcome = rove::stage_devices(run, release);
+      status |= rove::report_missing(run, stage, outcome.missing);
+      if (!outcome.failures.empty()) status |= 1;
+    } else if (stage == "arcs") {
+      rove::ArcsOutcome outcome = rove::stage_arcs(run, release);
+      status |= rove::report_missing(run, stage, outcome.missing);
+      if (!outcome.failures.empty()) status |= 1;
+    } else {
+      throw rove::FatalError("unknown stage " + stage);
+    }
   }
   return status;
 }
@@ -47,12 +54,15 @@ int main(int argc, char** argv) {
   bool bench = false;
   bool release = false;
 
-  auto* run = app.add_subcommand("run", "every stage built so far, in order (devices)");
+  auto* run = app.add_subcommand("run", "every stage built so far, in order (devices, arcs)");
   run->add_option("profile", profile, "run profile (TOML)")->required();
   run->add_flag("--release", release, "write the release models under models/ in place of comparing with them");
   auto* devices = app.add_subcommand("devices", "the devices stage alone, or signoff's command bench");
   devices->add_option("profile", profile, "run profile (TOML)");
   devices->add_flag("--bench", bench, "run under signoff: models and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST");
+  auto* arcs = app.add_subcommand("arcs", "the arcs stage alone, on the device models the loader serves");
+  arcs->add_option("profile", profile, "run profile (TOML)")->required();
+  arcs->add_flag("--release", release, "write the release arc models under models/ in place of comparing with them");
   auto* worker = app.add_subcommand("worker", "runs one shard of simulation jobs (started by the pool)");
   worker->add_option("shard", shard, "shard file")->required();
 
@@ -60,7 +70,8 @@ int main(int argc, char** argv) {
 
   try {
     if (worker->parsed()) return rove::spice::run_worker(shard, rove::project_measurements());
-    if (run->parsed()) return run_stages(profile, {"devices"}, release, command_line(argc, argv));
+    if (run->parsed()) return run_stages(profile, {"devices", "arcs"}, release, command_line(argc, argv));
+    if (arcs->parsed()) return run_stages(profile, {"arcs"}, release, command_line(argc, argv));
     if (devices->parsed()) {
       if (bench) return rove::run_device_bench(std::cout);
       if (profile.empty()) throw rove::FatalError("devices needs a profile, or --bench under signoff");

@@ -139,23 +139,26 @@ ArcMeasurement measure_arc(const std::vector<double>& time, const std::vector<do
   return measurement;
 }
 
-nlohmann::json measure_arc_point(const spice::Job& job, const spice::Result& result) {
-  auto pulse = std::find_if(job.alters.begin(), job.alters.end(), [](const spice::Alter& alter) {
-    return alter.element == "vin" && alter.parameter == "pulse";
-  });
-  if (pulse == job.alters.end() || pulse->values.size() != 7)
-    throw PointError(job.id + ": the job sets no seven-value pulse on vin");
-  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number())
-    throw PointError(job.id + ": the job context gives no supply");
-  const auto& p = pulse->values;
-  double fall_start = p[2] + p[3] + p[5];
-  const auto& time = spice::vector_of(job, result, "time");
-  const auto& input = spice::vector_of(job, result, "v(in)");
-  const auto& output = spice::vector_of(job, result, "v(out)");
-  try {
-    return measure_arc(time, input, output, job.context.at("vdd").get<double>(), fall_start).values();
-  } catch (const PointError& e) {
-    throw PointError(job.id + ": " + e.what());
+void check_input_ramps(const std::vector<double>& time, const std::vector<double>& input,
+                       const ArcStimulus& stimulus, double fall_start) {
+  check_vectors(time, input, input);
+  double ramp = stimulus.ramp();
+  double tolerance = 1e-3 * ramp;
+  struct Expected {
+    double start, from, to;
+    bool rising;
+  };
+  for (const Expected& half : {Expected{ArcStimulus::kLead, time.front(), fall_start, true},
+                               Expected{fall_start, fall_start, time.back(), false}}) {
+    for (double fraction : {kSlewLow, kDelayThreshold, kSlewHigh}) {
+      std::string what = std::string("input ") + (half.rising ? "rising" : "falling");
+      Crossing found = single_crossing(time, input, fraction * stimulus.vdd, half.from, half.to, what);
+      double expected = half.start + (half.rising ? fraction : 1 - fraction) * ramp;
+      if (found.rising != half.rising || std::abs(found.time - expected) > tolerance)
+        throw PointError("read-back check: " + what + " crossed " + number(fraction * stimulus.vdd) + " V at " +
+                         number(found.time) + " s where the job's slew " + number(stimulus.slew) +
+                         " s puts it at " + number(expected) + " s");
+    }
   }
 }
 

@@ -1,5 +1,6 @@
 #pragma once
 #include "cells/arc_model.hpp"
+#include "cells/arc_plan.hpp"
 #include "spice/job.hpp"
 
 #include <nlohmann/json.hpp>
@@ -54,10 +55,14 @@ struct ArcMeasurement {
 ArcMeasurement measure_arc(const std::vector<double>& time, const std::vector<double>& input,
                            const std::vector<double>& output, double vdd, double fall_start);
 
-// Registered kind "arc": vectors time, v(in) and v(out), the supply from context "vdd" and
-// the falling input's start from the alter of vin's pulse (td + tr + pw)
-nlohmann::json measure_arc_point(const spice::Job& job, const spice::Result& result);
+struct ArcStimulus;
 
-inline constexpr int kArcMeasurementVersion = 1;
+// Reads the point's input back from the run: in each half the related pin must cross 20, 50
+// and 80 % of the supply once, at the instants the job's slew and wait give, within 0.1 % of
+// the ramp. A slew or wait that the simulator did not take is a PointError.
+void check_input_ramps(const std::vector<double>& time, const std::vector<double>& input,
+                       const ArcStimulus& stimulus, double fall_start);
+
+inline constexpr int kArcMeasurementVersion = 2;
 
 }  // namespace rove

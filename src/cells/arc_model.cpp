@@ -7,7 +7,7 @@ namespace rove {
 
 namespace {
 
-constexpr const char* kForm = "base times exp(P3)";
+constexpr const char* kForm = "base times exp(P3 + u4)";
 
 double finite_number(const nlohmann::json& j, const std::string& key, const std::string& where) {
   if (!j.is_object() || !j.contains(key) || !j.at(key).is_number())

@@ -21,6 +21,8 @@ constexpr double kUndefinedResidual = 1e3;
 
 constexpr int kVariables = kBaseCoefficients + kCorrectionCoefficients;
 
+constexpr int kLawsonRounds = 8;
+
 std::vector<double> base_from(const Eigen::VectorXd& x) {
   std::vector<double> base(x.data(), x.data() + kBaseCoefficients);
   base[0] *= kTimeScale;
@@ -28,21 +30,21 @@ std::vector<double> base_from(const Eigen::VectorXd& x) {
   return base;
 }
 
-Eigen::VectorXd variables_from(const SurfaceCoefficients& surface, bool with_correction) {
-  Eigen::VectorXd x(with_correction ? kVariables : kBaseCoefficients);
+// The joint variables: the base, then the correction, its last (ln s)^4 term left out
+// when it is held at zero
+Eigen::VectorXd variables_from(const SurfaceCoefficients& surface, int corrections) {
+  Eigen::VectorXd x(kBaseCoefficients + corrections);
   for (int i = 0; i < kBaseCoefficients; ++i) x[i] = surface.base[i];
   x[0] /= kTimeScale;
   x[2] /= kLoadScale;
-  if (with_correction)
-    for (int i = 0; i < kCorrectionCoefficients; ++i) x[kBaseCoefficients + i] = surface.correction[i];
+  for (int i = 0; i < corrections; ++i) x[kBaseCoefficients + i] = surface.correction[i];
   return x;
 }
 
 SurfaceCoefficients coefficients_from(const Eigen::VectorXd& x) {
   SurfaceCoefficients surface;
   surface.base = base_from(x);
-  if (x.size() == kVariables)
-    surface.correction.assign(x.data() + kBaseCoefficients, x.data() + kVariables);
+  for (int i = kBaseCoefficients; i < x.size(); ++i) surface.correction[i - kBaseCoefficients] = x[i];
   return surface;
 }
 
@@ -55,17 +57,6 @@ double worst_ratio_of(const SurfaceCoefficients& surface, const std::vector<ArcS
     worst = std::max(worst, ratio);
   }
   return worst;
-}
-
-double cost_of(const SurfaceCoefficients& surface, const std::vector<ArcSample>& samples,
-               const SurfaceDevice& device, const LogRange& range) {
-  double cost = 0;
-  for (const auto& sample : samples) {
-    double r = (surface_value(surface, device, range, sample.slew, sample.load) - sample.value) /
-               error_bound(sample.value);
-    cost += std::isfinite(r) ? r * r : kUndefinedResidual * kUndefinedResidual;
-  }
-  return cost;
 }
 
 // Starting bases: tau from a line through the smallest-slew samples, then rational shapes
@@ -108,8 +99,8 @@ std::vector<SurfaceCoefficients> base_starts(const std::vector<ArcSample>& sampl
   return starts;
 }
 
-SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
-                             const LogRange& range) {
+SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
+                             const SurfaceDevice& device) {
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     std::vector<double> base = base_from(x);
     for (size_t i = 0; i < samples.size(); ++i) {
@@ -118,19 +109,8 @@ SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const Surfac
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
   };
-  SurfaceCoefficients best;
-  double best_cost = std::numeric_limits<double>::infinity();
-  for (const auto& start : base_starts(samples, device)) {
-    LmResult result = levenberg_marquardt(residuals, variables_from(start, false),
-                                          static_cast<int>(samples.size()));
-    SurfaceCoefficients fitted = coefficients_from(result.x);
-    double cost = cost_of(fitted, samples, device, range);
-    if (cost < best_cost) {
-      best_cost = cost;
-      best = fitted;
-    }
-  }
-  return best;
+  LmResult result = levenberg_marquardt(residuals, variables_from(start, 0), static_cast<int>(samples.size()));
+  return coefficients_from(result.x);
 }
 
 // Weighted least squares on ln(simulated / base); a point where the base has the other
@@ -161,16 +141,21 @@ std::vector<double> fit_correction(const std::vector<ArcSample>& samples,
 }
 
 SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
-                              const SurfaceDevice& device, const LogRange& range) {
+                              const SurfaceDevice& device, const LogRange& range, bool quartic,
+                              const std::vector<double>& weights = {}) {
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     SurfaceCoefficients surface = coefficients_from(x);
     for (size_t i = 0; i < samples.size(); ++i) {
       double value = surface_value(surface, device, range, samples[i].slew, samples[i].load);
-      double residual = (value - samples[i].value) / error_bound(samples[i].value);
+      double weight = weights.empty() ? 1.0 : weights[i];
+      double residual = weight * (value - samples[i].value) / error_bound(samples[i].value);
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
   };
-  LmResult result = levenberg_marquardt(residuals, variables_from(start, true),
+  SurfaceCoefficients held = start;
+  if (!quartic) held.correction.back() = 0;
+  int corrections = quartic ? kCorrectionCoefficients : kCorrectionCoefficients - 1;
+  LmResult result = levenberg_marquardt(residuals, variables_from(held, corrections),
                                         static_cast<int>(samples.size()));
   return coefficients_from(result.x);
 }
@@ -191,11 +176,12 @@ bool within_bound(double model, double simulated) {
   return std::isfinite(ratio) && ratio <= 1;
 }
 
-SurfaceDevice driving_device(const DeviceParams& params, double vdd, double temp) {
-  double drive = drain_current(params, vdd, vdd, 1.0, 1.0, temp);
-  if (!std::isfinite(drive) || drive <= 0)
-    throw PointError("driving device: no current at Vgs = Vds = " + std::to_string(vdd) + " V");
-  return {vdd, drive, params.vth};
+SurfaceDevice driving_device(const DerivedParams& derived, double vdd) {
+  if (!(derived.idsat > 0) || !std::isfinite(derived.idsat) || !(derived.vth_vdd > 0) ||
+      !std::isfinite(derived.vth_vdd) || !(vdd > 0))
+    throw PointError("driving device: Id,sat " + std::to_string(derived.idsat) + " A and threshold " +
+                     std::to_string(derived.vth_vdd) + " V at " + std::to_string(vdd) + " V");
+  return {vdd, derived.idsat, derived.vth_vdd};
 }
 
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
@@ -211,16 +197,50 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
     throw PointError("arc fit: the driving device has no positive supply and drive");
 
   SurfaceFit fit;
-  SurfaceCoefficients base = fit_base(samples, device, range);
-  fit.base_worst_ratio = worst_ratio_of(base, samples, device, range);
+  fit.base_worst_ratio = std::numeric_limits<double>::infinity();
+  fit.worst_ratio = std::numeric_limits<double>::infinity();
+  auto keep = [&](const SurfaceCoefficients& candidate, int start) {
+    double worst = worst_ratio_of(candidate, samples, device, range);
+    if (worst < fit.worst_ratio) {
+      fit.worst_ratio = worst;
+      fit.coefficients = candidate;
+      fit.start = start;
+    }
+  };
 
-  SurfaceCoefficients sequential = base;
-  sequential.correction = fit_correction(samples, base.base, device, range);
-  SurfaceCoefficients joint = fit_joint(samples, sequential, device, range);
+  std::vector<SurfaceCoefficients> starts = base_starts(samples, device);
+  for (size_t k = 0; k < starts.size(); ++k) {
+    SurfaceCoefficients base = fit_base(samples, starts[k], device);
+    fit.base_worst_ratio = std::min(fit.base_worst_ratio, worst_ratio_of(base, samples, device, range));
+    SurfaceCoefficients sequential = base;
+    sequential.correction = fit_correction(samples, base.base, device, range);
+    keep(sequential, static_cast<int>(k));
+    keep(fit_joint(samples, sequential, device, range, true), static_cast<int>(k));
+  }
 
-  bool joint_better = cost_of(joint, samples, device, range) < cost_of(sequential, samples, device, range);
-  fit.coefficients = joint_better ? joint : sequential;
-  fit.worst_ratio = worst_ratio_of(fit.coefficients, samples, device, range);
+  // nested start: the best so far without the (ln s)^4 term, then with it
+  SurfaceCoefficients without = fit_joint(samples, fit.coefficients, device, range, false);
+  keep(without, static_cast<int>(starts.size()));
+  keep(fit_joint(samples, without, device, range, true), static_cast<int>(starts.size()));
+
+  // Lawson rounds: each point's weight grows with its error, which pulls the least-squares
+  // fit toward the smallest worst case
+  std::vector<double> weights(samples.size(), 1.0), scales(samples.size());
+  SurfaceCoefficients current = fit.coefficients;
+  for (int round = 0; round < kLawsonRounds; ++round) {
+    double sum = 0;
+    for (size_t i = 0; i < samples.size(); ++i) {
+      double ratio = error_ratio(surface_value(current, device, range, samples[i].slew, samples[i].load), samples[i].value);
+      weights[i] *= std::isfinite(ratio) ? std::max(ratio, 1e-3) : 1.0;
+      sum += weights[i];
+    }
+    for (size_t i = 0; i < samples.size(); ++i) {
+      weights[i] *= static_cast<double>(samples.size()) / sum;
+      scales[i] = std::sqrt(weights[i]);
+    }
+    current = fit_joint(samples, current, device, range, true, scales);
+    keep(current, static_cast<int>(starts.size()) + 1);
+  }
   return fit;
 }
 
@@ -232,7 +252,7 @@ nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice&
   auto surface = [](const SurfaceCoefficients& s) {
     return nlohmann::json{{"base", s.base}, {"correction", s.correction}};
   };
-  return {{"form", "base times exp(P3)"},
+  return {{"form", "base times exp(P3 + u4)"},
           {"vdd", fall_driver.vdd},
           {"range",
            {{"slew", {range.slew_least, range.slew_greatest}},
@@ -257,6 +277,7 @@ ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
                                              transition_fall.coefficients));
   fit.training_worst_ratio = std::max({delay_rise.worst_ratio, delay_fall.worst_ratio,
                                        transition_rise.worst_ratio, transition_fall.worst_ratio});
+  fit.surfaces = {delay_rise, delay_fall, transition_rise, transition_fall};
   return fit;
 }
 

@@ -1,7 +1,7 @@
 #pragma once
 #include "cells/arc_model.hpp"
 #include "cells/delay_form.hpp"
-#include "device/compact_model.hpp"
+#include "device/device_fit.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -30,17 +30,22 @@ struct ArcSample {
   double value = 0;  // s, simulated
 };
 
-// Current per square at Vgs = Vds = Vdd and the threshold of one fitted device
-SurfaceDevice driving_device(const DeviceParams& params, double vdd, double temp);
+// Id,sat per square and the threshold at Vds = Vdd of one fitted device; throws PointError
+// when either is not physical
+SurfaceDevice driving_device(const DerivedParams& derived, double vdd);
 
 struct SurfaceFit {
   SurfaceCoefficients coefficients;
-  double base_worst_ratio = 0;  // the base alone, before the correction
+  double base_worst_ratio = 0;  // the best base alone, before the correction
   double worst_ratio = 0;       // on the samples it was fitted to
+  int start = 0;                // the start that won: base starts, then nested, then Lawson
 };
 
-// Base by LM weighted by 1 / error_bound from a few fixed starts, then the correction by
-// weighted linear least squares on ln(simulated / base), then both together by LM.
+// From each of a few fixed base starts: the base by LM weighted by 1 / error_bound, then
+// the correction by weighted linear least squares on ln(simulated / base), then both
+// together by LM. One more start refits the best of those with the (ln s)^4 term held at
+// zero and then free, and eight Lawson rounds reweight the joint fit toward the smallest
+// worst case. The candidate with the smallest worst training ratio wins.
 // Throws PointError on fewer samples than coefficients or a sample that is not finite and
 // positive in slew and load.
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
@@ -53,6 +58,7 @@ struct ArcTraining {
 struct ArcFit {
   ArcModel model;
   double training_worst_ratio = 0;
+  std::vector<SurfaceFit> surfaces;  // delay rise, delay fall, transition rise, transition fall
 };
 
 // nMOS drives the falling output and pMOS the rising one

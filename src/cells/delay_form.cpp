@@ -34,7 +34,7 @@ std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& ran
                                                              double load) {
   double u = unit_position(slew, range.slew_least, range.slew_greatest);
   double v = unit_position(load, range.load_least, range.load_greatest);
-  return {1, u, v, u * u, u * v, v * v, u * u * u, u * u * v, u * v * v, v * v * v};
+  return {1, u, v, u * u, u * v, v * v, u * u * u, u * u * v, u * v * v, v * v * v, u * u * u * u};
 }
 
 double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,

@@ -5,15 +5,17 @@
 namespace rove {
 
 // One surface of an arc model (delay or transition of one output edge): a physical base
-// built on the driving device, times exp(P(ln s, ln C)) with P of total degree 3.
+// built on the driving device, times exp(P(ln s, ln C)) with P of total degree 3 plus a
+// (ln s)^4 term.
 //   tau  = a0 + a1 Vdd (C + a2) / I
 //   z    = s / tau
 //   base = tau (1 + b1 z + b2 z^2 + b3 z^3) / (1 + b4 z + b5 z^2) + b6 s Vth / Vdd
-// I is the driving device's current per square at Vgs = Vds = Vdd. P takes ln s and ln C
+// I is the driving device's current per square at Vgs = Vds = Vdd and Vth its threshold at
+// Vds = Vdd, both from the fitted device model. P takes ln s and ln C
 // mapped onto [-1, 1] over the characterised range, which keeps its normal equations sane.
 
 inline constexpr int kBaseCoefficients = 9;        // a0 a1 a2 b1 b2 b3 b4 b5 b6
-inline constexpr int kCorrectionCoefficients = 10;  // 1 u v u2 uv v2 u3 u2v uv2 v3
+inline constexpr int kCorrectionCoefficients = 11;  // 1 u v u2 uv v2 u3 u2v uv2 v3 u4
 
 struct SurfaceDevice {
   double vdd = 0;    // V

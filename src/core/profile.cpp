@@ -71,7 +71,7 @@ Profile parse_profile(const std::string& text, const std::string& source_name) {
     const toml::table* table = node.as_table();
     if (!table) throw FatalError(source_name + ": [[corner]] must be a table");
     std::string where = source_name + " [[corner]]";
-    refuse_unknown_keys(*table, {"name", "process", "vdd", "temp", "kit_lib"}, where);
+    refuse_unknown_keys(*table, {"name", "process", "vdd", "temp", "kit_lib", "arcs"}, where);
     Corner corner;
     corner.name = required<std::string>(*table, "name", where);
     where += " " + corner.name;
@@ -87,6 +87,8 @@ Profile parse_profile(const std::string& text, const std::string& source_name) {
       throw FatalError(where + ": temperature " + std::to_string(corner.temp) +
                        " C is outside -40 to 125 C");
     corner.kit_lib = table->get("kit_lib") ? required<std::string>(*table, "kit_lib", where) : "";
+    corner.arcs = string_list(*table, "arcs", where);
+    if (table->get("arcs") && corner.arcs.empty()) throw FatalError(where + ": 'arcs' names no arc");
     if (!names.insert(corner.name).second) throw FatalError(where + ": corner named twice");
     profile.corners.push_back(corner);
   }

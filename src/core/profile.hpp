@@ -11,6 +11,7 @@ struct Corner {
   double vdd = 0;
   double temp = 0;
   std::string kit_lib;  // shipped Liberty of the same conditions, empty where the kit has none
+  std::vector<std::string> arcs;  // "CELL RELATED->OUTPUT" with every side state; empty: every arc
 };
 
 struct Profile {

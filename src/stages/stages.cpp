@@ -3,6 +3,7 @@
 #include "core/error.hpp"
 #include "core/histogram.hpp"
 #include "core/io.hpp"
+#include "cells/arc_jobs.hpp"
 #include "device/device_models.hpp"
 #include "device/sweeps.hpp"
 #include "spice/cache.hpp"
@@ -113,6 +114,7 @@ spice::Measurements project_measurements() {
   spice::Measurements registry;
   add_sweep_measurements(registry);
   add_playback_measurements(registry);
+  add_cell_measurements(registry);
   return registry;
 }
 

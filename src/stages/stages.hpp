@@ -1,4 +1,5 @@
 #pragma once
+#include "cells/cell_library.hpp"
 #include "core/kit.hpp"
 #include "core/profile.hpp"
 #include "spice/pool.hpp"
@@ -67,6 +68,26 @@ struct DevicesOutcome {
 // into build/devices/CORNER.json, plays each fit back against PSP, and with release writes
 // models/CORNER/devices.json; without it the fresh fits are compared with those files
 DevicesOutcome stage_devices(const RunContext& run, bool release);
+
+// Stamp of an arc file: the device file's stamp, the cell's description, the kit's cell
+// netlist, the arc measurement, fit and grid
+std::string arc_stamp(const std::string& device_file_stamp, const CellDescription& cell, const std::string& netlist_hash);
+
+// The arc models of a cell at a corner: the fresh build/arcs/CORNER/CELL.json where the run
+// made a whole one, the committed models/CORNER/CELL.json with the fresh arcs and pins in
+// place where it made part of one, the committed file otherwise. A stale or garbled file is
+// refused with a FatalError.
+nlohmann::json load_cell_model(const RunContext& run, const Corner& corner, const CellDescription& cell);
+
+struct ArcsOutcome {
+  std::vector<Missing> missing;       // arcs and cells not written, with the reason
+  std::vector<std::string> failures;  // fresh models that do not reproduce the committed ones
+};
+
+// Characterises the profile's arcs at every corner (or the corner's named sample) into
+// build/arcs/CORNER/CELL.json, and with release writes models/CORNER/CELL.json; without it
+// the fresh models are compared with those files
+ArcsOutcome stage_arcs(const RunContext& run, bool release);
 
 // Writes build/reports/missing-STAGE.md; zero only when signoff/pending holds every key
 int report_missing(const RunContext& run, const std::string& stage, const std::vector<Missing>& missing);

@@ -299,17 +299,24 @@ TEST(AcPinCapacitance, AveragesOverTheBias) {
 }
 
 TEST(PinCapacitanceDecks, RenderEveryPlaceholder) {
-  nlohmann::json values = {{"title", "pin_cap sg13g2_inv_1 A tt"}, {"process", "tt"},
-                           {"temp", 25},     {"vdd", 1.2},
-                           {"options", ".option reltol=1e-4"},     {"cell", "sg13g2_inv_1"},
+  nlohmann::json values = {{"corner", "tt"},
+                           {"models", ".lib /kit/models/cornerMOSlv.lib mos_tt"},
+                           {"cell_spice", "/kit/sg13g2_stdcell.spice"},
+                           {"temp", 25},
+                           {"vdd", 1.2},
+                           {"options", ".option reltol=1e-4"},
+                           {"cell", "sg13g2_inv_1"},
+                           {"pin", "A"},
+                           {"state", "none"},
                            {"ports", "out_y in vdd vss"}};
   for (const char* name : {"decks/pin_cap.sp", "decks/pin_cap_ac.sp"}) {
     std::string text = rove::read_text(kSource / name);
-    ASSERT_EQ(text.rfind("{title}\n", 0), 0u) << name << " must open with its title line";
+    ASSERT_EQ(text.rfind("* ", 0), 0u) << name << " must open with its title line";
     std::string deck = rove::render_template(text, values);
-    for (const char* placeholder :
-         {"{title}", "{process}", "{temp}", "{vdd}", "{options}", "{cell}", "{ports}"})
-      EXPECT_EQ(deck.find(placeholder), std::string::npos) << name << " " << placeholder;
+    for (const auto& item : values.items())
+      EXPECT_EQ(deck.find("{" + item.key() + "}"), std::string::npos) << name << " {" << item.key() << "}";
+    EXPECT_NE(deck.find("\n.lib /kit/models/cornerMOSlv.lib mos_tt\n"), std::string::npos) << name;
+    EXPECT_NE(deck.find("\n.include /kit/sg13g2_stdcell.spice\n"), std::string::npos) << name;
     EXPECT_NE(deck.find("xcell out_y in vdd vss sg13g2_inv_1"), std::string::npos) << name;
     for (const char* source : {"\nvin in vss", "\nvvdd vdd 0", "\nvvss vss 0"})
       EXPECT_NE(deck.find(source), std::string::npos) << name << " lacks" << source;

@@ -75,6 +75,15 @@ TEST(Profile, KitLibraryIsOptionalPerCorner) {
   EXPECT_EQ(profile.header_lib, "sg13g2_stdcell_typ_1p20V_25C");
 }
 
+TEST(Profile, CornerSampleNamesArcsOrIsLeftOut) {
+  Profile every = parse_profile(profile_with("vdd = 1.2\ntemp = 25\n"), "t");
+  EXPECT_TRUE(every.corners[0].arcs.empty());
+  Profile sampled = parse_profile(profile_with("vdd = 1.2\ntemp = 25\narcs = [\"sg13g2_inv_1 A->Y\"]\n"), "t");
+  EXPECT_EQ(sampled.corners[0].arcs, std::vector<std::string>{"sg13g2_inv_1 A->Y"});
+  EXPECT_NE(refusal(profile_with("vdd = 1.2\ntemp = 25\narcs = []\n")).find("'arcs' names no arc"), std::string::npos);
+  EXPECT_NE(refusal(profile_with("vdd = 1.2\ntemp = 25\narcs = [1]\n")).find("'arcs'"), std::string::npos);
+}
+
 TEST(Profile, ShippedProfilesLoad) {
   for (const char* name : {"profiles/sg13g2.toml", "profiles/ci.toml"})
     EXPECT_NO_THROW(load_profile(fs::path(ROVE_SOURCE_DIR) / name)) << name;

@@ -11,7 +11,7 @@ using nlohmann::json;
 
 namespace {
 
-const Corner kTypical{"tt", "tt", 1.2, 25, ""};
+const Corner kTypical{"tt", "tt", 1.2, 25, "", {}};
 
 // A model file of two devices, both the typical set, as the stage writes it
 json model_file(const DeviceParams& n, const DeviceParams& p) {
@@ -72,7 +72,7 @@ TEST(DeviceSweepFile, MissingOrGarbledFieldsAreRefused) {
   EXPECT_THROW(read_device_sweep(json::array(), kTypical), FatalError);
 
   // a sweep from another supply is not this corner's
-  Corner slow{"ss", "ss", 1.08, 125, ""};
+  Corner slow{"ss", "ss", 1.08, 125, "", {}};
   EXPECT_THROW(read_device_sweep(sweep_entry(), slow), FatalError);
 
   // a file without the reference pair or its thresholds has nothing to fit

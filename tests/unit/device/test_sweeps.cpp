@@ -18,7 +18,7 @@ using namespace rove;
 
 namespace {
 
-const Corner kTypical{"tt", "tt", 1.2, 25, ""};
+const Corner kTypical{"tt", "tt", 1.2, 25, "", {}};
 
 using test::kit;
 using test::scratch;

@@ -16,7 +16,7 @@ namespace {
 RunContext small_run() {
   RunContext run;
   run.profile.simulator_options = {};
-  run.profile.corners = {{"ss", "ss", 1.08, 125, ""}};
+  run.profile.corners = {{"ss", "ss", 1.08, 125, "", {}}};
   run.model_hash = sha256_hex("kit models");
   run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
   run.decks_hash = sha256_hex("decks");
@@ -171,7 +171,7 @@ TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
   run.root = scratch();
   run.build = run.root / "build";
   run.kit = open_kit();
-  run.profile.corners = {{"tt", "tt", 1.2, 25, ""}, {"ss", "ss", 1.08, 125, ""}};
+  run.profile.corners = {{"tt", "tt", 1.2, 25, "", {}}, {"ss", "ss", 1.08, 125, "", {}}};
 
   // tt's section defines no device, so its decks do not load; ss loads the kit's section
   run.model_dir = run.root / "models";

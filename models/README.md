@@ -9,3 +9,9 @@ inputs and asks for the release run again.
 | file | content |
 | --- | --- |
 | `CORNER/devices.json` | fitted and derived parameters of the lv nMOS and pMOS, held-out and training errors with the bias point of each worst, and the playback figures |
+| `CORNER/CELL.json` | per arc and side state the delay and transition model (coefficients with the driving devices' Id,sat and threshold), the worst training ratio and the worst held-out delay and transition point with its direct run; per input pin the capacitance of each edge over every side state with its range |
+
+A cell file's stamp covers the device file's stamp, the cell's description, the kit's cell
+netlist, and the arc measurement, fit and grid. CI characterises a fixed sample afresh
+(`profiles/ci.toml`) and requires its models to give the committed delays, transitions and
+capacitances within 0.1% at every held-out point.
