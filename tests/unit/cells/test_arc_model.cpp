@@ -1,0 +1,419 @@
+#include "cells/arc_files.hpp"
+#include "cells/arc_model.hpp"
+#include "cells/delay_fit.hpp"
+#include "cells/delay_form.hpp"
+#include "core/error.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <string>
+#include <vector>
+
+using rove::ArcModel;
+using rove::ArcSample;
+using rove::Edge;
+using rove::FatalError;
+using rove::HoldoutPoint;
+using rove::PointError;
+using rove::Quantity;
+using json = nlohmann::json;
+
+namespace {
+
+constexpr double kVdd = 1.2;
+const rove::SurfaceDevice kRiseDevice{kVdd, 2.8e-5, 0.38};
+const rove::SurfaceDevice kFallDevice{kVdd, 5.1e-5, 0.377};
+const rove::LogRange kRange{rove::kSlewLeast, rove::kSlewGreatest, rove::kLoadLeast,
+                            rove::kLoadGreatest};
+
+// about 28 ps to 1.9 ns over the training grid on the nMOS
+const std::vector<double> kBase = {10e-12, 0.1, 1e-15, 0.6, 0.01, 0.0, 0.05, 0.0, 0.3};
+const std::vector<double> kCorrection = {-0.15, -0.2, 0.15, 0.02, 0.05, 0.03,
+                                         0.01,  -0.05, 0.02, -0.02, 0.0};
+
+json surface(const std::vector<double>& base, const std::vector<double>& correction) {
+  return {{"base", base}, {"correction", correction}};
+}
+
+json device(const std::string& name, const rove::SurfaceDevice& values) {
+  return {{"device", name}, {"drive", values.drive}, {"vth", values.vth}};
+}
+
+// Delay rise is rise_factor times delay fall, through the constant term
+json model_json(double delay_a0 = kBase[0], double rise_factor = 1) {
+  std::vector<double> base = kBase;
+  base[0] = delay_a0;
+  std::vector<double> rise_correction = kCorrection;
+  rise_correction[0] += std::log(rise_factor);
+  std::vector<double> transition_base = {5e-12, 0.15, 0.0, 0.2, 0.1, 0.0, 0.3, 0.05, 0.2};
+  return {{"form", "base times exp(P3 + u4)"},
+          {"vdd", kVdd},
+          {"range", {{"slew", {kRange.slew_least, kRange.slew_greatest}},
+                     {"load", {kRange.load_least, kRange.load_greatest}}}},
+          {"devices", {{"rise", device("sg13_lv_pmos", kRiseDevice)},
+                       {"fall", device("sg13_lv_nmos", kFallDevice)}}},
+          {"delay", {{"rise", surface(base, rise_correction)}, {"fall", surface(base, kCorrection)}}},
+          {"transition", {{"rise", surface(transition_base, kCorrection)},
+                          {"fall", surface(transition_base, kCorrection)}}}};
+}
+
+ArcModel model(double delay_a0 = kBase[0], double rise_factor = 1) {
+  return ArcModel::from_json(model_json(delay_a0, rise_factor));
+}
+
+HoldoutPoint point_with_ratio(double ratio, double slew = 100e-12) {
+  HoldoutPoint point;
+  point.slew = slew;
+  point.ratio = ratio;
+  return point;
+}
+
+// The model's own values at each point, as the arc measurement names them
+std::vector<json> measured(const ArcModel& arc, const std::vector<rove::SlewLoad>& points) {
+  std::vector<json> values;
+  for (const auto& [slew, load] : points)
+    values.push_back({{"delay_rise", arc.delay(Edge::rise, slew, load)},
+                      {"delay_fall", arc.delay(Edge::fall, slew, load)},
+                      {"transition_rise", arc.transition(Edge::rise, slew, load)},
+                      {"transition_fall", arc.transition(Edge::fall, slew, load)}});
+  return values;
+}
+
+json capacitance(double value, double least, double greatest) {
+  return {{"value", value}, {"least", least}, {"greatest", greatest}};
+}
+
+json pin(const std::string& name, double value) {
+  return {{"pin", name},
+          {"rise", capacitance(value, 0.9 * value, value)},
+          {"fall", capacitance(value, 0.8 * value, value)}};
+}
+
+json arc(const std::string& key, const json& arc_model) {
+  return {{"key", key},
+          {"name", key},
+          {"model", arc_model},
+          {"held_out",
+           {{"worst_delay", {{"ratio", 0.3}}},
+            {"worst_transition", {{"ratio", 0.4}}},
+            {"passed", true},
+            {"points", json::array({{{"slew", 1e-10}}})}}}};
+}
+
+json cell_file() {
+  return {{"stamp", "abc123"},
+          {"cell", "sg13g2_nand2_1"},
+          {"cost", {{"runs", 123}}},
+          {"arcs", {arc("A->Y", model_json()), arc("B->Y", model_json(12e-12))}},
+          {"pins", {pin("A", 3e-15), pin("B", 3.2e-15)}}};
+}
+
+std::string check_error(const json& file) {
+  try {
+    rove::check_cell_file(file, "test.json");
+  } catch (const FatalError& e) {
+    return e.what();
+  }
+  return "no error";
+}
+
+}  // namespace
+
+TEST(ArcGate, PassesJustInsideFivePercentAndFailsJustPast) {
+  EXPECT_DOUBLE_EQ(rove::error_bound(100e-12), 5e-12);
+  EXPECT_TRUE(rove::within_bound(104.99e-12, 100e-12));
+  EXPECT_FALSE(rove::within_bound(105.01e-12, 100e-12));
+  EXPECT_TRUE(rove::within_bound(95.01e-12, 100e-12));
+  EXPECT_FALSE(rove::within_bound(94.99e-12, 100e-12));
+  EXPECT_NEAR(rove::error_ratio(104.99e-12, 100e-12), 0.998, 1e-9);
+  EXPECT_NEAR(rove::error_ratio(94.99e-12, 100e-12), 1.002, 1e-9);
+}
+
+TEST(ArcGate, HoldsATwoPicosecondFloor) {
+  EXPECT_DOUBLE_EQ(rove::error_bound(20e-12), 2e-12);
+  EXPECT_TRUE(rove::within_bound(21.99e-12, 20e-12));
+  EXPECT_FALSE(rove::within_bound(22.01e-12, 20e-12));
+  EXPECT_TRUE(rove::within_bound(18.01e-12, 20e-12));
+  EXPECT_FALSE(rove::within_bound(17.99e-12, 20e-12));
+}
+
+TEST(ArcGate, TakesTheFloorWhereItIsTheLargerBound) {
+  // 1.9 ps is 6.3 % of 30 ps but inside the 2 ps floor
+  EXPECT_DOUBLE_EQ(rove::error_bound(30e-12), 2e-12);
+  EXPECT_TRUE(rove::within_bound(31.9e-12, 30e-12));
+  EXPECT_FALSE(rove::within_bound(32.1e-12, 30e-12));
+}
+
+TEST(ArcGate, FailsAModelThatIsNotFinite) {
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  const double infinity = std::numeric_limits<double>::infinity();
+  for (double value : {nan, infinity, -infinity}) {
+    EXPECT_TRUE(std::isnan(rove::error_ratio(value, 100e-12))) << value;
+    EXPECT_FALSE(rove::within_bound(value, 100e-12)) << value;
+  }
+  EXPECT_FALSE(rove::within_bound(100e-12, nan));
+}
+
+TEST(WorstPoint, PicksTheLargestRatioInEitherOrder) {
+  std::vector<HoldoutPoint> rising = {point_with_ratio(0.2, 1e-11), point_with_ratio(0.7, 2e-11)};
+  std::vector<HoldoutPoint> falling = {point_with_ratio(0.7, 2e-11), point_with_ratio(0.2, 1e-11)};
+  EXPECT_DOUBLE_EQ(rove::worst_point(rising).ratio, 0.7);
+  EXPECT_DOUBLE_EQ(rove::worst_point(rising).slew, 2e-11);
+  EXPECT_DOUBLE_EQ(rove::worst_point(falling).ratio, 0.7);
+  EXPECT_DOUBLE_EQ(rove::worst_point(falling).slew, 2e-11);
+}
+
+TEST(WorstPoint, LetsANanRatioBeatEveryFiniteOne) {
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  std::vector<HoldoutPoint> middle = {point_with_ratio(0.2), point_with_ratio(nan),
+                                      point_with_ratio(5.0)};
+  std::vector<HoldoutPoint> first = {point_with_ratio(nan), point_with_ratio(5.0)};
+  std::vector<HoldoutPoint> last = {point_with_ratio(5.0), point_with_ratio(nan)};
+  for (const auto& points : {middle, first, last})
+    EXPECT_TRUE(std::isnan(rove::worst_point(points).ratio));
+}
+
+TEST(WorstPoint, RefusesAnEmptyList) {
+  EXPECT_THROW(rove::worst_point({}), PointError);
+}
+
+TEST(SlowestState, PicksTheGreatestDelayInEitherOrder) {
+  ArcModel fast = model(10e-12), slow = model(30e-12);
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    EXPECT_EQ(rove::slowest_state({fast, slow}, edge, 100e-12, 10e-15), 1u);
+    EXPECT_EQ(rove::slowest_state({slow, fast}, edge, 100e-12, 10e-15), 0u);
+  }
+  EXPECT_EQ(rove::slowest_state({fast, fast}, Edge::rise, 100e-12, 10e-15), 0u);
+}
+
+TEST(SlowestState, RefusesAnEmptyList) {
+  EXPECT_THROW(rove::slowest_state({}, Edge::rise, 100e-12, 10e-15), FatalError);
+}
+
+TEST(SurfaceFit, RecoversAKnownSurfaceOnTheHeldOutPoints) {
+  rove::SurfaceCoefficients known;
+  known.base = kBase;
+  known.correction = kCorrection;
+  std::vector<ArcSample> samples;
+  for (const auto& [slew, load] : rove::training_points())
+    samples.push_back({slew, load, rove::surface_value(known, kFallDevice, kRange, slew, load)});
+  double least = samples.front().value, greatest = least;
+  for (const auto& sample : samples) {
+    least = std::min(least, sample.value);
+    greatest = std::max(greatest, sample.value);
+  }
+  ASSERT_GT(least, 10e-12);
+  ASSERT_LT(greatest, 2e-9);
+
+  rove::SurfaceFit fit = rove::fit_surface(samples, kFallDevice, kRange);
+  EXPECT_LT(fit.worst_ratio, 0.1);
+  for (const auto& [slew, load] : rove::holdout_points()) {
+    double simulated = rove::surface_value(known, kFallDevice, kRange, slew, load);
+    double fitted = rove::surface_value(fit.coefficients, kFallDevice, kRange, slew, load);
+    EXPECT_LT(rove::error_ratio(fitted, simulated), 0.1) << slew << " s, " << load << " F";
+  }
+}
+
+TEST(SurfaceFit, RefusesTooFewSamplesOrANonPhysicalOne) {
+  std::vector<ArcSample> samples;
+  for (const auto& [slew, load] : rove::training_points()) samples.push_back({slew, load, 100e-12});
+  std::vector<ArcSample> few(samples.begin(), samples.begin() + rove::kBaseCoefficients +
+                                                  rove::kCorrectionCoefficients - 1);
+  EXPECT_THROW(rove::fit_surface(few, kFallDevice, kRange), PointError);
+  for (double slew : {0.0, -1e-12}) {
+    auto bad = samples;
+    bad[5].slew = slew;
+    EXPECT_THROW(rove::fit_surface(bad, kFallDevice, kRange), PointError) << slew;
+  }
+}
+
+TEST(ArcFit, JudgesTheHeldOutPointsAndNamesTheWorst) {
+  ArcModel arc = model();
+  auto points = rove::holdout_points();
+  auto simulated = measured(arc, points);
+  auto clean = rove::judge_holdout(arc, points, simulated);
+  EXPECT_TRUE(clean.passed);
+  EXPECT_EQ(clean.points.size(), 4 * points.size());
+
+  // above 40 ps the 5 % bound holds, so model / 1.0505 lands at ratio 1.01 and / 1.025 at 0.5
+  const size_t far = points.size() - 1;
+  double delay = arc.delay(Edge::fall, points[far].first, points[far].second);
+  ASSERT_GT(delay, 40e-12);
+  simulated[far]["delay_fall"] = delay / 1.0505;
+  const size_t near = 20;
+  double transition = arc.transition(Edge::rise, points[near].first, points[near].second);
+  ASSERT_GT(transition, 40e-12);
+  simulated[near]["transition_rise"] = transition / 1.025;
+
+  auto summary = rove::judge_holdout(arc, points, simulated);
+  EXPECT_FALSE(summary.passed);
+  EXPECT_NEAR(summary.worst_delay.ratio, 1.01, 1e-9);
+  EXPECT_DOUBLE_EQ(summary.worst_delay.slew, points[far].first);
+  EXPECT_DOUBLE_EQ(summary.worst_delay.load, points[far].second);
+  EXPECT_EQ(summary.worst_delay.edge, Edge::fall);
+  EXPECT_EQ(summary.worst_delay.quantity, Quantity::delay);
+  EXPECT_NEAR(summary.worst_transition.ratio, 0.5, 1e-9);
+  EXPECT_DOUBLE_EQ(summary.worst_transition.slew, points[near].first);
+  EXPECT_EQ(summary.worst_transition.edge, Edge::rise);
+  EXPECT_EQ(summary.worst_transition.quantity, Quantity::transition);
+}
+
+TEST(ArcFit, CatchesSwappedEdges) {
+  ArcModel arc = model(kBase[0], 2);
+  auto points = rove::holdout_points();
+  auto simulated = measured(arc, points);
+  ASSERT_TRUE(rove::judge_holdout(arc, points, simulated).passed);
+  for (auto& values : simulated) std::swap(values["delay_rise"], values["delay_fall"]);
+  auto summary = rove::judge_holdout(arc, points, simulated);
+  EXPECT_FALSE(summary.passed);
+  EXPECT_GT(summary.worst_delay.ratio, 10);
+}
+
+TEST(ArcFit, RefusesUnequalListsOrAMissingValue) {
+  ArcModel arc = model();
+  auto points = rove::holdout_points();
+  auto simulated = measured(arc, points);
+  auto short_list = simulated;
+  short_list.pop_back();
+  EXPECT_THROW(rove::judge_holdout(arc, points, short_list), PointError);
+  EXPECT_THROW(rove::judge_holdout(arc, {}, {}), PointError);
+  for (const char* name : {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}) {
+    auto missing = simulated;
+    missing[7].erase(name);
+    EXPECT_THROW(rove::judge_holdout(arc, points, missing), PointError) << name;
+  }
+  simulated[3]["delay_fall"] = "fast";
+  EXPECT_THROW(rove::judge_holdout(arc, points, simulated), PointError);
+}
+
+TEST(ArcFile, PassesAGoodFile) {
+  EXPECT_EQ(check_error(cell_file()), "no error");
+}
+
+TEST(ArcFile, RefusesAGarbledShape) {
+  EXPECT_NE(check_error(json::array({cell_file()})), "no error");
+  json file = cell_file();
+  file.erase("stamp");
+  EXPECT_NE(check_error(file).find("stamp"), std::string::npos);
+  file = cell_file();
+  file.erase("arcs");
+  EXPECT_NE(check_error(file).find("arcs"), std::string::npos);
+  file = cell_file();
+  file["arcs"] = "A->Y";
+  EXPECT_NE(check_error(file).find("arcs"), std::string::npos);
+}
+
+TEST(ArcFile, RefusesAGarbledModel) {
+  json file = cell_file();
+  file["arcs"][1]["model"]["delay"]["rise"]["correction"].erase(0);
+  EXPECT_NE(check_error(file).find("B->Y"), std::string::npos);
+  file = cell_file();
+  file["arcs"][0]["model"]["transition"]["fall"]["base"][2] = "1e-15";
+  EXPECT_NE(check_error(file).find("A->Y"), std::string::npos);
+  file = cell_file();
+  file["arcs"][0]["model"]["vdd"] = "1.2";
+  EXPECT_NE(check_error(file).find("A->Y"), std::string::npos);
+  file = cell_file();
+  file["arcs"][0].erase("model");
+  EXPECT_NE(check_error(file).find("A->Y"), std::string::npos);
+}
+
+TEST(ArcFile, RefusesTheSameArcTwice) {
+  json file = cell_file();
+  file["arcs"][1]["key"] = "A->Y";
+  EXPECT_NE(check_error(file).find("twice"), std::string::npos);
+}
+
+TEST(ArcFile, RefusesACapacitanceThatIsNotPositiveOrLiesOutsideItsRange) {
+  for (double value : {0.0, -3e-15}) {
+    json file = cell_file();
+    file["pins"][0]["rise"]["value"] = value;
+    EXPECT_NE(check_error(file).find("pin A rise"), std::string::npos) << value;
+  }
+  json file = cell_file();
+  file["pins"][1]["fall"]["value"] = 4e-15;
+  EXPECT_NE(check_error(file).find("outside its range"), std::string::npos);
+  file = cell_file();
+  file["pins"][1]["fall"]["value"] = 2e-15;
+  EXPECT_NE(check_error(file).find("outside its range"), std::string::npos);
+  file = cell_file();
+  file["pins"][0]["fall"]["least"] = 0.0;
+  EXPECT_NE(check_error(file).find("pin A fall"), std::string::npos);
+}
+
+TEST(ArcFile, RefusesAMissingPinEdge) {
+  for (const char* edge : {"rise", "fall"}) {
+    json file = cell_file();
+    file["pins"][1].erase(edge);
+    EXPECT_NE(check_error(file).find("pin B has no"), std::string::npos) << edge;
+  }
+}
+
+TEST(CellModels, FindNoDifferenceBetweenIdenticalFiles) {
+  EXPECT_TRUE(rove::compare_cell_models(cell_file(), cell_file()).empty());
+}
+
+TEST(CellModels, FindAPinCapacitanceChangeAboveATenthOfAPercent) {
+  for (double factor : {1.002, 1.0005}) {
+    json fresh = cell_file();
+    for (const char* field : {"value", "greatest"}) {
+      double value = fresh["pins"][0]["rise"][field].get<double>();
+      fresh["pins"][0]["rise"][field] = value * factor;
+    }
+    auto differences = rove::compare_cell_models(fresh, cell_file());
+    if (factor > 1.001) {
+      ASSERT_FALSE(differences.empty());
+      EXPECT_NE(differences.front().find("pin A rise"), std::string::npos) << differences.front();
+    } else {
+      EXPECT_TRUE(differences.empty());
+    }
+  }
+}
+
+TEST(CellModels, NameAnArcWhoseDelayMoves) {
+  json fresh = cell_file();
+  fresh["arcs"][1]["model"] = model_json(12.5e-12);
+  auto differences = rove::compare_cell_models(fresh, cell_file());
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_NE(differences.front().find("B->Y"), std::string::npos) << differences.front();
+
+  fresh["arcs"][1]["model"] = model_json(12e-12 * (1 + 1e-5));
+  EXPECT_TRUE(rove::compare_cell_models(fresh, cell_file()).empty());
+}
+
+TEST(CellModels, FindAnArcTheCommittedFileLacks) {
+  json fresh = cell_file();
+  fresh["arcs"].push_back(arc("C->Y", model_json()));
+  auto differences = rove::compare_cell_models(fresh, cell_file());
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_NE(differences.front().find("C->Y"), std::string::npos) << differences.front();
+}
+
+TEST(CellModels, MergeReplacesByKeyAndKeepsTheRest) {
+  json fresh = {{"arcs", {arc("B->Y", model_json(20e-12))}}, {"pins", {pin("A", 5e-15)}}};
+  json merged = rove::merge_cell_models(cell_file(), fresh);
+  ASSERT_EQ(merged["arcs"].size(), 2u);
+  EXPECT_EQ(merged["arcs"][0], cell_file()["arcs"][0]);
+  EXPECT_EQ(merged["arcs"][1]["key"], "B->Y");
+  EXPECT_EQ(merged["arcs"][1]["model"], model_json(20e-12));
+  ASSERT_EQ(merged["pins"].size(), 2u);
+  EXPECT_EQ(merged["pins"][0], pin("A", 5e-15));
+  EXPECT_EQ(merged["pins"][1], cell_file()["pins"][1]);
+  EXPECT_EQ(merged["stamp"], "abc123");
+}
+
+TEST(CellModels, ReleaseDropsCostAndPointListsOnly) {
+  json release = rove::release_cell_model(cell_file());
+  EXPECT_FALSE(release.contains("cost"));
+  ASSERT_EQ(release["arcs"].size(), 2u);
+  for (const auto& entry : release["arcs"]) {
+    EXPECT_FALSE(entry["held_out"].contains("points"));
+    EXPECT_DOUBLE_EQ(entry["held_out"]["worst_delay"]["ratio"].get<double>(), 0.3);
+    EXPECT_DOUBLE_EQ(entry["held_out"]["worst_transition"]["ratio"].get<double>(), 0.4);
+    EXPECT_TRUE(entry["held_out"]["passed"].get<bool>());
+  }
+  EXPECT_EQ(release["pins"], cell_file()["pins"]);
+  EXPECT_EQ(check_error(release), "no error");
+}

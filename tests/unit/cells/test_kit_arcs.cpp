@@ -1,0 +1,360 @@
+#include "../device/kit_session.hpp"
+#include "cells/arc_files.hpp"
+#include "cells/arc_jobs.hpp"
+#include "cells/delay_fit.hpp"
+#include "cells/pin_capacitance.hpp"
+#include "core/error.hpp"
+#include "core/io.hpp"
+#include "spice/driver.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace rove;
+
+namespace fs = std::filesystem;
+using json = nlohmann::json;
+
+namespace {
+
+const fs::path kSource = ROVE_SOURCE_DIR;
+const fs::path kDecks = kSource / "decks";
+const fs::path kCases = kSource / "tests/cases/cells";
+const Corner kTypical{"tt", "tt", 1.2, 25, "", {}};
+constexpr double kAgreement = 0.1e-12;  // s
+constexpr double kAcFrequency = 10e6;
+constexpr double kAcAmplitude = 1e-3;
+const char* const kArcValues[] = {"delay_rise", "delay_fall", "transition_rise", "transition_fall"};
+
+std::string exact(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.17g", value);
+  return buffer;
+}
+
+std::string picoseconds(double seconds) {
+  std::ostringstream out;
+  out.precision(6);
+  out << seconds * 1e12 << " ps";
+  return out.str();
+}
+
+// The one deck line that starts with start
+std::string& line_starting(std::vector<std::string>& lines, const std::string& start) {
+  std::string* found = nullptr;
+  int count = 0;
+  for (std::string& line : lines)
+    if (line.compare(0, start.size(), start) == 0) {
+      found = &line;
+      ++count;
+    }
+  if (count != 1) throw FatalError("the deck has " + std::to_string(count) + " lines starting '" + start + "'");
+  return *found;
+}
+
+// Measured values of one job, or the message of its failed point
+struct Measured {
+  json values;
+  std::string error;
+};
+
+// The arc and pin capacitance points of the release cells at tt, run here as the stage runs them
+struct KitArcs : ::testing::Test {
+  static inline Kit kit;
+  static inline CellLibrary library;
+  static inline CellDecks decks;
+  static inline spice::Measurements measurements;
+
+  static void SetUpTestSuite() {
+    kit = test::kit();
+    library = load_cell_library(kSource / "cells/sg13g2.toml", kit);
+    decks.models = ".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_tt";
+    decks.cell_spice = kit.cell_spice.string();
+    add_cell_measurements(measurements);
+    measurements["pin_cap_ac"] = {1, [](const spice::Job& job, const spice::Result& result) {
+                                    double imaginary = spice::vector_of(job, result, "i(vin)#imag", 1).front();
+                                    double capacitance = ac_pin_capacitance(imaginary, kAcFrequency, kAcAmplitude);
+                                    return json{{"capacitance", capacitance}};
+                                  }};
+  }
+
+  static ArcState state_of(const std::string& cell, const std::string& name) {
+    for (const ArcState& state : arc_states(library.cell(cell)))
+      if (state.name() == name) return state;
+    throw FatalError(cell + " has no arc state " + name);
+  }
+
+  static spice::Job arc_job(const ArcState& state, double slew, double load) {
+    return plan_arc_jobs(kTypical, state, library, {{slew, load}}, "holdout", decks).front();
+  }
+
+  // Every job through one Simulator in a scratch folder, the deck taken from decks_dir
+  static std::vector<Measured> simulate(const std::vector<spice::Job>& jobs, const fs::path& decks_dir,
+                                        const std::string& name) {
+    std::vector<Measured> outcomes;
+    fs::path folder = test::scratch(name);
+    {
+      spice::Simulator simulator(folder, kit.spiceinit, {});
+      for (const spice::Job& job : jobs) {
+        Measured outcome;
+        try {
+          spice::Result result = simulator.run(job, spice::render_deck(decks_dir, job));
+          outcome.values = measurements.at(job.measure).measure(job, result);
+        } catch (const PointError& e) {
+          outcome.error = e.what();
+        }
+        outcomes.push_back(outcome);
+      }
+    }
+    fs::remove_all(folder);
+    return outcomes;
+  }
+
+  // The job's deck with its point written in as .param and element values, then its analysis
+  // and the measures as dot cards
+  static std::string batch_deck(const spice::Job& job, const std::vector<std::string>& measures) {
+    std::vector<std::string> lines;
+    std::istringstream rendered(spice::render_deck(kDecks, job));
+    for (std::string line; std::getline(rendered, line);) lines.push_back(line);
+
+    for (const auto& [name, value] : job.parameters)
+      line_starting(lines, ".param " + name + "=") = ".param " + name + "=" + exact(value);
+    for (const spice::Alter& alter : job.alters) {
+      if (alter.parameter != "capacitance" || alter.values.size() != 1)
+        throw FatalError(job.id + ": only a capacitance alter goes into the batch deck");
+      std::string& line = line_starting(lines, alter.element + " ");
+      line = line.substr(0, line.find_last_of(' ') + 1) + exact(alter.values.front());
+    }
+
+    std::string deck;
+    bool ended = false;
+    for (const std::string& line : lines) {
+      if (line == ".end") {
+        deck += "." + job.analysis + "\n";
+        for (const std::string& measure : measures) deck += measure + "\n";
+        ended = true;
+      }
+      deck += line + "\n";
+    }
+    EXPECT_TRUE(ended) << "the deck has no .end";
+    return deck;
+  }
+
+  // Delays 50 % to 50 % and transitions 20 % to 80 %, named by the output edge
+  static std::vector<std::string> arc_measures(double vdd, bool follows) {
+    std::string half = exact(0.5 * vdd), low = exact(0.2 * vdd), high = exact(0.8 * vdd);
+    return {".meas tran delay_rise trig v(in) val=" + half + (follows ? " rise=1" : " fall=1") + " targ v(out) val=" +
+                half + " rise=1",
+            ".meas tran delay_fall trig v(in) val=" + half + (follows ? " fall=1" : " rise=1") + " targ v(out) val=" +
+                half + " fall=1",
+            ".meas tran transition_rise trig v(out) val=" + low + " rise=1 targ v(out) val=" + high + " rise=1",
+            ".meas tran transition_fall trig v(out) val=" + high + " fall=1 targ v(out) val=" + low + " fall=1"};
+  }
+
+  // ngspice -b on the deck in a scratch folder holding the kit's .spiceinit; the .meas values
+  static std::map<std::string, double> run_batch(const std::string& deck, const std::string& name) {
+    fs::path folder = test::scratch(name);
+    write_text_atomic(folder / ".spiceinit", read_text(kit.spiceinit) + "set num_threads=1\n");
+    write_text_atomic(folder / "deck.sp", deck);
+    std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > batch.log 2>&1";
+    int status = std::system(command.c_str());
+    std::string log = read_text(folder / "batch.log");
+    EXPECT_EQ(status, 0) << log;
+
+    std::map<std::string, double> values;
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+      std::istringstream words(line);
+      std::string key, equals;
+      double value;
+      if (words >> key >> equals >> value && equals == "=") values[key] = value;
+    }
+    fs::remove_all(folder);
+    return values;
+  }
+
+  // The committed worst held-out delay of inv_1 A->Y at tt, through the driver and the batch
+  struct WorstDelayRuns {
+    json stored;
+    ArcModel model;
+    spice::Job job;
+    json driver;
+    std::map<std::string, double> batch;
+  };
+
+  static const WorstDelayRuns& worst_delay_runs() {
+    static const WorstDelayRuns runs = [] {
+      WorstDelayRuns made;
+      json file = read_json(kSource / "models/tt/sg13g2_inv_1.json");
+      for (const json& arc : file.at("arcs"))
+        if (arc.at("key") == "A->Y") made.stored = arc.at("held_out").at("worst_delay");
+      made.model = arc_model_of(file, "A->Y");
+      made.job = arc_job(state_of("sg13g2_inv_1", "A->Y"), made.stored.at("slew").get<double>(),
+                         made.stored.at("load").get<double>());
+      Measured measured = simulate({made.job}, kDecks, "worst_delay").front();
+      EXPECT_EQ(measured.error, "");
+      made.driver = measured.values;
+      made.batch = run_batch(batch_deck(made.job, arc_measures(kTypical.vdd, false)), "worst_delay_batch");
+      return made;
+    }();
+    return runs;
+  }
+};
+
+}  // namespace
+
+TEST_F(KitArcs, DriverAgreesWithTheCommandLineMeas) {
+  const WorstDelayRuns& runs = worst_delay_runs();
+  ASSERT_TRUE(runs.driver.is_object());
+  for (const char* name : kArcValues) {
+    ASSERT_EQ(runs.batch.count(name), 1u) << name << " missing from the batch run";
+    double driver = runs.driver.at(name).get<double>();
+    EXPECT_NEAR(driver, runs.batch.at(name), kAgreement) << name;
+    std::cout << name << ": driver " << picoseconds(driver) << ", batch " << picoseconds(runs.batch.at(name))
+              << ", difference " << (driver - runs.batch.at(name)) * 1e15 << " fs\n";
+  }
+}
+
+TEST_F(KitArcs, StoredHeldOutErrorIsTheModelLessTheRun) {
+  const WorstDelayRuns& runs = worst_delay_runs();
+  ASSERT_EQ(runs.stored.at("quantity"), "delay");
+  std::string edge_name = runs.stored.at("edge").get<std::string>();
+  ASSERT_TRUE(edge_name == "rise" || edge_name == "fall") << edge_name;
+  Edge edge = edge_name == "rise" ? Edge::rise : Edge::fall;
+  double slew = runs.stored.at("slew").get<double>(), load = runs.stored.at("load").get<double>();
+
+  // the batch names each delay by its output edge; the inverter's output falls on the rising input
+  double run = runs.batch.at("delay_" + edge_name);
+  double other = runs.batch.at(edge == Edge::rise ? "delay_fall" : "delay_rise");
+  ASSERT_GT(std::fabs(run - other), 10 * kAgreement) << "the edges cannot be told apart at this point";
+
+  double simulated = runs.stored.at("simulated").get<double>();
+  EXPECT_NEAR(simulated, run, kAgreement);
+  double model = runs.model.delay(edge, slew, load);
+  EXPECT_NEAR(model, runs.stored.at("model").get<double>(), 1e-6 * kAgreement);
+  EXPECT_NEAR(runs.stored.at("error_ps").get<double>(), (model - run) / 1e-12, kAgreement / 1e-12);
+  std::cout << "worst held-out delay " << edge_name << ": stored " << picoseconds(simulated) << ", batch "
+            << picoseconds(run) << ", other edge " << picoseconds(other) << ", model " << picoseconds(model)
+            << ", stored error " << runs.stored.at("error_ps").get<double>() << " ps\n";
+}
+
+TEST_F(KitArcs, OutputThatNeverCrossesHalfFailsItsPoint) {
+  // An output that never crosses half the supply never reaches the other rail either, so the
+  // settle check, which runs before the threshold checks, is the one that names it.
+  spice::Job job = arc_job(state_of("sg13g2_inv_1", "A->Y"), 100e-12, 10e-15);
+  job.deck = "arc_output_never_crosses_half.sp";
+  Measured measured = simulate({job}, kCases, "never_crosses").front();
+  EXPECT_TRUE(measured.values.is_null());
+  EXPECT_NE(measured.error.find(job.id), std::string::npos) << measured.error;
+  EXPECT_NE(measured.error.find("settle check: output at 0.72 V before the falling input"), std::string::npos)
+      << measured.error;
+
+  // nand2 A->Y with B low does not sensitise the arc, so the planner refuses it and it is
+  // planned here from the B=1 jobs with B tied to ground
+  const CellDescription& nand = library.cell("sg13g2_nand2_1");
+  ArcState sensitised = state_of("sg13g2_nand2_1", "A->Y B=1");
+  ArcState blocked = sensitised;
+  blocked.side_state = {{"B", false}};
+  EXPECT_THROW(plan_arc_jobs(kTypical, blocked, library, {{100e-12, 10e-15}}, "holdout", decks), FatalError);
+
+  spice::Job held = arc_job(sensitised, 100e-12, 10e-15);
+  held.id.replace(held.id.find(":B=1"), 4, ":B=0");
+  held.deck_values["state"] = "B=0";
+  held.deck_values["ports"] = instance_nodes(
+      nand, {{"A", "in"}, {"B", "vss"}, {"Y", "out"}, {library.power_pin, "vdd"}, {library.ground_pin, "vss"}});
+  held.context["arc"] = "A->Y B=0";
+  measured = simulate({held}, kDecks, "nand_b_low").front();
+  EXPECT_TRUE(measured.values.is_null());
+  EXPECT_NE(measured.error.find(held.id), std::string::npos) << measured.error;
+  EXPECT_NE(measured.error.find("settle check: the output did not change rail"), std::string::npos)
+      << measured.error;
+}
+
+TEST_F(KitArcs, OutputThatCrossesTwiceFailsItsPoint) {
+  spice::Job job = arc_job(state_of("sg13g2_inv_1", "A->Y"), 100e-12, 10e-15);
+  job.deck = "arc_output_crosses_twice.sp";
+  Measured measured = simulate({job}, kCases, "crosses_twice").front();
+  EXPECT_TRUE(measured.values.is_null());
+  EXPECT_NE(measured.error.find(job.id), std::string::npos) << measured.error;
+  EXPECT_NE(measured.error.find("threshold check: output while the input rises crossed 0.6 V 3 times"),
+            std::string::npos)
+      << measured.error;
+}
+
+TEST_F(KitArcs, FinerTimeStepMovesNoValueByATenthOfTheBound) {
+  ArcState state = state_of("sg13g2_a21oi_1", "A1->Y A2=1 B1=0");
+  std::vector<spice::Job> jobs;
+  for (double slew : {kSlewGreatest, kSlewLeast}) {
+    spice::Job job = arc_job(state, slew, 1e-15);
+    ArcStimulus stimulus{kTypical.vdd, slew, 1e-15};
+    spice::Job fine = job;
+    double step = stimulus.step() / 8;
+    fine.id += "/fine";
+    fine.analysis = "tran " + exact(step) + " " + exact(stimulus.stop()) + " 0 " + exact(step);
+    fine.max_points = 2 * static_cast<long>(std::ceil(stimulus.stop() / step)) + 20000;
+    jobs.push_back(job);
+    jobs.push_back(fine);
+  }
+
+  std::vector<Measured> measured = simulate(jobs, kDecks, "finer_step");
+  for (size_t i = 0; i < jobs.size(); i += 2) {
+    ASSERT_EQ(measured[i].error, "");
+    ASSERT_EQ(measured[i + 1].error, "");
+    for (const char* name : kArcValues) {
+      double job_step = measured[i].values.at(name).get<double>();
+      double fine_step = measured[i + 1].values.at(name).get<double>();
+      double ratio = error_ratio(job_step, fine_step);
+      EXPECT_LT(ratio, 0.1) << jobs[i].id << " " << name;
+      std::cout << "slew " << picoseconds(jobs[i].context.at("slew").get<double>()) << " " << name << ": "
+                << picoseconds(job_step) << " at the job's step, " << picoseconds(fine_step) << " at an eighth, "
+                << ratio << " of the bound\n";
+    }
+  }
+}
+
+TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {
+  std::vector<spice::Job> jobs = plan_pin_cap_jobs(kTypical, library.cell("sg13g2_inv_1"), library, decks);
+  ASSERT_EQ(jobs.size(), 1u);
+  const int steps = 24;
+  for (int k = 0; k <= steps; ++k) {
+    spice::Job ac = jobs.front();
+    ac.id += "/ac " + std::to_string(k);
+    ac.measure = "pin_cap_ac";
+    ac.deck = "pin_cap_ac.sp";
+    ac.parameters = {{"vbias", kTypical.vdd * k / steps}, {"vac", kAcAmplitude}};
+    ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
+    ac.saves = {"i(vin)"};
+    ac.max_points = 10;
+    jobs.push_back(ac);
+  }
+
+  std::vector<Measured> measured = simulate(jobs, kDecks, "pin_cap");
+  for (const Measured& outcome : measured) ASSERT_EQ(outcome.error, "");
+  double rise = measured.front().values.at("rise").get<double>();
+  double fall = measured.front().values.at("fall").get<double>();
+  std::vector<double> bias, capacitance;
+  for (int k = 0; k <= steps; ++k) {
+    bias.push_back(kTypical.vdd * k / steps);
+    capacitance.push_back(measured[k + 1].values.at("capacitance").get<double>());
+  }
+  double swept = bias_average(bias, capacitance);
+
+  // measured: rise 3.7488 fF, fall 3.7492 fF, AC bias average 3.7416 fF, both within 0.2 %
+  EXPECT_NEAR(rise / swept, 1, 0.01);
+  EXPECT_NEAR(fall / swept, 1, 0.01);
+
+  // a single bias is no second simulation: at 0 V it lies 27 % under the charge over swing
+  EXPECT_GT(capacitance.front(), 0);
+  EXPECT_GT(std::fabs(capacitance.front() / rise - 1), 0.1);
+  std::cout << "inv_1 A at tt: transient rise " << rise * 1e15 << " fF, fall " << fall * 1e15 << " fF; AC bias average "
+            << swept * 1e15 << " fF; AC at 0 V " << capacitance.front() * 1e15 << " fF, at Vdd/2 "
+            << capacitance[steps / 2] * 1e15 << " fF, at Vdd " << capacitance.back() * 1e15 << " fF\n";
+}
