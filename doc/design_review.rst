@@ -51,7 +51,11 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - Capacitance is the charge over the swing with the output free to switch into no load,
        taken over every side state and written with its range.
-     - Pending row ``rove-bench:pin-capacitance``.
+     - Built in the ``arcs`` stage for the three single-stage cells at five corners
+       (``doc/arc_model.rst``). Unit tests ``PinCapJobs.RunEverySideStateOfEveryInput``,
+       ``PinCapacitanceSummary.TakesTheGreatestStateForEachEdge`` and
+       ``KitArcs.PinCapacitanceAgreesWithAnAcSweep`` (inv_1 A at tt, 0.2% from the AC
+       average over the bias). xor2 and buf_8 wait on their pending rows.
    * - DR-5
      - OpenSTA's ``write_sdf`` from the kit Liberty writes an unconditional IOPATH that is not
        the slowest state, an empty or zero RESET_B to Q, and two values for TE_B to Z. The
@@ -72,6 +76,9 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        point on a difference.
      - Unit tests ``DriverTest.AlterBeforeResetIsCaughtByReadBack`` and
        ``DriverTest.AlterAfterParameterResetHolds`` in ``tests/unit/spice/test_driver.cpp``.
+       The arc deck sets slew and wait by ``alterparam`` and the load by ``alter``
+       (``ArcJobs.SetSlewByParameterAndLoadByAlter``), and each point reads its input ramps
+       back from the run (``InputRamps.RefuseASlewTheSimulatorDidNotTake``).
    * - DR-7
      - The kit's ``.spiceinit`` puts the kit's model folder first on the ``sourcepath``, so a
        drop's relative includes load the kit's files. The plan's review measured 451.8 mV for
@@ -128,8 +135,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - The model becomes a physical base from the device parameters times the exponential of
        a degree-3 polynomial in ln s and ln C, with its own base for slew, and multi-stage
        cells must hold the bound before they are built on.
-     - Pending rows ``rove-bench:arcs``, ``rove-bench:cell:sg13g2_buf_8``,
-       ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
+     - Built for the single-stage cells inv_1, nand2_1 and a21oi_1. In the release run on a
+       clean clone of ``a2670f9`` every arc and side state at all five corners held its
+       held-out points within 0.37 of the bound for delay and 0.53 for transition
+       (``doc/arc_model.rst``). Unit tests ``SurfaceFit.RecoversAKnownSurfaceOnTheHeldOutPoints``
+       and ``ArcFit.JudgesTheHeldOutPointsAndNamesTheWorst``. The multi-stage cells wait on
+       pending rows ``rove-bench:cell:sg13g2_buf_8``, ``rove-bench:cell:sg13g2_xor2_1`` and
+       ``rove-bench:cell:sg13g2_mux2_1``.
    * - DR-13
      - At the between-point that ``signoff`` samples for the a21oi A1 to Y fall, the plan's
        review found the model 2.2% from ngspice and the table interpolation a further 4.7%
@@ -171,8 +183,11 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        ``DevicesStage.FailedCornerLeavesNoOldFile`` and
        ``DeviceModels.LoaderRefusesAStaleCommittedModel`` in ``tests/unit/stages/``. The sweep
        file and the device model file carry stamps, the model file's over the sweep file's.
-       Arcs, Liberty and drift are not built yet, and the same rule applies to them as they are
-       built (pending rows ``rove-bench:arcs`` and ``rove-bench:drift``).
+       The arc files' stamps cover the device file's stamp, the cell's description and the
+       kit's netlist (``ArcStamp.FollowsTheDeviceFitTheCellAndTheNetlist`` and
+       ``CellModelLoader.RefusesAnArcFileFromOtherDeviceFits``). Liberty and drift are not
+       built yet, and the same rule applies to them as they are built (pending rows
+       ``rove-bench:liberty-tables`` and ``rove-bench:drift``).
    * - DR-17
      - Setup and hold tables of 4 by 4 points were checked only at their points, yet over the
        490 ps to 2.5 ns interval a slope change of 0.02 ps/ps already puts the midpoint 5 ps
@@ -224,8 +239,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - Built for the device models: ``models/CORNER/devices.json``, the loader, and CI's 0.1%
        reproduction of every corner's fresh fit. Unit tests
        ``DeviceModelFile.FreshFitJustInsideAndJustPastTheReproductionBound`` and
-       ``DevicesStage.FailedCornerLeavesNoOldFile``. Arc models are pending under
-       ``rove-bench:arcs``.
+       ``DevicesStage.FailedCornerLeavesNoOldFile``. Arc models of the three single-stage
+       cells at five corners are committed as ``models/CORNER/CELL.json``, and CI's sample
+       (every arc at tt, one arc at each other corner) reproduces them within 0.1% at every
+       held-out point (``CellModels.NameAnArcWhoseDelayMoves``,
+       ``CellModels.FindAPinCapacitanceChangeAboveATenthOfAPercent`` and
+       ``CellModelLoader.PutsAFreshSampleInPlaceOfItsCommittedArcs``). Constraint tables wait
+       on ``rove-bench:constraints``.
    * - DR-22
      - A rebuilt ``psp103.osdi`` or a changed option in the kit's ``.spiceinit`` leaves the
        rendered decks unchanged, so an old ``build/`` gives cache hits, equal stamps and a
@@ -257,16 +277,18 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - The input-stage term sits outside the exponential correction, and the fit starts from
        knees of 30 ps, 300 ps and 1 ns and from the solution without the (ln s)^4 term, keeping
        the smallest worst case.
-     - Pending rows ``rove-bench:arcs``, ``rove-bench:cell:sg13g2_buf_8``,
+     - The nested start without the (ln s)^4 term is built and runs for every arc, and
+       eight Lawson rounds follow it. The input-stage term and the knee starts belong to the
+       multi-stage cells, which wait on pending rows ``rove-bench:cell:sg13g2_buf_8``,
        ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
 
 Cases of the second review
 --------------------------
 
 The four cases that a second reading of the plan raised are DR-16 to DR-19 above. Stale stage
-files (DR-16) are refused for the sweep and device model files that exist now, and the rule
+files (DR-16) are refused for the sweep, device model and arc files that exist now, and the rule
 carries to each later stage. Constraint midpoints (DR-17) and the drift sampling points (DR-18) wait for their parts
-and are pending. Corners without a shipped Liberty (DR-19) run through the sweeps in CI today.
+and are pending. Corners without a shipped Liberty (DR-19) run through the sweeps and the arc sample in CI today.
 
 Still open
 ----------

@@ -1,0 +1,331 @@
+Arc model
+=========
+
+The ``arcs`` stage characterises every timing arc of the profile's cells at every corner with
+transient runs of the kit's own cell netlist, fits one delay and transition model per arc and
+side state on top of the fitted device parameters, and measures each input's capacitance. The
+cells of this release are ``sg13g2_inv_1``, ``sg13g2_nand2_1`` and ``sg13g2_a21oi_1``, which
+give eight arc and side-state pairs a corner: inv_1 A, nand2_1 A and B, a21oi_1 A1 and A2,
+and a21oi_1 B1 with A1 A2 = 00, 01 and 10, each its own model.
+
+Arc deck
+--------
+
+``decks/arc.sp`` loads the corner's ``cornerMOSlv.lib`` section and the kit's
+``sg13g2_stdcell.spice``, instantiates the cell with the related pin on ``in``, the output on
+``out`` and every side pin tied to the rail of its state, and loads ``out`` with ``cload``.
+The related pin rises 100 ps into the run, holds, and falls, each ramp rail to rail in
+slew/0.6 so that the 20 to 80% time equals the Liberty slew. One run gives both output edges.
+
+Slew and the hold time (``wait``) are deck parameters set by ``alterparam`` and ``reset``, and
+the load is set by ``alter @cload[capacitance]`` after the reset, in the order of DR-6. The
+wait is 1 ns plus 100 kOhm times the load, and the run goes on for one more wait after the
+falling ramp. The time step is bounded by one fiftieth of the ramp and at most 20 ps.
+
+Each point passes these checks before its numbers are used. A point that fails any of them
+fails its arc with the job, deck and point named, and is never given a default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what fails the point
+   * - simulator
+     - an error line, a run that stops short or streams more points than its count limit
+   * - read-back
+     - ``@cload[capacitance]`` differs from the job, or the input crosses 20, 50 or 80% of
+       the supply more than 0.1% of the ramp away from where the job's slew and wait put it
+   * - threshold
+     - in either half of the run, the input or the output crosses any of 20, 50 and 80% other
+       than exactly once, or in the wrong direction
+   * - edge
+     - the output moves in the direction the cell's function does not give for the state
+   * - settle
+     - the output is more than 1% of the supply from a rail at the start, before the
+       falling input, or at the end, or does not change rail on each input edge
+   * - window
+     - a measured instant lies outside the run
+
+Delay runs from the input's 50% crossing to the output's, and the transition is the 20 to
+80% time of the output (the kit's slew derate is 1).
+
+Delay model
+-----------
+
+Each of the four surfaces of an arc (delay and transition of the rising and the falling
+output) is a physical base times a smooth correction. The base uses the device that drives
+the edge, the pMOS for a rising output and the nMOS for a falling one, with I its fitted
+Id,sat per square and Vth its threshold at Vds = Vdd from the device stage::
+
+    tau  = a0 + a1 Vdd (C + a2) / I
+    z    = s / tau
+    base = tau (1 + b1 z + b2 z^2 + b3 z^3) / (1 + b4 z + b5 z^2) + b6 s Vth / Vdd
+    P    = polynomial of total degree 3 in u, v, plus u^4
+    f    = base exp(P)
+
+where u and v are ln s and ln C mapped onto -1 to 1 over the characterised range (18.6 ps to
+2.5074 ns, 1 fF to 300 fF). The delay and the transition surfaces have their own coefficients,
+20 per surface.
+
+The fit trains on 8 by 8 points log-spaced over that range. Residuals are weighted by
+1 / max(5% of the value, 2 ps). From each of four fixed base shapes the base alone is fitted by
+Levenberg-Marquardt, then the correction by weighted linear least squares on
+ln(simulated / base), then both together. One more start refits the best of those with the
+u^4 term held at zero and then free, and eight Lawson rounds reweight the joint fit toward the
+smallest worst case. Of all candidates the one with the smallest worst training error is kept.
+
+The held-out set is the 7 by 7 geometric midpoints of the training grid plus 10 points drawn
+from ``std::mt19937`` with seed 20240613, 59 points and 236 values an arc. An arc passes when
+every held-out delay and transition lies within 5% or 2 ps of its direct run, whichever is
+larger. An arc that misses is left out of the cell file and listed as
+``rove-bench:arc:CORNER:CELL:ARC`` with its worst point. The model aims at 3% or 1.2 ps (0.6 of
+the bound), because the Liberty tables of the next stage must hold their interpolation error
+inside the same bound.
+
+Pin capacitance
+---------------
+
+``decks/pin_cap.sp`` ramps one input up and down (100 ps slew) with the other inputs at a side
+state and the output free to switch into no load. The charge drawn from the input source over
+each ramp, divided by the supply, is the capacitance of that edge. Every side state of every
+input is run, sensitising or not, and each edge's Liberty value is the greatest over the
+states, kept with its least and greatest.
+
+The second simulation is an AC run of ``decks/pin_cap_ac.sp`` at 10 MHz on inv_1 A at tt,
+at 25 biases from 0 to Vdd, averaged over the bias. That average is the charge over the swing
+of an input moved slowly, so it is the quantity the transient measures. One bias cannot serve.
+
+Stage files and release models
+------------------------------
+
+The stage writes ``build/arcs/CORNER/CELL.json`` for each cell it ran at a corner: each arc
+and side state that passed with its model, the driving devices' Id,sat and threshold, the
+worst training error of each surface and the start that won, every held-out point with its
+direct run and model value, and each input pin's capacitance. Its stamp is a SHA-256 over the
+device file's stamp, the cell's description, the kit's cell netlist, the arc and pin
+measurement versions, the fit version and the grid, so an arc file made from other device fits
+or another netlist is refused by its reader. The stage deletes a cell's old file at a corner
+before it simulates.
+
+``rove-bench run profiles/sg13g2.toml --release`` writes ``models/CORNER/CELL.json``, the
+stage file without its point lists, for every cell whose arcs all passed. ``profiles/ci.toml``
+characterises every arc of the three cells at tt and one arc at each other corner (ss a21oi_1
+A1, ff nand2_1 B, sf inv_1 A, fs nand2_1 A), and the fresh sample's delays and transitions at
+all 59 held-out points of both edges, and its pin capacitances, must give the committed
+values within 0.1%. The fit is deterministic for the same binary and the same runs, so the
+reproduction is exact on this machine. One loader serves the other stages: the fresh file where
+the run made a whole one, the committed file with the fresh arcs and pins put in place where it
+made part of one, and the committed file otherwise.
+
+Results
+-------
+
+The figures below are from ``rove-bench run profiles/sg13g2.toml --release`` on a clean clone
+of commit ``a2670f9`` with an empty cache. It wrote model files identical byte for byte to the
+committed ones. Every arc and side state passes at every corner. The table gives, per corner
+and cell, the worst held-out delay and transition error over the cell's arcs as a share of the
+bound, with the arc, edge and point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - delay
+     - worst delay point
+     - transition
+     - worst transition point
+   * - tt
+     - sg13g2_inv_1
+     - 0.23
+     - A to Y fall -1.16%/-6.81 ps at 876.7 ps, 88.37 fF
+     - 0.39
+     - A to Y rise -1.94%/-0.88 ps at 25.3 ps, 9.63 fF
+   * - tt
+     - sg13g2_nand2_1
+     - 0.32
+     - A to Y B=1 rise 1.58%/1.76 ps at 1643.5 ps, 1.08 fF
+     - 0.43
+     - B to Y A=1 fall 3.68%/0.85 ps at 53.2 ps, 1.50 fF
+   * - tt
+     - sg13g2_a21oi_1
+     - 0.30
+     - B1 to Y A1=0 A2=0 fall 1.50%/2.03 ps at 1643.5 ps, 1.08 fF
+     - 0.53
+     - B1 to Y A1=0 A2=1 rise -2.64%/-1.29 ps at 107.2 ps, 1.50 fF
+   * - ss
+     - sg13g2_inv_1
+     - 0.36
+     - A to Y fall 1.79%/3.31 ps at 1643.5 ps, 1.08 fF
+     - 0.49
+     - A to Y fall -2.47%/-1.14 ps at 26.4 ps, 7.67 fF
+   * - ss
+     - sg13g2_nand2_1
+     - 0.21
+     - A to Y B=1 fall 1.03%/0.62 ps at 53.2 ps, 1.50 fF
+     - 0.52
+     - B to Y A=1 fall 2.61%/1.05 ps at 107.2 ps, 1.50 fF
+   * - ss
+     - sg13g2_a21oi_1
+     - 0.35
+     - B1 to Y A1=0 A2=1 fall 1.77%/3.59 ps at 1643.5 ps, 1.08 fF
+     - 0.51
+     - B1 to Y A1=1 A2=0 fall -2.57%/-1.82 ps at 216.0 ps, 1.50 fF
+   * - ff
+     - sg13g2_inv_1
+     - 0.25
+     - A to Y fall -1.24%/-0.52 ps at 216.0 ps, 1.50 fF
+     - 0.31
+     - A to Y fall -1.62%/-0.62 ps at 26.4 ps, 17.32 fF
+   * - ff
+     - sg13g2_nand2_1
+     - 0.29
+     - B to Y A=1 rise 1.44%/1.27 ps at 1643.5 ps, 1.08 fF
+     - 0.40
+     - A to Y B=1 fall 2.01%/0.95 ps at 216.0 ps, 1.50 fF
+   * - ff
+     - sg13g2_a21oi_1
+     - 0.35
+     - A1 to Y A2=1 B1=0 fall 1.75%/3.13 ps at 1643.5 ps, 1.08 fF
+     - 0.47
+     - A1 to Y A2=1 B1=0 rise 3.85%/0.93 ps at 53.2 ps, 1.50 fF
+   * - sf
+     - sg13g2_inv_1
+     - 0.24
+     - A to Y rise 2.07%/0.48 ps at 1643.5 ps, 1.08 fF
+     - 0.31
+     - A to Y fall -1.53%/-12.93 ps at 114.4 ps, 254.88 fF
+   * - sf
+     - sg13g2_nand2_1
+     - 0.35
+     - A to Y B=1 rise 2.02%/0.70 ps at 1643.5 ps, 1.08 fF
+     - 0.42
+     - B to Y A=1 fall 2.08%/11.79 ps at 876.7 ps, 88.37 fF
+   * - sf
+     - sg13g2_a21oi_1
+     - 0.35
+     - B1 to Y A1=0 A2=0 rise 1.74%/1.14 ps at 1643.5 ps, 1.08 fF
+     - 0.50
+     - B1 to Y A1=1 A2=0 fall 4.78%/1.00 ps at 53.2 ps, 1.50 fF
+   * - fs
+     - sg13g2_inv_1
+     - 0.25
+     - A to Y fall 1.26%/0.62 ps at 1643.5 ps, 1.08 fF
+     - 0.36
+     - A to Y rise -1.80%/-0.74 ps at 26.4 ps, 7.67 fF
+   * - fs
+     - sg13g2_nand2_1
+     - 0.31
+     - A to Y B=1 rise 1.55%/2.97 ps at 1643.5 ps, 1.08 fF
+     - 0.36
+     - B to Y A=1 fall 1.79%/6.04 ps at 1766.5 ps, 17.32 fF
+   * - fs
+     - sg13g2_a21oi_1
+     - 0.37
+     - B1 to Y A1=0 A2=1 fall 1.83%/0.96 ps at 1643.5 ps, 1.08 fF
+     - 0.41
+     - B1 to Y A1=1 A2=0 fall -2.56%/-0.83 ps at 26.4 ps, 7.67 fF
+
+The worst held-out error of any arc is 0.37 of the bound for delay and 0.53 for transition,
+inside the 0.6 that the model aims at. The worst delays sit at the slow slews and the smallest
+loads, where the output follows the input ramp, and the worst transitions at the smallest
+loads, where the 2 ps floor holds.
+
+Input capacitances of the same run, the greatest over the side states, run from 3.47 fF
+(a21oi_1 A2 fall) to 3.75 fF (inv_1 A) at tt. Every value, least and greatest, is 9 to 14%
+larger at ff than at ss, where the plan's review found 12 to 16% on the reference cells. On inv_1 A at tt the transient gives 3.7488 fF rising and
+3.7492 fF falling, and the AC average over the bias 3.7416 fF, 0.2% apart. A single bias gives
+2.755 fF at 0 V (27% low) and 19.71 fF at Vdd/2, where the gain of the switching output
+multiplies the gate-drain capacitance (``KitArcs.PinCapacitanceAgreesWithAnAcSweep``).
+
+Cross-corner figure
+^^^^^^^^^^^^^^^^^^^
+
+Each arc's coefficients fitted at tt were evaluated with the other corner's supply, Id,sat
+and threshold and compared with that corner's held-out runs, in the same run. The figure gates
+nothing, and it is poor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median delay error over the arcs
+     - median transition error over the arcs
+     - values where the model is undefined
+   * - ss
+     - 8.6 to 16.4%
+     - 6.6 to 126%
+     - 174 of 1888
+   * - ff
+     - 13.0 to 39.6%
+     - 4.2 to 89.5%
+     - 170 of 1888
+   * - sf
+     - 4.0 to 9.4%
+     - 1.6 to 19.9%
+     - 94 of 1888
+   * - fs
+     - 3.9 to 10.9%
+     - 1.8 to 35.7%
+     - 69 of 1888
+
+The base's rational shape in z = s / tau is fitted only over the z that the tt grid covers. A
+change of drive moves tau, so another corner puts some points outside that span, where the
+denominator can reach zero and the model is undefined. The delay medians of 4 to 40% show that
+Id,sat and the threshold alone do not carry a corner change either. Each corner therefore keeps
+its own fitted coefficients.
+
+Cost
+^^^^
+
+The same run simulated 4920 arc points (984 a corner) and 85 pin capacitance points with an
+empty cache. A point took a median of 0.092 s of one core and a mean of 0.30 s, and one corner
+about 300 s. The whole release run at five corners, devices included, took 4 min 8 s of wall
+time on 8 workers and 1604 s of CPU time.
+
+Time step
+^^^^^^^^^
+
+At one eighth of the time step, no delay or transition of a21oi_1 A1 at tt moved by more than
+0.047 of its bound (2.5074 ns slew and 1 fF, the rising transition from 268.45 to 267.81 ps),
+in ``KitArcs.FinerTimeStepMovesNoValueByATenthOfTheBound``.
+
+Evidence
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - claim
+     - test or run
+   * - the gate holds 5% or 2 ps, whichever is larger
+     - ``ArcGate.*`` in ``tests/unit/cells/test_arc_model.cpp``
+   * - the worst point and the slowest side state are picked in either order
+     - ``WorstPoint.*``, ``SlowestState.*``
+   * - a point whose output does not cross 50%, or crosses it twice, fails
+     - ``ArcMeasure.*`` on built waveforms, ``KitArcs.OutputThatNeverCrossesHalfFailsItsPoint``
+       and ``KitArcs.OutputThatCrossesTwiceFailsItsPoint`` through the driver
+   * - a slew or a load that the simulator did not take fails the point
+     - ``InputRamps.*``, ``DriverTest.AlterBeforeResetIsCaughtByReadBack``
+   * - the driver's delay and transition agree with the ngspice command line
+     - ``KitArcs.DriverAgreesWithTheCommandLineMeas`` (within 0.1 ps at one held-out point)
+   * - the stored held-out error is the model less the direct run, with the edges not swapped
+     - ``KitArcs.StoredHeldOutErrorIsTheModelLessTheRun``, ``ArcFit.CatchesSwappedEdges``
+   * - the fit recovers a known surface
+     - ``SurfaceFit.RecoversAKnownSurfaceOnTheHeldOutPoints``
+   * - a garbled, missing or stale arc file is refused
+     - ``ArcFile.*``, ``CellModelLoader.*``
+   * - the fresh sample reproduces the committed models within 0.1%
+     - ``CellModels.*`` and CI's ``rove-bench run profiles/ci.toml``
+
+The cell and pin names are confirmed against the kit's CDL, netlist and LEF before planning
+(``CellDescriptions.RefuseACellMissingFromTheCdl`` and ``RefuseAPinMissingFromTheCdl``).
+
+Known weaknesses
+----------------
+
+- The cross-corner figure above is poor, and undefined where the rational base meets a pole.
+- The held-out set holds no dense slew line at the smallest load. The plan asks for one only
+  for multi-stage arcs, which are not characterised yet.
+- The worst held-out transitions (0.53 of the bound) leave 0.47 for the table interpolation of
+  the Liberty stage, which is designed for 0.3 (1.5% of 5%).

@@ -4,7 +4,7 @@ rove-bench characterises the lv MOS devices and the standard cells of the IHP SG
 
 Every number in the written views comes from our own ngspice runs through libngspice. No table is taken from the kit's shipped Liberty.
 
-This release builds the simulation core and the `devices` stage: I-V, C-V and threshold sweeps of `sg13_lv_nmos` and `sg13_lv_pmos` at the five MOS corners, a 13-parameter compact model fitted to each device at each corner and held to 5% of drain current and 10 mV of threshold at bias points the fit never saw, and the release's device models under `models/`. Everything not built yet is listed in `signoff/pending`.
+This release builds the simulation core, the `devices` stage and the `arcs` stage. `devices` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` (I-V, C-V and threshold) at the five MOS corners and fits a 13-parameter compact model to each, held to 5% of drain current and 10 mV of threshold at bias points the fit never saw. `arcs` characterises every arc and side state of `sg13g2_inv_1`, `sg13g2_nand2_1` and `sg13g2_a21oi_1` at the same corners with transient runs of the kit's cell netlist, fits a delay and transition model per arc on the fitted devices, holds it to 5% or 2 ps at slew and load points the fit never saw, and measures each input's capacitance. The release's device and arc models are committed under `models/`. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -34,9 +34,10 @@ Both commands work on a fresh Debian machine that has the kit under `$PDK_ROOT` 
 | --- | --- |
 | `devices` | `build/devices/CORNER.sweeps.json`: I-V (Vgs and Vds from 0 to Vdd in 25 mV steps) and gate charge against Vgs, for each device at the reference size (W = 1 um) and at the sizes of `sg13g2_inv_1`, and the constant-current threshold from a 1 mV gate sweep at the held-out drain voltages, with the sweep cost (`doc/device_sweeps.rst`) |
 | | `build/devices/CORNER.json`: the fitted and derived parameters of both reference devices, their training and held-out errors with the bias point of each worst, and the playback of the model against PSP in ngspice (`doc/device_model.rst`) |
-| | `build/reports/accuracy.md`: text histograms of the held-out current errors per corner and device, also printed in the log |
+| `arcs` | `build/arcs/CORNER/CELL.json`: for each arc and side state the delay and transition model of both output edges, its training and held-out errors with the worst point of each, and each input pin's rise and fall capacitance over every side state with its range (`doc/arc_model.rst`) |
+| | `build/reports/accuracy.md`: text histograms of the held-out device current errors per corner and device, and of the held-out arc delay and transition errors per corner as a share of the bound, with the cross-corner figure and the point cost; also printed in the log |
 
-`rove-bench run PROFILE` runs the stages in order, and `rove-bench devices PROFILE` runs one. `rove-bench run profiles/sg13g2.toml --release` also writes the release models, `models/CORNER/devices.json`, which are committed as generated files. A run without `--release` compares each fresh fit with the committed model and fails, naming the device and corner, when a derived parameter or the model's current at a held-out point differs by more than 0.1%. Downstream stages read device models through one loader, which takes the fresh file from `build/` where there is one and the committed model otherwise, and refuses a model whose stamp does not match the current inputs. Each stage file carries a stamp over the corner, the simulator options, the model files as given, the `.spiceinit`, every OSDI file it loads, the ngspice version, the deck templates and the measurement version. A stage deletes its old outputs for the corners it runs before it simulates, and a reader refuses a file whose stamp does not match, so a file left from an earlier run is never taken as current.
+`rove-bench run PROFILE` runs the stages in order, and `rove-bench devices PROFILE` or `rove-bench arcs PROFILE` runs one. `rove-bench run profiles/sg13g2.toml --release` also writes the release models, `models/CORNER/devices.json` and `models/CORNER/CELL.json`, which are committed as generated files. A run without `--release` compares each fresh model with the committed one and fails, naming the device or arc and corner, when a derived parameter or the model's current at a held-out point differs by more than 0.1%, or an arc model's delay or transition at a held-out point, or a pin capacitance, does. `profiles/ci.toml` characterises every arc of the three cells at tt and one arc at each other corner; a corner's `arcs` key names its sample. Downstream stages read device and arc models through one loader each, which takes the fresh file from `build/` where there is one and the committed model otherwise, and refuses a model whose stamp does not match the current inputs. Each stage file carries a stamp over the corner, the simulator options, the model files as given, the `.spiceinit`, every OSDI file it loads, the ngspice version, the deck templates and the measurement version. A stage deletes its old outputs for the corners it runs before it simulates, and a reader refuses a file whose stamp does not match, so a file left from an earlier run is never taken as current.
 
 Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`, one worker for each core the process may use (`taskset` counts) unless the profile sets `workers`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
 
@@ -51,7 +52,7 @@ Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice ins
 | `sta/` | OpenSTA Tcl |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, our own test inputs (`cases/`) and `known_misses` |
-| `models/` | the release's device models, generated by `rove-bench run profiles/sg13g2.toml --release` |
+| `models/` | the release's device and arc models, generated by `rove-bench run profiles/sg13g2.toml --release` |
 | `doc/` | method notes and the design review table |
 
-The `cells`, `views` and `verify` modules (cell descriptions, pin capacitance, Liberty and Verilog writers, OpenSTA and Yosys reading checks) are built and unit-tested, but no stage calls them yet.
+The `views` and `verify` modules (Liberty and Verilog writers, OpenSTA and Yosys reading checks) are built and unit-tested, but no stage calls them yet.
