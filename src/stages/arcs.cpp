@@ -315,8 +315,10 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
       const CellDescription& cell = *cell_task.cell;
       json arcs = json::array();
       int expected = static_cast<int>(arc_states(cell).size()), written = 0;
+      double arc_seconds = 0;
       for (const auto& task : states) {
         if (task.corner != c || task.state.cell != &cell) continue;
+        arc_seconds += task.cpu_seconds;
         std::string key = missing_key(corner, task.state);
         if (!task.error.empty()) {
           result.missing.push_back({key, task.error});
@@ -384,7 +386,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
                    {"complete", complete},
                    {"arcs", arcs},
                    {"pins", pins},
-                   {"cost", {{"pin_cpu_seconds", pin_seconds}}}};
+                   {"cost", {{"arc_cpu_seconds", arc_seconds}, {"pin_cpu_seconds", pin_seconds}}}};
       write_json_atomic(run.build / "arcs" / corner.name / (cell.name + ".json"), file);
 
       fs::path committed = run.root / "models" / corner.name / (cell.name + ".json");
@@ -393,7 +395,8 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
           write_json_atomic(committed, release_cell_model(file));
         else
           result.missing.push_back({"rove-bench:cell:" + corner.name + ":" + cell.name,
-                                    "not every arc passed, so no release model is written"});
+                                    std::to_string(written) + " of " + std::to_string(expected) +
+                                        " arcs and side states were characterised and passed, so no release model is written"});
         continue;
       }
       try {
