@@ -327,5 +327,6 @@ Known weaknesses
 - The cross-corner figure above is poor, and undefined where the rational base meets a pole.
 - The held-out set holds no dense slew line at the smallest load. The plan asks for one only
   for multi-stage arcs, which are not characterised yet.
-- The worst held-out transitions (0.53 of the bound) leave 0.47 for the table interpolation of
-  the Liberty stage, which is designed for 0.3 (1.5% of 5%).
+- The worst held-out transition (0.53 of the bound) and the 0.3 that the Liberty tables may
+  add by interpolation (1.5% of 5%) leave 0.17 of the bound between a written table and
+  ngspice at that point.

@@ -297,9 +297,10 @@ Most findings are still covered only by a pending row, because their parts are n
 This table is updated as each part is built, when its pending row gives way to the test or run
 that covers the finding.
 
-CI was timed once on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean
-clone of commit ``6516cf9`` (2026-12-22) and an empty HOME, with two
-workers. The whole run took 272 s, including the package setup, the build, the unit tests, the
-sweeps, fits and playback at five corners, their comparison with the committed models and
-``signoff run``. That figure will grow by far once arcs and the faults exist, and it is taken
-again then (``rove-bench:ci-timing``).
+CI was timed on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean clone
+of commit ``ee63804`` (2026-12-22) and an empty HOME, with two workers. The whole run took
+558 s, including the package setup, the build, the 372 unit tests, the device sweeps, fits and
+playback at five corners, the arc sample (every arc of inv_1, nand2_1 and a21oi_1 at tt and one
+arc at each other corner, 1476 transient points and their fits), the comparison of both with
+the committed models and ``signoff run``. It is taken again once the faults exist
+(``rove-bench:ci-timing``).
