@@ -19,12 +19,6 @@ std::string text(double value) {
 
 const char* kValueNames[] = {"delay_rise", "delay_fall", "transition_rise", "transition_fall"};
 
-json side_state_json(const LogicState& state) {
-  json j = json::object();
-  for (const auto& [pin, high] : state) j[pin] = high ? 1 : 0;
-  return j;
-}
-
 json surface_figures(const SurfaceFit& fit) {
   return {{"training_worst_ratio", fit.worst_ratio}, {"base_worst_ratio", fit.base_worst_ratio}, {"start", fit.start}};
 }
@@ -99,7 +93,7 @@ json arc_entry(const std::string& name, const std::string& key, const std::strin
           {"related", related},
           {"output", output},
           {"sense", sense},
-          {"side_state", side_state_json(side_state)},
+          {"side_state", state_json(side_state)},
           {"model", fit.model.to_json()},
           {"training", {{"worst_ratio", fit.training_worst_ratio}, {"surfaces", surfaces}}},
           {"held_out",
@@ -115,7 +109,7 @@ json pin_entry(const PinCapacitance& pin) {
   };
   json states = json::array();
   for (const auto& state : pin.states)
-    states.push_back({{"side_state", side_state_json(state.side_state)},
+    states.push_back({{"side_state", state_json(state.side_state)},
                       {"sensitising", state.sensitising},
                       {"rise", state.rise},
                       {"fall", state.fall}});

@@ -1,11 +1,10 @@
 #include "cells/arc_jobs.hpp"
 #include "cells/arc_measure.hpp"
 #include "core/error.hpp"
+#include "core/io.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <iomanip>
-#include <sstream>
 
 namespace rove {
 
@@ -13,24 +12,12 @@ namespace {
 
 using json = nlohmann::json;
 
-std::string format(double value) {
-  std::ostringstream out;
-  out << std::setprecision(12) << value;
-  return out.str();
-}
-
 json common_values(const Corner& corner, const CellDescription& cell, const CellDecks& decks) {
   std::string options;
   for (const auto& option : decks.options) options += ".option " + option + "\n";
   return {{"corner", corner.name}, {"models", decks.models}, {"cell_spice", decks.cell_spice},
           {"temp", corner.temp},   {"options", options},     {"vdd", corner.vdd},
           {"cell", cell.name}};
-}
-
-json state_json(const LogicState& state) {
-  json j = json::object();
-  for (const auto& [pin, high] : state) j[pin] = high ? 1 : 0;
-  return j;
 }
 
 double parameter(const spice::Job& job, const std::string& name) {
@@ -74,10 +61,10 @@ json measure_pin_cap_job(const spice::Job& job, const spice::Result& result) {
   PinCapJob pin_job;
   pin_job.cell = job.context.value("cell", "");
   pin_job.pin = job.context.value("pin", "");
-  const json side_state = job.context.value("side_state", json::object());
-  for (const auto& [pin, value] : side_state.items()) {
-    if (!value.is_number_integer()) throw PointError(job.id + ": side state of " + pin + " is not 0 or 1");
-    pin_job.side_state[pin] = value.get<int>() != 0;
+  try {
+    pin_job.side_state = state_from_json(job.context.value("side_state", json()));
+  } catch (const FatalError& e) {
+    throw PointError(job.id + ": " + e.what());
   }
   const auto& time = spice::vector_of(job, result, "time");
   const auto& current = spice::vector_of(job, result, "i(vin)");
@@ -176,7 +163,7 @@ std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& stat
     job.deck_values = values;
     job.parameters = {{"slew", stimulus.slew}, {"wait", stimulus.wait()}};
     job.alters = {{"cload", "capacitance", {stimulus.load}}};
-    job.analysis = "tran " + format(stimulus.step()) + " " + format(stimulus.stop()) + " 0 " + format(stimulus.step());
+    job.analysis = "tran " + precise_number(stimulus.step()) + " " + precise_number(stimulus.stop()) + " 0 " + precise_number(stimulus.step());
     job.saves = {"v(in)", "v(out)"};
     job.max_points = stimulus.max_points();
     job.context = {{"corner", corner.name},
@@ -209,7 +196,7 @@ std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescri
     job.deck = "pin_cap.sp";
     job.deck_values = values;
     job.parameters = {{"slew", stimulus.slew}, {"tsettle", stimulus.settle}};
-    job.analysis = "tran " + format(step) + " " + format(stimulus.stop()) + " 0 " + format(step);
+    job.analysis = "tran " + precise_number(step) + " " + precise_number(stimulus.stop()) + " 0 " + precise_number(step);
     job.saves = {"i(vin)"};
     job.max_points = 4 * static_cast<long>(std::ceil(stimulus.stop() / step)) + 20000;
     job.context = {{"corner", corner.name},

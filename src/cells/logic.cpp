@@ -258,4 +258,21 @@ std::string describe_state(const LogicState& state) {
   return out;
 }
 
+nlohmann::json state_json(const LogicState& state) {
+  nlohmann::json j = nlohmann::json::object();
+  for (const auto& [pin, high] : state) j[pin] = high ? 1 : 0;
+  return j;
+}
+
+LogicState state_from_json(const nlohmann::json& j) {
+  if (!j.is_object()) throw FatalError("a side state is not an object of pins");
+  LogicState state;
+  for (const auto& [pin, value] : j.items()) {
+    if (!value.is_number_integer() || (value.get<int>() != 0 && value.get<int>() != 1))
+      throw FatalError("side state of " + pin + " is not 0 or 1");
+    state[pin] = value.get<int>() == 1;
+  }
+  return state;
+}
+
 }  // namespace rove

@@ -1,4 +1,6 @@
 #pragma once
+#include <nlohmann/json.hpp>
+
 #include <map>
 #include <memory>
 #include <string>
@@ -51,5 +53,9 @@ TimingSense timing_sense(const LogicFunction& function, const std::string& pin,
 
 // "A1=0 A2=1", or "none" for the empty state
 std::string describe_state(const LogicState& state);
+
+// {"A1": 0, "A2": 1}; reading throws FatalError on anything but an object of 0 and 1
+nlohmann::json state_json(const LogicState& state);
+LogicState state_from_json(const nlohmann::json& j);
 
 }  // namespace rove

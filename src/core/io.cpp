@@ -66,6 +66,12 @@ std::string lower(std::string text) {
   return text;
 }
 
+std::string precise_number(double value) {
+  std::ostringstream out;
+  out << std::setprecision(12) << value;
+  return out.str();
+}
+
 std::string render_template(const std::string& text, const json& values) {
   std::string out;
   out.reserve(text.size());

@@ -19,6 +19,9 @@ json read_json(const fs::path& path);
 
 std::string sha256_hex(const std::string& data);
 
+// 12 significant digits, for analysis lines and messages
+std::string precise_number(double value);
+
 // ASCII lower case, for SPICE names, which ngspice compares without case
 std::string lower(std::string text);
 

@@ -19,13 +19,6 @@ namespace {
 using nlohmann::json;
 using spice::vector_of;
 
-std::string format(double value) {
-  std::ostringstream out;
-  out.precision(12);
-  out << value;
-  return out.str();
-}
-
 [[noreturn]] void fail(const spice::Job& job, const std::string& reason) { throw PointError(job.id + ": " + reason); }
 
 // The width probes carry the point's widths in micrometres
@@ -36,8 +29,8 @@ void check_widths(const spice::Job& job, const spice::Result& result) {
     if (values.empty()) fail(job, std::string(probe) + " streamed no value");
     for (double value : values)
       if (std::fabs(value - planned) > 1e-9 * std::fabs(planned))
-        fail(job, std::string(key) + " reads back " + format(value * 1e-6) + " m where the job set " +
-                      format(planned * 1e-6) + " m");
+        fail(job, std::string(key) + " reads back " + precise_number(value * 1e-6) + " m where the job set " +
+                      precise_number(planned * 1e-6) + " m");
   }
 }
 
@@ -51,8 +44,8 @@ void check_bias(const spice::Job& job, size_t k, const std::vector<double>& vgn,
   bool same = std::fabs(vgn[k] - vgs) <= 1e-9 && std::fabs(vdn[k] - vds) <= 1e-9 && std::fabs(vgp[k] + vgs) <= 1e-9 &&
               std::fabs(vdp[k] + vds) <= 1e-9;
   if (!same)
-    fail(job, "bias reads back Vgs " + format(vgn[k]) + " / " + format(vgp[k]) + " V and Vds " + format(vdn[k]) +
-                  " / " + format(vdp[k]) + " V where the sweep planned " + format(vgs) + " and " + format(vds) + " V");
+    fail(job, "bias reads back Vgs " + precise_number(vgn[k]) + " / " + precise_number(vgp[k]) + " V and Vds " + precise_number(vdn[k]) +
+                  " / " + precise_number(vdp[k]) + " V where the sweep planned " + precise_number(vgs) + " and " + precise_number(vds) + " V");
 }
 
 json measure_iv(const spice::Job& job, const spice::Result& result) {
@@ -79,7 +72,7 @@ json measure_iv(const spice::Job& job, const spice::Result& result) {
   // At full bias both devices must conduct in their own direction
   for (const auto& [name, id] : {std::pair{kNmos, &idn}, std::pair{kPmos, &idp}})
     if (!((*id)[n - 1][n - 1] > 0))
-      fail(job, std::string(name) + " drain current at full bias is " + format((*id)[n - 1][n - 1]) +
+      fail(job, std::string(name) + " drain current at full bias is " + precise_number((*id)[n - 1][n - 1]) +
                     " A, not a positive magnitude");
 
   return {{"vgs", axis}, {"vds", axis}, {kNmos, idn}, {kPmos, idp}, {"points", n * n}};
@@ -115,12 +108,12 @@ json measure_vth(const spice::Job& job, const spice::Result& result) {
       size_t crossings = 0;
       for (size_t i = 0; i + 1 < n; ++i) crossings += (id[i] < i_crit) != (id[i + 1] < i_crit);
       if (crossings != 1)
-        fail(job, std::string(name) + " current crosses " + format(i_crit) + " A " + std::to_string(crossings) +
-                      " times at Vds " + format(drain[j]) + " V, where the threshold needs exactly one rising crossing");
+        fail(job, std::string(name) + " current crosses " + precise_number(i_crit) + " A " + std::to_string(crossings) +
+                      " times at Vds " + precise_number(drain[j]) + " V, where the threshold needs exactly one rising crossing");
       try {
         thresholds.push_back(constant_current_threshold(gate, id, i_crit));
       } catch (const FatalError& e) {
-        fail(job, std::string(name) + " at Vds " + format(drain[j]) + " V: " + e.what());
+        fail(job, std::string(name) + " at Vds " + precise_number(drain[j]) + " V: " + e.what());
       }
     }
     values[name] = thresholds;
@@ -137,13 +130,13 @@ std::vector<double> gate_charge(const spice::Job& job, const std::vector<double>
     level[k] = sign * gate[k];
     if (k > 0) {
       if (!(time[k] > time[k - 1])) fail(job, "time does not increase at point " + std::to_string(k));
-      if (level[k] < level[k - 1] - 1e-12) fail(job, "the gate ramp falls at " + format(time[k]) + " s");
+      if (level[k] < level[k - 1] - 1e-12) fail(job, "the gate ramp falls at " + precise_number(time[k]) + " s");
       charge[k] = charge[k - 1] - sign * 0.5 * (current[k] + current[k - 1]) * (time[k] - time[k - 1]);
     }
   }
-  if (std::fabs(level.front()) > 1e-9) fail(job, "the gate ramp starts at " + format(level.front()) + " V");
+  if (std::fabs(level.front()) > 1e-9) fail(job, "the gate ramp starts at " + precise_number(level.front()) + " V");
   if (std::fabs(level.back() - axis.back()) > 1e-9)
-    fail(job, "the gate ramp ends at " + format(level.back()) + " V, not at " + format(axis.back()) + " V");
+    fail(job, "the gate ramp ends at " + precise_number(level.back()) + " V, not at " + precise_number(axis.back()) + " V");
 
   std::vector<double> on_axis;
   size_t k = 1;
@@ -162,7 +155,7 @@ std::vector<double> gate_charge(const spice::Job& job, const std::vector<double>
   if (!(greatest > 0)) fail(job, "the gate took no charge");
   for (size_t i = 1; i < on_axis.size(); ++i)
     if (on_axis[i] < on_axis[i - 1] - 1e-6 * greatest)
-      fail(job, "the gate charge falls between " + format(axis[i - 1]) + " and " + format(axis[i]) +
+      fail(job, "the gate charge falls between " + precise_number(axis[i - 1]) + " and " + precise_number(axis[i]) +
                     " V, so the capacitance would be negative");
   return on_axis;
 }
@@ -198,7 +191,7 @@ std::vector<std::string> logical_lines(const std::string& text) {
 
 std::vector<double> sweep_axis(double vdd, double step) {
   if (!(vdd > 0) || !(step > 0) || !std::isfinite(vdd) || vdd / step > 10000)
-    throw FatalError("no sweep from 0 to " + format(vdd) + " V in steps of " + format(step) + " V");
+    throw FatalError("no sweep from 0 to " + precise_number(vdd) + " V in steps of " + precise_number(step) + " V");
   std::vector<double> axis;
   for (int k = 0;; ++k) {
     double v = k * step;
@@ -292,7 +285,7 @@ std::vector<spice::Job> plan_sweep_jobs(const Corner& corner, const std::vector<
     cv.deck_values = common;
     cv.deck_values["tramp"] = kChargeRamp;
     cv.parameters = {{"wn", size.wn}, {"wp", size.wp}};
-    cv.analysis = "tran " + format(tstep) + " " + format(kChargeRamp) + " 0 " + format(tstep);
+    cv.analysis = "tran " + precise_number(tstep) + " " + precise_number(kChargeRamp) + " 0 " + precise_number(tstep);
     cv.saves = {"v(gn)", "v(gp)", "i(vgn)", "i(vgp)", "v(wnprobe)", "v(wpprobe)"};
     cv.max_points = 4L * kChargeStepsPerRamp;
     cv.context = context;

@@ -1,4 +1,5 @@
 #include "stages/stages.hpp"
+#include "stages/stage_common.hpp"
 
 #include "cells/arc_files.hpp"
 #include "cells/arc_jobs.hpp"
@@ -6,32 +7,19 @@
 #include "core/error.hpp"
 #include "core/histogram.hpp"
 #include "core/io.hpp"
+#include "core/parallel.hpp"
 #include "device/sweeps.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <iomanip>
 #include <iostream>
 #include <map>
 #include <sstream>
-#include <thread>
 
 namespace rove {
 
 namespace {
-
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out << std::fixed << std::setprecision(digits) << value;
-  return out.str();
-}
-
-void log_line(const std::string& text) { std::cout << text << std::endl; }
-
-json corner_json(const Corner& corner) {
-  return {{"name", corner.name}, {"process", corner.process}, {"vdd", corner.vdd}, {"temp", corner.temp}};
-}
 
 json cell_json(const CellDescription& cell) {
   json pins = json::array();
@@ -95,32 +83,26 @@ void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>&
   const std::vector<SlewLoad> training = training_points();
   const std::vector<SlewLoad> holdout = holdout_points();
   const LogRange range{kSlewLeast, kSlewGreatest, kLoadLeast, kLoadGreatest};
-  std::atomic<size_t> next{0};
-  auto work = [&] {
-    for (size_t k = next++; k < tasks.size(); k = next++) {
-      StateTask& task = tasks[k];
-      if (!task.error.empty()) continue;
-      try {
-        ArcTraining samples;
-        for (size_t i = 0; i < training.size(); ++i) {
-          const json& v = task.training[i];
-          auto [slew, load] = training[i];
-          samples.delay_rise.push_back({slew, load, v.at("delay_rise").get<double>()});
-          samples.delay_fall.push_back({slew, load, v.at("delay_fall").get<double>()});
-          samples.transition_rise.push_back({slew, load, v.at("transition_rise").get<double>()});
-          samples.transition_fall.push_back({slew, load, v.at("transition_fall").get<double>()});
-        }
-        const CornerDevices& d = devices[task.corner];
-        task.fit = fit_arc(samples, d.rise, d.fall, range);
-        task.summary = judge_holdout(task.fit.model, holdout, task.holdout);
-      } catch (const std::exception& e) {
-        task.error = e.what();  // a throw must not leave the thread
+  for_each_index(tasks.size(), threads, [&](size_t k) {
+    StateTask& task = tasks[k];
+    if (!task.error.empty()) return;
+    try {
+      ArcTraining samples;
+      for (size_t i = 0; i < training.size(); ++i) {
+        const json& v = task.training[i];
+        auto [slew, load] = training[i];
+        samples.delay_rise.push_back({slew, load, v.at("delay_rise").get<double>()});
+        samples.delay_fall.push_back({slew, load, v.at("delay_fall").get<double>()});
+        samples.transition_rise.push_back({slew, load, v.at("transition_rise").get<double>()});
+        samples.transition_fall.push_back({slew, load, v.at("transition_fall").get<double>()});
       }
+      const CornerDevices& d = devices[task.corner];
+      task.fit = fit_arc(samples, d.rise, d.fall, range);
+      task.summary = judge_holdout(task.fit.model, holdout, task.holdout);
+    } catch (const std::exception& e) {
+      task.error = e.what();
     }
-  };
-  std::vector<std::thread> pool;
-  for (int t = 0; t < std::max(1, std::min<int>(threads, static_cast<int>(tasks.size()))); ++t) pool.emplace_back(work);
-  for (auto& thread : pool) thread.join();
+  });
 }
 
 std::string missing_key(const Corner& corner, const ArcState& state) {
@@ -353,7 +335,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
           continue;
         }
         PinStateCapacitance state;
-        for (const auto& [pin, value] : jobs[i].context.at("side_state").items()) state.side_state[pin] = value.get<int>() != 0;
+        state.side_state = state_from_json(jobs[i].context.at("side_state"));
         state.sensitising = jobs[i].context.at("sensitising").get<bool>();
         state.rise = outcome.values.at("rise").get<double>();
         state.fall = outcome.values.at("fall").get<double>();

@@ -1,8 +1,10 @@
 #include "stages/stages.hpp"
+#include "stages/stage_common.hpp"
 
 #include "core/error.hpp"
 #include "core/histogram.hpp"
 #include "core/io.hpp"
+#include "core/parallel.hpp"
 #include "cells/arc_jobs.hpp"
 #include "device/device_models.hpp"
 #include "device/sweeps.hpp"
@@ -10,7 +12,6 @@
 #include "spice/driver.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <ctime>
 #include <iomanip>
@@ -24,12 +25,6 @@
 namespace rove {
 
 namespace {
-
-json corner_json(const Corner& corner) {
-  return {{"name", corner.name}, {"process", corner.process}, {"vdd", corner.vdd}, {"temp", corner.temp}};
-}
-
-void log_line(const std::string& text) { std::cout << text << std::endl; }
 
 std::vector<spice::JobOutcome> run_all(const RunContext& run, const std::vector<spice::Job>& jobs,
                                        const std::string& what) {
@@ -166,27 +161,15 @@ double thread_seconds() {
 
 // Each fit is single-threaded and deterministic; the fits share the workers' cores
 void run_fits(std::vector<FitTask>& tasks, int threads, const FitOptions& options) {
-  std::atomic<size_t> next{0};
-  auto work = [&] {
-    for (size_t k = next++; k < tasks.size(); k = next++) {
-      double start = thread_seconds();
-      try {
-        tasks[k].fit = fit_device(tasks[k].sweep.iv, tasks[k].sweep.cv, tasks[k].sweep.thresholds, options);
-      } catch (const std::exception& e) {
-        tasks[k].error = e.what();  // a throw must not leave the thread, or the process ends
-      }
-      tasks[k].cpu_seconds = thread_seconds() - start;
+  for_each_index(tasks.size(), threads, [&](size_t k) {
+    double start = thread_seconds();
+    try {
+      tasks[k].fit = fit_device(tasks[k].sweep.iv, tasks[k].sweep.cv, tasks[k].sweep.thresholds, options);
+    } catch (const std::exception& e) {
+      tasks[k].error = e.what();
     }
-  };
-  std::vector<std::thread> pool;
-  for (int t = 0; t < std::max(1, std::min<int>(threads, static_cast<int>(tasks.size()))); ++t) pool.emplace_back(work);
-  for (auto& thread : pool) thread.join();
-}
-
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out << std::fixed << std::setprecision(digits) << value;
-  return out.str();
+    tasks[k].cpu_seconds = thread_seconds() - start;
+  });
 }
 
 }  // namespace

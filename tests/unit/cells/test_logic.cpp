@@ -128,3 +128,15 @@ TEST(TimingSense, ParsesItsLibertyNames) {
   EXPECT_THROW(rove::parse_timing_sense("negative"), FatalError);
   EXPECT_THROW(rove::parse_timing_sense(""), FatalError);
 }
+
+TEST(LogicStates, GoToJsonAndBack) {
+  rove::LogicState state = {{"A1", true}, {"A2", false}};
+  nlohmann::json j = rove::state_json(state);
+  EXPECT_EQ(j, (nlohmann::json{{"A1", 1}, {"A2", 0}}));
+  EXPECT_EQ(rove::state_from_json(j), state);
+  EXPECT_TRUE(rove::state_from_json(nlohmann::json::object()).empty());
+  EXPECT_THROW(rove::state_from_json(nlohmann::json{{"A1", 2}}), rove::FatalError);
+  EXPECT_THROW(rove::state_from_json(nlohmann::json{{"A1", "1"}}), rove::FatalError);
+  EXPECT_THROW(rove::state_from_json(nlohmann::json::array({1})), rove::FatalError);
+  EXPECT_THROW(rove::state_from_json(nlohmann::json()), rove::FatalError);
+}

@@ -1,11 +1,15 @@
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "core/kit.hpp"
+#include "core/parallel.hpp"
 #include "core/profile.hpp"
 
 #include <gtest/gtest.h>
 
+#include <atomic>
 #include <cstdlib>
+#include <stdexcept>
+#include <vector>
 
 using namespace rove;
 
@@ -141,4 +145,23 @@ TEST(Io, TemplateReplacesOnlyGivenNames) {
 
 TEST(Io, Sha256OfKnownText) {
   EXPECT_EQ(sha256_hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+// parallel work
+TEST(ForEachIndex, RunsEveryIndexOnceOnMoreIndicesThanThreads) {
+  std::vector<std::atomic<int>> calls(37);
+  for_each_index(calls.size(), 4, [&](size_t k) { ++calls[k]; });
+  for (size_t k = 0; k < calls.size(); ++k) EXPECT_EQ(calls[k].load(), 1) << k;
+  for_each_index(0, 4, [&](size_t) { FAIL() << "no index to run"; });
+}
+
+TEST(ForEachIndex, ThrowsAgainAfterEveryIndexRan) {
+  std::atomic<int> done{0};
+  EXPECT_THROW(for_each_index(10, 3,
+                              [&](size_t k) {
+                                ++done;
+                                if (k == 4) throw std::runtime_error("index 4");
+                              }),
+               std::runtime_error);
+  EXPECT_EQ(done.load(), 10);
 }
