@@ -7,8 +7,6 @@ namespace rove {
 
 namespace {
 
-constexpr const char* kForm = "base times exp(P3 + u4)";
-
 double finite_number(const nlohmann::json& j, const std::string& key, const std::string& where) {
   if (!j.is_object() || !j.contains(key) || !j.at(key).is_number())
     throw FatalError("arc model: " + where + " has no number " + key);
@@ -52,8 +50,8 @@ nlohmann::json write_surface(const SurfaceCoefficients& surface) {
 std::string to_string(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
 ArcModel ArcModel::from_json(const nlohmann::json& j) {
-  if (!j.is_object() || !j.contains("form") || j.at("form") != kForm)
-    throw FatalError(std::string("arc model: form is not \"") + kForm + "\"");
+  if (!j.is_object() || !j.contains("form") || j.at("form") != kArcModelForm)
+    throw FatalError(std::string("arc model: form is not \"") + kArcModelForm + "\"");
   ArcModel model;
   model.vdd_ = finite_number(j, "vdd", "model");
   if (model.vdd_ <= 0) throw FatalError("arc model: supply is not positive");
@@ -92,7 +90,7 @@ nlohmann::json ArcModel::to_json() const {
                           {"drive", driver.values.drive},
                           {"vth", driver.values.vth}};
   };
-  return {{"form", kForm},
+  return {{"form", kArcModelForm},
           {"vdd", vdd_},
           {"range",
            {{"slew", {range_.slew_least, range_.slew_greatest}},

@@ -10,6 +10,9 @@ namespace rove {
 
 enum class Edge { rise, fall };  // of the output
 
+// Name of the model form in every arc file; a file of another form is refused
+inline constexpr const char* kArcModelForm = "base times exp(P3 + u4)";
+
 std::string to_string(Edge edge);
 
 // Delay and output slew of one arc and side state, in seconds, from input slew (s, 20 to 80%)

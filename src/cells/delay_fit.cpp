@@ -252,7 +252,7 @@ nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice&
   auto surface = [](const SurfaceCoefficients& s) {
     return nlohmann::json{{"base", s.base}, {"correction", s.correction}};
   };
-  return {{"form", "base times exp(P3 + u4)"},
+  return {{"form", kArcModelForm},
           {"vdd", fall_driver.vdd},
           {"range",
            {{"slew", {range.slew_least, range.slew_greatest}},
