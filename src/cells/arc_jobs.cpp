@@ -2,6 +2,7 @@
 #include "cells/arc_measure.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "spice/pool.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -27,29 +28,45 @@ double parameter(const spice::Job& job, const std::string& name) {
 }
 
 json measure_arc_job(const spice::Job& job, const spice::Result& result) {
-  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number() ||
-      !job.context.contains("output_follows_input") || !job.context.at("output_follows_input").is_boolean())
-    throw PointError(job.id + ": the job context gives no supply or output direction");
+  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number() || !job.context.contains("load") ||
+      !job.context.at("load").is_number() || !job.context.contains("output_follows_input") ||
+      !job.context.at("output_follows_input").is_boolean())
+    throw PointError(job.id + ": the job context gives no supply, load or output direction");
   ArcStimulus stimulus;
   stimulus.vdd = job.context.at("vdd").get<double>();
   stimulus.slew = parameter(job, "slew");
+  stimulus.load = job.context.at("load").get<double>();
   double wait = parameter(job, "wait");
   double fall_start = ArcStimulus::kLead + stimulus.ramp() + wait;
 
   const auto& time = spice::vector_of(job, result, "time");
   const auto& input = spice::vector_of(job, result, "v(in)");
   const auto& output = spice::vector_of(job, result, "v(out)");
+  ArcMeasurement measurement;
+  double step = 0;
   try {
     check_input_ramps(time, input, stimulus, fall_start);
-    ArcMeasurement measurement = measure_arc(time, input, output, stimulus.vdd, fall_start);
+    measurement = measure_arc(time, input, output, stimulus.vdd, fall_start);
     bool follows = job.context.at("output_follows_input").get<bool>();
     if ((measurement.first.edge == Edge::rise) != follows)
       throw PointError(std::string("edge check: the output ") + (follows ? "fell" : "rose") +
                        " while the related pin rose, against the cell's function");
-    return measurement.values();
+    step = max_step_of(job.analysis);
   } catch (const PointError& e) {
     throw PointError(job.id + ": " + e.what());
   }
+
+  double fastest = std::min(measurement.first.transition, measurement.second.transition);
+  if (step > fastest / ArcStimulus::kStepsPerOutputEdge * (1 + 1e-9)) {
+    double finer = fastest / ArcStimulus::kStepsPerOutputRerun;
+    throw spice::FinerStep(job.id + ": step " + precise_number(step) + " s is longer than the " +
+                               precise_number(fastest) + " s output transition over " +
+                               std::to_string(ArcStimulus::kStepsPerOutputEdge),
+                           stimulus.analysis(finer), stimulus.max_points(finer));
+  }
+  json values = measurement.values();
+  values["step"] = step;
+  return values;
 }
 
 json measure_pin_cap_job(const spice::Job& job, const spice::Result& result) {
@@ -163,7 +180,7 @@ std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& stat
     job.deck_values = values;
     job.parameters = {{"slew", stimulus.slew}, {"wait", stimulus.wait()}};
     job.alters = {{"cload", "capacitance", {stimulus.load}}};
-    job.analysis = "tran " + precise_number(stimulus.step()) + " " + precise_number(stimulus.stop()) + " 0 " + precise_number(stimulus.step());
+    job.analysis = stimulus.analysis(stimulus.step());
     job.saves = {"v(in)", "v(out)"};
     job.max_points = stimulus.max_points();
     job.context = {{"corner", corner.name},

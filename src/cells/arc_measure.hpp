@@ -63,6 +63,6 @@ struct ArcStimulus;
 void check_input_ramps(const std::vector<double>& time, const std::vector<double>& input,
                        const ArcStimulus& stimulus, double fall_start);
 
-inline constexpr int kArcMeasurementVersion = 2;
+inline constexpr int kArcMeasurementVersion = 3;
 
 }  // namespace rove

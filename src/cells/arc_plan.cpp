@@ -1,9 +1,12 @@
 #include "cells/arc_plan.hpp"
 #include "core/error.hpp"
+#include "core/io.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <random>
+#include <sstream>
 
 namespace rove {
 
@@ -54,8 +57,31 @@ std::vector<double> ArcStimulus::pulse() const {
   return {0.0, vdd, kLead, ramp(), ramp(), width, 2 * stop()};
 }
 
-long ArcStimulus::max_points() const {
-  return 2 * static_cast<long>(std::ceil(stop() / step())) + 20000;
+long ArcStimulus::max_points() const { return max_points(step()); }
+
+long ArcStimulus::max_points(double run_step) const {
+  return 2 * static_cast<long>(std::ceil(stop() / run_step)) + 20000;
+}
+
+std::string ArcStimulus::analysis(double run_step) const {
+  return "tran " + precise_number(run_step) + " " + precise_number(stop()) + " 0 " + precise_number(run_step);
+}
+
+double max_step_of(const std::string& analysis) {
+  std::istringstream in(analysis);
+  std::string kind;
+  std::vector<double> values;
+  in >> kind;
+  for (std::string word; in >> word;) {
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+      throw PointError("analysis '" + analysis + "' holds '" + word + "', not a number");
+    values.push_back(value);
+  }
+  if (lower(kind) != "tran" || values.size() != 4 || !(values[3] > 0))
+    throw PointError("analysis '" + analysis + "' is not tran tstep tstop tstart tmax");
+  return values[3];
 }
 
 }  // namespace rove

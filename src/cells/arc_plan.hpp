@@ -1,5 +1,6 @@
 #pragma once
 #include <cstdint>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -47,11 +48,22 @@ struct ArcStimulus {
   static constexpr int kStepsPerRamp = 50;
   static constexpr double kLongestStep = 20e-12;
 
+  // A slow input can drive a much faster output edge, which a step set by the input ramp
+  // measures long (2.5 % on inv_1 at ff, 734 ps and 1.07 fF at 20 ps). A run whose step is
+  // longer than the faster output transition over kStepsPerOutputEdge is run again at that
+  // transition over kStepsPerOutputRerun, which leaves room for the transition to shorten.
+  static constexpr int kStepsPerOutputEdge = 20;
+  static constexpr int kStepsPerOutputRerun = 25;
+
   double ramp() const { return slew / 0.6; }  // rail to rail
   double wait() const { return kWaitBase + kWaitPerFarad * load; }
   double fall_start() const { return kLead + ramp() + wait(); }
   double stop() const { return fall_start() + ramp() + wait(); }
   double step() const;
+
+  // The transient analysis at a step, and the streamed points it may take
+  std::string analysis(double step) const;
+  long max_points(double step) const;
 
   // pulse(v1 v2 td tr tf pw per) of the input source, one pulse in the run
   std::vector<double> pulse() const;
@@ -59,5 +71,9 @@ struct ArcStimulus {
   // Twice the steps the run needs at its step, and room for the edges
   long max_points() const;
 };
+
+// The maximum step of a transient analysis line (tran tstep tstop tstart tmax); throws
+// PointError on a line that is not one
+double max_step_of(const std::string& analysis);
 
 }  // namespace rove

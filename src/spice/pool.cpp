@@ -193,6 +193,23 @@ std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolOptions
   return outcomes;
 }
 
+nlohmann::json run_and_measure(Simulator& simulator, const Job& job, const std::string& deck,
+                               const Measurement& measurement) {
+  Job run = job;
+  for (int rerun = 0;; ++rerun) {
+    Result result = simulator.run(run, deck);
+    try {
+      return measurement.measure(run, result);
+    } catch (const FinerStep& finer) {
+      if (rerun == kMostFinerSteps)
+        throw PointError(job.id + ": still too coarse after " + std::to_string(rerun) + " finer runs: " +
+                         finer.what());
+      run.analysis = finer.analysis;
+      run.max_points = finer.max_points;
+    }
+  }
+}
+
 int run_worker(const fs::path& shard_file, const Measurements& measurements) {
   nlohmann::json shard;
   PoolOptions options;
@@ -239,8 +256,7 @@ int run_worker(const fs::path& shard_file, const Measurements& measurements) {
         outcome.cached = true;
       } else {
         double start = cpu_seconds();
-        Result result = simulator->run(job, deck);
-        outcome.values = measurement->second.measure(job, result);
+        outcome.values = run_and_measure(*simulator, job, deck, measurement->second);
         outcome.cpu_seconds = cpu_seconds() - start;
         cache.put(key, outcome.values);
       }

@@ -1,4 +1,5 @@
 #pragma once
+#include "core/error.hpp"
 #include "spice/job.hpp"
 
 #include <nlohmann/json.hpp>
@@ -7,17 +8,30 @@
 #include <functional>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace rove::spice {
 
 // A measurement kind turns one run's vectors into numbers and throws PointError when a
 // point check fails. Its version enters the cache key, so it must change with the code.
+// A measurement that finds the run's time step too coarse for what it measured throws
+// FinerStep, and the worker runs the point again with the analysis it names.
 struct Measurement {
   int version;
   std::function<nlohmann::json(const Job&, const Result&)> measure;
 };
 using Measurements = std::map<std::string, Measurement>;
+
+struct FinerStep : PointError {
+  FinerStep(const std::string& why, std::string analysis, long max_points)
+      : PointError(why), analysis(std::move(analysis)), max_points(max_points) {}
+  std::string analysis;
+  long max_points;
+};
+
+// Reruns of one point on a finer step before it fails
+inline constexpr int kMostFinerSteps = 2;
 
 struct PoolOptions {
   std::filesystem::path executable;  // started as EXECUTABLE worker SHARD_FILE
@@ -43,6 +57,13 @@ struct JobOutcome {
 // not run because its ngspice exited go to a fresh worker process, so one point that makes
 // ngspice exit fails alone.
 std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
+
+class Simulator;
+
+// One point through the simulator and its measurement, run again on the analysis that a
+// FinerStep names, at most kMostFinerSteps times
+nlohmann::json run_and_measure(Simulator& simulator, const Job& job, const std::string& deck,
+                               const Measurement& measurement);
 
 // Body of `rove-bench worker SHARD_FILE`; returns the process exit status
 int run_worker(const std::filesystem::path& shard_file, const Measurements& measurements);

@@ -1,6 +1,8 @@
+#include "cells/arc_jobs.hpp"
 #include "cells/arc_measure.hpp"
 #include "cells/arc_plan.hpp"
 #include "core/error.hpp"
+#include "spice/pool.hpp"
 
 #include <gtest/gtest.h>
 
@@ -227,4 +229,79 @@ TEST(ArcFitGrid, HoldsOutMidpointsAndSeededPointsInsideTheRange) {
     EXPECT_LE(load, rove::kLoadGreatest);
   }
   EXPECT_EQ(points, rove::holdout_points());
+}
+
+namespace {
+
+using json = nlohmann::json;
+
+// The arc measurement as the worker calls it, on the built waves at a given step
+json measure_job(const Waves& run, double step) {
+  rove::spice::Measurements registry;
+  rove::add_cell_measurements(registry);
+  rove::spice::Job job;
+  job.id = "built";
+  job.measure = "arc";
+  job.parameters = {{"slew", kStimulus.slew}, {"wait", kStimulus.wait()}};
+  job.analysis = kStimulus.analysis(step);
+  job.context = {{"vdd", kVdd}, {"load", kStimulus.load}, {"output_follows_input", false}};
+  rove::spice::Result result;
+  result.vectors = {{"time", run.time}, {"v(in)", run.input}, {"v(out)", run.output}};
+  return registry.at("arc").measure(job, result);
+}
+
+// The analysis a FinerStep names, or a note that none was thrown
+std::string finer_analysis(const Waves& run, double step) {
+  try {
+    measure_job(run, step);
+  } catch (const rove::spice::FinerStep& finer) {
+    return finer.analysis;
+  }
+  return "no finer step";
+}
+
+}  // namespace
+
+// The faster output edge here is the 30 ps fall, so the step may be 1.5 ps
+TEST(ArcStep, MeasuresAtAStepJustInsideTheFasterEdgeOverTwenty) {
+  Waves run = sampled(input_ramps(), output_edges());
+  json values = measure_job(run, 1.499e-12);
+  EXPECT_NEAR(values.at("step").get<double>(), 1.499e-12, 1e-24);
+  EXPECT_NEAR(values.at("transition_fall").get<double>(), kTransitionFall, 1e-15);
+}
+
+TEST(ArcStep, AsksForAFinerStepJustPastTheFasterEdgeOverTwenty) {
+  Waves run = sampled(input_ramps(), output_edges());
+  std::string analysis = finer_analysis(run, 1.501e-12);
+  ASSERT_NE(analysis, "no finer step");
+  EXPECT_NEAR(rove::max_step_of(analysis), kTransitionFall / 25, 1e-18);
+  EXPECT_EQ(analysis, kStimulus.analysis(rove::max_step_of(analysis)));
+}
+
+// The rising edge made the faster one: 1.6 ps is fine for the 45 ps fall but not the 30 ps rise
+TEST(ArcStep, TakesTheFasterEdgeInEitherOrder) {
+  std::vector<Corner> output = output_edges();
+  double fall_middle = (output[1].time + output[2].time) / 2;
+  double rise_middle = (output[3].time + output[4].time) / 2;
+  double fall_full = kTransitionRise / 0.6, rise_full = kTransitionFall / 0.6;
+  output[1].time = fall_middle - fall_full / 2;
+  output[2].time = fall_middle + fall_full / 2;
+  output[3].time = rise_middle - rise_full / 2;
+  output[4].time = rise_middle + rise_full / 2;
+  Waves run = sampled(input_ramps(), output);
+  EXPECT_NEAR(rove::max_step_of(finer_analysis(run, 1.6e-12)), kTransitionFall / 25, 1e-18);
+  EXPECT_NEAR(rove::max_step_of(finer_analysis(sampled(input_ramps(), output_edges()), 1.6e-12)),
+              kTransitionFall / 25, 1e-18);
+  EXPECT_NEAR(measure_job(run, 1.4e-12).at("transition_rise").get<double>(), kTransitionFall, 1e-15);
+}
+
+TEST(ArcStep, ReadsTheMaximumStepOfATransientLine) {
+  EXPECT_DOUBLE_EQ(rove::max_step_of("tran 1e-12 5e-9 0 2e-12"), 2e-12);
+  EXPECT_DOUBLE_EQ(rove::max_step_of(kStimulus.analysis(3e-12)), 3e-12);
+}
+
+TEST(ArcStep, RefusesALineThatIsNoTransientWithAMaximumStep) {
+  for (const char* line : {"tran 1e-12 5e-9", "tran 1e-12 5e-9 0 2p", "dc vin 0 1.2 0.01 x 0", "tran 1e-12 5e-9 0 0",
+                           "", "tran 1e-12 5e-9 0 nan"})
+    EXPECT_THROW(rove::max_step_of(line), PointError) << line;
 }

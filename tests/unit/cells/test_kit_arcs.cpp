@@ -106,8 +106,8 @@ struct KitArcs : ::testing::Test {
       for (const spice::Job& job : jobs) {
         Measured outcome;
         try {
-          spice::Result result = simulator.run(job, spice::render_deck(decks_dir, job));
-          outcome.values = measurements.at(job.measure).measure(job, result);
+          outcome.values =
+              spice::run_and_measure(simulator, job, spice::render_deck(decks_dir, job), measurements.at(job.measure));
         } catch (const PointError& e) {
           outcome.error = e.what();
         }
@@ -289,35 +289,72 @@ TEST_F(KitArcs, OutputThatCrossesTwiceFailsItsPoint) {
       << measured.error;
 }
 
-TEST_F(KitArcs, FinerTimeStepMovesNoValueByATenthOfTheBound) {
-  ArcState state = state_of("sg13g2_a21oi_1", "A1->Y A2=1 B1=0");
-  std::vector<spice::Job> jobs;
-  for (double slew : {kSlewGreatest, kSlewLeast}) {
-    spice::Job job = arc_job(state, slew, 1e-15);
-    ArcStimulus stimulus{kTypical.vdd, slew, 1e-15};
-    spice::Job fine = job;
-    double step = stimulus.step() / 8;
-    fine.id += "/fine";
-    fine.analysis = "tran " + exact(step) + " " + exact(stimulus.stop()) + " 0 " + exact(step);
-    fine.max_points = 2 * static_cast<long>(std::ceil(stimulus.stop() / step)) + 20000;
-    jobs.push_back(job);
-    jobs.push_back(fine);
-  }
+// The slowest input into the smallest load gives the fastest output edge for its step. The job
+// runs as the worker runs it, finer steps included, and an eighth of the step it ended on
+// moves no value by a twentieth of the bound.
+TEST_F(KitArcs, EighthOfTheStepMovesNoValueByATwentiethOfTheBound) {
+  const Corner fast{"ff", "ff", 1.32, -40, "", {}};
+  struct Case {
+    Corner corner;
+    const char* cell;
+    const char* state;
+    double slew, load;
+  };
+  const Case cases[] = {{fast, "sg13g2_inv_1", "A->Y", kSlewGreatest, kLoadLeast},
+                        {fast, "sg13g2_inv_1", "A->Y", 734e-12, 1.07e-15},
+                        {kTypical, "sg13g2_a21oi_1", "A1->Y A2=1 B1=0", kSlewGreatest, kLoadLeast}};
+  for (const Case& c : cases) {
+    CellDecks corner_decks = decks;
+    corner_decks.models = ".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_" + c.corner.process;
+    spice::Job job =
+        plan_arc_jobs(c.corner, state_of(c.cell, c.state), library, {{c.slew, c.load}}, "holdout", corner_decks).front();
+    std::vector<Measured> measured = simulate({job}, kDecks, "eighth_step");
+    ASSERT_EQ(measured[0].error, "") << job.id;
+    double step = measured[0].values.at("step").get<double>();
 
-  std::vector<Measured> measured = simulate(jobs, kDecks, "finer_step");
-  for (size_t i = 0; i < jobs.size(); i += 2) {
-    ASSERT_EQ(measured[i].error, "");
-    ASSERT_EQ(measured[i + 1].error, "");
+    ArcStimulus stimulus{c.corner.vdd, c.slew, c.load};
+    EXPECT_LT(step, stimulus.step()) << job.id << ": the output edge should have asked for a finer step";
+    spice::Job fine = job;
+    fine.id += "/eighth";
+    fine.analysis = stimulus.analysis(step / 8);
+    fine.max_points = stimulus.max_points(step / 8);
+    std::vector<Measured> fine_measured = simulate({fine}, kDecks, "eighth_step");
+    ASSERT_EQ(fine_measured[0].error, "") << fine.id;
+    EXPECT_NEAR(fine_measured[0].values.at("step").get<double>(), step / 8, 1e-9 * step);
+
     for (const char* name : kArcValues) {
-      double job_step = measured[i].values.at(name).get<double>();
-      double fine_step = measured[i + 1].values.at(name).get<double>();
-      double ratio = error_ratio(job_step, fine_step);
-      EXPECT_LT(ratio, 0.1) << jobs[i].id << " " << name;
-      std::cout << "slew " << picoseconds(jobs[i].context.at("slew").get<double>()) << " " << name << ": "
-                << picoseconds(job_step) << " at the job's step, " << picoseconds(fine_step) << " at an eighth, "
-                << ratio << " of the bound\n";
+      double at_step = measured[0].values.at(name).get<double>();
+      double at_eighth = fine_measured[0].values.at(name).get<double>();
+      double ratio = error_ratio(at_step, at_eighth);
+      EXPECT_LT(ratio, 0.05) << job.id << " " << name;
+      std::cout << job.id << " step " << picoseconds(step) << " " << name << ": " << picoseconds(at_step)
+                << ", at an eighth " << picoseconds(at_eighth) << ", " << ratio << " of the bound\n";
     }
   }
+}
+
+// A run on the ramp's step that measures an output edge too fast for it asks for a finer step
+TEST_F(KitArcs, CoarseStepForAFastOutputAsksForAFinerOne) {
+  const Corner fast{"ff", "ff", 1.32, -40, "", {}};
+  CellDecks corner_decks = decks;
+  corner_decks.models = ".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_ff";
+  spice::Job job =
+      plan_arc_jobs(fast, state_of("sg13g2_inv_1", "A->Y"), library, {{734e-12, 1.07e-15}}, "holdout", corner_decks)
+          .front();
+  fs::path folder = test::scratch("coarse_step");
+  {
+    spice::Simulator simulator(folder, kit.spiceinit, {});
+    spice::Result result = simulator.run(job, spice::render_deck(kDecks, job));
+    try {
+      measurements.at("arc").measure(job, result);
+      ADD_FAILURE() << "a 20 ps step on an 82 ps output edge was measured";
+    } catch (const spice::FinerStep& finer) {
+      double step = max_step_of(finer.analysis);
+      EXPECT_LT(step, 82e-12 / ArcStimulus::kStepsPerOutputEdge);
+      EXPECT_GT(step, 82e-12 / (2 * ArcStimulus::kStepsPerOutputRerun));
+    }
+  }
+  fs::remove_all(folder);
 }
 
 TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {
