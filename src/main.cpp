@@ -1,6 +1,7 @@
 #include "core/error.hpp"
 #include "device/bench.hpp"
 #include "spice/pool.hpp"
+#include "stages/liberty.hpp"
 #include "stages/stages.hpp"
 
 #include <CLI/CLI.hpp>
@@ -26,6 +27,10 @@ int run_stages(const std::string& profile, const std::vector<std::string>& stage
       if (!outcome.failures.empty()) status |= 1;
     } else if (stage == "arcs") {
       rove::ArcsOutcome outcome = rove::stage_arcs(run, release);
+      status |= rove::report_missing(run, stage, outcome.missing);
+      if (!outcome.failures.empty()) status |= 1;
+    } else if (stage == "liberty") {
+      rove::LibertyOutcome outcome = rove::stage_liberty(run, release);
       status |= rove::report_missing(run, stage, outcome.missing);
       if (!outcome.failures.empty()) status |= 1;
     } else {
@@ -54,7 +59,7 @@ int main(int argc, char** argv) {
   bool bench = false;
   bool release = false;
 
-  auto* run = app.add_subcommand("run", "every stage built so far, in order (devices, arcs)");
+  auto* run = app.add_subcommand("run", "every stage built so far, in order (devices, arcs, liberty)");
   run->add_option("profile", profile, "run profile (TOML)")->required();
   run->add_flag("--release", release, "write the release models under models/ in place of comparing with them");
   auto* devices = app.add_subcommand("devices", "the devices stage alone, or signoff's command bench");
@@ -63,6 +68,9 @@ int main(int argc, char** argv) {
   auto* arcs = app.add_subcommand("arcs", "the arcs stage alone, on the device models the loader serves");
   arcs->add_option("profile", profile, "run profile (TOML)")->required();
   arcs->add_flag("--release", release, "write the release arc models under models/ in place of comparing with them");
+  auto* liberty = app.add_subcommand("liberty", "the Liberty and Verilog views from the arc models the loader serves");
+  liberty->add_option("profile", profile, "run profile (TOML)")->required();
+  liberty->add_flag("--release", release, "also write the committed Liberty sample under models/liberty/");
   auto* worker = app.add_subcommand("worker", "runs one shard of simulation jobs (started by the pool)");
   worker->add_option("shard", shard, "shard file")->required();
 
@@ -70,7 +78,8 @@ int main(int argc, char** argv) {
 
   try {
     if (worker->parsed()) return rove::spice::run_worker(shard, rove::project_measurements());
-    if (run->parsed()) return run_stages(profile, {"devices", "arcs"}, release, command_line(argc, argv));
+    if (run->parsed()) return run_stages(profile, {"devices", "arcs", "liberty"}, release, command_line(argc, argv));
+    if (liberty->parsed()) return run_stages(profile, {"liberty"}, release, command_line(argc, argv));
     if (arcs->parsed()) return run_stages(profile, {"arcs"}, release, command_line(argc, argv));
     if (devices->parsed()) {
       if (bench) return rove::run_device_bench(std::cout);

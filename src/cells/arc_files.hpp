@@ -15,7 +15,7 @@ namespace rove {
 // per-point lists models/CORNER/CELL.json): each arc and side state with its model and
 // errors, and each input pin's capacitance.
 
-inline constexpr int kArcFitVersion = 2;
+inline constexpr int kArcFitVersion = 3;
 inline constexpr double kArcReproduction = 0.1;  // %, a fresh model against the committed one
 
 struct HoldoutSummary {

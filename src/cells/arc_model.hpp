@@ -26,6 +26,8 @@ class ArcModel {
   double delay(Edge edge, double slew, double load) const;
   double transition(Edge edge, double slew, double load) const;
 
+  const LogRange& range() const { return range_; }  // the characterised slew and load
+
  private:
   struct Driver {
     std::string device;  // sg13_lv_pmos for a rising output

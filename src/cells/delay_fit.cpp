@@ -200,6 +200,7 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
   fit.base_worst_ratio = std::numeric_limits<double>::infinity();
   fit.worst_ratio = std::numeric_limits<double>::infinity();
   auto keep = [&](const SurfaceCoefficients& candidate, int start) {
+    if (!(least_denominator(candidate.base, device, range) >= kLeastDenominator)) return;
     double worst = worst_ratio_of(candidate, samples, device, range);
     if (worst < fit.worst_ratio) {
       fit.worst_ratio = worst;

@@ -41,11 +41,17 @@ struct SurfaceFit {
   int start = 0;                // the start that won: base starts, then nested, then Lawson
 };
 
+// A fit whose base denominator comes nearer zero than this anywhere in the range is not
+// kept. Without it the fit put a pole and a zero on the training corner of sf a21oi A1
+// (2507.4 ps, 1 fF), which met the corner and missed 1.006 fF by 5.4 ps.
+inline constexpr double kLeastDenominator = 0.1;
+
 // From each of a few fixed base starts: the base by LM weighted by 1 / error_bound, then
 // the correction by weighted linear least squares on ln(simulated / base), then both
 // together by LM. One more start refits the best of those with the (ln s)^4 term held at
 // zero and then free, and eight Lawson rounds reweight the joint fit toward the smallest
-// worst case. The candidate with the smallest worst training ratio wins.
+// worst case. Of the candidates whose denominator stays at kLeastDenominator or above over the
+// range, the one with the smallest worst training ratio wins.
 // Throws PointError on fewer samples than coefficients or a sample that is not finite and
 // positive in slew and load.
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,

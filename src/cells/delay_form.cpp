@@ -30,6 +30,22 @@ double base_value(const std::vector<double>& base, const SurfaceDevice& device, 
   return tau * numerator / denominator + b[8] * slew * device.vth / device.vdd;
 }
 
+double least_denominator(const std::vector<double>& base, const SurfaceDevice& device, const LogRange& range) {
+  const double* b = base.data();
+  auto tau = [&](double load) { return b[0] + b[1] * device.vdd * (load + b[2]) / device.drive; };
+  double tau_least = tau(range.load_least), tau_greatest = tau(range.load_greatest);
+  if (!(tau_least > 0) || !(tau_greatest > 0)) return kNotDefined;
+  double z_low = range.slew_least / std::max(tau_least, tau_greatest);
+  double z_high = range.slew_greatest / std::min(tau_least, tau_greatest);
+  auto denominator = [&](double z) { return 1 + z * (b[6] + z * b[7]); };
+  double least = std::min(denominator(z_low), denominator(z_high));
+  if (b[7] > 0) {
+    double vertex = -b[6] / (2 * b[7]);
+    if (vertex > z_low && vertex < z_high) least = std::min(least, denominator(vertex));
+  }
+  return least;
+}
+
 std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& range, double slew,
                                                              double load) {
   double u = unit_position(slew, range.slew_least, range.slew_greatest);

@@ -37,6 +37,11 @@ struct SurfaceCoefficients {
 double base_value(const std::vector<double>& base, const SurfaceDevice& device, double slew,
                   double load);
 
+// The least of the base's denominator over the characterised range, NaN where tau is not
+// positive there. tau is linear in the load, so z = s / tau spans one interval between the
+// range's corners, and the quadratic denominator's least value lies at an end or its vertex.
+double least_denominator(const std::vector<double>& base, const SurfaceDevice& device, const LogRange& range);
+
 std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& range, double slew,
                                                              double load);
 double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,

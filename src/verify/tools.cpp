@@ -1,7 +1,10 @@
 #include "verify/tools.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "views/liberty_syntax.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
@@ -201,6 +204,131 @@ std::vector<std::string> liberty_cell_names(const std::string& liberty_text) {
 
 namespace {
 
+using Statement = LibertyStatement;
+
+const Statement* attribute(const Statement& group, const std::string& name) {
+  for (const auto& child : group.children)
+    if (child.kind == Statement::Kind::simple && child.name == name) return &child;
+  return nullptr;
+}
+
+// function is input, with blanks and any enclosing parentheses around it
+bool is_identity(std::string function, const std::string& input) {
+  function.erase(std::remove_if(function.begin(), function.end(),
+                                [](unsigned char c) { return std::isspace(c); }),
+                 function.end());
+  size_t depth = 0;
+  while (depth < function.size() && function[depth] == '(') ++depth;
+  if (function.size() != input.size() + 2 * depth) return false;
+  return function.compare(depth, input.size(), input) == 0 &&
+         function.find_first_not_of(')', depth + input.size()) == std::string::npos;
+}
+
+// The project's Liberty lexer takes no line continuation inside a string, as in a statetable's
+// table, so each one becomes a blank here. The line breaks taken out are put back after the
+// next one, so that the lines after it keep their numbers.
+std::string without_continuations(const std::string& text) {
+  std::string out;
+  out.reserve(text.size());
+  size_t held = 0;
+  for (size_t i = 0; i < text.size(); ++i) {
+    if (text[i] == '\\') {
+      size_t next = text.find_first_not_of(" \t\r", i + 1);
+      if (next != std::string::npos && text[next] == '\n') {
+        out += ' ';
+        ++held;
+        i = next;
+        continue;
+      }
+    }
+    out += text[i];
+    if (text[i] == '\n') {
+      out.append(held, '\n');
+      held = 0;
+    }
+  }
+  return out;
+}
+
+// ABC leaves three-state, dont_use and register cells out of its library, so none of them
+// counts as its buffer
+bool is_buffer(const Statement& cell, const std::string& source) {
+  auto error = [&](const Statement& at, const std::string& message) {
+    return FatalError(source + ":" + std::to_string(at.line) + ": " + message);
+  };
+  if (cell.args.size() != 1) throw error(cell, "a cell group needs exactly one name");
+  if (const Statement* dont_use = attribute(cell, "dont_use")) {
+    std::string value = lower(dont_use->value);
+    if (value == "true") return false;
+    if (value != "false")
+      throw error(*dont_use, "dont_use is neither true nor false: " + dont_use->value);
+  }
+
+  static const std::set<std::string> excluding = {"bus",   "bundle",     "ff",        "ff_bank",
+                                                  "latch", "latch_bank", "statetable"};
+  std::vector<std::string> inputs;
+  std::vector<const Statement*> outputs;
+  bool excluded = false;
+  for (const auto& child : cell.children) {
+    if (child.kind != Statement::Kind::group) continue;
+    if (child.name != "pin") {
+      excluded = excluded || excluding.count(child.name);
+      continue;
+    }
+    if (child.args.empty())
+      throw error(child, "a pin group of cell " + cell.args[0] + " has no name");
+    const Statement* direction = attribute(child, "direction");
+    if (!direction)
+      throw error(child, "pin " + child.args[0] + " of cell " + cell.args[0] + " has no direction");
+    std::string way = lower(direction->value);
+    if (way == "input") {
+      inputs.insert(inputs.end(), child.args.begin(), child.args.end());
+    } else if (way == "output") {
+      for (size_t i = 0; i < child.args.size(); ++i) outputs.push_back(&child);
+    } else if (way == "inout" || way == "internal") {
+      excluded = true;
+    } else {
+      throw error(*direction, "pin " + child.args[0] + " of cell " + cell.args[0] +
+                                  " has an unknown direction: " + direction->value);
+    }
+  }
+  if (excluded || inputs.size() != 1 || outputs.size() != 1) return false;
+
+  const Statement* function = attribute(*outputs[0], "function");
+  return function && !attribute(*outputs[0], "three_state") &&
+         is_identity(function->value, inputs[0]);
+}
+
+}  // namespace
+
+BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::string& source) {
+  BufferSearch search;
+
+  // cell by cell, so that a large library is never held whole as statements
+  try {
+    LibertyParser parser(without_continuations(liberty_text), source);
+    parser.open_library();
+    while (!parser.at_close()) {
+      if (parser.at_end()) parser.fail(parser.line(), "library group is not closed");
+      Statement statement = parser.statement();
+      if (statement.kind != Statement::Kind::group || statement.name != "cell") continue;
+      if (is_buffer(statement, source) && search.cell.empty()) search.cell = statement.args[0];
+    }
+    parser.close();
+    if (!parser.at_end()) parser.fail(parser.line(), "text after the library group");
+  } catch (const std::exception& e) {
+    search.read = {false, std::string("cannot read the Liberty text: ") + e.what(), {}};
+    search.cell.clear();
+    return search;
+  }
+  search.read = {true, search.cell.empty() ? "no buffer cell in " + source
+                                           : "buffer cell " + search.cell + " in " + source,
+                 {}};
+  return search;
+}
+
+namespace {
+
 // Removes a private temporary folder on every way out
 struct TemporaryFolder {
   fs::path path;
@@ -209,41 +337,6 @@ struct TemporaryFolder {
     if (!path.empty()) fs::remove_all(path, ignored);
   }
 };
-
-CheckResult opensta_read(const std::vector<fs::path>& libs, const fs::path& log,
-                         const fs::path& work_dir, const fs::path& sta, const fs::path& script) {
-  if (libs.empty()) return failed("OpenSTA", log, {"no Liberty file given"});
-  if (!fs::is_regular_file(script))
-    return failed("OpenSTA", log, {"script missing: " + script.string()});
-
-  // the script takes the files from ROVE_LIBERTY, separated by colons
-  std::vector<std::string> paths;
-  for (const auto& lib : libs) {
-    std::string path = fs::absolute(lib).string();
-    if (path.find_first_of(":\n") != std::string::npos)
-      return failed("OpenSTA", log, {"path holds a colon or a line break: " + path});
-    paths.push_back(path);
-  }
-  std::string script_path = fs::absolute(script).string();
-  ToolExit exit = run_tool({sta.string(), "-no_init", "-no_splash", "-exit", script_path}, log,
-                           work_dir, {"ROVE_LIBERTY=" + join(paths, ":")});
-
-  std::string text = read_text(log);
-  std::vector<std::string> problems;
-  if (!exit.clean()) problems.push_back(exit.describe());
-  paths.push_back(script_path);
-  std::vector<std::string> flagged = flagged_lines(text, paths);
-  if (!flagged.empty()) problems.push_back(flagged_summary(flagged));
-  std::string marker = std::string(kReadLibertyMarker) + " " + std::to_string(libs.size());
-  bool marked = false;
-  for (const auto& line : split_lines(text)) marked = marked || line == marker;
-  if (!marked) problems.push_back("no line '" + marker + "' in the log");
-  if (!problems.empty()) return failed("OpenSTA", log, problems);
-
-  return {true, "OpenSTA read " + std::to_string(libs.size()) + " Liberty file" +
-                    (libs.size() == 1 ? "" : "s") + " with no warning or error",
-          log};
-}
 
 CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::path& folder,
                       const std::string& stem, const fs::path& log, const fs::path& yosys) {
@@ -258,15 +351,25 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
       return failed("Yosys", log, {"path holds a blank or a quote: " + path});
   }
 
+  std::string lib_text = read_text(lib);
   std::set<std::string> library_cells;
-  for (const auto& name : liberty_cell_names(read_text(lib))) library_cells.insert(name);
+  for (const auto& name : liberty_cell_names(lib_text)) library_cells.insert(name);
   if (library_cells.empty()) return failed("Yosys", log, {"no cell in " + lib_path});
+
+  // abc's default script maps with &nf, which crashes on a library with no buffer cell. Its
+  // classic map copes, and only warns that the library has no buffer.
+  BufferSearch buffer = liberty_buffer_cell(lib_text, lib.filename().string());
+  if (!buffer.read.pass) return failed("Yosys", log, {buffer.read.summary});
+  bool classic = buffer.cell.empty();
+  std::string mapper =
+      buffer.read.summary + (classic ? ", so ABC's classic map" : ", so ABC's default mapper");
 
   fs::path script = folder / (stem + ".ys");
   write_text_atomic(script, "read_verilog " + design_path + "\n" +
                                 "synth -flatten -top " + top + "\n" +
                                 "dfflibmap -liberty " + lib_path + "\n" +
-                                "abc -liberty " + lib_path + "\n" +
+                                "abc -liberty " + lib_path +
+                                (classic ? " -script +strash;dch;map" : "") + "\n" +
                                 "opt_clean\n" +
                                 "stat -liberty " + lib_path + "\n" +
                                 "write_json " + netlist.string() + "\n");
@@ -285,15 +388,20 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
                            {"TMPDIR=" + temporary.path.string()});
 
   // abc says this of every combinational design
-  static const std::set<std::string> exempt = {
+  std::set<std::string> exempt = {
       "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\")."};
+  if (classic)
+    exempt.insert("ABC: Warnings: genlib library reader cannot detect the buffer gate.");
   std::string text = read_text(log);
   std::vector<std::string> problems;
   if (!exit.clean()) problems.push_back(exit.describe());
   std::vector<std::string> flagged =
       flagged_lines(text, {lib_path, design_path, folder.string()}, exempt);
   if (!flagged.empty()) problems.push_back(flagged_summary(flagged));
-  if (!problems.empty()) return failed("Yosys", log, problems);
+  if (!problems.empty()) {
+    problems.push_back(mapper);
+    return failed("Yosys", log, problems);
+  }
 
   // every instance of every module but the black boxes
   std::map<std::string, int> counts;
@@ -312,27 +420,18 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
     tally.push_back(type + " " + std::to_string(count));
     if (!library_cells.count(type)) foreign.push_back(type);
   }
-  if (total == 0) return failed("Yosys", log, {"the mapped netlist holds no cell"});
+  if (total == 0) return failed("Yosys", log, {"the mapped netlist holds no cell", mapper});
   if (!foreign.empty())
     return failed("Yosys", log,
-                  {"cells not in " + lib.filename().string() + ": " + join(foreign, ", ")});
+                  {"cells not in " + lib.filename().string() + ": " + join(foreign, ", "),
+                   mapper});
 
   return {true, "Yosys mapped " + top + " onto " + lib.filename().string() + " with " +
-                    std::to_string(total) + " cells (" + join(tally, ", ") + ")",
+                    std::to_string(total) + " cells (" + join(tally, ", ") + "); " + mapper,
           log};
 }
 
 }  // namespace
-
-CheckResult run_opensta_read(const std::vector<fs::path>& libs, const fs::path& work_dir,
-                             const fs::path& sta, const fs::path& script) {
-  fs::path log = fs::absolute(work_dir) / "opensta_read.log";
-  try {
-    return opensta_read(libs, log, work_dir, sta, script);
-  } catch (const std::exception& e) {
-    return failed("OpenSTA", log, {e.what()});
-  }
-}
 
 CheckResult run_yosys_map(const fs::path& lib, const fs::path& design, const fs::path& work_dir,
                           const fs::path& yosys) {

@@ -29,25 +29,24 @@ ToolExit run_tool(const std::vector<std::string>& argv, const std::filesystem::p
                   const std::filesystem::path& work_dir,
                   const std::vector<std::string>& environment = {});
 
-inline constexpr const char* kReadLibertyScript = "sta/read_liberty.tcl";
-inline constexpr const char* kReadLibertyMarker = "read_liberty done:";
-
-// OpenSTA reads every file in libs. Fails on a missing tool or script, a non-zero exit, any
-// log line holding 'warning' or 'error' in any case, and a log without the script's end
-// marker and count. A relative script path is taken from the working folder of the caller.
-CheckResult run_opensta_read(const std::vector<std::filesystem::path>& libs,
-                             const std::filesystem::path& work_dir,
-                             const std::filesystem::path& sta = "sta",
-                             const std::filesystem::path& script = kReadLibertyScript);
-
 // Yosys maps design (its top module is named after the file) onto lib with synth, dfflibmap
-// and abc. Fails on a missing tool, a non-zero exit, an error or warning line, an empty
-// netlist, and any mapped cell that is not a cell of lib.
+// and abc. abc runs its default script when lib has a buffer cell and its classic map when it
+// has none, and only then is abc's warning about the missing buffer accepted. Fails on a
+// Liberty text the buffer search cannot read, a missing tool, a non-zero exit, any other error
+// or warning line, an empty netlist, and any mapped cell that is not a cell of lib.
 CheckResult run_yosys_map(const std::filesystem::path& lib, const std::filesystem::path& design,
                           const std::filesystem::path& work_dir,
                           const std::filesystem::path& yosys = "yosys");
 
 // Cell names of a Liberty file, in file order
 std::vector<std::string> liberty_cell_names(const std::string& liberty_text);
+
+// First cell that ABC takes for a buffer: one input, one output whose function is that input,
+// no three_state, no dont_use, no register. read fails on text the search cannot follow.
+struct BufferSearch {
+  CheckResult read;
+  std::string cell;   // empty when there is no buffer
+};
+BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::string& source);
 
 }  // namespace rove

@@ -4,6 +4,7 @@
 #include "core/io.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <iterator>
 #include <map>
@@ -23,6 +24,12 @@ const char* const kPercentAttributes[] = {
 
 const char* const kCapacitiveLoadUnit = "capacitive_load_unit";
 const char* const kSlewDerate = "slew_derate_from_library";
+
+std::string format_number(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  return buffer;
+}
 
 bool parse_number(const std::string& text, double& value) {
   if (text.empty()) return false;
@@ -138,6 +145,91 @@ HeaderFacts parse_header_facts(const std::string& text, const std::string& sourc
 
 HeaderFacts read_header_facts(const std::filesystem::path& shipped_liberty) {
   return parse_header_facts(read_text(shipped_liberty), shipped_liberty.string());
+}
+
+std::vector<std::string> header_differences(const HeaderFacts& ours, const HeaderFacts& shipped) {
+  std::vector<std::string> differences;
+  auto text = [&](const char* name, const std::string& a, const std::string& b) {
+    if (a != b) differences.push_back(std::string(name) + ": " + a + " against " + b);
+  };
+  auto number = [&](const char* name, double a, double b) {
+    if (a != b) differences.push_back(std::string(name) + ": " + format_number(a) + " against " + format_number(b));
+  };
+  text("time_unit", ours.time_unit, shipped.time_unit);
+  text("voltage_unit", ours.voltage_unit, shipped.voltage_unit);
+  text("current_unit", ours.current_unit, shipped.current_unit);
+  text("pulling_resistance_unit", ours.pulling_resistance_unit, shipped.pulling_resistance_unit);
+  text("leakage_power_unit", ours.leakage_power_unit, shipped.leakage_power_unit);
+  number("capacitive_load_unit value", ours.capacitive_load_unit_value, shipped.capacitive_load_unit_value);
+  text("capacitive_load_unit name", ours.capacitive_load_unit_name, shipped.capacitive_load_unit_name);
+  number("input_threshold_pct_rise", ours.input_threshold_pct_rise, shipped.input_threshold_pct_rise);
+  number("input_threshold_pct_fall", ours.input_threshold_pct_fall, shipped.input_threshold_pct_fall);
+  number("output_threshold_pct_rise", ours.output_threshold_pct_rise, shipped.output_threshold_pct_rise);
+  number("output_threshold_pct_fall", ours.output_threshold_pct_fall, shipped.output_threshold_pct_fall);
+  number("slew_lower_threshold_pct_rise", ours.slew_lower_threshold_pct_rise, shipped.slew_lower_threshold_pct_rise);
+  number("slew_lower_threshold_pct_fall", ours.slew_lower_threshold_pct_fall, shipped.slew_lower_threshold_pct_fall);
+  number("slew_upper_threshold_pct_rise", ours.slew_upper_threshold_pct_rise, shipped.slew_upper_threshold_pct_rise);
+  number("slew_upper_threshold_pct_fall", ours.slew_upper_threshold_pct_fall, shipped.slew_upper_threshold_pct_fall);
+  number("slew_derate_from_library", ours.slew_derate_from_library, shipped.slew_derate_from_library);
+  return differences;
+}
+
+DelayIndex parse_delay_index(const std::string& text, const std::string& source) {
+  HeaderFacts facts = parse_header_facts(text, source);
+  LibertyParser parser(text, source);
+  parser.open_library();
+
+  std::vector<LibertyStatement> templates;
+  while (!parser.at_end() && !parser.at_close() && parser.peek_name() != "cell") {
+    LibertyStatement statement = parser.statement();
+    if (statement.name != "lu_table_template" || statement.kind != LibertyStatement::Kind::group) continue;
+    std::map<std::string, std::string> variables;
+    for (const auto& child : statement.children)
+      if (child.kind == LibertyStatement::Kind::simple) variables[child.name] = child.value;
+    if (variables["variable_1"] == "input_net_transition" &&
+        variables["variable_2"] == "total_output_net_capacitance")
+      templates.push_back(statement);
+  }
+  if (templates.size() != 1)
+    throw FatalError(source + ": the header holds " + std::to_string(templates.size()) +
+                     " delay templates (input_net_transition by total_output_net_capacitance), not one");
+  const LibertyStatement& found = templates.front();
+  const std::string where = source + ": lu_table_template at line " + std::to_string(found.line);
+
+  auto axis = [&](const std::string& name, double scale) {
+    std::vector<double> values;
+    int count = 0;
+    for (const auto& child : found.children) {
+      if (child.name != name) continue;
+      ++count;
+      if (child.kind != LibertyStatement::Kind::complex || child.args.size() != 1)
+        throw FatalError(where + " " + name + " is not one quoted list");
+      std::string list = child.args.front();
+      size_t start = 0;
+      while (start <= list.size()) {
+        size_t comma = list.find(',', start);
+        std::string word = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        word.erase(0, word.find_first_not_of(" \t"));
+        word.erase(word.find_last_not_of(" \t") + 1);
+        double value = 0;
+        if (!parse_number(word, value) || !(value > 0))
+          throw FatalError(where + " " + name + " holds '" + word + "', not a positive number");
+        if (!values.empty() && !(value * scale > values.back()))
+          throw FatalError(where + " " + name + " does not rise at '" + word + "'");
+        values.push_back(value * scale);
+        if (comma == std::string::npos) break;
+        start = comma + 1;
+      }
+    }
+    if (count != 1) throw FatalError(where + " has " + std::to_string(count) + " " + name + " lines, not one");
+    if (values.size() < 2) throw FatalError(where + " " + name + " has fewer than two points");
+    return values;
+  };
+  return {axis("index_1", time_scale(facts)), axis("index_2", capacitance_scale(facts))};
+}
+
+DelayIndex read_delay_index(const std::filesystem::path& shipped_liberty) {
+  return parse_delay_index(read_text(shipped_liberty), shipped_liberty.string());
 }
 
 double time_scale(const HeaderFacts& header) {

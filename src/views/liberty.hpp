@@ -25,6 +25,19 @@ struct HeaderFacts {
 HeaderFacts read_header_facts(const std::filesystem::path& shipped_liberty);
 HeaderFacts parse_header_facts(const std::string& text, const std::string& source);
 
+// Every header fact in which two libraries differ, as "NAME: A against B"
+std::vector<std::string> header_differences(const HeaderFacts& ours, const HeaderFacts& shipped);
+
+// The index of the shipped library's one delay template (input_net_transition by
+// total_output_net_capacitance), in seconds and farads. It is read from the header before
+// the first cell, like the facts above. No such template, two of them, or an index that is
+// not positive and rising throws FatalError.
+struct DelayIndex {
+  std::vector<double> slews, loads;
+};
+DelayIndex read_delay_index(const std::filesystem::path& shipped_liberty);
+DelayIndex parse_delay_index(const std::string& text, const std::string& source);
+
 // Seconds per time_unit and farads per capacitive_load_unit
 double time_scale(const HeaderFacts& header);
 double capacitance_scale(const HeaderFacts& header);
@@ -74,6 +87,7 @@ struct Cell {
 };
 
 struct Library {
+  std::string comment;      // written as a block comment above the library group
   std::string name;         // rove_sg13g2_CORNER
   std::string corner;
   double voltage = 0, temperature = 0, process = 1;

@@ -105,6 +105,10 @@ class Writer {
     width_template_ = "rove_width_" + std::to_string(lib.constraint_grid.size());
 
     const HeaderFacts& h = lib.header;
+    if (!lib.comment.empty()) {
+      if (lib.comment.find("*/") != std::string::npos) throw FatalError("the library comment holds '*/'");
+      out_ << "/* " << lib.comment << " */\n";
+    }
     out_ << "library (" << lib.name << ") {\n";
     line(1, "delay_model : table_lookup;");
     line(1, "time_unit : \"" + h.time_unit + "\";");

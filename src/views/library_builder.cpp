@@ -11,13 +11,6 @@ namespace rove {
 
 namespace {
 
-std::vector<double> log_axis(double low, double high, int count) {
-  std::vector<double> axis;
-  for (int i = 0; i < count; ++i) axis.push_back(low * std::pow(high / low, double(i) / (count - 1)));
-  axis.back() = high;
-  return axis;
-}
-
 std::string arc_label(const std::string& cell, const ArcTiming& arc) {
   std::string when = when_of(arc);
   return "cell " + cell + " arc " + arc.related + " to " + arc.output + " (" + arc.kind +
@@ -126,7 +119,8 @@ Cell build_cell(const CellView& view, const CellTiming& timing) {
 }
 
 Library build_library(const std::string& corner, double vdd, double temp, const HeaderFacts& header,
-                      const std::vector<CellView>& cells, const std::vector<CellTiming>& timing) {
+                      const DelayIndex& start, const std::vector<CellView>& cells,
+                      const std::vector<CellTiming>& timing) {
   if (cells.empty()) throw FatalError("library " + corner + " has no cells");
   std::map<std::string, const CellTiming*> by_name;
   for (const CellTiming& t : timing)
@@ -158,10 +152,17 @@ Library build_library(const std::string& corner, double vdd, double temp, const 
 
   std::vector<std::string> labels;
   std::vector<Surface> surfaces = delay_surfaces(library, &labels);
-  std::vector<double> slews = log_axis(first->slew_min, first->slew_max, kStartPointsPerAxis);
-  std::vector<double> loads = log_axis(first->load_min, first->load_max, kStartPointsPerAxis);
   if (surfaces.empty()) throw FatalError("library " + library.name + " has no delay arcs");
-  Grid grid = refine_grid(surfaces, slews, loads, 1.5, 0.5, 20, labels);
+
+  // the kit's index inside the characterised range, ends within a part in a million
+  auto inside = [](const std::vector<double>& axis, double least, double greatest, const char* name) {
+    if (axis.size() < 2) throw FatalError(std::string("the kit's delay index has fewer than two ") + name + " points");
+    if (axis.front() < least * (1 - 1e-6) || axis.back() > greatest * (1 + 1e-6))
+      throw FatalError(std::string("the kit's delay index runs outside the characterised ") + name + " range");
+  };
+  inside(start.slews, first->slew_min, first->slew_max, "slew");
+  inside(start.loads, first->load_min, first->load_max, "load");
+  Grid grid = refine_grid(surfaces, start.slews, start.loads, 1.5, 0.5, 20, labels);
   library.slew_grid = grid.slews;
   library.load_grid = grid.loads;
   return library;

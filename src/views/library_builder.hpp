@@ -43,8 +43,6 @@ struct CellView {
   std::optional<FlipFlop> ff;
 };
 
-inline constexpr int kStartPointsPerAxis = 7;
-
 // The arc's side state as a Liberty condition (A2&!B1), or its own `when` where it has one
 std::string when_of(const ArcTiming& arc);
 
@@ -57,13 +55,14 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
 // One cell without a grid: pin capacitances and limits from the characterised range
 Cell build_cell(const CellView& view, const CellTiming& timing);
 
-// One library per corner named rove_sg13g2_CORNER. Its one delay grid starts from
-// kStartPointsPerAxis log-spaced slews and loads over the characterised range, which every
-// cell must share, and is refined until interpolation lies within 1.5% or 0.5 ps of every
-// model at every cell midpoint. Throws FatalError on a cell without timing, a pin without
-// capacitance or ranges that differ between cells.
+// One library per corner named rove_sg13g2_CORNER. Its one delay grid starts from the kit's
+// delay index, which must lie inside the slew and load range that every cell was
+// characterised over, and is refined until interpolation lies within 1.5% or 0.5 ps of
+// every model at every cell midpoint. Throws FatalError on a cell without timing, a pin
+// without capacitance, ranges that differ between cells or an index outside them.
 Library build_library(const std::string& corner, double vdd, double temp, const HeaderFacts& header,
-                      const std::vector<CellView>& cells, const std::vector<CellTiming>& timing);
+                      const DelayIndex& start, const std::vector<CellView>& cells,
+                      const std::vector<CellTiming>& timing);
 
 // The Verilog view of one cell of a built library, delays at the library's middle grid point
 std::string write_verilog_cell(const Library& library, const std::string& cell);

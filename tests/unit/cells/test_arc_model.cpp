@@ -417,3 +417,56 @@ TEST(CellModels, ReleaseDropsCostAndPointListsOnly) {
   EXPECT_EQ(release["pins"], cell_file()["pins"]);
   EXPECT_EQ(check_error(release), "no error");
 }
+
+namespace {
+
+// tau held at 100 ps, so z runs from 0.186 to 25.074 over the slew range
+std::vector<double> constant_tau_base(double b6, double b7) { return {100e-12, 0, 0, 0, 0, 0, b6, b7, 0}; }
+
+}  // namespace
+
+TEST(LeastDenominator, FindsTheVertexInsideTheRange) {
+  // 1 - 10 k z + k z^2 has its least value 1 - 25 k at z = 5
+  double k = 0.036;
+  EXPECT_NEAR(rove::least_denominator(constant_tau_base(-10 * k, k), kFallDevice, kRange), 1 - 25 * k, 1e-12);
+}
+
+TEST(LeastDenominator, TakesTheNearerEndWhenTheVertexLiesOutside) {
+  double k = 0.001;  // vertex at z = 50, beyond 25.074
+  double z_high = rove::kSlewGreatest / 100e-12;
+  EXPECT_NEAR(rove::least_denominator(constant_tau_base(-100 * k, k), kFallDevice, kRange),
+              1 + z_high * (-100 * k + z_high * k), 1e-12);
+}
+
+TEST(LeastDenominator, TakesTheLesserEndInEitherOrder) {
+  double z_low = rove::kSlewLeast / 100e-12, z_high = rove::kSlewGreatest / 100e-12;
+  EXPECT_NEAR(rove::least_denominator(constant_tau_base(-0.02, 0), kFallDevice, kRange), 1 - 0.02 * z_high, 1e-12);
+  EXPECT_NEAR(rove::least_denominator(constant_tau_base(0.02, 0), kFallDevice, kRange), 1 + 0.02 * z_low, 1e-12);
+}
+
+TEST(LeastDenominator, FollowsTauAcrossTheLoadRange) {
+  // tau grows from about 100 ps to 400 ps with the load, so z is largest at the least load
+  std::vector<double> base = {100e-12, 0, 0, 0, 0, 0, -0.02, 0, 0};
+  base[1] = 300e-12 * kFallDevice.drive / (kVdd * rove::kLoadGreatest);
+  double tau_least = 100e-12 + base[1] * kVdd * rove::kLoadLeast / kFallDevice.drive;
+  EXPECT_NEAR(rove::least_denominator(base, kFallDevice, kRange), 1 - 0.02 * rove::kSlewGreatest / tau_least, 1e-9);
+}
+
+TEST(LeastDenominator, IsNotANumberWhereTauIsNotPositive) {
+  std::vector<double> base = constant_tau_base(0, 0);
+  base[0] = -1e-12;
+  EXPECT_TRUE(std::isnan(rove::least_denominator(base, kFallDevice, kRange)));
+  base[0] = 0;
+  EXPECT_TRUE(std::isnan(rove::least_denominator(base, kFallDevice, kRange)));
+}
+
+TEST(SurfaceFit, KeepsTheDenominatorAtItsFloorOverTheRange) {
+  rove::SurfaceCoefficients known;
+  known.base = kBase;
+  known.correction = kCorrection;
+  std::vector<ArcSample> samples;
+  for (const auto& [slew, load] : rove::training_points())
+    samples.push_back({slew, load, rove::surface_value(known, kFallDevice, kRange, slew, load)});
+  rove::SurfaceFit fit = rove::fit_surface(samples, kFallDevice, kRange);
+  EXPECT_GE(rove::least_denominator(fit.coefficients.base, kFallDevice, kRange), rove::kLeastDenominator);
+}

@@ -13,7 +13,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path kSource = ROVE_SOURCE_DIR;
-const fs::path kScript = kSource / "sta/read_liberty.tcl";
 const fs::path kDesign = kSource / "tests/cases/map/map_logic.v";
 
 fs::path shipped_liberty(const std::string& name) {
@@ -122,121 +121,90 @@ TEST(LibertyCellNames, PlainAndQuotedNames) {
   EXPECT_EQ(names[1], "b_2");
 }
 
-// OpenSTA 3.1.0 reads the shipped typ library and prints nothing but our count line
-TEST(OpenStaRead, ShippedTypicalLibrary) {
-  ASSERT_TRUE(fs::exists(kTypical)) << "PDK_ROOT must hold ihp-sg13g2: " << kTypical;
-  fs::path folder = work_folder();
-  auto result = rove::run_opensta_read({kTypical}, folder, "sta", kScript);
-  EXPECT_TRUE(result.pass) << result.summary;
-  EXPECT_EQ(result.log, folder / "opensta_read.log");
-  EXPECT_EQ(rove::read_text(result.log), "read_liberty done: 1\n");
-}
-
-TEST(OpenStaRead, EveryShippedLibraryInOneRun) {
-  std::vector<fs::path> libs;
+// each holds statetable tables continued over several lines
+TEST(LibertyBufferCell, FirstBufferOfEveryShippedLibrary) {
   for (const char* name :
        {"sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C",
         "sg13g2_stdcell_fast_1p32V_m40C", "sg13g2_stdcell_typ_1p50V_25C",
         "sg13g2_stdcell_slow_1p35V_125C", "sg13g2_stdcell_fast_1p65V_m40C"}) {
-    libs.push_back(shipped_liberty(name));
-    ASSERT_TRUE(fs::exists(libs.back())) << libs.back();
+    fs::path lib = shipped_liberty(name);
+    ASSERT_TRUE(fs::exists(lib)) << "PDK_ROOT must hold ihp-sg13g2: " << lib;
+    auto search = rove::liberty_buffer_cell(rove::read_text(lib), lib.filename().string());
+    EXPECT_TRUE(search.read.pass) << search.read.summary;
+    EXPECT_EQ(search.cell, "sg13g2_buf_1") << name;
+    EXPECT_EQ(search.read.summary, "buffer cell sg13g2_buf_1 in " + lib.filename().string());
   }
-  fs::path folder = work_folder();
-  auto result = rove::run_opensta_read(libs, folder, "sta", kScript);
-  EXPECT_TRUE(result.pass) << result.summary;
-  EXPECT_EQ(rove::read_text(result.log), "read_liberty done: 6\n");
 }
 
-TEST(OpenStaRead, GarbledLibraryFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  std::string text = rove::read_text(kTypical).substr(0, 3000) + "\n  cell (x) { area : ; \n";
-  rove::write_text_atomic(folder / "garbled.lib", text);
-  auto result = rove::run_opensta_read({folder / "garbled.lib"}, folder, "sta", kScript);
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("syntax error"), std::string::npos) << result.summary;
-  EXPECT_NE(result.summary.find("exit status 1"), std::string::npos) << result.summary;
-}
-
-TEST(OpenStaRead, WarningAloneFails) {
-  fs::path folder = work_folder();
+TEST(LibertyBufferCell, ContinuedStringKeepsLineNumbers) {
   std::string text = small_liberty(true);
-  text.replace(text.find("direction : output"), 18, "direction : outward");
-  rove::write_text_atomic(folder / "warned.lib", text);
-  auto result = rove::run_opensta_read({folder / "warned.lib"}, folder, "sta", kScript);
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("unknown port direction"), std::string::npos) << result.summary;
-  EXPECT_EQ(result.summary.find("exit status"), std::string::npos) << result.summary;
+  size_t cell = text.find("  cell (small_buf)");
+  text.insert(cell, "  comment : \"one \\\n  two \\\n  three\";\n");
+  auto search = rove::liberty_buffer_cell(text, "small.lib");
+  EXPECT_TRUE(search.read.pass) << search.read.summary;
+  EXPECT_EQ(search.cell, "small_buf");
+
+  text.replace(text.find("direction : output", cell), 18, "direction : outward");
+  int line = 1;
+  for (size_t at = 0; at < text.find("outward"); ++at) line += text[at] == '\n';
+  search = rove::liberty_buffer_cell(text, "small.lib");
+  EXPECT_NE(search.read.summary.find("small.lib:" + std::to_string(line) + ": "),
+            std::string::npos)
+      << search.read.summary;
 }
 
-TEST(OpenStaRead, OwnSmallLibraryPasses) {
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
-  auto result = rove::run_opensta_read({folder / "small.lib"}, folder, "sta", kScript);
-  EXPECT_TRUE(result.pass) << result.summary;
+TEST(LibertyBufferCell, OwnSmallLibraries) {
+  auto with = rove::liberty_buffer_cell(small_liberty(true), "small.lib");
+  EXPECT_TRUE(with.read.pass) << with.read.summary;
+  EXPECT_EQ(with.cell, "small_buf");
+
+  auto without = rove::liberty_buffer_cell(small_liberty(false), "small.lib");
+  EXPECT_TRUE(without.read.pass) << without.read.summary;
+  EXPECT_EQ(without.cell, "");
+  EXPECT_EQ(without.read.summary, "no buffer cell in small.lib");
 }
 
-TEST(OpenStaRead, MissingLibraryFileFails) {
-  fs::path folder = work_folder();
-  auto result = rove::run_opensta_read({folder / "absent.lib"}, folder, "sta", kScript);
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("cannot read file"), std::string::npos) << result.summary;
+TEST(LibertyBufferCell, FunctionInParenthesesIsABuffer) {
+  std::string text = small_liberty(true);
+  text.replace(text.find("function : \"A\""), 14, "function : \"( (A) )\"");
+  EXPECT_EQ(rove::liberty_buffer_cell(text, "small.lib").cell, "small_buf");
 }
 
-TEST(OpenStaRead, NoLibraryFails) {
-  fs::path folder = work_folder();
-  EXPECT_FALSE(rove::run_opensta_read({}, folder, "sta", kScript).pass);
+// ABC leaves these cells out of its library
+TEST(LibertyBufferCell, DontUseOrThreeStateIsNoBuffer) {
+  std::string text = small_liberty(true);
+  std::string dont_use = text;
+  dont_use.insert(dont_use.find("area", dont_use.find("cell (small_buf)")),
+                  "dont_use : true;\n    ");
+  auto search = rove::liberty_buffer_cell(dont_use, "small.lib");
+  EXPECT_TRUE(search.read.pass) << search.read.summary;
+  EXPECT_EQ(search.cell, "");
+
+  std::string three_state = text;
+  three_state.insert(three_state.find("function : \"A\""), "three_state : \"A\";\n      ");
+  search = rove::liberty_buffer_cell(three_state, "small.lib");
+  EXPECT_TRUE(search.read.pass) << search.read.summary;
+  EXPECT_EQ(search.cell, "");
 }
 
-TEST(OpenStaRead, MissingToolFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  auto result = rove::run_opensta_read({kTypical}, folder, folder / "no-sta", kScript);
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("tool not found"), std::string::npos) << result.summary;
-}
-
-TEST(OpenStaRead, MissingScriptFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  auto result = rove::run_opensta_read({kTypical}, folder, "sta", folder / "absent.tcl");
-  EXPECT_FALSE(result.pass);
-}
-
-TEST(OpenStaRead, ScriptThatStopsEarlyFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "early.tcl", "exit 0\n");
-  auto result = rove::run_opensta_read({kTypical}, folder, "sta", folder / "early.tcl");
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("no line 'read_liberty done: 1'"), std::string::npos)
-      << result.summary;
-}
-
-TEST(OpenStaRead, CountBelowTheFilesGivenFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "short.tcl", "puts \"read_liberty done: 1\"\n");
-  auto result =
-      rove::run_opensta_read({kTypical, kTypical}, folder, "sta", folder / "short.tcl");
-  EXPECT_FALSE(result.pass);
-}
-
-TEST(OpenStaRead, UnusableWorkFolderFails) {
-  ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "plain_file", "x\n");
-  auto result = rove::run_opensta_read({kTypical}, folder / "plain_file/sub", "sta", kScript);
-  EXPECT_FALSE(result.pass);
-}
-
-TEST(OpenStaRead, CrashFails) {
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "crash.tcl",
-                          "puts \"read_liberty done: 1\"\nexec kill -SEGV [pid]\n");
-  auto result = rove::run_opensta_read({folder / "any.lib"}, folder, "sta", folder / "crash.tcl");
-  EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("killed by signal 11"), std::string::npos) << result.summary;
+TEST(LibertyBufferCell, UnreadableTextFails) {
+  std::string text = small_liberty(true);
+  std::vector<std::string> unreadable = {
+      "",
+      "cell (small_buf) { }\n",
+      text.substr(0, text.size() / 2),
+      text + "cell (extra) { }\n",
+      std::string(text).replace(text.find("direction : output"), 18, "direction : outward"),
+      std::string(text).replace(text.find("direction : input"), 18, ""),
+      std::string(text).replace(text.find("area"), 4, "dont_use : maybe;\n    area")};
+  for (const auto& broken : unreadable) {
+    auto search = rove::liberty_buffer_cell(broken, "broken.lib");
+    EXPECT_FALSE(search.read.pass) << broken.substr(0, 200);
+    EXPECT_EQ(search.cell, "");
+    EXPECT_NE(search.read.summary.find("cannot read the Liberty text: broken.lib:"),
+              std::string::npos)
+        << search.read.summary;
+  }
 }
 
 TEST(YosysMap, DesignOntoShippedTypicalLibrary) {
@@ -296,13 +264,62 @@ TEST(YosysMap, EmptyNetlistFails) {
   EXPECT_NE(result.summary.find("holds no cell"), std::string::npos) << result.summary;
 }
 
-// abc crashes in its mapper on a library with no buffer, and yosys stops with an error
-TEST(YosysMap, LibraryWithoutBufferFails) {
+TEST(YosysMap, LibraryWithBufferUsesDefaultMapper) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("; buffer cell small_buf in small.lib, so ABC's default mapper"),
+            std::string::npos)
+      << result.summary;
+  EXPECT_EQ(rove::read_text(result.log).find("ABC: + map"), std::string::npos);
+}
+
+// the default mapper crashes on such a library, ABC's classic map only warns
+TEST(YosysMap, LibraryWithoutBufferMapsWithClassicMap) {
   fs::path folder = work_folder();
   rove::write_text_atomic(folder / "small.lib", small_liberty(false));
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("; no buffer cell in small.lib, so ABC's classic map"),
+            std::string::npos)
+      << result.summary;
+  std::string log = rove::read_text(result.log);
+  EXPECT_NE(log.find("ABC: + map"), std::string::npos);
+  EXPECT_NE(log.find("ABC: Warnings: genlib library reader cannot detect the buffer gate."),
+            std::string::npos);
+}
+
+TEST(YosysMap, DontUseBufferMapsWithClassicMap) {
+  fs::path folder = work_folder();
+  std::string text = small_liberty(true);
+  text.insert(text.find("area", text.find("cell (small_buf)")), "dont_use : true;\n    ");
+  rove::write_text_atomic(folder / "small.lib", text);
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("no buffer cell in small.lib, so ABC's classic map"),
+            std::string::npos)
+      << result.summary;
+}
+
+TEST(YosysMap, LibraryWithoutBufferAndAnotherWarningFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(false));
+  rove::write_text_atomic(folder / "undriven.v", "module undriven (input a, b, output y, z);\n"
+                                                 "  wire n;\n"
+                                                 "  assign y = ~(a & b);\n"
+                                                 "  assign z = ~(n & a);\n"
+                                                 "endmodule\n");
+  auto result = rove::run_yosys_map(folder / "small.lib", folder / "undriven.v", folder);
   EXPECT_FALSE(result.pass);
-  EXPECT_NE(result.summary.find("ERROR: ABC failed"), std::string::npos) << result.summary;
+  EXPECT_NE(
+      result.summary.find("first shown: Warning: Wire undriven.\\n is used but has no driver."),
+      std::string::npos)
+      << result.summary;
+  EXPECT_NE(result.summary.find("no buffer cell in small.lib, so ABC's classic map"),
+            std::string::npos)
+      << result.summary;
+  EXPECT_NE(rove::read_text(result.log).find("cannot detect the buffer gate"), std::string::npos);
 }
 
 TEST(YosysMap, GarbledLibraryFails) {
@@ -312,12 +329,17 @@ TEST(YosysMap, GarbledLibraryFails) {
   rove::write_text_atomic(folder / "garbled.lib", text);
   auto result = rove::run_yosys_map(folder / "garbled.lib", kDesign, folder);
   EXPECT_FALSE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("cannot read the Liberty text: garbled.lib:"), std::string::npos)
+      << result.summary;
 }
 
 TEST(YosysMap, MissingLibraryFails) {
   fs::path folder = work_folder();
   auto result = rove::run_yosys_map(folder / "absent.lib", kDesign, folder);
   EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("cannot read " + (folder / "absent.lib").string()),
+            std::string::npos)
+      << result.summary;
 }
 
 TEST(YosysMap, MissingDesignFails) {

@@ -3,8 +3,10 @@
 #include "core/io.hpp"
 
 #include <gtest/gtest.h>
+#include <algorithm>
 #include <cstdlib>
 #include <string>
+#include <vector>
 
 namespace fs = std::filesystem;
 
@@ -120,4 +122,115 @@ TEST(HeaderFacts, TruncatedHeaderNamesTheAttribute) {
 
 TEST(HeaderFacts, MissingFileFails) {
   EXPECT_THROW(rove::read_header_facts("/nonexistent/sg13g2_stdcell_typ_1p20V_25C.lib"), rove::FatalError);
+}
+
+namespace {
+
+std::vector<fs::path> shipped_libraries() {
+  std::vector<fs::path> files;
+  fs::path folder = shipped_typical().parent_path();
+  if (fs::is_directory(folder))
+    for (const auto& entry : fs::directory_iterator(folder))
+      if (entry.path().extension() == ".lib") files.push_back(entry.path());
+  std::sort(files.begin(), files.end());
+  return files;
+}
+
+}  // namespace
+
+// Our libraries repeat the typical header, so it must equal every shipped one
+TEST(HeaderFacts, WrittenHeaderEqualsEveryShippedHeader) {
+  std::vector<fs::path> files = shipped_libraries();
+  ASSERT_EQ(files.size(), 6u) << "the kit ships six sg13g2_stdcell Liberty files";
+  rove::HeaderFacts ours = rove::read_header_facts(shipped_typical());
+  for (const fs::path& file : files) {
+    std::vector<std::string> differences = rove::header_differences(ours, rove::read_header_facts(file));
+    EXPECT_TRUE(differences.empty()) << file << ": " << differences.front();
+  }
+}
+
+TEST(HeaderFacts, EachDifferingFieldIsNamed) {
+  rove::HeaderFacts facts = rove::parse_header_facts(kHeader, "sample.lib");
+  EXPECT_TRUE(rove::header_differences(facts, facts).empty());
+
+  rove::HeaderFacts other = rove::parse_header_facts(
+      replaced("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 70;"), "other.lib");
+  std::vector<std::string> differences = rove::header_differences(facts, other);
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_EQ(differences.front(), "slew_upper_threshold_pct_rise: 80 against 70");
+
+  other = rove::parse_header_facts(replaced("time_unit : \"1ns\";", "time_unit : \"1ps\";"), "other.lib");
+  differences = rove::header_differences(facts, other);
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_EQ(differences.front(), "time_unit: 1ns against 1ps");
+
+  other = rove::parse_header_facts(replaced("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"), "o.lib");
+  EXPECT_EQ(rove::header_differences(facts, other).size(), 1u);
+}
+
+TEST(DelayIndex, ShippedTypicalTemplate) {
+  rove::DelayIndex index = rove::read_delay_index(shipped_typical());
+  ASSERT_EQ(index.slews.size(), 7u);
+  ASSERT_EQ(index.loads.size(), 7u);
+  EXPECT_DOUBLE_EQ(index.slews.front(), 18.6e-12);
+  EXPECT_DOUBLE_EQ(index.slews[3], 329.4e-12);
+  EXPECT_DOUBLE_EQ(index.slews.back(), 2507.4e-12);
+  EXPECT_DOUBLE_EQ(index.loads.front(), 1e-15);
+  EXPECT_DOUBLE_EQ(index.loads[1], 23.4e-15);
+  EXPECT_DOUBLE_EQ(index.loads.back(), 300e-15);
+}
+
+namespace {
+
+const std::string kTemplate =
+    "  lu_table_template (delay) {\n"
+    "    variable_1 : input_net_transition;\n"
+    "    variable_2 : total_output_net_capacitance;\n"
+    "    index_1 (\"0.0186, 0.1, 2.5074\");\n"
+    "    index_2 (\"0.001, 0.01, 0.3\");\n"
+    "  }\n";
+
+std::string with_template(const std::string& block) { return replaced("  cell (c) {\n", block + "  cell (c) {\n"); }
+
+void expect_index_refused(const std::string& text, const std::string& words) {
+  try {
+    rove::parse_delay_index(text, "sample.lib");
+    ADD_FAILURE() << "accepted an index that should fail with: " << words;
+  } catch (const rove::FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find(words), std::string::npos) << e.what();
+  }
+}
+
+}  // namespace
+
+TEST(DelayIndex, ReadsTheTemplateInTheHeaderUnits) {
+  rove::DelayIndex index = rove::parse_delay_index(with_template(kTemplate), "sample.lib");
+  const std::vector<double> slews{0.0186e-9, 0.1e-9, 2.5074e-9}, loads{0.001e-12, 0.01e-12, 0.3e-12};
+  ASSERT_EQ(index.slews.size(), 3u);
+  ASSERT_EQ(index.loads.size(), 3u);
+  for (size_t i = 0; i < 3; ++i) {
+    EXPECT_DOUBLE_EQ(index.slews[i], slews[i]);
+    EXPECT_DOUBLE_EQ(index.loads[i], loads[i]);
+  }
+  std::string in_ff = replaced("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);");
+  size_t at = in_ff.find("  cell (c) {\n");
+  rove::DelayIndex ff = rove::parse_delay_index(in_ff.insert(at, kTemplate), "sample.lib");
+  EXPECT_DOUBLE_EQ(ff.loads.back(), 0.3e-15);
+}
+
+TEST(DelayIndex, RefusesAMissingDoubledOrGarbledTemplate) {
+  expect_index_refused(kHeader, "holds 0 delay templates");
+  expect_index_refused(with_template(kTemplate + kTemplate), "holds 2 delay templates");
+  std::string garbled = kTemplate;
+  garbled.replace(garbled.find("0.1,"), 4, "0.x,");
+  expect_index_refused(with_template(garbled), "'0.x'");
+  std::string falling = kTemplate;
+  falling.replace(falling.find("0.01,"), 5, "0.5,");
+  expect_index_refused(with_template(falling), "does not rise");
+  std::string lone = kTemplate;
+  lone.replace(lone.find("\"0.001, 0.01, 0.3\""), 18, "\"0.001\"");
+  expect_index_refused(with_template(lone), "fewer than two points");
+  std::string no_index = kTemplate;
+  no_index.erase(no_index.find("    index_2"), no_index.find("  }\n") - no_index.find("    index_2"));
+  expect_index_refused(with_template(no_index), "0 index_2 lines");
 }

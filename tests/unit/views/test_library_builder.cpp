@@ -20,6 +20,10 @@ namespace {
 
 constexpr double kSlewMin = 18.6 * ps, kSlewMax = 2507.4 * ps, kLoadMin = 1 * fF, kLoadMax = 300 * fF;
 
+// The kit's 7 by 7 delay index over the same range, which is not evenly spaced in log
+const rove::DelayIndex kKitIndex{{18.6 * ps, 96.6 * ps, 174 * ps, 329.4 * ps, 640.8 * ps, 1263 * ps, 2507.4 * ps},
+                                 {1 * fF, 23.4 * fF, 39 * fF, 64.8 * fF, 108 * fF, 180 * fF, 300 * fF}};
+
 fs::path shipped_typical() {
   const char* root = std::getenv("PDK_ROOT");
   if (!root || !*root) return "PDK_ROOT-unset";
@@ -115,7 +119,7 @@ rove::CellTiming ebufn_timing() {
 }
 
 rove::Library build(const std::vector<rove::CellView>& views, const std::vector<rove::CellTiming>& timings) {
-  return rove::build_library("tt", 1.2, 25, sample::header(), views, timings);
+  return rove::build_library("tt", 1.2, 25, sample::header(), kKitIndex, views, timings);
 }
 
 rove::Library reference() {
@@ -235,15 +239,35 @@ TEST(BuildLibrary, GridSpansTheRangeAndEveryTablePassesTheInterpolationCheck) {
   }
 }
 
-TEST(BuildLibrary, PlaneModelsKeepTheSevenStartPoints) {
+TEST(BuildLibrary, PlaneModelsKeepTheKitIndex) {
   rove::CellTiming t = inverter_timing();
   rove::Surface plane = [](double s, double l) { return 5 * ps + 0.3 * s + 4e3 * l; };
   t.arcs[0].delay_rise = t.arcs[0].delay_fall = t.arcs[0].transition_rise = t.arcs[0].transition_fall = plane;
   rove::Library library = build({inverter_view()}, {t});
-  ASSERT_EQ(library.slew_grid.size(), 7u);
-  ASSERT_EQ(library.load_grid.size(), 7u);
-  EXPECT_NEAR(library.slew_grid[1] / library.slew_grid[0], library.slew_grid[6] / library.slew_grid[5], 1e-9);
-  EXPECT_NEAR(library.load_grid[1] / library.load_grid[0], library.load_grid[6] / library.load_grid[5], 1e-9);
+  EXPECT_EQ(library.slew_grid, kKitIndex.slews);
+  EXPECT_EQ(library.load_grid, kKitIndex.loads);
+}
+
+TEST(BuildLibrary, RefinedGridKeepsEveryKitIndexPoint) {
+  rove::Library library = reference();
+  for (double slew : kKitIndex.slews)
+    EXPECT_NE(std::find(library.slew_grid.begin(), library.slew_grid.end(), slew), library.slew_grid.end()) << slew;
+  for (double load : kKitIndex.loads)
+    EXPECT_NE(std::find(library.load_grid.begin(), library.load_grid.end(), load), library.load_grid.end()) << load;
+}
+
+TEST(BuildLibrary, KitIndexOutsideTheCharacterisedRangeFails) {
+  rove::DelayIndex wide_slew = kKitIndex;
+  wide_slew.slews.back() = kSlewMax * 1.00001;
+  expect_fatal([&] { rove::build_library("tt", 1.2, 25, sample::header(), wide_slew, {inverter_view()}, {inverter_timing()}); },
+               "outside the characterised slew range");
+  rove::DelayIndex low_load = kKitIndex;
+  low_load.loads.front() = kLoadMin * 0.99999;
+  expect_fatal([&] { rove::build_library("tt", 1.2, 25, sample::header(), low_load, {inverter_view()}, {inverter_timing()}); },
+               "outside the characterised load range");
+  rove::DelayIndex just_inside = kKitIndex;
+  just_inside.slews.back() = kSlewMax * (1 + 0.5e-6);
+  EXPECT_NO_THROW(rove::build_library("tt", 1.2, 25, sample::header(), just_inside, {inverter_view()}, {inverter_timing()}));
 }
 
 TEST(BuildLibrary, CurvedModelsRefineTheGrid) {
@@ -308,7 +332,7 @@ TEST(BuildLibrary, BrokenArcsFail) {
 TEST(BuildLibrary, HeaderRepeatsTheShippedTypicalHeader) {
   ASSERT_TRUE(fs::exists(shipped_typical())) << "PDK_ROOT must hold ihp-sg13g2: " << shipped_typical();
   rove::HeaderFacts shipped = rove::read_header_facts(shipped_typical());
-  rove::Library library = rove::build_library("tt", 1.2, 25, shipped, {inverter_view()}, {inverter_timing()});
+  rove::Library library = rove::build_library("tt", 1.2, 25, shipped, kKitIndex, {inverter_view()}, {inverter_timing()});
   rove::HeaderFacts ours = rove::parse_header_facts(rove::write_liberty(library), "built.lib");
   EXPECT_EQ(ours.time_unit, shipped.time_unit);
   EXPECT_EQ(ours.capacitive_load_unit_value, shipped.capacitive_load_unit_value);

@@ -1,4 +1,4 @@
-// OpenSTA, Yosys and Icarus Verilog on what the writers produce; a missing tool fails
+// OpenSTA and Icarus Verilog on what the writers produce; a missing tool fails
 #include "sample_library.hpp"
 #include "views/function.hpp"
 #include "views/liberty_reader.hpp"
@@ -67,20 +67,6 @@ std::string joined(const std::vector<std::string>& lines) {
 
 }  // namespace
 
-TEST(Tools, OpenStaReadsTheLibraryWithoutWarning) {
-  ASSERT_TRUE(have_tool("sta")) << "OpenSTA (sta) is not on PATH";
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", rove::write_liberty(sample::library()));
-  rove::write_text_atomic(folder / "read.tcl",
-                          "read_liberty rove_sg13g2_tt.lib\n"
-                          "report_lib_cell rove_sg13g2_tt/sg13g2_dfrbp_1\n");
-  ToolRun sta = run("sta -no_init -exit read.tcl", folder);
-  EXPECT_EQ(sta.status, 0) << sta.output;
-  EXPECT_TRUE(complaints(sta.output).empty()) << joined(complaints(sta.output));
-  EXPECT_NE(sta.output.find("Cell sg13g2_dfrbp_1"), std::string::npos) << sta.output;
-  fs::remove_all(folder);
-}
-
 TEST(Tools, OpenStaInterpolatesAsWeDo) {
   ASSERT_TRUE(have_tool("sta")) << "OpenSTA (sta) is not on PATH";
   fs::path folder = work_folder();
@@ -119,17 +105,6 @@ TEST(Tools, OpenStaInterpolatesAsWeDo) {
       EXPECT_NEAR(reported[k], ours, 1e-6 * std::fabs(ours) + 1e-16) << names[k] << " at " << slew_ns << " ns";
     }
   }
-  fs::remove_all(folder);
-}
-
-TEST(Tools, YosysReadsTheLibraryWithoutWarning) {
-  ASSERT_TRUE(have_tool("yosys")) << "Yosys is not on PATH";
-  fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", rove::write_liberty(sample::library()));
-  ToolRun yosys = run("yosys -p 'read_liberty -lib rove_sg13g2_tt.lib'", folder);
-  EXPECT_EQ(yosys.status, 0) << yosys.output;
-  EXPECT_TRUE(complaints(yosys.output).empty()) << joined(complaints(yosys.output));
-  EXPECT_NE(yosys.output.find("Imported 7 cell types"), std::string::npos) << yosys.output;
   fs::remove_all(folder);
 }
 

@@ -1,0 +1,49 @@
+#pragma once
+#include "stages/stages.hpp"
+#include "views/library_builder.hpp"
+#include "views/table.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace rove {
+
+// The logic view of a described cell: signal pins in SPICE port order, supplies left out
+CellView cell_view(const CellDescription& cell, const CellLibrary& library);
+
+// The timing of one cell from the model file the loader served. Every arc and side state
+// of the description must be in the file with a passed hold-out check; otherwise the cell is
+// left out, and one Missing entry (rove:liberty:CELL/CORNER/present) names each arc that is
+// absent or missed with its measured error. A garbled file throws FatalError.
+std::optional<CellTiming> cell_timing(const CellDescription& cell, const nlohmann::json& model_file,
+                                      const std::string& corner, std::vector<Missing>& missing);
+
+// The written tables of one library read back, each against the model it was made from,
+// at every cell midpoint. A written arc or table with no model, or a model with no written
+// table, throws FatalError.
+struct LibraryInterpolation {
+  InterpolationCheck worst;
+  std::string where;  // cell, pin, arc and table of the worst midpoint
+  int tables = 0;
+};
+LibraryInterpolation check_library_interpolation(const Library& built, const std::filesystem::path& written);
+
+struct LibertyOutcome {
+  std::vector<Missing> missing;       // cells and corners left out, with the reason
+  std::vector<std::string> failures;  // own checks that failed
+};
+
+// Writes build/lib/CORNER/rove_sg13g2_CORNER.lib for every corner and build/verilog/CELL.v
+// from the profile's first corner, from the models that the loader serves, then maps the
+// design under tests/cases/map with each library in Yosys and checks the written tables
+// against the models. With release the first corner's Liberty is also copied to
+// models/liberty/ as the committed sample.
+LibertyOutcome stage_liberty(const RunContext& run, bool release);
+
+inline constexpr const char* kMappedDesign = "tests/cases/map/map_logic.v";
+
+}  // namespace rove
