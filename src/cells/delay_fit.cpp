@@ -23,6 +23,18 @@ constexpr int kVariables = kBaseCoefficients + kCorrectionCoefficients;
 
 constexpr int kLawsonRounds = 8;
 
+// The base's rational part can buy a training corner with a pole and a zero beside it, so
+// each fit carries one more residual that grows as the denominator's least value over the
+// range falls below a margin over the floor that a kept fit must hold
+constexpr double kDenominatorMargin = 1.5 * kLeastDenominator;
+constexpr double kDenominatorWeight = 100;
+
+double denominator_residual(const std::vector<double>& base, const SurfaceDevice& device, const LogRange& range) {
+  double least = least_denominator(base, device, range);
+  if (!std::isfinite(least)) return kUndefinedResidual;
+  return kDenominatorWeight * std::max(0.0, kDenominatorMargin - least);
+}
+
 std::vector<double> base_from(const Eigen::VectorXd& x) {
   std::vector<double> base(x.data(), x.data() + kBaseCoefficients);
   base[0] *= kTimeScale;
@@ -100,7 +112,7 @@ std::vector<SurfaceCoefficients> base_starts(const std::vector<ArcSample>& sampl
 }
 
 SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
-                             const SurfaceDevice& device) {
+                             const SurfaceDevice& device, const LogRange& range) {
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     std::vector<double> base = base_from(x);
     for (size_t i = 0; i < samples.size(); ++i) {
@@ -108,8 +120,10 @@ SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const Surfac
       double residual = (value - samples[i].value) / error_bound(samples[i].value);
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
+    r[static_cast<int>(samples.size())] = denominator_residual(base, device, range);
   };
-  LmResult result = levenberg_marquardt(residuals, variables_from(start, 0), static_cast<int>(samples.size()));
+  LmResult result =
+      levenberg_marquardt(residuals, variables_from(start, 0), static_cast<int>(samples.size()) + 1);
   return coefficients_from(result.x);
 }
 
@@ -151,12 +165,13 @@ SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const Surfa
       double residual = weight * (value - samples[i].value) / error_bound(samples[i].value);
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
+    r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
   };
   SurfaceCoefficients held = start;
   if (!quartic) held.correction.back() = 0;
   int corrections = quartic ? kCorrectionCoefficients : kCorrectionCoefficients - 1;
   LmResult result = levenberg_marquardt(residuals, variables_from(held, corrections),
-                                        static_cast<int>(samples.size()));
+                                        static_cast<int>(samples.size()) + 1);
   return coefficients_from(result.x);
 }
 
@@ -211,7 +226,7 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
 
   std::vector<SurfaceCoefficients> starts = base_starts(samples, device);
   for (size_t k = 0; k < starts.size(); ++k) {
-    SurfaceCoefficients base = fit_base(samples, starts[k], device);
+    SurfaceCoefficients base = fit_base(samples, starts[k], device, range);
     fit.base_worst_ratio = std::min(fit.base_worst_ratio, worst_ratio_of(base, samples, device, range));
     SurfaceCoefficients sequential = base;
     sequential.correction = fit_correction(samples, base.base, device, range);

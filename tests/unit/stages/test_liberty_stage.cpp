@@ -1,0 +1,231 @@
+#include "cells/arc_model.hpp"
+#include "core/error.hpp"
+#include "core/io.hpp"
+#include "stages/liberty.hpp"
+#include "views/liberty_reader.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <unistd.h>
+
+using namespace rove;
+
+namespace {
+
+const fs::path kSource = ROVE_SOURCE_DIR;
+
+fs::path scratch(const std::string& name) {
+  fs::path path = fs::temp_directory_path() / ("rove_liberty_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(path);
+  fs::create_directories(path);
+  return path;
+}
+
+// The committed tt models and the kit's cell descriptions, read once
+struct LibertyStage : ::testing::Test {
+  static inline CellLibrary library;
+  static inline std::map<std::string, json> models;
+  static inline HeaderFacts header;
+  static inline DelayIndex index;
+
+  static void SetUpTestSuite() {
+    Kit kit = open_kit();
+    library = load_cell_library(kSource / "cells/sg13g2.toml", kit);
+    for (const char* cell : {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"})
+      models[cell] = read_json(kSource / "models/tt" / (std::string(cell) + ".json"));
+    header = read_header_facts(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
+    index = read_delay_index(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
+  }
+
+  static json& arc_of(json& model, const std::string& key) {
+    for (json& arc : model.at("arcs"))
+      if (arc.at("key") == key) return arc;
+    throw FatalError("no arc " + key);
+  }
+
+  // The library of the given cells at tt, each from its model file
+  static Library built(const std::vector<std::string>& cells, std::vector<Missing>& missing) {
+    std::vector<CellView> views;
+    std::vector<CellTiming> timings;
+    for (const std::string& name : cells) {
+      const CellDescription& cell = library.cell(name);
+      std::optional<CellTiming> timing = cell_timing(cell, models.at(name), "tt", missing);
+      if (!timing) continue;
+      views.push_back(cell_view(cell, library));
+      timings.push_back(*timing);
+    }
+    return build_library("tt", 1.2, 25, header, index, views, timings);
+  }
+
+  static ArcModel model_of(const std::string& cell, const std::string& key) {
+    json model = models.at(cell);
+    return ArcModel::from_json(arc_of(model, key).at("model"));
+  }
+};
+
+}  // namespace
+
+TEST_F(LibertyStage, ViewPinsFollowTheSpicePortsWithoutSupplies) {
+  CellView view = cell_view(library.cell("sg13g2_a21oi_1"), library);
+  ASSERT_EQ(view.pins.size(), 4u);
+  EXPECT_EQ(view.pins[0], (std::pair<std::string, std::string>{"Y", "output"}));
+  EXPECT_EQ(view.pins[1].first, "A1");
+  EXPECT_EQ(view.pins[3], (std::pair<std::string, std::string>{"B1", "input"}));
+  EXPECT_EQ(view.functions.at("Y"), "!((A1*A2)+B1)");
+  EXPECT_GT(view.area, 0);
+}
+
+TEST_F(LibertyStage, EveryArcOfAPassingCellIsTaken) {
+  std::vector<Missing> missing;
+  std::optional<CellTiming> timing = cell_timing(library.cell("sg13g2_a21oi_1"), models.at("sg13g2_a21oi_1"), "tt", missing);
+  ASSERT_TRUE(timing);
+  EXPECT_TRUE(missing.empty());
+  EXPECT_EQ(timing->arcs.size(), 5u);
+  EXPECT_EQ(timing->pins.size(), 3u);
+  EXPECT_DOUBLE_EQ(timing->slew_max, 2.5074e-9);
+  EXPECT_DOUBLE_EQ(timing->load_min, 1e-15);
+}
+
+// A cell whose arc missed its gate is left out of the library and listed for the pending file
+TEST_F(LibertyStage, CellWhoseArcMissesIsAbsentAndListed) {
+  json saved = models.at("sg13g2_a21oi_1");
+  json& arc = arc_of(models.at("sg13g2_a21oi_1"), "B1->Y:A1=1,A2=0");
+  arc.at("held_out").at("passed") = false;
+  arc.at("held_out").at("worst_delay").at("ratio") = 1.23;
+
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"}, missing);
+  models.at("sg13g2_a21oi_1") = saved;
+
+  ASSERT_EQ(missing.size(), 1u);
+  EXPECT_EQ(missing[0].key, "rove:liberty:sg13g2_a21oi_1/tt/present");
+  EXPECT_NE(missing[0].reason.find("B1->Y A1=1 A2=0 misses its hold-out gate: worst_delay 1.23 of the bound"),
+            std::string::npos)
+      << missing[0].reason;
+  ASSERT_EQ(library_built.cells.size(), 2u);
+  WrittenLibrary written = parse_written_liberty(write_liberty(library_built), "built.lib");
+  EXPECT_THROW(written.cell("sg13g2_a21oi_1"), FatalError);
+  EXPECT_NO_THROW(written.cell("sg13g2_nand2_1"));
+
+  RunContext run;
+  run.root = scratch("pending");
+  run.build = run.root / "build";
+  write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/tt/present   arc B1 missed\n");
+  EXPECT_EQ(report_missing(run, "liberty", missing), 0);
+  write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/ss/present   another corner\n");
+  EXPECT_EQ(report_missing(run, "liberty", missing), 1);
+  fs::remove_all(run.root);
+}
+
+TEST_F(LibertyStage, CellWithAnArcMissingFromItsFileIsAbsentAndListed) {
+  json model = models.at("sg13g2_nand2_1");
+  json kept = json::array();
+  for (const json& arc : model.at("arcs"))
+    if (arc.at("key") != "B->Y:A=1") kept.push_back(arc);
+  model.at("arcs") = kept;
+  std::vector<Missing> missing;
+  EXPECT_FALSE(cell_timing(library.cell("sg13g2_nand2_1"), model, "tt", missing));
+  ASSERT_EQ(missing.size(), 1u);
+  EXPECT_EQ(missing[0].key, "rove:liberty:sg13g2_nand2_1/tt/present");
+  EXPECT_NE(missing[0].reason.find("arc B->Y A=1 has no model"), std::string::npos) << missing[0].reason;
+}
+
+TEST_F(LibertyStage, GarbledModelFileFails) {
+  std::vector<Missing> missing;
+  json no_pins = models.at("sg13g2_inv_1");
+  no_pins.erase("pins");
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_inv_1"), no_pins, "tt", missing), FatalError);
+  json other_cell = models.at("sg13g2_inv_1");
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_nand2_1"), other_cell, "tt", missing), FatalError);
+  json no_passed = models.at("sg13g2_inv_1");
+  no_passed.at("arcs").at(0).at("held_out").erase("passed");
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_inv_1"), no_passed, "tt", missing), FatalError);
+  json garbled_model = models.at("sg13g2_inv_1");
+  garbled_model.at("arcs").at(0).at("model").at("delay").erase("rise");
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_inv_1"), garbled_model, "tt", missing), FatalError);
+  EXPECT_TRUE(missing.empty());
+}
+
+// The written value at a grid point is the model there, on the right edge and in ns
+TEST_F(LibertyStage, TableValueAtAGridPointIsTheModel) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  WrittenLibrary written = parse_written_liberty(write_liberty(library_built), "built.lib");
+  const WrittenArc& arc = written.cell("sg13g2_inv_1").pin("Y").arcs.at(0);
+  ArcModel model = model_of("sg13g2_inv_1", "A->Y");
+  size_t i = 3, j = 2;
+  double slew = library_built.slew_grid[i], load = library_built.load_grid[j];
+  double rise = model.delay(Edge::rise, slew, load), fall = model.delay(Edge::fall, slew, load);
+  ASSERT_GT(std::fabs(rise - fall), 0.05 * std::max(rise, fall)) << "the edges must differ for this test";
+  EXPECT_NEAR(arc.tables.at("cell_rise").values[i][j], rise, 1e-5 * rise);
+  EXPECT_NEAR(arc.tables.at("cell_fall").values[i][j], fall, 1e-5 * fall);
+  EXPECT_NEAR(arc.tables.at("rise_transition").values[i][j], model.transition(Edge::rise, slew, load),
+              1e-5 * model.transition(Edge::rise, slew, load));
+}
+
+TEST_F(LibertyStage, SpecifyDelayIsTheTableAtTheMiddleGridPoint) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  WrittenLibrary written = parse_written_liberty(write_liberty(library_built), "built.lib");
+  const WrittenArc& arc = written.cell("sg13g2_inv_1").pin("Y").arcs.at(0);
+  const LibertyTable& rise = arc.tables.at("cell_rise");
+  const LibertyTable& fall = arc.tables.at("cell_fall");
+  size_t i = (rise.index_1.size() - 1) / 2, j = (rise.index_2.size() - 1) / 2;
+  ASSERT_GT(std::fabs(rise.values[i][j] - fall.values[i][j]), 0.05 * rise.values[i][j]);
+  char expected[96];
+  std::snprintf(expected, sizeof expected, "(A => Y) = (%.6g, %.6g);", rise.values[i][j] * 1e9, fall.values[i][j] * 1e9);
+  std::string verilog = write_verilog_cell(library_built, "sg13g2_inv_1");
+  EXPECT_NE(verilog.find(expected), std::string::npos) << expected << "\n" << verilog;
+  EXPECT_NE(verilog.find("`timescale 1ns/1ps"), std::string::npos);
+}
+
+TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"}, missing);
+  fs::path folder = scratch("interpolation");
+  write_text_atomic(folder / "good.lib", write_liberty(library_built));
+  LibraryInterpolation check = check_library_interpolation(library_built, folder / "good.lib");
+  EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
+  EXPECT_GT(check.worst.worst_ratio, 0);
+  EXPECT_EQ(check.tables, 4 * 9);  // arcs: inv 1, nand2 2, a21oi 6 (three states and a default under B1)
+  fs::remove_all(folder);
+}
+
+// A written value 10% off at an inner grid point moves its four neighbouring midpoints by
+// 2.5%, which the check finds and names
+TEST_F(LibertyStage, InterpolationCheckFindsATamperedTable) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  std::string text = write_liberty(library_built);
+  WrittenLibrary written = parse_written_liberty(text, "built.lib");
+  const LibertyTable& fall = written.cell("sg13g2_inv_1").pin("Y").arcs.at(0).tables.at("fall_transition");
+  size_t i = fall.index_1.size() / 2, j = fall.index_2.size() / 2;
+  char old_value[32], new_value[32];
+  std::snprintf(old_value, sizeof old_value, "%.7g", fall.values[i][j] * 1e9);
+  std::snprintf(new_value, sizeof new_value, "%.7g", fall.values[i][j] * 1e9 * 1.10);
+  size_t table = text.find("fall_transition");
+  size_t at = text.find(old_value, table);
+  ASSERT_NE(at, std::string::npos) << old_value;
+  text.replace(at, std::string(old_value).size(), new_value);
+  fs::path folder = scratch("tampered");
+  write_text_atomic(folder / "tampered.lib", text);
+  LibraryInterpolation check = check_library_interpolation(library_built, folder / "tampered.lib");
+  EXPECT_FALSE(check.worst.pass);
+  EXPECT_NE(check.where.find("fall_transition"), std::string::npos) << check.where;
+  fs::remove_all(folder);
+}
+
+TEST_F(LibertyStage, InterpolationCheckRefusesAMissingOrGarbledFile) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1"}, missing);
+  fs::path folder = scratch("refused");
+  EXPECT_THROW(check_library_interpolation(library_built, folder / "absent.lib"), FatalError);
+  write_text_atomic(folder / "garbled.lib", "library (x) { cell (");
+  EXPECT_THROW(check_library_interpolation(library_built, folder / "garbled.lib"), FatalError);
+  Library one = built({"sg13g2_inv_1"}, missing);
+  write_text_atomic(folder / "short.lib", write_liberty(one));
+  EXPECT_THROW(check_library_interpolation(library_built, folder / "short.lib"), FatalError);
+  fs::remove_all(folder);
+}
