@@ -20,7 +20,15 @@ slew/0.6 so that the 20 to 80% time equals the Liberty slew. One run gives both 
 Slew and the hold time (``wait``) are deck parameters set by ``alterparam`` and ``reset``, and
 the load is set by ``alter @cload[capacitance]`` after the reset, in the order of DR-6. The
 wait is 1 ns plus 100 kOhm times the load, and the run goes on for one more wait after the
-falling ramp. The time step is bounded by one fiftieth of the ramp and at most 20 ps.
+falling ramp. The time step starts at one fiftieth of the ramp and at most 20 ps.
+
+A slow input can drive a much faster output edge, and a step set by the input ramp then
+measures that edge long. On inv_1 at ff with a 734 ps slew and 1.07 fF the rising transition
+read 83.78 ps at the 20 ps step against 81.76 ps at 0.05 ps (2.5% high) in our own batch runs,
+and every such bias was upward. The measurement therefore compares the step with the faster
+of the two measured output transitions. When the step is longer than that transition over 20,
+it throws a ``FinerStep`` naming the analysis at the transition over 25, and the worker runs
+the point again on it, at most twice. The step that a point ended on is kept with its values.
 
 Each point passes these checks before its numbers are used. A point that fails any of them
 fails its arc with the job, deck and point named, and is never given a default.
@@ -72,7 +80,15 @@ The fit trains on 8 by 8 points log-spaced over that range. Residuals are weight
 Levenberg-Marquardt, then the correction by weighted linear least squares on
 ln(simulated / base), then both together. One more start refits the best of those with the
 u^4 term held at zero and then free, and eight Lawson rounds reweight the joint fit toward the
-smallest worst case. Of all candidates the one with the smallest worst training error is kept.
+smallest worst case. Of all candidates the one with the smallest worst training error is kept,
+provided the base's denominator 1 + b4 z + b5 z^2 stays at 0.1 or more over the whole
+characterised range. Its least value is found exactly, because tau is linear in the load and
+z = s / tau therefore spans one interval between the range's corners. Each fit also carries one
+more residual, 100 times the shortfall of that least value below 0.15, which steers it away
+from a pole. Without the floor the fit of the sf a21oi_1 A1 rise delay put a pole and a zero
+on the training corner (2507.4 ps, 1 fF): it met that point (60.73 ps against ngspice's
+60.70 ps in a batch run at a 1 ps step) but gave 66.28 ps at 1.006 fF where ngspice gives 60.90 ps, and no Liberty grid
+could follow it. The held-out points never came near that corner.
 
 The held-out set is the 7 by 7 geometric midpoints of the training grid plus 10 points drawn
 from ``std::mt19937`` with seed 20240613, 59 points and 236 values an arc. An arc passes when
@@ -120,11 +136,13 @@ made part of one, and the committed file otherwise.
 Results
 -------
 
-The figures below are from ``rove-bench run profiles/sg13g2.toml --release`` on a clean clone
-of commit ``a2670f9`` with an empty cache. It wrote model files identical byte for byte to the
-committed ones. Every arc and side state passes at every corner. The table gives, per corner
-and cell, the worst held-out delay and transition error over the cell's arcs as a share of the
-bound, with the arc, edge and point.
+The figures below are from ``rove-bench run profiles/sg13g2.toml --release`` on a clone of
+commit ``e4f7dee`` with the denominator residual of commit ``baeb0a4``, which wrote the
+committed models. Its points came from the cache of the run just before it on the same
+clone, which had simulated all of them with an empty cache at the same measurement version.
+Every arc and side state passes at every corner. The table gives, per corner and cell, the
+worst held-out delay and transition error over the cell's arcs as a share of the bound, with
+the arc, edge and point.
 
 .. list-table::
    :header-rows: 1
@@ -138,95 +156,95 @@ bound, with the arc, edge and point.
    * - tt
      - sg13g2_inv_1
      - 0.23
-     - A to Y fall -1.16%/-6.81 ps at 876.7 ps, 88.37 fF
-     - 0.39
-     - A to Y rise -1.94%/-0.88 ps at 25.3 ps, 9.63 fF
-   * - tt
-     - sg13g2_nand2_1
+     - A to Y fall -1.16%/-6.79 ps at 876.7 ps, 88.37 fF
      - 0.32
-     - A to Y B=1 rise 1.58%/1.76 ps at 1643.5 ps, 1.08 fF
-     - 0.43
-     - B to Y A=1 fall 3.68%/0.85 ps at 53.2 ps, 1.50 fF
+     - A to Y rise 1.58%/5.70 ps at 216.0 ps, 88.37 fF
+   * - tt
+     - sg13g2_nand2_1
+     - 0.33
+     - A to Y B=1 rise 1.67%/1.87 ps at 1643.5 ps, 1.08 fF
+     - 0.42
+     - B to Y A=1 fall 3.62%/0.84 ps at 53.2 ps, 1.50 fF
    * - tt
      - sg13g2_a21oi_1
-     - 0.30
-     - B1 to Y A1=0 A2=0 fall 1.50%/2.03 ps at 1643.5 ps, 1.08 fF
-     - 0.53
-     - B1 to Y A1=0 A2=1 rise -2.64%/-1.29 ps at 107.2 ps, 1.50 fF
+     - 0.31
+     - B1 to Y A1=0 A2=1 fall 1.55%/1.99 ps at 1643.5 ps, 1.08 fF
+     - 0.58
+     - B1 to Y A1=0 A2=1 rise -2.91%/-1.43 ps at 107.2 ps, 1.50 fF
    * - ss
      - sg13g2_inv_1
-     - 0.36
-     - A to Y fall 1.79%/3.31 ps at 1643.5 ps, 1.08 fF
-     - 0.49
-     - A to Y fall -2.47%/-1.14 ps at 26.4 ps, 7.67 fF
+     - 0.37
+     - A to Y fall 1.85%/3.42 ps at 1643.5 ps, 1.08 fF
+     - 0.41
+     - A to Y fall 2.07%/20.48 ps at 435.1 ps, 199.61 fF
    * - ss
      - sg13g2_nand2_1
-     - 0.21
-     - A to Y B=1 fall 1.03%/0.62 ps at 53.2 ps, 1.50 fF
+     - 0.20
+     - A to Y B=1 fall 1.02%/0.62 ps at 53.2 ps, 1.50 fF
      - 0.52
-     - B to Y A=1 fall 2.61%/1.05 ps at 107.2 ps, 1.50 fF
+     - B to Y A=1 fall 2.58%/1.04 ps at 107.2 ps, 1.50 fF
    * - ss
-     - sg13g2_a21oi_1
-     - 0.35
-     - B1 to Y A1=0 A2=1 fall 1.77%/3.59 ps at 1643.5 ps, 1.08 fF
-     - 0.51
-     - B1 to Y A1=1 A2=0 fall -2.57%/-1.82 ps at 216.0 ps, 1.50 fF
-   * - ff
-     - sg13g2_inv_1
-     - 0.25
-     - A to Y fall -1.24%/-0.52 ps at 216.0 ps, 1.50 fF
-     - 0.31
-     - A to Y fall -1.62%/-0.62 ps at 26.4 ps, 17.32 fF
-   * - ff
-     - sg13g2_nand2_1
-     - 0.29
-     - B to Y A=1 rise 1.44%/1.27 ps at 1643.5 ps, 1.08 fF
-     - 0.40
-     - A to Y B=1 fall 2.01%/0.95 ps at 216.0 ps, 1.50 fF
-   * - ff
-     - sg13g2_a21oi_1
-     - 0.35
-     - A1 to Y A2=1 B1=0 fall 1.75%/3.13 ps at 1643.5 ps, 1.08 fF
-     - 0.47
-     - A1 to Y A2=1 B1=0 rise 3.85%/0.93 ps at 53.2 ps, 1.50 fF
-   * - sf
-     - sg13g2_inv_1
-     - 0.24
-     - A to Y rise 2.07%/0.48 ps at 1643.5 ps, 1.08 fF
-     - 0.31
-     - A to Y fall -1.53%/-12.93 ps at 114.4 ps, 254.88 fF
-   * - sf
-     - sg13g2_nand2_1
-     - 0.35
-     - A to Y B=1 rise 2.02%/0.70 ps at 1643.5 ps, 1.08 fF
-     - 0.42
-     - B to Y A=1 fall 2.08%/11.79 ps at 876.7 ps, 88.37 fF
-   * - sf
-     - sg13g2_a21oi_1
-     - 0.35
-     - B1 to Y A1=0 A2=0 rise 1.74%/1.14 ps at 1643.5 ps, 1.08 fF
-     - 0.50
-     - B1 to Y A1=1 A2=0 fall 4.78%/1.00 ps at 53.2 ps, 1.50 fF
-   * - fs
-     - sg13g2_inv_1
-     - 0.25
-     - A to Y fall 1.26%/0.62 ps at 1643.5 ps, 1.08 fF
-     - 0.36
-     - A to Y rise -1.80%/-0.74 ps at 26.4 ps, 7.67 fF
-   * - fs
-     - sg13g2_nand2_1
-     - 0.31
-     - A to Y B=1 rise 1.55%/2.97 ps at 1643.5 ps, 1.08 fF
-     - 0.36
-     - B to Y A=1 fall 1.79%/6.04 ps at 1766.5 ps, 17.32 fF
-   * - fs
      - sg13g2_a21oi_1
      - 0.37
-     - B1 to Y A1=0 A2=1 fall 1.83%/0.96 ps at 1643.5 ps, 1.08 fF
+     - B1 to Y A1=0 A2=1 fall 1.83%/3.70 ps at 1643.5 ps, 1.08 fF
+     - 0.51
+     - B1 to Y A1=1 A2=0 fall -2.56%/-1.73 ps at 25.3 ps, 9.63 fF
+   * - ff
+     - sg13g2_inv_1
+     - 0.26
+     - A to Y fall -1.32%/-0.56 ps at 216.0 ps, 1.50 fF
+     - 0.25
+     - A to Y fall 4.17%/0.51 ps at 26.4 ps, 3.39 fF
+   * - ff
+     - sg13g2_nand2_1
+     - 0.28
+     - B to Y A=1 rise 1.42%/1.26 ps at 1643.5 ps, 1.08 fF
+     - 0.34
+     - A to Y B=1 fall 1.68%/0.68 ps at 53.2 ps, 7.67 fF
+   * - ff
+     - sg13g2_a21oi_1
+     - 0.38
+     - A1 to Y A2=1 B1=0 fall 1.90%/3.41 ps at 1643.5 ps, 1.08 fF
+     - 0.44
+     - A1 to Y A2=1 B1=0 rise 3.60%/0.87 ps at 53.2 ps, 1.50 fF
+   * - sf
+     - sg13g2_inv_1
+     - 0.23
+     - A to Y rise 1.13%/9.74 ps at 876.7 ps, 199.61 fF
+     - 0.37
+     - A to Y fall 1.85%/12.25 ps at 435.1 ps, 199.61 fF
+   * - sf
+     - sg13g2_nand2_1
+     - 0.35
+     - B to Y A=1 rise 1.77%/1.38 ps at 1643.5 ps, 1.08 fF
      - 0.41
-     - B1 to Y A1=1 A2=0 fall -2.56%/-0.83 ps at 26.4 ps, 7.67 fF
+     - A to Y B=1 fall 3.08%/0.81 ps at 53.2 ps, 1.50 fF
+   * - sf
+     - sg13g2_a21oi_1
+     - 0.30
+     - B1 to Y A1=0 A2=0 rise 1.49%/0.98 ps at 1643.5 ps, 1.08 fF
+     - 0.55
+     - B1 to Y A1=1 A2=0 fall 5.24%/1.10 ps at 53.2 ps, 1.50 fF
+   * - fs
+     - sg13g2_inv_1
+     - 0.21
+     - A to Y fall -1.06%/-4.80 ps at 107.2 ps, 199.61 fF
+     - 0.30
+     - A to Y rise -1.50%/-0.62 ps at 26.4 ps, 7.67 fF
+   * - fs
+     - sg13g2_nand2_1
+     - 0.33
+     - B to Y A=1 rise 1.63%/3.87 ps at 1643.5 ps, 1.08 fF
+     - 0.40
+     - A to Y B=1 fall 3.95%/0.80 ps at 32.3 ps, 1.29 fF
+   * - fs
+     - sg13g2_a21oi_1
+     - 0.34
+     - B1 to Y A1=1 A2=0 fall 1.68%/1.07 ps at 1643.5 ps, 1.08 fF
+     - 0.44
+     - B1 to Y A1=1 A2=0 fall -2.74%/-0.89 ps at 26.4 ps, 7.67 fF
 
-The worst held-out error of any arc is 0.37 of the bound for delay and 0.53 for transition,
+The worst held-out error of any arc is 0.38 of the bound for delay and 0.58 for transition,
 inside the 0.6 that the model aims at. The worst delays sit at the slow slews and the smallest
 loads, where the output follows the input ramp, and the worst transitions at the smallest
 loads, where the 2 ps floor holds.
@@ -251,23 +269,23 @@ nothing, and it is poor.
    * - corner
      - median delay error over the arcs
      - median transition error over the arcs
-     - values where the model is undefined
+     - points where the model is undefined
    * - ss
-     - 8.6 to 16.4%
-     - 6.6 to 126%
-     - 174 of 1888
+     - 10.6 to 14.1%
+     - 8.4 to 87.4%
+     - 217 of 944
    * - ff
-     - 13.0 to 39.6%
-     - 4.2 to 89.5%
-     - 170 of 1888
+     - 15.2 to 23.8%
+     - 4.5 to 113.9%
+     - 188 of 944
    * - sf
-     - 4.0 to 9.4%
-     - 1.6 to 19.9%
-     - 94 of 1888
+     - 4.2 to 7.0%
+     - 3.2 to 19.8%
+     - 153 of 944
    * - fs
-     - 3.9 to 10.9%
-     - 1.8 to 35.7%
-     - 69 of 1888
+     - 4.2 to 7.1%
+     - 3.8 to 35.4%
+     - 18 of 944
 
 The base's rational shape in z = s / tau is fitted only over the z that the tt grid covers. A
 change of drive moves tau, so another corner puts some points outside that span, where the
@@ -278,17 +296,24 @@ its own fitted coefficients.
 Cost
 ^^^^
 
-The same run simulated 4920 arc points (984 a corner) and 85 pin capacitance points with an
-empty cache. A point took a median of 0.092 s of one core and a mean of 0.30 s, and one corner
-about 300 s. The whole release run at five corners, devices included, took 4 min 8 s of wall
-time on 8 workers and 1604 s of CPU time.
+The run with the empty cache (commit ``e4f7dee``, 8 workers) simulated 4920 arc points (984 a
+corner) and 85 pin capacitance points. A point took a median of 0.137 s of one core, against
+0.092 s before the finer step, because the points whose output is much faster than their input
+now run twice. The whole release run at five corners, devices and Liberty included, took
+4 min 15 s of wall time and 1525 s of CPU time, against 4 min 8 s and 1604 s before.
 
 Time step
 ^^^^^^^^^
 
-At one eighth of the time step, no delay or transition of a21oi_1 A1 at tt moved by more than
-0.047 of its bound (2.5074 ns slew and 1 fF, the rising transition from 268.45 to 267.81 ps),
-in ``KitArcs.FinerTimeStepMovesNoValueByATenthOfTheBound``.
+``KitArcs.EighthOfTheStepMovesNoValueByATwentiethOfTheBound`` runs the slowest input into the
+smallest load, where the output is fastest against its step, as the worker runs it, finer step
+included, and again at an eighth of the step it ended on. No value moved by more than 0.021 of
+its bound: inv_1 at ff at 2.5074 ns and 1 fF (step 7.96 ps, falling delay 102.23 against
+102.12 ps), inv_1 at ff at 734 ps and 1.07 fF (step 3.22 ps, rising transition 81.81 against
+81.75 ps) and a21oi_1 A1 at tt at 2.5074 ns and 1 fF (step 10.68 ps, rising transition 268.07
+against 267.81 ps). ``KitArcs.CoarseStepForAFastOutputAsksForAFinerOne`` shows the first run
+of the 734 ps point asking for the finer step, and ``ArcStep.*`` the limit just inside and
+just past 20 steps on built waveforms, with either edge the faster.
 
 Evidence
 --------
@@ -313,6 +338,8 @@ Evidence
      - ``KitArcs.StoredHeldOutErrorIsTheModelLessTheRun``, ``ArcFit.CatchesSwappedEdges``
    * - the fit recovers a known surface
      - ``SurfaceFit.RecoversAKnownSurfaceOnTheHeldOutPoints``
+   * - the least denominator over the range is exact, and a kept fit holds the floor
+     - ``LeastDenominator.*``, ``SurfaceFit.KeepsTheDenominatorAtItsFloorOverTheRange``
    * - a garbled, missing or stale arc file is refused
      - ``ArcFile.*``, ``CellModelLoader.*``
    * - the fresh sample reproduces the committed models within 0.1%
@@ -327,6 +354,9 @@ Known weaknesses
 - The cross-corner figure above is poor, and undefined where the rational base meets a pole.
 - The held-out set holds no dense slew line at the smallest load. The plan asks for one only
   for multi-stage arcs, which are not characterised yet.
-- The worst held-out transition (0.53 of the bound) and the 0.3 that the Liberty tables may
-  add by interpolation (1.5% of 5%) leave 0.17 of the bound between a written table and
+- The worst held-out transition (0.58 of the bound) and the 0.3 that the Liberty tables may
+  add by interpolation (1.5% of 5%) leave 0.12 of the bound between a written table and
   ngspice at that point.
+- The denominator floor is tested on a known surface only. The pole it removed was found by
+  the Liberty grid refusing the sf library, not by a test on stored training points, because
+  the release files keep no points.

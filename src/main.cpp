@@ -1,6 +1,7 @@
 #include "core/error.hpp"
 #include "device/bench.hpp"
 #include "spice/pool.hpp"
+#include "stages/kit_median.hpp"
 #include "stages/liberty.hpp"
 #include "stages/stages.hpp"
 
@@ -71,6 +72,10 @@ int main(int argc, char** argv) {
   auto* liberty = app.add_subcommand("liberty", "the Liberty and Verilog views from the arc models the loader serves");
   liberty->add_option("profile", profile, "run profile (TOML)")->required();
   liberty->add_flag("--release", release, "also write the committed Liberty sample under models/liberty/");
+  std::string signoff_dir = "build/signoff/rove";
+  auto* kit_median = app.add_subcommand("kit-median", "signoff's median against the kit's tables into the accuracy report");
+  kit_median->add_option("profile", profile, "run profile (TOML)")->required();
+  kit_median->add_option("--signoff", signoff_dir, "signoff's output folder, holding report.json");
   auto* worker = app.add_subcommand("worker", "runs one shard of simulation jobs (started by the pool)");
   worker->add_option("shard", shard, "shard file")->required();
 
@@ -79,6 +84,10 @@ int main(int argc, char** argv) {
   try {
     if (worker->parsed()) return rove::spice::run_worker(shard, rove::project_measurements());
     if (run->parsed()) return run_stages(profile, {"devices", "arcs", "liberty"}, release, command_line(argc, argv));
+    if (kit_median->parsed()) {
+      rove::write_kit_median(rove::load_profile(profile), signoff_dir, "build/reports/accuracy.md");
+      return 0;
+    }
     if (liberty->parsed()) return run_stages(profile, {"liberty"}, release, command_line(argc, argv));
     if (arcs->parsed()) return run_stages(profile, {"arcs"}, release, command_line(argc, argv));
     if (devices->parsed()) {

@@ -202,7 +202,13 @@ struct KitArcs : ::testing::Test {
       Measured measured = simulate({made.job}, kDecks, "worst_delay").front();
       EXPECT_EQ(measured.error, "");
       made.driver = measured.values;
-      made.batch = run_batch(batch_deck(made.job, arc_measures(kTypical.vdd, false)), "worst_delay_batch");
+
+      // the command line runs at the step that the driver's point ended on
+      spice::Job batch = made.job;
+      double step = made.driver.at("step").get<double>();
+      ArcStimulus stimulus{kTypical.vdd, made.stored.at("slew").get<double>(), made.stored.at("load").get<double>()};
+      batch.analysis = stimulus.analysis(step);
+      made.batch = run_batch(batch_deck(batch, arc_measures(kTypical.vdd, false)), "worst_delay_batch");
       return made;
     }();
     return runs;

@@ -1,0 +1,144 @@
+Liberty and Verilog views
+=========================
+
+The ``liberty`` stage writes one library per corner, ``build/lib/CORNER/rove_sg13g2_CORNER.lib``,
+and one Verilog model per cell, ``build/verilog/CELL.v``. It simulates nothing. Every table is
+an arc model of the ``arcs`` stage evaluated on a grid, read through the one loader, so CI's
+fresh sample stands in place of its committed entries and the rest comes from ``models/``.
+
+Library
+-------
+
+The header facts (units, delay and slew thresholds, ``slew_derate_from_library``) are read from
+the shipped library that the profile names in ``header_lib``, the typical one, and every corner
+repeats them. Before writing, the stage compares them with the shipped library of every corner
+that has one (``kit_lib``) and stops on any difference. ``HeaderFacts.WrittenHeaderEqualsEveryShippedHeader``
+compares them with all six shipped files.
+
+Each library holds the operating conditions of its corner (process 1, the corner's supply and
+temperature) and, for every cell whose arcs all passed their hold-out gate:
+
+- the pins in the kit netlist's port order, with the function of each output;
+- ``rise_capacitance`` and ``fall_capacitance`` of each input, the greatest over the side states,
+  with ``rise_capacitance_range`` and ``fall_capacitance_range`` over all side states, and
+  ``capacitance`` as the larger of the two;
+- ``max_transition`` on inputs and ``max_capacitance`` on outputs, the characterised range
+  (2.5074 ns and 300 fF for these cells);
+- ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` per arc. An arc with
+  several side states (a21oi_1 B1) gets one timing group per state under ``when`` (``!A1&A2``)
+  and a default group whose every value is the greatest over the states, so that a tool that
+  ignores ``when`` times the slowest state.
+
+A cell whose model file is missing or stale, or lacks an arc or side state, or holds an arc
+that missed its gate, is left out of that corner's library and reported under the key
+``rove:liberty:CELL/CORNER/present`` with the arc and its measured error, which is the key that
+``signoff`` takes for a cell left out. A corner with no cell left is reported as
+``rove:liberty:CORNER/present``. The stage fails unless ``signoff/pending`` lists each key.
+
+Table grid
+----------
+
+All tables of a library share one delay template. Its grid starts from the shipped library's
+``TIMING_DELAY_7x7ds1`` index (7 slews from 18.6 ps to 2.5074 ns, 7 loads from 1 fF to
+300 fF), which must lie inside the range that every cell was characterised over. The grid then
+gains geometric midpoints until the bilinear interpolation of every table lies within 1.5% or
+0.5 ps, whichever is larger, of its model at the midpoint of every grid cell. Each step splits
+the worst cell along the axis that leaves the smaller miss, and an axis may hold 20 points at
+most. That budget leaves the model's own 3% or 1.2 ps aim inside the 5% or 2 ps that
+``signoff`` holds the tables to, between grid points as on them.
+
+After writing, the stage reads the library back and compares every written table with its model
+at every cell midpoint, the check of DR-13. This is a second reading of the file, so a unit slip
+or a swapped table in the writer shows here even though the grid was refined on the models.
+
+The release run (``rove-bench run profiles/sg13g2.toml --release`` on commit ``e4f7dee`` with
+the denominator residual of ``baeb0a4``) gave these grids and worst midpoints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - grid (slews by loads)
+     - worst midpoint, share of the bound
+     - where
+   * - tt
+     - 16 by 17
+     - 0.993 (2.05 ps)
+     - inv_1 A to Y rise_transition at 204.1 ps, 30.21 fF
+   * - ss
+     - 16 by 18
+     - 0.964 (3.36 ps)
+     - inv_1 A to Y cell_fall at 2301.4 ps, 1.48 fF
+   * - ff
+     - 16 by 18
+     - 0.984 (0.60 ps)
+     - nand2_1 A to Y rise_transition at 52.1 ps, 12.96 fF
+   * - sf
+     - 17 by 19
+     - 0.906 (0.68 ps)
+     - inv_1 A to Y fall_transition at 78.6 ps, 12.96 fF
+   * - fs
+     - 16 by 19
+     - 0.870 (0.78 ps)
+     - a21oi_1 B1 to Y when !A1&A2 cell_fall at 1499.2 ps, 1.22 fF
+
+Every worst midpoint sits just under 1, as a refinement that stops at the first grid inside
+the limit must.
+
+Verilog
+-------
+
+Each module lists the ports in the cell's pin order, the function as continuous assignments,
+and a ``specify`` block of simple paths, one per related pin and output, whose rise and fall
+delays are the typical corner's default tables at the middle grid point, in ns under
+`` `timescale 1ns/1ps ``. The kit's own models use `` `timescale 1ns/10ps ``, which would round
+cell delays to 10 ps. ``LibertyStage.SpecifyDelayIsTheTableAtTheMiddleGridPoint`` checks one
+path against the written tables on the committed models, with rise and fall more than 5% apart
+so that a swap cannot pass.
+
+Own checks
+----------
+
+Two checks run in the stage and fail it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - method
+   * - interpolation
+     - the written tables read back against the models at every cell midpoint, within 1.5% or
+       0.5 ps (``LibertyStage.WrittenTablesPassTheInterpolationCheck``,
+       ``LibertyStage.InterpolationCheckFindsATamperedTable``)
+   * - Yosys mapping
+     - ``tests/cases/map/map_logic.v`` (an and-or-invert, a NAND chain and an inverter) mapped
+       with ``synth``, ``dfflibmap`` and ``abc -liberty`` onto each library, with no error or
+       warning and only the library's cells in the netlist
+
+Our libraries have no buffer cell yet, and the default ABC script of Yosys 0.69 stops on such a
+library ("ABC failed with status B" in its ``&nf`` mapper). Where a library has no buffer the
+check therefore runs ABC's classic ``strash; dch; map`` and accepts exactly the one warning that
+says the genlib reader found no buffer. ABC also refuses a library of two cells ("Library with
+only 2 cell classes cannot be used"), so a corner left with inv_1 and nand2_1 alone fails the
+mapping. That happened once, in a release run whose a21oi_1 A1 fit had missed.
+
+OpenSTA and Yosys reading every library, the logic, the tables against fresh ngspice runs of the
+kit's netlist and the median against the kit's tables are ``signoff``'s checks, and the project
+does not repeat them.
+
+Kit tables
+----------
+
+``signoff``'s ``reference`` group compares our delay and slew tables with the kit's at tt, ss
+and ff, where the kit ships a library of the same process, supply and temperature. The kit ships
+no ``sg13g2_stdcell`` library for the sf and fs sections, so those corners carry
+``unlike_kit`` in ``signoff/rove.toml`` and have no kit comparison. ``rove-bench kit-median``
+copies the median of each compared corner from ``signoff``'s report into
+``build/reports/accuracy.md``.
+
+Committed sample
+----------------
+
+``rove-bench run profiles/sg13g2.toml --release`` copies the typical library to
+``models/liberty/rove_sg13g2_tt.lib``. It is a generated file, and its first line says so.
+``signoff``'s ``rebuilt`` check compares it with the library that CI has just written.
