@@ -112,10 +112,18 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        effect. The plan's review saw 58% at tt only at the largest slew and smallest load,
        which the sampled arcs check of ``signoff`` hits by luck alone.
      - medium
-     - Our own kit-netlist check compares each arc's table at its largest slew and smallest
-       load with a direct run of the kit's netlist.
-     - Pending rows ``rove-bench:fault:a21oi-double-length`` and
-       ``rove-bench:kit-netlist-check``.
+     - The fault is a ``[[fault]]`` that ``signoff``'s ``arcs`` check must catch, since it
+       simulates the kit's own netlist. Where its points miss the table's corner, the fault
+       stays open under a ``tool:`` row and one direct run of the kit's netlist at the largest
+       slew and smallest load of the a21oi A1 fall table stands in. (An earlier version of this
+       fix compared every arc's table at that point, which repeats a check that ``signoff``
+       makes.)
+     - ``[[fault]]`` ``a21oi_long_pulldown`` in ``signoff/rove.toml`` (``doc/liberty.rst``).
+       In a trial run on commit ``baeb0a4`` ``signoff`` caught it by the A1 to Y fall slew
+       table at tt (250.6 ps against ngspice's 235.8 ps, +6.3%, at 96.6 ps and 39 fF). The fall
+       delay moved by -58% at 2.5074 ns and 1 fF as the review said, but only by -0.2% and
+       -0.9% at the two points that ``signoff`` simulated, so the slew table is what catches
+       it. No ``tool:`` row or stand-in was needed.
    * - DR-11
      - The model-card fault needs a baseline that only a release writes, and a release needs a
        pending list without that fault, so the fault could never be caught. An xor2 rise and
@@ -150,7 +158,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - The model is designed for 3% or 1.2 ps, and the table grid gains points until its
        interpolation lies within 1.5% or 0.5 ps of the model at every midpoint.
-     - Pending row ``rove-bench:liberty-tables``.
+     - Built in the ``liberty`` stage (``doc/liberty.rst``). The grid starts from the kit's
+       7 by 7 index and is refined on the models, and the written tables are read back and
+       compared with the models at every midpoint. In the release run the worst midpoint of any
+       corner was 0.993 of the 1.5% or 0.5 ps limit (tt inv_1 rise transition). Unit tests
+       ``RefineGrid.*``, ``CheckInterpolation.*``, ``LibertyStage.WrittenTablesPassTheInterpolationCheck``
+       and ``LibertyStage.InterpolationCheckFindsATamperedTable``. ``signoff``'s ``arcs`` check
+       passed all 390 items at five corners in CI on commit ``baeb0a4``.
    * - DR-14
      - The plan's review simulated the a21oi B1 to Y stage at 154.5 ps with A1 and A2 low,
        while OpenSTA reports the slowest state (A1 high) at 203.9 ps. A stage that makes up
@@ -185,9 +199,11 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        file and the device model file carry stamps, the model file's over the sweep file's.
        The arc files' stamps cover the device file's stamp, the cell's description and the
        kit's netlist (``ArcStamp.FollowsTheDeviceFitTheCellAndTheNetlist`` and
-       ``CellModelLoader.RefusesAnArcFileFromOtherDeviceFits``). Liberty and drift are not
-       built yet, and the same rule applies to them as they are built (pending rows
-       ``rove-bench:liberty-tables`` and ``rove-bench:drift``).
+       ``CellModelLoader.RefusesAnArcFileFromOtherDeviceFits``). The ``liberty`` stage deletes
+       each corner's ``build/lib/CORNER/`` and ``build/verilog/`` before it writes, and reads
+       arc models only through the stamped loader, which refuses a stale file
+       (``LibertyStage.*`` use that reader's model files). Drift is not built yet, and the same
+       rule applies to it (pending row ``rove-bench:drift``).
    * - DR-17
      - Setup and hold tables of 4 by 4 points were checked only at their points, yet over the
        490 ps to 2.5 ns interval a slope change of 0.02 ps/ps already puts the midpoint 5 ps
@@ -216,8 +232,8 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        comparison is left out where no shipped file matches, with the reason given.
      - ``profiles/sg13g2.toml`` holds sf and fs with header facts from one named shipped
        Liberty, unit test ``Profile.KitLibraryIsOptionalPerCorner`` covers a corner without a
-       kit Liberty, and the sf and fs sweeps run in the CI profile. The Liberty part is pending
-       under the ``rove-bench:cell:*`` rows and ``rove:liberty``.
+       kit Liberty, and the sf and fs sweeps run in the CI profile. The ``liberty`` stage writes sf
+       and fs from the same header, and ``signoff/rove.toml`` gives them ``unlike_kit``.
    * - DR-20
      - The model-card fault runs ``devices`` and then ``drift`` at tt in a copy of the build,
        and the new device stamp makes ``drift`` refuse the copied arc files, as DR-16 demands.
@@ -281,6 +297,73 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        eight Lawson rounds follow it. The input-stage term and the knee starts belong to the
        multi-stage cells, which wait on pending rows ``rove-bench:cell:sg13g2_buf_8``,
        ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
+
+Review after the arcs stage landed
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - DR-25
+     - The verification plan had OpenSTA read every written Liberty and compared each arc's
+       table at one point with a direct run of the kit's netlist. ``signoff``'s ``liberty``
+       group already reads every library in OpenSTA and Yosys, and its ``arcs`` group already
+       compares the tables with fresh runs of the kit's netlist, so both were a second judge of
+       the same thing.
+     - medium
+     - Our OpenSTA runs read SPEF and SDF only, the Liberty-reading check and its tests go,
+       and the a21oi fault is caught by ``signoff`` as DR-10 says.
+     - ``run_opensta_read``, its Tcl script and its tests are removed, as are the unit tests
+       that read a sample library in OpenSTA or Yosys for warnings. The tool runner stays for
+       SPEF and SDF. The unit test ``Tools.OpenStaInterpolatesAsWeDo`` stays, because it backs
+       our own interpolation with OpenSTA's.
+
+Found while building the views
+------------------------------
+
+These were found in this project's own runs and are not findings of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - id
+     - failing case
+     - severity
+     - fix and cover
+   * - V-1
+     - The arc deck's step, set by the input ramp, measured a fast output driven by a slow
+       input long: inv_1 at ff, 734 ps and 1.07 fF gave a rising transition of 83.78 ps at
+       20 ps against 81.76 ps at 0.05 ps.
+     - medium
+     - The measurement asks for a rerun at the faster output transition over 25 when the step
+       exceeds it over 20 (``doc/arc_model.rst``). ``KitArcs.EighthOfTheStepMovesNoValueByATwentiethOfTheBound``
+       and ``ArcStep.*``.
+   * - V-2
+     - The arc fit placed a pole and a zero of its rational base on the training corner of sf
+       a21oi A1 rise delay (2507.4 ps, 1 fF). The model met that point but was 5.4 ps off at
+       1.006 fF, where no held-out point lies, and the Liberty grid could not refine past it.
+     - high
+     - A kept fit holds the base denominator at 0.1 or more over the whole range, and each fit
+       carries a residual that keeps it above 0.15. ``LeastDenominator.*``,
+       ``SurfaceFit.KeepsTheDenominatorAtItsFloorOverTheRange``.
+   * - V-3
+     - A GoogleTest suite whose set-up throws (a wrong ``PDK``) leaves its tests skipped, and
+       ctest counts skipped tests as passed.
+     - medium
+     - ``scripts/test`` fails when any test is skipped.
+   * - V-4
+     - Yosys 0.69's default ABC script stops with "ABC failed with status B" on a library with
+       no buffer cell, which every library of ours is so far.
+     - medium
+     - The mapping check runs ABC's classic ``map`` on such a library and accepts only the
+       warning that names the missing buffer (``YosysMap.*``, ``LibertyBufferCell.*``).
 
 Cases of the second review
 --------------------------

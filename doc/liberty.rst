@@ -136,6 +136,25 @@ no ``sg13g2_stdcell`` library for the sf and fs sections, so those corners carry
 copies the median of each compared corner from ``signoff``'s report into
 ``build/reports/accuracy.md``.
 
+Planted fault
+-------------
+
+``tests/faults/a21oi_long_pulldown.patch`` is a deliberate test bug that ``signoff`` applies to
+a copy of the project. It makes the arcs stage simulate a copy of the kit's netlist in which the
+a21oi_1 A1 pull-down (XN1) has twice its channel length. ``tests/faults/a21oi_long_pulldown.sh``
+builds the patched sources in a fresh build folder, characterises a21oi_1 A1 to Y again at tt
+(``tests/faults/a21oi_tt.toml``) and writes the typical library, and the ``[[fault]]`` entry
+requires ``signoff``'s ``arcs`` check to fail.
+
+In the lv nMOS models the longer device has a lower threshold (607 nA against 65 nA at
+Vgs = 0.3 V) and less current at full drive (248 uA against 290 uA at 1.2 V), so the tables
+move both ways. In the fault's trial run on commit ``baeb0a4`` the A1 fall delay moved from
+282.55 ps to 117.92 ps (-58%) at 2.5074 ns and 1 fF, by -4.2% at 329.4 ps and 39 fF, and the
+rise delay at the first point by +66%. ``signoff`` simulates each table at one grid point and
+one point between, and there the fall delay moved by -0.2% and -0.9%, inside the bound. The fall
+slew table caught it: 250.6 ps against ngspice's 235.8 ps (+6.3%, 11.8 ps allowed) at 96.6 ps
+and 39 fF, and +5.4% at the point between. The fault run took 121 s.
+
 Committed sample
 ----------------
 
