@@ -23,6 +23,12 @@ json surface_figures(const SurfaceFit& fit) {
   return {{"training_worst_ratio", fit.worst_ratio}, {"base_worst_ratio", fit.base_worst_ratio}, {"start", fit.start}};
 }
 
+double change_pct(double fresh, double committed) {
+  return 100 * std::fabs(fresh - committed) / std::fabs(committed);
+}
+
+}  // namespace
+
 const json& array_member(const json& j, const std::string& key, const std::string& where) {
   if (!j.is_object() || !j.contains(key) || !j.at(key).is_array())
     throw FatalError(where + " has no list " + key);
@@ -42,12 +48,6 @@ double positive_member(const json& j, const std::string& key, const std::string&
   if (!std::isfinite(value) || value <= 0) throw FatalError(where + " " + key + " " + text(value) + " is not positive");
   return value;
 }
-
-double change_pct(double fresh, double committed) {
-  return 100 * std::fabs(fresh - committed) / std::fabs(committed);
-}
-
-}  // namespace
 
 HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>& points,
                              const std::vector<json>& simulated) {

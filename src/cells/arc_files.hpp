@@ -16,6 +16,11 @@ namespace rove {
 // errors, and each input pin's capacitance.
 
 inline constexpr int kArcFitVersion = 3;
+
+// Members of a model file; a missing or mistyped one throws FatalError naming where and key
+const nlohmann::json& array_member(const nlohmann::json& j, const std::string& key, const std::string& where);
+std::string string_member(const nlohmann::json& j, const std::string& key, const std::string& where);
+double positive_member(const nlohmann::json& j, const std::string& key, const std::string& where);
 inline constexpr double kArcReproduction = 0.1;  // %, a fresh model against the committed one
 
 struct HoldoutSummary {

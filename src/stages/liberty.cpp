@@ -1,6 +1,7 @@
 #include "stages/liberty.hpp"
 #include "stages/stage_common.hpp"
 
+#include "cells/arc_files.hpp"
 #include "cells/arc_jobs.hpp"
 #include "cells/arc_model.hpp"
 #include "core/error.hpp"
@@ -28,19 +29,6 @@ constexpr double kInterpolationPs = 0.5;
 const json& member(const json& j, const std::string& key, const std::string& where) {
   if (!j.is_object() || !j.contains(key)) throw FatalError(where + " has no " + key);
   return j.at(key);
-}
-
-std::string text_member(const json& j, const std::string& key, const std::string& where) {
-  const json& value = member(j, key, where);
-  if (!value.is_string()) throw FatalError(where + " " + key + " is not a string");
-  return value.get<std::string>();
-}
-
-double positive_member(const json& j, const std::string& key, const std::string& where) {
-  const json& value = member(j, key, where);
-  if (!value.is_number() || !std::isfinite(value.get<double>()) || !(value.get<double>() > 0))
-    throw FatalError(where + " " + key + " is not a positive number");
-  return value.get<double>();
 }
 
 std::string present_key(const std::string& cell, const std::string& corner) {
@@ -101,13 +89,12 @@ CellView cell_view(const CellDescription& cell, const CellLibrary& library) {
 std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& model_file, const std::string& corner,
                                       std::vector<Missing>& missing) {
   const std::string where = "arc model of " + cell.name + " at " + corner;
-  if (text_member(model_file, "cell", where) != cell.name)
-    throw FatalError(where + " is the file of cell " + text_member(model_file, "cell", where));
+  if (string_member(model_file, "cell", where) != cell.name)
+    throw FatalError(where + " is the file of cell " + string_member(model_file, "cell", where));
 
-  const json& arcs = member(model_file, "arcs", where);
-  if (!arcs.is_array()) throw FatalError(where + " arcs is not a list");
+  const json& arcs = array_member(model_file, "arcs", where);
   std::map<std::string, const json*> by_key;
-  for (const json& arc : arcs) by_key[text_member(arc, "key", where + " arc")] = &arc;
+  for (const json& arc : arcs) by_key[string_member(arc, "key", where + " arc")] = &arc;
 
   // every described arc and side state, with its hold-out passed
   std::vector<std::string> problems;
@@ -133,10 +120,9 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
 
   CellTiming timing;
   timing.name = cell.name;
-  const json& pins = member(model_file, "pins", where);
-  if (!pins.is_array()) throw FatalError(where + " pins is not a list");
+  const json& pins = array_member(model_file, "pins", where);
   for (const json& pin : pins) {
-    std::string name = text_member(pin, "pin", where + " pin");
+    std::string name = string_member(pin, "pin", where + " pin");
     if (!timing.pins.emplace(name, pin_cap_of(pin, where + " pin " + name)).second)
       throw FatalError(where + " holds pin " + name + " twice");
   }

@@ -192,13 +192,27 @@ TEST(SlowestState, RefusesAnEmptyList) {
   EXPECT_THROW(rove::slowest_state({}, Edge::rise, 100e-12, 10e-15), FatalError);
 }
 
-TEST(SurfaceFit, RecoversAKnownSurfaceOnTheHeldOutPoints) {
+namespace {
+
+rove::SurfaceCoefficients known_surface() {
   rove::SurfaceCoefficients known;
   known.base = kBase;
   known.correction = kCorrection;
+  return known;
+}
+
+std::vector<ArcSample> known_training_samples() {
   std::vector<ArcSample> samples;
   for (const auto& [slew, load] : rove::training_points())
-    samples.push_back({slew, load, rove::surface_value(known, kFallDevice, kRange, slew, load)});
+    samples.push_back({slew, load, rove::surface_value(known_surface(), kFallDevice, kRange, slew, load)});
+  return samples;
+}
+
+}  // namespace
+
+TEST(SurfaceFit, RecoversAKnownSurfaceOnTheHeldOutPoints) {
+  rove::SurfaceCoefficients known = known_surface();
+  std::vector<ArcSample> samples = known_training_samples();
   double least = samples.front().value, greatest = least;
   for (const auto& sample : samples) {
     least = std::min(least, sample.value);
@@ -461,12 +475,6 @@ TEST(LeastDenominator, IsNotANumberWhereTauIsNotPositive) {
 }
 
 TEST(SurfaceFit, KeepsTheDenominatorAtItsFloorOverTheRange) {
-  rove::SurfaceCoefficients known;
-  known.base = kBase;
-  known.correction = kCorrection;
-  std::vector<ArcSample> samples;
-  for (const auto& [slew, load] : rove::training_points())
-    samples.push_back({slew, load, rove::surface_value(known, kFallDevice, kRange, slew, load)});
-  rove::SurfaceFit fit = rove::fit_surface(samples, kFallDevice, kRange);
+  rove::SurfaceFit fit = rove::fit_surface(known_training_samples(), kFallDevice, kRange);
   EXPECT_GE(rove::least_denominator(fit.coefficients.base, kFallDevice, kRange), rove::kLeastDenominator);
 }
