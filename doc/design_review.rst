@@ -381,9 +381,11 @@ This table is updated as each part is built, when its pending row gives way to t
 that covers the finding.
 
 CI was timed on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean clone
-of commit ``ee63804`` (2026-12-22) and an empty HOME, with two workers. The whole run took
-558 s, including the package setup, the build, the 372 unit tests, the device sweeps, fits and
+of commit ``d53969f`` (2026-12-23) and an empty HOME, with two workers. The whole run took
+697 s, including the package setup, the build, the 402 unit tests, the device sweeps, fits and
 playback at five corners, the arc sample (every arc of inv_1, nand2_1 and a21oi_1 at tt and one
-arc at each other corner, 1476 transient points and their fits), the comparison of both with
-the committed models and ``signoff run``. It is taken again once the faults exist
+arc at each other corner, 1476 transient points at a median of 0.127 s of one core, and their
+fits), the comparison of both with the committed models, the Liberty and Verilog views at five
+corners with their own checks, and ``signoff run`` with its one planted fault (129 s of it).
+``signoff`` ended in SIGNOFF PASS. It is taken again as the other faults are built
 (``rove-bench:ci-timing``).

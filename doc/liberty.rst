@@ -134,7 +134,38 @@ and ff, where the kit ships a library of the same process, supply and temperatur
 no ``sg13g2_stdcell`` library for the sf and fs sections, so those corners carry
 ``unlike_kit`` in ``signoff/rove.toml`` and have no kit comparison. ``rove-bench kit-median``
 copies the median of each compared corner from ``signoff``'s report into
-``build/reports/accuracy.md``.
+``build/reports/accuracy.md``, with a histogram of the signed error of every compared value
+from ``signoff``'s ``reference.CORNER.csv``.
+
+In CI on commit ``d53969f`` (two cores, clean clone) the medians were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median against the kit
+     - values compared
+     - median signed error
+     - worst value
+   * - tt
+     - 4.79%
+     - 9792
+     - -1.35%
+     - 23.9%
+   * - ss
+     - 3.63%
+     - 10368
+     - -1.08%
+     - 22.7%
+   * - ff
+     - 4.94%
+     - 10368
+     - -1.44%
+     - 31.6%
+
+The bound is 25% for plain netlists. The same run's ``signoff`` passed every check:
+``liberty`` (68 items), ``logic`` (30), ``arcs`` (390), ``reference`` (3), ``rebuilt`` and
+``faults``.
 
 Planted fault
 -------------
