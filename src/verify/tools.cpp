@@ -224,32 +224,6 @@ bool is_identity(std::string function, const std::string& input) {
          function.find_first_not_of(')', depth + input.size()) == std::string::npos;
 }
 
-// The project's Liberty lexer takes no line continuation inside a string, as in a statetable's
-// table, so each one becomes a blank here. The line breaks taken out are put back after the
-// next one, so that the lines after it keep their numbers.
-std::string without_continuations(const std::string& text) {
-  std::string out;
-  out.reserve(text.size());
-  size_t held = 0;
-  for (size_t i = 0; i < text.size(); ++i) {
-    if (text[i] == '\\') {
-      size_t next = text.find_first_not_of(" \t\r", i + 1);
-      if (next != std::string::npos && text[next] == '\n') {
-        out += ' ';
-        ++held;
-        i = next;
-        continue;
-      }
-    }
-    out += text[i];
-    if (text[i] == '\n') {
-      out.append(held, '\n');
-      held = 0;
-    }
-  }
-  return out;
-}
-
 // ABC leaves three-state, dont_use and register cells out of its library, so none of them
 // counts as its buffer
 bool is_buffer(const Statement& cell, const std::string& source) {
@@ -306,7 +280,7 @@ BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::str
 
   // cell by cell, so that a large library is never held whole as statements
   try {
-    LibertyParser parser(without_continuations(liberty_text), source);
+    LibertyParser parser(liberty_text, source);
     parser.open_library();
     while (!parser.at_close()) {
       if (parser.at_end()) parser.fail(parser.line(), "library group is not closed");

@@ -77,12 +77,26 @@ struct LibertyParser::Lexer {
       token.text = std::string(1, c);
       ++pos;
     } else if (c == '"') {
-      size_t close = pos + 1;
-      while (close < text.size() && text[close] != '"' && text[close] != '\n') ++close;
-      if (close >= text.size() || text[close] != '"') fail(line, "unterminated string");
+      // a backslash with only blanks before the newline continues the string, as in a
+      // statetable's table
+      size_t at = pos + 1;
+      std::string value;
+      while (at < text.size() && text[at] != '"' && text[at] != '\n') {
+        if (text[at] == '\\') {
+          size_t next = text.find_first_not_of(" \t\r", at + 1);
+          if (next != std::string::npos && text[next] == '\n') {
+            value += ' ';
+            ++line;
+            at = next + 1;
+            continue;
+          }
+        }
+        value += text[at++];
+      }
+      if (at >= text.size() || text[at] != '"') fail(token.line, "unterminated string");
       token.kind = Token::Kind::string;
-      token.text = text.substr(pos + 1, close - pos - 1);
-      pos = close + 1;
+      token.text = value;
+      pos = at + 1;
     } else {
       size_t end = pos;
       while (end < text.size() && !std::isspace(static_cast<unsigned char>(text[end])) &&
