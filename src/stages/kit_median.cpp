@@ -1,4 +1,5 @@
 #include "stages/kit_median.hpp"
+#include "stages/stage_common.hpp"
 
 #include "core/error.hpp"
 #include "core/histogram.hpp"
@@ -19,14 +20,6 @@ namespace fs = std::filesystem;
 namespace {
 
 constexpr const char* kReferenceHeader = "cell,arc,timing_type,table,index,own_ps,kit_ps";
-
-std::string fixed_text(double value, int digits) {
-  std::ostringstream out;
-  out.setf(std::ios::fixed);
-  out.precision(digits);
-  out << value;
-  return out.str();
-}
 
 double number_field(const std::string& text, const std::string& where) {
   char* end = nullptr;
@@ -85,14 +78,14 @@ std::string kit_median_section(const Profile& profile, const fs::path& signoff_d
     section << "\n## " << corner.name << "\n\n";
     if (corner.kit_lib.empty()) {
       section << "No kit tables: the kit ships no sg13g2_stdcell Liberty for mos_" << corner.process << " at "
-              << fixed_text(corner.vdd, 2) << " V and " << fixed_text(corner.temp, 0) << " C.\n";
+              << fixed(corner.vdd, 2) << " V and " << fixed(corner.temp, 0) << " C.\n";
       continue;
     }
     std::string key = "kit_median_error_" + corner.name + "_plain_pct";
     if (!figures.contains(key) || !figures.at(key).is_number() || !std::isfinite(figures.at(key).get<double>()))
       throw FatalError(report_path.string() + " has no figure " + key);
     std::vector<double> errors = reference_errors(signoff_dir / "models" / ("reference." + corner.name + ".csv"));
-    section << "Median " << fixed_text(figures.at(key).get<double>(), 2) << "% (bound 25% from plain netlists), "
+    section << "Median " << fixed(figures.at(key).get<double>(), 2) << "% (bound 25% from plain netlists), "
             << errors.size() << " values against " << corner.kit_lib << ".\n\n```\n"
             << text_histogram(errors, 10, "own against kit", "%") << "```\n";
   }

@@ -204,21 +204,13 @@ DelayIndex parse_delay_index(const std::string& text, const std::string& source)
       ++count;
       if (child.kind != LibertyStatement::Kind::complex || child.args.size() != 1)
         throw FatalError(where + " " + name + " is not one quoted list");
-      std::string list = child.args.front();
-      size_t start = 0;
-      while (start <= list.size()) {
-        size_t comma = list.find(',', start);
-        std::string word = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
-        word.erase(0, word.find_first_not_of(" \t"));
-        word.erase(word.find_last_not_of(" \t") + 1);
+      for (const std::string& word : list_words(child.args.front())) {
         double value = 0;
         if (!parse_number(word, value) || !(value > 0))
           throw FatalError(where + " " + name + " holds '" + word + "', not a positive number");
         if (!values.empty() && !(value * scale > values.back()))
           throw FatalError(where + " " + name + " does not rise at '" + word + "'");
         values.push_back(value * scale);
-        if (comma == std::string::npos) break;
-        start = comma + 1;
       }
     }
     if (count != 1) throw FatalError(where + " has " + std::to_string(count) + " " + name + " lines, not one");

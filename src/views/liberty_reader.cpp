@@ -134,16 +134,7 @@ class Reader {
 
   std::vector<double> numbers(const LibertyStatement& s, const std::string& text) const {
     std::vector<double> values;
-    size_t start = 0;
-    while (true) {
-      size_t comma = text.find(',', start);
-      std::string item = text.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
-      size_t first = item.find_first_not_of(" \t");
-      size_t last = item.find_last_not_of(" \t");
-      values.push_back(number(s, first == std::string::npos ? "" : item.substr(first, last - first + 1)));
-      if (comma == std::string::npos) break;
-      start = comma + 1;
-    }
+    for (const std::string& word : list_words(text)) values.push_back(number(s, word));
     return values;
   }
 

@@ -240,4 +240,19 @@ LibertyStatement parse_liberty(const std::string& text, const std::string& sourc
   return library;
 }
 
+std::vector<std::string> list_words(const std::string& list) {
+  std::vector<std::string> words;
+  size_t start = 0;
+  while (true) {
+    size_t comma = list.find(',', start);
+    std::string item = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+    size_t first = item.find_first_not_of(" \t");
+    size_t last = item.find_last_not_of(" \t");
+    words.push_back(first == std::string::npos ? "" : item.substr(first, last - first + 1));
+    if (comma == std::string::npos) break;
+    start = comma + 1;
+  }
+  return words;
+}
+
 }  // namespace rove

@@ -40,6 +40,9 @@ class LibertyParser {
   std::string source_;
 };
 
+// The comma-separated words of a quoted Liberty list ("0.1, 0.2"), blanks trimmed
+std::vector<std::string> list_words(const std::string& list);
+
 // The whole file as one library group; anything after its closing brace is refused
 LibertyStatement parse_liberty(const std::string& text, const std::string& source);
 
