@@ -76,11 +76,7 @@ HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>&
   return summary;
 }
 
-json arc_entry(const std::string& name, const std::string& key, const std::string& related, const std::string& output,
-               const std::string& sense, const LogicState& side_state, const ArcFit& fit,
-               const HoldoutSummary& holdout) {
-  json surfaces = json::object();
-  for (size_t i = 0; i < fit.surfaces.size() && i < 4; ++i) surfaces[kValueNames[i]] = surface_figures(fit.surfaces[i]);
+json holdout_json(const HoldoutSummary& holdout) {
   json points = json::array();
   for (const auto& point : holdout.points) points.push_back(to_json(point));
   auto worst = [](const HoldoutPoint& point) {
@@ -88,6 +84,17 @@ json arc_entry(const std::string& name, const std::string& key, const std::strin
     j["ratio"] = std::isfinite(point.ratio) ? json(point.ratio) : json(nullptr);
     return j;
   };
+  return {{"worst_delay", worst(holdout.worst_delay)},
+          {"worst_transition", worst(holdout.worst_transition)},
+          {"passed", holdout.passed},
+          {"points", points}};
+}
+
+json arc_entry(const std::string& name, const std::string& key, const std::string& related, const std::string& output,
+               const std::string& sense, const LogicState& side_state, const ArcFit& fit,
+               const HoldoutSummary& holdout) {
+  json surfaces = json::object();
+  for (size_t i = 0; i < fit.surfaces.size() && i < 4; ++i) surfaces[kValueNames[i]] = surface_figures(fit.surfaces[i]);
   return {{"name", name},
           {"key", key},
           {"related", related},
@@ -96,11 +103,7 @@ json arc_entry(const std::string& name, const std::string& key, const std::strin
           {"side_state", state_json(side_state)},
           {"model", fit.model.to_json()},
           {"training", {{"worst_ratio", fit.training_worst_ratio}, {"surfaces", surfaces}}},
-          {"held_out",
-           {{"worst_delay", worst(holdout.worst_delay)},
-            {"worst_transition", worst(holdout.worst_transition)},
-            {"passed", holdout.passed},
-            {"points", points}}}};
+          {"held_out", holdout_json(holdout)}};
 }
 
 json pin_entry(const PinCapacitance& pin) {
@@ -155,7 +158,10 @@ ArcModel arc_model_of(const json& file, const std::string& key) {
 json release_cell_model(const json& stage_file) {
   json model = stage_file;
   model.erase("cost");
-  for (auto& arc : model.at("arcs")) arc.at("held_out").erase("points");
+  for (auto& arc : model.at("arcs")) {
+    arc.at("held_out").erase("points");
+    if (arc.contains("dense_line")) arc.at("dense_line").erase("points");
+  }
   return model;
 }
 
@@ -191,7 +197,7 @@ std::vector<std::string> compare_cell_models(const json& fresh, const json& comm
     }
     double worst = 0;
     std::string where;
-    for (const auto& [slew, load] : holdout_points())
+    for (const auto& [slew, load] : holdout_points(a.range()))
       for (Edge edge : {Edge::rise, Edge::fall})
         for (Quantity quantity : {Quantity::delay, Quantity::transition}) {
           double x = quantity == Quantity::delay ? a.delay(edge, slew, load) : a.transition(edge, slew, load);

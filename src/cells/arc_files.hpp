@@ -16,6 +16,7 @@ namespace rove {
 // errors, and each input pin's capacitance.
 
 inline constexpr int kArcFitVersion = 3;
+inline constexpr int kMultiStageFitVersion = 1;  // stamps of multi-stage cells only
 
 // Members of a model file; a missing or mistyped one throws FatalError naming where and key
 const nlohmann::json& array_member(const nlohmann::json& j, const std::string& key, const std::string& where);
@@ -35,6 +36,9 @@ struct HoldoutSummary {
 // them. Throws PointError on lists of other lengths or a missing value.
 HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>& points,
                              const std::vector<nlohmann::json>& simulated);
+
+// Worst delay and transition, the verdict and every point
+nlohmann::json holdout_json(const HoldoutSummary& holdout);
 
 // One arcs entry: names, model, training and held-out figures
 nlohmann::json arc_entry(const std::string& name, const std::string& key, const std::string& related,

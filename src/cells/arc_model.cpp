@@ -34,15 +34,23 @@ const nlohmann::json& member(const nlohmann::json& j, const std::string& key, co
   return j.at(key);
 }
 
-SurfaceCoefficients read_surface(const nlohmann::json& j, const std::string& where) {
+SurfaceCoefficients read_surface(const nlohmann::json& j, bool multi_stage, const std::string& where) {
   SurfaceCoefficients surface;
   surface.base = finite_numbers(j, "base", kBaseCoefficients, where);
   surface.correction = finite_numbers(j, "correction", kCorrectionCoefficients, where);
+  if (multi_stage) {
+    surface.stage = finite_numbers(j, "stage", kStageCoefficients, where);
+    if (!(surface.stage[3] > 0)) throw FatalError("arc model: " + where + " input-stage knee is not positive");
+  } else if (j.contains("stage")) {
+    throw FatalError("arc model: " + where + " has an input stage, but the form has none");
+  }
   return surface;
 }
 
 nlohmann::json write_surface(const SurfaceCoefficients& surface) {
-  return {{"base", surface.base}, {"correction", surface.correction}};
+  nlohmann::json j = {{"base", surface.base}, {"correction", surface.correction}};
+  if (!surface.stage.empty()) j["stage"] = surface.stage;
+  return j;
 }
 
 }  // namespace
@@ -50,9 +58,11 @@ nlohmann::json write_surface(const SurfaceCoefficients& surface) {
 std::string to_string(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
 ArcModel ArcModel::from_json(const nlohmann::json& j) {
-  if (!j.is_object() || !j.contains("form") || j.at("form") != kArcModelForm)
-    throw FatalError(std::string("arc model: form is not \"") + kArcModelForm + "\"");
+  if (!j.is_object() || !j.contains("form") || (j.at("form") != kArcModelForm && j.at("form") != kMultiStageModelForm))
+    throw FatalError(std::string("arc model: form is neither \"") + kArcModelForm + "\" nor \"" +
+                     kMultiStageModelForm + "\"");
   ArcModel model;
+  model.multi_stage_ = j.at("form") == kMultiStageModelForm;
   model.vdd_ = finite_number(j, "vdd", "model");
   if (model.vdd_ <= 0) throw FatalError("arc model: supply is not positive");
 
@@ -77,10 +87,11 @@ ArcModel ArcModel::from_json(const nlohmann::json& j) {
 
   const auto& delay = member(j, "delay", "model");
   const auto& transition = member(j, "transition", "model");
-  model.delay_rise_ = read_surface(member(delay, "rise", "delay"), "delay rise");
-  model.delay_fall_ = read_surface(member(delay, "fall", "delay"), "delay fall");
-  model.transition_rise_ = read_surface(member(transition, "rise", "transition"), "transition rise");
-  model.transition_fall_ = read_surface(member(transition, "fall", "transition"), "transition fall");
+  bool stage = model.multi_stage_;
+  model.delay_rise_ = read_surface(member(delay, "rise", "delay"), stage, "delay rise");
+  model.delay_fall_ = read_surface(member(delay, "fall", "delay"), stage, "delay fall");
+  model.transition_rise_ = read_surface(member(transition, "rise", "transition"), stage, "transition rise");
+  model.transition_fall_ = read_surface(member(transition, "fall", "transition"), stage, "transition fall");
   return model;
 }
 
@@ -90,7 +101,7 @@ nlohmann::json ArcModel::to_json() const {
                           {"drive", driver.values.drive},
                           {"vth", driver.values.vth}};
   };
-  return {{"form", kArcModelForm},
+  return {{"form", multi_stage_ ? kMultiStageModelForm : kArcModelForm},
           {"vdd", vdd_},
           {"range",
            {{"slew", {range_.slew_least, range_.slew_greatest}},

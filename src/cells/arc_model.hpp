@@ -10,8 +10,9 @@ namespace rove {
 
 enum class Edge { rise, fall };  // of the output
 
-// Name of the model form in every arc file; a file of another form is refused
+// Names of the model forms in the arc files; a file of another form is refused
 inline constexpr const char* kArcModelForm = "base times exp(P3 + u4)";
+inline constexpr const char* kMultiStageModelForm = "base times exp(P3 + u4) plus input stage";
 
 std::string to_string(Edge edge);
 
@@ -27,6 +28,7 @@ class ArcModel {
   double transition(Edge edge, double slew, double load) const;
 
   const LogRange& range() const { return range_; }  // the characterised slew and load
+  bool multi_stage() const { return multi_stage_; }
 
  private:
   struct Driver {
@@ -38,6 +40,7 @@ class ArcModel {
   const Driver& driver(Edge edge) const;
 
   double vdd_ = 0;
+  bool multi_stage_ = false;
   LogRange range_;
   Driver rise_driver_, fall_driver_;
   SurfaceCoefficients delay_rise_, delay_fall_, transition_rise_, transition_fall_;

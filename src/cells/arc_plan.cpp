@@ -25,17 +25,31 @@ double log_uniform(std::uint32_t raw, double least, double greatest) {
   return least * std::pow(greatest / least, fraction);
 }
 
-std::vector<SlewLoad> training_points() {
+LogRange cell_range(double load_greatest) {
+  if (!(load_greatest > kLoadLeast) || !std::isfinite(load_greatest))
+    throw FatalError("a cell's greatest load of " + precise_number(load_greatest) + " F does not lie above " +
+                     precise_number(kLoadLeast) + " F");
+  return {kSlewLeast, kSlewGreatest, kLoadLeast, load_greatest};
+}
+
+std::vector<SlewLoad> training_points(const LogRange& range) {
   std::vector<SlewLoad> points;
-  for (double slew : log_spaced(kSlewLeast, kSlewGreatest, kGridSize))
-    for (double load : log_spaced(kLoadLeast, kLoadGreatest, kGridSize))
+  for (double slew : log_spaced(range.slew_least, range.slew_greatest, kGridSize))
+    for (double load : log_spaced(range.load_least, range.load_greatest, kGridSize))
       points.emplace_back(slew, load);
   return points;
 }
 
-std::vector<SlewLoad> holdout_points() {
-  std::vector<double> slews = log_spaced(kSlewLeast, kSlewGreatest, kGridSize);
-  std::vector<double> loads = log_spaced(kLoadLeast, kLoadGreatest, kGridSize);
+std::vector<SlewLoad> dense_line(const LogRange& range) {
+  std::vector<SlewLoad> points;
+  for (double slew : log_spaced(range.slew_least, range.slew_greatest, kDenseLinePoints))
+    points.emplace_back(slew, range.load_least);
+  return points;
+}
+
+std::vector<SlewLoad> holdout_points(const LogRange& range) {
+  std::vector<double> slews = log_spaced(range.slew_least, range.slew_greatest, kGridSize);
+  std::vector<double> loads = log_spaced(range.load_least, range.load_greatest, kGridSize);
   std::vector<SlewLoad> points;
   for (int i = 0; i + 1 < kGridSize; ++i)
     for (int j = 0; j + 1 < kGridSize; ++j)
@@ -43,10 +57,16 @@ std::vector<SlewLoad> holdout_points() {
 
   std::mt19937 generator(kHoldoutSeed);
   for (int i = 0; i < kRandomHoldoutPoints; ++i) {
-    double slew = log_uniform(static_cast<std::uint32_t>(generator()), kSlewLeast, kSlewGreatest);
-    double load = log_uniform(static_cast<std::uint32_t>(generator()), kLoadLeast, kLoadGreatest);
+    double slew = log_uniform(static_cast<std::uint32_t>(generator()), range.slew_least, range.slew_greatest);
+    double load = log_uniform(static_cast<std::uint32_t>(generator()), range.load_least, range.load_greatest);
     points.emplace_back(slew, load);
   }
+  return points;
+}
+
+ArcPoints arc_points(const LogRange& range, bool multi_stage) {
+  ArcPoints points{training_points(range), holdout_points(range), {}};
+  if (multi_stage) points.dense = dense_line(range);
   return points;
 }
 

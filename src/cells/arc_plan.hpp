@@ -1,4 +1,6 @@
 #pragma once
+#include "cells/delay_form.hpp"
+
 #include <cstdint>
 #include <string>
 #include <utility>
@@ -6,14 +8,19 @@
 
 namespace rove {
 
-// The characterised range, the kit's index range
+// The characterised range is the kit's index range: slews over the kit's delay index, loads
+// from 1 fF to the cell's own max_capacitance in the kit (300 fF for most cells)
 inline constexpr double kSlewLeast = 18.6e-12;      // s, 20 to 80 %
 inline constexpr double kSlewGreatest = 2.5074e-9;  // s
 inline constexpr double kLoadLeast = 1e-15;         // F
-inline constexpr double kLoadGreatest = 300e-15;    // F
+inline constexpr double kLoadGreatest = 300e-15;    // F, the usual max_capacitance
 inline constexpr int kGridSize = 8;
 inline constexpr int kRandomHoldoutPoints = 10;
 inline constexpr std::uint32_t kHoldoutSeed = 20240613;
+inline constexpr int kDenseLinePoints = 24;
+
+// The slew range with loads from kLoadLeast to the cell's greatest load
+LogRange cell_range(double load_greatest);
 
 // (slew, load) pairs in seconds and farads
 using SlewLoad = std::pair<double, double>;
@@ -26,12 +33,23 @@ std::vector<double> log_spaced(double least, double greatest, int count);
 // standard library's distributions
 double log_uniform(std::uint32_t raw, double least, double greatest);
 
-// 8 x 8, slew-major
-std::vector<SlewLoad> training_points();
+// 8 x 8 over the range, slew-major
+std::vector<SlewLoad> training_points(const LogRange& range);
 
 // 7 x 7 geometric midpoints of the training grid, then 10 points drawn from std::mt19937
 // seeded with kHoldoutSeed, slew then load from consecutive outputs
-std::vector<SlewLoad> holdout_points();
+std::vector<SlewLoad> holdout_points(const LogRange& range);
+
+// 24 log-spaced slews over the whole slew range at the least load. A multi-stage arc's
+// output slew bends where its input stage slows, between the training slews, and the
+// midpoints alone can miss it.
+std::vector<SlewLoad> dense_line(const LogRange& range);
+
+// Every point of one arc: training, held out, and the dense line of a multi-stage arc
+struct ArcPoints {
+  std::vector<SlewLoad> training, holdout, dense;
+};
+ArcPoints arc_points(const LogRange& range, bool multi_stage);
 
 // Source and window of one transient point. The related pin rises after a short lead, holds
 // long enough for the output to settle, then falls, and the run goes on as long again.

@@ -549,12 +549,17 @@ CellLibrary parse_cell_descriptions(const std::string& text, const std::string& 
   for (const auto& node : *cells) {
     const toml::table& table = as_table(node, source_name);
     std::string where = at_line(source_name, node);
-    refuse_unknown_keys(table, {"name", "pins", "ff", "arc"}, where);
+    refuse_unknown_keys(table, {"name", "pins", "ff", "arc", "multi_stage"}, where);
 
     CellDescription cell;
     cell.name = required_text(table, "name", where);
     where = source_name + " cell " + cell.name;
     if (!names.insert(cell.name).second) throw FatalError(where + ": described twice");
+    if (table.contains("multi_stage")) {
+      const auto* flag = table["multi_stage"].as_boolean();
+      if (!flag) throw FatalError(where + ": 'multi_stage' must be true or false");
+      cell.multi_stage = flag->get();
+    }
 
     for (const auto& item : required_array(table, "pins", where)) {
       PinDescription pin = parse_pin(item, where);

@@ -55,6 +55,7 @@ struct CellDescription {
   std::vector<PinDescription> pins;
   std::optional<FlipFlopDescription> ff;
   std::vector<ArcDescription> arcs;
+  bool multi_stage = false;  // an internal stage drives the output stage
 
   // Filled from the kit by confirm_against_kit
   std::vector<std::string> spice_ports;  // .subckt order, supply pins included

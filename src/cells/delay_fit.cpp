@@ -15,11 +15,16 @@ namespace {
 // Scale of the LM variables, so that every one is of order one
 constexpr double kTimeScale = 1e-12;
 constexpr double kLoadScale = 1e-15;
+constexpr double kSlopeScale = 1e3;  // input-stage slopes in ps per ns
 
 // Residual given to a point where the form is undefined
 constexpr double kUndefinedResidual = 1e3;
 
 constexpr int kVariables = kBaseCoefficients + kCorrectionCoefficients;
+
+// Input-stage knees to start from. With knees of 10 to 300 ps alone, a mux2 A0 fall delay at
+// ss landed at 1.14 of the bound at 2 ns and 1 fF, where a 1 ns start held 0.29.
+constexpr double kStageKnees[] = {30e-12, 300e-12, 1e-9};
 
 constexpr int kLawsonRounds = 8;
 
@@ -42,21 +47,67 @@ std::vector<double> base_from(const Eigen::VectorXd& x) {
   return base;
 }
 
-// The joint variables: the base, then the correction, its last (ln s)^4 term left out
-// when it is held at zero
-Eigen::VectorXd variables_from(const SurfaceCoefficients& surface, int corrections) {
-  Eigen::VectorXd x(kBaseCoefficients + corrections);
+// The knee is held between 1 fs and 10 us, where LM walking it off to zero or infinity
+// would leave the term undefined or unwritable
+constexpr double kLeastLogKnee = -6.907755278982137;  // ln(1e-3 ps)
+constexpr double kGreatestLogKnee = 16.11809565095832;  // ln(1e7 ps)
+
+bool all_finite(const SurfaceCoefficients& surface) {
+  for (const auto* list : {&surface.base, &surface.correction, &surface.stage})
+    for (double value : *list)
+      if (!std::isfinite(value)) return false;
+  return true;
+}
+
+// t0 and k1 s trade almost freely against the base's own constant and linear terms, and
+// without a prior LM walked t0 to -11 ns against an equal and opposite base, which met the
+// training points and missed the dense line by up to twice the bound between them. Three
+// more residuals, kStagePrior times t0 over 1 ns, k1 and k2, hold the stage near zero
+// unless the data ask for it.
+constexpr double kStagePrior = 15;
+constexpr int kStagePriorResiduals = 3;
+
+void add_stage_prior(const SurfaceCoefficients& surface, Eigen::VectorXd& r, int at) {
+  r[at] = kStagePrior * surface.stage[0] / 1e-9;
+  r[at + 1] = kStagePrior * surface.stage[1];
+  r[at + 2] = kStagePrior * surface.stage[2];
+}
+
+// Which coefficients an LM run moves: the base always, then the first `corrections` of the
+// correction (the (ln s)^4 term is left out when it is held at zero), then the input stage
+// of a multi-stage surface. The knee is moved as ln(knee / 1 ps), which keeps it positive.
+struct Layout {
+  int corrections = 0;
+  bool stage = false;
+  int size() const { return kBaseCoefficients + corrections + (stage ? kStageCoefficients : 0); }
+};
+
+Eigen::VectorXd variables_from(const SurfaceCoefficients& surface, const Layout& layout) {
+  Eigen::VectorXd x(layout.size());
   for (int i = 0; i < kBaseCoefficients; ++i) x[i] = surface.base[i];
   x[0] /= kTimeScale;
   x[2] /= kLoadScale;
-  for (int i = 0; i < corrections; ++i) x[kBaseCoefficients + i] = surface.correction[i];
+  for (int i = 0; i < layout.corrections; ++i) x[kBaseCoefficients + i] = surface.correction[i];
+  if (layout.stage) {
+    int at = kBaseCoefficients + layout.corrections;
+    x[at] = surface.stage[0] / kTimeScale;
+    x[at + 1] = surface.stage[1] * kSlopeScale;
+    x[at + 2] = surface.stage[2] * kSlopeScale;
+    x[at + 3] = std::log(surface.stage[3] / kTimeScale);
+  }
   return x;
 }
 
-SurfaceCoefficients coefficients_from(const Eigen::VectorXd& x) {
-  SurfaceCoefficients surface;
+// Coefficients that the layout leaves out keep their values in held
+SurfaceCoefficients coefficients_from(const Eigen::VectorXd& x, const Layout& layout, const SurfaceCoefficients& held) {
+  SurfaceCoefficients surface = held;
   surface.base = base_from(x);
-  for (int i = kBaseCoefficients; i < x.size(); ++i) surface.correction[i - kBaseCoefficients] = x[i];
+  for (int i = 0; i < layout.corrections; ++i) surface.correction[i] = x[kBaseCoefficients + i];
+  if (layout.stage) {
+    int at = kBaseCoefficients + layout.corrections;
+    double log_knee = std::clamp(x[at + 3], kLeastLogKnee, kGreatestLogKnee);
+    surface.stage = {x[at] * kTimeScale, x[at + 1] / kSlopeScale, x[at + 2] / kSlopeScale, std::exp(log_knee) * kTimeScale};
+  }
   return surface;
 }
 
@@ -111,30 +162,37 @@ std::vector<SurfaceCoefficients> base_starts(const std::vector<ArcSample>& sampl
   return starts;
 }
 
+// The base, and the input stage where the start has one, with no correction
 SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
                              const SurfaceDevice& device, const LogRange& range) {
+  Layout layout{0, !start.stage.empty()};
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
-    std::vector<double> base = base_from(x);
+    SurfaceCoefficients surface = coefficients_from(x, layout, start);
     for (size_t i = 0; i < samples.size(); ++i) {
-      double value = base_value(base, device, samples[i].slew, samples[i].load);
+      double value = base_value(surface.base, device, samples[i].slew, samples[i].load) +
+                     stage_value(surface.stage, samples[i].slew);
       double residual = (value - samples[i].value) / error_bound(samples[i].value);
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
-    r[static_cast<int>(samples.size())] = denominator_residual(base, device, range);
+    r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
+    if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
   };
-  LmResult result =
-      levenberg_marquardt(residuals, variables_from(start, 0), static_cast<int>(samples.size()) + 1);
-  return coefficients_from(result.x);
+  int count = static_cast<int>(samples.size()) + 1 + (layout.stage ? kStagePriorResiduals : 0);
+  LmResult result = levenberg_marquardt(residuals, variables_from(start, layout), count);
+  SurfaceCoefficients fitted = coefficients_from(result.x, layout, start);
+  std::fill(fitted.correction.begin(), fitted.correction.end(), 0.0);
+  return fitted;
 }
 
-// Weighted least squares on ln(simulated / base); a point where the base has the other
-// sign carries no log and is left to the joint fit
-std::vector<double> fit_correction(const std::vector<ArcSample>& samples,
-                                   const std::vector<double>& base, const SurfaceDevice& device,
-                                   const LogRange& range) {
+// Weighted least squares on ln((simulated - stage) / base); a point where the base has the
+// other sign carries no log and is left to the joint fit
+std::vector<double> fit_correction(const std::vector<ArcSample>& samples, const SurfaceCoefficients& surface,
+                                   const SurfaceDevice& device, const LogRange& range) {
+  const std::vector<double>& base = surface.base;
+  auto output_part = [&](const ArcSample& sample) { return sample.value - stage_value(surface.stage, sample.slew); };
   std::vector<int> usable;
   for (size_t i = 0; i < samples.size(); ++i) {
-    double ratio = samples[i].value / base_value(base, device, samples[i].slew, samples[i].load);
+    double ratio = output_part(samples[i]) / base_value(base, device, samples[i].slew, samples[i].load);
     if (std::isfinite(ratio) && ratio > 0) usable.push_back(static_cast<int>(i));
   }
   if (usable.size() < static_cast<size_t>(kCorrectionCoefficients))
@@ -144,11 +202,11 @@ std::vector<double> fit_correction(const std::vector<ArcSample>& samples,
   Eigen::VectorXd b(usable.size());
   for (size_t row = 0; row < usable.size(); ++row) {
     const auto& sample = samples[usable[row]];
-    double weight = std::abs(sample.value) / error_bound(sample.value);
+    double weight = std::abs(output_part(sample)) / error_bound(sample.value);
     auto terms = correction_terms(range, sample.slew, sample.load);
     for (int k = 0; k < kCorrectionCoefficients; ++k) a(static_cast<int>(row), k) = weight * terms[k];
     b[static_cast<int>(row)] =
-        weight * std::log(sample.value / base_value(base, device, sample.slew, sample.load));
+        weight * std::log(output_part(sample) / base_value(base, device, sample.slew, sample.load));
   }
   Eigen::VectorXd solution = a.colPivHouseholderQr().solve(b);
   return std::vector<double>(solution.data(), solution.data() + kCorrectionCoefficients);
@@ -157,8 +215,11 @@ std::vector<double> fit_correction(const std::vector<ArcSample>& samples,
 SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
                               const SurfaceDevice& device, const LogRange& range, bool quartic,
                               const std::vector<double>& weights = {}) {
+  SurfaceCoefficients held = start;
+  if (!quartic) held.correction.back() = 0;
+  Layout layout{quartic ? kCorrectionCoefficients : kCorrectionCoefficients - 1, !start.stage.empty()};
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
-    SurfaceCoefficients surface = coefficients_from(x);
+    SurfaceCoefficients surface = coefficients_from(x, layout, held);
     for (size_t i = 0; i < samples.size(); ++i) {
       double value = surface_value(surface, device, range, samples[i].slew, samples[i].load);
       double weight = weights.empty() ? 1.0 : weights[i];
@@ -166,13 +227,11 @@ SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const Surfa
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
     r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
+    if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
   };
-  SurfaceCoefficients held = start;
-  if (!quartic) held.correction.back() = 0;
-  int corrections = quartic ? kCorrectionCoefficients : kCorrectionCoefficients - 1;
-  LmResult result = levenberg_marquardt(residuals, variables_from(held, corrections),
-                                        static_cast<int>(samples.size()) + 1);
-  return coefficients_from(result.x);
+  int count = static_cast<int>(samples.size()) + 1 + (layout.stage ? kStagePriorResiduals : 0);
+  LmResult result = levenberg_marquardt(residuals, variables_from(held, layout), count);
+  return coefficients_from(result.x, layout, held);
 }
 
 }  // namespace
@@ -199,11 +258,20 @@ SurfaceDevice driving_device(const DerivedParams& derived, double vdd) {
   return {vdd, derived.idsat, derived.vth_vdd};
 }
 
+bool StartPicker::offer(const SurfaceCoefficients& candidate, double worst_ratio, int start) {
+  if (!(worst_ratio < worst_ratio_)) return false;
+  best_ = candidate;
+  worst_ratio_ = worst_ratio;
+  start_ = start;
+  return true;
+}
+
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
-                       const LogRange& range) {
-  if (samples.size() < static_cast<size_t>(kVariables))
+                       const LogRange& range, ArcForm form) {
+  int variables = kVariables + (form == ArcForm::multi_stage ? kStageCoefficients : 0);
+  if (samples.size() < static_cast<size_t>(variables))
     throw PointError("arc fit: " + std::to_string(samples.size()) + " samples for " +
-                     std::to_string(kVariables) + " coefficients");
+                     std::to_string(variables) + " coefficients");
   for (const auto& sample : samples)
     if (!(sample.slew > 0) || !(sample.load > 0) || !std::isfinite(sample.slew) ||
         !std::isfinite(sample.load) || !std::isfinite(sample.value))
@@ -213,36 +281,45 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
 
   SurfaceFit fit;
   fit.base_worst_ratio = std::numeric_limits<double>::infinity();
-  fit.worst_ratio = std::numeric_limits<double>::infinity();
+  StartPicker picker;
   auto keep = [&](const SurfaceCoefficients& candidate, int start) {
-    if (!(least_denominator(candidate.base, device, range) >= kLeastDenominator)) return;
-    double worst = worst_ratio_of(candidate, samples, device, range);
-    if (worst < fit.worst_ratio) {
-      fit.worst_ratio = worst;
-      fit.coefficients = candidate;
-      fit.start = start;
-    }
+    if (!all_finite(candidate) || !(least_denominator(candidate.base, device, range) >= kLeastDenominator)) return;
+    picker.offer(candidate, worst_ratio_of(candidate, samples, device, range), start);
   };
+  SurfaceCoefficients unfitted;
+  if (form == ArcForm::multi_stage) unfitted.stage = {0, 0, 0, kStageKnees[0]};
+  auto best = [&]() -> const SurfaceCoefficients& { return picker.empty() ? unfitted : picker.best(); };
 
-  std::vector<SurfaceCoefficients> starts = base_starts(samples, device);
+  // each base shape, and for a multi-stage surface each knee of the input stage
+  std::vector<SurfaceCoefficients> starts;
+  for (const auto& shape : base_starts(samples, device)) {
+    if (form == ArcForm::single_stage) {
+      starts.push_back(shape);
+      continue;
+    }
+    for (double knee : kStageKnees) {
+      starts.push_back(shape);
+      starts.back().stage = {0, 0, 0, knee};
+    }
+  }
   for (size_t k = 0; k < starts.size(); ++k) {
     SurfaceCoefficients base = fit_base(samples, starts[k], device, range);
     fit.base_worst_ratio = std::min(fit.base_worst_ratio, worst_ratio_of(base, samples, device, range));
     SurfaceCoefficients sequential = base;
-    sequential.correction = fit_correction(samples, base.base, device, range);
+    sequential.correction = fit_correction(samples, base, device, range);
     keep(sequential, static_cast<int>(k));
     keep(fit_joint(samples, sequential, device, range, true), static_cast<int>(k));
   }
 
   // nested start: the best so far without the (ln s)^4 term, then with it
-  SurfaceCoefficients without = fit_joint(samples, fit.coefficients, device, range, false);
+  SurfaceCoefficients without = fit_joint(samples, best(), device, range, false);
   keep(without, static_cast<int>(starts.size()));
   keep(fit_joint(samples, without, device, range, true), static_cast<int>(starts.size()));
 
   // Lawson rounds: each point's weight grows with its error, which pulls the least-squares
   // fit toward the smallest worst case
   std::vector<double> weights(samples.size(), 1.0), scales(samples.size());
-  SurfaceCoefficients current = fit.coefficients;
+  SurfaceCoefficients current = best();
   for (int round = 0; round < kLawsonRounds; ++round) {
     double sum = 0;
     for (size_t i = 0; i < samples.size(); ++i) {
@@ -257,6 +334,10 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
     current = fit_joint(samples, current, device, range, true, scales);
     keep(current, static_cast<int>(starts.size()) + 1);
   }
+
+  fit.coefficients = best();
+  fit.worst_ratio = picker.empty() ? std::numeric_limits<double>::infinity() : picker.worst_ratio();
+  fit.start = picker.start();
   return fit;
 }
 
@@ -266,9 +347,12 @@ nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice&
                           const SurfaceCoefficients& transition_rise,
                           const SurfaceCoefficients& transition_fall) {
   auto surface = [](const SurfaceCoefficients& s) {
-    return nlohmann::json{{"base", s.base}, {"correction", s.correction}};
+    nlohmann::json j{{"base", s.base}, {"correction", s.correction}};
+    if (!s.stage.empty()) j["stage"] = s.stage;
+    return j;
   };
-  return {{"form", kArcModelForm},
+  bool multi_stage = !delay_rise.stage.empty();
+  return {{"form", multi_stage ? kMultiStageModelForm : kArcModelForm},
           {"vdd", fall_driver.vdd},
           {"range",
            {{"slew", {range.slew_least, range.slew_greatest}},
@@ -281,11 +365,11 @@ nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice&
 }
 
 ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
-               const SurfaceDevice& fall_driver, const LogRange& range) {
-  SurfaceFit delay_rise = fit_surface(training.delay_rise, rise_driver, range);
-  SurfaceFit delay_fall = fit_surface(training.delay_fall, fall_driver, range);
-  SurfaceFit transition_rise = fit_surface(training.transition_rise, rise_driver, range);
-  SurfaceFit transition_fall = fit_surface(training.transition_fall, fall_driver, range);
+               const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form) {
+  SurfaceFit delay_rise = fit_surface(training.delay_rise, rise_driver, range, form);
+  SurfaceFit delay_fall = fit_surface(training.delay_fall, fall_driver, range, form);
+  SurfaceFit transition_rise = fit_surface(training.transition_rise, rise_driver, range, form);
+  SurfaceFit transition_fall = fit_surface(training.transition_fall, fall_driver, range, form);
 
   ArcFit fit;
   fit.model = ArcModel::from_json(model_json(rise_driver, fall_driver, range, delay_rise.coefficients,

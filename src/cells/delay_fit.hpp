@@ -5,6 +5,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -41,6 +42,24 @@ struct SurfaceFit {
   int start = 0;                // the start that won: base starts, then nested, then Lawson
 };
 
+enum class ArcForm { single_stage, multi_stage };
+
+// Keeps the candidate with the smallest worst training ratio; the first offered wins a tie,
+// and a ratio that is not a number is never kept
+class StartPicker {
+ public:
+  bool offer(const SurfaceCoefficients& candidate, double worst_ratio, int start);  // true when kept
+  bool empty() const { return start_ < 0; }
+  const SurfaceCoefficients& best() const { return best_; }
+  double worst_ratio() const { return worst_ratio_; }
+  int start() const { return start_; }
+
+ private:
+  SurfaceCoefficients best_;
+  double worst_ratio_ = std::numeric_limits<double>::infinity();
+  int start_ = -1;
+};
+
 // A fit whose base denominator comes nearer zero than this anywhere in the range is not
 // kept. Without it the fit put a pole and a zero on the training corner of sf a21oi A1
 // (2507.4 ps, 1 fF), which met the corner and missed 1.006 fF by 5.4 ps.
@@ -48,14 +67,16 @@ inline constexpr double kLeastDenominator = 0.1;
 
 // From each of a few fixed base starts: the base by LM weighted by 1 / error_bound, then
 // the correction by weighted linear least squares on ln(simulated / base), then both
-// together by LM. One more start refits the best of those with the (ln s)^4 term held at
-// zero and then free, and eight Lawson rounds reweight the joint fit toward the smallest
-// worst case. Of the candidates whose denominator stays at kLeastDenominator or above over the
-// range, the one with the smallest worst training ratio wins.
+// together by LM. A multi-stage surface takes each base start once for each input-stage
+// knee (30 ps, 300 ps, 1 ns), fits its stage term with the base and takes it out of the
+// simulated value before the log. One more start refits the best of those with the (ln s)^4
+// term held at zero and then free, and eight Lawson rounds reweight the joint fit toward the
+// smallest worst case. Of the candidates whose denominator stays at kLeastDenominator or
+// above over the range, the one with the smallest worst training ratio wins.
 // Throws PointError on fewer samples than coefficients or a sample that is not finite and
 // positive in slew and load.
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
-                       const LogRange& range);
+                       const LogRange& range, ArcForm form = ArcForm::single_stage);
 
 struct ArcTraining {
   std::vector<ArcSample> delay_rise, delay_fall, transition_rise, transition_fall;
@@ -69,7 +90,7 @@ struct ArcFit {
 
 // nMOS drives the falling output and pMOS the rising one
 ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
-               const SurfaceDevice& fall_driver, const LogRange& range);
+               const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form = ArcForm::single_stage);
 
 nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
                           const LogRange& range, const SurfaceCoefficients& delay_rise,

@@ -61,10 +61,17 @@ double correction_value(const std::vector<double>& correction, const LogRange& r
   return sum;
 }
 
+double stage_value(const std::vector<double>& stage, double slew) {
+  if (stage.empty()) return 0;
+  if (stage.size() != static_cast<size_t>(kStageCoefficients) || !(stage[3] > 0)) return kNotDefined;
+  return stage[0] + stage[1] * slew + stage[2] * slew * slew / (slew + stage[3]);
+}
+
 double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
                      const LogRange& range, double slew, double load) {
   return base_value(surface.base, device, slew, load) *
-         std::exp(correction_value(surface.correction, range, slew, load));
+             std::exp(correction_value(surface.correction, range, slew, load)) +
+         stage_value(surface.stage, slew);
 }
 
 }  // namespace rove

@@ -13,9 +13,14 @@ namespace rove {
 // I is the driving device's current per square at Vgs = Vds = Vdd and Vth its threshold at
 // Vds = Vdd, both from the fitted device model. P takes ln s and ln C
 // mapped onto [-1, 1] over the characterised range, which keeps its normal equations sane.
+//
+// A multi-stage cell's input stage adds a time that depends on the input slew alone, outside
+// the correction, so that its knee stays at one slew for every load:
+//   value = base exp(P) + t0 + k1 s + k2 s^2 / (s + knee)
 
 inline constexpr int kBaseCoefficients = 9;        // a0 a1 a2 b1 b2 b3 b4 b5 b6
 inline constexpr int kCorrectionCoefficients = 11;  // 1 u v u2 uv v2 u3 u2v uv2 v3 u4
+inline constexpr int kStageCoefficients = 4;        // t0 k1 k2 knee
 
 struct SurfaceDevice {
   double vdd = 0;    // V
@@ -31,6 +36,7 @@ struct LogRange {
 struct SurfaceCoefficients {
   std::vector<double> base = std::vector<double>(kBaseCoefficients, 0.0);
   std::vector<double> correction = std::vector<double>(kCorrectionCoefficients, 0.0);
+  std::vector<double> stage;  // empty for a single-stage arc, else t0 k1 k2 knee
 };
 
 // NaN where the form is undefined (tau or the denominator at or below zero)
@@ -46,6 +52,9 @@ std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& ran
                                                              double load);
 double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,
                         double load);
+
+// The input-stage term, zero for an empty list; NaN where the knee is not positive
+double stage_value(const std::vector<double>& stage, double slew);
 
 double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
                      const LogRange& range, double slew, double load);

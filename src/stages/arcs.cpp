@@ -9,12 +9,14 @@
 #include "core/io.hpp"
 #include "core/parallel.hpp"
 #include "device/sweeps.hpp"
+#include "views/liberty.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <mutex>
 #include <sstream>
 
 namespace rove {
@@ -32,7 +34,9 @@ json cell_json(const CellDescription& cell) {
     for (const auto& state : arc.side_states) states.push_back(describe_state(state));
     arcs.push_back({{"name", arc.name()}, {"sense", to_string(arc.sense)}, {"side_states", states}});
   }
-  return {{"name", cell.name}, {"pins", pins}, {"arcs", arcs}, {"ports", cell.spice_ports}};
+  json out = {{"name", cell.name}, {"pins", pins}, {"arcs", arcs}, {"ports", cell.spice_ports}};
+  if (cell.multi_stage) out["multi_stage"] = true;
+  return out;
 }
 
 const json& device_entry_of(const json& model, const char* device, const std::string& corner) {
@@ -65,11 +69,12 @@ CornerDevices corner_devices(const RunContext& run, const Corner& corner) {
 struct StateTask {
   size_t corner = 0;
   ArcState state;
-  size_t first_training = 0, first_holdout = 0;
-  std::vector<json> training, holdout;
+  LogRange range;
+  size_t first_training = 0, first_holdout = 0, first_dense = 0, dense_end = 0;
+  std::vector<json> training, holdout, dense;  // dense stays empty for a single-stage arc
   std::string error;
   ArcFit fit;
-  HoldoutSummary summary;
+  HoldoutSummary summary, dense_summary;
   double cpu_seconds = 0;  // of its simulations
 };
 
@@ -80,12 +85,10 @@ struct CellTask {
 };
 
 void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>& devices, int threads) {
-  const std::vector<SlewLoad> training = training_points();
-  const std::vector<SlewLoad> holdout = holdout_points();
-  const LogRange range{kSlewLeast, kSlewGreatest, kLoadLeast, kLoadGreatest};
   for_each_index(tasks.size(), threads, [&](size_t k) {
     StateTask& task = tasks[k];
     if (!task.error.empty()) return;
+    const std::vector<SlewLoad> training = training_points(task.range);
     try {
       ArcTraining samples;
       for (size_t i = 0; i < training.size(); ++i) {
@@ -97,8 +100,13 @@ void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>&
         samples.transition_fall.push_back({slew, load, v.at("transition_fall").get<double>()});
       }
       const CornerDevices& d = devices[task.corner];
-      task.fit = fit_arc(samples, d.rise, d.fall, range);
-      task.summary = judge_holdout(task.fit.model, holdout, task.holdout);
+      ArcForm form = task.state.cell->multi_stage ? ArcForm::multi_stage : ArcForm::single_stage;
+      task.fit = fit_arc(samples, d.rise, d.fall, task.range, form);
+      task.summary = judge_holdout(task.fit.model, holdout_points(task.range), task.holdout);
+      if (form == ArcForm::multi_stage) {
+        task.dense_summary = judge_holdout(task.fit.model, dense_line(task.range), task.dense);
+        task.summary.passed = task.summary.passed && task.dense_summary.passed;
+      }
     } catch (const std::exception& e) {
       task.error = e.what();
     }
@@ -144,25 +152,45 @@ std::string cross_text(const HoldoutSummary& summary, Quantity quantity) {
 
 }  // namespace
 
-std::string arc_stamp(const std::string& device_file_stamp, const CellDescription& cell, const std::string& netlist_hash) {
+std::string arc_stamp(const std::string& device_file_stamp, const CellDescription& cell, const std::string& netlist_hash,
+                      const LogRange& range) {
   json inputs = {{"stage", "arcs"},
                  {"devices", device_file_stamp},
                  {"measurement", {{"arc", kArcMeasurementVersion}, {"pin_cap", kPinCapMeasurementVersion}}},
                  {"fit", kArcFitVersion},
                  {"grid",
-                  {{"slew", {kSlewLeast, kSlewGreatest}},
-                   {"load", {kLoadLeast, kLoadGreatest}},
+                  {{"slew", {range.slew_least, range.slew_greatest}},
+                   {"load", {range.load_least, range.load_greatest}},
                    {"size", kGridSize},
                    {"random", kRandomHoldoutPoints},
                    {"seed", kHoldoutSeed}}},
                  {"cell", cell_json(cell)},
                  {"netlist", netlist_hash}};
+  if (cell.multi_stage) {
+    inputs["multi_stage_fit"] = kMultiStageFitVersion;
+    inputs["grid"]["dense_line"] = kDenseLinePoints;
+  }
   return sha256_hex(inputs.dump());
+}
+
+LogRange cell_load_range(const RunContext& run, const CellDescription& cell) {
+  static std::mutex guard;
+  static std::map<std::string, std::map<std::string, double>> read;
+  fs::path shipped = run.kit.liberty(run.profile.header_lib);
+  std::lock_guard<std::mutex> lock(guard);
+  auto found = read.find(shipped.string());
+  if (found == read.end() || !found->second.count(cell.name)) {
+    std::vector<std::string> names = run.profile.cells;
+    if (std::find(names.begin(), names.end(), cell.name) == names.end()) names.push_back(cell.name);
+    found = read.insert_or_assign(shipped.string(), read_max_capacitances(shipped, names)).first;
+  }
+  return cell_range(found->second.at(cell.name));
 }
 
 json load_cell_model(const RunContext& run, const Corner& corner, const CellDescription& cell) {
   json device_model = load_device_model(run, corner);
-  std::string stamp = arc_stamp(device_model.at("stamp").get<std::string>(), cell, sha256_hex(read_text(run.kit.cell_spice)));
+  std::string stamp = arc_stamp(device_model.at("stamp").get<std::string>(), cell, sha256_hex(read_text(run.kit.cell_spice)),
+                                cell_load_range(run, cell));
   fs::path fresh_path = run.build / "arcs" / corner.name / (cell.name + ".json");
   fs::path committed_path = run.root / "models" / corner.name / (cell.name + ".json");
   if (fs::exists(fresh_path)) {
@@ -186,8 +214,6 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
   decks.cell_spice = run.kit.cell_spice.string();
   decks.options = run.profile.simulator_options;
   const auto& corners = run.profile.corners;
-  const std::vector<SlewLoad> training = training_points();
-  const std::vector<SlewLoad> holdout = holdout_points();
 
   // plan; a corner's old files go first, so that a failed arc leaves none behind
   std::vector<CornerDevices> devices;
@@ -222,12 +248,18 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
       StateTask task;
       task.corner = c;
       task.state = state;
+      task.range = cell_load_range(run, *state.cell);
+      ArcPoints points = arc_points(task.range, state.cell->multi_stage);
       task.first_training = jobs.size();
-      auto planned = plan_arc_jobs(corner, state, library, training, "training", corner_decks);
+      auto planned = plan_arc_jobs(corner, state, library, points.training, "training", corner_decks);
       jobs.insert(jobs.end(), planned.begin(), planned.end());
       task.first_holdout = jobs.size();
-      planned = plan_arc_jobs(corner, state, library, holdout, "holdout", corner_decks);
+      planned = plan_arc_jobs(corner, state, library, points.holdout, "holdout", corner_decks);
       jobs.insert(jobs.end(), planned.begin(), planned.end());
+      task.first_dense = jobs.size();
+      planned = plan_arc_jobs(corner, state, library, points.dense, "dense", corner_decks);
+      jobs.insert(jobs.end(), planned.begin(), planned.end());
+      task.dense_end = jobs.size();
       states.push_back(task);
     }
   }
@@ -257,8 +289,9 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         values.push_back(outcome.values);
       }
     };
-    collect(task.first_training, training.size(), task.training);
-    collect(task.first_holdout, holdout.size(), task.holdout);
+    collect(task.first_training, task.first_holdout - task.first_training, task.training);
+    collect(task.first_holdout, task.first_dense - task.first_holdout, task.holdout);
+    collect(task.first_dense, task.dense_end - task.first_dense, task.dense);
     if (!errors.empty()) {
       task.error = std::to_string(errors.size()) + " failed points, first " + errors.front();
       for (const auto& error : errors) std::cerr << "arcs: " << error << "\n";
@@ -280,7 +313,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
     if (found == typical.end()) continue;
     const CornerDevices& d = devices[task.corner];
     ArcModel moved = with_devices(found->second->fit.model, d.rise, d.fall);
-    HoldoutSummary cross = judge_holdout(moved, holdout, task.holdout);
+    HoldoutSummary cross = judge_holdout(moved, holdout_points(task.range), task.holdout);
     cross_lines.push_back(corner.name + " " + task.state.cell->name + " " + task.state.name() + ": " +
                           cross_text(cross, Quantity::delay) + "; " + cross_text(cross, Quantity::transition));
   }
@@ -309,16 +342,21 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         const HoldoutSummary& s = task.summary;
         for (const auto& point : s.points)
           (point.quantity == Quantity::delay ? delay_shares : transition_shares).push_back(point.ratio);
+        std::string figures = "held-out delay " + point_text(s.worst_delay) + "; transition " + point_text(s.worst_transition);
+        if (cell.multi_stage)
+          figures += "; dense line delay " + point_text(task.dense_summary.worst_delay) + "; transition " +
+                     point_text(task.dense_summary.worst_transition);
         log_line("arcs " + corner.name + " " + cell.name + " " + task.state.name() + ": training " +
-                 fixed(task.fit.training_worst_ratio, 2) + ", held-out delay " + point_text(s.worst_delay) +
-                 "; transition " + point_text(s.worst_transition));
+                 fixed(task.fit.training_worst_ratio, 2) + ", " + figures);
         if (!s.passed) {
-          result.missing.push_back({key, "model misses: held-out delay " + point_text(s.worst_delay) +
-                                             "; transition " + point_text(s.worst_transition)});
+          result.missing.push_back({key, "model misses: " + figures});
           continue;
         }
-        arcs.push_back(arc_entry(task.state.name(), task.state.key(), task.state.arc->related, task.state.arc->output,
-                                 to_string(task.state.arc->sense), task.state.side_state, task.fit, s));
+        TimingSense sense = task.state.output_follows_input() ? TimingSense::positive_unate : TimingSense::negative_unate;
+        json entry = arc_entry(task.state.name(), task.state.key(), task.state.arc->related, task.state.arc->output,
+                               to_string(sense), task.state.side_state, task.fit, s);
+        if (cell.multi_stage) entry["dense_line"] = holdout_json(task.dense_summary);
+        arcs.push_back(entry);
         ++written;
       }
 
@@ -360,7 +398,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
       }
 
       bool complete = written == expected;
-      json file = {{"stamp", arc_stamp(devices[c].stamp, cell, netlist_hash)},
+      json file = {{"stamp", arc_stamp(devices[c].stamp, cell, netlist_hash, cell_load_range(run, cell))},
                    {"device_stamp", devices[c].stamp},
                    {"generated_by", run.command},
                    {"corner", corner_json(corner)},

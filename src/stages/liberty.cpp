@@ -10,11 +10,13 @@
 #include "views/liberty_reader.hpp"
 #include "views/table.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <memory>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace rove {
 
@@ -22,9 +24,6 @@ namespace fs = std::filesystem;
 using json = nlohmann::json;
 
 namespace {
-
-constexpr double kInterpolationPct = 1.5;
-constexpr double kInterpolationPs = 0.5;
 
 const json& member(const json& j, const std::string& key, const std::string& where) {
   if (!j.is_object() || !j.contains(key)) throw FatalError(where + " has no " + key);
@@ -36,13 +35,39 @@ std::string present_key(const std::string& cell, const std::string& corner) {
 }
 
 std::string ratio_text(const json& arc, const char* quantity) {
-  const json& held_out = arc.at("held_out");
-  if (!held_out.contains(quantity) || !held_out.at(quantity).contains("ratio")) return std::string(quantity) + " not given";
-  const json& worst = held_out.at(quantity);
-  std::ostringstream out;
-  out << quantity << " " << fixed(worst.at("ratio").get<double>(), 2) << " of the bound";
-  if (worst.contains("error_pct")) out << " (" << fixed(worst.at("error_pct").get<double>(), 2) << "%)";
-  return out.str();
+  std::string text;
+  for (const char* set : {"held_out", "dense_line"}) {
+    if (!arc.contains(set)) continue;
+    const json& figures = arc.at(set);
+    std::string name = std::string(set) == "held_out" ? quantity : std::string("dense line ") + quantity;
+    text += text.empty() ? "" : ", ";
+    if (!figures.contains(quantity) || !figures.at(quantity).contains("ratio") ||
+        !figures.at(quantity).at("ratio").is_number()) {
+      text += name + " not given";
+      continue;
+    }
+    const json& worst = figures.at(quantity);
+    std::ostringstream out;
+    out << name << " " << fixed(worst.at("ratio").get<double>(), 2) << " of the bound";
+    if (worst.contains("error_pct")) out << " (" << fixed(worst.at("error_pct").get<double>(), 2) << "%)";
+    text += out.str();
+  }
+  return text;
+}
+
+// The worst ratio of one quantity over the held-out points and, where the file has it, the
+// dense line of a multi-stage arc
+double worst_ratio(const json& arc, const char* quantity, const std::string& where) {
+  double worst = 0;
+  for (const char* set : {"held_out", "dense_line"}) {
+    if (std::string(set) == "dense_line" && !arc.contains(set)) continue;
+    const std::string at = where + " " + set + " " + quantity;
+    const json& ratio = member(member(member(arc, set, where), quantity, where + " " + set), "ratio", at);
+    if (!ratio.is_number() || !std::isfinite(ratio.get<double>()))
+      throw FatalError(at + " ratio is not a finite number");
+    worst = std::max(worst, ratio.get<double>());
+  }
+  return worst;
 }
 
 PinCap pin_cap_of(const json& pin, const std::string& where) {
@@ -96,20 +121,30 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
   std::map<std::string, const json*> by_key;
   for (const json& arc : arcs) by_key[string_member(arc, "key", where + " arc")] = &arc;
 
-  // every described arc and side state, with its hold-out passed
+  // every described arc and side state, with its hold-out passed and a margin left
   std::vector<std::string> problems;
+  std::map<std::string, std::pair<double, double>> ratios;
   for (const ArcState& state : arc_states(cell)) {
     auto found = by_key.find(state.key());
     if (found == by_key.end()) {
       problems.push_back("arc " + state.name() + " has no model");
       continue;
     }
-    const json& passed = member(member(*found->second, "held_out", where + " arc " + state.key()), "passed",
-                                where + " arc " + state.key() + " held_out");
-    if (!passed.is_boolean()) throw FatalError(where + " arc " + state.key() + " held_out passed is not true or false");
-    if (!passed.get<bool>())
-      problems.push_back("arc " + state.name() + " misses its hold-out gate: " + ratio_text(*found->second, "worst_delay") +
-                         ", " + ratio_text(*found->second, "worst_transition"));
+    const json& entry = *found->second;
+    const std::string at = where + " arc " + state.key();
+    const json& passed = member(member(entry, "held_out", at), "passed", at + " held_out");
+    if (!passed.is_boolean()) throw FatalError(at + " held_out passed is not true or false");
+    if (!passed.get<bool>()) {
+      problems.push_back("arc " + state.name() + " misses its hold-out gate: " + ratio_text(entry, "worst_delay") +
+                         ", " + ratio_text(entry, "worst_transition"));
+      continue;
+    }
+    double delay = worst_ratio(entry, "worst_delay", at);
+    double transition = worst_ratio(entry, "worst_transition", at);
+    if (!(tolerance_scale(delay) > 0) || !(tolerance_scale(transition) > 0))
+      problems.push_back("arc " + state.name() + " leaves no interpolation margin: " + ratio_text(entry, "worst_delay") +
+                         ", " + ratio_text(entry, "worst_transition"));
+    ratios[state.key()] = {delay, transition};
   }
   if (!problems.empty()) {
     std::string reason;
@@ -139,6 +174,8 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
     } catch (const FatalError& e) {
       throw FatalError(at + ": " + e.what());
     }
+    if (model->multi_stage() && !entry.contains("dense_line"))
+      throw FatalError(at + " is a multi-stage arc without its dense line figures");
     const LogRange& range = model->range();
     if (first) {
       timing.slew_min = range.slew_least;
@@ -154,13 +191,16 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
     ArcTiming arc;
     arc.related = state.arc->related;
     arc.output = state.arc->output;
-    arc.sense = to_string(state.arc->sense);
+    arc.sense = to_string(state.output_follows_input() ? TimingSense::positive_unate : TimingSense::negative_unate);
+    if (entry.contains("sense") && entry.at("sense") != arc.sense)
+      throw FatalError(at + " gives sense " + entry.at("sense").dump() + ", and its side state makes it " + arc.sense);
     arc.kind = to_string(state.arc->kind);
     for (const auto& [pin, high] : state.side_state) arc.side_state[pin] = high ? 1 : 0;
     arc.delay_rise = surface_of(model, false, Edge::rise);
     arc.delay_fall = surface_of(model, false, Edge::fall);
     arc.transition_rise = surface_of(model, true, Edge::rise);
     arc.transition_fall = surface_of(model, true, Edge::fall);
+    std::tie(arc.delay_ratio, arc.transition_ratio) = ratios.at(state.key());
     timing.arcs.push_back(std::move(arc));
   }
   if (timing.arcs.empty()) throw FatalError(where + ": the cell has no arc");
@@ -170,11 +210,12 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
 LibraryInterpolation check_library_interpolation(const Library& built, const fs::path& written_path) {
   WrittenLibrary written = read_written_liberty(written_path);
   LibraryInterpolation result;
-  bool first = true;
   static const char* const kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
   for (const Cell& cell : built.cells) {
     const WrittenCell& written_cell = written.cell(cell.name);
+    CellInterpolation own;
+    own.cell = cell.name;
     for (const Pin& pin : cell.pins) {
       if (pin.direction == "input") continue;
       const WrittenPin& written_pin = written_cell.pin(pin.name);
@@ -196,17 +237,24 @@ LibraryInterpolation check_library_interpolation(const Library& built, const fs:
         for (int k = 0; k < 4; ++k) {
           auto table = match->tables.find(kTables[k]);
           if (table == match->tables.end()) throw FatalError(written_path.string() + ": " + label + " has no " + kTables[k]);
-          InterpolationCheck check =
-              check_interpolation(table->second, *surfaces[k], kInterpolationPct, kInterpolationPs);
-          ++result.tables;
-          if (first || check.worst_ratio > result.worst.worst_ratio) {
-            result.worst = check;
-            result.where = label + " " + kTables[k];
-            first = false;
+          const Tolerance& tolerance = k < 2 ? arc.delay_tolerance : arc.transition_tolerance;
+          InterpolationCheck check = check_interpolation(table->second, *surfaces[k], tolerance);
+          if (own.tables == 0 || check.worst_ratio > own.worst.worst_ratio) {
+            own.worst = check;
+            own.where = label + " " + kTables[k];
           }
+          if (own.tables == 0 || tolerance.pct < own.tightest.pct) own.tightest = tolerance;
+          ++own.tables;
         }
       }
     }
+    if (own.tables == 0) continue;
+    if (result.tables == 0 || own.worst.worst_ratio > result.worst.worst_ratio) {
+      result.worst = own.worst;
+      result.where = own.where;
+    }
+    result.tables += own.tables;
+    result.cells.push_back(std::move(own));
   }
   if (result.tables == 0) throw FatalError(written_path.string() + " holds no delay table to check");
   return result;
@@ -232,13 +280,23 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
     if (corner.name == "tt") view_corner = &corner;
   fs::remove_all(run.build / "verilog");
 
-  std::ostringstream report;
-  report << "# Liberty views\n\nWritten by " << run.command << ". Tables start from the delay index of "
-         << run.profile.header_lib << " (" << index.slews.size() << " by " << index.loads.size()
-         << ") and gain points until interpolation lies within " << kInterpolationPct << "% or " << kInterpolationPs
-         << " ps of the model at every cell midpoint. The Verilog views carry the " << view_corner->name
-         << " tables.\n\n| corner | cells | grid | tables | worst interpolation | where | Yosys |\n"
-            "| --- | --- | --- | --- | --- | --- | --- |\n";
+  auto share_text = [](const InterpolationCheck& check) {
+    return fixed(check.worst_ratio, 3) + " of the tolerance (" + fixed(check.worst_error_s * 1e12, 3) + " ps, table " +
+           fixed(check.table_s * 1e12, 2) + " ps against model " + fixed(check.model_s * 1e12, 2) + " ps)";
+  };
+  auto where_text = [](const std::string& where, const InterpolationCheck& check) {
+    return where + " at " + fixed(check.slew_s * 1e12, 1) + " ps, " + fixed(check.load_f * 1e15, 2) + " fF";
+  };
+  auto grid_text = [](const Cell& cell) {
+    return std::to_string(cell.slew_grid.size()) + " by " + std::to_string(cell.load_grid.size());
+  };
+
+  const Tolerance full;
+  std::ostringstream corner_rows, cell_rows;
+  corner_rows << "| corner | cells | left out | tables | worst interpolation | where | Yosys |\n"
+                 "| --- | --- | --- | --- | --- | --- | --- |\n";
+  cell_rows << "| corner | cell | grid | tightest tolerance | worst interpolation | where |\n"
+               "| --- | --- | --- | --- | --- | --- |\n";
 
   for (const Corner& corner : run.profile.corners) {
     fs::path folder = run.build / "lib" / corner.name;
@@ -260,26 +318,32 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
       views.push_back(cell_view(cell, library));
       timings.push_back(std::move(*timing));
     }
-    if (views.empty()) {
-      result.missing.push_back({"rove:liberty:" + corner.name + "/present", "no cell has a model that passed"});
-      report << "| " << corner.name << " | none | | | | | |\n";
+
+    Library built;
+    std::vector<LeftOut> left_out;
+    if (!views.empty()) built = build_library(corner.name, corner.vdd, corner.temp, header, index, views, timings, left_out);
+    std::string left_out_text;
+    for (const LeftOut& cell : left_out) {
+      result.missing.push_back({present_key(cell.cell, corner.name), cell.reason});
+      left_out_text += (left_out_text.empty() ? "" : ", ") + cell.cell;
+    }
+    if (built.cells.empty()) {
+      result.missing.push_back({"rove:liberty:" + corner.name + "/present",
+                                views.empty() ? "no cell has a model that passed" : "every cell was left out"});
+      corner_rows << "| " << corner.name << " | none | " << left_out_text << " | | | | |\n";
       continue;
     }
 
-    Library built = build_library(corner.name, corner.vdd, corner.temp, header, index, views, timings);
     built.comment = "Generated by rove-bench (liberty stage) from its own device and arc models of corner " +
                     corner.name + " (mos_" + corner.process + ", " + fixed(corner.vdd, 2) + " V, " +
-                    fixed(corner.temp, 0) + " C). Every table is the fitted arc model on the grid. Do not edit.";
+                    fixed(corner.temp, 0) + " C). Every table is the fitted arc model on its cell's grid. Do not edit.";
     fs::path written = folder / (built.name + ".lib");
     write_text_atomic(written, write_liberty(built));
 
     LibraryInterpolation interpolation = check_library_interpolation(built, written);
     const InterpolationCheck& worst = interpolation.worst;
-    std::string worst_text = fixed(worst.worst_ratio, 3) + " of the bound (" + fixed(worst.worst_error_s * 1e12, 3) +
-                             " ps, table " + fixed(worst.table_s * 1e12, 2) + " ps against model " +
-                             fixed(worst.model_s * 1e12, 2) + " ps)";
-    std::string where = interpolation.where + " at " + fixed(worst.slew_s * 1e12, 1) + " ps, " +
-                        fixed(worst.load_f * 1e15, 2) + " fF";
+    std::string worst_text = share_text(worst);
+    std::string where = where_text(interpolation.where, worst);
     if (!worst.pass) result.failures.push_back(corner.name + " interpolation: " + worst_text + " at " + where);
 
     fs::path map_folder = run.build / "run" / "yosys" / corner.name;
@@ -288,14 +352,22 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
     CheckResult mapped = run_yosys_map(written, run.root / kMappedDesign, map_folder);
     if (!mapped.pass) result.failures.push_back(corner.name + " Yosys mapping: " + mapped.summary);
 
-    std::string cells;
-    for (const Cell& cell : built.cells) cells += (cells.empty() ? "" : ", ") + cell.name;
-    report << "| " << corner.name << " | " << cells << " | " << built.slew_grid.size() << " by "
-           << built.load_grid.size() << " | " << interpolation.tables << " | " << worst_text << " | " << where
-           << " | " << (mapped.pass ? "maps" : "FAILS") << " |\n";
-    log_line("liberty " + corner.name + ": " + std::to_string(built.cells.size()) + " cells, grid " +
-             std::to_string(built.slew_grid.size()) + " by " + std::to_string(built.load_grid.size()) +
-             ", worst interpolation " + worst_text + " at " + where + "; " + mapped.summary);
+    std::string cells, grids;
+    for (const Cell& cell : built.cells) {
+      cells += (cells.empty() ? "" : ", ") + cell.name;
+      grids += (grids.empty() ? "" : ", ") + cell.name + " " + grid_text(cell);
+    }
+    corner_rows << "| " << corner.name << " | " << cells << " | " << left_out_text << " | " << interpolation.tables
+                << " | " << worst_text << " | " << where << " | " << (mapped.pass ? "maps" : "FAILS") << " |\n";
+    for (const CellInterpolation& own : interpolation.cells) {
+      const Cell& cell = *std::find_if(built.cells.begin(), built.cells.end(),
+                                       [&](const Cell& candidate) { return candidate.name == own.cell; });
+      cell_rows << "| " << corner.name << " | " << own.cell << " | " << grid_text(cell) << " | "
+                << fixed(own.tightest.pct, 2) << "% or " << fixed(own.tightest.ps, 2) << " ps | "
+                << share_text(own.worst) << " | " << where_text(own.where, own.worst) << " |\n";
+    }
+    log_line("liberty " + corner.name + ": " + std::to_string(built.cells.size()) + " cells (grids " + grids +
+             "), worst interpolation " + worst_text + " at " + where + "; " + mapped.summary);
 
     if (&corner == view_corner) {
       for (const Cell& cell : built.cells)
@@ -303,6 +375,16 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
       if (release) write_text_atomic(run.root / "models" / "liberty" / written.filename(), read_text(written));
     }
   }
+
+  std::ostringstream report;
+  report << "# Liberty views\n\nWritten by " << run.command << ". Each cell's tables start from the delay index of "
+         << run.profile.header_lib << " (" << index.slews.size() << " by " << index.loads.size()
+         << ") with its loads scaled to the cell's max_capacitance, and gain points until interpolation lies within "
+            "each arc's tolerance of the model at every cell midpoint, up to "
+         << kMostGridPoints << " points an axis. The tolerance is " << fixed(full.pct, 1) << "% or " << fixed(full.ps, 1)
+         << " ps, scaled down for an arc whose held-out error leaves less margin, and interpolation is given as a "
+            "share of it. The Verilog views carry the "
+         << view_corner->name << " tables.\n\n" << corner_rows.str() << "\n" << cell_rows.str();
 
   fs::path report_path = run.build / "reports" / "liberty.md";
   write_text_atomic(report_path, report.str());

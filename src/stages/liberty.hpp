@@ -16,19 +16,30 @@ namespace rove {
 CellView cell_view(const CellDescription& cell, const CellLibrary& library);
 
 // The timing of one cell from the model file the loader served. Every arc and side state
-// of the description must be in the file with a passed hold-out check; otherwise the cell is
-// left out, and one Missing entry (rove:liberty:CELL/CORNER/present) names each arc that is
-// absent or missed with its measured error. A garbled file throws FatalError.
+// of the description must be in the file with a passed hold-out check and a worst held-out
+// ratio that leaves an interpolation margin (tolerance_scale above zero); otherwise the cell
+// is left out, and one Missing entry (rove:liberty:CELL/CORNER/present) names each arc that
+// is absent or short with its measured error. Each state's sense is its own (positive_unate
+// or negative_unate). A garbled file throws FatalError.
 std::optional<CellTiming> cell_timing(const CellDescription& cell, const nlohmann::json& model_file,
                                       const std::string& corner, std::vector<Missing>& missing);
 
-// The written tables of one library read back, each against the model it was made from,
-// at every cell midpoint. A written arc or table with no model, or a model with no written
-// table, throws FatalError.
+// The written tables of one library read back, each against the model it was made from and
+// within its own arc's tolerance, at every cell midpoint. Ratios are shares of that
+// tolerance. A written arc or table with no model, or a model with no written table, throws
+// FatalError.
+struct CellInterpolation {
+  std::string cell;
+  InterpolationCheck worst;
+  std::string where;   // pin, arc and table of the worst midpoint
+  Tolerance tightest;  // the smallest tolerance among its tables
+  int tables = 0;
+};
 struct LibraryInterpolation {
   InterpolationCheck worst;
   std::string where;  // cell, pin, arc and table of the worst midpoint
   int tables = 0;
+  std::vector<CellInterpolation> cells;  // in library order
 };
 LibraryInterpolation check_library_interpolation(const Library& built, const std::filesystem::path& written);
 
@@ -40,7 +51,7 @@ struct LibertyOutcome {
 // Writes build/lib/CORNER/rove_sg13g2_CORNER.lib for every corner and build/verilog/CELL.v
 // from the profile's first corner, from the models that the loader serves, then maps the
 // design under tests/cases/map with each library in Yosys and checks the written tables
-// against the models. With release the first corner's Liberty is also copied to
+// against the models. A cell that build_library leaves out is listed in missing. With release the first corner's Liberty is also copied to
 // models/liberty/ as the committed sample.
 LibertyOutcome stage_liberty(const RunContext& run, bool release);
 

@@ -1,5 +1,6 @@
 #pragma once
 #include "cells/cell_library.hpp"
+#include "cells/delay_form.hpp"
 #include "core/kit.hpp"
 #include "core/profile.hpp"
 #include "spice/pool.hpp"
@@ -71,7 +72,11 @@ DevicesOutcome stage_devices(const RunContext& run, bool release);
 
 // Stamp of an arc file: the device file's stamp, the cell's description, the kit's cell
 // netlist, the arc measurement, fit and grid
-std::string arc_stamp(const std::string& device_file_stamp, const CellDescription& cell, const std::string& netlist_hash);
+std::string arc_stamp(const std::string& device_file_stamp, const CellDescription& cell, const std::string& netlist_hash,
+                      const LogRange& range);
+
+// The cell's slew and load range: loads to its max_capacitance in the profile's header_lib
+LogRange cell_load_range(const RunContext& run, const CellDescription& cell);
 
 // The arc models of a cell at a corner: the fresh build/arcs/CORNER/CELL.json where the run
 // made a whole one, the committed models/CORNER/CELL.json with the fresh arcs and pins in

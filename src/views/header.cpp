@@ -3,6 +3,7 @@
 #include "core/error.hpp"
 #include "core/io.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -222,6 +223,48 @@ DelayIndex parse_delay_index(const std::string& text, const std::string& source)
 
 DelayIndex read_delay_index(const std::filesystem::path& shipped_liberty) {
   return parse_delay_index(read_text(shipped_liberty), shipped_liberty.string());
+}
+
+std::map<std::string, double> parse_max_capacitances(const std::string& text, const std::string& source,
+                                                     const std::vector<std::string>& cells) {
+  double scale = capacitance_scale(parse_header_facts(text, source));
+  LibertyParser parser(text, source);
+  parser.open_library();
+
+  std::map<std::string, double> found;
+  while (!parser.at_end() && !parser.at_close()) {
+    LibertyStatement statement = parser.statement();
+    if (statement.name != "cell" || statement.args.size() != 1) continue;
+    const std::string& name = statement.args.front();
+    if (std::find(cells.begin(), cells.end(), name) == cells.end()) continue;
+
+    double greatest = 0;
+    for (const auto& pin : statement.children) {
+      if (pin.name != "pin" || pin.kind != LibertyStatement::Kind::group) continue;
+      bool output = false;
+      const LibertyStatement* limit = nullptr;
+      for (const auto& child : pin.children) {
+        if (child.name == "direction" && child.value == "output") output = true;
+        if (child.name == "max_capacitance") limit = &child;
+      }
+      if (!output || !limit) continue;
+      double value = 0;
+      if (!parse_number(limit->value, value) || !(value > 0))
+        throw FatalError(source + ": cell " + name + " max_capacitance at line " + std::to_string(limit->line) +
+                         " is '" + limit->value + "', not a positive number");
+      greatest = std::max(greatest, value * scale);
+    }
+    if (!(greatest > 0)) throw FatalError(source + ": cell " + name + " gives no max_capacitance on an output");
+    found[name] = greatest;
+  }
+  for (const auto& cell : cells)
+    if (!found.count(cell)) throw FatalError(source + " holds no cell " + cell);
+  return found;
+}
+
+std::map<std::string, double> read_max_capacitances(const std::filesystem::path& shipped_liberty,
+                                                    const std::vector<std::string>& cells) {
+  return parse_max_capacitances(read_text(shipped_liberty), shipped_liberty.string(), cells);
 }
 
 double time_scale(const HeaderFacts& header) {

@@ -1,6 +1,7 @@
 #pragma once
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <optional>
 #include <string>
 #include <utility>
@@ -38,6 +39,14 @@ struct DelayIndex {
 DelayIndex read_delay_index(const std::filesystem::path& shipped_liberty);
 DelayIndex parse_delay_index(const std::string& text, const std::string& source);
 
+// The greatest max_capacitance over the output pins of each named cell of a shipped library,
+// in farads. A cell that the library lacks, or whose outputs give no positive
+// max_capacitance, throws FatalError naming it.
+std::map<std::string, double> read_max_capacitances(const std::filesystem::path& shipped_liberty,
+                                                    const std::vector<std::string>& cells);
+std::map<std::string, double> parse_max_capacitances(const std::string& text, const std::string& source,
+                                                     const std::vector<std::string>& cells);
+
 // Seconds per time_unit and farads per capacitive_load_unit
 double time_scale(const HeaderFacts& header);
 double capacitance_scale(const HeaderFacts& header);
@@ -46,6 +55,19 @@ double voltage_scale(const HeaderFacts& header);
 // A model of one table: seconds out. Delay arcs take (input slew s, load F); constraint
 // arcs take (constrained pin slew s, related pin slew s); min_pulse_width takes (slew s, 0).
 using Surface = std::function<double(double slew_s, double load_f)>;
+
+// How far a written table may lie from its model between grid points: pct percent or ps
+// picoseconds, whichever is larger at the point
+struct Tolerance {
+  double pct = 1.5, ps = 0.5;
+};
+
+// One delay or transition model to put on a grid, with its tolerance; label names it in messages
+struct GridSurface {
+  Surface model;
+  Tolerance tolerance;
+  std::string label;
+};
 
 // An empty Surface writes no table (a clear arc has only the fall tables)
 struct TimingTables {
@@ -59,6 +81,7 @@ struct TimingArc {
   std::string timing_type = "combinational";
   std::string when;          // empty: the default arc
   TimingTables tables;
+  Tolerance delay_tolerance, transition_tolerance;  // of cell_* and of *_transition
 };
 
 // Farads and seconds in memory
@@ -84,6 +107,7 @@ struct Cell {
   double area = 0;          // um^2
   std::vector<Pin> pins;    // in the kit netlist's port order
   std::optional<FlipFlop> ff;
+  std::vector<double> slew_grid, load_grid;  // its delay tables, seconds and farads
 };
 
 struct Library {
@@ -93,19 +117,21 @@ struct Library {
   double voltage = 0, temperature = 0, process = 1;
   HeaderFacts header;
   std::vector<Cell> cells;
-  std::vector<double> slew_grid, load_grid;  // every delay table, seconds and farads
-  std::vector<double> constraint_grid;       // both axes of every constraint table, seconds
+  std::vector<double> constraint_grid;  // both axes of every constraint table, seconds
 };
 
 // The arcs of one pin as written: several states of one related pin and timing type
 // gain a default arc without `when` whose every table is the pointwise greatest over
-// the states (the slowest), and whose sense is theirs when they agree, else non_unate.
+// the states (the slowest), whose sense is theirs when they agree, else non_unate, and
+// whose tolerances are the smallest among them.
 std::vector<TimingArc> arcs_with_defaults(const Pin& pin);
 
-// Every delay and transition surface the library's tables are made of, defaults included,
-// so that refine_grid can give them all one grid; labels name each for its messages
-std::vector<Surface> delay_surfaces(const Library& library, std::vector<std::string>* labels = nullptr);
+// Every delay and transition surface of the cell's tables, defaults included, each with its
+// arc's tolerance, so that refine_grid can give the cell its grid
+std::vector<GridSurface> delay_surfaces(const Cell& cell);
 
+// One lu_table_template per size of the cells' delay grids; every table gives its cell's own
+// index_1 and index_2
 std::string write_liberty(const Library& library);
 
 }  // namespace rove

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -42,6 +43,8 @@ std::vector<double> as_written(const std::vector<double>& grid, double scale, co
     if (!(written[i] > written[i - 1])) throw FatalError(name + " has points closer than seven digits can tell");
   return written;
 }
+
+Tolerance tightest(const Tolerance& a, const Tolerance& b) { return {std::min(a.pct, b.pct), std::min(a.ps, b.ps)}; }
 
 Surface greatest(const std::vector<Surface>& states) {
   return [states](double x1, double x2) {
@@ -83,23 +86,26 @@ class Writer {
     if (lib.cells.empty()) throw FatalError("library " + lib.name + " has no cells");
 
     // grids first, so that every table can be checked against them
-    bool has_delay = false, has_constraint = false, has_width = false;
-    for (const Cell& cell : lib.cells)
+    bool has_constraint = false, has_width = false;
+    for (const Cell& cell : lib.cells) {
+      bool has_delay = false;
       for (const Pin& pin : cell.pins)
         for (const TimingArc& arc : pin.arcs) {
           if (kDelayTypes.count(arc.timing_type)) has_delay = true;
           if (arc.timing_type == "min_pulse_width") has_width = true;
           else if (kConstraintTypes.count(arc.timing_type)) has_constraint = true;
         }
-    if (has_delay) {
-      check_grid(lib.slew_grid, "slew grid");
-      check_grid(lib.load_grid, "load grid");
+      if (!has_delay) continue;
+      const std::string where = "cell " + cell.name;
+      check_grid(cell.slew_grid, where + " slew grid");
+      check_grid(cell.load_grid, where + " load grid");
+      Grid written{as_written(cell.slew_grid, time_, where + " slew grid"),
+                   as_written(cell.load_grid, capacitance_, where + " load grid")};
+      delay_templates_.emplace(delay_template(written), written);
+      cell_grids_[cell.name] = std::move(written);
     }
     if (has_constraint || has_width) check_grid(lib.constraint_grid, "constraint grid");
-    slews_ = as_written(lib.slew_grid, time_, "slew grid");
-    loads_ = as_written(lib.load_grid, capacitance_, "load grid");
     constraints_ = as_written(lib.constraint_grid, time_, "constraint grid");
-    delay_template_ = "rove_delay_" + std::to_string(lib.slew_grid.size()) + "x" + std::to_string(lib.load_grid.size());
     constraint_template_ = "rove_constraint_" + std::to_string(lib.constraint_grid.size()) + "x" +
                            std::to_string(lib.constraint_grid.size());
     width_template_ = "rove_width_" + std::to_string(lib.constraint_grid.size());
@@ -137,13 +143,13 @@ class Writer {
     line(1, "}");
     line(1, "default_operating_conditions : " + lib.corner + ";");
 
-    // templates
-    if (has_delay) {
-      line(1, "lu_table_template (" + delay_template_ + ") {");
+    // templates, the first cell of each grid size giving its index
+    for (const auto& [name, grid] : delay_templates_) {
+      line(1, "lu_table_template (" + name + ") {");
       line(2, "variable_1 : input_net_transition;");
       line(2, "variable_2 : total_output_net_capacitance;");
-      line(2, "index_1 (\"" + number_list(slews_, time_) + "\");");
-      line(2, "index_2 (\"" + number_list(loads_, capacitance_) + "\");");
+      line(2, "index_1 (\"" + number_list(grid.slews, time_) + "\");");
+      line(2, "index_2 (\"" + number_list(grid.loads, capacitance_) + "\");");
       line(1, "}");
     }
     if (has_constraint) {
@@ -174,10 +180,16 @@ class Writer {
   const Library& library_;
   std::ostringstream out_;
   double time_ = 0, capacitance_ = 0, voltage_ = 0;
-  std::string delay_template_, constraint_template_, width_template_;
-  std::vector<double> slews_, loads_, constraints_;
+  std::map<std::string, Grid> delay_templates_;  // by name, as written
+  std::map<std::string, Grid> cell_grids_;       // delay grid of each cell, as written
+  std::string constraint_template_, width_template_;
+  std::vector<double> constraints_;
 
   void line(int depth, const std::string& text) { out_ << std::string(2 * depth, ' ') << text << "\n"; }
+
+  static std::string delay_template(const Grid& grid) {
+    return "rove_delay_" + std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
+  }
 
   static void check_grid(const std::vector<double>& grid, const std::string& name) {
     if (grid.size() < 2) throw FatalError(name + " needs at least two points");
@@ -317,19 +329,19 @@ class Writer {
     for (const auto& [name, surface] : named_tables(t)) {
       if (!*surface) continue;
       if (delay) {
-        write_table(name, delay_template_, tabulate(*surface, slews_, loads_));
+        const Grid& grid = cell_grids_.at(cell.name);
+        write_table(name, delay_template(grid), tabulate(*surface, grid.slews, grid.loads), true);
       } else if (arc.timing_type == "min_pulse_width") {
-        write_table(name, width_template_, tabulate(*surface, constraints_, {}));
+        write_table(name, width_template_, tabulate(*surface, constraints_, {}), false);
       } else {
-        write_table(name, constraint_template_,
-                    tabulate(*surface, constraints_, constraints_));
+        write_table(name, constraint_template_, tabulate(*surface, constraints_, constraints_), false);
       }
     }
     line(3, "}");
   }
 
-  void write_table(const std::string& name, const std::string& template_name, const LibertyTable& table) {
-    bool load_axis = template_name == delay_template_;
+  void write_table(const std::string& name, const std::string& template_name, const LibertyTable& table,
+                   bool load_axis) {
     line(4, name + " (" + template_name + ") {");
     line(5, "index_1 (\"" + number_list(table.index_1, time_) + "\");");
     if (!table.index_2.empty())
@@ -381,9 +393,13 @@ std::vector<TimingArc> arcs_with_defaults(const Pin& pin) {
     fallback.related_pin = group.front()->related_pin;
     fallback.timing_type = group.front()->timing_type;
     fallback.timing_sense = group.front()->timing_sense;
+    fallback.delay_tolerance = group.front()->delay_tolerance;
+    fallback.transition_tolerance = group.front()->transition_tolerance;
     for (const TimingArc* arc : group) {
       arcs.push_back(*arc);
       if (arc->timing_sense != fallback.timing_sense) fallback.timing_sense = "non_unate";
+      fallback.delay_tolerance = tightest(fallback.delay_tolerance, arc->delay_tolerance);
+      fallback.transition_tolerance = tightest(fallback.transition_tolerance, arc->transition_tolerance);
     }
     auto fallback_tables = named_tables(fallback.tables);
     for (size_t k = 0; k < fallback_tables.size(); ++k) {
@@ -401,19 +417,19 @@ std::vector<TimingArc> arcs_with_defaults(const Pin& pin) {
   return arcs;
 }
 
-std::vector<Surface> delay_surfaces(const Library& library, std::vector<std::string>* labels) {
-  std::vector<Surface> surfaces;
-  for (const Cell& cell : library.cells)
-    for (const Pin& pin : cell.pins)
-      for (const TimingArc& arc : arcs_with_defaults(pin)) {
-        if (!kDelayTypes.count(arc.timing_type)) continue;
-        const TimingTables& t = arc.tables;
-        for (const auto& [name, surface] : named_tables(t)) {
-          if (!*surface || std::string(name).find("constraint") != std::string::npos) continue;
-          surfaces.push_back(*surface);
-          if (labels) labels->push_back(cell.name + " " + arc_name(pin.name, arc) + " " + name);
-        }
+std::vector<GridSurface> delay_surfaces(const Cell& cell) {
+  std::vector<GridSurface> surfaces;
+  for (const Pin& pin : cell.pins)
+    for (const TimingArc& arc : arcs_with_defaults(pin)) {
+      if (!kDelayTypes.count(arc.timing_type)) continue;
+      for (const auto& [name, surface] : named_tables(arc.tables)) {
+        std::string table = name;
+        if (!*surface || table.find("constraint") != std::string::npos) continue;
+        bool transition = table.find("transition") != std::string::npos;
+        surfaces.push_back({*surface, transition ? arc.transition_tolerance : arc.delay_tolerance,
+                            cell.name + " " + arc_name(pin.name, arc) + " " + table});
       }
+    }
   return surfaces;
 }
 

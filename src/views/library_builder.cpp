@@ -2,22 +2,27 @@
 #include "views/table.hpp"
 #include "views/verilog.hpp"
 #include "core/error.hpp"
+#include "core/io.hpp"
 
 #include <algorithm>
-#include <cmath>
+#include <cstdio>
 #include <set>
 
 namespace rove {
 
 namespace {
 
+// A written table holds model error plus interpolation error, and both must fit in the
+// held-out bound. Scaling to zero at 0.9 keeps a tenth of the bound for model error
+// between the held-out points.
+constexpr double kNoMarginRatio = 0.9;
+constexpr double kFullToleranceSpan = 0.3;
+
 std::string arc_label(const std::string& cell, const ArcTiming& arc) {
   std::string when = when_of(arc);
   return "cell " + cell + " arc " + arc.related + " to " + arc.output + " (" + arc.kind +
          (when.empty() ? "" : " when " + when) + ")";
 }
-
-bool same_range(double a, double b) { return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b)); }
 
 void check_range(const CellTiming& timing) {
   const std::string where = "cell " + timing.name;
@@ -27,7 +32,35 @@ void check_range(const CellTiming& timing) {
     throw FatalError(where + ": the characterised load range must be positive and increasing");
 }
 
+// Within a part in a million at the ends. Refinement only adds midpoints, so the start
+// grid's ends are the written ends.
+void check_inside(const Grid& grid, const CellTiming& timing) {
+  auto inside = [&](const std::vector<double>& axis, double least, double greatest, const char* name) {
+    for (double x : axis)
+      if (x < least * (1 - 1e-6) || x > greatest * (1 + 1e-6))
+        throw FatalError("cell " + timing.name + ": grid point " + precise_number(x) + " lies outside the characterised " +
+                         name + " range " + precise_number(least) + " to " + precise_number(greatest));
+  };
+  inside(grid.slews, timing.slew_min, timing.slew_max, "slew");
+  inside(grid.loads, timing.load_min, timing.load_max, "load");
+}
+
 }  // namespace
+
+double tolerance_scale(double held_out_ratio) {
+  return std::min(1.0, (kNoMarginRatio - held_out_ratio) / kFullToleranceSpan);
+}
+
+Tolerance arc_tolerance(double held_out_ratio) {
+  double scale = tolerance_scale(held_out_ratio);
+  if (!(scale > 0)) {
+    char ratio[32];
+    std::snprintf(ratio, sizeof ratio, "%.2f", held_out_ratio);
+    throw FatalError("a held-out ratio of " + std::string(ratio) + " of the bound leaves no interpolation margin");
+  }
+  Tolerance full;
+  return {full.pct * scale, full.ps * scale};
+}
 
 std::string when_of(const ArcTiming& arc) {
   if (!arc.when.empty()) return arc.when;
@@ -68,6 +101,12 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
     written.tables.cell_fall = arc.delay_fall;
     written.tables.rise_transition = arc.transition_rise;
     written.tables.fall_transition = arc.transition_fall;
+    try {
+      written.delay_tolerance = arc_tolerance(arc.delay_ratio);
+      written.transition_tolerance = arc_tolerance(arc.transition_ratio);
+    } catch (const FatalError& e) {
+      throw FatalError(label + ": " + e.what());
+    }
     arcs.push_back(std::move(written));
   }
   return arcs;
@@ -118,9 +157,20 @@ Cell build_cell(const CellView& view, const CellTiming& timing) {
   return cell;
 }
 
+Grid start_grid(const DelayIndex& index, const CellTiming& timing) {
+  if (index.slews.size() < 2 || index.loads.size() < 2)
+    throw FatalError("the kit's delay index has fewer than two points on an axis");
+  Grid grid{index.slews, {}};
+  double scale = timing.load_max / index.loads.back();
+  for (double load : index.loads) grid.loads.push_back(load * scale);
+  grid.loads.front() = timing.load_min;
+  grid.loads.back() = timing.load_max;
+  return grid;
+}
+
 Library build_library(const std::string& corner, double vdd, double temp, const HeaderFacts& header,
                       const DelayIndex& start, const std::vector<CellView>& cells,
-                      const std::vector<CellTiming>& timing) {
+                      const std::vector<CellTiming>& timing, std::vector<LeftOut>& left_out) {
   if (cells.empty()) throw FatalError("library " + corner + " has no cells");
   std::map<std::string, const CellTiming*> by_name;
   for (const CellTiming& t : timing)
@@ -136,41 +186,32 @@ Library build_library(const std::string& corner, double vdd, double temp, const 
   library.temperature = temp;
   library.header = header;
 
-  const CellTiming* first = nullptr;
   for (const CellView& view : cells) {
     auto found = by_name.find(view.name);
     if (found == by_name.end()) throw FatalError("cell " + view.name + " has no timing");
     const CellTiming& t = *found->second;
-    check_range(t);
-    if (!first) first = &t;
-    if (!same_range(t.slew_min, first->slew_min) || !same_range(t.slew_max, first->slew_max) ||
-        !same_range(t.load_min, first->load_min) || !same_range(t.load_max, first->load_max))
-      throw FatalError("cell " + t.name + " was characterised over another slew or load range than cell " +
-                       first->name + ", and a library has one grid");
-    library.cells.push_back(build_cell(view, t));
+    Cell cell = build_cell(view, t);
+    std::vector<GridSurface> surfaces = delay_surfaces(cell);
+    if (surfaces.empty()) throw FatalError("cell " + cell.name + " has no delay arcs");
+
+    Grid grid = start_grid(start, t);
+    check_inside(grid, t);
+    try {
+      grid = refine_grid(surfaces, grid.slews, grid.loads);
+    } catch (const GridLimitError& e) {
+      left_out.push_back({cell.name, e.what()});
+      continue;
+    }
+    cell.slew_grid = grid.slews;
+    cell.load_grid = grid.loads;
+    library.cells.push_back(std::move(cell));
   }
-
-  std::vector<std::string> labels;
-  std::vector<Surface> surfaces = delay_surfaces(library, &labels);
-  if (surfaces.empty()) throw FatalError("library " + library.name + " has no delay arcs");
-
-  // the kit's index inside the characterised range, ends within a part in a million
-  auto inside = [](const std::vector<double>& axis, double least, double greatest, const char* name) {
-    if (axis.size() < 2) throw FatalError(std::string("the kit's delay index has fewer than two ") + name + " points");
-    if (axis.front() < least * (1 - 1e-6) || axis.back() > greatest * (1 + 1e-6))
-      throw FatalError(std::string("the kit's delay index runs outside the characterised ") + name + " range");
-  };
-  inside(start.slews, first->slew_min, first->slew_max, "slew");
-  inside(start.loads, first->load_min, first->load_max, "load");
-  Grid grid = refine_grid(surfaces, start.slews, start.loads, 1.5, 0.5, 20, labels);
-  library.slew_grid = grid.slews;
-  library.load_grid = grid.loads;
   return library;
 }
 
 std::string write_verilog_cell(const Library& library, const std::string& cell) {
   for (const Cell& candidate : library.cells)
-    if (candidate.name == cell) return write_verilog(candidate, library.slew_grid, library.load_grid);
+    if (candidate.name == cell) return write_verilog(candidate);
   throw FatalError("library " + library.name + " has no cell " + cell);
 }
 

@@ -68,7 +68,11 @@ double bilinear(const LibertyTable& table, double x1, double x2) {
          d1 * d2 * table.values[i_upper][j_upper] + (1 - d1) * d2 * table.values[i][j_upper];
 }
 
-double limit(double model, double pct, double ps) { return std::max(pct / 100.0 * std::fabs(model), ps * 1e-12); }
+double limit(double model, const Tolerance& tolerance) {
+  return std::max(tolerance.pct / 100.0 * std::fabs(model), tolerance.ps * 1e-12);
+}
+
+bool usable(const Tolerance& tolerance) { return tolerance.pct > 0 && tolerance.ps > 0; }
 
 double evaluate(const Surface& surface, double x1, double x2, const std::string& what) {
   if (!surface) throw FatalError(what + " has no model");
@@ -84,8 +88,8 @@ struct Miss {
   size_t surface = 0, i = 0, j = 0;
 };
 
-Miss midpoint_miss(const Surface& surface, const LibertyTable& table, size_t i, size_t j, double pct, double ps,
-                   const std::string& what) {
+Miss midpoint_miss(const Surface& surface, const LibertyTable& table, size_t i, size_t j,
+                   const Tolerance& tolerance, const std::string& what) {
   Miss miss;
   miss.i = i;
   miss.j = j;
@@ -94,13 +98,13 @@ Miss midpoint_miss(const Surface& surface, const LibertyTable& table, size_t i, 
   miss.model = evaluate(surface, miss.slew, miss.load, what);
   miss.table = bilinear(table, miss.slew, miss.load);
   miss.error = std::fabs(miss.table - miss.model);
-  miss.limit = limit(miss.model, pct, ps);
+  miss.limit = limit(miss.model, tolerance);
   miss.ratio = miss.error / miss.limit;
   return miss;
 }
 
-std::string label_of(const std::vector<std::string>& labels, size_t k) {
-  return k < labels.size() ? labels[k] : "surface " + std::to_string(k);
+std::string label_of(const std::vector<GridSurface>& surfaces, size_t k) {
+  return surfaces[k].label.empty() ? "surface " + std::to_string(k) : surfaces[k].label;
 }
 
 void check_grid_axis(const std::vector<double>& axis, const char* name, int max_points) {
@@ -141,10 +145,12 @@ LibertyTable tabulate(const Surface& surface, const std::vector<double>& index_1
   return tabulate_as(surface, index_1, index_2, "model");
 }
 
-Grid refine_grid(const std::vector<Surface>& surfaces, std::vector<double> slews, std::vector<double> loads,
-                 double pct, double ps, int max_points_per_axis, const std::vector<std::string>& labels) {
+Grid refine_grid(const std::vector<GridSurface>& surfaces, std::vector<double> slews, std::vector<double> loads,
+                 int max_points_per_axis) {
   if (surfaces.empty()) throw FatalError("grid refinement has no surfaces");
-  if (!(pct > 0) || !(ps > 0)) throw FatalError("grid refinement needs positive limits");
+  for (size_t k = 0; k < surfaces.size(); ++k)
+    if (!usable(surfaces[k].tolerance))
+      throw FatalError("grid refinement needs a positive tolerance for " + label_of(surfaces, k));
   check_grid_axis(slews, "slew", max_points_per_axis);
   check_grid_axis(loads, "load", max_points_per_axis);
 
@@ -152,14 +158,13 @@ Grid refine_grid(const std::vector<Surface>& surfaces, std::vector<double> slews
     // every surface on the grid, then its worst midpoint
     std::vector<LibertyTable> tables;
     tables.reserve(surfaces.size());
-    for (size_t k = 0; k < surfaces.size(); ++k) {
-      tables.push_back(tabulate_as(surfaces[k], slews, loads, label_of(labels, k)));
-    }
+    for (size_t k = 0; k < surfaces.size(); ++k)
+      tables.push_back(tabulate_as(surfaces[k].model, slews, loads, label_of(surfaces, k)));
     Miss worst;
     for (size_t k = 0; k < surfaces.size(); ++k)
       for (size_t i = 0; i + 1 < slews.size(); ++i)
         for (size_t j = 0; j + 1 < loads.size(); ++j) {
-          Miss miss = midpoint_miss(surfaces[k], tables[k], i, j, pct, ps, label_of(labels, k));
+          Miss miss = midpoint_miss(surfaces[k].model, tables[k], i, j, surfaces[k].tolerance, label_of(surfaces, k));
           if (miss.ratio > worst.ratio) {
             worst = miss;
             worst.surface = k;
@@ -175,41 +180,44 @@ Grid refine_grid(const std::vector<Surface>& surfaces, std::vector<double> slews
       split.insert(split.begin() + 1, std::sqrt(split[0] * split[1]));
       double ratio = 0;
       for (size_t k = 0; k < surfaces.size(); ++k) {
-        LibertyTable sub = tabulate_as(surfaces[k], sub_slews, sub_loads, label_of(labels, k));
+        const GridSurface& surface = surfaces[k];
+        LibertyTable sub = tabulate_as(surface.model, sub_slews, sub_loads, label_of(surfaces, k));
         for (size_t i = 0; i + 1 < sub_slews.size(); ++i)
           for (size_t j = 0; j + 1 < sub_loads.size(); ++j)
-            ratio = std::max(ratio, midpoint_miss(surfaces[k], sub, i, j, pct, ps, label_of(labels, k)).ratio);
+            ratio = std::max(ratio,
+                             midpoint_miss(surface.model, sub, i, j, surface.tolerance, label_of(surfaces, k)).ratio);
       }
       return ratio;
     };
     bool split_slew = miss_after_split(true) <= miss_after_split(false);
     std::vector<double>& axis = split_slew ? slews : loads;
     if (static_cast<int>(axis.size()) >= max_points_per_axis)
-      throw FatalError("table grid: the " + std::string(split_slew ? "slew" : "load") + " axis would pass " +
-                       std::to_string(max_points_per_axis) + " points; worst midpoint at slew " +
-                       ps_text(worst.slew) + " and load " + ff_text(worst.load) + " (" +
-                       label_of(labels, worst.surface) + "): table " + ps_text(worst.table) + " against model " +
-                       ps_text(worst.model) + ", error " + ps_text(worst.error) + " over a limit of " +
-                       ps_text(worst.limit));
+      throw GridLimitError("table grid: the " + std::string(split_slew ? "slew" : "load") + " axis would pass " +
+                           std::to_string(max_points_per_axis) + " points; worst midpoint at slew " +
+                           ps_text(worst.slew) + " and load " + ff_text(worst.load) + " (" +
+                           label_of(surfaces, worst.surface) + "): table " + ps_text(worst.table) +
+                           " against model " + ps_text(worst.model) + ", error " + ps_text(worst.error) +
+                           " over a limit of " + ps_text(worst.limit));
     size_t at = split_slew ? worst.i : worst.j;
     axis.insert(axis.begin() + at + 1, std::sqrt(axis[at] * axis[at + 1]));
   }
 }
 
-InterpolationCheck check_interpolation(const LibertyTable& written, const Surface& model, double pct, double ps) {
+InterpolationCheck check_interpolation(const LibertyTable& written, const Surface& model,
+                                       const Tolerance& tolerance) {
   check_shape(written);
   if (written.index_1.size() < 2 || written.index_2.size() < 2)
     throw FatalError("interpolation check needs a table with two points or more on each axis");
   if (!(written.index_1.front() > 0) || !(written.index_2.front() > 0))
     throw FatalError("interpolation check needs positive table indices");
-  if (!(pct > 0) || !(ps > 0)) throw FatalError("interpolation check needs positive limits");
+  if (!usable(tolerance)) throw FatalError("interpolation check needs positive limits");
 
   InterpolationCheck check;
   Miss worst;
   bool first = true;
   for (size_t i = 0; i + 1 < written.index_1.size(); ++i)
     for (size_t j = 0; j + 1 < written.index_2.size(); ++j) {
-      Miss miss = midpoint_miss(model, written, i, j, pct, ps, "model");
+      Miss miss = midpoint_miss(model, written, i, j, tolerance, "model");
       ++check.midpoints;
       if (first || miss.ratio > worst.ratio) worst = miss;
       first = false;

@@ -1,5 +1,6 @@
 #pragma once
 #include "views/liberty.hpp"
+#include "core/error.hpp"
 
 #include <string>
 #include <vector>
@@ -25,12 +26,18 @@ struct Grid {
   std::vector<double> slews, loads;
 };
 
-// Inserts geometric midpoints until the bilinear interpolation of every surface lies
-// within pct percent or ps picoseconds (the larger) of the surface at every cell midpoint.
-// Throws FatalError naming the worst midpoint when an axis would pass max_points_per_axis.
-Grid refine_grid(const std::vector<Surface>& surfaces, std::vector<double> slews, std::vector<double> loads,
-                 double pct = 1.5, double ps = 0.5, int max_points_per_axis = 20,
-                 const std::vector<std::string>& labels = {});
+inline constexpr int kMostGridPoints = 24;  // on either axis
+
+// An axis of the grid would pass its point count; the message names the worst midpoint
+struct GridLimitError : FatalError {
+  using FatalError::FatalError;
+};
+
+// Inserts geometric midpoints until the bilinear interpolation of every surface lies within
+// its own tolerance of the surface at every cell midpoint. Throws GridLimitError when an
+// axis would pass max_points_per_axis, and FatalError on unusable input.
+Grid refine_grid(const std::vector<GridSurface>& surfaces, std::vector<double> slews, std::vector<double> loads,
+                 int max_points_per_axis = kMostGridPoints);
 
 struct InterpolationCheck {
   bool pass = false;
@@ -44,7 +51,7 @@ struct InterpolationCheck {
 // The written table against its model at every cell midpoint. A table the check cannot
 // use (fewer than two points on an axis, a non-positive index, a model value that is not
 // finite) throws FatalError rather than passing.
-InterpolationCheck check_interpolation(const LibertyTable& written, const Surface& model, double pct = 1.5,
-                                       double ps = 0.5);
+InterpolationCheck check_interpolation(const LibertyTable& written, const Surface& model,
+                                       const Tolerance& tolerance = {});
 
 }  // namespace rove

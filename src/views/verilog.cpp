@@ -191,10 +191,11 @@ class ModuleWriter {
 
 }  // namespace
 
-std::string write_verilog(const Cell& cell, const std::vector<double>& slew_grid,
-                          const std::vector<double>& load_grid) {
-  if (slew_grid.empty() || load_grid.empty()) throw FatalError("cell " + cell.name + ": the table grid is empty");
-  return ModuleWriter(cell, slew_grid[(slew_grid.size() - 1) / 2], load_grid[(load_grid.size() - 1) / 2]).write();
+std::string write_verilog(const Cell& cell) {
+  const std::vector<double>& slews = cell.slew_grid;
+  const std::vector<double>& loads = cell.load_grid;
+  if (slews.empty() || loads.empty()) throw FatalError("cell " + cell.name + ": the table grid is empty");
+  return ModuleWriter(cell, slews[(slews.size() - 1) / 2], loads[(loads.size() - 1) / 2]).write();
 }
 
 }  // namespace rove

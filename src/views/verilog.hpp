@@ -2,15 +2,13 @@
 #include "views/liberty.hpp"
 
 #include <string>
-#include <vector>
 
 namespace rove {
 
 // One module for the cell: ports in the cell's pin order, the function as continuous
 // assignments (a flip-flop as an always block), and a specify block whose path delays
-// are the default arcs' table values at the middle grid point, in ns under
+// are the default arcs' table values at the middle point of the cell's own grid, in ns under
 // `timescale 1ns/1ps. Only constructs Icarus Verilog reads with -gspecify are used.
-std::string write_verilog(const Cell& cell, const std::vector<double>& slew_grid,
-                          const std::vector<double>& load_grid);
+std::string write_verilog(const Cell& cell);
 
 }  // namespace rove

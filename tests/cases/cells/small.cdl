@@ -13,6 +13,18 @@
 *.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
 .ENDS
 
+.SUBCKT sg13g2_buf_8 X A VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_mux2_1 X A0 A1 S VDD VSS
+*.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
+.ENDS
+
+.SUBCKT sg13g2_xor2_1 X A B VDD VSS
+*.PININFO A:I B:I X:O VDD:B VSS:B
+.ENDS
+
 .SUBCKT sg13g2_ebufn_2 Z A TE_B VDD VSS
 *.PININFO A:I TE_B:I Z:O VDD:B VSS:B
 .ENDS

@@ -10,6 +10,15 @@
 + B1 VDD VSS
 .ends
 
+.subckt sg13g2_buf_8 X A VDD VSS
+.ends
+
+.subckt sg13g2_mux2_1 X A0 A1 S VDD VSS
+.ends
+
+.subckt sg13g2_xor2_1 X A B VDD VSS
+.ends
+
 .subckt sg13g2_ebufn_2 Z A TE_B VDD VSS
 .ends
 

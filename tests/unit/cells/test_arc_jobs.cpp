@@ -66,7 +66,7 @@ TEST(ArcJobs, SetSlewByParameterAndLoadByAlter) {
   CellLibrary library = small_library();
   auto states = corner_arc_states(library, kCells, kTypical);
   const ArcState& b1 = states.back();
-  auto jobs = plan_arc_jobs(kTypical, b1, library, training_points(), "training", decks());
+  auto jobs = plan_arc_jobs(kTypical, b1, library, training_points(cell_range(kLoadGreatest)), "training", decks());
   ASSERT_EQ(jobs.size(), 64u);
   const spice::Job& last = jobs.back();
   EXPECT_EQ(last.id, "tt/sg13g2_a21oi_1/B1->Y:A1=1,A2=0/training/63");

@@ -195,7 +195,7 @@ TEST(InputRamps, HoldTheStartWithinATenthOfAPercentOfTheRamp) {
 }
 
 TEST(ArcFitGrid, TrainsOnAnEightByEightLogGrid) {
-  auto points = rove::training_points();
+  auto points = rove::training_points(rove::cell_range(rove::kLoadGreatest));
   ASSERT_EQ(points.size(), 64u);
   EXPECT_DOUBLE_EQ(points.front().first, 18.6e-12);
   EXPECT_DOUBLE_EQ(points.front().second, 1e-15);
@@ -213,8 +213,8 @@ TEST(ArcFitGrid, TrainsOnAnEightByEightLogGrid) {
 }
 
 TEST(ArcFitGrid, HoldsOutMidpointsAndSeededPointsInsideTheRange) {
-  auto training = rove::training_points();
-  auto points = rove::holdout_points();
+  auto training = rove::training_points(rove::cell_range(rove::kLoadGreatest));
+  auto points = rove::holdout_points(rove::cell_range(rove::kLoadGreatest));
   ASSERT_EQ(points.size(), 59u);
   for (int i = 0; i < 7; ++i)
     for (int j = 0; j < 7; ++j) {
@@ -228,7 +228,7 @@ TEST(ArcFitGrid, HoldsOutMidpointsAndSeededPointsInsideTheRange) {
     EXPECT_GE(load, rove::kLoadLeast);
     EXPECT_LE(load, rove::kLoadGreatest);
   }
-  EXPECT_EQ(points, rove::holdout_points());
+  EXPECT_EQ(points, rove::holdout_points(rove::cell_range(rove::kLoadGreatest)));
 }
 
 namespace {
@@ -304,4 +304,39 @@ TEST(ArcStep, RefusesALineThatIsNoTransientWithAMaximumStep) {
   for (const char* line : {"tran 1e-12 5e-9", "tran 1e-12 5e-9 0 2p", "dc vin 0 1.2 0.01 x 0", "tran 1e-12 5e-9 0 0",
                            "", "tran 1e-12 5e-9 0 nan"})
     EXPECT_THROW(rove::max_step_of(line), PointError) << line;
+}
+
+TEST(ArcPoints, DenseLineOnlyForAMultiStageArc) {
+  const rove::LogRange range = rove::cell_range(rove::kLoadGreatest);
+  rove::ArcPoints single = rove::arc_points(range, false);
+  EXPECT_EQ(single.training.size(), 64u);
+  EXPECT_EQ(single.holdout.size(), 59u);
+  EXPECT_TRUE(single.dense.empty());
+
+  rove::ArcPoints multi = rove::arc_points(range, true);
+  EXPECT_EQ(multi.training, single.training);
+  EXPECT_EQ(multi.holdout, single.holdout);
+  ASSERT_EQ(multi.dense.size(), 24u);
+  for (const auto& [slew, load] : multi.dense) EXPECT_DOUBLE_EQ(load, rove::kLoadLeast);
+  EXPECT_DOUBLE_EQ(multi.dense.front().first, rove::kSlewLeast);
+  EXPECT_DOUBLE_EQ(multi.dense.back().first, rove::kSlewGreatest);
+  for (size_t i = 1; i < multi.dense.size(); ++i)
+    EXPECT_NEAR(multi.dense[i].first / multi.dense[i - 1].first, multi.dense[1].first / multi.dense[0].first, 1e-9);
+}
+
+TEST(ArcPoints, ReachTheCellsOwnGreatestLoad) {
+  const rove::LogRange range = rove::cell_range(2.4e-12);
+  rove::ArcPoints points = rove::arc_points(range, true);
+  double training_greatest = 0, holdout_greatest = 0;
+  for (const auto& [slew, load] : points.training) training_greatest = std::max(training_greatest, load);
+  for (const auto& [slew, load] : points.holdout) {
+    holdout_greatest = std::max(holdout_greatest, load);
+    EXPECT_LE(load, 2.4e-12);
+    EXPECT_GE(load, rove::kLoadLeast);
+  }
+  EXPECT_DOUBLE_EQ(training_greatest, 2.4e-12);
+  // the last midpoint column lies between the two greatest training loads, 0.79 and 2.4 pF
+  EXPECT_GT(holdout_greatest, 1.3e-12);
+  EXPECT_THROW(rove::cell_range(rove::kLoadLeast), rove::FatalError);
+  EXPECT_THROW(rove::cell_range(std::nan("")), rove::FatalError);
 }

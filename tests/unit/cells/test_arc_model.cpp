@@ -203,7 +203,7 @@ rove::SurfaceCoefficients known_surface() {
 
 std::vector<ArcSample> known_training_samples() {
   std::vector<ArcSample> samples;
-  for (const auto& [slew, load] : rove::training_points())
+  for (const auto& [slew, load] : rove::training_points(rove::cell_range(rove::kLoadGreatest)))
     samples.push_back({slew, load, rove::surface_value(known_surface(), kFallDevice, kRange, slew, load)});
   return samples;
 }
@@ -223,7 +223,7 @@ TEST(SurfaceFit, RecoversAKnownSurfaceOnTheHeldOutPoints) {
 
   rove::SurfaceFit fit = rove::fit_surface(samples, kFallDevice, kRange);
   EXPECT_LT(fit.worst_ratio, 0.1);
-  for (const auto& [slew, load] : rove::holdout_points()) {
+  for (const auto& [slew, load] : rove::holdout_points(rove::cell_range(rove::kLoadGreatest))) {
     double simulated = rove::surface_value(known, kFallDevice, kRange, slew, load);
     double fitted = rove::surface_value(fit.coefficients, kFallDevice, kRange, slew, load);
     EXPECT_LT(rove::error_ratio(fitted, simulated), 0.1) << slew << " s, " << load << " F";
@@ -232,7 +232,7 @@ TEST(SurfaceFit, RecoversAKnownSurfaceOnTheHeldOutPoints) {
 
 TEST(SurfaceFit, RefusesTooFewSamplesOrANonPhysicalOne) {
   std::vector<ArcSample> samples;
-  for (const auto& [slew, load] : rove::training_points()) samples.push_back({slew, load, 100e-12});
+  for (const auto& [slew, load] : rove::training_points(rove::cell_range(rove::kLoadGreatest))) samples.push_back({slew, load, 100e-12});
   std::vector<ArcSample> few(samples.begin(), samples.begin() + rove::kBaseCoefficients +
                                                   rove::kCorrectionCoefficients - 1);
   EXPECT_THROW(rove::fit_surface(few, kFallDevice, kRange), PointError);
@@ -245,7 +245,7 @@ TEST(SurfaceFit, RefusesTooFewSamplesOrANonPhysicalOne) {
 
 TEST(ArcFit, JudgesTheHeldOutPointsAndNamesTheWorst) {
   ArcModel arc = model();
-  auto points = rove::holdout_points();
+  auto points = rove::holdout_points(rove::cell_range(rove::kLoadGreatest));
   auto simulated = measured(arc, points);
   auto clean = rove::judge_holdout(arc, points, simulated);
   EXPECT_TRUE(clean.passed);
@@ -276,7 +276,7 @@ TEST(ArcFit, JudgesTheHeldOutPointsAndNamesTheWorst) {
 
 TEST(ArcFit, CatchesSwappedEdges) {
   ArcModel arc = model(kBase[0], 2);
-  auto points = rove::holdout_points();
+  auto points = rove::holdout_points(rove::cell_range(rove::kLoadGreatest));
   auto simulated = measured(arc, points);
   ASSERT_TRUE(rove::judge_holdout(arc, points, simulated).passed);
   for (auto& values : simulated) std::swap(values["delay_rise"], values["delay_fall"]);
@@ -287,7 +287,7 @@ TEST(ArcFit, CatchesSwappedEdges) {
 
 TEST(ArcFit, RefusesUnequalListsOrAMissingValue) {
   ArcModel arc = model();
-  auto points = rove::holdout_points();
+  auto points = rove::holdout_points(rove::cell_range(rove::kLoadGreatest));
   auto simulated = measured(arc, points);
   auto short_list = simulated;
   short_list.pop_back();
@@ -477,4 +477,137 @@ TEST(LeastDenominator, IsNotANumberWhereTauIsNotPositive) {
 TEST(SurfaceFit, KeepsTheDenominatorAtItsFloorOverTheRange) {
   rove::SurfaceFit fit = rove::fit_surface(known_training_samples(), kFallDevice, kRange);
   EXPECT_GE(rove::least_denominator(fit.coefficients.base, kFallDevice, kRange), rove::kLeastDenominator);
+}
+
+// Multi-stage form
+
+TEST(InputStage, MatchesAHandCalculation) {
+  // 5 ps + 0.1 x 100 ps + 0.2 x (100 ps)^2 / 400 ps = 5 + 10 + 5 ps
+  EXPECT_NEAR(rove::stage_value({5e-12, 0.1, 0.2, 300e-12}, 100e-12), 20e-12, 1e-18);
+  EXPECT_EQ(rove::stage_value({}, 100e-12), 0.0);
+  EXPECT_TRUE(std::isnan(rove::stage_value({5e-12, 0.1, 0.2, 0.0}, 100e-12)));
+  EXPECT_TRUE(std::isnan(rove::stage_value({5e-12, 0.1, 0.2}, 100e-12)));
+}
+
+TEST(InputStage, WholeValueMatchesAHandCalculation) {
+  // tau = 10 ps + 0.1 x 1.2 V x 10 fF / 51 uA = 33.529 ps, z = 100 / 33.529 = 2.9825,
+  // base = 33.529 x (1 + 0.6 z) / (1 + 0.05 z) + 0.3 x 100 ps x 0.377 / 1.2 = 81.392 + 9.425 ps,
+  // times exp(0.1) = 100.368 ps, plus the input stage's 20 ps
+  rove::SurfaceCoefficients surface;
+  surface.base = {10e-12, 0.1, 0, 0.6, 0, 0, 0.05, 0, 0.3};
+  surface.correction[0] = 0.1;
+  surface.stage = {5e-12, 0.1, 0.2, 300e-12};
+  EXPECT_NEAR(rove::surface_value(surface, kFallDevice, kRange, 100e-12, 10e-15), 120.368e-12, 0.002e-12);
+}
+
+TEST(StartPicker, KeepsTheSmallerWorstInEitherOrder) {
+  rove::SurfaceCoefficients first, second;
+  first.base[0] = 1e-12;
+  second.base[0] = 2e-12;
+
+  rove::StartPicker picker;
+  EXPECT_TRUE(picker.empty());
+  EXPECT_TRUE(picker.offer(first, 0.5, 0));
+  EXPECT_TRUE(picker.offer(second, 0.3, 1));
+  EXPECT_EQ(picker.start(), 1);
+  EXPECT_DOUBLE_EQ(picker.worst_ratio(), 0.3);
+  EXPECT_DOUBLE_EQ(picker.best().base[0], 2e-12);
+
+  rove::StartPicker reversed;
+  EXPECT_TRUE(reversed.offer(second, 0.3, 1));
+  EXPECT_FALSE(reversed.offer(first, 0.5, 0));
+  EXPECT_EQ(reversed.start(), 1);
+  EXPECT_DOUBLE_EQ(reversed.best().base[0], 2e-12);
+}
+
+TEST(StartPicker, KeepsTheFirstOfATieAndNeverANan) {
+  rove::SurfaceCoefficients first, second;
+  first.base[0] = 1e-12;
+  second.base[0] = 2e-12;
+  rove::StartPicker picker;
+  EXPECT_FALSE(picker.offer(first, std::numeric_limits<double>::quiet_NaN(), 0));
+  EXPECT_TRUE(picker.empty());
+  EXPECT_TRUE(picker.offer(first, 0.4, 1));
+  EXPECT_FALSE(picker.offer(second, 0.4, 2));
+  EXPECT_EQ(picker.start(), 1);
+}
+
+namespace {
+
+// A slow input stage on an output stage: flat for fast inputs, bending up past the knee
+rove::SurfaceCoefficients multi_stage_surface() {
+  rove::SurfaceCoefficients surface;
+  surface.base = kBase;
+  surface.correction = kCorrection;
+  surface.stage = {15e-12, 0.02, 0.25, 400e-12};
+  return surface;
+}
+
+}  // namespace
+
+TEST(SurfaceFit, RecoversAKnownMultiStageSurfaceOnTheHeldOutPoints) {
+  rove::SurfaceCoefficients truth = multi_stage_surface();
+  const rove::LogRange range = rove::cell_range(rove::kLoadGreatest);
+  std::vector<ArcSample> samples;
+  for (const auto& [slew, load] : rove::training_points(range))
+    samples.push_back({slew, load, rove::surface_value(truth, kFallDevice, range, slew, load)});
+
+  rove::SurfaceFit fit = rove::fit_surface(samples, kFallDevice, range, rove::ArcForm::multi_stage);
+  ASSERT_EQ(fit.coefficients.stage.size(), 4u);
+  EXPECT_LT(fit.worst_ratio, 0.2);
+  auto points = rove::holdout_points(range);
+  auto dense = rove::dense_line(range);
+  points.insert(points.end(), dense.begin(), dense.end());
+  for (const auto& [slew, load] : points) {
+    double expected = rove::surface_value(truth, kFallDevice, range, slew, load);
+    EXPECT_LT(rove::error_ratio(rove::surface_value(fit.coefficients, kFallDevice, range, slew, load), expected), 0.3)
+        << slew * 1e12 << " ps, " << load * 1e15 << " fF";
+  }
+}
+
+TEST(SurfaceFit, LeavesTheInputStageOutOfASingleStageFit) {
+  const rove::LogRange range = rove::cell_range(rove::kLoadGreatest);
+  std::vector<ArcSample> samples;
+  rove::SurfaceCoefficients truth;
+  truth.base = kBase;
+  truth.correction = kCorrection;
+  for (const auto& [slew, load] : rove::training_points(range))
+    samples.push_back({slew, load, rove::surface_value(truth, kFallDevice, range, slew, load)});
+  EXPECT_TRUE(rove::fit_surface(samples, kFallDevice, range).coefficients.stage.empty());
+}
+
+TEST(ArcModel, ReadsAndWritesTheMultiStageForm) {
+  json j = model_json();
+  j["form"] = rove::kMultiStageModelForm;
+  for (const char* quantity : {"delay", "transition"})
+    for (const char* edge : {"rise", "fall"}) j[quantity][edge]["stage"] = {15e-12, 0.02, 0.25, 400e-12};
+  ArcModel model = ArcModel::from_json(j);
+  EXPECT_TRUE(model.multi_stage());
+  EXPECT_EQ(model.to_json(), j);
+
+  // the stage adds to the single-stage value at every point
+  ArcModel single = ArcModel::from_json(model_json());
+  double slew = 200e-12, load = 20e-15;
+  EXPECT_NEAR(model.delay(Edge::fall, slew, load) - single.delay(Edge::fall, slew, load),
+              rove::stage_value({15e-12, 0.02, 0.25, 400e-12}, slew), 1e-18);
+}
+
+TEST(ArcModel, RefusesAStageThatDoesNotMatchItsForm) {
+  json with_stage = model_json();
+  with_stage["delay"]["rise"]["stage"] = {15e-12, 0.02, 0.25, 400e-12};
+  EXPECT_THROW(ArcModel::from_json(with_stage), FatalError);
+
+  json without_stage = model_json();
+  without_stage["form"] = rove::kMultiStageModelForm;
+  EXPECT_THROW(ArcModel::from_json(without_stage), FatalError);
+
+  json bad_knee = model_json();
+  bad_knee["form"] = rove::kMultiStageModelForm;
+  for (const char* quantity : {"delay", "transition"})
+    for (const char* edge : {"rise", "fall"}) bad_knee[quantity][edge]["stage"] = {15e-12, 0.02, 0.25, 0.0};
+  EXPECT_THROW(ArcModel::from_json(bad_knee), FatalError);
+
+  json other_form = model_json();
+  other_form["form"] = "nokit form";
+  EXPECT_THROW(ArcModel::from_json(other_form), FatalError);
 }

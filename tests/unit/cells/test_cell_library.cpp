@@ -1,3 +1,4 @@
+#include "cells/arc_jobs.hpp"
 #include "cells/cell_library.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
@@ -85,7 +86,7 @@ sense = "negative_unate"
 
 TEST(CellDescriptions, ParseTheProductFile) {
   CellLibrary library = parse(product_text());
-  ASSERT_EQ(library.cells.size(), 3u);
+  ASSERT_EQ(library.cells.size(), 6u);
   EXPECT_EQ(library.power_pin, "VDD");
   EXPECT_EQ(library.ground_pin, "VSS");
 
@@ -110,6 +111,44 @@ TEST(CellDescriptions, ParseTheProductFile) {
   ASSERT_EQ(inverter.arcs.size(), 1u);
   EXPECT_EQ(inverter.arcs[0].side_states, std::vector<LogicState>{LogicState{}});
   EXPECT_THROW(library.cell("sg13g2_nor2_1"), FatalError);
+  EXPECT_FALSE(inverter.multi_stage);
+}
+
+// Each state of a non-unate arc keeps its own sense, and only the multi-stage cells say so
+TEST(CellDescriptions, ParseTheMultiStageCells) {
+  CellLibrary library = parse(product_text());
+  for (const char* name : {"sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_xor2_1"}) EXPECT_TRUE(library.cell(name).multi_stage) << name;
+
+  const auto& xor2 = library.cell("sg13g2_xor2_1");
+  ASSERT_EQ(xor2.arcs.size(), 2u);
+  EXPECT_EQ(xor2.arcs[0].sense, TimingSense::non_unate);
+  auto states = rove::arc_states(xor2);
+  ASSERT_EQ(states.size(), 4u);
+  EXPECT_TRUE(states[0].output_follows_input());   // A with B = 0
+  EXPECT_FALSE(states[1].output_follows_input());  // A with B = 1
+
+  const auto& mux2 = library.cell("sg13g2_mux2_1");
+  ASSERT_EQ(mux2.arcs.size(), 3u);
+  EXPECT_EQ(mux2.arcs[0].sense, TimingSense::positive_unate);
+  EXPECT_EQ(mux2.arcs[2].related, "S");
+  EXPECT_EQ(mux2.arcs[2].sense, TimingSense::non_unate);
+  auto select = rove::arc_states(mux2);
+  ASSERT_EQ(select.size(), 6u);
+  EXPECT_TRUE(select[4].output_follows_input());   // S with A0 A1 = 01
+  EXPECT_FALSE(select[5].output_follows_input());  // S with A0 A1 = 10
+}
+
+TEST(CellDescriptions, RefuseAMultiStageFlagThatIsNotABoolean) {
+  std::string text = product_text();
+  size_t at = text.find("multi_stage = true");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, std::string("multi_stage = true").size(), "multi_stage = \"yes\"");
+  try {
+    parse(text);
+    ADD_FAILURE() << "accepted a multi_stage that is no boolean";
+  } catch (const FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("'multi_stage' must be true or false"), std::string::npos) << e.what();
+  }
 }
 
 TEST(CellDescriptions, ConfirmAgainstSmallKitFiles) {

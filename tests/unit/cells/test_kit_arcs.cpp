@@ -229,6 +229,45 @@ TEST_F(KitArcs, DriverAgreesWithTheCommandLineMeas) {
   }
 }
 
+// xor2 A->X with B high is negative unate, so the output falls while A rises
+TEST_F(KitArcs, MultiStageNegativeUnateAgreesWithTheCommandLineMeas) {
+  const double slew = 300e-12, load = 20e-15;
+  ArcState state = state_of("sg13g2_xor2_1", "A->X B=1");
+  ASSERT_FALSE(state.output_follows_input());
+  spice::Job job = arc_job(state, slew, load);
+  Measured measured = simulate({job}, kDecks, "xor2_b_high").front();
+  ASSERT_EQ(measured.error, "") << job.id;
+  const json& driver = measured.values;
+
+  // the command line runs at the step the driver's point ended on
+  spice::Job batch = job;
+  ArcStimulus stimulus{kTypical.vdd, slew, load};
+  batch.analysis = stimulus.analysis(driver.at("step").get<double>());
+  std::vector<std::string> measures = arc_measures(kTypical.vdd, false);
+  measures.push_back(".meas tran input_rise trig v(in) val=" + exact(0.2 * kTypical.vdd) +
+                     " rise=1 targ v(in) val=" + exact(0.8 * kTypical.vdd) + " rise=1");
+  std::map<std::string, double> values = run_batch(batch_deck(batch, measures), "xor2_b_high_batch");
+
+  // input slew
+  ASSERT_EQ(values.count("input_rise"), 1u) << "input_rise missing from the batch run";
+  EXPECT_NEAR(values.at("input_rise"), slew, kAgreement);
+  std::cout << "input 20 to 80 %: batch " << picoseconds(values.at("input_rise")) << "\n";
+
+  // driver against batch
+  for (const char* name : kArcValues) {
+    ASSERT_EQ(values.count(name), 1u) << name << " missing from the batch run";
+    double value = driver.at(name).get<double>();
+    EXPECT_NEAR(value, values.at(name), kAgreement) << name;
+    std::cout << name << ": driver " << picoseconds(value) << ", batch " << picoseconds(values.at(name))
+              << ", difference " << (value - values.at(name)) * 1e15 << " fs\n";
+  }
+
+  // edges apart
+  EXPECT_GT(std::fabs(driver.at("delay_rise").get<double>() - driver.at("delay_fall").get<double>()), kAgreement);
+  EXPECT_GT(std::fabs(driver.at("transition_rise").get<double>() - driver.at("transition_fall").get<double>()),
+            kAgreement);
+}
+
 TEST_F(KitArcs, StoredHeldOutErrorIsTheModelLessTheRun) {
   const WorstDelayRuns& runs = worst_delay_runs();
   ASSERT_EQ(runs.stored.at("quantity"), "delay");

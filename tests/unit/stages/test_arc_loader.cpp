@@ -35,6 +35,19 @@ RunContext small_run() {
   run.decks_hash = sha256_hex("decks");
   run.kit.cell_spice = run.root / "kit/sg13g2_stdcell.spice";
   write_text_atomic(run.kit.cell_spice, ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n");
+
+  // the cell's load range comes from the max_capacitance of the profile's header library
+  run.kit.liberty_dir = run.root / "kit";
+  run.profile.header_lib = "header";
+  write_text_atomic(run.kit.liberty_dir / "header.lib",
+                    "library (header) {\n  capacitive_load_unit (1,pf);\n  current_unit : \"1uA\";\n"
+                    "  leakage_power_unit : \"1pW\";\n  pulling_resistance_unit : \"1kohm\";\n"
+                    "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  input_threshold_pct_fall : 50;\n"
+                    "  input_threshold_pct_rise : 50;\n  output_threshold_pct_fall : 50;\n"
+                    "  output_threshold_pct_rise : 50;\n  slew_derate_from_library : 1;\n"
+                    "  slew_lower_threshold_pct_fall : 20;\n  slew_lower_threshold_pct_rise : 20;\n"
+                    "  slew_upper_threshold_pct_fall : 80;\n  slew_upper_threshold_pct_rise : 80;\n"
+                    "  cell (sg13g2_inv_1) {\n    pin (Y) { direction : output; max_capacitance : 0.3; }\n  }\n}\n");
   std::string stamp = fit_stamp(device_stamp(run, run.profile.corners[0]), FitOptions{});
   write_json_atomic(run.root / "models/ss/devices.json", json{{"stamp", stamp}, {"devices", json::array()}});
   return run;
@@ -42,7 +55,7 @@ RunContext small_run() {
 
 std::string expected_stamp(const RunContext& run, const CellDescription& cell) {
   std::string devices = fit_stamp(device_stamp(run, run.profile.corners[0]), FitOptions{});
-  return arc_stamp(devices, cell, sha256_hex(read_text(run.kit.cell_spice)));
+  return arc_stamp(devices, cell, sha256_hex(read_text(run.kit.cell_spice)), cell_range(kLoadGreatest));
 }
 
 json arc_model(double a0) {
@@ -66,13 +79,23 @@ json cell_file(const std::string& stamp, bool complete, double a0, double capaci
 
 TEST(ArcStamp, FollowsTheDeviceFitTheCellAndTheNetlist) {
   CellDescription cell = inverter();
-  std::string stamp = arc_stamp("devices", cell, "netlist");
-  EXPECT_EQ(stamp, arc_stamp("devices", cell, "netlist"));
-  EXPECT_NE(stamp, arc_stamp("other devices", cell, "netlist"));
-  EXPECT_NE(stamp, arc_stamp("devices", cell, "other netlist"));
+  const LogRange range = cell_range(kLoadGreatest);
+  std::string stamp = arc_stamp("devices", cell, "netlist", range);
+  EXPECT_EQ(stamp, arc_stamp("devices", cell, "netlist", range));
+  EXPECT_NE(stamp, arc_stamp("other devices", cell, "netlist", range));
+  EXPECT_NE(stamp, arc_stamp("devices", cell, "other netlist", range));
   CellDescription changed = cell;
   changed.pins[0].function = "A";
-  EXPECT_NE(stamp, arc_stamp("devices", changed, "netlist"));
+  EXPECT_NE(stamp, arc_stamp("devices", changed, "netlist", range));
+}
+
+TEST(ArcStamp, FollowsTheLoadRangeAndTheMultiStageForm) {
+  CellDescription cell = inverter();
+  std::string stamp = arc_stamp("devices", cell, "netlist", cell_range(kLoadGreatest));
+  EXPECT_NE(stamp, arc_stamp("devices", cell, "netlist", cell_range(2.4e-12)));
+  CellDescription multi = cell;
+  multi.multi_stage = true;
+  EXPECT_NE(stamp, arc_stamp("devices", multi, "netlist", cell_range(kLoadGreatest)));
 }
 
 // The CI sample names arcs per corner; the sample must not enter the stamp, or the fresh
@@ -118,7 +141,8 @@ TEST(CellModelLoader, RefusesAnArcFileFromOtherDeviceFits) {
   RunContext run = small_run();
   CellDescription cell = inverter();
   const Corner& corner = run.profile.corners[0];
-  std::string other = arc_stamp("device fits of another model card", cell, sha256_hex(read_text(run.kit.cell_spice)));
+  std::string other = arc_stamp("device fits of another model card", cell, sha256_hex(read_text(run.kit.cell_spice)),
+                                cell_range(kLoadGreatest));
 
   write_json_atomic(run.root / "models/ss/sg13g2_inv_1.json", cell_file(other, true, 5e-12, 2e-15));
   try {

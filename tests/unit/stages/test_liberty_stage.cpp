@@ -56,7 +56,10 @@ struct LibertyStage : ::testing::Test {
       views.push_back(cell_view(cell, library));
       timings.push_back(*timing);
     }
-    return build_library("tt", 1.2, 25, header, index, views, timings);
+    std::vector<LeftOut> left_out;
+    Library built_library = build_library("tt", 1.2, 25, header, index, views, timings, left_out);
+    EXPECT_TRUE(left_out.empty());
+    return built_library;
   }
 
   static ArcModel model_of(const std::string& cell, const std::string& key) {
@@ -119,6 +122,79 @@ TEST_F(LibertyStage, CellWhoseArcMissesIsAbsentAndListed) {
   fs::remove_all(run.root);
 }
 
+// A ratio of 0.93 passes the hold-out gate but leaves no room for interpolation
+TEST_F(LibertyStage, CellWhoseArcLeavesNoMarginIsAbsentAndListed) {
+  json model = models.at("sg13g2_a21oi_1");
+  json& arc = arc_of(model, "B1->Y:A1=1,A2=0");
+  ASSERT_TRUE(arc.at("held_out").at("passed").get<bool>());
+  arc.at("held_out").at("worst_transition").at("ratio") = 0.93;
+  std::vector<Missing> missing;
+  EXPECT_FALSE(cell_timing(library.cell("sg13g2_a21oi_1"), model, "tt", missing));
+  ASSERT_EQ(missing.size(), 1u);
+  EXPECT_EQ(missing[0].key, "rove:liberty:sg13g2_a21oi_1/tt/present");
+  EXPECT_NE(missing[0].reason.find("B1->Y A1=1 A2=0 leaves no interpolation margin"), std::string::npos)
+      << missing[0].reason;
+  EXPECT_NE(missing[0].reason.find("worst_transition 0.93 of the bound"), std::string::npos) << missing[0].reason;
+
+  arc.at("held_out").at("worst_transition").at("ratio") = 0.89;
+  missing.clear();
+  std::optional<CellTiming> kept = cell_timing(library.cell("sg13g2_a21oi_1"), model, "tt", missing);
+  ASSERT_TRUE(kept);
+  EXPECT_TRUE(missing.empty());
+  EXPECT_DOUBLE_EQ(kept->arcs.back().transition_ratio, 0.89);
+}
+
+// A multi-stage arc is held to the larger of its held-out and dense line ratios
+TEST_F(LibertyStage, ArcRatiosAreTheWorstOfHeldOutAndDenseLine) {
+  json model = models.at("sg13g2_inv_1");
+  json& arc = arc_of(model, "A->Y");
+  double delay = arc.at("held_out").at("worst_delay").at("ratio").get<double>();
+  double transition = arc.at("held_out").at("worst_transition").at("ratio").get<double>();
+  ASSERT_LT(delay, 0.75);
+  arc["dense_line"] = {{"worst_delay", {{"ratio", 0.75}}}, {"worst_transition", {{"ratio", 0.01}}}, {"passed", true}};
+  std::vector<Missing> missing;
+  std::optional<CellTiming> timing = cell_timing(library.cell("sg13g2_inv_1"), model, "tt", missing);
+  ASSERT_TRUE(timing);
+  EXPECT_DOUBLE_EQ(timing->arcs[0].delay_ratio, 0.75);
+  EXPECT_DOUBLE_EQ(timing->arcs[0].transition_ratio, transition);
+
+  arc.at("dense_line").at("worst_delay").at("ratio") = nullptr;
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_inv_1"), model, "tt", missing), FatalError);
+}
+
+// xor2 from the inverter's model in every state: A with B low follows A, with B high it
+// inverts, whatever the description's non_unate says
+TEST_F(LibertyStage, EachSideStateCarriesItsOwnSense) {
+  const json& inverter = models.at("sg13g2_inv_1");
+  json model = inverter;
+  model["cell"] = "sg13g2_xor2_1";
+  json pin = inverter.at("pins").at(0);
+  model["pins"] = json::array();
+  for (const char* name : {"A", "B"}) {
+    pin["pin"] = name;
+    model["pins"].push_back(pin);
+  }
+  model["arcs"] = json::array();
+  const std::pair<const char*, const char*> states[] = {
+      {"A->X:B=0", "positive_unate"}, {"A->X:B=1", "negative_unate"}, {"B->X:A=0", "positive_unate"}, {"B->X:A=1", "negative_unate"}};
+  for (const auto& [key, sense] : states) {
+    json arc = inverter.at("arcs").at(0);
+    arc["key"] = key;
+    arc["sense"] = sense;
+    model["arcs"].push_back(arc);
+  }
+
+  std::vector<Missing> missing;
+  std::optional<CellTiming> timing = cell_timing(library.cell("sg13g2_xor2_1"), model, "tt", missing);
+  ASSERT_TRUE(timing) << (missing.empty() ? "" : missing[0].reason);
+  ASSERT_EQ(timing->arcs.size(), 4u);
+  for (size_t k = 0; k < 4; ++k) EXPECT_EQ(timing->arcs[k].sense, states[k].second) << states[k].first;
+  EXPECT_EQ(timing->arcs[1].side_state.at("B"), 1);
+
+  model["arcs"][1]["sense"] = "non_unate";
+  EXPECT_THROW(cell_timing(library.cell("sg13g2_xor2_1"), model, "tt", missing), FatalError);
+}
+
 TEST_F(LibertyStage, CellWithAnArcMissingFromItsFileIsAbsentAndListed) {
   json model = models.at("sg13g2_nand2_1");
   json kept = json::array();
@@ -156,7 +232,7 @@ TEST_F(LibertyStage, TableValueAtAGridPointIsTheModel) {
   const WrittenArc& arc = written.cell("sg13g2_inv_1").pin("Y").arcs.at(0);
   ArcModel model = model_of("sg13g2_inv_1", "A->Y");
   size_t i = 3, j = 2;
-  double slew = library_built.slew_grid[i], load = library_built.load_grid[j];
+  double slew = library_built.cells[0].slew_grid[i], load = library_built.cells[0].load_grid[j];
   double rise = model.delay(Edge::rise, slew, load), fall = model.delay(Edge::fall, slew, load);
   ASSERT_GT(std::fabs(rise - fall), 0.05 * std::max(rise, fall)) << "the edges must differ for this test";
   EXPECT_NEAR(arc.tables.at("cell_rise").values[i][j], rise, 1e-5 * rise);
@@ -190,7 +266,27 @@ TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
   EXPECT_GT(check.worst.worst_ratio, 0);
   EXPECT_EQ(check.tables, 4 * 9);  // arcs: inv 1, nand2 2, a21oi 6 (three states and a default under B1)
+  ASSERT_EQ(check.cells.size(), 3u);
+  EXPECT_EQ(check.cells[2].cell, "sg13g2_a21oi_1");
+  EXPECT_EQ(check.cells[2].tables, 4 * 6);
+  EXPECT_DOUBLE_EQ(check.cells[2].tightest.pct, 1.5);
+  EXPECT_LE(check.cells[2].worst.worst_ratio, check.worst.worst_ratio);
   fs::remove_all(folder);
+}
+
+// A tighter tolerance on one arc is the one its tables are checked against
+TEST_F(LibertyStage, InterpolationCheckUsesEachArcsOwnTolerance) {
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  fs::path folder = scratch("own_tolerance");
+  write_text_atomic(folder / "inv.lib", write_liberty(library_built));
+  LibraryInterpolation full = check_library_interpolation(library_built, folder / "inv.lib");
+  for (Pin& pin : library_built.cells[0].pins)
+    for (TimingArc& arc : pin.arcs) arc.delay_tolerance = arc.transition_tolerance = arc_tolerance(0.8);
+  LibraryInterpolation tight = check_library_interpolation(library_built, folder / "inv.lib");
+  fs::remove_all(folder);
+  EXPECT_NEAR(tight.worst.worst_ratio, 3 * full.worst.worst_ratio, 1e-6 * full.worst.worst_ratio);
+  EXPECT_NEAR(tight.cells[0].tightest.pct, 0.5, 1e-9);
 }
 
 // A written value 10% off at an inner grid point moves its four neighbouring midpoints by

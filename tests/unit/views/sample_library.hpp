@@ -80,21 +80,21 @@ inline rove::TimingArc arc(const std::string& related, const std::string& sense,
 }
 
 inline rove::Cell inverter() {
-  rove::Cell cell{"sg13g2_inv_1", 3.6, {output("Y", "!A"), input("A", 2.1, 2.3)}, {}};
+  rove::Cell cell{"sg13g2_inv_1", 3.6, {output("Y", "!A"), input("A", 2.1, 2.3)}, {}, {}, {}};
   cell.pins[0].arcs.push_back(arc("A", "negative_unate", delay_tables(9, 7, 5.5e3, 4.1e3)));
   return cell;
 }
 
 // B1 has three side states; the first is slower at small slews and the second at large ones
 inline rove::Cell nand2() {
-  rove::Cell cell{"sg13g2_nand2_1", 5.4, {output("Y", "!(A*B)"), input("A", 2.2, 2.4), input("B", 2.3, 2.2)}, {}};
+  rove::Cell cell{"sg13g2_nand2_1", 5.4, {output("Y", "!(A*B)"), input("A", 2.2, 2.4), input("B", 2.3, 2.2)}, {}, {}, {}};
   cell.pins[0].arcs.push_back(arc("A", "negative_unate", delay_tables(12, 10, 6.0e3, 5.1e3)));
   cell.pins[0].arcs.push_back(arc("B", "negative_unate", delay_tables(13, 11, 6.1e3, 5.2e3)));
   return cell;
 }
 
 inline rove::Cell buffer() {
-  rove::Cell cell{"sg13g2_buf_8", 19.8, {output("X", "A"), input("A", 3.1, 3.0)}, {}};
+  rove::Cell cell{"sg13g2_buf_8", 19.8, {output("X", "A"), input("A", 3.1, 3.0)}, {}, {}, {}};
   cell.pins[0].arcs.push_back(arc("A", "positive_unate", delay_tables(35, 38, 0.9e3, 0.7e3)));
   return cell;
 }
@@ -102,7 +102,7 @@ inline rove::Cell buffer() {
 inline rove::Cell aoi() {
   rove::Cell cell{"sg13g2_a21oi_1", 7.2,
                   {output("Y", "!((A1*A2)+B1)"), input("A1", 2.9, 3.1), input("A2", 3.0, 2.8), input("B1", 2.7, 2.6)},
-                  {}};
+                  {}, {}, {}};
   rove::Pin& y = cell.pins[0];
   y.arcs.push_back(arc("A1", "negative_unate", delay_tables(14, 11, 8.9e3, 5.3e3)));
   y.arcs.push_back(arc("A2", "negative_unate", delay_tables(15, 12, 8.9e3, 5.6e3)));
@@ -118,7 +118,7 @@ inline rove::Cell aoi() {
 }
 
 inline rove::Cell xor2() {
-  rove::Cell cell{"sg13g2_xor2_1", 10.8, {output("X", "(A^B)"), input("A", 4.4, 4.9), input("B", 4.6, 4.5)}, {}};
+  rove::Cell cell{"sg13g2_xor2_1", 10.8, {output("X", "(A^B)"), input("A", 4.4, 4.9), input("B", 4.6, 4.5)}, {}, {}, {}};
   rove::Pin& x = cell.pins[0];
   x.arcs.push_back(arc("A", "positive_unate", delay_tables(40, 35, 6.1e3, 3.9e3), "!B"));
   x.arcs.push_back(arc("A", "negative_unate", delay_tables(42, 30, 6.3e3, 3.7e3), "B"));
@@ -128,7 +128,7 @@ inline rove::Cell xor2() {
 }
 
 inline rove::Cell three_state_buffer() {
-  rove::Cell cell{"sg13g2_ebufn_2", 14.4, {output("Z", "A"), input("A", 2.6, 2.5), input("TE_B", 6.5, 6.2)}, {}};
+  rove::Cell cell{"sg13g2_ebufn_2", 14.4, {output("Z", "A"), input("A", 2.6, 2.5), input("TE_B", 6.5, 6.2)}, {}, {}, {}};
   rove::Pin& z = cell.pins[0];
   z.three_state = "TE_B";
   z.max_capacitance = 600 * fF;
@@ -146,7 +146,7 @@ inline rove::Cell flip_flop() {
   rove::Cell cell{"sg13g2_dfrbp_1", 43.2,
                   {output("Q", "IQ"), output("Q_N", "IQN"), input("CLK", 2.9, 2.5), input("D", 1.4, 1.7),
                    input("RESET_B", 5.2, 5.1)},
-                  rove::FlipFlop{"IQ", "IQN", "D", "CLK", "!RESET_B", ""}};
+                  rove::FlipFlop{"IQ", "IQN", "D", "CLK", "!RESET_B", ""}, {}, {}};
   cell.pins[2].clock = true;
   rove::Pin& q = cell.pins[0];
   q.arcs.push_back(arc("CLK", "non_unate", delay_tables(120, 115, 5.0e3, 3.5e3), "", "rising_edge"));
@@ -205,8 +205,10 @@ inline rove::Library library() {
   lib.temperature = 25;
   lib.header = header();
   lib.cells = {inverter(), nand2(), buffer(), aoi(), xor2(), three_state_buffer(), flip_flop()};
-  lib.slew_grid = log_axis(18.6 * ps, 2507.4 * ps, 7);
-  lib.load_grid = log_axis(1 * fF, 300 * fF, 7);
+  for (rove::Cell& cell : lib.cells) {
+    cell.slew_grid = log_axis(18.6 * ps, 2507.4 * ps, 7);
+    cell.load_grid = log_axis(1 * fF, 300 * fF, 7);
+  }
   lib.constraint_grid = log_axis(18.6 * ps, 2507.4 * ps, 4);
   return lib;
 }

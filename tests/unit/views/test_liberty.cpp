@@ -110,12 +110,35 @@ TEST(WriteLiberty, TemplateCarriesTheGrid) {
             std::string::npos);
   rove::WrittenLibrary written = round_trip(library);
   const rove::LibertyTable& table = written.cell("sg13g2_inv_1").pin("Y").arcs[0].tables.at("cell_rise");
-  ASSERT_EQ(table.index_1.size(), library.slew_grid.size());
-  ASSERT_EQ(table.index_2.size(), library.load_grid.size());
+  const rove::Cell& inverter = library.cells[0];
+  ASSERT_EQ(table.index_1.size(), inverter.slew_grid.size());
+  ASSERT_EQ(table.index_2.size(), inverter.load_grid.size());
   for (size_t i = 0; i < table.index_1.size(); ++i)
-    EXPECT_NEAR(table.index_1[i], library.slew_grid[i], 1e-6 * library.slew_grid[i]);
+    EXPECT_NEAR(table.index_1[i], inverter.slew_grid[i], 1e-6 * inverter.slew_grid[i]);
   for (size_t j = 0; j < table.index_2.size(); ++j)
-    EXPECT_NEAR(table.index_2[j], library.load_grid[j], 1e-6 * library.load_grid[j]);
+    EXPECT_NEAR(table.index_2[j], inverter.load_grid[j], 1e-6 * inverter.load_grid[j]);
+}
+
+TEST(WriteLiberty, OneTemplatePerGridSizeAndEachTableOnItsCellsGrid) {
+  rove::Library library = sample::library();
+  rove::Cell& buffer = library.cells[2];
+  buffer.load_grid = sample::log_axis(1 * fF, 2400 * fF, 8);
+  buffer.pins[0].max_capacitance = 2400 * fF;
+  std::string text = rove::write_liberty(library);
+  for (const char* name : {"lu_table_template (rove_delay_7x7)", "lu_table_template (rove_delay_7x8)"}) {
+    size_t at = text.find(name);
+    EXPECT_NE(at, std::string::npos) << name;
+    EXPECT_EQ(text.find(name, at + 1), std::string::npos) << name;
+  }
+  EXPECT_NE(text.find("cell_rise (rove_delay_7x8)"), std::string::npos);
+
+  rove::WrittenLibrary written = round_trip(library);
+  const rove::LibertyTable& wide = written.cell("sg13g2_buf_8").pin("X").arcs[0].tables.at("cell_rise");
+  const rove::LibertyTable& narrow = written.cell("sg13g2_inv_1").pin("Y").arcs[0].tables.at("cell_rise");
+  ASSERT_EQ(wide.index_2.size(), 8u);
+  EXPECT_NEAR(wide.index_2.back(), 2400 * fF, 1e-6 * 2400 * fF);
+  EXPECT_NEAR(narrow.index_2.back(), 300 * fF, 1e-6 * 300 * fF);
+  expect_table_is_model(wide, buffer.pins[0].arcs[0].tables.cell_rise);
 }
 
 TEST(WriteLiberty, TablesAreTheModelOnTheGrid) {
@@ -133,7 +156,7 @@ TEST(WriteLiberty, TablesAreTheModelOnTheGrid) {
 
 TEST(WriteLiberty, ValuesKeepAtLeastFiveSignificantDigits) {
   rove::Library library = sample::library();
-  library.cells = {sample::inverter()};
+  library.cells = {library.cells[0]};
   library.cells[0].pins[0].arcs[0].tables.cell_rise = [](double, double) { return 0.0123456789e-9; };
   std::string text = rove::write_liberty(library);
   EXPECT_NE(text.find("\"0.01234568, 0.01234568,"), std::string::npos);
@@ -247,12 +270,15 @@ TEST(WriteLiberty, FlipFlopGroupArcsAndChecks) {
 
 TEST(WriteLiberty, TablesOnARefinedGridPassTheInterpolationCheck) {
   rove::Library library = sample::library();
-  std::vector<std::string> labels;
-  std::vector<rove::Surface> surfaces = rove::delay_surfaces(library, &labels);
-  ASSERT_EQ(surfaces.size(), labels.size());
-  rove::Grid grid = rove::refine_grid(surfaces, library.slew_grid, library.load_grid, 1.5, 0.5, 20, labels);
-  library.slew_grid = grid.slews;
-  library.load_grid = grid.loads;
+  size_t surfaces = 0;
+  for (rove::Cell& cell : library.cells) {
+    std::vector<rove::GridSurface> own = rove::delay_surfaces(cell);
+    ASSERT_FALSE(own.empty()) << cell.name;
+    rove::Grid grid = rove::refine_grid(own, cell.slew_grid, cell.load_grid);
+    cell.slew_grid = grid.slews;
+    cell.load_grid = grid.loads;
+    surfaces += own.size();
+  }
   rove::WrittenLibrary written = round_trip(library);
 
   int checked = 0;
@@ -275,7 +301,7 @@ TEST(WriteLiberty, TablesOnARefinedGridPassTheInterpolationCheck) {
         }
       }
     }
-  EXPECT_EQ(checked, static_cast<int>(surfaces.size()));
+  EXPECT_EQ(checked, static_cast<int>(surfaces));
 }
 
 TEST(WriteLiberty, RefusesBadModels) {
@@ -301,8 +327,8 @@ TEST(WriteLiberty, RefusesBadModels) {
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs.push_back(l.cells[0].pins[0].arcs[0]); });
   refused([](rove::Library& l) { l.cells[0].area = 0; });
   refused([](rove::Library& l) { l.cells.push_back(l.cells[0]); });
-  refused([](rove::Library& l) { l.slew_grid = {20 * ps}; });
-  refused([](rove::Library& l) { l.load_grid = {2 * fF, 1 * fF}; });
+  refused([](rove::Library& l) { l.cells[0].slew_grid.resize(1); });
+  refused([](rove::Library& l) { l.cells[2].load_grid = {2 * fF, 1 * fF}; });
   refused([](rove::Library& l) { l.constraint_grid.clear(); });
   refused([](rove::Library& l) { l.header.time_unit = "1 nanosecond"; });
   refused([](rove::Library& l) { l.header.capacitive_load_unit_name = "farad"; });

@@ -118,9 +118,24 @@ rove::CellTiming ebufn_timing() {
   return t;
 }
 
-rove::Library build(const std::vector<rove::CellView>& views, const std::vector<rove::CellTiming>& timings) {
-  return rove::build_library("tt", 1.2, 25, sample::header(), kKitIndex, views, timings);
+// A library that leaves no cell out, or one whose left-out cells the caller takes
+rove::Library build(const std::vector<rove::CellView>& views, const std::vector<rove::CellTiming>& timings,
+                    std::vector<rove::LeftOut>* left_out = nullptr) {
+  std::vector<rove::LeftOut> dropped;
+  rove::Library library = rove::build_library("tt", 1.2, 25, sample::header(), kKitIndex, views, timings, dropped);
+  if (left_out)
+    *left_out = dropped;
+  else
+    EXPECT_TRUE(dropped.empty()) << dropped.front().cell << ": " << dropped.front().reason;
+  return library;
 }
+
+rove::Library build_from(const rove::DelayIndex& index, const rove::CellView& view, const rove::CellTiming& timing) {
+  std::vector<rove::LeftOut> left_out;
+  return rove::build_library("tt", 1.2, 25, sample::header(), index, {view}, {timing}, left_out);
+}
+
+size_t points(const rove::Cell& cell) { return cell.slew_grid.size() + cell.load_grid.size(); }
 
 rove::Library reference() {
   return build({inverter_view(), aoi_view(), ebufn_view()}, {inverter_timing(), aoi_timing(), ebufn_timing()});
@@ -222,20 +237,21 @@ TEST(BuildLibrary, ThreeStateArcsKeepTheirKind) {
 
 TEST(BuildLibrary, GridSpansTheRangeAndEveryTablePassesTheInterpolationCheck) {
   rove::Library library = reference();
-  EXPECT_DOUBLE_EQ(library.slew_grid.front(), kSlewMin);
-  EXPECT_DOUBLE_EQ(library.slew_grid.back(), kSlewMax);
-  EXPECT_DOUBLE_EQ(library.load_grid.front(), kLoadMin);
-  EXPECT_DOUBLE_EQ(library.load_grid.back(), kLoadMax);
-  EXPECT_GE(library.slew_grid.size(), 7u);
-  EXPECT_GE(library.load_grid.size(), 7u);
+  for (const rove::Cell& cell : library.cells) {
+    EXPECT_DOUBLE_EQ(cell.slew_grid.front(), kSlewMin);
+    EXPECT_DOUBLE_EQ(cell.slew_grid.back(), kSlewMax);
+    EXPECT_DOUBLE_EQ(cell.load_grid.front(), kLoadMin);
+    EXPECT_DOUBLE_EQ(cell.load_grid.back(), kLoadMax);
+    EXPECT_GE(cell.slew_grid.size(), 7u);
+    EXPECT_GE(cell.load_grid.size(), 7u);
 
-  std::vector<std::string> labels;
-  std::vector<rove::Surface> surfaces = rove::delay_surfaces(library, &labels);
-  ASSERT_FALSE(surfaces.empty());
-  for (size_t k = 0; k < surfaces.size(); ++k) {
-    rove::LibertyTable table = rove::tabulate(surfaces[k], library.slew_grid, library.load_grid);
-    rove::InterpolationCheck check = rove::check_interpolation(table, surfaces[k]);
-    EXPECT_TRUE(check.pass) << labels[k] << " worst ratio " << check.worst_ratio;
+    std::vector<rove::GridSurface> surfaces = rove::delay_surfaces(cell);
+    ASSERT_FALSE(surfaces.empty());
+    for (const rove::GridSurface& surface : surfaces) {
+      rove::LibertyTable table = rove::tabulate(surface.model, cell.slew_grid, cell.load_grid);
+      rove::InterpolationCheck check = rove::check_interpolation(table, surface.model, surface.tolerance);
+      EXPECT_TRUE(check.pass) << surface.label << " worst ratio " << check.worst_ratio;
+    }
   }
 }
 
@@ -244,37 +260,156 @@ TEST(BuildLibrary, PlaneModelsKeepTheKitIndex) {
   rove::Surface plane = [](double s, double l) { return 5 * ps + 0.3 * s + 4e3 * l; };
   t.arcs[0].delay_rise = t.arcs[0].delay_fall = t.arcs[0].transition_rise = t.arcs[0].transition_fall = plane;
   rove::Library library = build({inverter_view()}, {t});
-  EXPECT_EQ(library.slew_grid, kKitIndex.slews);
-  EXPECT_EQ(library.load_grid, kKitIndex.loads);
+  EXPECT_EQ(library.cells[0].slew_grid, kKitIndex.slews);
+  EXPECT_EQ(library.cells[0].load_grid, kKitIndex.loads);
 }
 
 TEST(BuildLibrary, RefinedGridKeepsEveryKitIndexPoint) {
   rove::Library library = reference();
-  for (double slew : kKitIndex.slews)
-    EXPECT_NE(std::find(library.slew_grid.begin(), library.slew_grid.end(), slew), library.slew_grid.end()) << slew;
-  for (double load : kKitIndex.loads)
-    EXPECT_NE(std::find(library.load_grid.begin(), library.load_grid.end(), load), library.load_grid.end()) << load;
+  for (const rove::Cell& cell : library.cells) {
+    for (double slew : kKitIndex.slews)
+      EXPECT_NE(std::find(cell.slew_grid.begin(), cell.slew_grid.end(), slew), cell.slew_grid.end()) << slew;
+    for (double load : kKitIndex.loads)
+      EXPECT_NE(std::find(cell.load_grid.begin(), cell.load_grid.end(), load), cell.load_grid.end()) << load;
+  }
 }
 
-TEST(BuildLibrary, KitIndexOutsideTheCharacterisedRangeFails) {
+// The kit's own sg13g2_buf_8 index is its delay index scaled to 2.4 pF
+TEST(BuildLibrary, StartGridScalesTheKitLoadsToTheCell) {
+  rove::CellTiming buffer = timing("sg13g2_buf_8");
+  buffer.load_max = 2400 * fF;
+  rove::Grid grid = rove::start_grid(kKitIndex, buffer);
+  EXPECT_EQ(grid.slews, kKitIndex.slews);
+  const double expected[] = {1, 187.2, 312, 518.4, 864, 1440, 2400};
+  ASSERT_EQ(grid.loads.size(), 7u);
+  for (size_t j = 0; j < 7; ++j) EXPECT_NEAR(grid.loads[j], expected[j] * fF, 1e-9 * expected[j] * fF) << j;
+  EXPECT_EQ(grid.loads.back(), 2400 * fF);
+
+  rove::CellTiming higher_floor = timing("sg13g2_inv_1");
+  higher_floor.load_min = 2 * fF;
+  EXPECT_EQ(rove::start_grid(kKitIndex, higher_floor).loads.front(), 2 * fF);
+}
+
+TEST(BuildLibrary, GridPointOutsideTheCharacterisedRangeFails) {
   rove::DelayIndex wide_slew = kKitIndex;
   wide_slew.slews.back() = kSlewMax * 1.00001;
-  expect_fatal([&] { rove::build_library("tt", 1.2, 25, sample::header(), wide_slew, {inverter_view()}, {inverter_timing()}); },
+  expect_fatal([&] { build_from(wide_slew, inverter_view(), inverter_timing()); },
                "outside the characterised slew range");
-  rove::DelayIndex low_load = kKitIndex;
-  low_load.loads.front() = kLoadMin * 0.99999;
-  expect_fatal([&] { rove::build_library("tt", 1.2, 25, sample::header(), low_load, {inverter_view()}, {inverter_timing()}); },
-               "outside the characterised load range");
+  rove::DelayIndex low_slew = kKitIndex;
+  low_slew.slews.front() = kSlewMin * 0.99999;
+  expect_fatal([&] { build_from(low_slew, inverter_view(), inverter_timing()); },
+               "outside the characterised slew range");
+
+  // scaled to 10 fF the kit's second load is 0.78 fF, below the cell's least
+  rove::CellTiming small = inverter_timing();
+  small.load_max = 10 * fF;
+  expect_fatal([&] { build_from(kKitIndex, inverter_view(), small); }, "outside the characterised load range");
+
   rove::DelayIndex just_inside = kKitIndex;
   just_inside.slews.back() = kSlewMax * (1 + 0.5e-6);
-  EXPECT_NO_THROW(rove::build_library("tt", 1.2, 25, sample::header(), just_inside, {inverter_view()}, {inverter_timing()}));
+  EXPECT_NO_THROW(build_from(just_inside, inverter_view(), inverter_timing()));
 }
 
 TEST(BuildLibrary, CurvedModelsRefineTheGrid) {
   rove::CellTiming t = inverter_timing();
   t.arcs[0].delay_rise = [](double s, double l) { return 5 * ps + 40 * ps * std::sqrt(s / (10 * ps)) * (1 + l / fF); };
   rove::Library library = build({inverter_view()}, {t});
-  EXPECT_GT(library.slew_grid.size() + library.load_grid.size(), 14u);
+  EXPECT_GT(points(library.cells[0]), 14u);
+}
+
+TEST(ArcTolerance, FullUpToARatioOfPointSixThenScaledToZeroAtPointNine) {
+  EXPECT_DOUBLE_EQ(rove::arc_tolerance(0.2).pct, 1.5);
+  EXPECT_DOUBLE_EQ(rove::arc_tolerance(0.6).ps, 0.5);
+  rove::Tolerance scaled = rove::arc_tolerance(0.71);
+  EXPECT_NEAR(scaled.pct, 0.95, 1e-9);
+  EXPECT_NEAR(scaled.ps, 0.95 / 3, 1e-9);
+  EXPECT_GT(rove::tolerance_scale(0.899), 0);
+  EXPECT_LE(rove::tolerance_scale(0.9), 0);
+  expect_fatal([] { rove::arc_tolerance(0.9); }, "0.90 of the bound leaves no interpolation margin");
+}
+
+// A one-cell surface with a bump at its midpoint, just below and just above the tolerance
+// that a ratio of 0.71 leaves, on the percent limit and on the picosecond floor
+TEST(ArcTolerance, JustInsideAndJustPastTheScaledLimit) {
+  const rove::Tolerance tolerance = rove::arc_tolerance(0.71);
+  const std::vector<double> slews = {20 * ps, 200 * ps}, loads = {2 * fF, 20 * fF};
+  auto bumped = [](double base, double height) {
+    return rove::Surface([=](double s, double l) {
+      double u = std::log(s / (20 * ps)) / std::log(10.0), v = std::log(l / (2 * fF)) / std::log(10.0);
+      return base + height * 16 * u * (1 - u) * v * (1 - v);
+    });
+  };
+  auto refined = [&](double base, double height) {
+    rove::Grid grid = rove::refine_grid({{bumped(base, height), tolerance, "bump"}}, slews, loads);
+    return grid.slews.size() + grid.loads.size() > 4;
+  };
+  auto passes = [&](double base, double height) {
+    rove::Surface model = bumped(base, height);
+    return rove::check_interpolation(rove::tabulate(model, slews, loads), model, tolerance).pass;
+  };
+
+  double percent = 100 * ps * tolerance.pct / 100;
+  EXPECT_FALSE(refined(100 * ps, 0.99 * percent));
+  EXPECT_TRUE(passes(100 * ps, 0.99 * percent));
+  EXPECT_TRUE(refined(100 * ps, 1.01 * percent));
+  EXPECT_FALSE(passes(100 * ps, 1.01 * percent));
+
+  double floor = tolerance.ps * ps;
+  EXPECT_FALSE(refined(10 * ps, 0.99 * floor));
+  EXPECT_TRUE(passes(10 * ps, 0.99 * floor));
+  EXPECT_TRUE(refined(10 * ps, 1.01 * floor));
+  EXPECT_FALSE(passes(10 * ps, 1.01 * floor));
+}
+
+// One quantity curved and the other a plane, so that only the curved one's ratio matters
+TEST(ArcTolerance, LargerHeldOutRatioGivesAFinerGrid) {
+  auto grid_points = [](bool curved_transition, double delay_ratio, double transition_ratio) {
+    rove::CellTiming t = inverter_timing();
+    rove::ArcTiming& a = t.arcs[0];
+    rove::Surface plane = [](double s, double l) { return 5 * ps + 0.3 * s + 4e3 * l; };
+    rove::Surface curved = sample::gate(15 * ps, 9e3);
+    a.delay_rise = a.delay_fall = curved_transition ? plane : curved;
+    a.transition_rise = a.transition_fall = curved_transition ? curved : plane;
+    a.delay_ratio = delay_ratio;
+    a.transition_ratio = transition_ratio;
+    return points(build({inverter_view()}, {t}).cells[0]);
+  };
+  size_t delay = grid_points(false, 0.2, 0.2), transition = grid_points(true, 0.2, 0.2);
+  EXPECT_GT(grid_points(false, 0.8, 0.2), delay);
+  EXPECT_GT(grid_points(true, 0.2, 0.8), transition);
+  EXPECT_EQ(grid_points(false, 0.6, 0.8), delay);
+  EXPECT_EQ(grid_points(true, 0.8, 0.6), transition);
+}
+
+// The written default takes the smallest tolerance among its states
+TEST(ArcTolerance, DefaultArcTakesTheTightestState) {
+  rove::CellTiming t = aoi_timing();
+  t.arcs[3].delay_ratio = 0.75;
+  t.arcs[4].transition_ratio = 0.8;
+  rove::Cell cell = rove::build_cell(aoi_view(), t);
+  std::vector<rove::TimingArc> arcs = rove::arcs_with_defaults(cell.pins[3]);
+  const rove::TimingArc& fallback = arcs.back();
+  ASSERT_TRUE(fallback.related_pin == "B1" && fallback.when.empty());
+  EXPECT_NEAR(fallback.delay_tolerance.pct, rove::arc_tolerance(0.75).pct, 1e-12);
+  EXPECT_NEAR(fallback.transition_tolerance.ps, rove::arc_tolerance(0.8).ps, 1e-12);
+  EXPECT_DOUBLE_EQ(arcs[0].delay_tolerance.pct, 1.5);
+
+  t.arcs[2].delay_ratio = 0.9;
+  expect_fatal([&] { rove::build_cell(aoi_view(), t); }, "leaves no interpolation margin");
+}
+
+// A step that no grid resolves leaves its cell out, named with the worst midpoint
+TEST(BuildLibrary, CellPastTheGridCapIsLeftOutAndListed) {
+  rove::CellTiming step = aoi_timing();
+  step.arcs[1].delay_fall = [](double s, double l) { return (s < 300 * ps ? 40 * ps : 80 * ps) + 1e3 * l; };
+  std::vector<rove::LeftOut> left_out;
+  rove::Library library = build({inverter_view(), aoi_view()}, {inverter_timing(), step}, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0].cell, "sg13g2_a21oi_1");
+  EXPECT_NE(left_out[0].reason.find("would pass 24 points; worst midpoint"), std::string::npos) << left_out[0].reason;
+  EXPECT_NE(left_out[0].reason.find("A2 to Y"), std::string::npos) << left_out[0].reason;
+  ASSERT_EQ(library.cells.size(), 1u);
+  EXPECT_EQ(library.cells[0].name, "sg13g2_inv_1");
 }
 
 TEST(BuildLibrary, MissingPinCapacitanceFails) {
@@ -294,17 +429,80 @@ TEST(BuildLibrary, MissingOrExtraTimingFails) {
   expect_fatal([&] { build({}, {}); }, "no cells");
 }
 
-TEST(BuildLibrary, RangesMustAgreeJustPastTheLimitInEitherOrder) {
-  rove::CellTiming close = aoi_timing();
-  close.load_max *= 1 + 5e-7;
-  EXPECT_NO_THROW(build({inverter_view(), aoi_view()}, {inverter_timing(), close}));
-  rove::CellTiming apart = aoi_timing();
-  apart.load_max *= 1 + 2e-6;
-  expect_fatal([&] { build({inverter_view(), aoi_view()}, {inverter_timing(), apart}); }, "another slew or load");
-  expect_fatal([&] { build({aoi_view(), inverter_view()}, {apart, inverter_timing()}); }, "another slew or load");
-  rove::CellTiming reversed = inverter_timing();
-  std::swap(reversed.slew_min, reversed.slew_max);
-  expect_fatal([&] { build({inverter_view()}, {reversed}); }, "slew range");
+// An inverter to 300 fF on the kit index and a buffer to 2.4 pF whose curve adds points
+TEST(BuildLibrary, CellsOfDifferentRangesGetTheirOwnGridsAndTemplates) {
+  rove::CellTiming inverter = inverter_timing();
+  rove::Surface plane = [](double s, double l) { return 5 * ps + 0.3 * s + 4e3 * l; };
+  inverter.arcs[0].delay_rise = inverter.arcs[0].delay_fall = plane;
+  inverter.arcs[0].transition_rise = inverter.arcs[0].transition_fall = plane;
+  rove::CellView buffer_view{"sg13g2_buf_8", 19.9584, {{"A", "input"}, {"X", "output"}}, {{"X", "A"}}, {}, {}};
+  rove::CellTiming buffer = timing("sg13g2_buf_8");
+  buffer.load_max = 2400 * fF;
+  buffer.pins["A"] = cap(3.1, 3.0);
+  buffer.arcs.push_back(arc("A", "X", {}, 35, 38, 0.9e3, 0.7e3, "positive_unate"));
+
+  rove::Library library = build({inverter_view(), buffer_view}, {inverter, buffer});
+  const rove::Cell& narrow = library.cells[0];
+  const rove::Cell& wide = library.cells[1];
+  EXPECT_EQ(narrow.load_grid, kKitIndex.loads);
+  EXPECT_EQ(wide.load_grid.back(), 2400 * fF);
+  ASSERT_NE(points(wide), points(narrow));
+  EXPECT_DOUBLE_EQ(wide.pins[1].max_capacitance, 2400 * fF);
+
+  std::string text = rove::write_liberty(library);
+  size_t templates = 0;
+  for (size_t at = text.find("lu_table_template (rove_delay_"); at != std::string::npos;
+       at = text.find("lu_table_template (rove_delay_", at + 1))
+    ++templates;
+  EXPECT_EQ(templates, 2u);
+
+  fs::path folder = fs::temp_directory_path() / ("rove-ranges-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  rove::write_text_atomic(folder / "ranges.lib", text);
+  rove::WrittenLibrary written = rove::read_written_liberty(folder / "ranges.lib");
+  fs::remove_all(folder);
+  const rove::LibertyTable& wide_table = find_arc(written.cell("sg13g2_buf_8").pin("X"), "A", "").tables.at("cell_fall");
+  const rove::LibertyTable& narrow_table = find_arc(written.cell("sg13g2_inv_1").pin("Y"), "A", "").tables.at("cell_fall");
+  ASSERT_EQ(wide_table.index_2.size(), wide.load_grid.size());
+  EXPECT_NEAR(wide_table.index_2.back(), 2400 * fF, 1e-6 * 2400 * fF);
+  EXPECT_TRUE(std::any_of(wide_table.index_2.begin(), wide_table.index_2.end(),
+                          [](double load) { return std::fabs(load - 187.2 * fF) < 1e-6 * 187.2 * fF; }));
+  EXPECT_NEAR(narrow_table.index_2.back(), kLoadMax, 1e-6 * kLoadMax);
+  EXPECT_NEAR(written.cell("sg13g2_buf_8").pin("X").max_capacitance, 2400 * fF, 1e-6 * 2400 * fF);
+}
+
+// xor2 A with B low follows A and with B high inverts it; the first state is slower on the
+// rise and the second on the fall, so the default takes an edge from each
+TEST(BuildLibrary, NonUnateDefaultHoldsTheSlowerStateOfEachEdgeInEitherOrder) {
+  rove::CellView view{"sg13g2_xor2_1", 10.8864, {{"A", "input"}, {"B", "input"}, {"X", "output"}}, {{"X", "(A^B)"}}, {}, {}};
+  rove::ArcTiming follows = arc("A", "X", {{"B", 0}}, 40, 20, 6e3, 3e3, "positive_unate");
+  rove::ArcTiming inverts = arc("A", "X", {{"B", 1}}, 25, 35, 4e3, 5e3, "negative_unate");
+
+  for (bool follows_first : {true, false}) {
+    rove::CellTiming t = timing("sg13g2_xor2_1");
+    t.pins["A"] = cap(4.4, 4.9);
+    t.pins["B"] = cap(4.6, 4.5);
+    t.arcs = follows_first ? std::vector<rove::ArcTiming>{follows, inverts} : std::vector<rove::ArcTiming>{inverts, follows};
+    rove::Library library = build({view}, {t});
+    rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+    const rove::WrittenPin& x = written.cell("sg13g2_xor2_1").pin("X");
+    const rove::WrittenArc& low = find_arc(x, "A", "!B");
+    const rove::WrittenArc& high = find_arc(x, "A", "B");
+    const rove::WrittenArc& fallback = find_arc(x, "A", "");
+    EXPECT_EQ(low.timing_sense, "positive_unate");
+    EXPECT_EQ(high.timing_sense, "negative_unate");
+    EXPECT_EQ(fallback.timing_sense, "non_unate");
+
+    const rove::LibertyTable& rise = fallback.tables.at("cell_rise");
+    const rove::LibertyTable& fall = fallback.tables.at("cell_fall");
+    for (size_t i = 0; i < rise.index_1.size(); ++i)
+      for (size_t j = 0; j < rise.index_2.size(); ++j) {
+        EXPECT_EQ(rise.values[i][j], low.tables.at("cell_rise").values[i][j]) << i << "," << j;
+        EXPECT_GT(rise.values[i][j], high.tables.at("cell_rise").values[i][j]) << i << "," << j;
+        EXPECT_EQ(fall.values[i][j], high.tables.at("cell_fall").values[i][j]) << i << "," << j;
+        EXPECT_GT(fall.values[i][j], low.tables.at("cell_fall").values[i][j]) << i << "," << j;
+      }
+  }
 }
 
 TEST(BuildLibrary, BrokenArcsFail) {
@@ -332,7 +530,9 @@ TEST(BuildLibrary, BrokenArcsFail) {
 TEST(BuildLibrary, HeaderRepeatsTheShippedTypicalHeader) {
   ASSERT_TRUE(fs::exists(shipped_typical())) << "PDK_ROOT must hold ihp-sg13g2: " << shipped_typical();
   rove::HeaderFacts shipped = rove::read_header_facts(shipped_typical());
-  rove::Library library = rove::build_library("tt", 1.2, 25, shipped, kKitIndex, {inverter_view()}, {inverter_timing()});
+  std::vector<rove::LeftOut> left_out;
+  rove::Library library =
+      rove::build_library("tt", 1.2, 25, shipped, kKitIndex, {inverter_view()}, {inverter_timing()}, left_out);
   rove::HeaderFacts ours = rove::parse_header_facts(rove::write_liberty(library), "built.lib");
   EXPECT_EQ(ours.time_unit, shipped.time_unit);
   EXPECT_EQ(ours.capacitive_load_unit_value, shipped.capacitive_load_unit_value);

@@ -116,7 +116,7 @@ TEST(Tabulate, EvaluatesEveryPointAndRefusesNaN) {
 namespace {
 
 // A constant table on one cell against a model with a bump of the given height at its midpoint
-rove::InterpolationCheck one_cell_check(double base, double height, double pct = 1.5, double ps_limit = 0.5) {
+rove::InterpolationCheck one_cell_check(double base, double height, rove::Tolerance tolerance = {}) {
   LibertyTable table;
   table.index_1 = {20 * ps, 200 * ps};
   table.index_2 = {2 * fF, 20 * fF};
@@ -124,7 +124,7 @@ rove::InterpolationCheck one_cell_check(double base, double height, double pct =
   Surface model = [=](double s, double l) {
     return base + height * bump(s, 20 * ps, 200 * ps) * bump(l, 2 * fF, 20 * fF);
   };
-  return rove::check_interpolation(table, model, pct, ps_limit);
+  return rove::check_interpolation(table, model, tolerance);
 }
 
 }  // namespace
@@ -204,7 +204,7 @@ TEST(CheckInterpolation, UnusableInputFails) {
   one_axis.values = {{1 * ps}, {2 * ps}};
   EXPECT_THROW(rove::check_interpolation(one_axis, model), rove::FatalError);
 
-  EXPECT_THROW(rove::check_interpolation(table, model, 0.0, 0.5), rove::FatalError);
+  EXPECT_THROW(rove::check_interpolation(table, model, {0.0, 0.5}), rove::FatalError);
 }
 
 // refine_grid
@@ -213,6 +213,13 @@ namespace {
 
 const std::vector<double> kSlews = log_axis(18.6 * ps, 2507.4 * ps, 7);
 const std::vector<double> kLoads = log_axis(1 * fF, 300 * fF, 7);
+
+// Every surface at the full tolerance
+std::vector<rove::GridSurface> full(const std::vector<Surface>& surfaces) {
+  std::vector<rove::GridSurface> gridded;
+  for (const Surface& surface : surfaces) gridded.push_back({surface, {}, ""});
+  return gridded;
+}
 
 bool contains_all(const std::vector<double>& axis, const std::vector<double>& points) {
   return std::all_of(points.begin(), points.end(),
@@ -232,19 +239,19 @@ Surface gate_delay(double intrinsic, double drive_ohm) {
 
 TEST(RefineGrid, LeavesAPlaneAlone) {
   Surface plane = [](double s, double l) { return 7 * ps + 0.4 * s + 3e3 * l + 2e13 * s * l; };
-  rove::Grid grid = rove::refine_grid({plane}, kSlews, kLoads);
+  rove::Grid grid = rove::refine_grid(full({plane}), kSlews, kLoads);
   EXPECT_EQ(grid.slews, kSlews);
   EXPECT_EQ(grid.loads, kLoads);
 }
 
 TEST(RefineGrid, CurvedSurfacesEndWithinTheLimitEverywhere) {
   std::vector<Surface> surfaces = {gate_delay(8 * ps, 4e3), gate_delay(15 * ps, 9e3)};
-  rove::Grid grid = rove::refine_grid(surfaces, kSlews, kLoads);
+  rove::Grid grid = rove::refine_grid(full(surfaces), kSlews, kLoads);
   EXPECT_TRUE(contains_all(grid.slews, kSlews));
   EXPECT_TRUE(contains_all(grid.loads, kLoads));
   EXPECT_GT(grid.slews.size() + grid.loads.size(), kSlews.size() + kLoads.size());
-  EXPECT_LE(grid.slews.size(), 20u);
-  EXPECT_LE(grid.loads.size(), 20u);
+  EXPECT_LE(grid.slews.size(), 24u);
+  EXPECT_LE(grid.loads.size(), 24u);
   for (const Surface& surface : surfaces) {
     rove::InterpolationCheck check =
         rove::check_interpolation(rove::tabulate(surface, grid.slews, grid.loads), surface);
@@ -258,12 +265,12 @@ TEST(RefineGrid, CurvedSurfacesEndWithinTheLimitEverywhere) {
 
 TEST(RefineGrid, SplitsOnlyTheAxisThatHelps) {
   Surface curved_in_slew = [](double s, double l) { return 20 * ps + 3e3 * l + 0.5 * s * s / 1e-9; };
-  rove::Grid by_slew = rove::refine_grid({curved_in_slew}, kSlews, kLoads);
+  rove::Grid by_slew = rove::refine_grid(full({curved_in_slew}), kSlews, kLoads);
   EXPECT_GT(by_slew.slews.size(), kSlews.size());
   EXPECT_EQ(by_slew.loads, kLoads);
 
   Surface curved_in_load = [](double s, double l) { return 20 * ps + 0.3 * s + 2e-9 * std::sqrt(l / (300 * fF)); };
-  rove::Grid by_load = rove::refine_grid({curved_in_load}, kSlews, kLoads);
+  rove::Grid by_load = rove::refine_grid(full({curved_in_load}), kSlews, kLoads);
   EXPECT_EQ(by_load.slews, kSlews);
   EXPECT_GT(by_load.loads.size(), kLoads.size());
 }
@@ -275,23 +282,36 @@ TEST(RefineGrid, RefinesJustPastTheLimitButNotJustInside) {
       return base + height * bump(s, 20 * ps, 200 * ps) * bump(l, 2 * fF, 20 * fF);
     });
   };
-  rove::Grid inside = rove::refine_grid({bumped(100 * ps, 1.49 * ps)}, slews, loads);
+  rove::Grid inside = rove::refine_grid(full({bumped(100 * ps, 1.49 * ps)}), slews, loads);
   EXPECT_EQ(inside.slews.size() + inside.loads.size(), 4u);
-  rove::Grid past = rove::refine_grid({bumped(100 * ps, 1.54 * ps)}, slews, loads);
+  rove::Grid past = rove::refine_grid(full({bumped(100 * ps, 1.54 * ps)}), slews, loads);
   EXPECT_GT(past.slews.size() + past.loads.size(), 4u);
 
-  rove::Grid floor_inside = rove::refine_grid({bumped(10 * ps, 0.49 * ps)}, slews, loads);
+  rove::Grid floor_inside = rove::refine_grid(full({bumped(10 * ps, 0.49 * ps)}), slews, loads);
   EXPECT_EQ(floor_inside.slews.size() + floor_inside.loads.size(), 4u);
-  rove::Grid floor_past = rove::refine_grid({bumped(10 * ps, 0.51 * ps)}, slews, loads);
+  rove::Grid floor_past = rove::refine_grid(full({bumped(10 * ps, 0.51 * ps)}), slews, loads);
   EXPECT_GT(floor_past.slews.size() + floor_past.loads.size(), 4u);
+}
+
+TEST(RefineGrid, EachSurfaceIsHeldToItsOwnTolerance) {
+  std::vector<double> slews = {20 * ps, 200 * ps}, loads = {2 * fF, 20 * fF};
+  Surface bumped = [](double s, double l) {
+    return 100 * ps + 1.2 * ps * bump(s, 20 * ps, 200 * ps) * bump(l, 2 * fF, 20 * fF);
+  };
+  Surface flat = [](double s, double l) { return 30 * ps + 0.2 * s + 1e3 * l; };
+  const rove::Tolerance tight{0.95, 0.32};
+  rove::Grid loose = rove::refine_grid({{bumped, {}, ""}, {flat, tight, ""}}, slews, loads);
+  EXPECT_EQ(loose.slews.size() + loose.loads.size(), 4u);
+  rove::Grid refined = rove::refine_grid({{flat, {}, ""}, {bumped, tight, ""}}, slews, loads);
+  EXPECT_GT(refined.slews.size() + refined.loads.size(), 4u);
 }
 
 TEST(RefineGrid, TheWorstSurfaceDecidesInEitherOrder) {
   Surface flat = [](double s, double l) { return 30 * ps + 0.2 * s + 1e3 * l; };
   Surface curved = gate_delay(15 * ps, 9e3);
-  rove::Grid forward = rove::refine_grid({flat, curved}, kSlews, kLoads);
-  rove::Grid backward = rove::refine_grid({curved, flat}, kSlews, kLoads);
-  rove::Grid alone = rove::refine_grid({curved}, kSlews, kLoads);
+  rove::Grid forward = rove::refine_grid(full({flat, curved}), kSlews, kLoads);
+  rove::Grid backward = rove::refine_grid(full({curved, flat}), kSlews, kLoads);
+  rove::Grid alone = rove::refine_grid(full({curved}), kSlews, kLoads);
   EXPECT_EQ(forward.slews, alone.slews);
   EXPECT_EQ(forward.loads, alone.loads);
   EXPECT_EQ(backward.slews, alone.slews);
@@ -302,9 +322,9 @@ TEST(RefineGrid, FailsWhenAnAxisWouldPassTheCount) {
   // a step in slew: no grid resolves it, and neither axis helps, so either may run out first
   Surface step = [](double s, double l) { return (s < 300 * ps ? 40 * ps : 80 * ps) + 1e3 * l; };
   try {
-    rove::refine_grid({step}, kSlews, kLoads, 1.5, 0.5, 12, {"a21oi A1 fall"});
+    rove::refine_grid({{step, {}, "a21oi A1 fall"}}, kSlews, kLoads, 12);
     ADD_FAILURE() << "a step was refined into a passing grid";
-  } catch (const rove::FatalError& e) {
+  } catch (const rove::GridLimitError& e) {
     std::string message = e.what();
     EXPECT_NE(message.find("axis would pass 12 points"), std::string::npos) << message;
     EXPECT_NE(message.find("worst midpoint"), std::string::npos) << message;
@@ -317,11 +337,13 @@ TEST(RefineGrid, FailsWhenAnAxisWouldPassTheCount) {
 TEST(RefineGrid, BadInputFails) {
   Surface plane = [](double s, double l) { return s + 1e3 * l; };
   EXPECT_THROW(rove::refine_grid({}, kSlews, kLoads), rove::FatalError);
-  EXPECT_THROW(rove::refine_grid({Surface{}}, kSlews, kLoads), rove::FatalError);
-  EXPECT_THROW(rove::refine_grid({plane}, {20 * ps}, kLoads), rove::FatalError);
-  EXPECT_THROW(rove::refine_grid({plane}, kSlews, {0.0, 1 * fF}), rove::FatalError);
-  EXPECT_THROW(rove::refine_grid({plane}, {200 * ps, 20 * ps}, kLoads), rove::FatalError);
-  EXPECT_THROW(rove::refine_grid({plane}, kSlews, kLoads, 1.5, 0.5, 6), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({Surface{}}), kSlews, kLoads), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({plane}), {20 * ps}, kLoads), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({plane}), kSlews, {0.0, 1 * fF}), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({plane}), {200 * ps, 20 * ps}, kLoads), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({plane}), kSlews, kLoads, 6), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid({{plane, {0.0, 0.5}, ""}}, kSlews, kLoads), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid({{plane, {1.5, -0.5}, ""}}, kSlews, kLoads), rove::FatalError);
   Surface broken = [](double s, double) { return s > 1e-9 ? std::nan("") : s; };
-  EXPECT_THROW(rove::refine_grid({plane, broken}, kSlews, kLoads), rove::FatalError);
+  EXPECT_THROW(rove::refine_grid(full({plane, broken}), kSlews, kLoads), rove::FatalError);
 }

@@ -114,7 +114,7 @@ TEST(Tools, IcarusCompilesAndSimulatesEveryModule) {
   fs::path folder = work_folder();
   rove::Library library = sample::library();
   std::string modules;
-  for (const rove::Cell& cell : library.cells) modules += rove::write_verilog(cell, library.slew_grid, library.load_grid);
+  for (const rove::Cell& cell : library.cells) modules += rove::write_verilog(cell);
   rove::write_text_atomic(folder / "cells.v", modules);
 
   // every input assignment of the combinational cells against the Liberty function

@@ -25,7 +25,7 @@ void expect_line(const std::string& text, const std::string& line) {
 
 TEST(WriteVerilog, CombinationalCell) {
   rove::Library library = sample::library();
-  std::string text = rove::write_verilog(library.cells[3], library.slew_grid, library.load_grid);
+  std::string text = rove::write_verilog(library.cells[3]);
   EXPECT_EQ(text.rfind("`timescale 1ns/1ps\n", 0), 0u);
   expect_line(text, "module sg13g2_a21oi_1 (Y, A1, A2, B1);");
   expect_line(text, "  output Y;");
@@ -33,7 +33,7 @@ TEST(WriteVerilog, CombinationalCell) {
   expect_line(text, "  assign Y = ~((A1 & A2) | B1);");
 
   // the middle of a 7-point grid is its fourth point
-  double s = library.slew_grid[3], l = library.load_grid[3];
+  double s = library.cells[3].slew_grid[3], l = library.cells[3].load_grid[3];
   const rove::TimingTables& a1 = library.cells[3].pins[0].arcs[0].tables;
   expect_line(text, "    (A1 => Y) = (" + in_ns(a1.cell_rise(s, l)) + ", " + in_ns(a1.cell_fall(s, l)) + ");");
   EXPECT_EQ(text.find("VDD"), std::string::npos);
@@ -43,8 +43,8 @@ TEST(WriteVerilog, CombinationalCell) {
 
 TEST(WriteVerilog, SideStatesUseTheSlowestDefault) {
   rove::Library library = sample::library();
-  std::string text = rove::write_verilog(library.cells[3], library.slew_grid, library.load_grid);
-  double s = library.slew_grid[3], l = library.load_grid[3];
+  std::string text = rove::write_verilog(library.cells[3]);
+  double s = library.cells[3].slew_grid[3], l = library.cells[3].load_grid[3];
   const std::vector<rove::TimingArc>& arcs = library.cells[3].pins[0].arcs;
   double rise = std::max({arcs[2].tables.cell_rise(s, l), arcs[3].tables.cell_rise(s, l), arcs[4].tables.cell_rise(s, l)});
   double fall = std::max({arcs[2].tables.cell_fall(s, l), arcs[3].tables.cell_fall(s, l), arcs[4].tables.cell_fall(s, l)});
@@ -55,8 +55,9 @@ TEST(WriteVerilog, SideStatesUseTheSlowestDefault) {
 
 TEST(WriteVerilog, MiddleOfAnEvenGridIsTheLowerMiddle) {
   rove::Cell cell = sample::inverter();
-  std::vector<double> slews = {10 * ps, 20 * ps, 40 * ps, 80 * ps}, loads = {1 * fF, 2 * fF};
-  std::string text = rove::write_verilog(cell, slews, loads);
+  cell.slew_grid = {10 * ps, 20 * ps, 40 * ps, 80 * ps};
+  cell.load_grid = {1 * fF, 2 * fF};
+  std::string text = rove::write_verilog(cell);
   const rove::TimingTables& t = cell.pins[0].arcs[0].tables;
   expect_line(text, "    (A => Y) = (" + in_ns(t.cell_rise(20 * ps, 1 * fF)) + ", " + in_ns(t.cell_fall(20 * ps, 1 * fF)) + ");");
 }
@@ -64,9 +65,9 @@ TEST(WriteVerilog, MiddleOfAnEvenGridIsTheLowerMiddle) {
 TEST(WriteVerilog, ThreeStateCell) {
   rove::Library library = sample::library();
   const rove::Cell& cell = library.cells[5];
-  std::string text = rove::write_verilog(cell, library.slew_grid, library.load_grid);
+  std::string text = rove::write_verilog(cell);
   expect_line(text, "  assign Z = TE_B ? 1'bz : A;");
-  double s = library.slew_grid[3], l = library.load_grid[3];
+  double s = cell.slew_grid[3], l = cell.load_grid[3];
   const rove::TimingTables& enable = cell.pins[0].arcs[1].tables;
   const rove::TimingTables& disable = cell.pins[0].arcs[2].tables;
   std::string z1 = in_ns(enable.cell_rise(s, l)), z0 = in_ns(enable.cell_fall(s, l));
@@ -77,13 +78,13 @@ TEST(WriteVerilog, ThreeStateCell) {
 TEST(WriteVerilog, FlipFlop) {
   rove::Library library = sample::library();
   const rove::Cell& cell = library.cells[6];
-  std::string text = rove::write_verilog(cell, library.slew_grid, library.load_grid);
+  std::string text = rove::write_verilog(cell);
   expect_line(text, "module sg13g2_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);");
   expect_line(text, "  always @(posedge CLK or negedge RESET_B)");
   expect_line(text, "    if (~RESET_B) IQ <= 1'b0;");
   expect_line(text, "    else IQ <= D;");
   expect_line(text, "  assign Q_N = IQN;");
-  double s = library.slew_grid[3], l = library.load_grid[3];
+  double s = cell.slew_grid[3], l = cell.load_grid[3];
   const rove::TimingTables& clock = cell.pins[0].arcs[0].tables;
   expect_line(text, "    (posedge CLK => (Q +: D)) = (" + in_ns(clock.cell_rise(s, l)) + ", " +
                         in_ns(clock.cell_fall(s, l)) + ");");
@@ -99,7 +100,7 @@ TEST(WriteVerilog, RefusesWhatItCannotWrite) {
   auto refused = [&](const std::function<void(rove::Cell&)>& spoil, size_t index) {
     rove::Cell cell = library.cells[index];
     spoil(cell);
-    EXPECT_THROW(rove::write_verilog(cell, library.slew_grid, library.load_grid), rove::FatalError);
+    EXPECT_THROW(rove::write_verilog(cell), rove::FatalError);
   };
   refused([](rove::Cell& c) { c.pins[0].function = "!(A1*C)"; }, 3);
   refused([](rove::Cell& c) { c.pins[0].function = "A1 A2"; }, 3);
@@ -111,5 +112,7 @@ TEST(WriteVerilog, RefusesWhatItCannotWrite) {
   refused([](rove::Cell& c) { c.ff->preset = "!D"; }, 6);
   refused([](rove::Cell& c) { c.ff->clocked_on = "CLK*D"; }, 6);
   refused([](rove::Cell& c) { c.ff.reset(); }, 6);
-  EXPECT_THROW(rove::write_verilog(library.cells[0], {}, library.load_grid), rove::FatalError);
+  rove::Cell no_grid = library.cells[0];
+  no_grid.slew_grid.clear();
+  EXPECT_THROW(rove::write_verilog(no_grid), rove::FatalError);
 }
