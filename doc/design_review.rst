@@ -147,9 +147,10 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
        clean clone of ``a2670f9`` every arc and side state at all five corners held its
        held-out points within 0.37 of the bound for delay and 0.53 for transition
        (``doc/arc_model.rst``). Unit tests ``SurfaceFit.RecoversAKnownSurfaceOnTheHeldOutPoints``
-       and ``ArcFit.JudgesTheHeldOutPointsAndNamesTheWorst``. The multi-stage cells wait on
-       pending rows ``rove-bench:cell:sg13g2_buf_8``, ``rove-bench:cell:sg13g2_xor2_1`` and
-       ``rove-bench:cell:sg13g2_mux2_1``.
+       and ``ArcFit.JudgesTheHeldOutPointsAndNamesTheWorst``. The multi-stage cells buf_8,
+       mux2_1 and xor2_1 hold every held-out point within 0.56 of the bound for delay and 0.77
+       for transition, and the dense line within 0.76, at all five corners in the release run
+       on a clone of ``ce638ea``, with the input-stage term of DR-24 (``doc/arc_model.rst``).
    * - DR-13
      - At the between-point that ``signoff`` samples for the a21oi A1 to Y fall, the plan's
        review found the model 2.2% from ngspice and the table interpolation a further 4.7%
@@ -293,10 +294,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - The input-stage term sits outside the exponential correction, and the fit starts from
        knees of 30 ps, 300 ps and 1 ns and from the solution without the (ln s)^4 term, keeping
        the smallest worst case.
-     - The nested start without the (ln s)^4 term is built and runs for every arc, and
-       eight Lawson rounds follow it. The input-stage term and the knee starts belong to the
-       multi-stage cells, which wait on pending rows ``rove-bench:cell:sg13g2_buf_8``,
-       ``rove-bench:cell:sg13g2_xor2_1`` and ``rove-bench:cell:sg13g2_mux2_1``.
+     - Built as the plan says, with a weak prior on the stage coefficients added, because
+       without it the fit traded t0 and k1 against the base and missed the dense line by up to
+       2.01 of the bound (``doc/arc_model.rst``, Multi-stage cells). In the release run on a
+       clone of ``ce638ea`` the mux2 A0 fall delay at ss held 0.14 of the bound on its held-out
+       points and 0.12 on the dense line, and no multi-stage arc passed 0.77. Unit tests
+       ``InputStage.*``, ``StartPicker.*`` and
+       ``SurfaceFit.RecoversAKnownMultiStageSurfaceOnTheHeldOutPoints``.
 
 Review after the arcs stage landed
 ----------------------------------
@@ -323,6 +327,107 @@ Review after the arcs stage landed
        that read a sample library in OpenSTA or Yosys for warnings. The tool runner stays for
        SPEF and SDF. The unit test ``Tools.OpenStaInterpolatesAsWeDo`` stays, because it backs
        our own interpolation with OpenSTA's.
+
+Review of the plan for the views, the remaining reference cells and the constraints
+-------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - DR-26
+     - OpenSTA adds a three-state output's own pin capacitance to its net's load, and the kit's
+       ebufn tables are indexed so. Tables indexed by the deck's load are read 4.5 to 7.4 fF too
+       heavy.
+     - high
+     - A three-state output's index is the external load plus Z's capacitance.
+     - Pending row ``rove-bench:cell:sg13g2_ebufn_2``.
+   * - DR-27
+     - A hold search whose failing end is one clock-to-Q before the clock finds no bracket at
+       slow data slews.
+     - high
+     - The failing end is searched for by doubling outward.
+     - Pending row ``rove-bench:constraints``.
+   * - DR-28
+     - Removal passes when the clock edge is blocked, which a clock-to-Q pass test counts as a
+       failure, and a pulse width bracket can reach a negative width.
+     - high
+     - Each check kind has its own pass test and measure.
+     - Pending row ``rove-bench:constraints``.
+   * - DR-29
+     - A failed device fit at one corner let the loader serve the committed model or stop the
+       whole run.
+     - medium
+     - A failed item leaves a tombstone, and the drift report is always written.
+     - Pending rows ``rove-bench:drift`` and ``rove-bench:model-drop``.
+   * - DR-30
+     - The kit's buf_8 tables run to 2.4 pF, while training, held-out points and the dense line
+       stopped at 300 fF, so five of buf_8's seven load columns would be extrapolated.
+     - medium
+     - Each cell's load range is its own ``max_capacitance`` in the kit, for training, held-out
+       points, the dense line and the written tables.
+     - Built. The arcs stage reads each cell's ``max_capacitance`` from the profile's
+       ``header_lib`` (``MaxCapacitance.*``), and buf_8 is trained, held out and tabulated from
+       1 fF to 2.4 pF (``ArcPoints.ReachTheCellsOwnGreatestLoad``,
+       ``BuildLibrary.StartGridScalesTheKitLoadsToTheCell``,
+       ``BuildLibrary.GridPointOutsideTheCharacterisedRangeFails``). In the release run on a
+       clone of ``ce638ea`` buf_8 held 0.51 of the bound for delay and 0.60 for transition at
+       its worst corner, and its tt delay at 1.38 pF held 0.42.
+
+Review of the multi-stage plan
+------------------------------
+
+Before the multi-stage cells were built, the changed plan (the arcs and side states, the
+multi-stage form and its starts, the per-cell load range and dense line, the per-cell Liberty
+grids with the margin rule, the ``when`` tables, the CI sample and the xor2 fault) was given
+with the specification alone to one reviewer, who hunted faults with ngspice runs of the kit's
+netlist and small OpenSTA runs and reported only what it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - id
+     - failing case
+     - severity
+     - fix and cover
+   * - M-1
+     - The claim that the xor2 rise transition is about twice the fall transition holds only in
+       part. Over the four xor2 states the ratio ran from 0.88 to 2.70 in the reviewer's runs
+       at tt. At the grid point 1.263 ns and 23.4 fF (B with A = 1) cell_rise and cell_fall
+       were 465.3 and 483.5 ps and the transitions 370.7 and 364.4 ps, so a swap there stays
+       inside the bound, and a check at such points would miss the fault.
+     - medium
+     - Whether ``signoff``'s points see the swap is settled by the ``[[fault]]`` run itself
+       (``doc/liberty.rst``, Planted faults). The fault's patch text gives no ratio.
+   * - M-2
+     - The plan does not say where the settle wait is counted from. Counted from the start of
+       the input edge, the wait at ss, 2.5074 ns and 1 fF is 1.1 ns against a 4.18 ns ramp.
+     - low
+     - Holds as built: the next edge starts one ramp plus the wait after the previous edge
+       starts (``ArcStimulus::fall_start``), and the settle check fails a point whose output
+       has not settled. The reviewer's runs settled buf_8 at ss and 2.4 pF within 7.40 ns of
+       the edge start, against a 241 ns wait.
+   * - M-3
+     - The plan does not say which axis a failing grid cell splits. Splitting both axes of every
+       failing cell took xor2 B (A = 1) past 24 slews.
+     - medium
+     - Holds as built: each step splits the worst cell along the one axis that leaves the
+       smaller miss (``RefineGrid.*``). The release grids are 11 to 19 points an axis.
+   * - M-4
+     - Pin capacitance as charge over the swing, the greatest over the side states, loads a
+       driver more than the real pin: mux2 A0 is 3.52 fF selected and 1.99 to 2.13 fF not, and
+       an inv_1 driving the real pin gave 20.90 and 23.22 ps where a lumped 3.52 fF gave 24.12
+       and 26.91 ps (+15%).
+     - low
+     - Not changed. The value is the definition that ``signoff`` checks. The difference
+       matters for timed paths, which are not built yet, and is taken up there
+       (``rove-bench:timed-paths``).
 
 Found while building the views
 ------------------------------

@@ -23,11 +23,14 @@ temperature) and, for every cell whose arcs all passed their hold-out gate:
   with ``rise_capacitance_range`` and ``fall_capacitance_range`` over all side states, and
   ``capacitance`` as the larger of the two;
 - ``max_transition`` on inputs and ``max_capacitance`` on outputs, the characterised range
-  (2.5074 ns and 300 fF for these cells);
+  (2.5074 ns, and the cell's own ``max_capacitance`` in the kit, 2.4 pF for buf_8 and 300 fF for
+  the others);
 - ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` per arc. An arc with
-  several side states (a21oi_1 B1) gets one timing group per state under ``when`` (``!A1&A2``)
-  and a default group whose every value is the greatest over the states, so that a tool that
-  ignores ``when`` times the slowest state.
+  several side states (a21oi_1 B1, mux2_1 A0, A1 and S, xor2_1 A and B) gets one timing group
+  per state under ``when`` (``!A1&A2``) with that state's own ``timing_sense``, and a default
+  group whose every value is the greatest over the states, so that a tool that ignores ``when``
+  times the slowest state. The default is ``non_unate`` where the states' senses differ, as for
+  xor2 A and B and mux2 S, which is how the kit's own library writes them.
 
 A cell whose model file is missing or stale, or lacks an arc or side state, or holds an arc
 that missed its gate, is left out of that corner's library and reported under the key
@@ -38,52 +41,91 @@ that missed its gate, is left out of that corner's library and reported under th
 Table grid
 ----------
 
-All tables of a library share one delay template. Its grid starts from the shipped library's
-``TIMING_DELAY_7x7ds1`` index (7 slews from 18.6 ps to 2.5074 ns, 7 loads from 1 fF to
-300 fF), which must lie inside the range that every cell was characterised over. The grid then
-gains geometric midpoints until the bilinear interpolation of every table lies within 1.5% or
-0.5 ps, whichever is larger, of its model at the midpoint of every grid cell. Each step splits
-the worst cell along the axis that leaves the smaller miss, and an axis may hold 20 points at
-most. That budget leaves the model's own 3% or 1.2 ps aim inside the 5% or 2 ps that
-``signoff`` holds the tables to, between grid points as on them.
+Each cell has its own grid, and the library one delay template per grid size. Every table
+writes its cell's ``index_1`` and ``index_2``. A cell's grid starts from the shipped library's
+``TIMING_DELAY_7x7ds1`` index (7 slews from 18.6 ps to 2.5074 ns, 7 loads from 1 fF to 300 fF)
+with the loads scaled to the cell's own range and the first kept at 1 fF, which gives buf_8 the
+kit's own 0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44 and 2.4 pF. No written index lies outside
+the range that the cell was fitted and held out over, and the builder refuses one that does.
+
+The grid then gains geometric midpoints until the bilinear interpolation of every table lies
+within its arc's tolerance of the model at the midpoint of every grid cell. Each step splits the
+worst cell along the axis that leaves the smaller miss, and an axis may hold 24 points at most.
+A cell whose grid would pass that is left out of the library and listed with its worst midpoint.
+
+A written table holds the model's error and the interpolation error together, and ``signoff``
+holds it to 5% or 2 ps. Each arc's tolerance therefore follows the margin that its own worst
+held-out error r (dense line included, as a share of the bound, delay and transition apart)
+leaves. It is 1.5% or 0.5 ps, the larger, times min(1, (0.9 - r) / 0.3): the full tolerance up
+to r = 0.6, the model's aim, and less above it, so that model and interpolation together stay
+at 0.9 of the bound and a tenth is kept for model error between held-out points. An arc with
+r = 0.77 gets 0.64% or 0.21 ps. An arc with r of 0.9 or more leaves its cell out of the library,
+listed with the measured figure. A default table takes the tightest tolerance of its states.
 
 After writing, the stage reads the library back and compares every written table with its model
-at every cell midpoint, the check of DR-13. This is a second reading of the file, so a unit slip
-or a swapped table in the writer shows here even though the grid was refined on the models.
+at every cell midpoint against that arc's own tolerance, the check of DR-13. This is a second
+reading of the file, so a unit slip or a swapped table in the writer shows here even though the
+grid was refined on the models.
 
-The release run (``rove-bench run profiles/sg13g2.toml --release`` on commit ``e4f7dee`` with
-the denominator residual of ``baeb0a4``) gave these grids and worst midpoints:
+The release run (``rove-bench run profiles/sg13g2.toml --release`` on a clone of commit
+``ce638ea``) gave these grids, slews by loads, with the tightest tolerance of each cell where it
+is below 1.5% and the worst midpoint of each corner as a share of its tolerance:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - grid (slews by loads)
-     - worst midpoint, share of the bound
-     - where
+     - inv_1
+     - nand2_1
+     - a21oi_1
+     - buf_8
+     - mux2_1
+     - xor2_1
+     - worst midpoint
    * - tt
-     - 16 by 17
-     - 0.993 (2.05 ps)
-     - inv_1 A to Y rise_transition at 204.1 ps, 30.21 fF
+     - 15 by 17
+     - 16 by 12
+     - 16 by 16
+     - 13 by 11
+     - 15 by 11 (1.07%)
+     - 18 by 17 (1.31%)
+     - 0.999, nand2_1 B rise_transition at 759.3 ps, 139.43 fF
    * - ss
-     - 16 by 18
-     - 0.964 (3.36 ps)
-     - inv_1 A to Y cell_fall at 2301.4 ps, 1.48 fF
+     - 16 by 16
+     - 15 by 16
+     - 16 by 17
+     - 13 by 12
+     - 17 by 18 (0.64%)
+     - 15 by 13
+     - 0.988, mux2_1 A0 when !A1&!S rise_transition at 2301.4 ps, 50.27 fF
    * - ff
+     - 15 by 17
      - 16 by 18
-     - 0.984 (0.60 ps)
-     - nand2_1 A to Y rise_transition at 52.1 ps, 12.96 fF
+     - 15 by 18
+     - 14 by 11
+     - 12 by 12
+     - 16 by 14
+     - 0.987, inv_1 A fall_transition at 111.9 ps, 30.21 fF
    * - sf
-     - 17 by 19
-     - 0.906 (0.68 ps)
-     - inv_1 A to Y fall_transition at 78.6 ps, 12.96 fF
+     - 17 by 18
+     - 17 by 15
+     - 16 by 19
+     - 13 by 12 (1.41%)
+     - 16 by 19 (0.70%)
+     - 17 by 16
+     - 0.998, nand2_1 A cell_rise at 1065.9 ps, 50.27 fF
    * - fs
      - 16 by 19
-     - 0.870 (0.78 ps)
-     - a21oi_1 B1 to Y when !A1&A2 cell_fall at 1499.2 ps, 1.22 fF
+     - 16 by 14
+     - 16 by 19
+     - 14 by 11
+     - 15 by 15 (1.08%)
+     - 16 by 14
+     - 0.993, nand2_1 A rise_transition at 759.3 ps, 139.43 fF
 
 Every worst midpoint sits just under 1, as a refinement that stops at the first grid inside
-the limit must.
+the limit must. With one grid for all cells, the run before this change needed 16 to 17 slews
+by 17 to 19 loads at every corner.
 
 Verilog
 -------
@@ -115,12 +157,13 @@ Two checks run in the stage and fail it.
        with ``synth``, ``dfflibmap`` and ``abc -liberty`` onto each library, with no error or
        warning and only the library's cells in the netlist
 
-Our libraries have no buffer cell yet, and the default ABC script of Yosys 0.69 stops on such a
-library ("ABC failed with status B" in its ``&nf`` mapper). Where a library has no buffer the
-check therefore runs ABC's classic ``strash; dch; map`` and accepts exactly the one warning that
-says the genlib reader found no buffer. ABC also refuses a library of two cells ("Library with
-only 2 cell classes cannot be used"), so a corner left with inv_1 and nand2_1 alone fails the
-mapping. That happened once, in a release run whose a21oi_1 A1 fit had missed.
+Every library now holds a buffer (buf_8), so the check runs ABC's default mapper. The default
+ABC script of Yosys 0.69 stops on a library without a buffer ("ABC failed with status B" in its
+``&nf`` mapper), so where a corner's buf_8 is left out the check runs ABC's classic
+``strash; dch; map`` and accepts exactly the one warning that says the genlib reader found no
+buffer. ABC also refuses a library of two cells ("Library with only 2 cell classes cannot be
+used"), so a corner left with two cells fails the mapping. That happened once, in an earlier
+release run whose a21oi_1 A1 fit had missed.
 
 OpenSTA and Yosys reading every library, the logic, the tables against fresh ngspice runs of the
 kit's netlist and the median against the kit's tables are ``signoff``'s checks, and the project

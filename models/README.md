@@ -10,9 +10,9 @@ inputs and asks for the release run again.
 | --- | --- |
 | `CORNER/devices.json` | fitted and derived parameters of the lv nMOS and pMOS, held-out and training errors with the bias point of each worst, and the playback figures |
 | `liberty/rove_sg13g2_tt.lib` | the typical library as the `liberty` stage wrote it from these models; `signoff`'s `rebuilt` check compares it with the one CI writes |
-| `CORNER/CELL.json` | per arc and side state the delay and transition model (coefficients with the driving devices' Id,sat and threshold), the worst training ratio and the worst held-out delay and transition point with its direct run; per input pin the capacitance of each edge over every side state with its range |
+| `CORNER/CELL.json` | per arc and side state the delay and transition model (coefficients with the driving devices' Id,sat and threshold, and for a multi-stage cell the input-stage term), its sense in that state, the worst training ratio and the worst held-out delay and transition point with its direct run (and for a multi-stage cell the worst point of the dense slew line); per input pin the capacitance of each edge over every side state with its range |
 
 A cell file's stamp covers the device file's stamp, the cell's description, the kit's cell
-netlist, and the arc measurement, fit and grid. CI characterises a fixed sample afresh
+netlist, the arc measurement, fit and grid, and the cell's load range from its `max_capacitance` in the kit. CI characterises a fixed sample afresh
 (`profiles/ci.toml`) and requires its models to give the committed delays, transitions and
 capacitances within 0.1% at every held-out point.
