@@ -132,9 +132,12 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - medium
      - The first baseline is written when the drift stage is built, the fault's test writes
        its baseline from the unpatched run in the same job, and the xor2 swap is planted in
-       characterisation, where the rise transition is about twice the fall.
-     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
-       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+       characterisation, where ``signoff``'s arcs check compares both edges of the written
+       tables with fresh runs of the kit's netlist.
+     - The xor2 swap is the ``[[fault]]`` ``xor2_edge_swap`` in ``signoff/rove.toml``. In CI
+       on ``f6f8928`` ``signoff`` caught it on the A to X ``when !B`` fall delay (+36.2%,
+       ``doc/liberty.rst``). The rest waits on pending rows ``rove-bench:drift``,
+       ``rove-bench:baseline`` and ``rove-bench:fault:shifted-threshold``.
    * - DR-12
      - The plan's first delay model, trained on 8 by 8 points over the kit's range, missed
        held-out points of multi-stage cells. The plan's review measured misses of 13.2% on
@@ -222,8 +225,8 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - Arc figures are taken at the four corners of the training grid and at its centre, and
        each baseline line is keyed by side state, edge, slew and load.
-     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
-       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline`` and
+       ``rove-bench:fault:shifted-threshold``.
    * - DR-19
      - A corner with no shipped Liberty at the same conditions (sf, fs, or tt at 85 C) stopped
        the run, because header facts were read from the shipped file of the same corner. sf
@@ -243,8 +246,8 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - ``drift --scope devices`` reads only device files and says in its first line that arcs
        were not compared, and the fault uses that scope.
-     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline``,
-       ``rove-bench:fault:shifted-threshold`` and ``rove-bench:fault:xor2-edge-swap``.
+     - Pending rows ``rove-bench:drift``, ``rove-bench:baseline`` and
+       ``rove-bench:fault:shifted-threshold``.
    * - DR-21
      - CI characterises one arc at each corner other than tt, yet the SDF needs every reference
        cell at ff, tt and ss. The SDF and its checks could not run and ``signoff`` would miss 28

@@ -180,7 +180,7 @@ copies the median of each compared corner from ``signoff``'s report into
 ``build/reports/accuracy.md``, with a histogram of the signed error of every compared value
 from ``signoff``'s ``reference.CORNER.csv``.
 
-In CI on commit ``d53969f`` (two cores, clean clone) the medians were:
+In CI on a clean clone of commit ``f6f8928`` (8 cores, empty HOME) the medians were:
 
 .. list-table::
    :header-rows: 1
@@ -190,28 +190,34 @@ In CI on commit ``d53969f`` (two cores, clean clone) the medians were:
      - values compared
      - median signed error
      - worst value
+     - median by cell
    * - tt
-     - 4.79%
-     - 9792
-     - -1.35%
-     - 23.9%
+     - 2.72%
+     - 22556
+     - -1.31%
+     - 32.8%
+     - inv_1 6.47%, nand2_1 5.37%, a21oi_1 4.20%, buf_8 6.75%, mux2_1 2.19%, xor2_1 1.97%
    * - ss
-     - 3.63%
-     - 10368
-     - -1.08%
-     - 22.7%
+     - 2.33%
+     - 25792
+     - -1.10%
+     - 39.5%
+     - inv_1 5.66%, nand2_1 3.31%, a21oi_1 3.16%, buf_8 6.05%, mux2_1 2.08%, xor2_1 1.88%
    * - ff
-     - 4.94%
-     - 10368
-     - -1.44%
+     - 3.44%
+     - 20980
+     - -1.27%
      - 31.6%
+     - inv_1 6.56%, nand2_1 5.05%, a21oi_1 4.66%, buf_8 6.13%, mux2_1 2.48%, xor2_1 2.33%
 
-The bound is 25% for plain netlists. The same run's ``signoff`` passed every check:
-``liberty`` (68 items), ``logic`` (30), ``arcs`` (390), ``reference`` (3), ``rebuilt`` and
-``faults``.
+The bound is 25% for plain netlists. The medians by cell were taken from ``signoff``'s
+``reference.CORNER.csv`` of the same run. The medians fell from 4.79%, 3.63% and 4.94% on
+``d53969f``, because the multi-stage cells add many values and lie closer to the kit. The same
+run's ``signoff`` passed every check: ``liberty`` (116 items), ``logic`` (60), ``arcs`` (1060),
+``reference`` (3), ``spec`` (2), ``rebuilt`` and ``faults`` (2).
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/a21oi_long_pulldown.patch`` is a deliberate test bug that ``signoff`` applies to
 a copy of the project. It makes the arcs stage simulate a copy of the kit's netlist in which the
@@ -227,7 +233,26 @@ move both ways. In the fault's trial run on commit ``baeb0a4`` the A1 fall delay
 rise delay at the first point by +66%. ``signoff`` simulates each table at one grid point and
 one point between, and there the fall delay moved by -0.2% and -0.9%, inside the bound. The fall
 slew table caught it: 250.6 ps against ngspice's 235.8 ps (+6.3%, 11.8 ps allowed) at 96.6 ps
-and 39 fF, and +5.4% at the point between. The fault run took 121 s.
+and 39 fF, and +5.4% at the point between. The fault run took 121 s. With the per-cell grids of
+commit ``ce638ea`` the A1 grid points moved, and in CI on ``f6f8928`` the A1 fall slew table
+caught it at another point: 72 ps against ngspice's 65.66 ps (+9.7%, 3.28 ps allowed) at
+96.6 ps and 7.174 fF.
+
+``tests/faults/xor2_edge_swap.patch`` is a deliberate test bug that makes the arcs stage store
+every xor2_1 measurement with its rise and fall values traded, for the training, held-out and
+dense-line points alike. The models fit and pass their own hold-out, and the written rise tables
+hold the output's falling edge. ``tests/faults/xor2_edge_swap.sh`` builds the patched sources in
+a fresh build folder, characterises both xor2 arcs again at tt (``tests/faults/xor2_tt.toml``),
+checks that all four side states were written, and writes the typical library. Its
+``[[fault]]`` requires ``signoff``'s ``arcs`` check to fail. In CI on ``f6f8928`` it failed on
+the A to X ``when !B`` fall delay: 290.4 ps against ngspice's 213.3 ps (+36.2%, 10.7 ps allowed)
+at 204.1 ps and 26.59 fF. The two faults ran in 207 s together.
+
+The swap is not seen everywhere. The review of the multi-stage plan (M-1 in
+``doc/design_review.rst``) found xor2 B with A = 1 at 1.263 ns and 23.4 fF with delays 465.3
+and 483.5 ps and transitions 370.7 and 364.4 ps, where a swap stays inside the bound. The
+catch therefore rests on ``signoff`` drawing at least one point where the edges differ, as it
+did here.
 
 Committed sample
 ----------------

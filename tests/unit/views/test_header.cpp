@@ -234,3 +234,55 @@ TEST(DelayIndex, RefusesAMissingDoubledOrGarbledTemplate) {
   no_index.erase(no_index.find("    index_2"), no_index.find("  }\n") - no_index.find("    index_2"));
   expect_index_refused(with_template(no_index), "0 index_2 lines");
 }
+
+namespace {
+
+// Two outputs of unequal limits, so that the greater must be taken in either order
+std::string with_limits(const std::string& first_limit, const std::string& second_limit) {
+  return replaced("  cell (c) {\n    area : 1;\n  }\n",
+                  "  cell (two) {\n"
+                  "    pin (A) { direction : input; max_capacitance : 9; }\n"
+                  "    pin (Q) { direction : output; max_capacitance : " + first_limit + "; }\n"
+                  "    pin (QN) { direction : output; max_capacitance : " + second_limit + "; }\n"
+                  "  }\n"
+                  "  cell (other) {\n"
+                  "    pin (Y) { direction : output; }\n"
+                  "  }\n");
+}
+
+void expect_limits_refused(const std::string& text, const std::string& words) {
+  try {
+    rove::parse_max_capacitances(text, "sample.lib", {"two", "other"});
+    ADD_FAILURE() << "accepted a library that should fail with: " << words;
+  } catch (const rove::FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find(words), std::string::npos) << e.what();
+  }
+}
+
+}  // namespace
+
+TEST(MaxCapacitance, ShippedTypicalGivesEachCellItsOwnLimit) {
+  auto limits = rove::read_max_capacitances(shipped_typical(), {"sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_xor2_1"});
+  ASSERT_EQ(limits.size(), 3u);
+  EXPECT_DOUBLE_EQ(limits.at("sg13g2_inv_1"), 300e-15);
+  EXPECT_DOUBLE_EQ(limits.at("sg13g2_buf_8"), 2.4e-12);
+  EXPECT_DOUBLE_EQ(limits.at("sg13g2_xor2_1"), 300e-15);
+}
+
+TEST(MaxCapacitance, TakesTheGreaterOutputInEitherOrder) {
+  EXPECT_DOUBLE_EQ(rove::parse_max_capacitances(with_limits("0.3", "0.6"), "s.lib", {"two"}).at("two"), 0.6e-12);
+  EXPECT_DOUBLE_EQ(rove::parse_max_capacitances(with_limits("0.6", "0.3"), "s.lib", {"two"}).at("two"), 0.6e-12);
+}
+
+TEST(MaxCapacitance, RefusesAMissingCellALimitlessCellOrAGarbledLimit) {
+  try {
+    rove::parse_max_capacitances(with_limits("0.3", "0.6"), "sample.lib", {"nokit_cell"});
+    ADD_FAILURE() << "accepted a cell the library lacks";
+  } catch (const rove::FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("holds no cell nokit_cell"), std::string::npos) << e.what();
+  }
+  expect_limits_refused(with_limits("0.3", "0.6"), "cell other gives no max_capacitance");
+  expect_limits_refused(with_limits("0.3x", "0.6"), "'0.3x', not a positive number");
+  expect_limits_refused(with_limits("-0.3", "0.6"), "not a positive number");
+  EXPECT_THROW(rove::read_max_capacitances("no/such.lib", {"two"}), rove::FatalError);
+}

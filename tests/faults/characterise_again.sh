@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Builds the patched sources apart, characterises the profile's arcs again and writes its Liberty.
+# Usage: characterise_again.sh FAULT PROFILE CELL_FILE ARC...
+# Each ARC is the start of an arc name ("A1->Y ") that must stand in CELL_FILE afterwards.
+set -euo pipefail
+
+fault="$1"
+profile="$2"
+fresh="$3"
+shift 3
+
+export PDK=ihp-sg13g2
+export TMPDIR=/tmp
+
+# a copied build folder names the original source folder in its cache
+rm -rf build/fault-cmake
+cmake -S . -B build/fault-cmake -DCMAKE_BUILD_TYPE=Release
+cmake --build build/fault-cmake -j2 --target rove-bench
+
+# exit status 1 is the expected difference from the committed models
+status=0
+build/fault-cmake/rove-bench arcs "$profile" || status=$?
+if [ "$status" -ne 0 ] && [ "$status" -ne 1 ]; then
+  echo "$fault: arcs stage exited with $status" >&2
+  exit 1
+fi
+
+# an arc that misses its fit is left out of the file, and the loader would then serve the committed one
+for arc in "$@"; do
+  if [ ! -f "$fresh" ] || ! grep -qF "\"$arc" "$fresh"; then
+    echo "$fault: the arcs stage wrote no $arc arc to $fresh" >&2
+    exit 1
+  fi
+done
+
+build/fault-cmake/rove-bench liberty "$profile"
