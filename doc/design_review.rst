@@ -489,11 +489,12 @@ This table is updated as each part is built, when its pending row gives way to t
 that covers the finding.
 
 CI was timed on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean clone
-of commit ``d53969f`` (2026-12-23) and an empty HOME, with two workers. The whole run took
-697 s, including the package setup, the build, the 402 unit tests, the device sweeps, fits and
-playback at five corners, the arc sample (every arc of inv_1, nand2_1 and a21oi_1 at tt and one
-arc at each other corner, 1476 transient points at a median of 0.127 s of one core, and their
-fits), the comparison of both with the committed models, the Liberty and Verilog views at five
-corners with their own checks, and ``signoff run`` with its one planted fault (129 s of it).
-``signoff`` ended in SIGNOFF PASS. It is taken again as the other faults are built
-(``rove-bench:ci-timing``).
+of commit ``5c1e067`` (2026-12-23) and an empty HOME, with two workers. The whole run took
+1295 s, including the package setup, the build, the unit tests, the device sweeps, fits and
+playback at five corners, the arc sample (every arc of inv_1, nand2_1 and a21oi_1 at tt, and at
+the other corners one single-stage arc and buf_8 A at ss, xor2_1 A at ff and mux2_1 S at sf,
+2211 transient points, 2201 of them simulated at a median of 0.210 s of one core, and their
+fits), the comparison of both with the committed models, the Liberty and Verilog views at five corners with their own
+checks, and ``signoff run`` with its two planted faults (407 s of it). ``signoff`` ended in
+SIGNOFF PASS. The run before the multi-stage cells (``d53969f``, one fault) took 697 s. It is
+taken again as the other faults are built (``rove-bench:ci-timing``).
