@@ -22,8 +22,8 @@ constexpr double kUndefinedResidual = 1e3;
 
 constexpr int kVariables = kBaseCoefficients + kCorrectionCoefficients;
 
-// Input-stage knees to start from. With knees of 10 to 300 ps alone, a mux2 A0 fall delay at
-// ss landed at 1.14 of the bound at 2 ns and 1 fF, where a 1 ns start held 0.29.
+// Input-stage knees to start from; the 1 ns start reaches a bend near the slow end of the
+// slew range that starts at 30 and 300 ps can settle short of
 constexpr double kStageKnees[] = {30e-12, 300e-12, 1e-9};
 
 constexpr int kLawsonRounds = 8;
@@ -66,6 +66,10 @@ bool all_finite(const SurfaceCoefficients& surface) {
 // unless the data ask for it.
 constexpr double kStagePrior = 15;
 constexpr int kStagePriorResiduals = 3;
+
+int residual_count(size_t samples, bool stage) {
+  return static_cast<int>(samples) + 1 + (stage ? kStagePriorResiduals : 0);
+}
 
 void add_stage_prior(const SurfaceCoefficients& surface, Eigen::VectorXd& r, int at) {
   r[at] = kStagePrior * surface.stage[0] / 1e-9;
@@ -177,8 +181,8 @@ SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const Surfac
     r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
     if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
   };
-  int count = static_cast<int>(samples.size()) + 1 + (layout.stage ? kStagePriorResiduals : 0);
-  LmResult result = levenberg_marquardt(residuals, variables_from(start, layout), count);
+  LmResult result =
+      levenberg_marquardt(residuals, variables_from(start, layout), residual_count(samples.size(), layout.stage));
   SurfaceCoefficients fitted = coefficients_from(result.x, layout, start);
   std::fill(fitted.correction.begin(), fitted.correction.end(), 0.0);
   return fitted;
@@ -229,8 +233,8 @@ SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const Surfa
     r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
     if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
   };
-  int count = static_cast<int>(samples.size()) + 1 + (layout.stage ? kStagePriorResiduals : 0);
-  LmResult result = levenberg_marquardt(residuals, variables_from(held, layout), count);
+  LmResult result =
+      levenberg_marquardt(residuals, variables_from(held, layout), residual_count(samples.size(), layout.stage));
   return coefficients_from(result.x, layout, held);
 }
 
