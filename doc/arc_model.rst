@@ -179,6 +179,101 @@ knee, which lies between two training slews (75.5 and 152 ps above). The trainin
 held-out points, the dense line and the written tables all run over the cell's own load range,
 so no table column of buf_8 lies outside what was fitted and checked.
 
+Three-state and flip-flop arcs
+------------------------------
+
+``sg13g2_ebufn_2`` and ``sg13g2_dfrbp_1`` have arcs whose output does not simply follow one
+input, so each arc kind has its own deck and stimulus, and each run measures only its active
+edges. Every other check of the arc deck stands: one 50% crossing of the related pin per
+measured edge, one crossing of each output threshold in the expected direction, and the
+output within 1% of its rail at the start of each measured window and at its end. The one
+exemption is a three-state output after a disabling edge, which floats.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - Liberty timing_type
+     - stimulus (``decks/three_state.sp``, ``decks/flip_flop.sp``)
+     - measured
+   * - ebufn_2 A to Z
+     - combinational
+     - the arc deck with TE_B low
+     - both edges
+   * - ebufn_2 TE_B to Z enable, A at 1 (A at 0)
+     - three_state_enable
+     - TE_B high, Z held at 0 (Vdd) through a 1 Ohm switch that opens at the start of the
+       falling TE_B ramp
+     - Z rising (falling): 50% to 50% delay, 20 to 80% transition
+   * - ebufn_2 TE_B to Z disable, A at 1 (A at 0)
+     - three_state_disable
+     - TE_B low, Z driven to Vdd (0); a 100 kOhm resistor to the opposite rail is switched
+       onto Z at the start of the rising TE_B ramp
+     - delay from TE_B's 50% to Z having moved 10% of the supply from its rail; no
+       transition
+   * - dfrbp_1 CLK to Q and to Q_N
+     - rising_edge
+     - RESET_B low, then high; D at 1, CLK rises (Q rises); D falls while CLK is high, CLK
+       falls and rises again (Q falls)
+     - both rising CLK edges
+   * - dfrbp_1 RESET_B to Q (to Q_N)
+     - clear (preset)
+     - reset released, D at 1 and one clock pulse so that Q is 1, then RESET_B falls
+     - Q falling (Q_N rising)
+
+The edges that set up a state (the first reset, the clock pulse before a clear, D) have a
+fixed 100 ps slew and a wait of their own, and only the related pin's measured edges take
+the point's slew. The output being measured carries the point's load and the other output of
+the flip-flop carries 1 fF. A run whose output is already at the new level when its measured
+edge comes (a clock-to-Q with Q at D's level, a clear of a Q that is already 0, an enable with
+Z left at A's level) has no crossing in the window and fails the point by name.
+
+A released Z keeps its charge, so the enable's edge starts from the opposite rail and Z must
+cross. The disable's pull resistor is sized against the driver it fights. At ss the driver
+held Z within 2.5% of Vdd (1.5% of 0) against 100 kOhm, and 10% of the supply clears that
+droop with room, which is the share the TI and JEDEC data sheets use for tPLZ and tPHZ
+(0.3 V of 3.3 V). The resistor is switched in only at the edge, because against a resistor
+that small the driven level sits outside the 1% settle limit. The disable delay still
+grows with the load, about 10 ps per 1 fF at 100 kOhm, because a floating output moves as
+fast as the pull charges it. We write it as measured. A disable arc has ``cell_rise`` (0 to Z)
+and ``cell_fall`` (1 to Z) and no transition tables, because Z's movement after the release
+belongs to the pull and not to the cell. ``signoff`` does not simulate disable arcs (its note
+lists ``three_state_disable`` as not simulated), so these tables stand on our hold-out alone.
+
+Each of these arcs is fitted with the multi-stage form in the related pin's slew and the
+load. An arc that gives only one output edge (enable and disable in one data state, clear,
+preset) has only that edge's surfaces, and the Liberty arc joins the two data states of an
+enable or disable arc into one group, rise from A at 1 and fall from A at 0.
+
+Three-state index
+~~~~~~~~~~~~~~~~~
+
+OpenSTA adds a three-state output's own pin capacitance to the load of its net, so the load
+axis of every table of Z is the external load plus Z's capacitance for that table's edge
+(``rise_capacitance`` for ``cell_rise`` and ``rise_transition``, ``fall_capacitance`` for the
+fall tables), and each value is the model at the external load. The kit writes its
+``ebufn_2`` index the same way (0.0054993 pF is 1 fF plus Z's 4.4993 fF rising at typ). The
+grid refinement and the interpolation check work on the external load, and only the written
+index is shifted.
+
+Run on the kit's own ``ebufn_2`` at tt, ``signoff``'s arcs check put a capacitor equal to the
+whole index on Z (``cload_z = 8.40361e-15`` for the falling index 0.00840361 pF, 2.20499e-13
+for 0.220499 pF), so it reads a shifted table as if the index were the external load. Its
+enable and A to Z delays of the kit's tables agreed with that deck (A to Z falling 272.1 ps
+against 271.1 ps at 85.4 fF), so the kit's values are the delay at the whole index, and
+OpenSTA reads them one Z capacitance too heavy (DR-26). Our tables follow OpenSTA, and where
+``signoff`` picks a small load on Z its deck is heavier than the external load by Z's
+capacitance. Such an item stays open in a ``tool:`` row with the measured difference, and
+the OpenSTA read-back test below stands in for it.
+
+Pin capacitance of Z
+~~~~~~~~~~~~~~~~~~~~
+
+Z is ramped like an input with TE_B high and A at 0 and at 1, and the greatest charge over the
+swing of each edge is written on the Z pin. With the driver on (TE_B low) Z's small-signal
+capacitance at Vdd/2 from ``decks/pin_cap_ac.sp`` is given beside it, and the driver-off value
+is checked against the same AC run at Vdd/2 with TE_B high.
+
 Pin capacitance
 ---------------
 

@@ -5,6 +5,7 @@
 #include "spice/pool.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 
 namespace rove {
@@ -20,6 +21,24 @@ json common_values(const Corner& corner, const CellDescription& cell, const Cell
           {"temp", corner.temp},   {"options", options},     {"vdd", corner.vdd},
           {"cell", cell.name}};
 }
+
+std::string sequence_analysis(double stop, double step) {
+  return "tran " + precise_number(step) + " " + precise_number(stop) + " 0 " + precise_number(step);
+}
+
+long sequence_points(double stop, double step) { return 2 * static_cast<long>(std::ceil(stop / step)) + 20000; }
+
+// Lower-case node of an input pin that a source drives
+std::string source_node(const std::string& pin) {
+  std::string node = "n_";
+  for (char c : pin) node += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return node;
+}
+
+Waveform constant(double level) { return {0.0, level, 1e-9, level}; }
+
+// A level until start, then a ramp to the other level
+Waveform ramp_at(double from, double to, double start, double ramp) { return {0.0, from, start, from, start + ramp, to}; }
 
 double parameter(const spice::Job& job, const std::string& name) {
   for (const auto& [key, value] : job.parameters)
@@ -69,6 +88,41 @@ json measure_arc_job(const spice::Job& job, const spice::Result& result) {
   return values;
 }
 
+json measure_window_job(const spice::Job& job, const spice::Result& result) {
+  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number() || !job.context.contains("ramp") ||
+      !job.context.at("ramp").is_number() || !job.context.contains("windows") || !job.context.at("windows").is_array())
+    throw PointError(job.id + ": the job context gives no supply, ramp or windows");
+  double vdd = job.context.at("vdd").get<double>();
+  std::vector<MeasuredWindow> windows;
+  std::vector<EdgeMeasurement> measured;
+  double step = 0;
+  try {
+    for (const auto& window : job.context.at("windows")) windows.push_back(window_from_json(window));
+    const auto& time = spice::vector_of(job, result, "time");
+    measured = measure_windows(time, spice::vector_of(job, result, "v(in)"), spice::vector_of(job, result, "v(out)"),
+                               vdd, job.context.at("ramp").get<double>(), windows);
+    step = max_step_of(job.analysis);
+  } catch (const PointError& e) {
+    throw PointError(job.id + ": " + e.what());
+  }
+
+  double fastest = 0;
+  for (size_t k = 0; k < windows.size(); ++k)
+    if (windows[k].mode == WindowMode::full && (fastest == 0 || measured[k].transition < fastest))
+      fastest = measured[k].transition;
+  if (fastest > 0 && step > fastest / ArcStimulus::kStepsPerOutputEdge * (1 + 1e-9)) {
+    double finer = fastest / ArcStimulus::kStepsPerOutputRerun;
+    double stop = job.context.at("stop").get<double>();
+    throw spice::FinerStep(job.id + ": step " + precise_number(step) + " s is longer than the " +
+                               precise_number(fastest) + " s output transition over " +
+                               std::to_string(ArcStimulus::kStepsPerOutputEdge),
+                           sequence_analysis(stop, finer), sequence_points(stop, finer));
+  }
+  json values = window_values(windows, measured);
+  values["step"] = step;
+  return values;
+}
+
 json measure_pin_cap_job(const spice::Job& job, const spice::Result& result) {
   if (!job.context.contains("vdd") || !job.context.at("vdd").is_number())
     throw PointError(job.id + ": the job context gives no supply");
@@ -105,7 +159,8 @@ std::string ArcState::key() const {
   return state.empty() ? out : out + ":" + state;
 }
 
-bool ArcState::output_follows_input() const {
+TimingSense ArcState::sense() const {
+  if (arc->kind != ArcKind::combinational) return arc->sense;
   LogicFunction function = LogicFunction::parse(cell->pin(arc->output).function);
   LogicState low = side_state, high = side_state;
   low[arc->related] = false;
@@ -113,14 +168,104 @@ bool ArcState::output_follows_input() const {
   bool before = function.evaluate(low), after = function.evaluate(high);
   if (before == after)
     throw FatalError(cell->name + " " + name() + ": the side state does not sensitise the arc");
-  return after;
+  return after ? TimingSense::positive_unate : TimingSense::negative_unate;
+}
+
+std::vector<Edge> ArcState::edges() const {
+  switch (arc->kind) {
+    case ArcKind::combinational:
+    case ArcKind::rising_edge:
+      return {Edge::rise, Edge::fall};
+    case ArcKind::clear:
+      return {Edge::fall};
+    case ArcKind::preset:
+      return {Edge::rise};
+    case ArcKind::three_state_enable:
+    case ArcKind::three_state_disable: {
+      bool level = LogicFunction::parse(cell->pin(arc->output).function).evaluate(side_state);
+      bool rises = arc->kind == ArcKind::three_state_enable ? level : !level;
+      return {rises ? Edge::rise : Edge::fall};
+    }
+  }
+  throw FatalError(cell->name + " " + name() + ": unknown arc kind");
+}
+
+SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimulus) {
+  const CellDescription& cell = *state.cell;
+  const ArcDescription& arc = *state.arc;
+  const std::string where = cell.name + " " + state.name();
+  double vdd = stimulus.vdd, lead = SequenceStimulus::kLead, ramp = stimulus.ramp(), setup = stimulus.setup_ramp();
+  double wait = stimulus.wait(), gap = SequenceStimulus::kSetupWait;
+  Edge edge = state.edges().front();
+  SequencePlan plan;
+
+  if (arc.kind == ArcKind::three_state_enable || arc.kind == ArcKind::three_state_disable) {
+    auto [pin, off_high] = active_pin(cell.pin(arc.output).three_state, where + " three_state");
+    if (pin != arc.related) throw FatalError(where + ": the output is switched by " + pin);
+    bool enable = arc.kind == ArcKind::three_state_enable;
+    double off = off_high ? vdd : 0.0, on = vdd - off;
+    plan.sources.push_back({arc.related, enable ? ramp_at(off, on, lead, ramp) : ramp_at(on, off, lead, ramp)});
+    plan.control = enable ? Waveform{0.0, 1.0, lead, 1.0, lead + 1e-12, 0.0} : Waveform{0.0, 0.0, lead, 0.0, lead + 1e-12, 1.0};
+    plan.stop = lead + ramp + wait;
+    MeasuredWindow window;
+    window.from = lead;
+    window.to = plan.stop;
+    window.related_start = lead;
+    window.related_rising = enable ? !off_high : off_high;
+    window.output_edge = edge;
+    window.mode = enable ? WindowMode::full : WindowMode::share;
+    plan.windows.push_back(window);
+    return plan;
+  }
+
+  if (arc.kind == ArcKind::combinational) throw FatalError(where + ": a combinational arc has no sequence");
+  const FlipFlopDescription& ff = *cell.ff;
+  if (!ff.preset.empty()) throw FatalError(where + ": a flip-flop with a preset pin is not characterised");
+  auto [clock, clock_high] = active_pin(ff.clocked_on, where + " clocked_on");
+  auto [data, data_high] = active_pin(ff.next_state, where + " next_state");
+  if (!clock_high || !data_high) throw FatalError(where + ": only a rising clock and next_state D are characterised");
+  if (ff.clear.empty()) throw FatalError(where + ": the flip-flop has no clear to start it from a known state");
+  auto [reset, reset_high] = active_pin(ff.clear, where + " clear");
+  double asserted = reset_high ? vdd : 0.0, released = vdd - asserted;
+  bool is_state = output_is_state(cell, arc.output);
+
+  // reset, released before anything else moves
+  double released_at = lead + setup;
+  Waveform reset_wave = ramp_at(asserted, released, lead, setup);
+  Waveform clock_wave, data_wave;
+  double first_clock = released_at + gap;
+  if (arc.kind == ArcKind::rising_edge) {
+    // D at 1 is clocked in, then D at 0 while the clock is high, and clocked in again
+    double data_falls = first_clock + ramp + wait;
+    double clock_falls = data_falls + setup + gap;
+    double second_clock = clock_falls + setup + gap;
+    plan.stop = second_clock + ramp + wait;
+    clock_wave = {0.0, 0.0, first_clock, 0.0, first_clock + ramp, vdd, clock_falls, vdd, clock_falls + setup, 0.0,
+                  second_clock, 0.0, second_clock + ramp, vdd};
+    data_wave = ramp_at(vdd, 0.0, data_falls, setup);
+    Edge first = is_state ? Edge::rise : Edge::fall;
+    Edge second = is_state ? Edge::fall : Edge::rise;
+    plan.windows.push_back({first_clock, data_falls, first_clock, true, first, WindowMode::full});
+    plan.windows.push_back({second_clock, plan.stop, second_clock, true, second, WindowMode::full});
+    plan.sources = {{clock, clock_wave}, {data, data_wave}, {reset, reset_wave}};
+    return plan;
+  }
+
+  // Q clocked to 1, then the clear pin asserted at the point's slew
+  double clock_falls = first_clock + setup + wait;
+  double cleared = clock_falls + setup + gap;
+  plan.stop = cleared + ramp + wait;
+  clock_wave = {0.0, 0.0, first_clock, 0.0, first_clock + setup, vdd, clock_falls, vdd, clock_falls + setup, 0.0};
+  data_wave = constant(vdd);
+  reset_wave.insert(reset_wave.end(), {cleared, released, cleared + ramp, asserted});
+  plan.windows.push_back({cleared, plan.stop, cleared, reset_high, edge, WindowMode::full});
+  plan.sources = {{reset, reset_wave}, {clock, clock_wave}, {data, data_wave}};
+  return plan;
 }
 
 std::vector<ArcState> arc_states(const CellDescription& cell) {
   std::vector<ArcState> states;
   for (const auto& arc : cell.arcs) {
-    if (arc.kind != ArcKind::combinational)
-      throw FatalError(cell.name + " " + arc.name() + ": only combinational arcs are characterised so far");
     if (arc.side_states.empty()) {
       states.push_back({&cell, &arc, {}});
       continue;
@@ -150,9 +295,84 @@ std::vector<ArcState> corner_arc_states(const CellLibrary& library, const std::v
   return chosen;
 }
 
+namespace {
+
+// Three-state points on decks/three_state.sp and flip-flop points on decks/flip_flop.sp. The
+// related pin is on `in` and the measured output on `out`; a flip-flop's other inputs have
+// sources of their own and its other output is on `other`.
+std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
+                                           const std::vector<SlewLoad>& points, const std::string& set,
+                                           const CellDecks& decks) {
+  const CellDescription& cell = *state.cell;
+  bool three_state = !is_sequential(state.arc->kind);
+  std::map<std::string, std::string> nodes = {{state.arc->output, "out"},
+                                              {library.power_pin, "vdd"},
+                                              {library.ground_pin, "vss"}};
+  for (const auto& [pin, high] : state.side_state) nodes[pin] = high ? "vdd" : "vss";
+  for (const auto& output : cell.output_pins())
+    if (output != state.arc->output) nodes[output] = "other";
+
+  SequenceStimulus probe;
+  probe.vdd = corner.vdd;
+  probe.slew = points.empty() ? kSlewLeast : points.front().first;
+  SequencePlan shape = plan_sequence(state, probe);
+  std::string sources;
+  std::map<std::string, std::string> element_of;
+  for (const auto& [pin, wave] : shape.sources) {
+    std::string node = pin == state.arc->related ? "in" : source_node(pin);
+    nodes[pin] = node;
+    element_of[pin] = "v" + node;
+    sources += "v" + node + " " + node + " 0 pwl(0 0 1 0)\n";
+  }
+
+  json values = common_values(corner, cell, decks);
+  values["arc"] = state.arc->name();
+  values["state"] = describe_state(state.side_state);
+  values["ports"] = instance_nodes(cell, nodes);
+  values["sources"] = sources;
+  if (three_state) {
+    bool data = LogicFunction::parse(cell.pin(state.arc->output).function).evaluate(state.side_state);
+    values["rail"] = data ? 0.0 : corner.vdd;
+    values["rpull"] = state.arc->kind == ArcKind::three_state_enable ? kHoldSwitch : kDisablePull;
+  }
+
+  std::vector<spice::Job> jobs;
+  for (size_t i = 0; i < points.size(); ++i) {
+    SequenceStimulus stimulus;
+    stimulus.vdd = corner.vdd;
+    stimulus.slew = points[i].first;
+    stimulus.load = points[i].second;
+    SequencePlan plan = plan_sequence(state, stimulus);
+    double step = std::min(stimulus.ramp() / ArcStimulus::kStepsPerRamp, ArcStimulus::kLongestStep);
+
+    spice::Job job;
+    job.id = corner.name + "/" + cell.name + "/" + state.key() + "/" + set + "/" + std::to_string(i);
+    job.measure = "windows";
+    job.deck = three_state ? "three_state.sp" : "flip_flop.sp";
+    job.deck_values = values;
+    job.alters = {{"cload", "capacitance", {stimulus.load}}};
+    for (const auto& [pin, wave] : plan.sources) job.alters.push_back({element_of.at(pin), "pwl", wave});
+    if (three_state) job.alters.push_back({"vswitch", "pwl", plan.control});
+    job.analysis = sequence_analysis(plan.stop, step);
+    job.saves = {"v(in)", "v(out)"};
+    job.max_points = sequence_points(plan.stop, step);
+    json windows = json::array();
+    for (const auto& window : plan.windows) windows.push_back(to_json(window));
+    job.context = {{"corner", corner.name}, {"cell", cell.name},         {"arc", state.name()},
+                   {"vdd", corner.vdd},     {"ramp", stimulus.ramp()},   {"stop", plan.stop},
+                   {"windows", windows},    {"slew", stimulus.slew},     {"load", stimulus.load}};
+    jobs.push_back(job);
+  }
+  return jobs;
+}
+
+}  // namespace
+
 std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
                                       const std::vector<SlewLoad>& points, const std::string& set,
                                       const CellDecks& decks) {
+  if (state.arc->kind != ArcKind::combinational)
+    return plan_sequence_jobs(corner, state, library, points, set, decks);
   const CellDescription& cell = *state.cell;
   std::map<std::string, std::string> nodes = {{state.arc->related, "in"},
                                               {state.arc->output, "out"},
@@ -164,7 +384,7 @@ std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& stat
   values["arc"] = state.arc->name();
   values["state"] = describe_state(state.side_state);
   values["ports"] = instance_nodes(cell, nodes);
-  bool follows = state.output_follows_input();
+  bool follows = state.sense() == TimingSense::positive_unate;
 
   std::vector<spice::Job> jobs;
   for (size_t i = 0; i < points.size(); ++i) {
@@ -229,6 +449,7 @@ std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescri
 
 void add_cell_measurements(spice::Measurements& registry) {
   registry["arc"] = {kArcMeasurementVersion, measure_arc_job};
+  registry["windows"] = {kWindowMeasurementVersion, measure_window_job};
   registry["pin_cap"] = {kPinCapMeasurementVersion, measure_pin_cap_job};
 }
 

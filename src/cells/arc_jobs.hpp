@@ -1,5 +1,7 @@
 #pragma once
+#include "cells/arc_model.hpp"
 #include "cells/arc_plan.hpp"
+#include "cells/arc_windows.hpp"
 #include "cells/cell_library.hpp"
 #include "cells/pin_capacitance.hpp"
 #include "core/profile.hpp"
@@ -28,7 +30,18 @@ struct ArcState {
 
   std::string name() const;  // A1->Y A2=1 B1=0, or A->Y for a cell with no side pin
   std::string key() const;   // A1->Y:A2=1,B1=0, for pending keys
-  bool output_follows_input() const;  // the output rises while the related pin rises
+
+  // The sense of this state: a combinational arc's from its function in the state, the
+  // others' from the description
+  TimingSense sense() const;
+
+  // The output edges this state gives: both for combinational and rising_edge arcs; the edge
+  // toward the data level for an enable, away from it for a disable (cell_fall is 1 to Z),
+  // falling for clear and rising for preset
+  std::vector<Edge> edges() const;
+
+  // A disable is timed to a share of the swing and has no transition
+  bool has_transition() const { return arc->kind != ArcKind::three_state_disable; }
 };
 
 // Every side state of every arc of the cell, in description order
@@ -44,13 +57,44 @@ std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& stat
                                       const std::vector<SlewLoad>& points, const std::string& set,
                                       const CellDecks& decks);
 
+// Sources and measured windows of a three-state or flip-flop point. Edges that only set up a
+// state have kSetupSlew and are followed by kSetupWait (or by the point's wait where the
+// output they move carries the load); the related pin's measured edges take the point's slew.
+struct SequenceStimulus {
+  double vdd = 0;
+  double slew = 0;  // s, 20 to 80 %
+  double load = 0;  // F
+
+  static constexpr double kLead = 100e-12;
+  static constexpr double kSetupSlew = 100e-12;
+  static constexpr double kSetupWait = 2e-9;
+
+  double ramp() const { return slew / 0.6; }
+  double setup_ramp() const { return kSetupSlew / 0.6; }
+  double wait() const { return ArcStimulus::kWaitBase + ArcStimulus::kWaitPerFarad * load; }
+};
+
+// A source's piecewise-linear waveform, as ngspice's pwl vector (time, value, ...)
+using Waveform = std::vector<double>;
+
+struct SequencePlan {
+  std::vector<std::pair<std::string, Waveform>> sources;  // input pin, waveform
+  Waveform control;                                        // the three-state switch
+  std::vector<MeasuredWindow> windows;
+  double stop = 0;  // s
+};
+
+// The sources and windows of one point of a three-state or flip-flop arc state; throws
+// FatalError for a combinational arc
+SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimulus);
+
 // The input slew of every pin capacitance run
 inline constexpr double kPinCapSlew = 100e-12;
 
 std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescription& cell,
                                           const CellLibrary& library, const CellDecks& decks);
 
-// Measurement kinds "arc" and "pin_cap"
+// Measurement kinds "arc", "windows" and "pin_cap"
 void add_cell_measurements(spice::Measurements& registry);
 
 inline constexpr int kPinCapMeasurementVersion = 1;

@@ -69,11 +69,12 @@ PinDirection parse_direction(const std::string& text, const std::string& where) 
 }
 
 ArcKind parse_kind(const std::string& text, const std::string& where) {
-  for (ArcKind kind :
-       {ArcKind::combinational, ArcKind::three_state_enable, ArcKind::three_state_disable})
+  for (ArcKind kind : {ArcKind::combinational, ArcKind::three_state_enable, ArcKind::three_state_disable,
+                       ArcKind::rising_edge, ArcKind::clear, ArcKind::preset})
     if (to_string(kind) == text) return kind;
   throw FatalError(where + ": unknown arc kind '" + text +
-                   "' (allowed: combinational, three_state_enable, three_state_disable)");
+                   "' (allowed: combinational, three_state_enable, three_state_disable, rising_edge, clear, "
+                   "preset)");
 }
 
 LogicFunction parse_function(const std::string& text, const std::string& where) {
@@ -156,13 +157,19 @@ ArcDescription parse_arc(const toml::node& node, const CellDescription& cell,
     throw FatalError(here + ": related pin " + arc.related + " is not an input of the cell");
   if (!cell.has_pin(arc.output) || cell.pin(arc.output).direction == PinDirection::input)
     throw FatalError(here + ": " + arc.output + " is not an output of the cell");
-  if (arc.kind != ArcKind::combinational && cell.pin(arc.output).three_state.empty())
+  bool sequential = is_sequential(arc.kind);
+  if (sequential && !cell.follows_state(arc.output))
+    throw FatalError(here + ": " + arc.output + " does not follow a flip-flop state");
+  if (!sequential && arc.kind != ArcKind::combinational && cell.pin(arc.output).three_state.empty())
     throw FatalError(here + ": " + arc.output + " has no three_state");
 
   for (const auto& input : cell.input_pins())
     if (input != arc.related) arc.side_pins.push_back(input);
 
-  if (table.contains("side_states")) {
+  if (sequential) {
+    if (table.contains("side_states"))
+      throw FatalError(here + ": a flip-flop arc takes its inputs from its stimulus and lists no side states");
+  } else if (table.contains("side_states")) {
     const toml::array& states = required_array(table, "side_states", here);
     for (const auto& item : states) arc.side_states.push_back(parse_side_state(item, arc, here));
   } else if (arc.side_pins.empty()) {
@@ -224,7 +231,33 @@ std::optional<bool> rising_response(const ArcFunctions& functions, const ArcDesc
   return arc.kind == ArcKind::three_state_disable ? high_off : !high_off;
 }
 
+// A flip-flop arc's related pin and sense follow from the ff group: the clock's active edge
+// for rising_edge, and for clear and preset the pin that drives the output to 0 or to 1
+void check_sequential_arc(const CellDescription& cell, const ArcDescription& arc, const std::string& where) {
+  std::string here = where + " arc " + arc.name();
+  const FlipFlopDescription& ff = *cell.ff;
+  TimingSense sense = TimingSense::non_unate;
+  if (arc.kind == ArcKind::rising_edge) {
+    auto [clock, high] = active_pin(ff.clocked_on, here + " clocked_on");
+    if (!high) throw FatalError(here + ": the ff is clocked on a falling edge, which has no rising_edge arc");
+    if (arc.related != clock) throw FatalError(here + ": the ff is clocked on " + clock + ", not " + arc.related);
+  } else {
+    bool to_one = arc.kind == ArcKind::preset;
+    bool is_state = output_is_state(cell, arc.output);
+    const std::string& text = (to_one == is_state) ? ff.preset : ff.clear;
+    if (text.empty())
+      throw FatalError(here + ": the ff has no " + std::string(to_one == is_state ? "preset" : "clear") + " that drives " +
+                       arc.output + " to " + (to_one ? "1" : "0"));
+    auto [pin, high] = active_pin(text, here);
+    if (arc.related != pin) throw FatalError(here + ": " + arc.output + " is driven to " + (to_one ? "1" : "0") + " by " + pin);
+    sense = (high == to_one) ? TimingSense::positive_unate : TimingSense::negative_unate;
+  }
+  if (arc.sense != sense)
+    throw FatalError(here + ": sense " + to_string(arc.sense) + " is given, but the ff makes it " + to_string(sense));
+}
+
 void check_arc(const CellDescription& cell, const ArcDescription& arc, const std::string& where) {
+  if (is_sequential(arc.kind)) return check_sequential_arc(cell, arc, where);
   std::string here = where + " arc " + arc.name();
   std::vector<LogicState> expected = sensitising_states(cell, arc);
   if (expected.empty()) throw FatalError(here + ": no side state sensitises the arc");
@@ -294,8 +327,19 @@ void check_cell(const CellDescription& cell, const std::string& where) {
   for (const auto& output : cell.output_pins()) {
     const PinDescription& pin = cell.pin(output);
     const LogicFunction* function = find_function(cache, pin.function);
-    if (cell.ff && (function->uses(cell.ff->state) || function->uses(cell.ff->state_inverted)))
+    if (cell.ff && (function->uses(cell.ff->state) || function->uses(cell.ff->state_inverted))) {
+      std::vector<std::pair<std::string, ArcKind>> needed = {
+          {active_pin(cell.ff->clocked_on, where + " ff clocked_on").first, ArcKind::rising_edge}};
+      bool is_state = output_is_state(cell, output);
+      if (!cell.ff->clear.empty())
+        needed.push_back({active_pin(cell.ff->clear, where + " ff clear").first, is_state ? ArcKind::clear : ArcKind::preset});
+      if (!cell.ff->preset.empty())
+        needed.push_back({active_pin(cell.ff->preset, where + " ff preset").first, is_state ? ArcKind::preset : ArcKind::clear});
+      for (const auto& [related, kind] : needed)
+        if (!seen.count({related, output, kind}))
+          throw FatalError(where + ": arc " + related + "->" + output + " " + to_string(kind) + " is missing");
       continue;
+    }
     std::vector<ArcKind> kinds = {ArcKind::combinational};
     if (!pin.three_state.empty()) {
       kinds.push_back(ArcKind::three_state_enable);
@@ -444,6 +488,9 @@ std::string to_string(ArcKind kind) {
     case ArcKind::combinational: return "combinational";
     case ArcKind::three_state_enable: return "three_state_enable";
     case ArcKind::three_state_disable: return "three_state_disable";
+    case ArcKind::rising_edge: return "rising_edge";
+    case ArcKind::clear: return "clear";
+    case ArcKind::preset: return "preset";
   }
   throw FatalError("unknown arc kind");
 }
@@ -452,6 +499,31 @@ std::string ArcDescription::name() const {
   std::string out = related + "->" + output;
   if (kind != ArcKind::combinational) out += " " + to_string(kind);
   return out;
+}
+
+std::pair<std::string, bool> active_pin(const std::string& text, const std::string& where) {
+  LogicFunction function = parse_function(text, where);
+  if (function.variables().size() != 1)
+    throw FatalError(where + ": '" + text + "' must name one pin, or its inverse");
+  const std::string& pin = function.variables().front();
+  bool high = function.evaluate({{pin, true}});
+  if (high == function.evaluate({{pin, false}})) throw FatalError(where + ": '" + text + "' is constant");
+  return {pin, high};
+}
+
+bool output_is_state(const CellDescription& cell, const std::string& output) {
+  LogicFunction function = LogicFunction::parse(cell.pin(output).function);
+  return function.evaluate({{cell.ff->state, true}, {cell.ff->state_inverted, false}});
+}
+
+bool is_sequential(ArcKind kind) {
+  return kind == ArcKind::rising_edge || kind == ArcKind::clear || kind == ArcKind::preset;
+}
+
+bool CellDescription::follows_state(const std::string& output) const {
+  if (!ff || !has_pin(output) || pin(output).direction == PinDirection::input) return false;
+  LogicFunction function = LogicFunction::parse(pin(output).function);
+  return function.uses(ff->state) || function.uses(ff->state_inverted);
 }
 
 bool CellDescription::has_pin(const std::string& name) const {

@@ -17,7 +17,10 @@ namespace rove {
 
 enum class PinDirection { input, output, inout };
 
-enum class ArcKind { combinational, three_state_enable, three_state_disable };
+enum class ArcKind { combinational, three_state_enable, three_state_disable, rising_edge, clear, preset };
+
+// Arcs of a flip-flop's outputs, which follow its state rather than a function of the inputs
+bool is_sequential(ArcKind kind);
 
 std::string to_string(PinDirection direction);
 std::string to_string(ArcKind kind);
@@ -45,7 +48,7 @@ struct ArcDescription {
   ArcKind kind = ArcKind::combinational;
   TimingSense sense = TimingSense::positive_unate;
   std::vector<std::string> side_pins;   // every other input, in the cell's pin order
-  std::vector<LogicState> side_states;  // as listed, each one sensitising
+  std::vector<LogicState> side_states;  // as listed, each one sensitising; none for a flip-flop arc
 
   std::string name() const;  // A1->Y, or TE_B->Z three_state_enable
 };
@@ -62,6 +65,7 @@ struct CellDescription {
   double area = 0;                       // um^2, from the LEF SIZE
 
   bool has_pin(const std::string& pin) const;
+  bool follows_state(const std::string& output) const;  // its function is the ff state or its inverse
   const PinDescription& pin(const std::string& pin) const;  // throws FatalError naming it
   std::vector<std::string> input_pins() const;
   std::vector<std::string> output_pins() const;
@@ -88,6 +92,13 @@ CellLibrary load_cell_library(const std::filesystem::path& path, const Kit& kit)
 // Instance node list in SPICE port order; every port must have a node
 std::string instance_nodes(const CellDescription& cell,
                            const std::map<std::string, std::string>& node_of_pin);
+
+// The one pin of a clock, clear, preset or three-state expression, and whether the
+// expression is true when that pin is high; throws FatalError on any other expression
+std::pair<std::string, bool> active_pin(const std::string& text, const std::string& where);
+
+// True for an output that is the flip-flop state, false for its inverse
+bool output_is_state(const CellDescription& cell, const std::string& output);
 
 // Sensitising side states and sense of an arc, computed from the cell's functions
 std::vector<LogicState> sensitising_states(const CellDescription& cell, const ArcDescription& arc);

@@ -352,7 +352,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
           result.missing.push_back({key, "model misses: " + figures});
           continue;
         }
-        TimingSense sense = task.state.output_follows_input() ? TimingSense::positive_unate : TimingSense::negative_unate;
+        TimingSense sense = task.state.sense();
         json entry = arc_entry(task.state.name(), task.state.key(), task.state.arc->related, task.state.arc->output,
                                to_string(sense), task.state.side_state, task.fit, s);
         if (cell.multi_stage) entry["dense_line"] = holdout_json(task.dense_summary);

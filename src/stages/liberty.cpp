@@ -191,7 +191,7 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
     ArcTiming arc;
     arc.related = state.arc->related;
     arc.output = state.arc->output;
-    arc.sense = to_string(state.output_follows_input() ? TimingSense::positive_unate : TimingSense::negative_unate);
+    arc.sense = to_string(state.sense());
     if (entry.contains("sense") && entry.at("sense") != arc.sense)
       throw FatalError(at + " gives sense " + entry.at("sense").dump() + ", and its side state makes it " + arc.sense);
     arc.kind = to_string(state.arc->kind);

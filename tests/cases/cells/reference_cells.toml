@@ -107,3 +107,27 @@ state_inverted = "IQN"
 clocked_on = "CLK"
 next_state = "D"
 clear = "!RESET_B"
+
+[[cell.arc]]
+related = "CLK"
+output = "Q"
+kind = "rising_edge"
+sense = "non_unate"
+
+[[cell.arc]]
+related = "CLK"
+output = "Q_N"
+kind = "rising_edge"
+sense = "non_unate"
+
+[[cell.arc]]
+related = "RESET_B"
+output = "Q"
+kind = "clear"
+sense = "positive_unate"
+
+[[cell.arc]]
+related = "RESET_B"
+output = "Q_N"
+kind = "preset"
+sense = "negative_unate"

@@ -29,6 +29,10 @@
 *.PININFO A:I TE_B:I Z:O VDD:B VSS:B
 .ENDS
 
+.SUBCKT sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+*.PININFO CLK:I D:I RESET_B:I Q:O Q_N:O VDD:B VSS:B
+.ENDS
+
 .SUBCKT sg13g2_only_cdl Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 .ENDS

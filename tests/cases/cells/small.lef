@@ -37,6 +37,11 @@ MACRO sg13g2_ebufn_2
   SIZE 4.8 BY 3.78 ;
 END sg13g2_ebufn_2
 
+MACRO sg13g2_dfrbp_1
+  CLASS CORE ;
+  SIZE 13.92 BY 3.78 ;
+END sg13g2_dfrbp_1
+
 MACRO sg13g2_only_cdl
   CLASS CORE ;
   SIZE 0.96 BY 3.78 ;

@@ -22,6 +22,9 @@
 .subckt sg13g2_ebufn_2 Z A TE_B VDD VSS
 .ends
 
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+.ends
+
 .subckt sg13g2_only_spice Y A VDD VSS
 .ends
 

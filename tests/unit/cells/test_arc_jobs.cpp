@@ -39,7 +39,7 @@ TEST(ArcStates, GiveEachSideStateItsOwnModel) {
   EXPECT_TRUE(keys.count("sg13g2_a21oi_1 B1->Y:A1=0,A2=1"));
   EXPECT_TRUE(keys.count("sg13g2_inv_1 A->Y"));
   EXPECT_EQ(states.back().name(), "B1->Y A1=1 A2=0");
-  for (const auto& state : states) EXPECT_FALSE(state.output_follows_input()) << state.name();
+  for (const auto& state : states) EXPECT_EQ(state.sense(), TimingSense::negative_unate) << state.name();
 }
 
 TEST(ArcStates, TakeTheCornerSampleAndRefuseAnUnknownArcByName) {

@@ -86,7 +86,7 @@ sense = "negative_unate"
 
 TEST(CellDescriptions, ParseTheProductFile) {
   CellLibrary library = parse(product_text());
-  ASSERT_EQ(library.cells.size(), 6u);
+  ASSERT_EQ(library.cells.size(), 8u);
   EXPECT_EQ(library.power_pin, "VDD");
   EXPECT_EQ(library.ground_pin, "VSS");
 
@@ -124,8 +124,8 @@ TEST(CellDescriptions, ParseTheMultiStageCells) {
   EXPECT_EQ(xor2.arcs[0].sense, TimingSense::non_unate);
   auto states = rove::arc_states(xor2);
   ASSERT_EQ(states.size(), 4u);
-  EXPECT_TRUE(states[0].output_follows_input());   // A with B = 0
-  EXPECT_FALSE(states[1].output_follows_input());  // A with B = 1
+  EXPECT_EQ(states[0].sense(), TimingSense::positive_unate);   // A with B = 0
+  EXPECT_EQ(states[1].sense(), TimingSense::negative_unate);  // A with B = 1
 
   const auto& mux2 = library.cell("sg13g2_mux2_1");
   ASSERT_EQ(mux2.arcs.size(), 3u);
@@ -134,8 +134,8 @@ TEST(CellDescriptions, ParseTheMultiStageCells) {
   EXPECT_EQ(mux2.arcs[2].sense, TimingSense::non_unate);
   auto select = rove::arc_states(mux2);
   ASSERT_EQ(select.size(), 6u);
-  EXPECT_TRUE(select[4].output_follows_input());   // S with A0 A1 = 01
-  EXPECT_FALSE(select[5].output_follows_input());  // S with A0 A1 = 10
+  EXPECT_EQ(select[4].sense(), TimingSense::positive_unate);   // S with A0 A1 = 01
+  EXPECT_EQ(select[5].sense(), TimingSense::negative_unate);  // S with A0 A1 = 10
 }
 
 TEST(CellDescriptions, RefuseAMultiStageFlagThatIsNotABoolean) {
@@ -346,7 +346,10 @@ TEST(CellDescriptions, RefuseGarbledDescriptions) {
                  "has no three_state");
   EXPECT_MESSAGE(parse_error(replaced(kInverter, "sense = \"negative_unate\"",
                                       "sense = \"negative_unate\"\nkind = \"rising_edge\"")),
-                 "unknown arc kind 'rising_edge'");
+                 "Y does not follow a flip-flop state");
+  EXPECT_MESSAGE(parse_error(replaced(kInverter, "sense = \"negative_unate\"",
+                                      "sense = \"negative_unate\"\nkind = \"falling_edge\"")),
+                 "unknown arc kind 'falling_edge'");
   EXPECT_MESSAGE(parse_error(replaced(kInverter, "{ name = \"A\"", "{ name = \"VDD\"")),
                  "supply pin VDD");
   EXPECT_MESSAGE(parse_error(std::string(kInverter) +
@@ -374,8 +377,24 @@ TEST(CellDescriptions, HoldThreeStateAndFlipFlopCells) {
   const auto& flop = library.cell("sg13g2_dfrbp_1");
   ASSERT_TRUE(flop.ff.has_value());
   EXPECT_EQ(flop.ff->clear, "!RESET_B");
-  EXPECT_TRUE(flop.arcs.empty());
+  ASSERT_EQ(flop.arcs.size(), 4u);
+  EXPECT_EQ(flop.arcs[2].kind, ArcKind::clear);
+  EXPECT_EQ(flop.arcs[3].kind, ArcKind::preset);
+  EXPECT_TRUE(flop.arcs[0].side_states.empty());
   EXPECT_FALSE(rove::sensitises_an_output(flop, "D", {{"CLK", true}, {"RESET_B", true}}));
+  auto flop_states = rove::arc_states(flop);
+  ASSERT_EQ(flop_states.size(), 4u);
+  EXPECT_EQ(flop_states[0].edges(), (std::vector<rove::Edge>{rove::Edge::rise, rove::Edge::fall}));
+  EXPECT_EQ(flop_states[2].edges(), std::vector<rove::Edge>{rove::Edge::fall});
+  EXPECT_EQ(flop_states[3].edges(), std::vector<rove::Edge>{rove::Edge::rise});
+  auto ebufn_states = rove::arc_states(ebufn);
+  ASSERT_EQ(ebufn_states.size(), 5u);
+  EXPECT_EQ(ebufn_states[1].edges(), std::vector<rove::Edge>{rove::Edge::fall});  // enable, A = 0
+  EXPECT_EQ(ebufn_states[2].edges(), std::vector<rove::Edge>{rove::Edge::rise});  // enable, A = 1
+  EXPECT_EQ(ebufn_states[3].edges(), std::vector<rove::Edge>{rove::Edge::rise});  // disable, 0 to Z
+  EXPECT_EQ(ebufn_states[4].edges(), std::vector<rove::Edge>{rove::Edge::fall});  // disable, 1 to Z
+  EXPECT_FALSE(ebufn_states[4].has_transition());
+  EXPECT_EQ(ebufn_states[1].sense(), TimingSense::negative_unate);
 
   // A three-state arc through a disabled output does not sensitise
   std::string text = rove::read_text(kCases / "reference_cells.toml");
@@ -388,6 +407,23 @@ TEST(CellDescriptions, HoldThreeStateAndFlipFlopCells) {
   EXPECT_MESSAGE(parse_error(replaced(text, "clear = \"!RESET_B\"", "clear = \"!RESET\"")),
                  "uses RESET");
   EXPECT_MESSAGE(parse_error(replaced(text, "next_state = \"D\"\n", "")), "next_state");
+
+  // flip-flop arcs follow the ff group
+  EXPECT_MESSAGE(parse_error(replaced(text, "kind = \"clear\"\nsense = \"positive_unate\"",
+                                      "kind = \"clear\"\nsense = \"negative_unate\"")),
+                 "RESET_B->Q clear: sense negative_unate is given, but the ff makes it positive_unate");
+  EXPECT_MESSAGE(parse_error(replaced(text, "output = \"Q_N\"\nkind = \"preset\"", "output = \"Q_N\"\nkind = \"clear\"")),
+                 "the ff has no preset that drives Q_N to 0");
+  EXPECT_MESSAGE(parse_error(replaced(text, "related = \"CLK\"\noutput = \"Q_N\"", "related = \"D\"\noutput = \"Q_N\"")),
+                 "the ff is clocked on CLK, not D");
+  EXPECT_MESSAGE(parse_error(replaced(text, "kind = \"rising_edge\"\nsense = \"non_unate\"",
+                                      "kind = \"rising_edge\"\nsense = \"non_unate\"\nside_states = [{ D = 1, RESET_B = 1 }]")),
+                 "lists no side states");
+  std::string without_clear = text;
+  size_t cut = without_clear.find("[[cell.arc]]\nrelated = \"RESET_B\"\noutput = \"Q\"");
+  ASSERT_NE(cut, std::string::npos);
+  without_clear.erase(cut, without_clear.find("[[cell.arc]]", cut + 1) - cut);
+  EXPECT_MESSAGE(parse_error(without_clear), "arc RESET_B->Q clear is missing");
 }
 
 TEST(Kit, RefusesAKitOtherThanIhpSg13g2) {

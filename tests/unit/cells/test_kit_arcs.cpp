@@ -233,7 +233,7 @@ TEST_F(KitArcs, DriverAgreesWithTheCommandLineMeas) {
 TEST_F(KitArcs, MultiStageNegativeUnateAgreesWithTheCommandLineMeas) {
   const double slew = 300e-12, load = 20e-15;
   ArcState state = state_of("sg13g2_xor2_1", "A->X B=1");
-  ASSERT_FALSE(state.output_follows_input());
+  ASSERT_EQ(state.sense(), rove::TimingSense::negative_unate);
   spice::Job job = arc_job(state, slew, load);
   Measured measured = simulate({job}, kDecks, "xor2_b_high").front();
   ASSERT_EQ(measured.error, "") << job.id;
@@ -439,4 +439,36 @@ TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {
   std::cout << "inv_1 A at tt: transient rise " << rise * 1e15 << " fF, fall " << fall * 1e15 << " fF; AC bias average "
             << swept * 1e15 << " fF; AC at 0 V " << capacitance.front() * 1e15 << " fF, at Vdd/2 "
             << capacitance[steps / 2] * 1e15 << " fF, at Vdd " << capacitance.back() * 1e15 << " fF\n";
+}
+
+// Every three-state and flip-flop state at one point gives exactly its own edges
+TEST_F(KitArcs, SequenceStatesGiveTheirOwnEdges) {
+  struct Case {
+    const char* cell;
+    const char* state;
+    std::vector<const char*> values;
+  };
+  const Case cases[] = {
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1", {"delay_rise", "transition_rise"}},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=0", {"delay_fall", "transition_fall"}},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=0", {"delay_rise"}},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1", {"delay_fall"}},
+      {"sg13g2_dfrbp_1", "CLK->Q rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
+      {"sg13g2_dfrbp_1", "CLK->Q_N rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
+      {"sg13g2_dfrbp_1", "RESET_B->Q clear", {"delay_fall", "transition_fall"}},
+      {"sg13g2_dfrbp_1", "RESET_B->Q_N preset", {"delay_rise", "transition_rise"}},
+  };
+  std::vector<spice::Job> jobs;
+  for (const Case& c : cases) jobs.push_back(arc_job(state_of(c.cell, c.state), 100e-12, 10e-15));
+  std::vector<Measured> measured = simulate(jobs, kDecks, "sequence_edges");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(measured[k].error, "") << jobs[k].id;
+    EXPECT_EQ(measured[k].values.size(), cases[k].values.size() + 1) << measured[k].values.dump();
+    for (const char* name : cases[k].values) {
+      ASSERT_TRUE(measured[k].values.contains(name)) << jobs[k].id << " " << name;
+      double value = measured[k].values.at(name).get<double>();
+      EXPECT_GT(value, 0) << jobs[k].id << " " << name;
+      std::cout << jobs[k].id << " " << name << ": " << picoseconds(value) << "\n";
+    }
+  }
 }
