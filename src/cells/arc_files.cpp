@@ -17,8 +17,6 @@ std::string text(double value) {
   return out.str();
 }
 
-const char* kValueNames[] = {"delay_rise", "delay_fall", "transition_rise", "transition_fall"};
-
 json surface_figures(const SurfaceFit& fit) {
   return {{"training_worst_ratio", fit.worst_ratio}, {"base_worst_ratio", fit.base_worst_ratio}, {"start", fit.start}};
 }
@@ -57,11 +55,18 @@ HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>&
   HoldoutSummary summary;
   std::vector<HoldoutPoint> delays, transitions;
   for (size_t i = 0; i < points.size(); ++i) {
+    if (!simulated[i].is_object()) throw PointError("hold-out point " + std::to_string(i) + " is not a table of values");
     for (Quantity quantity : {Quantity::delay, Quantity::transition}) {
       for (Edge edge : {Edge::rise, Edge::fall}) {
         std::string name = to_string(quantity) + "_" + to_string(edge);
-        if (!simulated[i].is_object() || !simulated[i].contains(name) || !simulated[i].at(name).is_number())
-          throw PointError("hold-out point " + std::to_string(i) + " has no " + name);
+        bool modelled = quantity == Quantity::delay ? model.has_delay(edge) : model.has_transition(edge);
+        bool measured = simulated[i].contains(name);
+        if (modelled != measured)
+          throw PointError("hold-out point " + std::to_string(i) + (measured ? " gives " : " has no ") + name +
+                           (modelled ? ", which the model has" : ", which the model lacks"));
+        if (!modelled) continue;
+        if (!simulated[i].at(name).is_number())
+          throw PointError("hold-out point " + std::to_string(i) + " has no number " + name);
         HoldoutPoint point = compare_point(model, points[i].first, points[i].second, edge, quantity,
                                            simulated[i].at(name).get<double>());
         (quantity == Quantity::delay ? delays : transitions).push_back(point);
@@ -70,7 +75,8 @@ HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>&
     }
   }
   summary.worst_delay = worst_point(delays);
-  summary.worst_transition = worst_point(transitions);
+  summary.has_transition = !transitions.empty();
+  if (summary.has_transition) summary.worst_transition = worst_point(transitions);
   summary.passed = true;
   for (const auto& point : summary.points) summary.passed = summary.passed && point.ratio <= 1;
   return summary;
@@ -84,17 +90,16 @@ json holdout_json(const HoldoutSummary& holdout) {
     j["ratio"] = std::isfinite(point.ratio) ? json(point.ratio) : json(nullptr);
     return j;
   };
-  return {{"worst_delay", worst(holdout.worst_delay)},
-          {"worst_transition", worst(holdout.worst_transition)},
-          {"passed", holdout.passed},
-          {"points", points}};
+  json out = {{"worst_delay", worst(holdout.worst_delay)}, {"passed", holdout.passed}, {"points", points}};
+  if (holdout.has_transition) out["worst_transition"] = worst(holdout.worst_transition);
+  return out;
 }
 
 json arc_entry(const std::string& name, const std::string& key, const std::string& related, const std::string& output,
                const std::string& sense, const LogicState& side_state, const ArcFit& fit,
                const HoldoutSummary& holdout) {
   json surfaces = json::object();
-  for (size_t i = 0; i < fit.surfaces.size() && i < 4; ++i) surfaces[kValueNames[i]] = surface_figures(fit.surfaces[i]);
+  for (const auto& [name, surface] : fit.surfaces) surfaces[name] = surface_figures(surface);
   return {{"name", name},
           {"key", key},
           {"related", related},
@@ -197,9 +202,17 @@ std::vector<std::string> compare_cell_models(const json& fresh, const json& comm
     }
     double worst = 0;
     std::string where;
+    bool same_surfaces = true;
+    for (Edge edge : {Edge::rise, Edge::fall})
+      same_surfaces = same_surfaces && a.has_delay(edge) == b.has_delay(edge) && a.has_transition(edge) == b.has_transition(edge);
+    if (!same_surfaces) {
+      differences.push_back(cell + " " + key + ": the committed model has other edges or quantities");
+      continue;
+    }
     for (const auto& [slew, load] : holdout_points(a.range()))
       for (Edge edge : {Edge::rise, Edge::fall})
         for (Quantity quantity : {Quantity::delay, Quantity::transition}) {
+          if (!(quantity == Quantity::delay ? a.has_delay(edge) : a.has_transition(edge))) continue;
           double x = quantity == Quantity::delay ? a.delay(edge, slew, load) : a.transition(edge, slew, load);
           double y = quantity == Quantity::delay ? b.delay(edge, slew, load) : b.transition(edge, slew, load);
           double change = change_pct(x, y);

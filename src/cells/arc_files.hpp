@@ -25,19 +25,21 @@ double positive_member(const nlohmann::json& j, const std::string& key, const st
 inline constexpr double kArcReproduction = 0.1;  // %, a fresh model against the committed one
 
 struct HoldoutSummary {
-  std::vector<HoldoutPoint> points;  // every held-out point, both edges, delay and transition
+  std::vector<HoldoutPoint> points;  // every held-out point, each edge and quantity the arc has
   HoldoutPoint worst_delay;
-  HoldoutPoint worst_transition;
+  HoldoutPoint worst_transition;     // only where the arc has a transition
+  bool has_transition = true;
   bool passed = false;  // every point within 5 % or 2 ps
 };
 
 // Compares the model at each held-out point with its direct run. simulated holds, per point,
-// delay_rise, delay_fall, transition_rise and transition_fall as the arc measurement gives
-// them. Throws PointError on lists of other lengths or a missing value.
+// exactly the values of the surfaces the model has (delay_rise, delay_fall, transition_rise,
+// transition_fall), as the measurement gives them. Throws PointError on lists of other
+// lengths, a missing value or one the model has no surface for.
 HoldoutSummary judge_holdout(const ArcModel& model, const std::vector<SlewLoad>& points,
                              const std::vector<nlohmann::json>& simulated);
 
-// Worst delay and transition, the verdict and every point
+// Worst delay and, where the arc has one, transition, the verdict and every point
 nlohmann::json holdout_json(const HoldoutSummary& holdout);
 
 // One arcs entry: names, model, training and held-out figures

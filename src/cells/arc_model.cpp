@@ -87,11 +87,25 @@ ArcModel ArcModel::from_json(const nlohmann::json& j) {
 
   const auto& delay = member(j, "delay", "model");
   const auto& transition = member(j, "transition", "model");
+  if (!delay.is_object() || !transition.is_object())
+    throw FatalError("arc model: delay and transition must be tables of edges");
+  for (const auto& [name, table] : {std::pair<std::string, const nlohmann::json*>{"delay", &delay}, {"transition", &transition}})
+    for (const auto& item : table->items())
+      if (item.key() != "rise" && item.key() != "fall")
+        throw FatalError("arc model: " + name + " has an edge '" + item.key() + "'");
   bool stage = model.multi_stage_;
-  model.delay_rise_ = read_surface(member(delay, "rise", "delay"), stage, "delay rise");
-  model.delay_fall_ = read_surface(member(delay, "fall", "delay"), stage, "delay fall");
-  model.transition_rise_ = read_surface(member(transition, "rise", "transition"), stage, "transition rise");
-  model.transition_fall_ = read_surface(member(transition, "fall", "transition"), stage, "transition fall");
+  auto read = [&](const nlohmann::json& table, Edge edge, const std::string& what) -> std::optional<SurfaceCoefficients> {
+    if (!table.contains(to_string(edge))) return std::nullopt;
+    return read_surface(table.at(to_string(edge)), stage, what + " " + to_string(edge));
+  };
+  model.delay_rise_ = read(delay, Edge::rise, "delay");
+  model.delay_fall_ = read(delay, Edge::fall, "delay");
+  model.transition_rise_ = read(transition, Edge::rise, "transition");
+  model.transition_fall_ = read(transition, Edge::fall, "transition");
+  if (!model.delay_rise_ && !model.delay_fall_) throw FatalError("arc model: no delay of either edge");
+  for (Edge edge : {Edge::rise, Edge::fall})
+    if (model.has_transition(edge) && !model.has_delay(edge))
+      throw FatalError("arc model: a " + to_string(edge) + " transition without its delay");
   return model;
 }
 
@@ -101,20 +115,36 @@ nlohmann::json ArcModel::to_json() const {
                           {"drive", driver.values.drive},
                           {"vth", driver.values.vth}};
   };
+  nlohmann::json delay = nlohmann::json::object(), transition = nlohmann::json::object();
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    const auto& d = edge == Edge::rise ? delay_rise_ : delay_fall_;
+    const auto& t = edge == Edge::rise ? transition_rise_ : transition_fall_;
+    if (d) delay[to_string(edge)] = write_surface(*d);
+    if (t) transition[to_string(edge)] = write_surface(*t);
+  }
   return {{"form", multi_stage_ ? kMultiStageModelForm : kArcModelForm},
           {"vdd", vdd_},
           {"range",
            {{"slew", {range_.slew_least, range_.slew_greatest}},
             {"load", {range_.load_least, range_.load_greatest}}}},
           {"devices", {{"rise", device(rise_driver_)}, {"fall", device(fall_driver_)}}},
-          {"delay", {{"rise", write_surface(delay_rise_)}, {"fall", write_surface(delay_fall_)}}},
-          {"transition",
-           {{"rise", write_surface(transition_rise_)}, {"fall", write_surface(transition_fall_)}}}};
+          {"delay", delay},
+          {"transition", transition}};
 }
 
 const SurfaceCoefficients& ArcModel::surface(bool transition, Edge edge) const {
-  if (transition) return edge == Edge::rise ? transition_rise_ : transition_fall_;
-  return edge == Edge::rise ? delay_rise_ : delay_fall_;
+  const auto& chosen = transition ? (edge == Edge::rise ? transition_rise_ : transition_fall_)
+                                  : (edge == Edge::rise ? delay_rise_ : delay_fall_);
+  if (!chosen)
+    throw FatalError("arc model: the arc has no " + std::string(transition ? "transition " : "delay ") + to_string(edge));
+  return *chosen;
+}
+
+std::vector<Edge> ArcModel::edges() const {
+  std::vector<Edge> out;
+  for (Edge edge : {Edge::rise, Edge::fall})
+    if (has_delay(edge)) out.push_back(edge);
+  return out;
 }
 
 const ArcModel::Driver& ArcModel::driver(Edge edge) const {

@@ -3,6 +3,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -24,8 +25,15 @@ class ArcModel {
   static ArcModel from_json(const nlohmann::json& j);  // throws FatalError on a garbled model
   nlohmann::json to_json() const;
 
+  // An arc may give one output edge only (clear, preset, one data state of a three-state
+  // arc), and a disable has no transition; asking for a surface it lacks throws FatalError
   double delay(Edge edge, double slew, double load) const;
   double transition(Edge edge, double slew, double load) const;
+  bool has_delay(Edge edge) const { return (edge == Edge::rise ? delay_rise_ : delay_fall_).has_value(); }
+  bool has_transition(Edge edge) const {
+    return (edge == Edge::rise ? transition_rise_ : transition_fall_).has_value();
+  }
+  std::vector<Edge> edges() const;  // those with a delay
 
   const LogRange& range() const { return range_; }  // the characterised slew and load
   bool multi_stage() const { return multi_stage_; }
@@ -43,7 +51,7 @@ class ArcModel {
   bool multi_stage_ = false;
   LogRange range_;
   Driver rise_driver_, fall_driver_;
-  SurfaceCoefficients delay_rise_, delay_fall_, transition_rise_, transition_fall_;
+  std::optional<SurfaceCoefficients> delay_rise_, delay_fall_, transition_rise_, transition_fall_;
 };
 
 }  // namespace rove

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <limits>
 
 namespace rove {
@@ -346,16 +347,21 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
 }
 
 nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
-                          const LogRange& range, const SurfaceCoefficients& delay_rise,
-                          const SurfaceCoefficients& delay_fall,
-                          const SurfaceCoefficients& transition_rise,
-                          const SurfaceCoefficients& transition_fall) {
+                          const LogRange& range, const SurfaceCoefficients* delay_rise,
+                          const SurfaceCoefficients* delay_fall, const SurfaceCoefficients* transition_rise,
+                          const SurfaceCoefficients* transition_fall) {
   auto surface = [](const SurfaceCoefficients& s) {
     nlohmann::json j{{"base", s.base}, {"correction", s.correction}};
     if (!s.stage.empty()) j["stage"] = s.stage;
     return j;
   };
-  bool multi_stage = !delay_rise.stage.empty();
+  nlohmann::json delay = nlohmann::json::object(), transition = nlohmann::json::object();
+  if (delay_rise) delay["rise"] = surface(*delay_rise);
+  if (delay_fall) delay["fall"] = surface(*delay_fall);
+  if (transition_rise) transition["rise"] = surface(*transition_rise);
+  if (transition_fall) transition["fall"] = surface(*transition_fall);
+  const SurfaceCoefficients* first = delay_rise ? delay_rise : delay_fall;
+  bool multi_stage = first && !first->stage.empty();
   return {{"form", multi_stage ? kMultiStageModelForm : kArcModelForm},
           {"vdd", fall_driver.vdd},
           {"range",
@@ -364,24 +370,31 @@ nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice&
           {"devices",
            {{"rise", {{"device", "sg13_lv_pmos"}, {"drive", rise_driver.drive}, {"vth", rise_driver.vth}}},
             {"fall", {{"device", "sg13_lv_nmos"}, {"drive", fall_driver.drive}, {"vth", fall_driver.vth}}}}},
-          {"delay", {{"rise", surface(delay_rise)}, {"fall", surface(delay_fall)}}},
-          {"transition", {{"rise", surface(transition_rise)}, {"fall", surface(transition_fall)}}}};
+          {"delay", delay},
+          {"transition", transition}};
 }
 
 ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
                const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form) {
-  SurfaceFit delay_rise = fit_surface(training.delay_rise, rise_driver, range, form);
-  SurfaceFit delay_fall = fit_surface(training.delay_fall, fall_driver, range, form);
-  SurfaceFit transition_rise = fit_surface(training.transition_rise, rise_driver, range, form);
-  SurfaceFit transition_fall = fit_surface(training.transition_fall, fall_driver, range, form);
+  if (training.delay_rise.empty() && training.delay_fall.empty()) throw PointError("arc fit: no delay to fit");
+  if ((!training.transition_rise.empty() && training.delay_rise.empty()) ||
+      (!training.transition_fall.empty() && training.delay_fall.empty()))
+    throw PointError("arc fit: a transition without its delay");
 
   ArcFit fit;
-  fit.model = ArcModel::from_json(model_json(rise_driver, fall_driver, range, delay_rise.coefficients,
-                                             delay_fall.coefficients, transition_rise.coefficients,
-                                             transition_fall.coefficients));
-  fit.training_worst_ratio = std::max({delay_rise.worst_ratio, delay_fall.worst_ratio,
-                                       transition_rise.worst_ratio, transition_fall.worst_ratio});
-  fit.surfaces = {delay_rise, delay_fall, transition_rise, transition_fall};
+  std::optional<SurfaceFit> fitted[4];
+  const std::vector<ArcSample>* lists[4] = {&training.delay_rise, &training.delay_fall, &training.transition_rise,
+                                            &training.transition_fall};
+  const char* names[4] = {"delay_rise", "delay_fall", "transition_rise", "transition_fall"};
+  for (int k = 0; k < 4; ++k) {
+    if (lists[k]->empty()) continue;
+    fitted[k] = fit_surface(*lists[k], k % 2 == 0 ? rise_driver : fall_driver, range, form);
+    fit.training_worst_ratio = std::max(fit.training_worst_ratio, fitted[k]->worst_ratio);
+    fit.surfaces.push_back({names[k], *fitted[k]});
+  }
+  auto coefficients = [&](int k) { return fitted[k] ? &fitted[k]->coefficients : nullptr; };
+  fit.model = ArcModel::from_json(
+      model_json(rise_driver, fall_driver, range, coefficients(0), coefficients(1), coefficients(2), coefficients(3)));
   return fit;
 }
 

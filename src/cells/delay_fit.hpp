@@ -78,6 +78,8 @@ inline constexpr double kLeastDenominator = 0.1;
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
                        const LogRange& range, ArcForm form = ArcForm::single_stage);
 
+// An empty list is a surface the arc does not have: an edge it never gives, or a disable's
+// transition
 struct ArcTraining {
   std::vector<ArcSample> delay_rise, delay_fall, transition_rise, transition_fall;
 };
@@ -85,18 +87,19 @@ struct ArcTraining {
 struct ArcFit {
   ArcModel model;
   double training_worst_ratio = 0;
-  std::vector<SurfaceFit> surfaces;  // delay rise, delay fall, transition rise, transition fall
+  std::vector<std::pair<std::string, SurfaceFit>> surfaces;  // delay_rise, ... as fitted
 };
 
-// nMOS drives the falling output and pMOS the rising one
+// nMOS drives the falling output and pMOS the rising one. Throws PointError on training
+// with no delay, or with a transition but not its delay.
 ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
                const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form = ArcForm::single_stage);
 
+// A null surface is one the arc does not have
 nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
-                          const LogRange& range, const SurfaceCoefficients& delay_rise,
-                          const SurfaceCoefficients& delay_fall,
-                          const SurfaceCoefficients& transition_rise,
-                          const SurfaceCoefficients& transition_fall);
+                          const LogRange& range, const SurfaceCoefficients* delay_rise,
+                          const SurfaceCoefficients* delay_fall, const SurfaceCoefficients* transition_rise,
+                          const SurfaceCoefficients* transition_fall);
 
 // The same coefficients on another corner's supply and devices, for the cross-corner figure
 ArcModel with_devices(const ArcModel& model, const SurfaceDevice& rise_driver,

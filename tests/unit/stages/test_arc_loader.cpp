@@ -63,7 +63,7 @@ json arc_model(double a0) {
   surface.base = {a0, 1.0, 0, 0.5, 0, 0, 0, 0, 0};
   SurfaceDevice device{1.08, 30e-6, 0.38};
   LogRange range{kSlewLeast, kSlewGreatest, kLoadLeast, kLoadGreatest};
-  return model_json(device, device, range, surface, surface, surface, surface);
+  return model_json(device, device, range, &surface, &surface, &surface, &surface);
 }
 
 json cell_file(const std::string& stamp, bool complete, double a0, double capacitance) {
