@@ -207,10 +207,10 @@ exemption is a three-state output after a disabling edge, which floats.
      - Z rising (falling): 50% to 50% delay, 20 to 80% transition
    * - ebufn_2 TE_B to Z disable, A at 1 (A at 0)
      - three_state_disable
-     - TE_B low, Z driven to Vdd (0); a 100 kOhm resistor to the opposite rail is switched
-       onto Z at the start of the rising TE_B ramp
-     - delay from TE_B's 50% to Z having moved 10% of the supply from its rail; no
-       transition
+     - TE_B low, Z driven to Vdd (0) into the least load (1 fF); a 100 kOhm resistor to
+       the opposite rail is switched onto Z at the start of the rising TE_B ramp
+     - delay from TE_B's 50% to Z having moved 10% of the supply from its rail (1 to Z,
+       ``cell_fall``; 0 to Z, ``cell_rise``)
    * - dfrbp_1 CLK to Q and to Q_N
      - rising_edge
      - RESET_B low, then high; D at 1, CLK rises (Q rises); D falls while CLK is high, CLK
@@ -229,21 +229,31 @@ edge comes (a clock-to-Q with Q at D's level, a clear of a Q that is already 0, 
 Z left at A's level) has no crossing in the window and fails the point by name.
 
 A released Z keeps its charge, so the enable's edge starts from the opposite rail and Z must
-cross. The disable's pull resistor is sized against the driver it fights. At ss the driver
-held Z within 2.5% of Vdd (1.5% of 0) against 100 kOhm, and 10% of the supply clears that
-droop with room, which is the share the TI and JEDEC data sheets use for tPLZ and tPHZ
-(0.3 V of 3.3 V). The resistor is switched in only at the edge, because against a resistor
-that small the driven level sits outside the 1% settle limit. The disable delay still
-grows with the load, about 10 ps per 1 fF at 100 kOhm, because a floating output moves as
-fast as the pull charges it. We write it as measured. A disable arc has ``cell_rise`` (0 to Z)
-and ``cell_fall`` (1 to Z) and no transition tables, because Z's movement after the release
-belongs to the pull and not to the cell. ``signoff`` does not simulate disable arcs (its note
-lists ``three_state_disable`` as not simulated), so these tables stand on our hold-out alone.
+cross. At slow TE_B slews the output stage turns on before TE_B reaches 50%, so Z crosses
+first and the enable delay is negative (the review below measured -188.6 ps at tt, 2.5 ns and
+1 fF). The window opens at the start of the TE_B ramp, so such a point is measured as it is.
+
+The disable's pull resistor is sized against the driver it fights. At ss the driver held Z
+within 2.5% of Vdd (1.5% of 0) against 100 kOhm, and 10% of the supply clears that droop with
+room, which is the share that the TI and JEDEC data sheets use for tPLZ and tPHZ (0.3 V of
+3.3 V). The resistor is switched in only at the edge, because against a resistor that small
+the driven level sits outside the 1% settle limit. A released output then moves as fast as
+the resistor charges the load (10.5 ps per fF at 100 kOhm in the review's runs, 6.4 ns at
+600 fF), and that figure belongs to the deck and not to the cell. The disable is therefore run
+at the least load at every point, so its surface is flat along the load axis as the kit's
+tables are, and what remains of the deck in it is the 1 fF and Z's own capacitance under the
+pull (about 60 ps). ``signoff`` does not simulate disable arcs (its note lists
+``three_state_disable`` as not simulated), so these tables stand on our hold-out alone.
+OpenSTA warns about a disable arc without transition tables, so the Liberty writes the
+disable delay in the transition tables too, as the kit does. That value is not a slew that
+anything measured.
 
 Each of these arcs is fitted with the multi-stage form in the related pin's slew and the
 load. An arc that gives only one output edge (enable and disable in one data state, clear,
-preset) has only that edge's surfaces, and the Liberty arc joins the two data states of an
-enable or disable arc into one group, rise from A at 1 and fall from A at 0.
+preset) has only that edge's surfaces. The Liberty arc joins the two data states of a
+three-state arc into one group: an enable takes ``cell_rise`` from A at 1 and ``cell_fall``
+from A at 0, and a disable takes ``cell_rise`` (0 to Z) from A at 0 and ``cell_fall`` (1 to
+Z) from A at 1.
 
 Three-state index
 ~~~~~~~~~~~~~~~~~
@@ -270,7 +280,10 @@ Pin capacitance of Z
 ~~~~~~~~~~~~~~~~~~~~
 
 Z is ramped like an input with TE_B high and A at 0 and at 1, and the greatest charge over the
-swing of each edge is written on the Z pin. With the driver on (TE_B low) Z's small-signal
+swing of each edge is written on the Z pin. As for every pin, the rising edge starts from the
+DC operating point and the falling edge follows it, both with 100 ps slews. The driver's
+internal nodes float while it is off and keep their voltage from the last swing, so the
+figure depends on that order (up to 10% in the review's runs). With the driver on (TE_B low) Z's small-signal
 capacitance at Vdd/2 from ``decks/pin_cap_ac.sp`` is given beside it, and the driver-off value
 is checked against the same AC run at Vdd/2 with TE_B high.
 

@@ -432,6 +432,68 @@ netlist and small OpenSTA runs and reported only what it could show.
        matters for timed paths, which are not built yet, and is taken up there
        (``rove-bench:timed-paths``).
 
+Review of the three-state and flip-flop plan
+--------------------------------------------
+
+Before ebufn_2 and dfrbp_1 were built, the changed plan (the section "Three-state and
+flip-flop arcs" of ``doc/arc_model.rst`` as first written: the stimuli, the disable share
+and pull, the three-state index and Z's capacitance) was given with the specification alone
+to one reviewer, who ran ngspice on the kit's netlist and OpenSTA on the kit's Liberty and
+reported only what it could show. Its runs confirmed that OpenSTA adds Z's own capacitance
+for each edge of every three-state transition, that the kit's values are the delay at the
+whole index (A to Z falling 271.0 ps at 85.40 fF against the kit's 272.1 ps, 255.9 ps at
+78.0 fF), that every enable gave one Z crossing over five corners, both slew ends and both
+load ends, that the disable reached its share at every such point, that D changing while
+CLK is high moved Q by less than 0.05% of the supply, and that Q was at 99.8% or more before
+every clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - id
+     - failing case
+     - severity
+     - fix and cover
+   * - T-1
+     - A disable arc without transition tables, as the plan first wrote it, makes OpenSTA
+       print ``Warning 1210 ... missing rise_transition`` and ``missing fall_transition``.
+     - high
+     - The disable arc's transition tables repeat its delay, as the kit's do, and the
+       document says that the value is no measured slew.
+   * - T-2
+     - With the load on Z, the disable delay is the deck's own pull: 6.4 ns at 600 fF at
+       every corner against the kit's flat 46.1 and 27.6 ps at tt, 10.48 ps per fF measured
+       against 10.54 by hand (100 kOhm times ln(10/9)).
+     - high
+     - The disable is run at the least load at every point, so its tables are flat along the
+       load axis.
+   * - T-3
+     - The join rule "rise from A at 1 and fall from A at 0" holds for the enable only. For
+       the disable it would swap 0 to Z and 1 to Z, which differ 27 times at ss, 2.5 ns and
+       1 fF (367.4 against 13.5 ps).
+     - high
+     - The document gives each kind its own rule. The code takes each state's edge from
+       ``ArcState::edges`` (``CellDescriptions.HoldThreeStateAndFlipFlopCells``).
+   * - T-4
+     - At slow TE_B slews the output stage turns on before TE_B's 50%, and the enable delay is
+       negative: -188.6 ps at tt, 2.5 ns and 1 fF, and -435.7 ps at ff.
+     - medium
+     - The window opens at the start of the TE_B ramp, so the point is measured as it is,
+       with its sign.
+   * - T-5
+     - Z's charge over the swing with the driver off depends on the deck's order, because the
+       driver's internal nodes float: 5.723 fF rising from the operating point against
+       5.209 fF after a fall at tt.
+     - low
+     - The document states the order (rise from the operating point, then fall, 100 ps).
+   * - T-6
+     - The AC capacitance of Z at Vdd/2 with the driver off differs from the charge over the
+       swing by 5 to 12% (6.408 against 5.723 fF at tt with A at 1).
+     - low
+     - The AC comparison is made as the issue states it, and where it misses its 2% the
+       test stays as a listed miss.
+
 Found while building the views
 ------------------------------
 

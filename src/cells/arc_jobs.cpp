@@ -299,12 +299,15 @@ namespace {
 
 // Three-state points on decks/three_state.sp and flip-flop points on decks/flip_flop.sp. The
 // related pin is on `in` and the measured output on `out`; a flip-flop's other inputs have
-// sources of their own and its other output is on `other`.
+// sources of their own and its other output is on `other`. A disable is run at the least
+// load whatever the point's load, because a released output moves as fast as the pull
+// resistor charges the load, and that is the deck's, not the cell's.
 std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
                                            const std::vector<SlewLoad>& points, const std::string& set,
                                            const CellDecks& decks) {
   const CellDescription& cell = *state.cell;
   bool three_state = !is_sequential(state.arc->kind);
+  bool disable = state.arc->kind == ArcKind::three_state_disable;
   std::map<std::string, std::string> nodes = {{state.arc->output, "out"},
                                               {library.power_pin, "vdd"},
                                               {library.ground_pin, "vss"}};
@@ -341,7 +344,7 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     SequenceStimulus stimulus;
     stimulus.vdd = corner.vdd;
     stimulus.slew = points[i].first;
-    stimulus.load = points[i].second;
+    stimulus.load = disable ? kLoadLeast : points[i].second;
     SequencePlan plan = plan_sequence(state, stimulus);
     double step = std::min(stimulus.ramp() / ArcStimulus::kStepsPerRamp, ArcStimulus::kLongestStep);
 
@@ -360,7 +363,8 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     for (const auto& window : plan.windows) windows.push_back(to_json(window));
     job.context = {{"corner", corner.name}, {"cell", cell.name},         {"arc", state.name()},
                    {"vdd", corner.vdd},     {"ramp", stimulus.ramp()},   {"stop", plan.stop},
-                   {"windows", windows},    {"slew", stimulus.slew},     {"load", stimulus.load}};
+                   {"windows", windows},    {"slew", stimulus.slew},     {"load", points[i].second},
+                   {"deck_load", stimulus.load}};
     jobs.push_back(job);
   }
   return jobs;

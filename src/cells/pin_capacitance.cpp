@@ -77,27 +77,48 @@ std::string output_node(const std::string& pin) {
   return node;
 }
 
+std::vector<std::string> capacitance_pins(const CellDescription& cell) {
+  std::vector<std::string> pins = cell.input_pins();
+  for (const auto& output : cell.output_pins())
+    if (!cell.pin(output).three_state.empty()) pins.push_back(output);
+  return pins;
+}
+
+std::vector<LogicState> capacitance_states(const CellDescription& cell, const std::string& pin) {
+  if (!cell.has_pin(pin)) throw PointError("cell " + cell.name + " has no pin " + pin);
+  const PinDescription& described = cell.pin(pin);
+  if (described.direction == PinDirection::input) {
+    std::vector<std::string> side_pins;
+    for (const auto& input : cell.input_pins())
+      if (input != pin) side_pins.push_back(input);
+    return all_states(side_pins);
+  }
+  if (described.three_state.empty())
+    throw PointError("cell " + cell.name + " pin " + pin + " is an output that never floats, so it has no capacitance");
+  LogicFunction off = LogicFunction::parse(described.three_state);
+  std::vector<LogicState> states;
+  for (const auto& state : all_states(cell.input_pins()))
+    if (off.evaluate(state)) states.push_back(state);
+  return states;
+}
+
 std::vector<PinCapJob> plan_pin_capacitance(const CellDescription& cell,
                                             const std::string& power_pin,
                                             const std::string& ground_pin) {
   std::vector<PinCapJob> jobs;
-  for (const auto& pin : cell.input_pins()) {
-    std::vector<std::string> side_pins;
-    for (const auto& other : cell.input_pins())
-      if (other != pin) side_pins.push_back(other);
-
-    for (const auto& state : all_states(side_pins)) {
-      std::map<std::string, std::string> nodes = {{pin, kRampedNode},
-                                                  {power_pin, "vdd"},
-                                                  {ground_pin, "vss"}};
+  for (const auto& pin : capacitance_pins(cell)) {
+    bool input = cell.pin(pin).direction == PinDirection::input;
+    for (const auto& state : capacitance_states(cell, pin)) {
+      std::map<std::string, std::string> nodes = {{power_pin, "vdd"}, {ground_pin, "vss"}};
       for (const auto& [side, high] : state) nodes[side] = high ? "vdd" : "vss";
       for (const auto& output : cell.output_pins()) nodes[output] = output_node(output);
+      nodes[pin] = kRampedNode;
 
       PinCapJob job;
       job.cell = cell.name;
       job.pin = pin;
       job.side_state = state;
-      job.sensitising = sensitises_an_output(cell, pin, state);
+      job.sensitising = input && sensitises_an_output(cell, pin, state);
       job.ports = instance_nodes(cell, nodes);
       jobs.push_back(job);
     }
@@ -139,17 +160,7 @@ CapacitanceRange capacitance_range(const std::vector<double>& values) {
 
 PinCapacitance summarise_pin(const CellDescription& cell, const std::string& pin,
                              const std::vector<PinStateCapacitance>& states) {
-  std::vector<std::string> side_pins;
-  bool found = false;
-  for (const auto& input : cell.input_pins()) {
-    if (input == pin)
-      found = true;
-    else
-      side_pins.push_back(input);
-  }
-  if (!found) throw PointError("cell " + cell.name + " has no input " + pin);
-
-  std::vector<LogicState> expected = all_states(side_pins);
+  std::vector<LogicState> expected = capacitance_states(cell, pin);
   std::set<LogicState> seen;
   for (const auto& state : states) {
     if (std::find(expected.begin(), expected.end(), state.side_state) == expected.end())

@@ -58,7 +58,15 @@ struct PinCapJob {
 inline constexpr const char* kRampedNode = "in";
 std::string output_node(const std::string& pin);  // out_y
 
-// One job per input and side state, all 2^(n-1) side states of each input
+// Pins with a Liberty capacitance: every input, and every three-state output, which is
+// measured with its driver off
+std::vector<std::string> capacitance_pins(const CellDescription& cell);
+
+// The states a pin's capacitance is taken over: every state of an input's other inputs, and
+// every input state that turns a three-state output off. Throws PointError for any other pin.
+std::vector<LogicState> capacitance_states(const CellDescription& cell, const std::string& pin);
+
+// One job per pin of capacitance_pins and state of capacitance_states
 std::vector<PinCapJob> plan_pin_capacitance(const CellDescription& cell,
                                             const std::string& power_pin,
                                             const std::string& ground_pin);
@@ -94,7 +102,7 @@ struct PinCapacitance {
   std::vector<PinStateCapacitance> states;
 };
 
-// Throws PointError when the states are not exactly the 2^(n-1) side states of the pin
+// Throws PointError when the states are not exactly the pin's capacitance_states
 PinCapacitance summarise_pin(const CellDescription& cell, const std::string& pin,
                              const std::vector<PinStateCapacitance>& states);
 

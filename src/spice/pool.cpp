@@ -114,9 +114,11 @@ std::vector<JobOutcome> run_round(const std::vector<Job>& jobs, const PoolOption
   std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
     return std::tie(deck_keys[a], jobs[a].id) < std::tie(deck_keys[b], jobs[b].id);
   });
+  // Dealt in turn, so that the slow points of one deck (a flip-flop's, a large load's) are
+  // shared out; each worker still takes its jobs in deck order and loads each deck once
   size_t workers = std::min<size_t>(options.workers, jobs.size());
   std::vector<std::vector<size_t>> shards(workers);
-  for (size_t k = 0; k < order.size(); ++k) shards[k * workers / order.size()].push_back(order[k]);
+  for (size_t k = 0; k < order.size(); ++k) shards[k % workers].push_back(order[k]);
 
   // Results of an earlier run must never be read as this run's
   std::regex worker_folder("w[0-9]+");

@@ -94,10 +94,13 @@ void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>&
       for (size_t i = 0; i < training.size(); ++i) {
         const json& v = task.training[i];
         auto [slew, load] = training[i];
-        samples.delay_rise.push_back({slew, load, v.at("delay_rise").get<double>()});
-        samples.delay_fall.push_back({slew, load, v.at("delay_fall").get<double>()});
-        samples.transition_rise.push_back({slew, load, v.at("transition_rise").get<double>()});
-        samples.transition_fall.push_back({slew, load, v.at("transition_fall").get<double>()});
+        for (Edge edge : task.state.edges()) {
+          bool rise = edge == Edge::rise;
+          (rise ? samples.delay_rise : samples.delay_fall).push_back({slew, load, v.at("delay_" + to_string(edge)).get<double>()});
+          if (task.state.has_transition())
+            (rise ? samples.transition_rise : samples.transition_fall)
+                .push_back({slew, load, v.at("transition_" + to_string(edge)).get<double>()});
+        }
       }
       const CornerDevices& d = devices[task.corner];
       ArcForm form = task.state.cell->multi_stage ? ArcForm::multi_stage : ArcForm::single_stage;
@@ -144,6 +147,7 @@ std::string cross_text(const HoldoutSummary& summary, Quantity quantity) {
       ++undefined;
   }
   std::string out = to_string(quantity) + " ";
+  if (total == 0) return out + "not measured";
   if (errors.empty()) return out + "undefined at all " + std::to_string(total) + " points";
   out += "median " + fixed(median(errors), 1) + "%, worst " + fixed(*std::max_element(errors.begin(), errors.end()), 1) + "%";
   if (undefined > 0) out += ", undefined at " + std::to_string(undefined) + " of " + std::to_string(total) + " points";
@@ -169,6 +173,16 @@ std::string arc_stamp(const std::string& device_file_stamp, const CellDescriptio
   if (cell.multi_stage) {
     inputs["multi_stage_fit"] = kMultiStageFitVersion;
     inputs["grid"]["dense_line"] = kDenseLinePoints;
+  }
+  bool sequences = std::any_of(cell.arcs.begin(), cell.arcs.end(),
+                               [](const ArcDescription& arc) { return arc.kind != ArcKind::combinational; });
+  if (sequences) {
+    inputs["measurement"]["windows"] = kWindowMeasurementVersion;
+    inputs["sequence"] = {{"setup_slew", SequenceStimulus::kSetupSlew},
+                          {"setup_wait", SequenceStimulus::kSetupWait},
+                          {"disable_share", kDisableShare},
+                          {"disable_pull", kDisablePull},
+                          {"hold_switch", kHoldSwitch}};
   }
   return sha256_hex(inputs.dump());
 }
@@ -342,10 +356,13 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         const HoldoutSummary& s = task.summary;
         for (const auto& point : s.points)
           (point.quantity == Quantity::delay ? delay_shares : transition_shares).push_back(point.ratio);
-        std::string figures = "held-out delay " + point_text(s.worst_delay) + "; transition " + point_text(s.worst_transition);
+        auto transition_text = [](const HoldoutSummary& summary) {
+          return summary.has_transition ? point_text(summary.worst_transition) : std::string("none measured");
+        };
+        std::string figures = "held-out delay " + point_text(s.worst_delay) + "; transition " + transition_text(s);
         if (cell.multi_stage)
           figures += "; dense line delay " + point_text(task.dense_summary.worst_delay) + "; transition " +
-                     point_text(task.dense_summary.worst_transition);
+                     transition_text(task.dense_summary);
         log_line("arcs " + corner.name + " " + cell.name + " " + task.state.name() + ": training " +
                  fixed(task.fit.training_worst_ratio, 2) + ", " + figures);
         if (!s.passed) {
@@ -381,7 +398,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
       }
       if (pin_error.empty()) {
         try {
-          for (const auto& pin : cell.input_pins()) {
+          for (const auto& pin : capacitance_pins(cell)) {
             PinCapacitance summary = summarise_pin(cell, pin, by_pin[pin]);
             pins.push_back(pin_entry(summary));
             log_line("arcs " + corner.name + " " + cell.name + " pin " + pin + ": rise " +

@@ -108,6 +108,16 @@ CellView cell_view(const CellDescription& cell, const CellLibrary& library) {
       if (!pin.three_state.empty()) view.three_state[pin.name] = pin.three_state;
     }
   }
+  if (cell.ff) {
+    FlipFlop ff;
+    ff.state = cell.ff->state;
+    ff.inverted_state = cell.ff->state_inverted;
+    ff.next_state = cell.ff->next_state;
+    ff.clocked_on = cell.ff->clocked_on;
+    ff.clear = cell.ff->clear;
+    ff.preset = cell.ff->preset;
+    view.ff = ff;
+  }
   return view;
 }
 
@@ -139,8 +149,9 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
                          ", " + ratio_text(entry, "worst_transition"));
       continue;
     }
+    // a disable's transition tables repeat its delay
     double delay = worst_ratio(entry, "worst_delay", at);
-    double transition = worst_ratio(entry, "worst_transition", at);
+    double transition = state.has_transition() ? worst_ratio(entry, "worst_transition", at) : delay;
     if (!(tolerance_scale(delay) > 0) || !(tolerance_scale(transition) > 0))
       problems.push_back("arc " + state.name() + " leaves no interpolation margin: " + ratio_text(entry, "worst_delay") +
                          ", " + ratio_text(entry, "worst_transition"));
@@ -161,7 +172,7 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
     if (!timing.pins.emplace(name, pin_cap_of(pin, where + " pin " + name)).second)
       throw FatalError(where + " holds pin " + name + " twice");
   }
-  for (const std::string& pin : cell.input_pins())
+  for (const std::string& pin : capacitance_pins(cell))
     if (!timing.pins.count(pin)) throw FatalError(where + " has no capacitance of pin " + pin);
 
   bool first = true;
@@ -188,20 +199,40 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
       throw FatalError(at + " was characterised over another range than the cell's other arcs");
     }
 
-    ArcTiming arc;
-    arc.related = state.arc->related;
-    arc.output = state.arc->output;
-    arc.sense = to_string(state.sense());
-    if (entry.contains("sense") && entry.at("sense") != arc.sense)
-      throw FatalError(at + " gives sense " + entry.at("sense").dump() + ", and its side state makes it " + arc.sense);
-    arc.kind = to_string(state.arc->kind);
-    for (const auto& [pin, high] : state.side_state) arc.side_state[pin] = high ? 1 : 0;
-    arc.delay_rise = surface_of(model, false, Edge::rise);
-    arc.delay_fall = surface_of(model, false, Edge::fall);
-    arc.transition_rise = surface_of(model, true, Edge::rise);
-    arc.transition_fall = surface_of(model, true, Edge::fall);
-    std::tie(arc.delay_ratio, arc.transition_ratio) = ratios.at(state.key());
-    timing.arcs.push_back(std::move(arc));
+    // the data states of a three-state arc make one Liberty arc, each giving its own edge
+    bool joined = state.arc->kind == ArcKind::three_state_enable || state.arc->kind == ArcKind::three_state_disable;
+    auto existing = std::find_if(timing.arcs.begin(), timing.arcs.end(), [&](const ArcTiming& arc) {
+      return joined && arc.related == state.arc->related && arc.output == state.arc->output &&
+             arc.kind == to_string(state.arc->kind);
+    });
+    if (existing == timing.arcs.end()) {
+      ArcTiming arc;
+      arc.related = state.arc->related;
+      arc.output = state.arc->output;
+      arc.sense = to_string(state.sense());
+      arc.kind = to_string(state.arc->kind);
+      if (!joined)
+        for (const auto& [pin, high] : state.side_state) arc.side_state[pin] = high ? 1 : 0;
+      timing.arcs.push_back(std::move(arc));
+      existing = timing.arcs.end() - 1;
+    }
+    ArcTiming& arc = *existing;
+    if (entry.contains("sense") && entry.at("sense") != to_string(state.sense()))
+      throw FatalError(at + " gives sense " + entry.at("sense").dump() + ", and its side state makes it " +
+                       to_string(state.sense()));
+    for (Edge edge : state.edges()) {
+      if (!model->has_delay(edge) || model->has_transition(edge) != state.has_transition())
+        throw FatalError(at + " has no model of its " + to_string(edge) + " edge, or a transition it should not have");
+      bool rise = edge == Edge::rise;
+      Surface& delay = rise ? arc.delay_rise : arc.delay_fall;
+      Surface& transition = rise ? arc.transition_rise : arc.transition_fall;
+      if (delay) throw FatalError(at + " gives the " + to_string(edge) + " edge of its arc a second time");
+      delay = surface_of(model, false, edge);
+      transition = state.has_transition() ? surface_of(model, true, edge) : surface_of(model, false, edge);
+    }
+    auto [delay_ratio, transition_ratio] = ratios.at(state.key());
+    arc.delay_ratio = std::max(arc.delay_ratio, delay_ratio);
+    arc.transition_ratio = std::max(arc.transition_ratio, transition_ratio);
   }
   if (timing.arcs.empty()) throw FatalError(where + ": the cell has no arc");
   return timing;

@@ -91,10 +91,12 @@ TEST_F(PoolTest, OutcomesComeBackInJobOrder) {
 TEST_F(PoolTest, CrashedWorkerFailsItsJobsWithoutValues) {
   std::vector<Job> jobs = {rc_job("rc/crash-1", 10e-15), rc_job("rc/ok-1", 10e-15),
                            rc_job("rc/crash-2", 20e-15), rc_job("rc/ok-2", 20e-15)};
-  for (Job& job : jobs) {
-    bool crash = job.id.find("crash") != std::string::npos;
-    job.deck_values = {{"tag", crash ? "z" : "a"}};
-    if (crash) job.measure = "abort";
+  // jobs are dealt in deck order, so tags a to d put both crashing jobs on worker w0
+  const char* tags[] = {"a", "b", "c", "d"};
+  for (size_t i = 0; i < jobs.size(); ++i) {
+    bool crash = jobs[i].id.find("crash") != std::string::npos;
+    jobs[i].deck_values = {{"tag", tags[i]}};
+    if (crash) jobs[i].measure = "abort";
   }
 
   std::vector<JobOutcome> outcomes = run_jobs(jobs, options);
@@ -102,7 +104,7 @@ TEST_F(PoolTest, CrashedWorkerFailsItsJobsWithoutValues) {
   for (size_t i : {0, 2}) {
     EXPECT_FALSE(outcomes[i].ok);
     EXPECT_TRUE(outcomes[i].values.is_null());
-    EXPECT_NE(outcomes[i].error.find("worker w1 was killed by signal 6"), std::string::npos) << outcomes[i].error;
+    EXPECT_NE(outcomes[i].error.find("worker w0 was killed by signal 6"), std::string::npos) << outcomes[i].error;
   }
   for (size_t i : {1, 3}) EXPECT_TRUE(outcomes[i].ok) << outcomes[i].error;
 }
