@@ -140,6 +140,21 @@ double interpolate(const LibertyTable& table, double x1, double x2) {
   return bilinear(table, x1, x2);
 }
 
+LibertyTable without_load_offset(const LibertyTable& written, double offset_f) {
+  check_shape(written);
+  if (written.index_2.empty()) throw FatalError("a one-axis table has no load index to shift");
+  if (!std::isfinite(offset_f) || offset_f < 0)
+    throw FatalError("load offset " + ff_text(offset_f) + " must be finite and not negative");
+  LibertyTable shifted = written;
+  for (size_t j = 0; j < written.index_2.size(); ++j) {
+    shifted.index_2[j] = written.index_2[j] - offset_f;
+    if (!(shifted.index_2[j] > 0))
+      throw FatalError("load index " + ff_text(written.index_2[j]) + " less the offset " + ff_text(offset_f) +
+                       " is not positive");
+  }
+  return shifted;
+}
+
 LibertyTable tabulate(const Surface& surface, const std::vector<double>& index_1,
                       const std::vector<double>& index_2) {
   return tabulate_as(surface, index_1, index_2, "model");

@@ -18,6 +18,11 @@ struct LibertyTable {
 // extended linearly. Throws FatalError on a table whose shape or axes are broken.
 double interpolate(const LibertyTable& table, double x1, double x2);
 
+// A read-back table of a three-state output with the pin's own capacitance for its edge taken off
+// index_2, so that it is indexed by the external load again. Throws FatalError on a table without
+// a load axis, an offset that is negative or not finite, or a shifted index that is not positive.
+LibertyTable without_load_offset(const LibertyTable& written, double offset_f);
+
 // The surface on the grid; a value that is not finite throws FatalError naming the point
 LibertyTable tabulate(const Surface& surface, const std::vector<double>& index_1,
                       const std::vector<double>& index_2);

@@ -207,6 +207,63 @@ TEST(CheckInterpolation, UnusableInputFails) {
   EXPECT_THROW(rove::check_interpolation(table, model, {0.0, 0.5}), rove::FatalError);
 }
 
+// without_load_offset
+
+TEST(WithoutLoadOffset, TakesTheOffsetOffTheLoadIndexOnly) {
+  LibertyTable written = corner_table();
+  LibertyTable shifted = rove::without_load_offset(written, 0.6 * fF);
+  EXPECT_EQ(shifted.index_1, written.index_1);
+  EXPECT_EQ(shifted.values, written.values);
+  ASSERT_EQ(shifted.index_2.size(), 3u);
+  EXPECT_DOUBLE_EQ(shifted.index_2[0], 0.4 * fF);
+  EXPECT_DOUBLE_EQ(shifted.index_2[1], 9.4 * fF);
+  EXPECT_DOUBLE_EQ(shifted.index_2[2], 99.4 * fF);
+  EXPECT_EQ(rove::without_load_offset(written, 0).index_2, written.index_2);
+}
+
+// The shifted table at an external load is the written one at that load plus the offset
+TEST(WithoutLoadOffset, InterpolatesAtTheExternalLoad) {
+  LibertyTable written = corner_table();
+  const double offset = 0.6 * fF;
+  LibertyTable shifted = rove::without_load_offset(written, offset);
+
+  // off the grid in both axes, then in the last interval of both
+  double inside = by_hand(11, 17, 23, 31, 30.0 / 90, 3.0 / 9) * ps;
+  EXPECT_NEAR(rove::interpolate(shifted, 40 * ps, 4 * fF - offset), inside, 1e-9 * ps);
+  double last = by_hand(31, 95, 90, 160, 600.0 / 900, 60.0 / 90) * ps;
+  EXPECT_NEAR(rove::interpolate(shifted, 700 * ps, 70 * fF - offset), last, 1e-9 * ps);
+  EXPECT_NEAR(rove::interpolate(shifted, 100 * ps, 9.4 * fF), 31 * ps, 1e-9 * ps);
+}
+
+TEST(WithoutLoadOffset, OffsetJustBelowTheFirstLoadPassesAndAtItFails) {
+  LibertyTable written = corner_table();
+  EXPECT_GT(rove::without_load_offset(written, 0.999 * fF).index_2[0], 0);
+  try {
+    rove::without_load_offset(written, 1 * fF);
+    ADD_FAILURE() << "shifted a load index to zero";
+  } catch (const rove::FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("is not positive"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(rove::without_load_offset(written, 1.001 * fF), rove::FatalError);
+}
+
+TEST(WithoutLoadOffset, UnusableInputFails) {
+  LibertyTable written = corner_table();
+  EXPECT_THROW(rove::without_load_offset(written, -0.1 * fF), rove::FatalError);
+  EXPECT_THROW(rove::without_load_offset(written, std::nan("")), rove::FatalError);
+  EXPECT_THROW(rove::without_load_offset(written, std::numeric_limits<double>::infinity()), rove::FatalError);
+
+  LibertyTable one_axis;
+  one_axis.index_1 = {10 * ps, 100 * ps};
+  one_axis.values = {{5 * ps}, {8 * ps}};
+  EXPECT_THROW(rove::without_load_offset(one_axis, 0.1 * fF), rove::FatalError);
+
+  LibertyTable short_row = written;
+  short_row.values[1].pop_back();
+  EXPECT_THROW(rove::without_load_offset(short_row, 0.1 * fF), rove::FatalError);
+  EXPECT_THROW(rove::without_load_offset(LibertyTable{}, 0.1 * fF), rove::FatalError);
+}
+
 // refine_grid
 
 namespace {
