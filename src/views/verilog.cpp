@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <optional>
 #include <sstream>
 
 namespace rove {
@@ -25,10 +26,15 @@ std::string join(const std::vector<std::string>& items) {
 }
 
 // `X` or `!X`: the pin and whether it acts when high
+std::optional<std::pair<std::string, bool>> single_pin(const Expr& expr) {
+  if (expr.op == Expr::Op::name) return std::pair<std::string, bool>{expr.name, true};
+  if (expr.op == Expr::Op::negate && expr.operands[0].op == Expr::Op::name)
+    return std::pair<std::string, bool>{expr.operands[0].name, false};
+  return std::nullopt;
+}
+
 std::pair<std::string, bool> active_level(const std::string& text, const std::string& where) {
-  Expr expr = parse_function(text);
-  if (expr.op == Expr::Op::name) return {expr.name, true};
-  if (expr.op == Expr::Op::negate && expr.operands[0].op == Expr::Op::name) return {expr.operands[0].name, false};
+  if (auto level = single_pin(parse_function(text))) return *level;
   throw FatalError(where + ": \"" + text + "\" must be a pin or its inverse");
 }
 
@@ -63,12 +69,20 @@ class ModuleWriter {
     for (const Pin& pin : cell_.pins) {
       if (pin.direction != "output") continue;
       if (pin.function.empty()) throw FatalError("cell " + cell_.name + " pin " + pin.name + " has no function");
-      std::string function = to_verilog(checked(pin.function));
-      if (pin.three_state.empty())
-        out_ << "  assign " << pin.name << " = " << function << ";\n";
+      Expr function = checked(pin.function);
+      if (pin.three_state.empty()) {
+        out_ << "  assign " << pin.name << " = " << to_verilog(function) << ";\n";
+        continue;
+      }
+      // a buffer of one input under one control pin is a gate primitive
+      Expr off = checked(pin.three_state);
+      auto data = single_pin(function);
+      auto control = single_pin(off);
+      if (data && data->second && is_input(data->first) && control)
+        out_ << "  " << (control->second ? "bufif0" : "bufif1") << " (" << pin.name << ", " << data->first << ", "
+             << control->first << ");\n";
       else
-        out_ << "  assign " << pin.name << " = " << to_verilog(checked(pin.three_state)) << " ? 1'bz : "
-             << function << ";\n";
+        out_ << "  assign " << pin.name << " = " << to_verilog(off) << " ? 1'bz : " << to_verilog(function) << ";\n";
     }
 
     out_ << "  specify\n";
@@ -83,6 +97,12 @@ class ModuleWriter {
   const Cell& cell_;
   double slew_, load_;
   std::ostringstream out_;
+
+  bool is_input(const std::string& name) const {
+    for (const Pin& pin : cell_.pins)
+      if (pin.name == name && pin.direction == "input") return true;
+    return false;
+  }
 
   Expr checked(const std::string& text) const {
     Expr expr = parse_function(text);

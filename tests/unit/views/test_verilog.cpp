@@ -5,6 +5,7 @@
 #include <gtest/gtest.h>
 #include <cstdio>
 #include <string>
+#include <tuple>
 
 using sample::fF;
 using sample::ps;
@@ -66,13 +67,45 @@ TEST(WriteVerilog, ThreeStateCell) {
   rove::Library library = sample::library();
   const rove::Cell& cell = library.cells[5];
   std::string text = rove::write_verilog(cell);
-  expect_line(text, "  assign Z = TE_B ? 1'bz : A;");
+  expect_line(text, "  bufif0 (Z, A, TE_B);");
+  EXPECT_EQ(text.find("assign"), std::string::npos) << text;
   double s = cell.slew_grid[3], l = cell.load_grid[3];
   const rove::TimingTables& enable = cell.pins[0].arcs[1].tables;
   const rove::TimingTables& disable = cell.pins[0].arcs[2].tables;
   std::string z1 = in_ns(enable.cell_rise(s, l)), z0 = in_ns(enable.cell_fall(s, l));
   expect_line(text, "    (TE_B => Z) = (" + z1 + ", " + z0 + ", " + in_ns(disable.cell_rise(s, l)) + ", " + z1 + ", " +
                         in_ns(disable.cell_fall(s, l)) + ", " + z0 + ");");
+}
+
+TEST(WriteVerilog, ActiveHighEnableIsBufif1) {
+  rove::Cell cell = sample::three_state_buffer();
+  cell.pins[2].name = "EN";
+  cell.pins[0].three_state = "!EN";
+  for (rove::TimingArc& arc : cell.pins[0].arcs)
+    if (arc.related_pin == "TE_B") arc.related_pin = "EN";
+  cell.slew_grid = sample::log_axis(18.6 * ps, 2507.4 * ps, 7);
+  cell.load_grid = sample::log_axis(1 * fF, 300 * fF, 7);
+  std::string text = rove::write_verilog(cell);
+  expect_line(text, "  bufif1 (Z, A, EN);");
+  EXPECT_NE(text.find("    (EN => Z) = ("), std::string::npos) << text;
+}
+
+// Only a buffer of one input under one control is a gate primitive
+TEST(WriteVerilog, OtherThreeStateOutputsKeepTheAssignment) {
+  rove::Cell cell = sample::three_state_buffer();
+  cell.slew_grid = sample::log_axis(18.6 * ps, 2507.4 * ps, 7);
+  cell.load_grid = sample::log_axis(1 * fF, 300 * fF, 7);
+  const std::vector<std::tuple<std::string, std::string, std::string>> cases = {
+      {"!A", "TE_B", "  assign Z = TE_B ? 1'bz : ~A;"},
+      {"A", "TE_B*A", "  assign Z = (TE_B & A) ? 1'bz : A;"},
+      {"(A^TE_B)", "TE_B", "  assign Z = TE_B ? 1'bz : (A ^ TE_B);"}};
+  for (const auto& [function, three_state, line] : cases) {
+    cell.pins[0].function = function;
+    cell.pins[0].three_state = three_state;
+    std::string text = rove::write_verilog(cell);
+    expect_line(text, line);
+    EXPECT_EQ(text.find("bufif"), std::string::npos) << text;
+  }
 }
 
 TEST(WriteVerilog, FlipFlop) {
@@ -88,6 +121,9 @@ TEST(WriteVerilog, FlipFlop) {
   const rove::TimingTables& clock = cell.pins[0].arcs[0].tables;
   expect_line(text, "    (posedge CLK => (Q +: D)) = (" + in_ns(clock.cell_rise(s, l)) + ", " +
                         in_ns(clock.cell_fall(s, l)) + ");");
+  const rove::TimingTables& inverted = cell.pins[1].arcs[0].tables;
+  expect_line(text, "    (posedge CLK => (Q_N -: D)) = (" + in_ns(inverted.cell_rise(s, l)) + ", " +
+                        in_ns(inverted.cell_fall(s, l)) + ");");
   expect_line(text, "    (negedge RESET_B => (Q +: RESET_B)) = " + in_ns(cell.pins[0].arcs[1].tables.cell_fall(s, l)) + ";");
   expect_line(text, "    (negedge RESET_B => (Q_N -: RESET_B)) = " + in_ns(cell.pins[1].arcs[1].tables.cell_rise(s, l)) + ";");
   // timing checks are never judged in Icarus, which warns on them
@@ -109,6 +145,7 @@ TEST(WriteVerilog, RefusesWhatItCannotWrite) {
   refused([](rove::Cell& c) { c.pins[0].arcs[0].tables.cell_fall = [](double, double) { return std::nan(""); }; }, 3);
   refused([](rove::Cell& c) { c.pins[1].direction = "inout"; }, 3);
   refused([](rove::Cell& c) { c.pins[0].arcs.pop_back(); }, 5);  // the disable arc
+  refused([](rove::Cell& c) { c.pins[0].arcs[2].tables.cell_fall = {}; }, 5);
   refused([](rove::Cell& c) { c.ff->preset = "!D"; }, 6);
   refused([](rove::Cell& c) { c.ff->clocked_on = "CLK*D"; }, 6);
   refused([](rove::Cell& c) { c.ff.reset(); }, 6);
