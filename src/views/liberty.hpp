@@ -69,7 +69,8 @@ struct GridSurface {
   std::string label;
 };
 
-// An empty Surface writes no table (a clear arc has only the fall tables)
+// An empty Surface writes no table: a clear arc has only the fall tables, a preset arc only the
+// rise tables, and a three_state_disable arc only cell_rise (0 to Z) and cell_fall (1 to Z)
 struct TimingTables {
   Surface cell_rise, cell_fall, rise_transition, fall_transition;
   Surface rise_constraint, fall_constraint;

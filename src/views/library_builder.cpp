@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <set>
+#include <tuple>
 
 namespace rove {
 
@@ -43,6 +44,23 @@ void check_inside(const Grid& grid, const CellTiming& timing) {
   };
   inside(grid.slews, timing.slew_min, timing.slew_max, "slew");
   inside(grid.loads, timing.load_min, timing.load_max, "load");
+}
+
+// Each edge an arc has comes with its delay and transition, except that a disable arc has
+// delays alone
+void check_edges(const ArcTiming& arc, const std::string& label) {
+  if (!arc.delay_rise && !arc.delay_fall && !arc.transition_rise && !arc.transition_fall)
+    throw FatalError(label + " has no edge");
+  if (arc.kind == "three_state_disable") {
+    if (arc.transition_rise || arc.transition_fall) throw FatalError(label + " has a transition model");
+    return;
+  }
+  for (const auto& [edge, delay, transition] :
+       {std::tuple<const char*, const Surface&, const Surface&>{"rise", arc.delay_rise, arc.transition_rise},
+        {"fall", arc.delay_fall, arc.transition_fall}}) {
+    if (delay && !transition) throw FatalError(label + " has a " + edge + " delay without its transition model");
+    if (!delay && transition) throw FatalError(label + " has a " + edge + " transition without its delay model");
+  }
 }
 
 }  // namespace
@@ -84,8 +102,7 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
   for (const ArcTiming& arc : timing.arcs) {
     if (arc.output != output) continue;
     const std::string label = arc_label(timing.name, arc);
-    if (!arc.delay_rise || !arc.delay_fall || !arc.transition_rise || !arc.transition_fall)
-      throw FatalError(label + " lacks a delay or transition model");
+    check_edges(arc, label);
 
     TimingArc written;
     written.related_pin = arc.related;
@@ -103,7 +120,7 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
     written.tables.fall_transition = arc.transition_fall;
     try {
       written.delay_tolerance = arc_tolerance(arc.delay_ratio);
-      written.transition_tolerance = arc_tolerance(arc.transition_ratio);
+      if (arc.transition_rise || arc.transition_fall) written.transition_tolerance = arc_tolerance(arc.transition_ratio);
     } catch (const FatalError& e) {
       throw FatalError(label + ": " + e.what());
     }

@@ -11,9 +11,11 @@
 namespace rove {
 
 // One characterised arc and side state. Kind is the Liberty timing_type (combinational,
-// three_state_enable, three_state_disable); rise and fall are the output's edges. The
-// ratios are the worst held-out model error over its bound, which sets the tolerance of
-// the arc's tables.
+// rising_edge, clear, preset, three_state_enable, three_state_disable); rise and fall are the
+// output's edges. A surface is empty where the kind has no such edge: a clear arc has only the
+// fall, a preset arc only the rise, and a disable arc has delays (rise 0 to Z, fall 1 to Z) and
+// no transitions. The ratios are the worst held-out model error over its bound, which sets the
+// tolerance of the arc's tables.
 struct ArcTiming {
   std::string related, output, sense, when;
   std::string kind = "combinational";
@@ -60,8 +62,9 @@ std::string when_of(const ArcTiming& arc);
 // Arcs of one output as the Liberty writer takes them. An arc with one side state is the
 // default arc and has no `when`; an arc with several gets one `when` arc per state, and
 // the writer adds the default as the slowest of them. Each arc's tolerances come from its
-// ratios. Throws FatalError on an arc with no surface, an arc whose ratio leaves no margin,
-// or two arcs of the same related pin, kind and state.
+// ratios. Throws FatalError on an arc with no edge, a delay without its transition or the
+// reverse (a disable arc with any transition), an arc whose ratio leaves no margin, or two arcs
+// of the same related pin, kind and state.
 std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& output);
 
 // One cell without a grid: pin capacitances and limits from the characterised range

@@ -138,7 +138,10 @@ inline rove::Cell three_state_buffer() {
   z.fall_capacitance_range = {7.4 * fF, 7.4 * fF};
   z.arcs.push_back(arc("A", "positive_unate", delay_tables(30, 28, 2.8e3, 2.1e3)));
   z.arcs.push_back(arc("TE_B", "negative_unate", delay_tables(25, 27, 2.9e3, 2.2e3), "", "three_state_enable"));
-  z.arcs.push_back(arc("TE_B", "positive_unate", delay_tables(35, 33, 2.9e3, 2.2e3), "", "three_state_disable"));
+  rove::TimingTables disable;
+  disable.cell_rise = gate(35 * ps, 2.9e3);
+  disable.cell_fall = gate(33 * ps, 2.2e3);
+  z.arcs.push_back(arc("TE_B", "positive_unate", disable, "", "three_state_disable"));
   return cell;
 }
 

@@ -235,6 +235,21 @@ TEST(WriteLiberty, ThreeStateOutput) {
   EXPECT_EQ(find_arc(z, "TE_B", "", "three_state_disable").timing_sense, "positive_unate");
 }
 
+TEST(WriteLiberty, DisableArcHasDelaysAndNoTransitions) {
+  rove::WrittenLibrary written = round_trip(sample::library());
+  const rove::WrittenArc& disable = find_arc(written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(disable.tables.size(), 2u);
+  EXPECT_TRUE(disable.tables.count("cell_rise"));
+  EXPECT_TRUE(disable.tables.count("cell_fall"));
+
+  rove::Library fall_only = sample::library();
+  fall_only.cells[5].pins[0].arcs[2].tables.cell_rise = {};
+  rove::WrittenLibrary fall_written = round_trip(fall_only);
+  const rove::WrittenArc& one = find_arc(fall_written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(one.tables.size(), 1u);
+  EXPECT_TRUE(one.tables.count("cell_fall"));
+}
+
 TEST(WriteLiberty, FlipFlopGroupArcsAndChecks) {
   rove::Library library = sample::library();
   rove::WrittenLibrary written = round_trip(library);
@@ -322,6 +337,10 @@ TEST(WriteLiberty, RefusesBadModels) {
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].timing_sense = "positive"; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].related_pin = "B"; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.rise_transition = {}; });
+  refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.cell_fall = {}; });
+  // a disable arc with a transition or without a delay
+  refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables.fall_transition = sample::transition(2 * ps, 2.2e3); });
+  refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables = {}; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables = {}; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.rise_constraint = sample::constraint(0, 0, 0); });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs.push_back(l.cells[0].pins[0].arcs[0]); });

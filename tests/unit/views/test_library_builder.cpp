@@ -113,8 +113,38 @@ rove::CellTiming ebufn_timing() {
   enable.kind = "three_state_enable";
   rove::ArcTiming disable = arc("TE_B", "Z", {{"A", 1}}, 35, 33, 2.9e3, 2.2e3, "positive_unate");
   disable.kind = "three_state_disable";
+  disable.transition_rise = disable.transition_fall = nullptr;
   t.arcs.push_back(enable);
   t.arcs.push_back(disable);
+  return t;
+}
+
+rove::CellView flip_flop_view() {
+  return {"sg13g2_dfrbp_1",
+          52.6176,
+          {{"Q", "output"}, {"Q_N", "output"}, {"CLK", "input"}, {"D", "input"}, {"RESET_B", "input"}},
+          {{"Q", "IQ"}, {"Q_N", "IQN"}},
+          {},
+          rove::FlipFlop{"IQ", "IQN", "D", "CLK", "!RESET_B", ""}};
+}
+
+// The clear arc falls Q and the preset arc rises Q_N, each with its one edge
+rove::CellTiming flip_flop_timing() {
+  rove::CellTiming t = timing("sg13g2_dfrbp_1");
+  t.pins["CLK"] = cap(3.0, 2.5);
+  t.pins["D"] = cap(1.4, 1.7);
+  t.pins["RESET_B"] = cap(5.2, 5.1);
+  rove::ArcTiming q = arc("CLK", "Q", {}, 120, 115, 5.0e3, 3.5e3, "non_unate");
+  q.kind = "rising_edge";
+  rove::ArcTiming q_n = arc("CLK", "Q_N", {}, 150, 145, 5.1e3, 3.6e3, "non_unate");
+  q_n.kind = "rising_edge";
+  rove::ArcTiming clear = arc("RESET_B", "Q", {}, 0, 140, 0, 3.6e3, "positive_unate");
+  clear.kind = "clear";
+  clear.delay_rise = clear.transition_rise = nullptr;
+  rove::ArcTiming preset = arc("RESET_B", "Q_N", {}, 170, 0, 5.2e3, 0, "negative_unate");
+  preset.kind = "preset";
+  preset.delay_fall = preset.transition_fall = nullptr;
+  t.arcs = {q, clear, q_n, preset};
   return t;
 }
 
@@ -514,9 +544,17 @@ TEST(BuildLibrary, BrokenArcsFail) {
   unnamed.arcs[2].side_state.clear();
   expect_fatal([&] { build({aoi_view()}, {unnamed}); }, "names none");
 
-  rove::CellTiming no_model = inverter_timing();
-  no_model.arcs[0].transition_fall = nullptr;
-  expect_fatal([&] { build({inverter_view()}, {no_model}); }, "lacks a delay or transition model");
+  rove::CellTiming no_transition = inverter_timing();
+  no_transition.arcs[0].transition_fall = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_transition}); },
+               "arc A to Y (combinational) has a fall delay without its transition model");
+  rove::CellTiming no_delay = inverter_timing();
+  no_delay.arcs[0].delay_rise = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_delay}); }, "has a rise transition without its delay model");
+  rove::CellTiming no_edge = inverter_timing();
+  rove::ArcTiming& empty = no_edge.arcs[0];
+  empty.delay_rise = empty.delay_fall = empty.transition_rise = empty.transition_fall = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_edge}); }, "arc A to Y (combinational) has no edge");
 
   rove::CellTiming stray = inverter_timing();
   stray.arcs[0].output = "X";
@@ -573,4 +611,87 @@ TEST(WriteVerilogCell, IcarusAcceptsEveryCellWithSpecify) {
   EXPECT_EQ(status, 0) << log;
   EXPECT_TRUE(log.empty()) << log;
   fs::remove_all(folder);
+}
+
+// Partial arcs
+
+TEST(PartialArcs, ClearAndPresetKeepTheirOneEdge) {
+  rove::Library library = build({flip_flop_view()}, {flip_flop_timing()});
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+  const rove::WrittenCell& cell = written.cell("sg13g2_dfrbp_1");
+  const rove::WrittenArc& clear = find_arc(cell.pin("Q"), "RESET_B", "", "clear");
+  ASSERT_EQ(clear.tables.size(), 2u);
+  EXPECT_TRUE(clear.tables.count("cell_fall") && clear.tables.count("fall_transition"));
+  const rove::WrittenArc& preset = find_arc(cell.pin("Q_N"), "RESET_B", "", "preset");
+  ASSERT_EQ(preset.tables.size(), 2u);
+  EXPECT_TRUE(preset.tables.count("cell_rise") && preset.tables.count("rise_transition"));
+  EXPECT_EQ(find_arc(cell.pin("Q"), "CLK", "", "rising_edge").tables.size(), 4u);
+}
+
+TEST(PartialArcs, DisableArcHasDelaysAlone) {
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(reference()), "built.lib");
+  const rove::WrittenArc& disable = find_arc(written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(disable.tables.size(), 2u);
+  EXPECT_TRUE(disable.tables.count("cell_rise") && disable.tables.count("cell_fall"));
+
+  // one edge of the two is enough
+  rove::CellTiming rise_only = ebufn_timing();
+  rise_only.arcs[2].delay_fall = nullptr;
+  rove::WrittenLibrary one = rove::parse_written_liberty(rove::write_liberty(build({ebufn_view()}, {rise_only})), "built.lib");
+  const rove::WrittenArc& to_z = find_arc(one.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(to_z.tables.size(), 1u);
+  EXPECT_TRUE(to_z.tables.count("cell_rise"));
+
+  rove::CellTiming with_transition = ebufn_timing();
+  with_transition.arcs[2].transition_fall = sample::transition(2 * ps, 2.2e3);
+  expect_fatal([&] { build({ebufn_view()}, {with_transition}); },
+               "arc TE_B to Z (three_state_disable when A) has a transition model");
+  rove::CellTiming no_edge = ebufn_timing();
+  no_edge.arcs[2].delay_rise = no_edge.arcs[2].delay_fall = nullptr;
+  expect_fatal([&] { build({ebufn_view()}, {no_edge}); }, "arc TE_B to Z (three_state_disable when A) has no edge");
+}
+
+// A disable arc has no transition, so a ratio that leaves no transition margin does not matter
+TEST(PartialArcs, DisableArcTakesNoTransitionTolerance) {
+  rove::CellTiming t = ebufn_timing();
+  t.arcs[2].transition_ratio = 0.95;
+  EXPECT_NO_THROW(build({ebufn_view()}, {t}));
+  t.arcs[1].transition_ratio = 0.95;
+  expect_fatal([&] { build({ebufn_view()}, {t}); }, "leaves no interpolation margin");
+}
+
+// Two side states of a clear arc, fall only, the slower first and then second
+TEST(PartialArcs, DefaultOfStatesThatAllLackAnEdgeHasNoSuchTable) {
+  for (bool slower_first : {true, false}) {
+    rove::CellTiming t = flip_flop_timing();
+    rove::ArcTiming slow = t.arcs[1], fast = t.arcs[1];
+    slow.side_state = {{"D", 0}};
+    fast.side_state = {{"D", 1}};
+    fast.delay_fall = sample::gate(90 * ps, 3.0e3);
+    t.arcs[1] = slower_first ? slow : fast;
+    t.arcs.push_back(slower_first ? fast : slow);
+    rove::Cell cell = rove::build_cell(flip_flop_view(), t);
+    std::vector<rove::TimingArc> arcs = rove::arcs_with_defaults(cell.pins[0]);
+    const rove::TimingArc& fallback = arcs.back();
+    ASSERT_TRUE(fallback.timing_type == "clear" && fallback.when.empty());
+    EXPECT_FALSE(fallback.tables.cell_rise);
+    EXPECT_FALSE(fallback.tables.rise_transition);
+    ASSERT_TRUE(fallback.tables.cell_fall);
+    EXPECT_DOUBLE_EQ(fallback.tables.cell_fall(100 * ps, 10 * fF), slow.delay_fall(100 * ps, 10 * fF));
+    EXPECT_GT(slow.delay_fall(100 * ps, 10 * fF), fast.delay_fall(100 * ps, 10 * fF));
+
+    rove::Library library = build({flip_flop_view()}, {t});
+    rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+    EXPECT_EQ(find_arc(written.cell("sg13g2_dfrbp_1").pin("Q"), "RESET_B", "", "clear").tables.size(), 2u);
+  }
+
+  rove::CellTiming uneven = flip_flop_timing();
+  rove::ArcTiming other = uneven.arcs[1];
+  uneven.arcs[1].side_state = {{"D", 0}};
+  other.side_state = {{"D", 1}};
+  other.delay_rise = sample::gate(100 * ps, 3.0e3);
+  other.transition_rise = sample::transition(2 * ps, 3.0e3);
+  uneven.arcs.push_back(other);
+  rove::Cell cell = rove::build_cell(flip_flop_view(), uneven);
+  expect_fatal([&] { rove::arcs_with_defaults(cell.pins[0]); }, "has cell_rise in some side states only");
 }
