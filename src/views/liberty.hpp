@@ -95,6 +95,10 @@ struct Pin {
   double rise_capacitance = 0, fall_capacitance = 0;
   std::pair<double, double> rise_capacitance_range{0, 0}, fall_capacitance_range{0, 0};
   double max_capacitance = 0, max_transition = 0;
+  // A three-state output's tables are indexed by the external load plus the pin's own rise
+  // (cell_rise, rise_transition) or fall capacitance (cell_fall, fall_transition), because
+  // OpenSTA adds that capacitance to the net's load. Farads, zero on every other pin.
+  double rise_load_offset = 0, fall_load_offset = 0;
   std::vector<TimingArc> arcs;
 };
 
@@ -132,7 +136,8 @@ std::vector<TimingArc> arcs_with_defaults(const Pin& pin);
 std::vector<GridSurface> delay_surfaces(const Cell& cell);
 
 // One lu_table_template per size of the cells' delay grids; every table gives its cell's own
-// index_1 and index_2
+// index_1 and index_2. A pin with a load offset writes each table's index_2 as the cell's load
+// grid plus that edge's offset, and each value as the model at the written index less the offset.
 std::string write_liberty(const Library& library);
 
 }  // namespace rove

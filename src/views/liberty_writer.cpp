@@ -284,6 +284,10 @@ class Writer {
     // outputs carry a capacitance only where it was measured with the driver off
     bool has_capacitance = !output || !pin.three_state.empty() || pin.rise_capacitance > 0 || pin.fall_capacitance > 0;
     if (has_capacitance) write_capacitance(cell, pin);
+    for (double offset : {pin.rise_load_offset, pin.fall_load_offset}) {
+      if (!std::isfinite(offset) || offset < 0) throw FatalError(where + ": a load offset must be finite and not negative");
+      if (offset > 0 && pin.three_state.empty()) throw FatalError(where + ": only a three-state output has a load offset");
+    }
     if (output) {
       if (!(pin.max_capacitance > 0) || !(pin.max_transition > 0))
         throw FatalError(where + ": an output needs max_capacitance and max_transition");
@@ -334,7 +338,8 @@ class Writer {
       if (!*surface) continue;
       if (delay) {
         const Grid& grid = cell_grids_.at(cell.name);
-        write_table(name, delay_template(grid), tabulate(*surface, grid.slews, grid.loads), true);
+        double offset = std::string(name).find("rise") != std::string::npos ? pin.rise_load_offset : pin.fall_load_offset;
+        write_table(name, delay_template(grid), offset_table(*surface, cell, grid, offset, where), true);
       } else if (arc.timing_type == "min_pulse_width") {
         write_table(name, width_template_, tabulate(*surface, constraints_, {}), false);
       } else {
@@ -342,6 +347,18 @@ class Writer {
       }
     }
     line(3, "}");
+  }
+
+  // The model at each written index less the offset, so that a reader taking the offset off
+  // the index gets the model exactly at the points it reads
+  LibertyTable offset_table(const Surface& surface, const Cell& cell, const Grid& grid, double offset,
+                            const std::string& where) const {
+    if (offset == 0) return tabulate(surface, grid.slews, grid.loads);
+    std::vector<double> loads;
+    for (double load : cell.load_grid) loads.push_back(load + offset);
+    loads = as_written(loads, capacitance_, where + " load index");
+    Surface external = [&surface, offset](double slew, double load) { return surface(slew, load - offset); };
+    return tabulate(external, grid.slews, loads);
   }
 
   void write_table(const std::string& name, const std::string& template_name, const LibertyTable& table,

@@ -165,6 +165,10 @@ Cell build_cell(const CellView& view, const CellTiming& timing) {
       pin.fall_capacitance = cap.fall;
       pin.rise_capacitance_range = cap.rise_range;
       pin.fall_capacitance_range = cap.fall_range;
+      if (output) {
+        pin.rise_load_offset = cap.rise;
+        pin.fall_load_offset = cap.fall;
+      }
     }
     cell.pins.push_back(std::move(pin));
   }

@@ -67,7 +67,8 @@ std::string when_of(const ArcTiming& arc);
 // of the same related pin, kind and state.
 std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& output);
 
-// One cell without a grid: pin capacitances and limits from the characterised range
+// One cell without a grid: pin capacitances and limits from the characterised range, and a
+// three-state output's load offsets from its measured capacitance
 Cell build_cell(const CellView& view, const CellTiming& timing);
 
 // The grid a cell's tables start from: the kit's delay index with its slews as they are and

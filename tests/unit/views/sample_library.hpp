@@ -136,6 +136,8 @@ inline rove::Cell three_state_buffer() {
   z.fall_capacitance = 7.4 * fF;
   z.rise_capacitance_range = {4.5 * fF, 4.5 * fF};
   z.fall_capacitance_range = {7.4 * fF, 7.4 * fF};
+  z.rise_load_offset = z.rise_capacitance;
+  z.fall_load_offset = z.fall_capacitance;
   z.arcs.push_back(arc("A", "positive_unate", delay_tables(30, 28, 2.8e3, 2.1e3)));
   z.arcs.push_back(arc("TE_B", "negative_unate", delay_tables(25, 27, 2.9e3, 2.2e3), "", "three_state_enable"));
   rove::TimingTables disable;

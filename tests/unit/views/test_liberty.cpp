@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <string>
+#include <tuple>
 
 namespace fs = std::filesystem;
 using sample::fF;
@@ -250,6 +251,41 @@ TEST(WriteLiberty, DisableArcHasDelaysAndNoTransitions) {
   EXPECT_TRUE(one.tables.count("cell_fall"));
 }
 
+// Z's rise capacitance is 4.5 fF and its fall capacitance 7.4 fF
+TEST(WriteLiberty, ThreeStateTablesAreIndexedByTheirEdgesTotalLoad) {
+  rove::Library library = sample::library();
+  const rove::Cell& cell = library.cells[5];
+  rove::WrittenLibrary written = round_trip(library);
+  const rove::WrittenPin& z = written.cell("sg13g2_ebufn_2").pin("Z");
+  const rove::TimingTables& model = cell.pins[0].arcs[0].tables;
+  const rove::WrittenArc& arc = find_arc(z, "A", "");
+  for (const auto& [name, offset, surface] :
+       {std::tuple<std::string, double, const rove::Surface*>{"cell_rise", 4.5 * fF, &model.cell_rise},
+        {"rise_transition", 4.5 * fF, &model.rise_transition},
+        {"cell_fall", 7.4 * fF, &model.cell_fall},
+        {"fall_transition", 7.4 * fF, &model.fall_transition}}) {
+    const rove::LibertyTable& table = arc.tables.at(name);
+    ASSERT_EQ(table.index_2.size(), cell.load_grid.size());
+    for (size_t j = 0; j < table.index_2.size(); ++j)
+      EXPECT_NEAR(table.index_2[j], cell.load_grid[j] + offset, 1e-6 * (cell.load_grid[j] + offset)) << name;
+    for (size_t i = 0; i < table.index_1.size(); ++i)
+      for (size_t j = 0; j < table.index_2.size(); ++j) {
+        double expected = (*surface)(table.index_1[i], table.index_2[j] - offset);
+        EXPECT_NEAR(table.values[i][j], expected, 1e-6 * expected) << name << " " << i << "," << j;
+      }
+  }
+  EXPECT_NEAR(find_arc(z, "TE_B", "", "three_state_disable").tables.at("cell_fall").index_2[0], 1 * fF + 7.4 * fF,
+              1e-6 * fF);
+
+  // without offsets the tables lie on the cell's grid
+  rove::Library plain = library;
+  plain.cells[5].pins[0].rise_load_offset = plain.cells[5].pins[0].fall_load_offset = 0;
+  rove::WrittenLibrary plain_written = round_trip(plain);
+  const rove::LibertyTable& table = find_arc(plain_written.cell("sg13g2_ebufn_2").pin("Z"), "A", "").tables.at("cell_rise");
+  EXPECT_NEAR(table.index_2[0], 1 * fF, 1e-6 * fF);
+  expect_table_is_model(table, model.cell_rise);
+}
+
 TEST(WriteLiberty, FlipFlopGroupArcsAndChecks) {
   rove::Library library = sample::library();
   rove::WrittenLibrary written = round_trip(library);
@@ -310,7 +346,9 @@ TEST(WriteLiberty, TablesOnARefinedGridPassTheInterpolationCheck) {
                                             {"rise_transition", &model.rise_transition},
                                             {"fall_transition", &model.fall_transition}}) {
           if (!*surface) continue;
-          rove::InterpolationCheck check = rove::check_interpolation(read.arcs[k].tables.at(name), *surface);
+          double offset = name.find("rise") != std::string::npos ? pin.rise_load_offset : pin.fall_load_offset;
+          rove::LibertyTable external = rove::without_load_offset(read.arcs[k].tables.at(name), offset);
+          rove::InterpolationCheck check = rove::check_interpolation(external, *surface);
           EXPECT_TRUE(check.pass) << cell.name << " " << pin.name << " " << name << " " << check.worst_ratio;
           ++checked;
         }
@@ -338,9 +376,12 @@ TEST(WriteLiberty, RefusesBadModels) {
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].related_pin = "B"; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.rise_transition = {}; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.cell_fall = {}; });
-  // a disable arc with a transition or without a delay
+  // a disable arc with a transition, load offsets that are negative, not finite or on a pin that never floats
   refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables.fall_transition = sample::transition(2 * ps, 2.2e3); });
   refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables = {}; });
+  refused([](rove::Library& l) { l.cells[5].pins[0].rise_load_offset = -0.1 * fF; });
+  refused([](rove::Library& l) { l.cells[5].pins[0].fall_load_offset = std::nan(""); });
+  refused([](rove::Library& l) { l.cells[0].pins[0].rise_load_offset = 0.1 * fF; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables = {}; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.rise_constraint = sample::constraint(0, 0, 0); });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs.push_back(l.cells[0].pins[0].arcs[0]); });

@@ -695,3 +695,86 @@ TEST(PartialArcs, DefaultOfStatesThatAllLackAnEdgeHasNoSuchTable) {
   rove::Cell cell = rove::build_cell(flip_flop_view(), uneven);
   expect_fatal([&] { rove::arcs_with_defaults(cell.pins[0]); }, "has cell_rise in some side states only");
 }
+
+// Three-state index
+
+TEST(ThreeStateIndex, OffsetsAreTheThreeStateOutputsOwnCapacitance) {
+  rove::Cell ebufn = rove::build_cell(ebufn_view(), ebufn_timing());
+  const rove::Pin& z = ebufn.pins[0];
+  EXPECT_DOUBLE_EQ(z.rise_load_offset, 4.5 * fF);
+  EXPECT_DOUBLE_EQ(z.fall_load_offset, 7.4 * fF);
+  EXPECT_DOUBLE_EQ(ebufn.pins[1].rise_load_offset, 0.0);
+  EXPECT_DOUBLE_EQ(ebufn.pins[2].fall_load_offset, 0.0);
+  rove::Cell inverter = rove::build_cell(inverter_view(), inverter_timing());
+  EXPECT_DOUBLE_EQ(inverter.pins[1].rise_load_offset, 0.0);
+  EXPECT_DOUBLE_EQ(inverter.pins[1].fall_load_offset, 0.0);
+}
+
+// Z's rise capacitance below its fall capacitance and then above it, so that neither edge
+// can take the other's offset unseen
+TEST(ThreeStateIndex, EachTableIsIndexedByItsOwnEdgesTotalLoad) {
+  for (bool rise_smaller : {true, false}) {
+    rove::CellTiming t = ebufn_timing();
+    t.pins["Z"] = rise_smaller ? cap(4.5, 7.4) : cap(7.4, 4.5);
+    rove::Library library = build({ebufn_view()}, {t});
+    const rove::Cell& cell = library.cells[0];
+    const rove::Pin& z = cell.pins[0];
+    std::string text = rove::write_liberty(library);
+    rove::WrittenLibrary written = rove::parse_written_liberty(text, "built.lib");
+    const rove::WrittenPin& read = written.cell("sg13g2_ebufn_2").pin("Z");
+    EXPECT_NEAR(read.max_capacitance, kLoadMax, 1e-6 * kLoadMax);
+
+    // the template stays on the external load
+    char first_load[32];
+    std::snprintf(first_load, sizeof first_load, "index_2 (\"%.7g, ", kLoadMin / 1e-12);
+    size_t template_at = text.find("lu_table_template (rove_delay_");
+    EXPECT_EQ(text.find("index_2", template_at), text.find(first_load, template_at));
+
+    std::vector<rove::TimingArc> arcs = rove::arcs_with_defaults(z);
+    int tables = 0;
+    for (const rove::TimingArc& arc : arcs) {
+      const rove::WrittenArc& match = find_arc(read, arc.related_pin, arc.when, arc.timing_type);
+      for (const auto& [name, model] : {std::pair<std::string, const rove::Surface*>{"cell_rise", &arc.tables.cell_rise},
+                                        {"rise_transition", &arc.tables.rise_transition},
+                                        {"cell_fall", &arc.tables.cell_fall},
+                                        {"fall_transition", &arc.tables.fall_transition}}) {
+        if (!*model) continue;
+        double offset = name.find("rise") != std::string::npos ? z.rise_load_offset : z.fall_load_offset;
+        EXPECT_DOUBLE_EQ(offset, name.find("rise") != std::string::npos ? t.pins["Z"].rise : t.pins["Z"].fall);
+        const rove::LibertyTable& table = match.tables.at(name);
+        ASSERT_EQ(table.index_2.size(), cell.load_grid.size());
+        rove::LibertyTable external = rove::without_load_offset(table, offset);
+        for (size_t j = 0; j < cell.load_grid.size(); ++j) {
+          EXPECT_NEAR(table.index_2[j], cell.load_grid[j] + offset, 1e-6 * (cell.load_grid[j] + offset)) << name;
+          EXPECT_NEAR(external.index_2[j], cell.load_grid[j], 1e-6 * (cell.load_grid[j] + offset)) << name;
+        }
+        for (size_t i = 0; i < table.index_1.size(); ++i)
+          for (size_t j = 0; j < table.index_2.size(); ++j) {
+            double expected = (*model)(external.index_1[i], external.index_2[j]);
+            EXPECT_NEAR(external.values[i][j], expected, 1e-6 * expected) << name << " " << i << "," << j;
+          }
+        const rove::Tolerance& tolerance =
+            name.find("transition") != std::string::npos ? arc.transition_tolerance : arc.delay_tolerance;
+        rove::InterpolationCheck check = rove::check_interpolation(external, *model, tolerance);
+        EXPECT_TRUE(check.pass) << name << " " << check.worst_ratio;
+        ++tables;
+      }
+    }
+    EXPECT_EQ(tables, 10);
+  }
+}
+
+// The grid and the Verilog delays stay on the external load
+TEST(ThreeStateIndex, GridAndVerilogDelaysUseTheExternalLoad) {
+  rove::Library library = reference();
+  const rove::Cell& cell = library.cells[2];
+  EXPECT_DOUBLE_EQ(cell.load_grid.front(), kLoadMin);
+  EXPECT_DOUBLE_EQ(cell.load_grid.back(), kLoadMax);
+  std::string text = rove::write_verilog_cell(library, "sg13g2_ebufn_2");
+  double s = cell.slew_grid[(cell.slew_grid.size() - 1) / 2], l = cell.load_grid[(cell.load_grid.size() - 1) / 2];
+  const rove::CellTiming timing = ebufn_timing();
+  const rove::ArcTiming& a = timing.arcs[0];
+  char expected[96];
+  std::snprintf(expected, sizeof expected, "(A => Z) = (%.6g, %.6g);", a.delay_rise(s, l) * 1e9, a.delay_fall(s, l) * 1e9);
+  EXPECT_NE(text.find(expected), std::string::npos) << expected << "\n" << text;
+}

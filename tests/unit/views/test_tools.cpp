@@ -1,11 +1,13 @@
 // OpenSTA and Icarus Verilog on what the writers produce; a missing tool fails
 #include "sample_library.hpp"
 #include "views/function.hpp"
+#include "views/library_builder.hpp"
 #include "views/liberty_reader.hpp"
 #include "views/verilog.hpp"
 #include "core/io.hpp"
 
 #include <gtest/gtest.h>
+#include <cmath>
 #include <cstdio>
 #include <regex>
 #include <sstream>
@@ -105,6 +107,125 @@ TEST(Tools, OpenStaInterpolatesAsWeDo) {
       EXPECT_NEAR(reported[k], ours, 1e-6 * std::fabs(ours) + 1e-16) << names[k] << " at " << slew_ns << " ns";
     }
   }
+  fs::remove_all(folder);
+}
+
+namespace {
+
+using sample::fF;
+using sample::ps;
+
+// A three-state buffer whose delays grow by far more than 1% over Z's own capacitance
+rove::Library three_state_library() {
+  rove::CellView view{"sg13g2_ebufn_2", 14.5152, {{"Z", "output"}, {"A", "input"}, {"TE_B", "input"}},
+                      {{"Z", "A"}}, {{"Z", "TE_B"}}, {}};
+  rove::CellTiming timing;
+  timing.name = view.name;
+  timing.slew_min = 18.6 * ps;
+  timing.slew_max = 2507.4 * ps;
+  timing.load_min = 1 * fF;
+  timing.load_max = 300 * fF;
+  auto cap = [](double rise_fF, double fall_fF) {
+    return rove::PinCap{rise_fF * fF, fall_fF * fF, {rise_fF * fF, rise_fF * fF}, {fall_fF * fF, fall_fF * fF}};
+  };
+  timing.pins = {{"A", cap(2.6, 2.5)}, {"TE_B", cap(6.5, 6.2)}, {"Z", cap(4.5, 7.4)}};
+  auto arc = [](const std::string& related, const std::string& kind, const std::string& sense, double rise_ps,
+                double fall_ps, double rise_ohm, double fall_ohm) {
+    rove::ArcTiming a;
+    a.related = related;
+    a.output = "Z";
+    a.kind = kind;
+    a.sense = sense;
+    a.delay_rise = sample::gate(rise_ps * ps, rise_ohm);
+    a.delay_fall = sample::gate(fall_ps * ps, fall_ohm);
+    if (kind != "three_state_disable") {
+      a.transition_rise = sample::transition(3 * ps, rise_ohm);
+      a.transition_fall = sample::transition(2 * ps, fall_ohm);
+    }
+    return a;
+  };
+  timing.arcs = {arc("A", "combinational", "positive_unate", 30, 28, 2.8e3, 2.1e3),
+                 arc("TE_B", "three_state_enable", "negative_unate", 25, 27, 2.9e3, 2.2e3),
+                 arc("TE_B", "three_state_disable", "positive_unate", 35, 33, 2.9e3, 2.2e3)};
+
+  const rove::DelayIndex kit{{18.6 * ps, 96.6 * ps, 174 * ps, 329.4 * ps, 640.8 * ps, 1263 * ps, 2507.4 * ps},
+                             {1 * fF, 23.4 * fF, 39 * fF, 64.8 * fF, 108 * fF, 180 * fF, 300 * fF}};
+  std::vector<rove::LeftOut> left_out;
+  rove::Library library = rove::build_library("tt", 1.2, 25, sample::header(), kit, {view}, {timing}, left_out);
+  EXPECT_TRUE(left_out.empty());
+  return library;
+}
+
+struct EdgeReport {
+  double load_f = 0, delay_s = 0;
+};
+
+// Output edge (^ or v) of each arc report_dcalc prints, with its total load and delay
+std::map<std::string, EdgeReport> dcalc_edges(const std::string& output) {
+  std::map<std::string, EdgeReport> edges;
+  std::regex edge(R"(^A ([\^v]) -> Z ([\^v])$)"), load(R"(total_output_net_capacitance = ([-0-9.eE+]+))"),
+      delay(R"(^Delay = ([-0-9.eE+]+))");
+  std::istringstream in(output);
+  std::string line, current;
+  std::smatch match;
+  while (std::getline(in, line)) {
+    if (std::regex_search(line, match, edge)) current = match[2];
+    if (current.empty()) continue;
+    if (std::regex_search(line, match, load) && edges[current].load_f == 0) edges[current].load_f = std::stod(match[1]) * 1e-12;
+    if (std::regex_search(line, match, delay)) edges[current].delay_s = std::stod(match[1]) * 1e-9;
+  }
+  return edges;
+}
+
+}  // namespace
+
+// OpenSTA adds a three-state output's own capacitance to its net's load, so each table's load
+// index holds that edge's capacitance. The port load of 1 fF is the first load of the grid and
+// the slew a grid point, so no interpolation blurs the comparison.
+TEST(Tools, OpenStaGivesTheModelAtTheExternalLoadOfAThreeStateOutput) {
+  ASSERT_TRUE(have_tool("sta")) << "OpenSTA (sta) is not on PATH";
+  fs::path folder = work_folder();
+  rove::Library library = three_state_library();
+  ASSERT_EQ(library.cells.size(), 1u);
+  const rove::Cell& cell = library.cells[0];
+  const double load = 1 * fF;
+  ASSERT_DOUBLE_EQ(cell.load_grid.front(), load);
+  char slew_text[32];
+  std::snprintf(slew_text, sizeof slew_text, "%.7g", cell.slew_grid[1] * 1e9);
+  double slew = std::stod(slew_text) * 1e-9;
+  const rove::TimingTables& model = cell.pins[0].arcs[0].tables;
+  const double rise_model = model.cell_rise(slew, load), fall_model = model.cell_fall(slew, load);
+
+  rove::write_text_atomic(folder / "one.v",
+                          "module one (a, te, z);\n  input a, te;\n  output z;\n"
+                          "  sg13g2_ebufn_2 u1 (.Z(z), .A(a), .TE_B(te));\nendmodule\n");
+  rove::write_text_atomic(folder / "dcalc.tcl",
+                          "read_liberty rove_sg13g2_tt.lib\nread_verilog one.v\nlink_design one\n"
+                          "set_input_transition " + std::string(slew_text) + " [get_ports a]\n"
+                          "set_load 0.001 [get_ports z]\nreport_dcalc -from u1/A -to u1/Z -digits 7\n");
+  auto timed = [&](const rove::Library& written) {
+    rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", rove::write_liberty(written));
+    ToolRun sta = run("sta -no_init -exit dcalc.tcl", folder);
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    std::map<std::string, EdgeReport> edges = dcalc_edges(sta.output);
+    EXPECT_EQ(edges.size(), 2u) << sta.output;
+    return edges;
+  };
+
+  // OpenSTA's load is the port's and Z's own, and its delay the model at the port's load
+  std::map<std::string, EdgeReport> offset = timed(library);
+  EXPECT_NEAR(offset["^"].load_f, load + 4.5 * fF, 1e-6 * fF);
+  EXPECT_NEAR(offset["v"].load_f, load + 7.4 * fF, 1e-6 * fF);
+  EXPECT_NEAR(offset["^"].delay_s, rise_model, 0.01 * rise_model);
+  EXPECT_NEAR(offset["v"].delay_s, fall_model, 0.01 * fall_model);
+
+  // tables indexed by the external load alone are read at Z's capacitance too far out
+  rove::Library plain = library;
+  plain.cells[0].pins[0].rise_load_offset = plain.cells[0].pins[0].fall_load_offset = 0;
+  std::map<std::string, EdgeReport> without = timed(plain);
+  EXPECT_NEAR(without["^"].load_f, load + 4.5 * fF, 1e-6 * fF);
+  EXPECT_GT(std::fabs(without["^"].delay_s - rise_model), 0.01 * rise_model);
+  EXPECT_GT(std::fabs(without["v"].delay_s - fall_model), 0.01 * fall_model);
   fs::remove_all(folder);
 }
 
