@@ -1,4 +1,5 @@
 #include "views/library_builder.hpp"
+#include "views/function.hpp"
 #include "views/table.hpp"
 #include "views/verilog.hpp"
 #include "core/error.hpp"
@@ -61,6 +62,18 @@ void check_edges(const ArcTiming& arc, const std::string& label) {
     if (delay && !transition) throw FatalError(label + " has a " + edge + " delay without its transition model");
     if (!delay && transition) throw FatalError(label + " has a " + edge + " transition without its delay model");
   }
+}
+
+// The one input that clocks the flip-flop
+void mark_clock(const FlipFlop& ff, std::vector<Pin>& pins, const std::string& where) {
+  if (ff.clocked_on.empty()) throw FatalError(where + ": ff clocked_on is empty");
+  std::set<std::string> names = names_in(parse_function(ff.clocked_on));
+  auto clock = std::find_if(pins.begin(), pins.end(), [&](const Pin& pin) {
+    return names.size() == 1 && pin.name == *names.begin() && pin.direction == "input";
+  });
+  if (clock == pins.end())
+    throw FatalError(where + ": ff clocked_on \"" + ff.clocked_on + "\" must name one input of the cell");
+  clock->clock = true;
 }
 
 }  // namespace
@@ -172,6 +185,7 @@ Cell build_cell(const CellView& view, const CellTiming& timing) {
     }
     cell.pins.push_back(std::move(pin));
   }
+  if (cell.ff) mark_clock(*cell.ff, cell.pins, where);
 
   for (const ArcTiming& arc : timing.arcs)
     if (!outputs.count(arc.output)) throw FatalError(arc_label(timing.name, arc) + " ends at no output of the cell");

@@ -67,8 +67,9 @@ std::string when_of(const ArcTiming& arc);
 // of the same related pin, kind and state.
 std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& output);
 
-// One cell without a grid: pin capacitances and limits from the characterised range, and a
-// three-state output's load offsets from its measured capacitance
+// One cell without a grid: pin capacitances and limits from the characterised range, the ff
+// group with `clock` on the pin it is clocked on, and a three-state output's load offsets from
+// its measured capacitance
 Cell build_cell(const CellView& view, const CellTiming& timing);
 
 // The grid a cell's tables start from: the kit's delay index with its slews as they are and

@@ -778,3 +778,110 @@ TEST(ThreeStateIndex, GridAndVerilogDelaysUseTheExternalLoad) {
   std::snprintf(expected, sizeof expected, "(A => Z) = (%.6g, %.6g);", a.delay_rise(s, l) * 1e9, a.delay_fall(s, l) * 1e9);
   EXPECT_NE(text.find(expected), std::string::npos) << expected << "\n" << text;
 }
+
+// ff group and clock
+
+TEST(FlipFlopView, FfGroupClockAndThreeStatePinReadBackAsDescribed) {
+  std::vector<rove::CellView> views = {ebufn_view(), flip_flop_view()};
+  std::vector<rove::CellTiming> timings = {ebufn_timing(), flip_flop_timing()};
+  rove::Library library = build(views, timings);
+  fs::path folder = fs::temp_directory_path() / ("rove-ff-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  rove::write_text_atomic(folder / "ff.lib", rove::write_liberty(library));
+  rove::WrittenLibrary written = rove::read_written_liberty(folder / "ff.lib");
+  fs::remove_all(folder);
+
+  const rove::WrittenCell& flip_flop = written.cell("sg13g2_dfrbp_1");
+  const rove::FlipFlop& described = *views[1].ff;
+  ASSERT_TRUE(flip_flop.ff.has_value());
+  EXPECT_EQ(flip_flop.ff->state, described.state);
+  EXPECT_EQ(flip_flop.ff->inverted_state, described.inverted_state);
+  EXPECT_EQ(flip_flop.ff->next_state, described.next_state);
+  EXPECT_EQ(flip_flop.ff->clocked_on, described.clocked_on);
+  EXPECT_EQ(flip_flop.ff->clear, described.clear);
+  EXPECT_EQ(flip_flop.ff->preset, described.preset);
+  for (const auto& [name, direction] : views[1].pins) {
+    EXPECT_EQ(flip_flop.pin(name).direction, direction) << name;
+    EXPECT_EQ(flip_flop.pin(name).clock, name == "CLK") << name;
+  }
+  EXPECT_EQ(flip_flop.pin("Q").function, "IQ");
+  EXPECT_EQ(flip_flop.pin("Q_N").function, "IQN");
+
+  const rove::WrittenPin& z = written.cell("sg13g2_ebufn_2").pin("Z");
+  EXPECT_EQ(z.function, views[0].functions.at("Z"));
+  EXPECT_EQ(z.three_state, views[0].three_state.at("Z"));
+  const rove::PinCap& measured = timings[0].pins.at("Z");
+  EXPECT_NEAR(z.rise_capacitance, measured.rise, 1e-6 * measured.rise);
+  EXPECT_NEAR(z.fall_capacitance, measured.fall, 1e-6 * measured.fall);
+  EXPECT_NEAR(z.fall_capacitance_range.first, measured.fall_range.first, 1e-6 * measured.fall);
+  EXPECT_FALSE(written.cell("sg13g2_ebufn_2").ff.has_value());
+}
+
+TEST(FlipFlopView, ClockedOnMustNameOneInput) {
+  rove::CellView inverted = flip_flop_view();
+  inverted.ff->clocked_on = "!CLK";
+  rove::Cell cell = rove::build_cell(inverted, flip_flop_timing());
+  EXPECT_TRUE(cell.pins[2].clock);
+  EXPECT_FALSE(cell.pins[3].clock);
+
+  for (const char* clocked_on : {"CK", "Q", "CLK*D"}) {
+    rove::CellView view = flip_flop_view();
+    view.ff->clocked_on = clocked_on;
+    expect_fatal([&] { rove::build_cell(view, flip_flop_timing()); }, "must name one input of the cell");
+  }
+  rove::CellView unclocked = flip_flop_view();
+  unclocked.ff->clocked_on.clear();
+  expect_fatal([&] { rove::build_cell(unclocked, flip_flop_timing()); }, "ff clocked_on is empty");
+}
+
+// Z follows A while TE_B is low and floats while it is high; Q takes D on a rising CLK and
+// clears while RESET_B is low
+TEST(WriteVerilogCell, IcarusSimulatesTheThreeStateBufferAndTheFlipFlop) {
+  ASSERT_EQ(std::system("command -v iverilog > /dev/null"), 0) << "Icarus Verilog (iverilog) is not on PATH";
+  ASSERT_EQ(std::system("command -v vvp > /dev/null"), 0) << "Icarus Verilog (vvp) is not on PATH";
+  rove::Library library = build({ebufn_view(), flip_flop_view()}, {ebufn_timing(), flip_flop_timing()});
+  std::string modules = rove::write_verilog_cell(library, "sg13g2_ebufn_2") +
+                        rove::write_verilog_cell(library, "sg13g2_dfrbp_1");
+  EXPECT_NE(modules.find("  bufif0 (Z, A, TE_B);\n"), std::string::npos) << modules;
+
+  const std::vector<std::pair<std::string, std::string>> steps = {
+      {"TE_B = 0; A = 0;", "Z !== 1'b0"},
+      {"A = 1;", "Z !== 1'b1"},
+      {"TE_B = 1;", "Z !== 1'bz"},
+      {"A = 0;", "Z !== 1'bz"},
+      {"TE_B = 0;", "Z !== 1'b0"},
+      {"CLK = 0; D = 1; RESET_B = 0;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"RESET_B = 1;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b1 || Q_N !== 1'b0"},
+      {"CLK = 0; D = 0;", "Q !== 1'b1"},
+      {"CLK = 1;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"CLK = 0; D = 1;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b1"},
+      {"RESET_B = 0;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"CLK = 0;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b0"}};
+  std::string bench = "`timescale 1ns/1ps\nmodule bench;\n  reg A, TE_B, CLK, D, RESET_B;\n  wire Z, Q, Q_N;\n"
+                      "  sg13g2_ebufn_2 buffer (.Z(Z), .A(A), .TE_B(TE_B));\n"
+                      "  sg13g2_dfrbp_1 register (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));\n"
+                      "  initial begin\n";
+  for (size_t k = 0; k < steps.size(); ++k)
+    bench += "    " + steps[k].first + "\n    #5 if (" + steps[k].second + ") $display(\"MISMATCH step " +
+             std::to_string(k) + "\");\n";
+  bench += "    $display(\"DONE " + std::to_string(steps.size()) + "\");\n    $finish;\n  end\nendmodule\n";
+
+  fs::path folder = fs::temp_directory_path() / ("rove-simulate-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  rove::write_text_atomic(folder / "cells.v", modules);
+  rove::write_text_atomic(folder / "bench.v", bench);
+  std::string in_folder = "cd '" + folder.string() + "' && ";
+  int compiled = std::system((in_folder + "iverilog -gspecify -o bench.vvp cells.v bench.v > iverilog.log 2>&1").c_str());
+  std::string compile_log = rove::read_text(folder / "iverilog.log");
+  ASSERT_EQ(compiled, 0) << compile_log;
+  EXPECT_TRUE(compile_log.empty()) << compile_log;
+  int simulated = std::system((in_folder + "vvp -n bench.vvp > vvp.log 2>&1").c_str());
+  std::string run_log = rove::read_text(folder / "vvp.log");
+  EXPECT_EQ(simulated, 0) << run_log;
+  EXPECT_EQ(run_log.find("MISMATCH"), std::string::npos) << run_log;
+  EXPECT_NE(run_log.find("DONE " + std::to_string(steps.size())), std::string::npos) << run_log;
+  fs::remove_all(folder);
+}
