@@ -224,19 +224,35 @@ bool is_identity(std::string function, const std::string& input) {
          function.find_first_not_of(')', depth + input.size()) == std::string::npos;
 }
 
-// ABC leaves three-state, dont_use and register cells out of its library, so none of them
-// counts as its buffer
+FatalError syntax_error(const std::string& source, const Statement& at, const std::string& message) {
+  return FatalError(source + ":" + std::to_string(at.line) + ": " + message);
+}
+
+bool is_dont_use(const Statement& cell, const std::string& source) {
+  if (cell.args.size() != 1) throw syntax_error(source, cell, "a cell group needs exactly one name");
+  const Statement* dont_use = attribute(cell, "dont_use");
+  if (!dont_use) return false;
+  std::string value = lower(dont_use->value);
+  if (value != "true" && value != "false")
+    throw syntax_error(source, *dont_use, "dont_use is neither true nor false: " + dont_use->value);
+  return value == "true";
+}
+
+std::string flip_flop_count(size_t count) {
+  if (count == 0) return "no flip-flop cell";
+  return std::to_string(count) + " flip-flop cell" + (count == 1 ? "" : "s");
+}
+
+bool is_flip_flop(const Statement& cell) {
+  return std::any_of(cell.children.begin(), cell.children.end(), [](const Statement& child) {
+    return child.kind == Statement::Kind::group && child.name == "ff";
+  });
+}
+
+// ABC leaves three-state and register cells out of its library, so none of them counts as its
+// buffer
 bool is_buffer(const Statement& cell, const std::string& source) {
-  auto error = [&](const Statement& at, const std::string& message) {
-    return FatalError(source + ":" + std::to_string(at.line) + ": " + message);
-  };
-  if (cell.args.size() != 1) throw error(cell, "a cell group needs exactly one name");
-  if (const Statement* dont_use = attribute(cell, "dont_use")) {
-    std::string value = lower(dont_use->value);
-    if (value == "true") return false;
-    if (value != "false")
-      throw error(*dont_use, "dont_use is neither true nor false: " + dont_use->value);
-  }
+  auto error = [&](const Statement& at, const std::string& message) { return syntax_error(source, at, message); };
 
   static const std::set<std::string> excluding = {"bus",   "bundle",     "ff",        "ff_bank",
                                                   "latch", "latch_bank", "statetable"};
@@ -275,8 +291,8 @@ bool is_buffer(const Statement& cell, const std::string& source) {
 
 }  // namespace
 
-BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::string& source) {
-  BufferSearch search;
+LibertySearch search_liberty(const std::string& liberty_text, const std::string& source) {
+  LibertySearch search;
 
   // cell by cell, so that a large library is never held whole as statements
   try {
@@ -286,17 +302,20 @@ BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::str
       if (parser.at_end()) parser.fail(parser.line(), "library group is not closed");
       Statement statement = parser.statement();
       if (statement.kind != Statement::Kind::group || statement.name != "cell") continue;
-      if (is_buffer(statement, source) && search.cell.empty()) search.cell = statement.args[0];
+      if (is_dont_use(statement, source)) continue;
+      if (is_flip_flop(statement)) search.flip_flops.push_back(statement.args[0]);
+      if (is_buffer(statement, source) && search.buffer.empty()) search.buffer = statement.args[0];
     }
     parser.close();
     if (!parser.at_end()) parser.fail(parser.line(), "text after the library group");
   } catch (const std::exception& e) {
     search.read = {false, std::string("cannot read the Liberty text: ") + e.what(), {}};
-    search.cell.clear();
+    search.buffer.clear();
+    search.flip_flops.clear();
     return search;
   }
-  search.read = {true, search.cell.empty() ? "no buffer cell in " + source
-                                           : "buffer cell " + search.cell + " in " + source,
+  search.read = {true, (search.buffer.empty() ? "no buffer cell" : "buffer cell " + search.buffer) + " and " +
+                           flip_flop_count(search.flip_flops.size()) + " in " + source,
                  {}};
   return search;
 }
@@ -332,11 +351,13 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
 
   // abc's default script maps with &nf, which crashes on a library with no buffer cell. Its
   // classic map copes, and only warns that the library has no buffer.
-  BufferSearch buffer = liberty_buffer_cell(lib_text, lib.filename().string());
-  if (!buffer.read.pass) return failed("Yosys", log, {buffer.read.summary});
-  bool classic = buffer.cell.empty();
-  std::string mapper =
-      buffer.read.summary + (classic ? ", so ABC's classic map" : ", so ABC's default mapper");
+  std::string lib_name = lib.filename().string();
+  LibertySearch search = search_liberty(lib_text, lib_name);
+  if (!search.read.pass) return failed("Yosys", log, {search.read.summary});
+  bool classic = search.buffer.empty();
+  std::string mapper = classic ? "no buffer cell in " + lib_name + ", so ABC's classic map"
+                               : "buffer cell " + search.buffer + " in " + lib_name + ", so ABC's default mapper";
+  std::string registers = flip_flop_count(search.flip_flops.size()) + " in " + lib_name;
 
   fs::path script = folder / (stem + ".ys");
   write_text_atomic(script, "read_verilog " + design_path + "\n" +
@@ -373,6 +394,7 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
       flagged_lines(text, {lib_path, design_path, folder.string()}, exempt);
   if (!flagged.empty()) problems.push_back(flagged_summary(flagged));
   if (!problems.empty()) {
+    problems.push_back(registers);
     problems.push_back(mapper);
     return failed("Yosys", log, problems);
   }
@@ -394,14 +416,12 @@ CheckResult yosys_map(const fs::path& lib, const fs::path& design, const fs::pat
     tally.push_back(type + " " + std::to_string(count));
     if (!library_cells.count(type)) foreign.push_back(type);
   }
-  if (total == 0) return failed("Yosys", log, {"the mapped netlist holds no cell", mapper});
+  if (total == 0) return failed("Yosys", log, {"the mapped netlist holds no cell", registers, mapper});
   if (!foreign.empty())
-    return failed("Yosys", log,
-                  {"cells not in " + lib.filename().string() + ": " + join(foreign, ", "),
-                   mapper});
+    return failed("Yosys", log, {"cells not in " + lib_name + ": " + join(foreign, ", "), registers, mapper});
 
-  return {true, "Yosys mapped " + top + " onto " + lib.filename().string() + " with " +
-                    std::to_string(total) + " cells (" + join(tally, ", ") + "); " + mapper,
+  return {true, "Yosys mapped " + top + " onto " + lib_name + " with " + std::to_string(total) + " cells (" +
+                    join(tally, ", ") + "); " + registers + "; " + mapper,
           log};
 }
 

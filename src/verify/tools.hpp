@@ -32,8 +32,10 @@ ToolExit run_tool(const std::vector<std::string>& argv, const std::filesystem::p
 // Yosys maps design (its top module is named after the file) onto lib with synth, dfflibmap
 // and abc. abc runs its default script when lib has a buffer cell and its classic map when it
 // has none, and only then is abc's warning about the missing buffer accepted. Fails on a
-// Liberty text the buffer search cannot read, a missing tool, a non-zero exit, any other error
-// or warning line, an empty netlist, and any mapped cell that is not a cell of lib.
+// Liberty text the cell search cannot read, a missing tool, a non-zero exit, any other error
+// or warning line, an empty netlist, and any mapped cell that is not a cell of lib. The summary
+// says how many flip-flop cells dfflibmap had, so that a register the library cannot take
+// fails with "no flip-flop cell in LIB".
 CheckResult run_yosys_map(const std::filesystem::path& lib, const std::filesystem::path& design,
                           const std::filesystem::path& work_dir,
                           const std::filesystem::path& yosys = "yosys");
@@ -41,12 +43,14 @@ CheckResult run_yosys_map(const std::filesystem::path& lib, const std::filesyste
 // Cell names of a Liberty file, in file order
 std::vector<std::string> liberty_cell_names(const std::string& liberty_text);
 
-// First cell that ABC takes for a buffer: one input, one output whose function is that input,
-// no three_state, no dont_use, no register. read fails on text the search cannot follow.
-struct BufferSearch {
+// The first cell that ABC takes for a buffer (one input, one output whose function is that
+// input, no three_state, no dont_use, no register) and every flip-flop cell (an ff group, no
+// dont_use). read fails on text the search cannot follow.
+struct LibertySearch {
   CheckResult read;
-  std::string cell;   // empty when there is no buffer
+  std::string buffer;                   // empty when there is none
+  std::vector<std::string> flip_flops;  // in file order
 };
-BufferSearch liberty_buffer_cell(const std::string& liberty_text, const std::string& source);
+LibertySearch search_liberty(const std::string& liberty_text, const std::string& source);
 
 }  // namespace rove

@@ -1,3 +1,4 @@
+#include "../views/sample_library.hpp"
 #include "verify/tools.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
@@ -33,8 +34,9 @@ fs::path work_folder() {
   return folder;
 }
 
-// A small library of our own, for the cases the kit's library cannot show
-std::string small_liberty(bool with_buffer) {
+// A small library of our own, for the cases the kit's library cannot show. Its flip-flop has
+// an active-low clear, as the mapping design's register needs.
+std::string small_liberty(bool with_buffer, bool with_flip_flop = true) {
   struct Cell {
     const char* name;
     std::vector<const char*> inputs;
@@ -73,6 +75,30 @@ std::string small_liberty(bool with_buffer) {
         text += "        " + std::string(table) + " (delay_3x3) {\n" + index +
                 "          values (\"0.01, 0.05, 0.5\", \"0.03, 0.07, 0.52\", "
                 "\"0.1, 0.15, 0.6\");\n        }\n";
+      text += "      }\n";
+    }
+    text += "    }\n  }\n";
+  }
+  if (with_flip_flop) {
+    text += "  cell (small_dfrq) {\n    area : 6;\n"
+            "    ff (IQ, IQN) {\n      next_state : \"D\";\n      clocked_on : \"CLK\";\n"
+            "      clear : \"!RESET_B\";\n    }\n"
+            "    pin (CLK) { direction : input; clock : true; capacitance : 0.001; }\n"
+            "    pin (D) { direction : input; capacitance : 0.001; }\n"
+            "    pin (RESET_B) { direction : input; capacitance : 0.001; }\n"
+            "    pin (Q) {\n      direction : output;\n      max_capacitance : 0.2;\n"
+            "      function : \"IQ\";\n";
+    for (const char* related : {"CLK", "RESET_B"}) {
+      bool clock = std::string(related) == "CLK";
+      text += "      timing () {\n        related_pin : \"" + std::string(related) + "\";\n" +
+              "        timing_sense : " + (clock ? "non_unate" : "positive_unate") + ";\n" +
+              "        timing_type : " + (clock ? "rising_edge" : "clear") + ";\n";
+      for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        if (!clock && std::string(table).find("rise") != std::string::npos) continue;
+        text += "        " + std::string(table) + " (delay_3x3) {\n" + index +
+                "          values (\"0.1, 0.15, 0.5\", \"0.12, 0.17, 0.52\", "
+                "\"0.2, 0.25, 0.6\");\n        }\n";
+      }
       text += "      }\n";
     }
     text += "    }\n  }\n";
@@ -121,18 +147,23 @@ TEST(LibertyCellNames, PlainAndQuotedNames) {
   EXPECT_EQ(names[1], "b_2");
 }
 
-// each holds statetable tables continued over several lines
-TEST(LibertyBufferCell, FirstBufferOfEveryShippedLibrary) {
+// each holds statetable tables continued over several lines; sg13g2_sdfbbp_1 is the one
+// flip-flop marked dont_use
+TEST(LibertyBufferCell, FirstBufferAndTheFlipFlopsOfEveryShippedLibrary) {
   for (const char* name :
        {"sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C",
         "sg13g2_stdcell_fast_1p32V_m40C", "sg13g2_stdcell_typ_1p50V_25C",
         "sg13g2_stdcell_slow_1p35V_125C", "sg13g2_stdcell_fast_1p65V_m40C"}) {
     fs::path lib = shipped_liberty(name);
     ASSERT_TRUE(fs::exists(lib)) << "PDK_ROOT must hold ihp-sg13g2: " << lib;
-    auto search = rove::liberty_buffer_cell(rove::read_text(lib), lib.filename().string());
+    auto search = rove::search_liberty(rove::read_text(lib), lib.filename().string());
     EXPECT_TRUE(search.read.pass) << search.read.summary;
-    EXPECT_EQ(search.cell, "sg13g2_buf_1") << name;
-    EXPECT_EQ(search.read.summary, "buffer cell sg13g2_buf_1 in " + lib.filename().string());
+    EXPECT_EQ(search.buffer, "sg13g2_buf_1") << name;
+    const std::vector<std::string> flip_flops = {"sg13g2_dfrbp_1",   "sg13g2_dfrbp_2",   "sg13g2_dfrbpq_1",
+                                                 "sg13g2_dfrbpq_2",  "sg13g2_sdfrbp_1",  "sg13g2_sdfrbp_2",
+                                                 "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2"};
+    EXPECT_EQ(search.flip_flops, flip_flops) << name;
+    EXPECT_EQ(search.read.summary, "buffer cell sg13g2_buf_1 and 8 flip-flop cells in " + lib.filename().string());
   }
 }
 
@@ -140,51 +171,61 @@ TEST(LibertyBufferCell, ContinuedStringKeepsLineNumbers) {
   std::string text = small_liberty(true);
   size_t cell = text.find("  cell (small_buf)");
   text.insert(cell, "  comment : \"one \\\n  two \\\n  three\";\n");
-  auto search = rove::liberty_buffer_cell(text, "small.lib");
+  auto search = rove::search_liberty(text, "small.lib");
   EXPECT_TRUE(search.read.pass) << search.read.summary;
-  EXPECT_EQ(search.cell, "small_buf");
+  EXPECT_EQ(search.buffer, "small_buf");
 
   text.replace(text.find("direction : output", cell), 18, "direction : outward");
   int line = 1;
   for (size_t at = 0; at < text.find("outward"); ++at) line += text[at] == '\n';
-  search = rove::liberty_buffer_cell(text, "small.lib");
+  search = rove::search_liberty(text, "small.lib");
   EXPECT_NE(search.read.summary.find("small.lib:" + std::to_string(line) + ": "),
             std::string::npos)
       << search.read.summary;
 }
 
 TEST(LibertyBufferCell, OwnSmallLibraries) {
-  auto with = rove::liberty_buffer_cell(small_liberty(true), "small.lib");
+  auto with = rove::search_liberty(small_liberty(true), "small.lib");
   EXPECT_TRUE(with.read.pass) << with.read.summary;
-  EXPECT_EQ(with.cell, "small_buf");
+  EXPECT_EQ(with.buffer, "small_buf");
+  EXPECT_EQ(with.flip_flops, std::vector<std::string>{"small_dfrq"});
+  EXPECT_EQ(with.read.summary, "buffer cell small_buf and 1 flip-flop cell in small.lib");
 
-  auto without = rove::liberty_buffer_cell(small_liberty(false), "small.lib");
+  auto without = rove::search_liberty(small_liberty(false, false), "small.lib");
   EXPECT_TRUE(without.read.pass) << without.read.summary;
-  EXPECT_EQ(without.cell, "");
-  EXPECT_EQ(without.read.summary, "no buffer cell in small.lib");
+  EXPECT_EQ(without.buffer, "");
+  EXPECT_TRUE(without.flip_flops.empty());
+  EXPECT_EQ(without.read.summary, "no buffer cell and no flip-flop cell in small.lib");
 }
 
 TEST(LibertyBufferCell, FunctionInParenthesesIsABuffer) {
   std::string text = small_liberty(true);
   text.replace(text.find("function : \"A\""), 14, "function : \"( (A) )\"");
-  EXPECT_EQ(rove::liberty_buffer_cell(text, "small.lib").cell, "small_buf");
+  EXPECT_EQ(rove::search_liberty(text, "small.lib").buffer, "small_buf");
 }
 
 // ABC leaves these cells out of its library
-TEST(LibertyBufferCell, DontUseOrThreeStateIsNoBuffer) {
+TEST(LibertyBufferCell, DontUseOrThreeStateIsNoBufferAndDontUseNoFlipFlop) {
   std::string text = small_liberty(true);
   std::string dont_use = text;
   dont_use.insert(dont_use.find("area", dont_use.find("cell (small_buf)")),
                   "dont_use : true;\n    ");
-  auto search = rove::liberty_buffer_cell(dont_use, "small.lib");
+  auto search = rove::search_liberty(dont_use, "small.lib");
   EXPECT_TRUE(search.read.pass) << search.read.summary;
-  EXPECT_EQ(search.cell, "");
+  EXPECT_EQ(search.buffer, "");
 
   std::string three_state = text;
   three_state.insert(three_state.find("function : \"A\""), "three_state : \"A\";\n      ");
-  search = rove::liberty_buffer_cell(three_state, "small.lib");
+  search = rove::search_liberty(three_state, "small.lib");
   EXPECT_TRUE(search.read.pass) << search.read.summary;
-  EXPECT_EQ(search.cell, "");
+  EXPECT_EQ(search.buffer, "");
+
+  std::string unused_register = text;
+  unused_register.insert(unused_register.find("area", unused_register.find("cell (small_dfrq)")), "dont_use : true;\n    ");
+  search = rove::search_liberty(unused_register, "small.lib");
+  EXPECT_TRUE(search.read.pass) << search.read.summary;
+  EXPECT_TRUE(search.flip_flops.empty());
+  EXPECT_EQ(search.buffer, "small_buf");
 }
 
 TEST(LibertyBufferCell, UnreadableTextFails) {
@@ -198,9 +239,10 @@ TEST(LibertyBufferCell, UnreadableTextFails) {
       std::string(text).replace(text.find("direction : input"), 18, ""),
       std::string(text).replace(text.find("area"), 4, "dont_use : maybe;\n    area")};
   for (const auto& broken : unreadable) {
-    auto search = rove::liberty_buffer_cell(broken, "broken.lib");
+    auto search = rove::search_liberty(broken, "broken.lib");
     EXPECT_FALSE(search.read.pass) << broken.substr(0, 200);
-    EXPECT_EQ(search.cell, "");
+    EXPECT_EQ(search.buffer, "");
+    EXPECT_TRUE(search.flip_flops.empty());
     EXPECT_NE(search.read.summary.find("cannot read the Liberty text: broken.lib:"),
               std::string::npos)
         << search.read.summary;
@@ -215,6 +257,9 @@ TEST(YosysMap, DesignOntoShippedTypicalLibrary) {
   EXPECT_NE(result.summary.find("Yosys mapped map_logic onto sg13g2_stdcell_typ_1p20V_25C.lib"),
             std::string::npos)
       << result.summary;
+  EXPECT_NE(result.summary.find("sg13g2_dfrbp"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("; 8 flip-flop cells in sg13g2_stdcell_typ_1p20V_25C.lib; "), std::string::npos)
+      << result.summary;
   EXPECT_TRUE(fs::exists(result.log));
 }
 
@@ -224,6 +269,39 @@ TEST(YosysMap, DesignOntoOwnSmallLibrary) {
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
   EXPECT_EQ(result.summary.find("sg13g2"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("small_dfrq 1"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("; 1 flip-flop cell in small.lib; "), std::string::npos) << result.summary;
+}
+
+// our writer's library with sg13g2_dfrbp_1, its clear on RESET_B
+TEST(YosysMap, DesignOntoAWrittenLibrary) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", rove::write_liberty(sample::library()));
+  auto result = rove::run_yosys_map(folder / "rove_sg13g2_tt.lib", kDesign, folder);
+  EXPECT_TRUE(result.pass) << result.summary;
+  EXPECT_NE(result.summary.find("sg13g2_dfrbp_1 1"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("; 1 flip-flop cell in rove_sg13g2_tt.lib; "), std::string::npos) << result.summary;
+}
+
+// the design's register has an active-low clear, which no cell of such a library gives
+TEST(YosysMap, DesignOntoALibraryWithoutFlipFlopFails) {
+  fs::path folder = work_folder();
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true, false));
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("$_DFF_PN0_"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("; no flip-flop cell in small.lib; "), std::string::npos) << result.summary;
+}
+
+// dfflibmap leaves a dont_use flip-flop alone, as the search does
+TEST(YosysMap, DontUseFlipFlopFails) {
+  fs::path folder = work_folder();
+  std::string text = small_liberty(true);
+  text.insert(text.find("area", text.find("cell (small_dfrq)")), "dont_use : true;\n    ");
+  rove::write_text_atomic(folder / "small.lib", text);
+  auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.summary.find("; no flip-flop cell in small.lib; "), std::string::npos) << result.summary;
 }
 
 TEST(YosysMap, CellOutsideTheLibraryFails) {
@@ -243,7 +321,7 @@ TEST(YosysMap, CellOutsideTheLibraryFails) {
 
 TEST(YosysMap, FlipFlopWithoutOneInTheLibraryFails) {
   fs::path folder = work_folder();
-  rove::write_text_atomic(folder / "small.lib", small_liberty(true));
+  rove::write_text_atomic(folder / "small.lib", small_liberty(true, false));
   rove::write_text_atomic(folder / "register.v",
                           "module register (input clk, d, output reg q);\n"
                           "  always @(posedge clk) q <= ~d;\n"
@@ -251,6 +329,7 @@ TEST(YosysMap, FlipFlopWithoutOneInTheLibraryFails) {
   auto result = rove::run_yosys_map(folder / "small.lib", folder / "register.v", folder);
   EXPECT_FALSE(result.pass);
   EXPECT_NE(result.summary.find("$_DFF_P_"), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("no flip-flop cell in small.lib"), std::string::npos) << result.summary;
 }
 
 TEST(YosysMap, EmptyNetlistFails) {
