@@ -1,4 +1,5 @@
 #include "views/library_builder.hpp"
+#include "views/function.hpp"
 #include "views/table.hpp"
 #include "views/verilog.hpp"
 #include "core/error.hpp"
@@ -7,6 +8,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <set>
+#include <tuple>
 
 namespace rove {
 
@@ -43,6 +45,35 @@ void check_inside(const Grid& grid, const CellTiming& timing) {
   };
   inside(grid.slews, timing.slew_min, timing.slew_max, "slew");
   inside(grid.loads, timing.load_min, timing.load_max, "load");
+}
+
+// Each edge an arc has comes with its delay and transition, except that a disable arc has
+// delays alone
+void check_edges(const ArcTiming& arc, const std::string& label) {
+  if (!arc.delay_rise && !arc.delay_fall && !arc.transition_rise && !arc.transition_fall)
+    throw FatalError(label + " has no edge");
+  if (arc.kind == "three_state_disable") {
+    if (arc.transition_rise || arc.transition_fall) throw FatalError(label + " has a transition model");
+    return;
+  }
+  for (const auto& [edge, delay, transition] :
+       {std::tuple<const char*, const Surface&, const Surface&>{"rise", arc.delay_rise, arc.transition_rise},
+        {"fall", arc.delay_fall, arc.transition_fall}}) {
+    if (delay && !transition) throw FatalError(label + " has a " + edge + " delay without its transition model");
+    if (!delay && transition) throw FatalError(label + " has a " + edge + " transition without its delay model");
+  }
+}
+
+// The one input that clocks the flip-flop
+void mark_clock(const FlipFlop& ff, std::vector<Pin>& pins, const std::string& where) {
+  if (ff.clocked_on.empty()) throw FatalError(where + ": ff clocked_on is empty");
+  std::set<std::string> names = names_in(parse_function(ff.clocked_on));
+  auto clock = std::find_if(pins.begin(), pins.end(), [&](const Pin& pin) {
+    return names.size() == 1 && pin.name == *names.begin() && pin.direction == "input";
+  });
+  if (clock == pins.end())
+    throw FatalError(where + ": ff clocked_on \"" + ff.clocked_on + "\" must name one input of the cell");
+  clock->clock = true;
 }
 
 }  // namespace
@@ -84,8 +115,7 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
   for (const ArcTiming& arc : timing.arcs) {
     if (arc.output != output) continue;
     const std::string label = arc_label(timing.name, arc);
-    if (!arc.delay_rise || !arc.delay_fall || !arc.transition_rise || !arc.transition_fall)
-      throw FatalError(label + " lacks a delay or transition model");
+    check_edges(arc, label);
 
     TimingArc written;
     written.related_pin = arc.related;
@@ -103,7 +133,7 @@ std::vector<TimingArc> timing_arcs(const CellTiming& timing, const std::string& 
     written.tables.fall_transition = arc.transition_fall;
     try {
       written.delay_tolerance = arc_tolerance(arc.delay_ratio);
-      written.transition_tolerance = arc_tolerance(arc.transition_ratio);
+      if (arc.transition_rise || arc.transition_fall) written.transition_tolerance = arc_tolerance(arc.transition_ratio);
     } catch (const FatalError& e) {
       throw FatalError(label + ": " + e.what());
     }
@@ -148,9 +178,14 @@ Cell build_cell(const CellView& view, const CellTiming& timing) {
       pin.fall_capacitance = cap.fall;
       pin.rise_capacitance_range = cap.rise_range;
       pin.fall_capacitance_range = cap.fall_range;
+      if (output) {
+        pin.rise_load_offset = cap.rise;
+        pin.fall_load_offset = cap.fall;
+      }
     }
     cell.pins.push_back(std::move(pin));
   }
+  if (cell.ff) mark_clock(*cell.ff, cell.pins, where);
 
   for (const ArcTiming& arc : timing.arcs)
     if (!outputs.count(arc.output)) throw FatalError(arc_label(timing.name, arc) + " ends at no output of the cell");

@@ -113,8 +113,38 @@ rove::CellTiming ebufn_timing() {
   enable.kind = "three_state_enable";
   rove::ArcTiming disable = arc("TE_B", "Z", {{"A", 1}}, 35, 33, 2.9e3, 2.2e3, "positive_unate");
   disable.kind = "three_state_disable";
+  disable.transition_rise = disable.transition_fall = nullptr;
   t.arcs.push_back(enable);
   t.arcs.push_back(disable);
+  return t;
+}
+
+rove::CellView flip_flop_view() {
+  return {"sg13g2_dfrbp_1",
+          52.6176,
+          {{"Q", "output"}, {"Q_N", "output"}, {"CLK", "input"}, {"D", "input"}, {"RESET_B", "input"}},
+          {{"Q", "IQ"}, {"Q_N", "IQN"}},
+          {},
+          rove::FlipFlop{"IQ", "IQN", "D", "CLK", "!RESET_B", ""}};
+}
+
+// The clear arc falls Q and the preset arc rises Q_N, each with its one edge
+rove::CellTiming flip_flop_timing() {
+  rove::CellTiming t = timing("sg13g2_dfrbp_1");
+  t.pins["CLK"] = cap(3.0, 2.5);
+  t.pins["D"] = cap(1.4, 1.7);
+  t.pins["RESET_B"] = cap(5.2, 5.1);
+  rove::ArcTiming q = arc("CLK", "Q", {}, 120, 115, 5.0e3, 3.5e3, "non_unate");
+  q.kind = "rising_edge";
+  rove::ArcTiming q_n = arc("CLK", "Q_N", {}, 150, 145, 5.1e3, 3.6e3, "non_unate");
+  q_n.kind = "rising_edge";
+  rove::ArcTiming clear = arc("RESET_B", "Q", {}, 0, 140, 0, 3.6e3, "positive_unate");
+  clear.kind = "clear";
+  clear.delay_rise = clear.transition_rise = nullptr;
+  rove::ArcTiming preset = arc("RESET_B", "Q_N", {}, 170, 0, 5.2e3, 0, "negative_unate");
+  preset.kind = "preset";
+  preset.delay_fall = preset.transition_fall = nullptr;
+  t.arcs = {q, clear, q_n, preset};
   return t;
 }
 
@@ -514,9 +544,17 @@ TEST(BuildLibrary, BrokenArcsFail) {
   unnamed.arcs[2].side_state.clear();
   expect_fatal([&] { build({aoi_view()}, {unnamed}); }, "names none");
 
-  rove::CellTiming no_model = inverter_timing();
-  no_model.arcs[0].transition_fall = nullptr;
-  expect_fatal([&] { build({inverter_view()}, {no_model}); }, "lacks a delay or transition model");
+  rove::CellTiming no_transition = inverter_timing();
+  no_transition.arcs[0].transition_fall = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_transition}); },
+               "arc A to Y (combinational) has a fall delay without its transition model");
+  rove::CellTiming no_delay = inverter_timing();
+  no_delay.arcs[0].delay_rise = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_delay}); }, "has a rise transition without its delay model");
+  rove::CellTiming no_edge = inverter_timing();
+  rove::ArcTiming& empty = no_edge.arcs[0];
+  empty.delay_rise = empty.delay_fall = empty.transition_rise = empty.transition_fall = nullptr;
+  expect_fatal([&] { build({inverter_view()}, {no_edge}); }, "arc A to Y (combinational) has no edge");
 
   rove::CellTiming stray = inverter_timing();
   stray.arcs[0].output = "X";
@@ -572,5 +610,278 @@ TEST(WriteVerilogCell, IcarusAcceptsEveryCellWithSpecify) {
   std::string log = rove::read_text(folder / "iverilog.log");
   EXPECT_EQ(status, 0) << log;
   EXPECT_TRUE(log.empty()) << log;
+  fs::remove_all(folder);
+}
+
+// Partial arcs
+
+TEST(PartialArcs, ClearAndPresetKeepTheirOneEdge) {
+  rove::Library library = build({flip_flop_view()}, {flip_flop_timing()});
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+  const rove::WrittenCell& cell = written.cell("sg13g2_dfrbp_1");
+  const rove::WrittenArc& clear = find_arc(cell.pin("Q"), "RESET_B", "", "clear");
+  ASSERT_EQ(clear.tables.size(), 2u);
+  EXPECT_TRUE(clear.tables.count("cell_fall") && clear.tables.count("fall_transition"));
+  const rove::WrittenArc& preset = find_arc(cell.pin("Q_N"), "RESET_B", "", "preset");
+  ASSERT_EQ(preset.tables.size(), 2u);
+  EXPECT_TRUE(preset.tables.count("cell_rise") && preset.tables.count("rise_transition"));
+  EXPECT_EQ(find_arc(cell.pin("Q"), "CLK", "", "rising_edge").tables.size(), 4u);
+}
+
+TEST(PartialArcs, DisableArcHasDelaysAlone) {
+  rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(reference()), "built.lib");
+  const rove::WrittenArc& disable = find_arc(written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(disable.tables.size(), 2u);
+  EXPECT_TRUE(disable.tables.count("cell_rise") && disable.tables.count("cell_fall"));
+
+  // one edge of the two is enough
+  rove::CellTiming rise_only = ebufn_timing();
+  rise_only.arcs[2].delay_fall = nullptr;
+  rove::WrittenLibrary one = rove::parse_written_liberty(rove::write_liberty(build({ebufn_view()}, {rise_only})), "built.lib");
+  const rove::WrittenArc& to_z = find_arc(one.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
+  ASSERT_EQ(to_z.tables.size(), 1u);
+  EXPECT_TRUE(to_z.tables.count("cell_rise"));
+
+  rove::CellTiming with_transition = ebufn_timing();
+  with_transition.arcs[2].transition_fall = sample::transition(2 * ps, 2.2e3);
+  expect_fatal([&] { build({ebufn_view()}, {with_transition}); },
+               "arc TE_B to Z (three_state_disable when A) has a transition model");
+  rove::CellTiming no_edge = ebufn_timing();
+  no_edge.arcs[2].delay_rise = no_edge.arcs[2].delay_fall = nullptr;
+  expect_fatal([&] { build({ebufn_view()}, {no_edge}); }, "arc TE_B to Z (three_state_disable when A) has no edge");
+}
+
+// A disable arc has no transition, so a ratio that leaves no transition margin does not matter
+TEST(PartialArcs, DisableArcTakesNoTransitionTolerance) {
+  rove::CellTiming t = ebufn_timing();
+  t.arcs[2].transition_ratio = 0.95;
+  EXPECT_NO_THROW(build({ebufn_view()}, {t}));
+  t.arcs[1].transition_ratio = 0.95;
+  expect_fatal([&] { build({ebufn_view()}, {t}); }, "leaves no interpolation margin");
+}
+
+// Two side states of a clear arc, fall only, the slower first and then second
+TEST(PartialArcs, DefaultOfStatesThatAllLackAnEdgeHasNoSuchTable) {
+  for (bool slower_first : {true, false}) {
+    rove::CellTiming t = flip_flop_timing();
+    rove::ArcTiming slow = t.arcs[1], fast = t.arcs[1];
+    slow.side_state = {{"D", 0}};
+    fast.side_state = {{"D", 1}};
+    fast.delay_fall = sample::gate(90 * ps, 3.0e3);
+    t.arcs[1] = slower_first ? slow : fast;
+    t.arcs.push_back(slower_first ? fast : slow);
+    rove::Cell cell = rove::build_cell(flip_flop_view(), t);
+    std::vector<rove::TimingArc> arcs = rove::arcs_with_defaults(cell.pins[0]);
+    const rove::TimingArc& fallback = arcs.back();
+    ASSERT_TRUE(fallback.timing_type == "clear" && fallback.when.empty());
+    EXPECT_FALSE(fallback.tables.cell_rise);
+    EXPECT_FALSE(fallback.tables.rise_transition);
+    ASSERT_TRUE(fallback.tables.cell_fall);
+    EXPECT_DOUBLE_EQ(fallback.tables.cell_fall(100 * ps, 10 * fF), slow.delay_fall(100 * ps, 10 * fF));
+    EXPECT_GT(slow.delay_fall(100 * ps, 10 * fF), fast.delay_fall(100 * ps, 10 * fF));
+
+    rove::Library library = build({flip_flop_view()}, {t});
+    rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(library), "built.lib");
+    EXPECT_EQ(find_arc(written.cell("sg13g2_dfrbp_1").pin("Q"), "RESET_B", "", "clear").tables.size(), 2u);
+  }
+
+  rove::CellTiming uneven = flip_flop_timing();
+  rove::ArcTiming other = uneven.arcs[1];
+  uneven.arcs[1].side_state = {{"D", 0}};
+  other.side_state = {{"D", 1}};
+  other.delay_rise = sample::gate(100 * ps, 3.0e3);
+  other.transition_rise = sample::transition(2 * ps, 3.0e3);
+  uneven.arcs.push_back(other);
+  rove::Cell cell = rove::build_cell(flip_flop_view(), uneven);
+  expect_fatal([&] { rove::arcs_with_defaults(cell.pins[0]); }, "has cell_rise in some side states only");
+}
+
+// Three-state index
+
+TEST(ThreeStateIndex, OffsetsAreTheThreeStateOutputsOwnCapacitance) {
+  rove::Cell ebufn = rove::build_cell(ebufn_view(), ebufn_timing());
+  const rove::Pin& z = ebufn.pins[0];
+  EXPECT_DOUBLE_EQ(z.rise_load_offset, 4.5 * fF);
+  EXPECT_DOUBLE_EQ(z.fall_load_offset, 7.4 * fF);
+  EXPECT_DOUBLE_EQ(ebufn.pins[1].rise_load_offset, 0.0);
+  EXPECT_DOUBLE_EQ(ebufn.pins[2].fall_load_offset, 0.0);
+  rove::Cell inverter = rove::build_cell(inverter_view(), inverter_timing());
+  EXPECT_DOUBLE_EQ(inverter.pins[1].rise_load_offset, 0.0);
+  EXPECT_DOUBLE_EQ(inverter.pins[1].fall_load_offset, 0.0);
+}
+
+// Z's rise capacitance below its fall capacitance and then above it, so that neither edge
+// can take the other's offset unseen
+TEST(ThreeStateIndex, EachTableIsIndexedByItsOwnEdgesTotalLoad) {
+  for (bool rise_smaller : {true, false}) {
+    rove::CellTiming t = ebufn_timing();
+    t.pins["Z"] = rise_smaller ? cap(4.5, 7.4) : cap(7.4, 4.5);
+    rove::Library library = build({ebufn_view()}, {t});
+    const rove::Cell& cell = library.cells[0];
+    const rove::Pin& z = cell.pins[0];
+    std::string text = rove::write_liberty(library);
+    rove::WrittenLibrary written = rove::parse_written_liberty(text, "built.lib");
+    const rove::WrittenPin& read = written.cell("sg13g2_ebufn_2").pin("Z");
+    EXPECT_NEAR(read.max_capacitance, kLoadMax, 1e-6 * kLoadMax);
+
+    // the template stays on the external load
+    char first_load[32];
+    std::snprintf(first_load, sizeof first_load, "index_2 (\"%.7g, ", kLoadMin / 1e-12);
+    size_t template_at = text.find("lu_table_template (rove_delay_");
+    EXPECT_EQ(text.find("index_2", template_at), text.find(first_load, template_at));
+
+    std::vector<rove::TimingArc> arcs = rove::arcs_with_defaults(z);
+    int tables = 0;
+    for (const rove::TimingArc& arc : arcs) {
+      const rove::WrittenArc& match = find_arc(read, arc.related_pin, arc.when, arc.timing_type);
+      for (const auto& [name, model] : {std::pair<std::string, const rove::Surface*>{"cell_rise", &arc.tables.cell_rise},
+                                        {"rise_transition", &arc.tables.rise_transition},
+                                        {"cell_fall", &arc.tables.cell_fall},
+                                        {"fall_transition", &arc.tables.fall_transition}}) {
+        if (!*model) continue;
+        double offset = name.find("rise") != std::string::npos ? z.rise_load_offset : z.fall_load_offset;
+        EXPECT_DOUBLE_EQ(offset, name.find("rise") != std::string::npos ? t.pins["Z"].rise : t.pins["Z"].fall);
+        const rove::LibertyTable& table = match.tables.at(name);
+        ASSERT_EQ(table.index_2.size(), cell.load_grid.size());
+        rove::LibertyTable external = rove::without_load_offset(table, offset);
+        for (size_t j = 0; j < cell.load_grid.size(); ++j) {
+          EXPECT_NEAR(table.index_2[j], cell.load_grid[j] + offset, 1e-6 * (cell.load_grid[j] + offset)) << name;
+          EXPECT_NEAR(external.index_2[j], cell.load_grid[j], 1e-6 * (cell.load_grid[j] + offset)) << name;
+        }
+        for (size_t i = 0; i < table.index_1.size(); ++i)
+          for (size_t j = 0; j < table.index_2.size(); ++j) {
+            double expected = (*model)(external.index_1[i], external.index_2[j]);
+            EXPECT_NEAR(external.values[i][j], expected, 1e-6 * expected) << name << " " << i << "," << j;
+          }
+        const rove::Tolerance& tolerance =
+            name.find("transition") != std::string::npos ? arc.transition_tolerance : arc.delay_tolerance;
+        rove::InterpolationCheck check = rove::check_interpolation(external, *model, tolerance);
+        EXPECT_TRUE(check.pass) << name << " " << check.worst_ratio;
+        ++tables;
+      }
+    }
+    EXPECT_EQ(tables, 10);
+  }
+}
+
+// The grid and the Verilog delays stay on the external load
+TEST(ThreeStateIndex, GridAndVerilogDelaysUseTheExternalLoad) {
+  rove::Library library = reference();
+  const rove::Cell& cell = library.cells[2];
+  EXPECT_DOUBLE_EQ(cell.load_grid.front(), kLoadMin);
+  EXPECT_DOUBLE_EQ(cell.load_grid.back(), kLoadMax);
+  std::string text = rove::write_verilog_cell(library, "sg13g2_ebufn_2");
+  double s = cell.slew_grid[(cell.slew_grid.size() - 1) / 2], l = cell.load_grid[(cell.load_grid.size() - 1) / 2];
+  const rove::CellTiming timing = ebufn_timing();
+  const rove::ArcTiming& a = timing.arcs[0];
+  char expected[96];
+  std::snprintf(expected, sizeof expected, "(A => Z) = (%.6g, %.6g);", a.delay_rise(s, l) * 1e9, a.delay_fall(s, l) * 1e9);
+  EXPECT_NE(text.find(expected), std::string::npos) << expected << "\n" << text;
+}
+
+// ff group and clock
+
+TEST(FlipFlopView, FfGroupClockAndThreeStatePinReadBackAsDescribed) {
+  std::vector<rove::CellView> views = {ebufn_view(), flip_flop_view()};
+  std::vector<rove::CellTiming> timings = {ebufn_timing(), flip_flop_timing()};
+  rove::Library library = build(views, timings);
+  fs::path folder = fs::temp_directory_path() / ("rove-ff-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  rove::write_text_atomic(folder / "ff.lib", rove::write_liberty(library));
+  rove::WrittenLibrary written = rove::read_written_liberty(folder / "ff.lib");
+  fs::remove_all(folder);
+
+  const rove::WrittenCell& flip_flop = written.cell("sg13g2_dfrbp_1");
+  const rove::FlipFlop& described = *views[1].ff;
+  ASSERT_TRUE(flip_flop.ff.has_value());
+  EXPECT_EQ(flip_flop.ff->state, described.state);
+  EXPECT_EQ(flip_flop.ff->inverted_state, described.inverted_state);
+  EXPECT_EQ(flip_flop.ff->next_state, described.next_state);
+  EXPECT_EQ(flip_flop.ff->clocked_on, described.clocked_on);
+  EXPECT_EQ(flip_flop.ff->clear, described.clear);
+  EXPECT_EQ(flip_flop.ff->preset, described.preset);
+  for (const auto& [name, direction] : views[1].pins) {
+    EXPECT_EQ(flip_flop.pin(name).direction, direction) << name;
+    EXPECT_EQ(flip_flop.pin(name).clock, name == "CLK") << name;
+  }
+  EXPECT_EQ(flip_flop.pin("Q").function, "IQ");
+  EXPECT_EQ(flip_flop.pin("Q_N").function, "IQN");
+
+  const rove::WrittenPin& z = written.cell("sg13g2_ebufn_2").pin("Z");
+  EXPECT_EQ(z.function, views[0].functions.at("Z"));
+  EXPECT_EQ(z.three_state, views[0].three_state.at("Z"));
+  const rove::PinCap& measured = timings[0].pins.at("Z");
+  EXPECT_NEAR(z.rise_capacitance, measured.rise, 1e-6 * measured.rise);
+  EXPECT_NEAR(z.fall_capacitance, measured.fall, 1e-6 * measured.fall);
+  EXPECT_NEAR(z.fall_capacitance_range.first, measured.fall_range.first, 1e-6 * measured.fall);
+  EXPECT_FALSE(written.cell("sg13g2_ebufn_2").ff.has_value());
+}
+
+TEST(FlipFlopView, ClockedOnMustNameOneInput) {
+  rove::CellView inverted = flip_flop_view();
+  inverted.ff->clocked_on = "!CLK";
+  rove::Cell cell = rove::build_cell(inverted, flip_flop_timing());
+  EXPECT_TRUE(cell.pins[2].clock);
+  EXPECT_FALSE(cell.pins[3].clock);
+
+  for (const char* clocked_on : {"CK", "Q", "CLK*D"}) {
+    rove::CellView view = flip_flop_view();
+    view.ff->clocked_on = clocked_on;
+    expect_fatal([&] { rove::build_cell(view, flip_flop_timing()); }, "must name one input of the cell");
+  }
+  rove::CellView unclocked = flip_flop_view();
+  unclocked.ff->clocked_on.clear();
+  expect_fatal([&] { rove::build_cell(unclocked, flip_flop_timing()); }, "ff clocked_on is empty");
+}
+
+// Z follows A while TE_B is low and floats while it is high; Q takes D on a rising CLK and
+// clears while RESET_B is low
+TEST(WriteVerilogCell, IcarusSimulatesTheThreeStateBufferAndTheFlipFlop) {
+  ASSERT_EQ(std::system("command -v iverilog > /dev/null"), 0) << "Icarus Verilog (iverilog) is not on PATH";
+  ASSERT_EQ(std::system("command -v vvp > /dev/null"), 0) << "Icarus Verilog (vvp) is not on PATH";
+  rove::Library library = build({ebufn_view(), flip_flop_view()}, {ebufn_timing(), flip_flop_timing()});
+  std::string modules = rove::write_verilog_cell(library, "sg13g2_ebufn_2") +
+                        rove::write_verilog_cell(library, "sg13g2_dfrbp_1");
+  EXPECT_NE(modules.find("  bufif0 (Z, A, TE_B);\n"), std::string::npos) << modules;
+
+  const std::vector<std::pair<std::string, std::string>> steps = {
+      {"TE_B = 0; A = 0;", "Z !== 1'b0"},
+      {"A = 1;", "Z !== 1'b1"},
+      {"TE_B = 1;", "Z !== 1'bz"},
+      {"A = 0;", "Z !== 1'bz"},
+      {"TE_B = 0;", "Z !== 1'b0"},
+      {"CLK = 0; D = 1; RESET_B = 0;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"RESET_B = 1;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b1 || Q_N !== 1'b0"},
+      {"CLK = 0; D = 0;", "Q !== 1'b1"},
+      {"CLK = 1;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"CLK = 0; D = 1;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b1"},
+      {"RESET_B = 0;", "Q !== 1'b0 || Q_N !== 1'b1"},
+      {"CLK = 0;", "Q !== 1'b0"},
+      {"CLK = 1;", "Q !== 1'b0"}};
+  std::string bench = "`timescale 1ns/1ps\nmodule bench;\n  reg A, TE_B, CLK, D, RESET_B;\n  wire Z, Q, Q_N;\n"
+                      "  sg13g2_ebufn_2 buffer (.Z(Z), .A(A), .TE_B(TE_B));\n"
+                      "  sg13g2_dfrbp_1 register (.Q(Q), .Q_N(Q_N), .CLK(CLK), .D(D), .RESET_B(RESET_B));\n"
+                      "  initial begin\n";
+  for (size_t k = 0; k < steps.size(); ++k)
+    bench += "    " + steps[k].first + "\n    #5 if (" + steps[k].second + ") $display(\"MISMATCH step " +
+             std::to_string(k) + "\");\n";
+  bench += "    $display(\"DONE " + std::to_string(steps.size()) + "\");\n    $finish;\n  end\nendmodule\n";
+
+  fs::path folder = fs::temp_directory_path() / ("rove-simulate-" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  rove::write_text_atomic(folder / "cells.v", modules);
+  rove::write_text_atomic(folder / "bench.v", bench);
+  std::string in_folder = "cd '" + folder.string() + "' && ";
+  int compiled = std::system((in_folder + "iverilog -gspecify -o bench.vvp cells.v bench.v > iverilog.log 2>&1").c_str());
+  std::string compile_log = rove::read_text(folder / "iverilog.log");
+  ASSERT_EQ(compiled, 0) << compile_log;
+  EXPECT_TRUE(compile_log.empty()) << compile_log;
+  int simulated = std::system((in_folder + "vvp -n bench.vvp > vvp.log 2>&1").c_str());
+  std::string run_log = rove::read_text(folder / "vvp.log");
+  EXPECT_EQ(simulated, 0) << run_log;
+  EXPECT_EQ(run_log.find("MISMATCH"), std::string::npos) << run_log;
+  EXPECT_NE(run_log.find("DONE " + std::to_string(steps.size())), std::string::npos) << run_log;
   fs::remove_all(folder);
 }
