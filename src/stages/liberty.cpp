@@ -267,9 +267,16 @@ LibraryInterpolation check_library_interpolation(const Library& built, const fs:
                                      &arc.tables.fall_transition};
         for (int k = 0; k < 4; ++k) {
           auto table = match->tables.find(kTables[k]);
+          if (!*surfaces[k]) {
+            if (table != match->tables.end())
+              throw FatalError(written_path.string() + ": " + label + " has a " + kTables[k] + " that no model gives");
+            continue;
+          }
           if (table == match->tables.end()) throw FatalError(written_path.string() + ": " + label + " has no " + kTables[k]);
           const Tolerance& tolerance = k < 2 ? arc.delay_tolerance : arc.transition_tolerance;
-          InterpolationCheck check = check_interpolation(table->second, *surfaces[k], tolerance);
+          double offset = k % 2 == 0 ? pin.rise_load_offset : pin.fall_load_offset;
+          InterpolationCheck check =
+              check_interpolation(without_load_offset(table->second, offset), *surfaces[k], tolerance);
           if (own.tables == 0 || check.worst_ratio > own.worst.worst_ratio) {
             own.worst = check;
             own.where = label + " " + kTables[k];

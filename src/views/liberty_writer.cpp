@@ -321,13 +321,9 @@ class Writer {
       any = any || static_cast<bool>(*surface);
     }
     if (!any) throw FatalError(where + " has no tables");
-    if (arc.timing_type == "three_state_disable") {
-      if (t.rise_transition || t.fall_transition)
-        throw FatalError(where + ": a three_state_disable arc has no transition tables");
-    } else if (static_cast<bool>(t.cell_rise) != static_cast<bool>(t.rise_transition) ||
-               static_cast<bool>(t.cell_fall) != static_cast<bool>(t.fall_transition)) {
+    if (static_cast<bool>(t.cell_rise) != static_cast<bool>(t.rise_transition) ||
+        static_cast<bool>(t.cell_fall) != static_cast<bool>(t.fall_transition))
       throw FatalError(where + ": each delay table needs its transition table and each transition its delay");
-    }
 
     line(3, "timing () {");
     line(4, "related_pin : \"" + arc.related_pin + "\";");

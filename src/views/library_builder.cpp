@@ -47,15 +47,11 @@ void check_inside(const Grid& grid, const CellTiming& timing) {
   inside(grid.loads, timing.load_min, timing.load_max, "load");
 }
 
-// Each edge an arc has comes with its delay and transition, except that a disable arc has
-// delays alone
+// Each edge an arc has comes with its delay and transition. A disable arc is no exception,
+// because OpenSTA warns about one without transition tables.
 void check_edges(const ArcTiming& arc, const std::string& label) {
   if (!arc.delay_rise && !arc.delay_fall && !arc.transition_rise && !arc.transition_fall)
     throw FatalError(label + " has no edge");
-  if (arc.kind == "three_state_disable") {
-    if (arc.transition_rise || arc.transition_fall) throw FatalError(label + " has a transition model");
-    return;
-  }
   for (const auto& [edge, delay, transition] :
        {std::tuple<const char*, const Surface&, const Surface&>{"rise", arc.delay_rise, arc.transition_rise},
         {"fall", arc.delay_fall, arc.transition_fall}}) {

@@ -141,8 +141,8 @@ inline rove::Cell three_state_buffer() {
   z.arcs.push_back(arc("A", "positive_unate", delay_tables(30, 28, 2.8e3, 2.1e3)));
   z.arcs.push_back(arc("TE_B", "negative_unate", delay_tables(25, 27, 2.9e3, 2.2e3), "", "three_state_enable"));
   rove::TimingTables disable;
-  disable.cell_rise = gate(35 * ps, 2.9e3);
-  disable.cell_fall = gate(33 * ps, 2.2e3);
+  disable.cell_rise = disable.rise_transition = gate(35 * ps, 2.9e3);
+  disable.cell_fall = disable.fall_transition = gate(33 * ps, 2.2e3);
   z.arcs.push_back(arc("TE_B", "positive_unate", disable, "", "three_state_disable"));
   return cell;
 }

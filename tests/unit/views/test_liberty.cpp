@@ -236,19 +236,24 @@ TEST(WriteLiberty, ThreeStateOutput) {
   EXPECT_EQ(find_arc(z, "TE_B", "", "three_state_disable").timing_sense, "positive_unate");
 }
 
-TEST(WriteLiberty, DisableArcHasDelaysAndNoTransitions) {
+TEST(WriteLiberty, DisableArcCarriesTransitionTables) {
   rove::WrittenLibrary written = round_trip(sample::library());
   const rove::WrittenArc& disable = find_arc(written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
-  ASSERT_EQ(disable.tables.size(), 2u);
-  EXPECT_TRUE(disable.tables.count("cell_rise"));
-  EXPECT_TRUE(disable.tables.count("cell_fall"));
+  ASSERT_EQ(disable.tables.size(), 4u);
+  for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    EXPECT_TRUE(disable.tables.count(name)) << name;
 
   rove::Library fall_only = sample::library();
   fall_only.cells[5].pins[0].arcs[2].tables.cell_rise = {};
+  fall_only.cells[5].pins[0].arcs[2].tables.rise_transition = {};
   rove::WrittenLibrary fall_written = round_trip(fall_only);
   const rove::WrittenArc& one = find_arc(fall_written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
-  ASSERT_EQ(one.tables.size(), 1u);
-  EXPECT_TRUE(one.tables.count("cell_fall"));
+  ASSERT_EQ(one.tables.size(), 2u);
+  EXPECT_TRUE(one.tables.count("cell_fall") && one.tables.count("fall_transition"));
+
+  rove::Library bare = sample::library();
+  bare.cells[5].pins[0].arcs[2].tables.rise_transition = {};
+  EXPECT_THROW(rove::write_liberty(bare), rove::FatalError);
 }
 
 // Z's rise capacitance is 4.5 fF and its fall capacitance 7.4 fF
@@ -376,8 +381,8 @@ TEST(WriteLiberty, RefusesBadModels) {
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].related_pin = "B"; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.rise_transition = {}; });
   refused([](rove::Library& l) { l.cells[0].pins[0].arcs[0].tables.cell_fall = {}; });
-  // a disable arc with a transition, load offsets that are negative, not finite or on a pin that never floats
-  refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables.fall_transition = sample::transition(2 * ps, 2.2e3); });
+  // a disable arc without its transition, load offsets that are negative, not finite or on a pin that never floats
+  refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables.fall_transition = {}; });
   refused([](rove::Library& l) { l.cells[5].pins[0].arcs[2].tables = {}; });
   refused([](rove::Library& l) { l.cells[5].pins[0].rise_load_offset = -0.1 * fF; });
   refused([](rove::Library& l) { l.cells[5].pins[0].fall_load_offset = std::nan(""); });

@@ -113,7 +113,6 @@ rove::CellTiming ebufn_timing() {
   enable.kind = "three_state_enable";
   rove::ArcTiming disable = arc("TE_B", "Z", {{"A", 1}}, 35, 33, 2.9e3, 2.2e3, "positive_unate");
   disable.kind = "three_state_disable";
-  disable.transition_rise = disable.transition_fall = nullptr;
   t.arcs.push_back(enable);
   t.arcs.push_back(disable);
   return t;
@@ -628,35 +627,36 @@ TEST(PartialArcs, ClearAndPresetKeepTheirOneEdge) {
   EXPECT_EQ(find_arc(cell.pin("Q"), "CLK", "", "rising_edge").tables.size(), 4u);
 }
 
-TEST(PartialArcs, DisableArcHasDelaysAlone) {
+// OpenSTA warns about a disable arc without transition tables, so it has them like any arc
+TEST(PartialArcs, DisableArcNeedsItsTransitions) {
   rove::WrittenLibrary written = rove::parse_written_liberty(rove::write_liberty(reference()), "built.lib");
   const rove::WrittenArc& disable = find_arc(written.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
-  ASSERT_EQ(disable.tables.size(), 2u);
-  EXPECT_TRUE(disable.tables.count("cell_rise") && disable.tables.count("cell_fall"));
+  EXPECT_EQ(disable.tables.size(), 4u);
 
   // one edge of the two is enough
   rove::CellTiming rise_only = ebufn_timing();
-  rise_only.arcs[2].delay_fall = nullptr;
+  rise_only.arcs[2].delay_fall = rise_only.arcs[2].transition_fall = nullptr;
   rove::WrittenLibrary one = rove::parse_written_liberty(rove::write_liberty(build({ebufn_view()}, {rise_only})), "built.lib");
   const rove::WrittenArc& to_z = find_arc(one.cell("sg13g2_ebufn_2").pin("Z"), "TE_B", "", "three_state_disable");
-  ASSERT_EQ(to_z.tables.size(), 1u);
-  EXPECT_TRUE(to_z.tables.count("cell_rise"));
+  ASSERT_EQ(to_z.tables.size(), 2u);
+  EXPECT_TRUE(to_z.tables.count("cell_rise") && to_z.tables.count("rise_transition"));
 
-  rove::CellTiming with_transition = ebufn_timing();
-  with_transition.arcs[2].transition_fall = sample::transition(2 * ps, 2.2e3);
-  expect_fatal([&] { build({ebufn_view()}, {with_transition}); },
-               "arc TE_B to Z (three_state_disable when A) has a transition model");
+  rove::CellTiming without_transition = ebufn_timing();
+  without_transition.arcs[2].transition_fall = nullptr;
+  expect_fatal([&] { build({ebufn_view()}, {without_transition}); },
+               "arc TE_B to Z (three_state_disable when A) has a fall delay without its transition model");
   rove::CellTiming no_edge = ebufn_timing();
   no_edge.arcs[2].delay_rise = no_edge.arcs[2].delay_fall = nullptr;
+  no_edge.arcs[2].transition_rise = no_edge.arcs[2].transition_fall = nullptr;
   expect_fatal([&] { build({ebufn_view()}, {no_edge}); }, "arc TE_B to Z (three_state_disable when A) has no edge");
 }
 
-// A disable arc has no transition, so a ratio that leaves no transition margin does not matter
-TEST(PartialArcs, DisableArcTakesNoTransitionTolerance) {
+// A disable arc's transition tables take their tolerance from its ratio like any arc's
+TEST(PartialArcs, DisableArcTakesItsTransitionTolerance) {
   rove::CellTiming t = ebufn_timing();
-  t.arcs[2].transition_ratio = 0.95;
+  t.arcs[2].transition_ratio = 0.85;
   EXPECT_NO_THROW(build({ebufn_view()}, {t}));
-  t.arcs[1].transition_ratio = 0.95;
+  t.arcs[2].transition_ratio = 0.95;
   expect_fatal([&] { build({ebufn_view()}, {t}); }, "leaves no interpolation margin");
 }
 
@@ -760,7 +760,7 @@ TEST(ThreeStateIndex, EachTableIsIndexedByItsOwnEdgesTotalLoad) {
         ++tables;
       }
     }
-    EXPECT_EQ(tables, 10);
+    EXPECT_EQ(tables, 12);
   }
 }
 

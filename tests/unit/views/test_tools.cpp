@@ -138,10 +138,8 @@ rove::Library three_state_library() {
     a.sense = sense;
     a.delay_rise = sample::gate(rise_ps * ps, rise_ohm);
     a.delay_fall = sample::gate(fall_ps * ps, fall_ohm);
-    if (kind != "three_state_disable") {
-      a.transition_rise = sample::transition(3 * ps, rise_ohm);
-      a.transition_fall = sample::transition(2 * ps, fall_ohm);
-    }
+    a.transition_rise = sample::transition(3 * ps, rise_ohm);
+    a.transition_fall = sample::transition(2 * ps, fall_ohm);
     return a;
   };
   timing.arcs = {arc("A", "combinational", "positive_unate", 30, 28, 2.8e3, 2.1e3),
