@@ -128,10 +128,19 @@ struct KitArcs : ::testing::Test {
     for (const auto& [name, value] : job.parameters)
       line_starting(lines, ".param " + name + "=") = ".param " + name + "=" + exact(value);
     for (const spice::Alter& alter : job.alters) {
-      if (alter.parameter != "capacitance" || alter.values.size() != 1)
-        throw FatalError(job.id + ": only a capacitance alter goes into the batch deck");
       std::string& line = line_starting(lines, alter.element + " ");
-      line = line.substr(0, line.find_last_of(' ') + 1) + exact(alter.values.front());
+      if (alter.parameter == "capacitance" && alter.values.size() == 1) {
+        line = line.substr(0, line.find_last_of(' ') + 1) + exact(alter.values.front());
+      } else if (alter.parameter == "pwl") {
+        std::istringstream words(line);
+        std::string element, node;
+        words >> element >> node;
+        std::string values;
+        for (double value : alter.values) values += (values.empty() ? "" : " ") + exact(value);
+        line = element + " " + node + " 0 pwl(" + values + ")";
+      } else {
+        throw FatalError(job.id + ": only capacitance and pwl alters go into the batch deck");
+      }
     }
 
     std::string deck;
@@ -470,5 +479,147 @@ TEST_F(KitArcs, SequenceStatesGiveTheirOwnEdges) {
       EXPECT_GT(value, 0) << jobs[k].id << " " << name;
       std::cout << jobs[k].id << " " << name << ": " << picoseconds(value) << "\n";
     }
+  }
+}
+
+// The DR-2 case. Released from the opposite rail, Z crosses on the enabling edge; held there
+// through the edge by a switch that never opens, it has no crossing and the point fails.
+TEST_F(KitArcs, EnableWithoutTheReleaseFailsItsPoint) {
+  spice::Job released = arc_job(state_of("sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1"), 100e-12, 10e-15);
+  spice::Job held = released;
+  held.id += "/held";
+  for (spice::Alter& alter : held.alters)
+    if (alter.element == "vswitch") alter.values = {0.0, 1.0, 1e-6, 1.0};
+  std::vector<Measured> measured = simulate({released, held}, kDecks, "enable_release");
+  ASSERT_EQ(measured[0].error, "") << released.id;
+  EXPECT_GT(measured[0].values.at("delay_rise").get<double>(), 0);
+  EXPECT_TRUE(measured[1].values.is_null());
+  EXPECT_NE(measured[1].error.find(held.id), std::string::npos) << measured[1].error;
+  EXPECT_NE(measured[1].error.find("window 1 (rise): threshold check: output crossed 0.24 V 0 times"), std::string::npos)
+      << measured[1].error;
+}
+
+// The DR-8 case on the kit's flip-flop: with D held at Q's level the clock gives no Q edge,
+// and without the clock pulse before it a clear finds Q already at 0
+TEST_F(KitArcs, FlipFlopRunWhoseOutputIsAlreadyThereFailsItsPoint) {
+  spice::Job clock_to_q = arc_job(state_of("sg13g2_dfrbp_1", "CLK->Q rising_edge"), 100e-12, 10e-15);
+  for (spice::Alter& alter : clock_to_q.alters)
+    if (alter.element == "vn_d") alter.values = {0.0, 0.0, 1e-6, 0.0};
+  spice::Job clear = arc_job(state_of("sg13g2_dfrbp_1", "RESET_B->Q clear"), 100e-12, 10e-15);
+  for (spice::Alter& alter : clear.alters)
+    if (alter.element == "vn_clk") alter.values = {0.0, 0.0, 1e-6, 0.0};
+  std::vector<Measured> measured = simulate({clock_to_q, clear}, kDecks, "flip_flop_already_there");
+  EXPECT_TRUE(measured[0].values.is_null());
+  EXPECT_NE(measured[0].error.find("window 1 (rise): threshold check: output crossed 0.24 V 0 times"), std::string::npos)
+      << measured[0].error;
+  EXPECT_TRUE(measured[1].values.is_null());
+  EXPECT_NE(measured[1].error.find("window 1 (fall): settle check: output at"), std::string::npos) << measured[1].error;
+  EXPECT_NE(measured[1].error.find("when its measured edge begins"), std::string::npos) << measured[1].error;
+}
+
+// One clock-to-Q point through the driver and through ngspice -b with .meas on the same deck,
+// waveforms and step. The second rising clock edge gives Q's fall, so a swapped edge or a
+// measure on the wrong clock edge cannot agree.
+TEST_F(KitArcs, ClockToQAgreesWithTheCommandLineMeas) {
+  const double slew = 300e-12, load = 20e-15;
+  spice::Job job = arc_job(state_of("sg13g2_dfrbp_1", "CLK->Q rising_edge"), slew, load);
+  Measured measured = simulate({job}, kDecks, "clock_to_q").front();
+  ASSERT_EQ(measured.error, "") << job.id;
+  const json& driver = measured.values;
+
+  spice::Job batch = job;
+  double step = driver.at("step").get<double>();
+  batch.analysis = "tran " + exact(step) + " " + exact(job.context.at("stop").get<double>()) + " 0 " + exact(step);
+  std::string half = exact(0.5 * kTypical.vdd), low = exact(0.2 * kTypical.vdd), high = exact(0.8 * kTypical.vdd);
+  std::vector<std::string> measures = {
+      ".meas tran delay_rise trig v(in) val=" + half + " rise=1 targ v(out) val=" + half + " rise=1",
+      ".meas tran delay_fall trig v(in) val=" + half + " rise=2 targ v(out) val=" + half + " fall=1",
+      ".meas tran transition_rise trig v(out) val=" + low + " rise=1 targ v(out) val=" + high + " rise=1",
+      ".meas tran transition_fall trig v(out) val=" + high + " fall=1 targ v(out) val=" + low + " fall=1"};
+  std::map<std::string, double> values = run_batch(batch_deck(batch, measures), "clock_to_q_batch");
+
+  for (const char* name : kArcValues) {
+    ASSERT_EQ(values.count(name), 1u) << name << " missing from the batch run";
+    double value = driver.at(name).get<double>();
+    EXPECT_NEAR(value, values.at(name), kAgreement) << name;
+    std::cout << name << ": driver " << picoseconds(value) << ", batch " << picoseconds(values.at(name)) << "\n";
+  }
+  EXPECT_GT(std::fabs(driver.at("delay_rise").get<double>() - driver.at("delay_fall").get<double>()), 10 * kAgreement);
+}
+
+// Z's charge over the swing with the driver off, against an AC run at Vdd/2 with the driver
+// off and with it on
+TEST_F(KitArcs, ThreeStateOutputCapacitanceWithTheDriverOffAndOn) {
+  const CellDescription& ebufn = library.cell("sg13g2_ebufn_2");
+  std::vector<spice::Job> jobs;
+  for (const spice::Job& job : plan_pin_cap_jobs(kTypical, ebufn, library, decks))
+    if (job.context.at("pin") == "Z") jobs.push_back(job);
+  ASSERT_EQ(jobs.size(), 2u);  // A at 0 and at 1, TE_B high
+  for (bool driver_on : {false, true}) {
+    for (bool a_high : {false, true}) {
+      spice::Job ac = jobs.front();
+      ac.id += std::string("/ac A=") + (a_high ? "1" : "0") + (driver_on ? " on" : " off");
+      ac.measure = "pin_cap_ac";
+      ac.deck = "pin_cap_ac.sp";
+      ac.deck_values["ports"] = instance_nodes(ebufn, {{"Z", "in"},
+                                                       {"A", a_high ? "vdd" : "vss"},
+                                                       {"TE_B", driver_on ? "vss" : "vdd"},
+                                                       {library.power_pin, "vdd"},
+                                                       {library.ground_pin, "vss"}});
+      ac.parameters = {{"vbias", kTypical.vdd / 2}, {"vac", kAcAmplitude}};
+      ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
+      ac.saves = {"i(vin)"};
+      ac.max_points = 10;
+      jobs.push_back(ac);
+    }
+  }
+  std::vector<Measured> measured = simulate(jobs, kDecks, "z_capacitance");
+  for (size_t k = 0; k < measured.size(); ++k) ASSERT_EQ(measured[k].error, "") << jobs[k].id;
+
+  double off_rise = std::max(measured[0].values.at("rise").get<double>(), measured[1].values.at("rise").get<double>());
+  double off_fall = std::max(measured[0].values.at("fall").get<double>(), measured[1].values.at("fall").get<double>());
+  double ac_off = std::max(measured[2].values.at("capacitance").get<double>(), measured[3].values.at("capacitance").get<double>());
+  double ac_on = std::max(measured[4].values.at("capacitance").get<double>(), measured[5].values.at("capacitance").get<double>());
+  std::cout << "ebufn_2 Z at tt: driver off, charge rise " << off_rise * 1e15 << " fF, fall " << off_fall * 1e15
+            << " fF, AC at Vdd/2 " << ac_off * 1e15 << " fF; driver on, AC at Vdd/2 " << ac_on * 1e15 << " fF\n";
+  EXPECT_GT(std::fabs(ac_on / ac_off - 1), 0.1);
+  EXPECT_NEAR(std::max(off_rise, off_fall) / ac_off, 1, 0.02);
+}
+
+// With the driver off, Z's charge over the swing against the AC capacitance averaged over the
+// bias, the quantity that the transient measures, in each of Z's two states
+TEST_F(KitArcs, ThreeStateOutputCapacitanceAgreesWithAnAcSweep) {
+  const CellDescription& ebufn = library.cell("sg13g2_ebufn_2");
+  std::vector<spice::Job> charges;
+  for (const spice::Job& job : plan_pin_cap_jobs(kTypical, ebufn, library, decks))
+    if (job.context.at("pin") == "Z") charges.push_back(job);
+  ASSERT_EQ(charges.size(), 2u);
+  const int steps = 24;
+  for (const spice::Job& charge : charges) {
+    std::vector<spice::Job> jobs = {charge};
+    for (int k = 0; k <= steps; ++k) {
+      spice::Job ac = charge;
+      ac.id += "/ac " + std::to_string(k);
+      ac.measure = "pin_cap_ac";
+      ac.deck = "pin_cap_ac.sp";
+      ac.parameters = {{"vbias", kTypical.vdd * k / steps}, {"vac", kAcAmplitude}};
+      ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
+      ac.saves = {"i(vin)"};
+      ac.max_points = 10;
+      jobs.push_back(ac);
+    }
+    std::vector<Measured> measured = simulate(jobs, kDecks, "z_capacitance_sweep");
+    for (size_t k = 0; k < measured.size(); ++k) ASSERT_EQ(measured[k].error, "") << jobs[k].id;
+    std::vector<double> bias, capacitance;
+    for (int k = 0; k <= steps; ++k) {
+      bias.push_back(kTypical.vdd * k / steps);
+      capacitance.push_back(measured[k + 1].values.at("capacitance").get<double>());
+    }
+    double swept = bias_average(bias, capacitance);
+    double rise = measured[0].values.at("rise").get<double>(), fall = measured[0].values.at("fall").get<double>();
+    std::cout << charge.id << ": charge rise " << rise * 1e15 << " fF, fall " << fall * 1e15 << " fF, AC bias average "
+              << swept * 1e15 << " fF\n";
+    EXPECT_NEAR(rise / swept, 1, 0.02) << charge.id;
+    EXPECT_NEAR(fall / swept, 1, 0.02) << charge.id;
   }
 }
