@@ -32,6 +32,28 @@ temperature) and, for every cell whose arcs all passed their hold-out gate:
   times the slowest state. The default is ``non_unate`` where the states' senses differ, as for
   xor2 A and B and mux2 S, which is how the kit's own library writes them.
 
+The flip-flop and the three-state buffer add their own groups:
+
+- ``sg13g2_dfrbp_1`` gets ``ff (IQ, IQN)`` with ``next_state : "D"``, ``clocked_on : "CLK"``
+  and ``clear : "!RESET_B"``, ``clock : true`` on CLK, ``rising_edge`` arcs from CLK to Q and
+  Q_N (``non_unate``, both edges), a ``clear`` arc from RESET_B to Q (``positive_unate``, fall
+  tables only) and a ``preset`` arc from RESET_B to Q_N (``negative_unate``, rise tables
+  only), as the kit writes them. Its setup, hold, recovery, removal and pulse-width groups are
+  not written yet (``rove-bench:constraints``).
+- ``sg13g2_ebufn_2``'s Z gets ``three_state : "TE_B"``, its capacitance measured with the
+  driver off, the A to Z arc, a ``three_state_enable`` arc (``negative_unate``) and a
+  ``three_state_disable`` arc (``positive_unate``), each joining the two data states into one
+  group (``doc/arc_model.rst``). The disable's transition tables repeat its delay, because
+  OpenSTA warns about a disable arc without them.
+- Every table of Z is indexed by the external load plus Z's own capacitance for that table's
+  edge, because OpenSTA adds that capacitance to the net's load, and holds the model at the
+  external load. The cell's grid, its refinement and ``max_capacitance`` stay on the external
+  load, and only the written ``index_2`` of each table is shifted, so the interpolation check
+  takes Z's capacitance off a table's index before it compares. ``Tools.OpenStaGivesTheModelAtTheExternalLoadOfAThreeStateOutput``
+  reads a written three-state cell back through OpenSTA's ``report_dcalc`` at 1 fF and finds
+  the model at 1 fF within 1%, and more than 1% off for the same cell written without the
+  shift.
+
 A cell whose model file is missing or stale, or lacks an arc or side state, or holds an arc
 that missed its gate, is left out of that corner's library and reported under the key
 ``rove:liberty:CELL/CORNER/present`` with the arc and its measured error, which is the key that
@@ -133,7 +155,12 @@ Verilog
 Each module lists the ports in the cell's pin order, the function as continuous assignments,
 and a ``specify`` block of simple paths, one per related pin and output, whose rise and fall
 delays are the typical corner's default tables at the middle grid point, in ns under
-`` `timescale 1ns/1ps ``. The kit's own models use `` `timescale 1ns/10ps ``, which would round
+`` `timescale 1ns/1ps ``. The three-state buffer is the ``bufif0`` primitive with a six-value
+path from TE_B (01 and 10 from the enable, 0Z and 1Z from the disable), and the flip-flop is an
+``always`` block on the rising clock and the falling RESET_B with edge paths
+``(posedge CLK => (Q +: D))``, ``(posedge CLK => (Q_N -: D))`` and RESET_B to Q and Q_N.
+``WriteVerilogCell.IcarusSimulatesTheThreeStateBufferAndTheFlipFlop`` runs both under Icarus
+with ``-gspecify``. The kit's own models use `` `timescale 1ns/10ps ``, which would round
 cell delays to 10 ps. ``LibertyStage.SpecifyDelayIsTheTableAtTheMiddleGridPoint`` checks one
 path against the written tables on the committed models, with rise and fall more than 5% apart
 so that a swap cannot pass.
@@ -153,9 +180,11 @@ Two checks run in the stage and fail it.
        0.5 ps (``LibertyStage.WrittenTablesPassTheInterpolationCheck``,
        ``LibertyStage.InterpolationCheckFindsATamperedTable``)
    * - Yosys mapping
-     - ``tests/cases/map/map_logic.v`` (an and-or-invert, a NAND chain and an inverter) mapped
-       with ``synth``, ``dfflibmap`` and ``abc -liberty`` onto each library, with no error or
-       warning and only the library's cells in the netlist
+     - ``tests/cases/map/map_logic.v`` (an and-or-invert, a NAND chain, an inverter and a
+       register with an active-low clear) mapped with ``synth``, ``dfflibmap`` and
+       ``abc -liberty`` onto each library, with no error or warning, only the library's cells
+       in the netlist and the register on the library's flip-flop. A corner whose dfrbp_1 is
+       left out therefore fails the mapping (``YosysMap.DesignOntoALibraryWithoutFlipFlopFails``).
 
 Every library now holds a buffer (buf_8), so the check runs ABC's default mapper. The default
 ABC script of Yosys 0.69 stops on a library without a buffer ("ABC failed with status B" in its
