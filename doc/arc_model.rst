@@ -266,8 +266,9 @@ fall tables), and each value is the model at the external load. The kit writes i
 grid refinement and the interpolation check work on the external load, and only the written
 index is shifted.
 
-Run on the kit's own ``ebufn_2`` at tt, ``signoff``'s arcs check put a capacitor equal to the
-whole index on Z (``cload_z = 8.40361e-15`` for the falling index 0.00840361 pF, 2.20499e-13
+We ran ``signoff run CONFIG --only arcs`` on a configuration whose one library is a copy of
+the kit's typ Liberty cut down to ``ebufn_2`` and ``dfrbp_1``. Run on the kit's own
+``ebufn_2`` at tt, ``signoff``'s arcs check put a capacitor equal to the whole index on Z (``cload_z = 8.40361e-15`` for the falling index 0.00840361 pF, 2.20499e-13
 for 0.220499 pF), so it reads a shifted table as if the index were the external load. Its
 enable and A to Z delays of the kit's tables agreed with that deck (A to Z falling 272.1 ps
 against 271.1 ps at 85.4 fF), so the kit's values are the delay at the whole index, and

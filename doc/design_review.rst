@@ -35,7 +35,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - Enable starts Z at the opposite rail through a switch released before the edge, disable
        pulls Z toward the opposite rail through a resistor, and a floating output is exempt
        from the settle check.
-     - Pending row ``rove-bench:cell:sg13g2_ebufn_2``.
+     - Built (``doc/arc_model.rst``, Three-state and flip-flop arcs). A 1 Ohm switch holds Z at
+       the opposite rail until the TE_B ramp starts, and a 100 kOhm pull is switched in at a
+       disabling edge, timed to 10% of the supply. ``KitArcs.SequenceStatesGiveTheirOwnEdges``
+       measures every ebufn_2 state at tt, ``KitArcs.EnableWithoutTheReleaseFailsItsPoint``
+       fails the enable whose switch never opens ("output crossed 0.24 V 0 times"), and
+       ``MeasureWindows.DisableDelayByHand`` and ``MeasureWindows.SettleLimitOnBothSides``
+       check the disable's share and its exemption from the end settle check.
    * - DR-3
      - An SDF that gives the flip-flop only setup, hold, recovery and removal leaves two width
        checks unannotated in OpenSTA. Port nets without INTERCONNECT count as unannotated
@@ -96,7 +102,13 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - high
      - Each arc kind has its own stimulus and measures only its active edge, and a bisection
        trial is judged pass or fail by Q's final level and push-out, never as an error.
-     - Pending row ``rove-bench:cell:sg13g2_dfrbp_1``.
+     - Built for the arcs: a reset pulse, then D at 1 clocked in and D at 0 clocked in again,
+       and for a clear Q clocked to 1 first, each run measuring only its rising clock edges or
+       its falling RESET_B. ``KitArcs.FlipFlopRunWhoseOutputIsAlreadyThereFailsItsPoint``
+       fails a clock edge with D at Q's level and a clear of a Q that is already 0,
+       ``MeasureWindows.OutputAlreadyAtItsNewLevelFails`` does the same on built waveforms, and
+       ``KitArcs.ClockToQAgreesWithTheCommandLineMeas`` matches ngspice's ``.meas`` on both
+       clock edges. The bisection trials wait on ``rove-bench:constraints``.
    * - DR-9
      - The plan's review found every input pin of the reference cells 12 to 16% larger at ff
        than at ss. With one SPEF the interconnect delay is then largest at ff, the
@@ -349,7 +361,12 @@ Review of the plan for the views, the remaining reference cells and the constrai
        heavy.
      - high
      - A three-state output's index is the external load plus Z's capacitance.
-     - Pending row ``rove-bench:cell:sg13g2_ebufn_2``.
+     - Built. Each table of Z carries its own ``index_2``, the external grid plus Z's
+       capacitance for the table's edge, and holds the model at the external load
+       (``ThreeStateIndex.*``). ``Tools.OpenStaGivesTheModelAtTheExternalLoadOfAThreeStateOutput``
+       and ``LibertyStage.OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel`` read a delay back
+       through OpenSTA at 1 fF, the second from the committed ebufn_2 model. ``signoff``'s own
+       arcs check puts the whole index on Z as its load (see ``doc/arc_model.rst``).
    * - DR-27
      - A hold search whose failing end is one clock-to-Q before the clock finds no bracket at
        slow data slews.

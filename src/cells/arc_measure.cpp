@@ -7,13 +7,15 @@
 
 namespace rove {
 
-namespace {
-
-std::string number(double value) {
+std::string message_number(double value) {
   std::ostringstream out;
   out << value;
   return out.str();
 }
+
+namespace {
+
+std::string number(double value) { return message_number(value); }
 
 void check_vectors(const std::vector<double>& time, const std::vector<double>& input,
                    const std::vector<double>& output) {

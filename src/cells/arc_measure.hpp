@@ -21,6 +21,9 @@ inline constexpr double kSlewLow = 0.2;
 inline constexpr double kSlewHigh = 0.8;
 inline constexpr double kSettleFraction = 0.01;  // of the supply, from the rail
 
+// A value as the point checks print it, six significant digits
+std::string message_number(double value);
+
 struct Crossing {
   double time = 0;
   bool rising = false;

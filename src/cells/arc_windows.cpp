@@ -9,11 +9,7 @@ namespace rove {
 
 namespace {
 
-std::string number(double value) {
-  std::ostringstream out;
-  out << value;
-  return out.str();
-}
+std::string number(double value) { return message_number(value); }
 
 std::string edge_text(bool rising) { return rising ? "rising" : "falling"; }
 

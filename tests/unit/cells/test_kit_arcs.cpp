@@ -96,6 +96,24 @@ struct KitArcs : ::testing::Test {
     return plan_arc_jobs(kTypical, state, library, {{slew, load}}, "holdout", decks).front();
   }
 
+  // AC jobs of decks/pin_cap_ac.sp on a pin capacitance job's pin and state, at steps + 1
+  // biases from 0 to Vdd
+  static std::vector<spice::Job> ac_sweep(const spice::Job& charge, int steps) {
+    std::vector<spice::Job> jobs;
+    for (int k = 0; k <= steps; ++k) {
+      spice::Job ac = charge;
+      ac.id += "/ac " + std::to_string(k);
+      ac.measure = "pin_cap_ac";
+      ac.deck = "pin_cap_ac.sp";
+      ac.parameters = {{"vbias", kTypical.vdd * k / steps}, {"vac", kAcAmplitude}};
+      ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
+      ac.saves = {"i(vin)"};
+      ac.max_points = 10;
+      jobs.push_back(ac);
+    }
+    return jobs;
+  }
+
   // Every job through one Simulator in a scratch folder, the deck taken from decks_dir
   static std::vector<Measured> simulate(const std::vector<spice::Job>& jobs, const fs::path& decks_dir,
                                         const std::string& name) {
@@ -415,17 +433,7 @@ TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {
   std::vector<spice::Job> jobs = plan_pin_cap_jobs(kTypical, library.cell("sg13g2_inv_1"), library, decks);
   ASSERT_EQ(jobs.size(), 1u);
   const int steps = 24;
-  for (int k = 0; k <= steps; ++k) {
-    spice::Job ac = jobs.front();
-    ac.id += "/ac " + std::to_string(k);
-    ac.measure = "pin_cap_ac";
-    ac.deck = "pin_cap_ac.sp";
-    ac.parameters = {{"vbias", kTypical.vdd * k / steps}, {"vac", kAcAmplitude}};
-    ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
-    ac.saves = {"i(vin)"};
-    ac.max_points = 10;
-    jobs.push_back(ac);
-  }
+  for (const spice::Job& ac : ac_sweep(jobs.front(), steps)) jobs.push_back(ac);
 
   std::vector<Measured> measured = simulate(jobs, kDecks, "pin_cap");
   for (const Measured& outcome : measured) ASSERT_EQ(outcome.error, "");
@@ -557,19 +565,13 @@ TEST_F(KitArcs, ThreeStateOutputCapacitanceWithTheDriverOffAndOn) {
   ASSERT_EQ(jobs.size(), 2u);  // A at 0 and at 1, TE_B high
   for (bool driver_on : {false, true}) {
     for (bool a_high : {false, true}) {
-      spice::Job ac = jobs.front();
-      ac.id += std::string("/ac A=") + (a_high ? "1" : "0") + (driver_on ? " on" : " off");
-      ac.measure = "pin_cap_ac";
-      ac.deck = "pin_cap_ac.sp";
+      spice::Job ac = ac_sweep(jobs.front(), 2)[1];
+      ac.id += std::string(" A=") + (a_high ? "1" : "0") + (driver_on ? " on" : " off");
       ac.deck_values["ports"] = instance_nodes(ebufn, {{"Z", "in"},
                                                        {"A", a_high ? "vdd" : "vss"},
                                                        {"TE_B", driver_on ? "vss" : "vdd"},
                                                        {library.power_pin, "vdd"},
                                                        {library.ground_pin, "vss"}});
-      ac.parameters = {{"vbias", kTypical.vdd / 2}, {"vac", kAcAmplitude}};
-      ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
-      ac.saves = {"i(vin)"};
-      ac.max_points = 10;
       jobs.push_back(ac);
     }
   }
@@ -597,17 +599,7 @@ TEST_F(KitArcs, ThreeStateOutputCapacitanceAgreesWithAnAcSweep) {
   const int steps = 24;
   for (const spice::Job& charge : charges) {
     std::vector<spice::Job> jobs = {charge};
-    for (int k = 0; k <= steps; ++k) {
-      spice::Job ac = charge;
-      ac.id += "/ac " + std::to_string(k);
-      ac.measure = "pin_cap_ac";
-      ac.deck = "pin_cap_ac.sp";
-      ac.parameters = {{"vbias", kTypical.vdd * k / steps}, {"vac", kAcAmplitude}};
-      ac.analysis = "ac lin 1 " + exact(kAcFrequency) + " " + exact(kAcFrequency);
-      ac.saves = {"i(vin)"};
-      ac.max_points = 10;
-      jobs.push_back(ac);
-    }
+    for (const spice::Job& ac : ac_sweep(charge, steps)) jobs.push_back(ac);
     std::vector<Measured> measured = simulate(jobs, kDecks, "z_capacitance_sweep");
     for (size_t k = 0; k < measured.size(); ++k) ASSERT_EQ(measured[k].error, "") << jobs[k].id;
     std::vector<double> bias, capacitance;

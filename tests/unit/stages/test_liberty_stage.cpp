@@ -1,13 +1,17 @@
+#include "cells/arc_files.hpp"
 #include "cells/arc_model.hpp"
+#include "cells/arc_plan.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "stages/liberty.hpp"
 #include "views/liberty_reader.hpp"
+#include "../views/tool_runs.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <unistd.h>
 
 using namespace rove;
@@ -33,7 +37,7 @@ struct LibertyStage : ::testing::Test {
   static void SetUpTestSuite() {
     Kit kit = open_kit();
     library = load_cell_library(kSource / "cells/sg13g2.toml", kit);
-    for (const char* cell : {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"})
+    for (const char* cell : {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_ebufn_2", "sg13g2_dfrbp_1"})
       models[cell] = read_json(kSource / "models/tt" / (std::string(cell) + ".json"));
     header = read_header_facts(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
     index = read_delay_index(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
@@ -323,5 +327,87 @@ TEST_F(LibertyStage, InterpolationCheckRefusesAMissingOrGarbledFile) {
   Library one = built({"sg13g2_inv_1"}, missing);
   write_text_atomic(folder / "short.lib", write_liberty(one));
   EXPECT_THROW(check_library_interpolation(library_built, folder / "short.lib"), FatalError);
+  fs::remove_all(folder);
+}
+
+// The three-state and flip-flop cells from their committed models: one Liberty arc for each
+// three-state kind joining its two data states, one edge for clear and preset, and written
+// tables that pass the interpolation check with Z's capacitance taken off their index
+TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
+  std::vector<Missing> missing;
+  std::optional<CellTiming> ebufn = cell_timing(library.cell("sg13g2_ebufn_2"), models.at("sg13g2_ebufn_2"), "tt", missing);
+  ASSERT_TRUE(ebufn) << (missing.empty() ? "" : missing[0].reason);
+  ASSERT_EQ(ebufn->arcs.size(), 3u);
+  EXPECT_EQ(ebufn->arcs[1].kind, "three_state_enable");
+  EXPECT_EQ(ebufn->arcs[1].sense, "negative_unate");
+  EXPECT_TRUE(ebufn->arcs[1].side_state.empty());
+  const ArcTiming& disable = ebufn->arcs[2];
+  ASSERT_TRUE(disable.delay_rise && disable.delay_fall && disable.transition_rise && disable.transition_fall);
+  // the disable's transition repeats its delay, and 0 to Z comes from A at 0
+  EXPECT_DOUBLE_EQ(disable.transition_fall(300e-12, 50e-15), disable.delay_fall(300e-12, 50e-15));
+  ArcModel zero_to_z = arc_model_of(models.at("sg13g2_ebufn_2"), "TE_B->Z:three_state_disable:A=0");
+  EXPECT_DOUBLE_EQ(disable.delay_rise(300e-12, 50e-15), zero_to_z.delay(Edge::rise, 300e-12, 50e-15));
+  EXPECT_TRUE(ebufn->pins.count("Z"));
+
+  std::optional<CellTiming> flop = cell_timing(library.cell("sg13g2_dfrbp_1"), models.at("sg13g2_dfrbp_1"), "tt", missing);
+  ASSERT_TRUE(flop) << (missing.empty() ? "" : missing[0].reason);
+  ASSERT_EQ(flop->arcs.size(), 4u);
+  EXPECT_EQ(flop->arcs[2].kind, "clear");
+  EXPECT_TRUE(flop->arcs[2].delay_fall && !flop->arcs[2].delay_rise);
+  EXPECT_EQ(flop->arcs[3].kind, "preset");
+  EXPECT_TRUE(flop->arcs[3].delay_rise && !flop->arcs[3].delay_fall);
+
+  Library library_built = built({"sg13g2_ebufn_2", "sg13g2_dfrbp_1"}, missing);
+  ASSERT_EQ(library_built.cells.size(), 2u);
+  fs::path folder = scratch("sequence_cells");
+  write_text_atomic(folder / "two.lib", write_liberty(library_built));
+  LibraryInterpolation check = check_library_interpolation(library_built, folder / "two.lib");
+  EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
+  // ebufn_2 A, enable and disable with four tables each; dfrbp_1 two clock arcs of four, clear and preset of two
+  EXPECT_EQ(check.tables, 3 * 4 + 2 * 4 + 2 * 2);
+  fs::remove_all(folder);
+}
+
+// OpenSTA reads ebufn_2's A to Z delay at a training load, which is the first point of the
+// load grid, as the model at that external load, and Z's capacitance moves the model there
+// by more than 1%, so a table indexed without it could not pass
+TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
+  ASSERT_TRUE(test_tools::have_tool("sta")) << "OpenSTA (sta) is not on PATH";
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_ebufn_2"}, missing);
+  ASSERT_EQ(library_built.cells.size(), 1u);
+  const Cell& cell = library_built.cells[0];
+  const double load = kLoadLeast;
+  ASSERT_DOUBLE_EQ(cell.load_grid.front(), load);
+  ASSERT_EQ(training_points(cell_range(cell.load_grid.back())).front().second, load);
+  char slew_text[32];
+  std::snprintf(slew_text, sizeof slew_text, "%.7g", cell.slew_grid[2] * 1e9);
+  double slew = std::stod(slew_text) * 1e-9;
+  ArcModel model = arc_model_of(models.at("sg13g2_ebufn_2"), "A->Z:TE_B=0");
+  const Pin& z = cell.pins[0];
+  ASSERT_EQ(z.name, "Z");
+
+  fs::path folder = scratch("ebufn_dcalc");
+  write_text_atomic(folder / "rove_sg13g2_tt.lib", write_liberty(library_built));
+  write_text_atomic(folder / "one.v", "module one (a, te, z);\n  input a, te;\n  output z;\n"
+                                      "  sg13g2_ebufn_2 u1 (.Z(z), .A(a), .TE_B(te));\nendmodule\n");
+  write_text_atomic(folder / "dcalc.tcl", "read_liberty rove_sg13g2_tt.lib\nread_verilog one.v\nlink_design one\n"
+                                          "set_input_transition " + std::string(slew_text) + " [get_ports a]\n"
+                                          "set_load 0.001 [get_ports z]\nreport_dcalc -from u1/A -to u1/Z -digits 7\n");
+  test_tools::ToolRun sta = test_tools::run("sta -no_init -exit dcalc.tcl", folder);
+  ASSERT_EQ(sta.status, 0) << sta.output;
+  auto edges = test_tools::dcalc_edges(sta.output);
+  ASSERT_EQ(edges.size(), 2u) << sta.output;
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    const test_tools::EdgeReport& report = edges.at(edge == Edge::rise ? "^" : "v");
+    double offset = edge == Edge::rise ? z.rise_load_offset : z.fall_load_offset;
+    double at_load = model.delay(edge, slew, load), at_index = model.delay(edge, slew, load + offset);
+    EXPECT_NEAR(report.load_f, load + offset, 1e-3 * offset) << to_string(edge);
+    EXPECT_NEAR(report.delay_s, at_load, 0.01 * at_load) << to_string(edge);
+    EXPECT_GT(std::fabs(at_index / at_load - 1), 0.01) << to_string(edge);
+    std::cout << "ebufn_2 A to Z " << to_string(edge) << " at " << slew_text << " ns and 1 fF: OpenSTA " << report.delay_s * 1e12
+              << " ps at " << report.load_f * 1e15 << " fF, model " << at_load * 1e12 << " ps, model at the whole index "
+              << at_index * 1e12 << " ps\n";
+  }
   fs::remove_all(folder);
 }

@@ -1,5 +1,6 @@
 // OpenSTA and Icarus Verilog on what the writers produce; a missing tool fails
 #include "sample_library.hpp"
+#include "tool_runs.hpp"
 #include "views/function.hpp"
 #include "views/library_builder.hpp"
 #include "views/liberty_reader.hpp"
@@ -16,40 +17,9 @@
 #include <unistd.h>
 
 namespace fs = std::filesystem;
+using namespace test_tools;
 
 namespace {
-
-struct ToolRun {
-  int status = -1;
-  std::string output;
-};
-
-ToolRun run(const std::string& command, const fs::path& folder) {
-  ToolRun result;
-  std::string line = "cd '" + folder.string() + "' && " + command + " 2>&1";
-  FILE* pipe = ::popen(line.c_str(), "r");
-  if (!pipe) return result;
-  char buffer[4096];
-  size_t count;
-  while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0) result.output.append(buffer, count);
-  int status = ::pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  return result;
-}
-
-bool have_tool(const std::string& name) {
-  return run("command -v " + name + " > /dev/null", fs::temp_directory_path()).status == 0;
-}
-
-// a fresh folder per test, because ctest runs tests in parallel
-fs::path work_folder() {
-  const auto* test = testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = fs::temp_directory_path() /
-                    ("rove_views_" + std::string(test->name()) + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
 
 std::vector<std::string> complaints(const std::string& output) {
   std::vector<std::string> lines;
@@ -152,27 +122,6 @@ rove::Library three_state_library() {
   rove::Library library = rove::build_library("tt", 1.2, 25, sample::header(), kit, {view}, {timing}, left_out);
   EXPECT_TRUE(left_out.empty());
   return library;
-}
-
-struct EdgeReport {
-  double load_f = 0, delay_s = 0;
-};
-
-// Output edge (^ or v) of each arc report_dcalc prints, with its total load and delay
-std::map<std::string, EdgeReport> dcalc_edges(const std::string& output) {
-  std::map<std::string, EdgeReport> edges;
-  std::regex edge(R"(^A ([\^v]) -> Z ([\^v])$)"), load(R"(total_output_net_capacitance = ([-0-9.eE+]+))"),
-      delay(R"(^Delay = ([-0-9.eE+]+))");
-  std::istringstream in(output);
-  std::string line, current;
-  std::smatch match;
-  while (std::getline(in, line)) {
-    if (std::regex_search(line, match, edge)) current = match[2];
-    if (current.empty()) continue;
-    if (std::regex_search(line, match, load) && edges[current].load_f == 0) edges[current].load_f = std::stod(match[1]) * 1e-12;
-    if (std::regex_search(line, match, delay)) edges[current].delay_s = std::stod(match[1]) * 1e-9;
-  }
-  return edges;
 }
 
 }  // namespace
