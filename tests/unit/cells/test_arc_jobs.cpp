@@ -106,3 +106,106 @@ TEST(PinCapJobs, RunEverySideStateOfEveryInput) {
   EXPECT_EQ(jobs[0].saves, std::vector<std::string>{"i(vin)"});
   EXPECT_EQ(jobs[0].context["side_state"].size(), 2u);
 }
+
+namespace {
+
+ArcState state_named(const CellLibrary& library, const std::string& cell, const std::string& name) {
+  for (const ArcState& state : arc_states(library.cell(cell)))
+    if (state.name() == name) return state;
+  throw FatalError(cell + " has no arc state " + name);
+}
+
+// The instants at which a waveform leaves one level for another, with the ramp's length
+std::vector<std::pair<double, double>> ramps(const Waveform& wave) {
+  std::vector<std::pair<double, double>> out;
+  for (size_t i = 3; i < wave.size(); i += 2)
+    if (wave[i] != wave[i - 2]) out.push_back({wave[i - 3], wave[i - 1] - wave[i - 3]});
+  return out;
+}
+
+}  // namespace
+
+// An enable's switch opens and a disable's closes where the TE_B ramp starts; the enable's
+// window is timed in full and the disable's to the share
+TEST(SequencePlans, ThreeStateSwitchMovesAtTheRelatedRamp) {
+  CellLibrary library = small_library();
+  SequenceStimulus stimulus{1.2, 300e-12, 50e-15};
+  for (const char* name : {"TE_B->Z three_state_enable A=1", "TE_B->Z three_state_disable A=0"}) {
+    bool enable = std::string(name).find("enable") != std::string::npos;
+    SequencePlan plan = plan_sequence(state_named(library, "sg13g2_ebufn_2", name), stimulus);
+    ASSERT_EQ(plan.sources.size(), 1u);
+    EXPECT_EQ(plan.sources[0].first, "TE_B");
+    auto te = ramps(plan.sources[0].second);
+    ASSERT_EQ(te.size(), 1u);
+    EXPECT_NEAR(te[0].second, stimulus.ramp(), 1e-18);
+    EXPECT_EQ(plan.sources[0].second[1], enable ? 1.2 : 0.0) << name;  // TE_B starts off for an enable
+    auto control = ramps(plan.control);
+    ASSERT_EQ(control.size(), 1u);
+    EXPECT_DOUBLE_EQ(control[0].first, te[0].first);
+    EXPECT_EQ(plan.control[1], enable ? 1.0 : 0.0) << name;  // closed first for an enable
+    ASSERT_EQ(plan.windows.size(), 1u);
+    EXPECT_EQ(plan.windows[0].mode, enable ? WindowMode::full : WindowMode::share);
+    EXPECT_EQ(plan.windows[0].output_edge, Edge::rise);  // enable toward A at 1, disable from 0 to Z
+    EXPECT_EQ(plan.windows[0].related_rising, !enable);
+    EXPECT_DOUBLE_EQ(plan.windows[0].from, te[0].first);
+    EXPECT_DOUBLE_EQ(plan.stop, te[0].first + stimulus.ramp() + stimulus.wait());
+  }
+}
+
+// Clock to Q: the reset ramp and D's fall take the setup slew, both clock rises the point's,
+// and the two windows hold Q's rise and then its fall; Q_N's are the other way round
+TEST(SequencePlans, ClockToQTimesBothRisingClockEdges) {
+  CellLibrary library = small_library();
+  SequenceStimulus stimulus{1.2, 500e-12, 100e-15};
+  SequencePlan plan = plan_sequence(state_named(library, "sg13g2_dfrbp_1", "CLK->Q rising_edge"), stimulus);
+  std::map<std::string, Waveform> waves(plan.sources.begin(), plan.sources.end());
+  ASSERT_EQ(waves.size(), 3u);
+  auto clock = ramps(waves.at("CLK"));
+  ASSERT_EQ(clock.size(), 3u);
+  EXPECT_NEAR(clock[0].second, stimulus.ramp(), 1e-18);
+  EXPECT_NEAR(clock[1].second, stimulus.setup_ramp(), 1e-18);
+  EXPECT_NEAR(clock[2].second, stimulus.ramp(), 1e-18);
+  auto reset = ramps(waves.at("RESET_B"));
+  ASSERT_EQ(reset.size(), 1u);
+  EXPECT_EQ(waves.at("RESET_B")[1], 0.0);  // asserted at the start
+  EXPECT_LT(reset[0].first + reset[0].second, clock[0].first);
+  auto data = ramps(waves.at("D"));
+  ASSERT_EQ(data.size(), 1u);
+  EXPECT_EQ(waves.at("D")[1], 1.2);
+  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.wait() * 0.99);
+  EXPECT_LT(data[0].first, clock[1].first);  // D falls while CLK is high
+
+  ASSERT_EQ(plan.windows.size(), 2u);
+  EXPECT_EQ(plan.windows[0].output_edge, Edge::rise);
+  EXPECT_EQ(plan.windows[1].output_edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(plan.windows[0].related_start, clock[0].first);
+  EXPECT_DOUBLE_EQ(plan.windows[1].related_start, clock[2].first);
+  EXPECT_LE(plan.windows[0].to, data[0].first);
+
+  SequencePlan inverse = plan_sequence(state_named(library, "sg13g2_dfrbp_1", "CLK->Q_N rising_edge"), stimulus);
+  EXPECT_EQ(inverse.windows[0].output_edge, Edge::fall);
+  EXPECT_EQ(inverse.windows[1].output_edge, Edge::rise);
+}
+
+// A clear first clocks Q to 1 with the setup slew, then asserts RESET_B at the point's slew
+TEST(SequencePlans, ClearClocksQToOneFirst) {
+  CellLibrary library = small_library();
+  SequenceStimulus stimulus{1.2, 200e-12, 10e-15};
+  for (const char* name : {"RESET_B->Q clear", "RESET_B->Q_N preset"}) {
+    SequencePlan plan = plan_sequence(state_named(library, "sg13g2_dfrbp_1", name), stimulus);
+    std::map<std::string, Waveform> waves(plan.sources.begin(), plan.sources.end());
+    auto clock = ramps(waves.at("CLK"));
+    auto reset = ramps(waves.at("RESET_B"));
+    ASSERT_EQ(clock.size(), 2u);
+    ASSERT_EQ(reset.size(), 2u);
+    EXPECT_TRUE(ramps(waves.at("D")).empty());
+    EXPECT_EQ(waves.at("D")[1], 1.2);
+    EXPECT_NEAR(reset[1].second, stimulus.ramp(), 1e-18);
+    EXPECT_GT(reset[1].first, clock[1].first);
+    ASSERT_EQ(plan.windows.size(), 1u);
+    EXPECT_FALSE(plan.windows[0].related_rising);
+    EXPECT_DOUBLE_EQ(plan.windows[0].from, reset[1].first);
+    EXPECT_EQ(plan.windows[0].output_edge, std::string(name).find("Q_N") != std::string::npos ? Edge::rise : Edge::fall);
+  }
+  EXPECT_THROW(plan_sequence(state_named(library, "sg13g2_inv_1", "A->Y"), stimulus), FatalError);
+}
