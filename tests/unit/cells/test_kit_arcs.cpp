@@ -615,3 +615,30 @@ TEST_F(KitArcs, ThreeStateOutputCapacitanceAgreesWithAnAcSweep) {
     EXPECT_NEAR(fall / swept, 1, 0.02) << charge.id;
   }
 }
+
+// signoff does not simulate disable arcs, so one disable point of each data state is checked
+// against ngspice -b with .meas on the same deck: Z leaving Vdd is timed to 90% of the supply
+// and Z leaving 0 to 10%
+TEST_F(KitArcs, DisableAgreesWithTheCommandLineMeas) {
+  const double slew = 300e-12, load = 50e-15;
+  for (const char* name : {"TE_B->Z three_state_disable A=1", "TE_B->Z three_state_disable A=0"}) {
+    bool from_high = std::string(name).find("A=1") != std::string::npos;
+    spice::Job job = arc_job(state_of("sg13g2_ebufn_2", name), slew, load);
+    Measured measured = simulate({job}, kDecks, "disable").front();
+    ASSERT_EQ(measured.error, "") << job.id;
+    const char* value = from_high ? "delay_fall" : "delay_rise";
+    ASSERT_TRUE(measured.values.contains(value)) << measured.values.dump();
+
+    spice::Job batch = job;
+    double step = measured.values.at("step").get<double>();
+    batch.analysis = "tran " + exact(step) + " " + exact(job.context.at("stop").get<double>()) + " 0 " + exact(step);
+    std::string level = exact((from_high ? 0.9 : 0.1) * kTypical.vdd);
+    std::vector<std::string> measures = {".meas tran " + std::string(value) + " trig v(in) val=" + exact(0.5 * kTypical.vdd) +
+                                         " rise=1 targ v(out) val=" + level + (from_high ? " fall=1" : " rise=1")};
+    std::map<std::string, double> values = run_batch(batch_deck(batch, measures), "disable_batch");
+    ASSERT_EQ(values.count(value), 1u) << value << " missing from the batch run";
+    EXPECT_NEAR(measured.values.at(value).get<double>(), values.at(value), kAgreement) << name;
+    std::cout << name << " " << value << ": driver " << picoseconds(measured.values.at(value).get<double>()) << ", batch "
+              << picoseconds(values.at(value)) << "\n";
+  }
+}
