@@ -481,7 +481,7 @@ every clear.
    * - T-2
      - With the load on Z, the disable delay is the deck's own pull: 6.4 ns at 600 fF at
        every corner against the kit's flat 46.1 and 27.6 ps at tt, 10.48 ps per fF measured
-       against 10.54 by hand (100 kOhm times ln(10/9)).
+       against 10.54 from 100 kOhm times ln(10/9).
      - high
      - The disable is run at the least load at every point, so its tables are flat along the
        load axis.
