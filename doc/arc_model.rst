@@ -248,8 +248,19 @@ OpenSTA warns about a disable arc without transition tables, so the Liberty writ
 disable delay in the transition tables too, as the kit does. That value is not a slew that
 anything measured.
 
-Each of these arcs is fitted with the multi-stage form in the related pin's slew and the
-load. An arc that gives only one output edge (enable and disable in one data state, clear,
+The enable, clock-to-Q, clear and preset arcs are fitted with the multi-stage form in the
+related pin's slew and the load. The disable is not. Its delay against the TE_B slew has a
+corner where Z's crossing meets the end of the TE_B ramp, because after that instant the
+driver weakens with TE_B's level and before it TE_B is already at its rail. At tt with A at 1
+the delay rises to 138.6 ps at 167.6 ps and falls to 134.0 ps at 180 ps and 129.0 ps at
+198.4 ps, and an eighth of the time step moves none of these by more than 0.3 ps. The smooth
+form missed that corner by 1.5 to 6.3 times the bound at tt, ss, sf and fs in the first
+release run. Since the disable is flat along the load axis anyway, it is held as a measured
+curve instead: 24 log-spaced slews over the whole range at the least load, joined piecewise
+linearly in ln(slew), and held out at the 23 geometric midpoints and 10 slews drawn with the
+hold-out seed, all at the least load. The hold-out gate is the same 5% or 2 ps.
+
+An arc that gives only one output edge (enable and disable in one data state, clear,
 preset) has only that edge's surfaces. The Liberty arc joins the two data states of a
 three-state arc into one group: an enable takes ``cell_rise`` from A at 1 and ``cell_fall``
 from A at 0, and a disable takes ``cell_rise`` (0 to Z) from A at 0 and ``cell_fall`` (1 to

@@ -40,8 +40,10 @@ struct ArcState {
   // falling for clear and rising for preset
   std::vector<Edge> edges() const;
 
-  // A disable is timed to a share of the swing and has no transition
+  // A disable is timed to a share of the swing and has no transition. It is flat in load and
+  // has a corner in slew, so it is held as a measured slew curve.
   bool has_transition() const { return arc->kind != ArcKind::three_state_disable; }
+  bool slew_curve() const { return arc->kind == ArcKind::three_state_disable; }
 };
 
 // Every side state of every arc of the cell, in description order

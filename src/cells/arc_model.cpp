@@ -1,6 +1,7 @@
 #include "cells/arc_model.hpp"
 #include "core/error.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace rove {
@@ -57,10 +58,62 @@ nlohmann::json write_surface(const SurfaceCoefficients& surface) {
 
 std::string to_string(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
+ArcModel ArcModel::from_curves(double vdd, const LogRange& range, const std::optional<SlewCurve>& delay_rise,
+                               const std::optional<SlewCurve>& delay_fall) {
+  if (!std::isfinite(vdd) || vdd <= 0) throw FatalError("arc model: supply is not positive");
+  if (!(range.slew_least > 0 && range.slew_greatest > range.slew_least && range.load_least > 0 &&
+        range.load_greatest > range.load_least))
+    throw FatalError("arc model: range is not positive and increasing");
+  if (!delay_rise && !delay_fall) throw FatalError("arc model: no delay of either edge");
+  for (const auto* curve : {&delay_rise, &delay_fall}) {
+    if (!*curve) continue;
+    const SlewCurve& c = **curve;
+    if (c.slews.size() < 2 || c.values.size() != c.slews.size())
+      throw FatalError("arc model: a slew curve needs two or more knots, each with a value");
+    auto same = [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::fabs(b); };
+    if (!same(c.slews.front(), range.slew_least) || !same(c.slews.back(), range.slew_greatest))
+      throw FatalError("arc model: a slew curve must run from the range's least slew to its greatest");
+    for (size_t i = 0; i < c.slews.size(); ++i) {
+      if (!std::isfinite(c.values[i])) throw FatalError("arc model: a slew curve value is not finite");
+      if (i > 0 && !(c.slews[i] > c.slews[i - 1])) throw FatalError("arc model: slew curve knots do not rise");
+    }
+  }
+  ArcModel model;
+  model.slew_curve_ = true;
+  model.vdd_ = vdd;
+  model.range_ = range;
+  model.curve_rise_ = delay_rise;
+  model.curve_fall_ = delay_fall;
+  return model;
+}
+
 ArcModel ArcModel::from_json(const nlohmann::json& j) {
+  if (j.is_object() && j.contains("form") && j.at("form") == kSlewCurveForm) {
+    const auto& range = member(j, "range", "model");
+    auto slew = finite_numbers(range, "slew", 2, "range");
+    auto load = finite_numbers(range, "load", 2, "range");
+    const auto& delay = member(j, "delay", "model");
+    const auto& transition = member(j, "transition", "model");
+    if (!delay.is_object() || !transition.is_object() || !transition.empty())
+      throw FatalError("arc model: a slew curve has delays alone");
+    std::optional<SlewCurve> curves[2];
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      if (!delay.contains(to_string(edge))) continue;
+      const auto& knots = delay.at(to_string(edge));
+      if (!knots.is_object() || !knots.contains("slews") || !knots.contains("values"))
+        throw FatalError("arc model: delay " + to_string(edge) + " is not a list of slews and values");
+      size_t count = knots.at("slews").is_array() ? knots.at("slews").size() : 0;
+      curves[edge == Edge::rise ? 0 : 1] =
+          SlewCurve{finite_numbers(knots, "slews", count, "delay " + to_string(edge)),
+                    finite_numbers(knots, "values", count, "delay " + to_string(edge))};
+    }
+    for (const auto& item : delay.items())
+      if (item.key() != "rise" && item.key() != "fall") throw FatalError("arc model: delay has an edge '" + item.key() + "'");
+    return from_curves(finite_number(j, "vdd", "model"), {slew[0], slew[1], load[0], load[1]}, curves[0], curves[1]);
+  }
   if (!j.is_object() || !j.contains("form") || (j.at("form") != kArcModelForm && j.at("form") != kMultiStageModelForm))
-    throw FatalError(std::string("arc model: form is neither \"") + kArcModelForm + "\" nor \"" +
-                     kMultiStageModelForm + "\"");
+    throw FatalError(std::string("arc model: form is none of \"") + kArcModelForm + "\", \"" + kMultiStageModelForm +
+                     "\" and \"" + kSlewCurveForm + "\"");
   ArcModel model;
   model.multi_stage_ = j.at("form") == kMultiStageModelForm;
   model.vdd_ = finite_number(j, "vdd", "model");
@@ -110,6 +163,16 @@ ArcModel ArcModel::from_json(const nlohmann::json& j) {
 }
 
 nlohmann::json ArcModel::to_json() const {
+  if (slew_curve_) {
+    nlohmann::json delay = nlohmann::json::object();
+    if (curve_rise_) delay["rise"] = {{"slews", curve_rise_->slews}, {"values", curve_rise_->values}};
+    if (curve_fall_) delay["fall"] = {{"slews", curve_fall_->slews}, {"values", curve_fall_->values}};
+    return {{"form", kSlewCurveForm},
+            {"vdd", vdd_},
+            {"range", {{"slew", {range_.slew_least, range_.slew_greatest}}, {"load", {range_.load_least, range_.load_greatest}}}},
+            {"delay", delay},
+            {"transition", nlohmann::json::object()}};
+  }
   auto device = [](const Driver& driver) {
     return nlohmann::json{{"device", driver.device},
                           {"drive", driver.values.drive},
@@ -151,7 +214,25 @@ const ArcModel::Driver& ArcModel::driver(Edge edge) const {
   return edge == Edge::rise ? rise_driver_ : fall_driver_;
 }
 
+namespace {
+
+// Linear in ln(slew) between knots, and along the end segment outside them
+double curve_value(const SlewCurve& curve, double slew) {
+  size_t i = std::upper_bound(curve.slews.begin(), curve.slews.end(), slew) - curve.slews.begin();
+  i = std::min(std::max<size_t>(i, 1), curve.slews.size() - 1);
+  double x0 = std::log(curve.slews[i - 1]), x1 = std::log(curve.slews[i]);
+  double fraction = (std::log(slew) - x0) / (x1 - x0);
+  return curve.values[i - 1] + fraction * (curve.values[i] - curve.values[i - 1]);
+}
+
+}  // namespace
+
 double ArcModel::delay(Edge edge, double slew, double load) const {
+  if (slew_curve_) {
+    const auto& curve = edge == Edge::rise ? curve_rise_ : curve_fall_;
+    if (!curve) throw FatalError("arc model: the arc has no delay " + to_string(edge));
+    return curve_value(*curve, slew);
+  }
   return surface_value(surface(false, edge), driver(edge).values, range_, slew, load);
 }
 

@@ -64,6 +64,19 @@ std::vector<SlewLoad> holdout_points(const LogRange& range) {
   return points;
 }
 
+ArcPoints slew_curve_points(const LogRange& range) {
+  ArcPoints points;
+  std::vector<double> slews = log_spaced(range.slew_least, range.slew_greatest, kSlewCurvePoints);
+  for (double slew : slews) points.training.emplace_back(slew, range.load_least);
+  for (size_t i = 0; i + 1 < slews.size(); ++i)
+    points.holdout.emplace_back(std::sqrt(slews[i] * slews[i + 1]), range.load_least);
+  std::mt19937 generator(kHoldoutSeed);
+  for (int i = 0; i < kRandomHoldoutPoints; ++i)
+    points.holdout.emplace_back(log_uniform(static_cast<std::uint32_t>(generator()), range.slew_least, range.slew_greatest),
+                                range.load_least);
+  return points;
+}
+
 ArcPoints arc_points(const LogRange& range, bool multi_stage) {
   ArcPoints points{training_points(range), holdout_points(range), {}};
   if (multi_stage) points.dense = dense_line(range);

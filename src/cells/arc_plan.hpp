@@ -51,6 +51,12 @@ struct ArcPoints {
 };
 ArcPoints arc_points(const LogRange& range, bool multi_stage);
 
+// A measured slew curve at the least load: kSlewCurvePoints log-spaced slews over the whole
+// range for training, and the geometric midpoints and kRandomHoldoutPoints slews drawn from
+// std::mt19937 seeded with kHoldoutSeed held out
+inline constexpr int kSlewCurvePoints = 24;
+ArcPoints slew_curve_points(const LogRange& range);
+
 // Source and window of one transient point. The related pin rises after a short lead, holds
 // long enough for the output to settle, then falls, and the run goes on as long again.
 // The wait grows with the load at 100 kOhm, about three times the 1 % settling time

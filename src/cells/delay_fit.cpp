@@ -398,8 +398,43 @@ ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
   return fit;
 }
 
+ArcFit fit_slew_curve(const ArcTraining& training, const LogRange& range, double vdd) {
+  if (!training.transition_rise.empty() || !training.transition_fall.empty())
+    throw PointError("slew curve: a measured slew curve holds delays alone");
+  if (training.delay_rise.empty() && training.delay_fall.empty()) throw PointError("slew curve: no delay to hold");
+  ArcFit fit;
+  std::optional<SlewCurve> curves[2];
+  const std::vector<ArcSample>* lists[2] = {&training.delay_rise, &training.delay_fall};
+  const char* names[2] = {"delay_rise", "delay_fall"};
+  for (int k = 0; k < 2; ++k) {
+    if (lists[k]->empty()) continue;
+    std::vector<ArcSample> samples = *lists[k];
+    std::sort(samples.begin(), samples.end(), [](const ArcSample& a, const ArcSample& b) { return a.slew < b.slew; });
+    SlewCurve curve;
+    for (const ArcSample& sample : samples) {
+      if (!std::isfinite(sample.slew) || !std::isfinite(sample.value))
+        throw PointError("slew curve: a sample is not finite");
+      if (!curve.slews.empty() && !(sample.slew > curve.slews.back()))
+        throw PointError("slew curve: two samples at the slew " + std::to_string(sample.slew));
+      curve.slews.push_back(sample.slew);
+      curve.values.push_back(sample.value);
+    }
+    curves[k] = curve;
+    SurfaceFit figures;
+    figures.start = -1;
+    fit.surfaces.push_back({names[k], figures});
+  }
+  try {
+    fit.model = ArcModel::from_curves(vdd, range, curves[0], curves[1]);
+  } catch (const FatalError& e) {
+    throw PointError(std::string("slew curve: ") + e.what());
+  }
+  return fit;
+}
+
 ArcModel with_devices(const ArcModel& model, const SurfaceDevice& rise_driver,
                       const SurfaceDevice& fall_driver) {
+  if (model.slew_curve()) return model;
   nlohmann::json j = model.to_json();
   j["vdd"] = fall_driver.vdd;
   j["devices"]["rise"]["drive"] = rise_driver.drive;

@@ -95,13 +95,19 @@ struct ArcFit {
 ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
                const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form = ArcForm::single_stage);
 
+// The measured slew curve of an arc that is flat in load: each delay's samples, one per slew,
+// become its knots. Throws PointError on transitions, on two samples of one slew, or on
+// samples that are not finite.
+ArcFit fit_slew_curve(const ArcTraining& training, const LogRange& range, double vdd);
+
 // A null surface is one the arc does not have
 nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,
                           const LogRange& range, const SurfaceCoefficients* delay_rise,
                           const SurfaceCoefficients* delay_fall, const SurfaceCoefficients* transition_rise,
                           const SurfaceCoefficients* transition_fall);
 
-// The same coefficients on another corner's supply and devices, for the cross-corner figure
+// The same coefficients on another corner's supply and devices, for the cross-corner figure;
+// a measured slew curve depends on no device and comes back as it is
 ArcModel with_devices(const ArcModel& model, const SurfaceDevice& rise_driver,
                       const SurfaceDevice& fall_driver);
 

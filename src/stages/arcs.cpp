@@ -70,6 +70,7 @@ struct StateTask {
   size_t corner = 0;
   ArcState state;
   LogRange range;
+  ArcPoints points;
   size_t first_training = 0, first_holdout = 0, first_dense = 0, dense_end = 0;
   std::vector<json> training, holdout, dense;  // dense stays empty for a single-stage arc
   std::string error;
@@ -88,7 +89,7 @@ void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>&
   for_each_index(tasks.size(), threads, [&](size_t k) {
     StateTask& task = tasks[k];
     if (!task.error.empty()) return;
-    const std::vector<SlewLoad> training = training_points(task.range);
+    const std::vector<SlewLoad>& training = task.points.training;
     try {
       ArcTraining samples;
       for (size_t i = 0; i < training.size(); ++i) {
@@ -103,11 +104,16 @@ void fit_states(std::vector<StateTask>& tasks, const std::vector<CornerDevices>&
         }
       }
       const CornerDevices& d = devices[task.corner];
+      if (task.state.slew_curve()) {
+        task.fit = fit_slew_curve(samples, task.range, d.fall.vdd);
+        task.summary = judge_holdout(task.fit.model, task.points.holdout, task.holdout);
+        return;
+      }
       ArcForm form = task.state.cell->multi_stage ? ArcForm::multi_stage : ArcForm::single_stage;
       task.fit = fit_arc(samples, d.rise, d.fall, task.range, form);
-      task.summary = judge_holdout(task.fit.model, holdout_points(task.range), task.holdout);
+      task.summary = judge_holdout(task.fit.model, task.points.holdout, task.holdout);
       if (form == ArcForm::multi_stage) {
-        task.dense_summary = judge_holdout(task.fit.model, dense_line(task.range), task.dense);
+        task.dense_summary = judge_holdout(task.fit.model, task.points.dense, task.dense);
         task.summary.passed = task.summary.passed && task.dense_summary.passed;
       }
     } catch (const std::exception& e) {
@@ -182,7 +188,8 @@ std::string arc_stamp(const std::string& device_file_stamp, const CellDescriptio
                           {"setup_wait", SequenceStimulus::kSetupWait},
                           {"disable_share", kDisableShare},
                           {"disable_pull", kDisablePull},
-                          {"hold_switch", kHoldSwitch}};
+                          {"hold_switch", kHoldSwitch},
+                          {"slew_curve", kSlewCurvePoints}};
   }
   return sha256_hex(inputs.dump());
 }
@@ -263,7 +270,8 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
       task.corner = c;
       task.state = state;
       task.range = cell_load_range(run, *state.cell);
-      ArcPoints points = arc_points(task.range, state.cell->multi_stage);
+      task.points = state.slew_curve() ? slew_curve_points(task.range) : arc_points(task.range, state.cell->multi_stage);
+      const ArcPoints& points = task.points;
       task.first_training = jobs.size();
       auto planned = plan_arc_jobs(corner, state, library, points.training, "training", corner_decks);
       jobs.insert(jobs.end(), planned.begin(), planned.end());
@@ -322,12 +330,12 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
   std::vector<std::string> cross_lines;
   for (const auto& task : states) {
     const Corner& corner = corners[task.corner];
-    if (!task.error.empty() || corner.process == "tt") continue;
+    if (!task.error.empty() || corner.process == "tt" || task.state.slew_curve()) continue;
     auto found = typical.find(task.state.cell->name + " " + task.state.name());
     if (found == typical.end()) continue;
     const CornerDevices& d = devices[task.corner];
     ArcModel moved = with_devices(found->second->fit.model, d.rise, d.fall);
-    HoldoutSummary cross = judge_holdout(moved, holdout_points(task.range), task.holdout);
+    HoldoutSummary cross = judge_holdout(moved, task.points.holdout, task.holdout);
     cross_lines.push_back(corner.name + " " + task.state.cell->name + " " + task.state.name() + ": " +
                           cross_text(cross, Quantity::delay) + "; " + cross_text(cross, Quantity::transition));
   }
@@ -360,7 +368,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
           return summary.has_transition ? point_text(summary.worst_transition) : std::string("none measured");
         };
         std::string figures = "held-out delay " + point_text(s.worst_delay) + "; transition " + transition_text(s);
-        if (cell.multi_stage)
+        if (!task.points.dense.empty())
           figures += "; dense line delay " + point_text(task.dense_summary.worst_delay) + "; transition " +
                      transition_text(task.dense_summary);
         log_line("arcs " + corner.name + " " + cell.name + " " + task.state.name() + ": training " +
@@ -372,7 +380,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         TimingSense sense = task.state.sense();
         json entry = arc_entry(task.state.name(), task.state.key(), task.state.arc->related, task.state.arc->output,
                                to_string(sense), task.state.side_state, task.fit, s);
-        if (cell.multi_stage) entry["dense_line"] = holdout_json(task.dense_summary);
+        if (!task.points.dense.empty()) entry["dense_line"] = holdout_json(task.dense_summary);
         arcs.push_back(entry);
         ++written;
       }

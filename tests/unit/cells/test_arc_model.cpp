@@ -1,5 +1,6 @@
 #include "cells/arc_files.hpp"
 #include "cells/arc_model.hpp"
+#include "cells/arc_plan.hpp"
 #include "cells/delay_fit.hpp"
 #include "cells/delay_form.hpp"
 #include "core/error.hpp"
@@ -610,4 +611,86 @@ TEST(ArcModel, RefusesAStageThatDoesNotMatchItsForm) {
   json other_form = model_json();
   other_form["form"] = "nokit form";
   EXPECT_THROW(ArcModel::from_json(other_form), FatalError);
+}
+
+namespace {
+
+// A measured disable curve over the whole slew range: four knots whose values all differ
+rove::ArcTraining curve_training() {
+  rove::ArcTraining training;
+  const double slews[] = {rove::kSlewLeast, 100e-12, 500e-12, rove::kSlewGreatest};
+  const double values[] = {160e-12, 140e-12, 120e-12, 270e-12};
+  for (int k = 3; k >= 0; --k) training.delay_fall.push_back({slews[k], rove::kLoadLeast, values[k]});
+  return training;
+}
+
+}  // namespace
+
+TEST(SlewCurve, PointsAreTheWholeRangeAtTheLeastLoad) {
+  rove::ArcPoints points = rove::slew_curve_points(kRange);
+  ASSERT_EQ(points.training.size(), static_cast<size_t>(rove::kSlewCurvePoints));
+  EXPECT_EQ(points.holdout.size(), static_cast<size_t>(rove::kSlewCurvePoints - 1 + rove::kRandomHoldoutPoints));
+  EXPECT_TRUE(points.dense.empty());
+  EXPECT_DOUBLE_EQ(points.training.front().first, rove::kSlewLeast);
+  EXPECT_DOUBLE_EQ(points.training.back().first, rove::kSlewGreatest);
+  for (const auto& point : points.training) EXPECT_DOUBLE_EQ(point.second, rove::kLoadLeast);
+  for (const auto& point : points.holdout) EXPECT_DOUBLE_EQ(point.second, rove::kLoadLeast);
+  EXPECT_NEAR(points.holdout[0].first, std::sqrt(points.training[0].first * points.training[1].first), 1e-24);
+  for (size_t k = 0; k < points.holdout.size(); ++k)
+    for (const auto& knot : points.training) EXPECT_NE(points.holdout[k].first, knot.first) << k;
+}
+
+// Linear in ln(slew) between the knots, off them, in the last interval and past the ends,
+// and the same at any load
+TEST(SlewCurve, InterpolatesInLogSlewAndIgnoresTheLoad) {
+  rove::ArcFit fit = rove::fit_slew_curve(curve_training(), kRange, kVdd);
+  const ArcModel& model = fit.model;
+  EXPECT_TRUE(model.slew_curve());
+  EXPECT_TRUE(model.has_delay(Edge::fall));
+  EXPECT_FALSE(model.has_delay(Edge::rise));
+  EXPECT_FALSE(model.has_transition(Edge::fall));
+  EXPECT_DOUBLE_EQ(model.delay(Edge::fall, 100e-12, 1e-15), 140e-12);
+  double middle = std::sqrt(100e-12 * 500e-12);
+  EXPECT_NEAR(model.delay(Edge::fall, middle, 1e-15), 130e-12, 1e-18);
+  double last = std::sqrt(500e-12 * rove::kSlewGreatest);
+  EXPECT_NEAR(model.delay(Edge::fall, last, 250e-15), 195e-12, 1e-18);
+  EXPECT_DOUBLE_EQ(model.delay(Edge::fall, middle, 300e-15), model.delay(Edge::fall, middle, 1e-15));
+  double beyond = rove::kSlewGreatest * std::sqrt(rove::kSlewGreatest / 500e-12);
+  EXPECT_NEAR(model.delay(Edge::fall, beyond, 1e-15), 345e-12, 1e-18);
+  EXPECT_THROW(model.delay(Edge::rise, middle, 1e-15), FatalError);
+  EXPECT_THROW(model.transition(Edge::fall, middle, 1e-15), FatalError);
+
+  ArcModel again = ArcModel::from_json(model.to_json());
+  EXPECT_DOUBLE_EQ(again.delay(Edge::fall, last, 1e-15), model.delay(Edge::fall, last, 1e-15));
+  EXPECT_TRUE(rove::with_devices(model, kRiseDevice, kFallDevice).slew_curve());
+}
+
+TEST(SlewCurve, RefusesGarbledCurves) {
+  rove::ArcTraining twice = curve_training();
+  twice.delay_fall.push_back(twice.delay_fall.front());
+  EXPECT_THROW(rove::fit_slew_curve(twice, kRange, kVdd), PointError);
+  rove::ArcTraining with_transition = curve_training();
+  with_transition.transition_fall = with_transition.delay_fall;
+  EXPECT_THROW(rove::fit_slew_curve(with_transition, kRange, kVdd), PointError);
+  rove::ArcTraining short_range = curve_training();
+  short_range.delay_fall.front().slew = 2e-9;
+  EXPECT_THROW(rove::fit_slew_curve(short_range, kRange, kVdd), PointError);
+  rove::ArcTraining not_finite = curve_training();
+  not_finite.delay_fall[1].value = std::nan("");
+  EXPECT_THROW(rove::fit_slew_curve(not_finite, kRange, kVdd), PointError);
+  EXPECT_THROW(rove::fit_slew_curve({}, kRange, kVdd), PointError);
+
+  json j = rove::fit_slew_curve(curve_training(), kRange, kVdd).model.to_json();
+  json falling = j;
+  falling["delay"]["fall"]["slews"][2] = 50e-12;
+  EXPECT_THROW(ArcModel::from_json(falling), FatalError);
+  json uneven = j;
+  uneven["delay"]["fall"]["values"].erase(0);
+  EXPECT_THROW(ArcModel::from_json(uneven), FatalError);
+  json transition = j;
+  transition["transition"]["fall"] = j["delay"]["fall"];
+  EXPECT_THROW(ArcModel::from_json(transition), FatalError);
+  json edge = j;
+  edge["delay"]["up"] = j["delay"]["fall"];
+  EXPECT_THROW(ArcModel::from_json(edge), FatalError);
 }
