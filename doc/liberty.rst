@@ -72,8 +72,12 @@ the range that the cell was fitted and held out over, and the builder refuses on
 
 The grid then gains geometric midpoints until the bilinear interpolation of every table lies
 within its arc's tolerance of the model at the midpoint of every grid cell. Each step splits the
-worst cell along the axis that leaves the smaller miss, and an axis may hold 24 points at most.
+worst cell along the axis that leaves the smaller miss, and an axis may hold 32 points at most.
 A cell whose grid would pass that is left out of the library and listed with its worst midpoint.
+The cap was 24 until ebufn_2 came in. Its enable delay crosses zero at slow TE_B slews, where
+the tolerance is the 0.5 ps floor, and its tt and ff grids needed 26 by 24 and 27 by 28 points
+(a liberty run of the release models with no cap, on a clone of ``0c766b2``). The cap bounds
+the table size only, and every table is still held to its arc's tolerance at every midpoint.
 
 A written table holds the model's error and the interpolation error together, and ``signoff``
 holds it to 5% or 2 ps. Each arc's tolerance therefore follows the margin that its own worst

@@ -149,9 +149,9 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
                          ", " + ratio_text(entry, "worst_transition"));
       continue;
     }
-    // a disable's transition tables repeat its delay
+    // a disable has no transition of its own
     double delay = worst_ratio(entry, "worst_delay", at);
-    double transition = state.has_transition() ? worst_ratio(entry, "worst_transition", at) : delay;
+    double transition = state.has_transition() ? worst_ratio(entry, "worst_transition", at) : 0.0;
     if (!(tolerance_scale(delay) > 0) || !(tolerance_scale(transition) > 0))
       problems.push_back("arc " + state.name() + " leaves no interpolation margin: " + ratio_text(entry, "worst_delay") +
                          ", " + ratio_text(entry, "worst_transition"));
@@ -228,13 +228,31 @@ std::optional<CellTiming> cell_timing(const CellDescription& cell, const json& m
       Surface& transition = rise ? arc.transition_rise : arc.transition_fall;
       if (delay) throw FatalError(at + " gives the " + to_string(edge) + " edge of its arc a second time");
       delay = surface_of(model, false, edge);
-      transition = state.has_transition() ? surface_of(model, true, edge) : surface_of(model, false, edge);
+      if (state.has_transition()) transition = surface_of(model, true, edge);
     }
     auto [delay_ratio, transition_ratio] = ratios.at(state.key());
     arc.delay_ratio = std::max(arc.delay_ratio, delay_ratio);
-    arc.transition_ratio = std::max(arc.transition_ratio, transition_ratio);
+    if (state.has_transition()) arc.transition_ratio = std::max(arc.transition_ratio, transition_ratio);
   }
   if (timing.arcs.empty()) throw FatalError(where + ": the cell has no arc");
+
+  // A disable has no slew of its own, and OpenSTA gives Z the greatest slew over its arcs, so
+  // the disable's transition tables repeat the enable's of the same edge and add none
+  for (ArcTiming& disable : timing.arcs) {
+    if (disable.kind != to_string(ArcKind::three_state_disable)) continue;
+    auto enable = std::find_if(timing.arcs.begin(), timing.arcs.end(), [&](const ArcTiming& arc) {
+      return arc.kind == to_string(ArcKind::three_state_enable) && arc.related == disable.related &&
+             arc.output == disable.output;
+    });
+    if (enable == timing.arcs.end())
+      throw FatalError(where + ": the disable arc " + disable.related + " to " + disable.output + " has no enable arc");
+    if ((disable.delay_rise && !enable->transition_rise) || (disable.delay_fall && !enable->transition_fall))
+      throw FatalError(where + ": the enable arc " + disable.related + " to " + disable.output +
+                       " lacks an edge of the disable's");
+    if (disable.delay_rise) disable.transition_rise = enable->transition_rise;
+    if (disable.delay_fall) disable.transition_fall = enable->transition_fall;
+    disable.transition_ratio = enable->transition_ratio;
+  }
   return timing;
 }
 

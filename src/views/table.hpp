@@ -31,7 +31,7 @@ struct Grid {
   std::vector<double> slews, loads;
 };
 
-inline constexpr int kMostGridPoints = 24;  // on either axis
+inline constexpr int kMostGridPoints = 32;  // on either axis
 
 // An axis of the grid would pass its point count; the message names the worst midpoint
 struct GridLimitError : FatalError {

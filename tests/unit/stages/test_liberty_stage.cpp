@@ -343,8 +343,10 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
   EXPECT_TRUE(ebufn->arcs[1].side_state.empty());
   const ArcTiming& disable = ebufn->arcs[2];
   ASSERT_TRUE(disable.delay_rise && disable.delay_fall && disable.transition_rise && disable.transition_fall);
-  // the disable's transition repeats its delay, and 0 to Z comes from A at 0
-  EXPECT_DOUBLE_EQ(disable.transition_fall(300e-12, 50e-15), disable.delay_fall(300e-12, 50e-15));
+  // the disable's transition repeats the enable's of the same edge, and 0 to Z comes from A at 0
+  EXPECT_DOUBLE_EQ(disable.transition_fall(300e-12, 50e-15), ebufn->arcs[1].transition_fall(300e-12, 50e-15));
+  EXPECT_DOUBLE_EQ(disable.transition_rise(900e-12, 5e-15), ebufn->arcs[1].transition_rise(900e-12, 5e-15));
+  EXPECT_DOUBLE_EQ(disable.transition_ratio, ebufn->arcs[1].transition_ratio);
   ArcModel zero_to_z = arc_model_of(models.at("sg13g2_ebufn_2"), "TE_B->Z:three_state_disable:A=0");
   EXPECT_DOUBLE_EQ(disable.delay_rise(300e-12, 50e-15), zero_to_z.delay(Edge::rise, 300e-12, 50e-15));
   EXPECT_TRUE(ebufn->pins.count("Z"));

@@ -435,7 +435,7 @@ TEST(BuildLibrary, CellPastTheGridCapIsLeftOutAndListed) {
   rove::Library library = build({inverter_view(), aoi_view()}, {inverter_timing(), step}, &left_out);
   ASSERT_EQ(left_out.size(), 1u);
   EXPECT_EQ(left_out[0].cell, "sg13g2_a21oi_1");
-  EXPECT_NE(left_out[0].reason.find("would pass 24 points; worst midpoint"), std::string::npos) << left_out[0].reason;
+  EXPECT_NE(left_out[0].reason.find("would pass " + std::to_string(rove::kMostGridPoints) + " points; worst midpoint"), std::string::npos) << left_out[0].reason;
   EXPECT_NE(left_out[0].reason.find("A2 to Y"), std::string::npos) << left_out[0].reason;
   ASSERT_EQ(library.cells.size(), 1u);
   EXPECT_EQ(library.cells[0].name, "sg13g2_inv_1");
