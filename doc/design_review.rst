@@ -511,6 +511,61 @@ every clear.
      - The AC comparison is made as the issue states it, and where it misses its 2% the
        test stays as a listed miss.
 
+Review of the disable's slew curve
+----------------------------------
+
+The first release run missed the disable's 1 to Z state at four corners, and the plan changed
+to hold the disable as a measured slew curve (``doc/arc_model.rst``). That changed section was
+given with the specification alone to a second reviewer, who reproduced the disable deck, ran
+every corner and data state on 461 log-spaced slews and read written variants back through
+OpenSTA. Linear interpolation in ln(slew) between the 24 knots held at every corner and data
+state, 0.46 of the bound at the worst midpoint (sf, A at 1, 174.5 ps) and 0.53 anywhere on the
+scan. An eighth of the step moved no point by more than 0.36 ps, the disable never went
+negative (13.3 ps at the least, ss), and 0 to Z took ``cell_rise`` and 1 to Z ``cell_fall`` in
+OpenSTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 48
+
+   * - id
+     - failing case
+     - severity
+     - fix and cover
+   * - P-1
+     - OpenSTA gives Z the greatest slew over its arcs, so a disable whose transition tables
+       repeat its delay becomes Z's slew on the A to Z path too: 154.0 and 165.4 ps against
+       49.0 and 33.8 ps in ngspice, and the path through a buf_8 40% and 49% slow.
+     - high
+     - The disable's transition tables repeat the enable's of the same edge, which Z already
+       carries (``LibertyStage.ThreeStateAndFlipFlopArcsFromTheirModels``).
+   * - P-2
+     - On the kit's 7-slew index, linear interpolation in slew misses the curve by 1.06 to
+       1.38 times the bound with A at 1.
+     - medium
+     - Holds as built: the disable's tables are on the cell's own refined grid, and the stage
+       reads every written table back against the curve at every cell midpoint.
+   * - P-3
+     - The disable is flat in load only because it is run at the least load. Under the pull a
+       released Z moves with the load (165.4 ps at 1 fF to 6529 ps at 604.5 fF, tt, 18.6 ps),
+       and the specification holds arcs at unseen slew and load points.
+     - medium
+     - Open in the pending row ``rove-bench:disable-load`` until the specification names the
+       disable's definition.
+   * - P-4
+     - Against the kit's disable tables at tt our values are +81% (0 to Z) and +273% (1 to Z)
+       off at the median, with 165.4 ps against the kit's 27.6 ps at 18.6 ps.
+     - medium
+     - Not changed. ``signoff``'s median against the kit is taken over each corner's tables,
+       and the figures stand in ``doc/arc_model.rst``. The kit's values are load-free and
+       smaller than any the deck can give, and how the kit measured them is not known.
+   * - P-5
+     - OpenSTA's own ``write_sdf`` writes two values for TE_B to Z, which leave both disable
+       arcs unannotated when read back; six values annotate all four arcs.
+     - low
+     - For the SDF writer, which is not built (``rove-bench:sdf``, whose plan already writes
+       six values).
+
 Found while building the views
 ------------------------------
 
