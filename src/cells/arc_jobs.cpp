@@ -251,12 +251,21 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
     return plan;
   }
 
-  // Q clocked to 1, then the clear pin asserted at the point's slew
-  double clock_falls = first_clock + setup + wait;
-  double cleared = clock_falls + setup + gap;
+  // Q clocked to 1, D and then the clock set to the state's levels with Q held, and the clear
+  // pin asserted at the point's slew
+  auto level_of = [&](const std::string& pin) {
+    auto found = state.side_state.find(pin);
+    if (found == state.side_state.end()) throw FatalError(where + ": the side state gives no level of " + pin);
+    return found->second;
+  };
+  bool clock_held_high = level_of(clock), data_held_high = level_of(data);
+  double data_moves = first_clock + setup + wait;
+  double clock_moves = data_moves + setup + gap;
+  double cleared = clock_moves + setup + gap;
   plan.stop = cleared + ramp + wait;
-  clock_wave = {0.0, 0.0, first_clock, 0.0, first_clock + setup, vdd, clock_falls, vdd, clock_falls + setup, 0.0};
-  data_wave = constant(vdd);
+  clock_wave = {0.0, 0.0, first_clock, 0.0, first_clock + setup, vdd};
+  if (!clock_held_high) clock_wave.insert(clock_wave.end(), {clock_moves, vdd, clock_moves + setup, 0.0});
+  data_wave = data_held_high ? constant(vdd) : ramp_at(vdd, 0.0, data_moves, setup);
   reset_wave.insert(reset_wave.end(), {cleared, released, cleared + ramp, asserted});
   plan.windows.push_back({cleared, plan.stop, cleared, reset_high, edge, WindowMode::full});
   plan.sources = {{reset, reset_wave}, {clock, clock_wave}, {data, data_wave}};

@@ -166,9 +166,9 @@ ArcDescription parse_arc(const toml::node& node, const CellDescription& cell,
   for (const auto& input : cell.input_pins())
     if (input != arc.related) arc.side_pins.push_back(input);
 
-  if (sequential) {
+  if (arc.kind == ArcKind::rising_edge) {
     if (table.contains("side_states"))
-      throw FatalError(here + ": a flip-flop arc takes its inputs from its stimulus and lists no side states");
+      throw FatalError(here + ": a clock arc takes its inputs from its stimulus and lists no side states");
   } else if (table.contains("side_states")) {
     const toml::array& states = required_array(table, "side_states", here);
     for (const auto& item : states) arc.side_states.push_back(parse_side_state(item, arc, here));
@@ -233,9 +233,18 @@ std::optional<bool> rising_response(const ArcFunctions& functions, const ArcDesc
 
 // A flip-flop arc's related pin and sense follow from the ff group: the clock's active edge
 // for rising_edge, and for clear and preset the pin that drives the output to 0 or to 1
+// A clear or preset acts whatever the other inputs do, so it lists every state of them: the
+// slowest is the one a table without `when` must hold
 void check_sequential_arc(const CellDescription& cell, const ArcDescription& arc, const std::string& where) {
   std::string here = where + " arc " + arc.name();
   const FlipFlopDescription& ff = *cell.ff;
+  if (arc.kind != ArcKind::rising_edge) {
+    std::vector<LogicState> expected = all_states(arc.side_pins);
+    std::set<LogicState> listed(arc.side_states.begin(), arc.side_states.end());
+    if (listed.size() != arc.side_states.size()) throw FatalError(here + ": a side state is listed twice");
+    for (const auto& state : expected)
+      if (!listed.count(state)) throw FatalError(here + ": side state " + describe_state(state) + " is not listed");
+  }
   TimingSense sense = TimingSense::non_unate;
   if (arc.kind == ArcKind::rising_edge) {
     auto [clock, high] = active_pin(ff.clocked_on, here + " clocked_on");

@@ -125,9 +125,11 @@ related = "RESET_B"
 output = "Q"
 kind = "clear"
 sense = "positive_unate"
+side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }, { CLK = 1, D = 1 }]
 
 [[cell.arc]]
 related = "RESET_B"
 output = "Q_N"
 kind = "preset"
 sense = "negative_unate"
+side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }, { CLK = 1, D = 1 }]

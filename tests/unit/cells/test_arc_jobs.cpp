@@ -191,7 +191,7 @@ TEST(SequencePlans, ClockToQTimesBothRisingClockEdges) {
 TEST(SequencePlans, ClearClocksQToOneFirst) {
   CellLibrary library = small_library();
   SequenceStimulus stimulus{1.2, 200e-12, 10e-15};
-  for (const char* name : {"RESET_B->Q clear", "RESET_B->Q_N preset"}) {
+  for (const char* name : {"RESET_B->Q clear CLK=0 D=1", "RESET_B->Q_N preset CLK=0 D=1"}) {
     SequencePlan plan = plan_sequence(state_named(library, "sg13g2_dfrbp_1", name), stimulus);
     std::map<std::string, Waveform> waves(plan.sources.begin(), plan.sources.end());
     auto clock = ramps(waves.at("CLK"));
@@ -200,6 +200,7 @@ TEST(SequencePlans, ClearClocksQToOneFirst) {
     ASSERT_EQ(reset.size(), 2u);
     EXPECT_TRUE(ramps(waves.at("D")).empty());
     EXPECT_EQ(waves.at("D")[1], 1.2);
+    EXPECT_EQ(waves.at("CLK").back(), 0.0);
     EXPECT_NEAR(reset[1].second, stimulus.ramp(), 1e-18);
     EXPECT_GT(reset[1].first, clock[1].first);
     ASSERT_EQ(plan.windows.size(), 1u);
@@ -208,4 +209,19 @@ TEST(SequencePlans, ClearClocksQToOneFirst) {
     EXPECT_EQ(plan.windows[0].output_edge, std::string(name).find("Q_N") != std::string::npos ? Edge::rise : Edge::fall);
   }
   EXPECT_THROW(plan_sequence(state_named(library, "sg13g2_inv_1", "A->Y"), stimulus), FatalError);
+
+  // with the clock held high and D at 0: D falls after Q is 1, the clock never falls, and
+  // both are at their state's levels when RESET_B falls
+  SequencePlan held = plan_sequence(state_named(library, "sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0"), stimulus);
+  std::map<std::string, Waveform> waves(held.sources.begin(), held.sources.end());
+  auto clock = ramps(waves.at("CLK"));
+  auto data = ramps(waves.at("D"));
+  auto reset = ramps(waves.at("RESET_B"));
+  ASSERT_EQ(clock.size(), 1u);
+  ASSERT_EQ(data.size(), 1u);
+  ASSERT_EQ(reset.size(), 2u);
+  EXPECT_EQ(waves.at("CLK").back(), 1.2);
+  EXPECT_EQ(waves.at("D").back(), 0.0);
+  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.wait() * 0.99);
+  EXPECT_GT(reset[1].first, data[0].first + data[0].second);
 }

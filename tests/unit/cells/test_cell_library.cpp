@@ -381,12 +381,14 @@ TEST(CellDescriptions, HoldThreeStateAndFlipFlopCells) {
   EXPECT_EQ(flop.arcs[2].kind, ArcKind::clear);
   EXPECT_EQ(flop.arcs[3].kind, ArcKind::preset);
   EXPECT_TRUE(flop.arcs[0].side_states.empty());
+  EXPECT_EQ(flop.arcs[2].side_states.size(), 4u);  // every level of CLK and D
   EXPECT_FALSE(rove::sensitises_an_output(flop, "D", {{"CLK", true}, {"RESET_B", true}}));
   auto flop_states = rove::arc_states(flop);
-  ASSERT_EQ(flop_states.size(), 4u);
+  ASSERT_EQ(flop_states.size(), 10u);
   EXPECT_EQ(flop_states[0].edges(), (std::vector<rove::Edge>{rove::Edge::rise, rove::Edge::fall}));
+  EXPECT_EQ(flop_states[2].name(), "RESET_B->Q clear CLK=0 D=0");
   EXPECT_EQ(flop_states[2].edges(), std::vector<rove::Edge>{rove::Edge::fall});
-  EXPECT_EQ(flop_states[3].edges(), std::vector<rove::Edge>{rove::Edge::rise});
+  EXPECT_EQ(flop_states[9].edges(), std::vector<rove::Edge>{rove::Edge::rise});
   auto ebufn_states = rove::arc_states(ebufn);
   ASSERT_EQ(ebufn_states.size(), 5u);
   EXPECT_EQ(ebufn_states[1].edges(), std::vector<rove::Edge>{rove::Edge::fall});  // enable, A = 0
@@ -419,6 +421,12 @@ TEST(CellDescriptions, HoldThreeStateAndFlipFlopCells) {
   EXPECT_MESSAGE(parse_error(replaced(text, "kind = \"rising_edge\"\nsense = \"non_unate\"",
                                       "kind = \"rising_edge\"\nsense = \"non_unate\"\nside_states = [{ D = 1, RESET_B = 1 }]")),
                  "lists no side states");
+  EXPECT_MESSAGE(parse_error(replaced(text, "side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }, { CLK = 1, D = 1 }]\n",
+                                      "side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }]\n")),
+                 "RESET_B->Q clear: side state CLK=1 D=1 is not listed");
+  EXPECT_MESSAGE(parse_error(replaced(text, "side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }, { CLK = 1, D = 1 }]\n",
+                                      "side_states = [{ CLK = 0, D = 0 }, { CLK = 0, D = 0 }, { CLK = 0, D = 1 }, { CLK = 1, D = 0 }, { CLK = 1, D = 1 }]\n")),
+                 "a side state is listed twice");
   std::string without_clear = text;
   size_t cut = without_clear.find("[[cell.arc]]\nrelated = \"RESET_B\"\noutput = \"Q\"");
   ASSERT_NE(cut, std::string::npos);

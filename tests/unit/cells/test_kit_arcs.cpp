@@ -472,8 +472,8 @@ TEST_F(KitArcs, SequenceStatesGiveTheirOwnEdges) {
       {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1", {"delay_fall"}},
       {"sg13g2_dfrbp_1", "CLK->Q rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
       {"sg13g2_dfrbp_1", "CLK->Q_N rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
-      {"sg13g2_dfrbp_1", "RESET_B->Q clear", {"delay_fall", "transition_fall"}},
-      {"sg13g2_dfrbp_1", "RESET_B->Q_N preset", {"delay_rise", "transition_rise"}},
+      {"sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0", {"delay_fall", "transition_fall"}},
+      {"sg13g2_dfrbp_1", "RESET_B->Q_N preset CLK=0 D=1", {"delay_rise", "transition_rise"}},
   };
   std::vector<spice::Job> jobs;
   for (const Case& c : cases) jobs.push_back(arc_job(state_of(c.cell, c.state), 100e-12, 10e-15));
@@ -513,7 +513,7 @@ TEST_F(KitArcs, FlipFlopRunWhoseOutputIsAlreadyThereFailsItsPoint) {
   spice::Job clock_to_q = arc_job(state_of("sg13g2_dfrbp_1", "CLK->Q rising_edge"), 100e-12, 10e-15);
   for (spice::Alter& alter : clock_to_q.alters)
     if (alter.element == "vn_d") alter.values = {0.0, 0.0, 1e-6, 0.0};
-  spice::Job clear = arc_job(state_of("sg13g2_dfrbp_1", "RESET_B->Q clear"), 100e-12, 10e-15);
+  spice::Job clear = arc_job(state_of("sg13g2_dfrbp_1", "RESET_B->Q clear CLK=0 D=1"), 100e-12, 10e-15);
   for (spice::Alter& alter : clear.alters)
     if (alter.element == "vn_clk") alter.values = {0.0, 0.0, 1e-6, 0.0};
   std::vector<Measured> measured = simulate({clock_to_q, clear}, kDecks, "flip_flop_already_there");

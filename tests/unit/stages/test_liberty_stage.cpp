@@ -353,11 +353,13 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
 
   std::optional<CellTiming> flop = cell_timing(library.cell("sg13g2_dfrbp_1"), models.at("sg13g2_dfrbp_1"), "tt", missing);
   ASSERT_TRUE(flop) << (missing.empty() ? "" : missing[0].reason);
-  ASSERT_EQ(flop->arcs.size(), 4u);
+  // two clock arcs, then the clear and the preset in each state of CLK and D
+  ASSERT_EQ(flop->arcs.size(), 10u);
   EXPECT_EQ(flop->arcs[2].kind, "clear");
+  EXPECT_EQ(flop->arcs[2].side_state.size(), 2u);
   EXPECT_TRUE(flop->arcs[2].delay_fall && !flop->arcs[2].delay_rise);
-  EXPECT_EQ(flop->arcs[3].kind, "preset");
-  EXPECT_TRUE(flop->arcs[3].delay_rise && !flop->arcs[3].delay_fall);
+  EXPECT_EQ(flop->arcs[6].kind, "preset");
+  EXPECT_TRUE(flop->arcs[6].delay_rise && !flop->arcs[6].delay_fall);
 
   Library library_built = built({"sg13g2_ebufn_2", "sg13g2_dfrbp_1"}, missing);
   ASSERT_EQ(library_built.cells.size(), 2u);
@@ -365,8 +367,9 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
   write_text_atomic(folder / "two.lib", write_liberty(library_built));
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "two.lib");
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
-  // ebufn_2 A, enable and disable with four tables each; dfrbp_1 two clock arcs of four, clear and preset of two
-  EXPECT_EQ(check.tables, 3 * 4 + 2 * 4 + 2 * 2);
+  // ebufn_2 A, enable and disable with four tables each; dfrbp_1 two clock arcs of four, and
+  // clear and preset of two in four states and a default each
+  EXPECT_EQ(check.tables, 3 * 4 + 2 * 4 + 2 * 5 * 2);
   fs::remove_all(folder);
 }
 
