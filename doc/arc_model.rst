@@ -292,7 +292,7 @@ stands in for it.
 That is what happened in CI on a clean clone of ``aee8a33``: ``signoff``'s arcs check failed
 45 ebufn_2 delay and slew items at tt, ss, ff and fs, every one of them with our table below
 its run. Read at the index plus Z's capacitance, which is our model at the whole index, the
-written tables came within 0.4 to 3.4% of ``signoff``'s runs at all eight tt items (A to Z
+written tables came within 0.3 to 3.4% of ``signoff``'s runs at all eight tt items (A to Z
 falling 176.3 against 177.4 ps at 329.4 ps and an index of 10.64 fF, where the table at the
 index gives 162.8 ps; the enable rising 215.0 against 208.3 ps at 899.6 ps and 16.79 fF). The
 items stand in the rows ``rove:arcs:sg13g2_ebufn_2/*/delay/*`` and
