@@ -412,10 +412,6 @@ ArcFit fit_slew_curve(const ArcTraining& training, const LogRange& range, double
     std::sort(samples.begin(), samples.end(), [](const ArcSample& a, const ArcSample& b) { return a.slew < b.slew; });
     SlewCurve curve;
     for (const ArcSample& sample : samples) {
-      if (!std::isfinite(sample.slew) || !std::isfinite(sample.value))
-        throw PointError("slew curve: a sample is not finite");
-      if (!curve.slews.empty() && !(sample.slew > curve.slews.back()))
-        throw PointError("slew curve: two samples at the slew " + std::to_string(sample.slew));
       curve.slews.push_back(sample.slew);
       curve.values.push_back(sample.value);
     }

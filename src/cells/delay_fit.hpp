@@ -96,8 +96,8 @@ ArcFit fit_arc(const ArcTraining& training, const SurfaceDevice& rise_driver,
                const SurfaceDevice& fall_driver, const LogRange& range, ArcForm form = ArcForm::single_stage);
 
 // The measured slew curve of an arc that is flat in load: each delay's samples, one per slew,
-// become its knots. Throws PointError on transitions, on two samples of one slew, or on
-// samples that are not finite.
+// become its knots. Throws PointError on transitions, and on knots that ArcModel::from_curves
+// refuses (two samples of one slew, a value that is not finite, ends off the range).
 ArcFit fit_slew_curve(const ArcTraining& training, const LogRange& range, double vdd);
 
 // A null surface is one the arc does not have
