@@ -606,6 +606,15 @@ These were found in this project's own runs and are not findings of the plan's r
      - medium
      - The mapping check runs ABC's classic ``map`` on such a library and accepts only the
        warning that names the missing buffer (``YosysMap.*``, ``LibertyBufferCell.*``).
+   * - V-5
+     - The clear and preset were first run with CLK low and D high only. ``signoff``'s arcs
+       check in CI on ``aee8a33`` ran them in the slowest state of CLK and D, CLK high and D
+       low, and found the table 5 to 16% fast (tt RESET_B to Q falling 553.9 ps against
+       660.2 ps at 1780 ps and 4.837 fF), at every corner.
+     - high
+     - Clear and preset are run in all four states of CLK and D, written under ``when`` with a
+       default holding the slowest (``CellDescriptions.HoldThreeStateAndFlipFlopCells``,
+       ``SequencePlans.ClearClocksQToOneFirst``).
 
 Cases of the second review
 --------------------------
