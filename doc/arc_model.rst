@@ -565,6 +565,102 @@ larger at ff than at ss, where the plan's review found 12 to 16% on the referenc
 2.755 fF at 0 V (27% low) and 19.71 fF at Vdd/2, where the gain of the switching output
 multiplies the gate-drain capacitance (``KitArcs.PinCapacitanceAgreesWithAnAcSweep``).
 
+Three-state and flip-flop results
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+These figures are from ``rove-bench run profiles/sg13g2.toml --release`` on a clone of
+``d847b40``, which simulated the clear and preset in their four states of CLK and D and took
+every other point from the cache of two earlier release runs on the same clone (``cd1b2c2``,
+which simulated every point of the two cells, and ``0c766b2``, which simulated the disable's
+slew curves). Every arc and state of both cells passes its hold-out at every corner. The table
+gives the worst held-out delay and transition as a share of the bound, and the worst on the
+dense line of the arcs that have one (every arc but the disable).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - held-out delay
+     - held-out transition
+     - dense line
+   * - tt
+     - sg13g2_ebufn_2
+     - 0.31, A to Z rise at 53.2 ps, 1.58 fF
+     - 0.47, enable A=1 rise at 1643.5 ps, 1.09 fF
+     - 0.76, enable A=1 transition rise at 2025.9 ps
+   * - tt
+     - sg13g2_dfrbp_1
+     - 0.34, clear CLK=1 D=0 fall at 1766.5 ps, 1.50 fF
+     - 0.43, CLK to Q_N fall at 1643.5 ps, 1.08 fF
+     - 0.65, CLK to Q_N transition fall at 2025.9 ps
+   * - ss
+     - sg13g2_ebufn_2
+     - 0.39, disable A=1 (1 to Z) at 174.5 ps
+     - 0.41, enable A=1 rise at 26.4 ps, 3.94 fF
+     - 0.33, enable A=1 transition rise at 43.6 ps
+   * - ss
+     - sg13g2_dfrbp_1
+     - 0.33, preset CLK=1 D=1 rise at 1766.5 ps, 1.50 fF
+     - 0.37, CLK to Q_N fall at 1643.5 ps, 1.08 fF
+     - 0.65, CLK to Q_N transition fall at 2025.9 ps
+   * - ff
+     - sg13g2_ebufn_2
+     - 0.37, A to Z fall at 1643.5 ps, 1.09 fF
+     - 0.32, A to Z rise at 53.2 ps, 1.58 fF
+     - 0.45, A to Z delay fall at 2025.9 ps
+   * - ff
+     - sg13g2_dfrbp_1
+     - 0.20, CLK to Q_N fall at 1643.5 ps, 1.08 fF
+     - 0.39, CLK to Q_N fall at 1766.5 ps, 7.67 fF
+     - 0.39, CLK to Q_N delay fall at 2025.9 ps
+   * - sf
+     - sg13g2_ebufn_2
+     - 0.46, disable A=1 (1 to Z) at 174.5 ps
+     - 0.34, A to Z fall at 1643.5 ps, 1.09 fF
+     - 0.88, A to Z delay fall at 2025.9 ps
+   * - sf
+     - sg13g2_dfrbp_1
+     - 0.31, clear CLK=1 D=1 fall at 1766.5 ps, 1.50 fF
+     - 0.36, CLK to Q_N fall at 1643.5 ps, 1.08 fF
+     - 0.49, CLK to Q_N transition fall at 2025.9 ps
+   * - fs
+     - sg13g2_ebufn_2
+     - 0.35, A to Z rise at 53.2 ps, 1.58 fF
+     - 0.33, enable A=1 rise at 495.6 ps, 2.66 fF
+     - 0.41, enable A=0 transition fall at 2025.9 ps
+   * - fs
+     - sg13g2_dfrbp_1
+     - 0.25, clear CLK=0 D=1 fall at 1766.5 ps, 1.50 fF
+     - 0.49, CLK to Q_N fall at 1643.5 ps, 1.08 fF
+     - 0.77, CLK to Q_N transition fall at 2025.9 ps
+
+The disable's curves hold 0.46 of the bound at worst (sf, 1 to Z at 174.5 ps, next to its
+corner). In the first release run, with the disable fitted by the smooth form over the 8 by 8
+grid, the 1 to Z state missed at tt, ss, sf and fs (1.52, 3.21, 6.31 and 1.48 of the bound),
+and that run is why it is held as a curve. The sf A to Z delay holds 0.88 on its dense line,
+which leaves its tables almost no interpolation margin, and the enable delay nears zero at slow
+TE_B slews, where the tolerance is the 0.5 ps floor. ebufn_2's grid then needs 26 by 24 points
+at tt, 27 by 28 at ff and more than 32 slews at sf, where the cell is left out of the library
+(``rove:liberty:sg13g2_ebufn_2/sf/present``).
+
+Z's capacitance with the driver off, the greatest over A at 0 and 1, is 5.72 fF rising and
+5.26 fF falling at tt (5.67 and 5.26 at ss, 5.78 and 5.39 at ff, 5.76 and 5.38 at sf, 5.69 and
+5.14 at fs), both edges from A at 1. At tt the AC capacitance at Vdd/2 is 6.41 fF with the
+driver off and 4.24 fF with it on (``KitArcs.ThreeStateOutputCapacitanceWithTheDriverOffAndOn``).
+The charge over the swing and the single AC bias stay 11% apart, against the 2% that the
+comparison asks, and the AC average over the bias comes within 1.5% with A at 0 but 6.2% off
+with A at 1, where the driver's floating internal nodes start the rising edge from their
+operating point. Both cases are listed misses in ``tests/known_misses``.
+
+The first release run simulated the two cells' 6380 points at five corners at a median of
+0.599 s of one core (2258 to 3592 s of one core a corner, 32 minutes on 8 workers beside
+other work), about four times a single-stage point. A flip-flop point runs through a reset, two
+settle gaps of 2 ns and two measured clock edges, each with its own wait, at the step the
+point's slew sets. The disable's 330 curve points took a median of 0.085 s. The clear and
+preset in their four states of CLK and D, 5807 points with three settle gaps each, took a
+median of 2.879 s of one core (3693 to 5900 s of one core a corner, 51 minutes on 8 workers).
+
 Cross-corner figure
 ^^^^^^^^^^^^^^^^^^^
 
