@@ -632,12 +632,13 @@ This table is updated as each part is built, when its pending row gives way to t
 that covers the finding.
 
 CI was timed on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean clone
-of commit ``5c1e067`` (2026-12-23) and an empty HOME, with two workers. The whole run took
-1295 s, including the package setup, the build, the unit tests, the device sweeps, fits and
-playback at five corners, the arc sample (every arc of inv_1, nand2_1 and a21oi_1 at tt, and at
-the other corners one single-stage arc and buf_8 A at ss, xor2_1 A at ff and mux2_1 S at sf,
-2211 transient points, 2201 of them simulated at a median of 0.210 s of one core, and their
-fits), the comparison of both with the committed models, the Liberty and Verilog views at five corners with their own
-checks, and ``signoff run`` with its two planted faults (407 s of it). ``signoff`` ended in
-SIGNOFF PASS. The run before the multi-stage cells (``d53969f``, one fault) took 697 s. It is
-taken again as the other faults are built (``rove-bench:ci-timing``).
+of commit ``99d3ad7`` (2026-12-23) and an empty HOME, with two workers. The whole run took
+1974 s (32 min 54 s), including the package setup, the build, the unit tests, the device
+sweeps, fits and playback at five corners, the arc sample (every arc of inv_1, nand2_1 and
+a21oi_1 at tt, and at the other corners one single-stage arc and buf_8 A at ss, xor2_1 A and
+dfrbp_1 CLK to Q at ff, mux2_1 S at sf and the ebufn_2 enable at fs) and their fits, the
+comparison of both with the committed models, the Liberty and Verilog views at five corners with
+their own checks, and ``signoff run`` with its two planted faults (517 s of it). ``signoff``
+ended in SIGNOFF OPEN, with only the ebufn_2 rows of ``signoff/pending`` open. The run before
+the two cells (``5c1e067``) took 1295 s. It is taken again as the other faults are built
+(``rove-bench:ci-timing``).

@@ -213,7 +213,7 @@ copies the median of each compared corner from ``signoff``'s report into
 ``build/reports/accuracy.md``, with a histogram of the signed error of every compared value
 from ``signoff``'s ``reference.CORNER.csv``.
 
-In CI on a clean clone of commit ``f6f8928`` (8 cores, empty HOME) the medians were:
+In CI on a clean clone of commit ``99d3ad7`` (two cores, empty HOME) the medians were:
 
 .. list-table::
    :header-rows: 1
@@ -222,32 +222,36 @@ In CI on a clean clone of commit ``f6f8928`` (8 cores, empty HOME) the medians w
      - median against the kit
      - values compared
      - median signed error
-     - worst value
      - median by cell
    * - tt
-     - 2.72%
-     - 22556
-     - -1.31%
-     - 32.8%
-     - inv_1 6.47%, nand2_1 5.37%, a21oi_1 4.20%, buf_8 6.75%, mux2_1 2.19%, xor2_1 1.97%
+     - 2.90%
+     - 29444
+     - -1.43%
+     - inv_1 6.47%, nand2_1 5.37%, a21oi_1 4.20%, buf_8 6.75%, mux2_1 2.19%, xor2_1 1.97%,
+       ebufn_2 6.00%, dfrbp_1 2.07%
    * - ss
-     - 2.33%
-     - 25792
-     - -1.10%
-     - 39.5%
-     - inv_1 5.66%, nand2_1 3.31%, a21oi_1 3.16%, buf_8 6.05%, mux2_1 2.08%, xor2_1 1.88%
+     - 2.42%
+     - 30364
+     - -1.14%
+     - inv_1 5.66%, nand2_1 3.31%, a21oi_1 3.16%, buf_8 6.05%, mux2_1 2.08%, xor2_1 1.88%,
+       ebufn_2 5.11%, dfrbp_1 1.78%
    * - ff
-     - 3.44%
-     - 20980
-     - -1.27%
-     - 31.6%
-     - inv_1 6.56%, nand2_1 5.05%, a21oi_1 4.66%, buf_8 6.13%, mux2_1 2.48%, xor2_1 2.33%
+     - 3.40%
+     - 29224
+     - -1.43%
+     - inv_1 6.56%, nand2_1 5.05%, a21oi_1 4.66%, buf_8 6.13%, mux2_1 2.48%, xor2_1 2.33%,
+       ebufn_2 3.84%, dfrbp_1 2.24%
 
 The bound is 25% for plain netlists. The medians by cell were taken from ``signoff``'s
-``reference.CORNER.csv`` of the same run. The medians fell from 4.79%, 3.63% and 4.94% on
-``d53969f``, because the multi-stage cells add many values and lie closer to the kit. The same
-run's ``signoff`` passed every check: ``liberty`` (116 items), ``logic`` (60), ``arcs`` (1060),
-``reference`` (3), ``spec`` (2), ``rebuilt`` and ``faults`` (2).
+``reference.CORNER.csv`` of the same run. ``signoff`` compares ebufn_2's A to Z and enable
+tables but not its disable tables. The worst values compared are the enable's ``cell_rise`` at
+the slowest TE_B slews, where our delay is negative (-189.8 ps at tt against the kit's 91.1 ps,
+-435.0 ps at ff against 43.8 ps), because Z crosses before TE_B's 50% (``doc/arc_model.rst``).
+On ``f6f8928``, before the two cells, the medians were 2.72%, 2.33% and 3.44%. The same run's
+``signoff`` ended in SIGNOFF OPEN: ``rebuilt``, ``reference`` (3), ``spec`` (2), ``logic`` (88)
+and ``faults`` (2) passed, ``liberty`` passed 145 of 146 items with ebufn_2 missing from the sf
+library on its pending row, and ``arcs`` passed 1382 of 1427 items with the 45 ebufn_2 delay and
+slew items on their ``tool:`` rows (``doc/arc_model.rst``, Three-state index).
 
 Planted faults
 --------------
