@@ -22,12 +22,6 @@ json common_values(const Corner& corner, const CellDescription& cell, const Cell
           {"cell", cell.name}};
 }
 
-std::string sequence_analysis(double stop, double step) {
-  return "tran " + precise_number(step) + " " + precise_number(stop) + " 0 " + precise_number(step);
-}
-
-long sequence_points(double stop, double step) { return 2 * static_cast<long>(std::ceil(stop / step)) + 20000; }
-
 // Lower-case node of an input pin that a source drives
 std::string source_node(const std::string& pin) {
   std::string node = "n_";
@@ -39,6 +33,16 @@ Waveform constant(double level) { return {0.0, level, 1e-9, level}; }
 
 // A level until start, then a ramp to the other level
 Waveform ramp_at(double from, double to, double start, double ramp) { return {0.0, from, start, from, start + ramp, to}; }
+
+// A step longer than the fastest output transition over kStepsPerOutputEdge sends the point
+// back to the worker at that transition over kStepsPerOutputRerun
+void check_step(const spice::Job& job, double step, double fastest, double stop) {
+  if (!(step > fastest / ArcStimulus::kStepsPerOutputEdge * (1 + 1e-9))) return;
+  double finer = fastest / ArcStimulus::kStepsPerOutputRerun;
+  throw spice::FinerStep(job.id + ": step " + precise_number(step) + " s is longer than the " + precise_number(fastest) +
+                             " s output transition over " + std::to_string(ArcStimulus::kStepsPerOutputEdge),
+                         transient_analysis(stop, finer), transient_points(stop, finer));
+}
 
 double parameter(const spice::Job& job, const std::string& name) {
   for (const auto& [key, value] : job.parameters)
@@ -75,23 +79,19 @@ json measure_arc_job(const spice::Job& job, const spice::Result& result) {
     throw PointError(job.id + ": " + e.what());
   }
 
-  double fastest = std::min(measurement.first.transition, measurement.second.transition);
-  if (step > fastest / ArcStimulus::kStepsPerOutputEdge * (1 + 1e-9)) {
-    double finer = fastest / ArcStimulus::kStepsPerOutputRerun;
-    throw spice::FinerStep(job.id + ": step " + precise_number(step) + " s is longer than the " +
-                               precise_number(fastest) + " s output transition over " +
-                               std::to_string(ArcStimulus::kStepsPerOutputEdge),
-                           stimulus.analysis(finer), stimulus.max_points(finer));
-  }
+  check_step(job, step, std::min(measurement.first.transition, measurement.second.transition), stimulus.stop());
   json values = measurement.values();
   values["step"] = step;
   return values;
 }
 
 json measure_window_job(const spice::Job& job, const spice::Result& result) {
-  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number() || !job.context.contains("ramp") ||
-      !job.context.at("ramp").is_number() || !job.context.contains("windows") || !job.context.at("windows").is_array())
-    throw PointError(job.id + ": the job context gives no supply, ramp or windows");
+  const json& context = job.context;
+  for (const char* key : {"vdd", "ramp", "stop"})
+    if (!context.contains(key) || !context.at(key).is_number())
+      throw PointError(job.id + ": the job context gives no " + key);
+  if (!context.contains("windows") || !context.at("windows").is_array())
+    throw PointError(job.id + ": the job context gives no windows");
   double vdd = job.context.at("vdd").get<double>();
   std::vector<MeasuredWindow> windows;
   std::vector<EdgeMeasurement> measured;
@@ -110,14 +110,7 @@ json measure_window_job(const spice::Job& job, const spice::Result& result) {
   for (size_t k = 0; k < windows.size(); ++k)
     if (windows[k].mode == WindowMode::full && (fastest == 0 || measured[k].transition < fastest))
       fastest = measured[k].transition;
-  if (fastest > 0 && step > fastest / ArcStimulus::kStepsPerOutputEdge * (1 + 1e-9)) {
-    double finer = fastest / ArcStimulus::kStepsPerOutputRerun;
-    double stop = job.context.at("stop").get<double>();
-    throw spice::FinerStep(job.id + ": step " + precise_number(step) + " s is longer than the " +
-                               precise_number(fastest) + " s output transition over " +
-                               std::to_string(ArcStimulus::kStepsPerOutputEdge),
-                           sequence_analysis(stop, finer), sequence_points(stop, finer));
-  }
+  if (fastest > 0) check_step(job, step, fastest, context.at("stop").get<double>());
   json values = window_values(windows, measured);
   values["step"] = step;
   return values;
@@ -355,7 +348,7 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     stimulus.slew = points[i].first;
     stimulus.load = disable ? kLoadLeast : points[i].second;
     SequencePlan plan = plan_sequence(state, stimulus);
-    double step = std::min(stimulus.ramp() / ArcStimulus::kStepsPerRamp, ArcStimulus::kLongestStep);
+    double step = ArcStimulus{stimulus.vdd, stimulus.slew, stimulus.load}.step();
 
     spice::Job job;
     job.id = corner.name + "/" + cell.name + "/" + state.key() + "/" + set + "/" + std::to_string(i);
@@ -365,9 +358,9 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     job.alters = {{"cload", "capacitance", {stimulus.load}}};
     for (const auto& [pin, wave] : plan.sources) job.alters.push_back({element_of.at(pin), "pwl", wave});
     if (three_state) job.alters.push_back({"vswitch", "pwl", plan.control});
-    job.analysis = sequence_analysis(plan.stop, step);
+    job.analysis = transient_analysis(plan.stop, step);
     job.saves = {"v(in)", "v(out)"};
-    job.max_points = sequence_points(plan.stop, step);
+    job.max_points = transient_points(plan.stop, step);
     json windows = json::array();
     for (const auto& window : plan.windows) windows.push_back(to_json(window));
     job.context = {{"corner", corner.name}, {"cell", cell.name},         {"arc", state.name()},

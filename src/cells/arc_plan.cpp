@@ -92,13 +92,15 @@ std::vector<double> ArcStimulus::pulse() const {
 
 long ArcStimulus::max_points() const { return max_points(step()); }
 
-long ArcStimulus::max_points(double run_step) const {
-  return 2 * static_cast<long>(std::ceil(stop() / run_step)) + 20000;
+long ArcStimulus::max_points(double run_step) const { return transient_points(stop(), run_step); }
+
+std::string ArcStimulus::analysis(double run_step) const { return transient_analysis(stop(), run_step); }
+
+std::string transient_analysis(double stop, double step) {
+  return "tran " + precise_number(step) + " " + precise_number(stop) + " 0 " + precise_number(step);
 }
 
-std::string ArcStimulus::analysis(double run_step) const {
-  return "tran " + precise_number(run_step) + " " + precise_number(stop()) + " 0 " + precise_number(run_step);
-}
+long transient_points(double stop, double step) { return 2 * static_cast<long>(std::ceil(stop / step)) + 20000; }
 
 double max_step_of(const std::string& analysis) {
   std::istringstream in(analysis);

@@ -96,6 +96,11 @@ struct ArcStimulus {
   long max_points() const;
 };
 
+// A transient analysis to stop at one step, and the streamed points it may take: twice the
+// steps the run needs, and room for the edges
+std::string transient_analysis(double stop, double step);
+long transient_points(double stop, double step);
+
 // The maximum step of a transient analysis line (tran tstep tstop tstart tmax); throws
 // PointError on a line that is not one
 double max_step_of(const std::string& analysis);

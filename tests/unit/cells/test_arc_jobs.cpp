@@ -225,3 +225,21 @@ TEST(SequencePlans, ClearClocksQToOneFirst) {
   EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.wait() * 0.99);
   EXPECT_GT(reset[1].first, data[0].first + data[0].second);
 }
+
+// A window job whose context lacks a value it needs fails its point by name
+TEST(SequenceJobs, ContextWithoutItsStopFailsThePoint) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1"),
+                                 library, {{100e-12, 10e-15}}, "holdout", decks())
+                       .front();
+  EXPECT_EQ(job.analysis, transient_analysis(job.context.at("stop").get<double>(), ArcStimulus{1.2, 100e-12, 10e-15}.step()));
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  job.context.erase("stop");
+  try {
+    registry.at("windows").measure(job, spice::Result{});
+    ADD_FAILURE() << "a context without its stop was measured";
+  } catch (const PointError& e) {
+    EXPECT_NE(std::string(e.what()).find("the job context gives no stop"), std::string::npos) << e.what();
+  }
+}
