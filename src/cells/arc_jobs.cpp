@@ -1,5 +1,6 @@
 #include "cells/arc_jobs.hpp"
 #include "cells/arc_measure.hpp"
+#include "cells/step_guide.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "spice/pool.hpp"
@@ -116,6 +117,68 @@ json measure_window_job(const spice::Job& job, const spice::Result& result) {
   return values;
 }
 
+// A flip-flop run's windows, each checked against the longest step the run took in its lead
+// and around its edge. A stretch whose step is too long sends the point back with a guide
+// there.
+json measure_flip_flop_job(const spice::Job& job, const spice::Result& result) {
+  const json& context = job.context;
+  for (const char* key : {"vdd", "ramp", "stop"})
+    if (!context.contains(key) || !context.at(key).is_number())
+      throw PointError(job.id + ": the job context gives no " + key);
+  if (!context.contains("windows") || !context.at("windows").is_array())
+    throw PointError(job.id + ": the job context gives no windows");
+  double stop = context.at("stop").get<double>(), ramp = context.at("ramp").get<double>();
+  std::vector<MeasuredWindow> windows;
+  std::vector<EdgeMeasurement> measured;
+  std::vector<StepGuide> guides;
+  std::vector<Stretch> stretches;
+  std::vector<double> steps;
+  try {
+    for (const auto& window : context.at("windows")) windows.push_back(window_from_json(window));
+    if (windows.size() * kGuidesPerWindow > static_cast<size_t>(kStepGuides))
+      throw PointError(std::to_string(windows.size()) + " windows and " + std::to_string(kStepGuides) + " step guides");
+    const auto& time = spice::vector_of(job, result, "time");
+    measured = measure_windows(time, spice::vector_of(job, result, "v(in)"), spice::vector_of(job, result, "v(out)"),
+                               context.at("vdd").get<double>(), ramp, windows);
+    guides = job_guides(job, stop);
+    for (size_t k = 0; k < windows.size(); ++k) {
+      stretches.push_back(lead_stretch(measured[k], windows[k], ramp));
+      stretches.push_back(edge_stretch(measured[k]));
+    }
+    for (const Stretch& stretch : stretches)
+      steps.push_back(stretch.end > stretch.start ? longest_step(time, stretch.start, stretch.end) : 0.0);
+  } catch (const PointError& e) {
+    throw PointError(job.id + ": " + e.what());
+  }
+
+  std::vector<StepGuide> wanted = guides;
+  std::string why;
+  for (size_t g = 0; g < stretches.size(); ++g) {
+    if (!(steps[g] > stretches[g].step * (1 + 1e-9))) continue;
+    wanted[g] = guide_for(stretches[g], guides[g], steps[g]);
+    why += (why.empty() ? "" : "; ") + std::string("window ") + std::to_string(g / kGuidesPerWindow + 1) +
+           (g % kGuidesPerWindow == 0 ? " lead" : " edge") + ": step " + precise_number(steps[g]) + " s where " +
+           precise_number(stretches[g].step) + " s is the longest allowed";
+  }
+  if (!why.empty()) {
+    std::vector<spice::Alter> alters;
+    for (int g = 0; g < kStepGuides; ++g) alters.push_back({guide_element(g), "pulse", guide_pulse(wanted[g], stop)});
+    throw spice::FinerStep(job.id + ": " + why, job.analysis, guided_points(stop, wanted), alters);
+  }
+
+  json values = window_values(windows, measured);
+  double coarsest = 0;
+  json placed = json::array();
+  for (size_t g = 0; g < stretches.size(); ++g) {
+    if (g % kGuidesPerWindow == 1) coarsest = std::max(coarsest, steps[g]);
+    placed.push_back({guides[g].start, guides[g].end, guides[g].spacing});
+  }
+  values["step"] = coarsest;
+  values["steps"] = steps;
+  values["guides"] = placed;
+  return values;
+}
+
 json measure_pin_cap_job(const spice::Job& job, const spice::Result& result) {
   if (!job.context.contains("vdd") || !job.context.at("vdd").is_number())
     throw PointError(job.id + ": the job context gives no supply");
@@ -188,7 +251,7 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
   const ArcDescription& arc = *state.arc;
   const std::string where = cell.name + " " + state.name();
   double vdd = stimulus.vdd, lead = SequenceStimulus::kLead, ramp = stimulus.ramp(), setup = stimulus.setup_ramp();
-  double wait = stimulus.wait(), gap = SequenceStimulus::kSetupWait;
+  double gap = stimulus.gap;
   Edge edge = state.edges().front();
   SequencePlan plan;
 
@@ -199,7 +262,7 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
     double off = off_high ? vdd : 0.0, on = vdd - off;
     plan.sources.push_back({arc.related, enable ? ramp_at(off, on, lead, ramp) : ramp_at(on, off, lead, ramp)});
     plan.control = enable ? Waveform{0.0, 1.0, lead, 1.0, lead + 1e-12, 0.0} : Waveform{0.0, 0.0, lead, 0.0, lead + 1e-12, 1.0};
-    plan.stop = lead + ramp + wait;
+    plan.stop = lead + ramp + stimulus.wait();
     MeasuredWindow window;
     window.from = lead;
     window.to = plan.stop;
@@ -221,6 +284,7 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
   auto [reset, reset_high] = active_pin(ff.clear, where + " clear");
   double asserted = reset_high ? vdd : 0.0, released = vdd - asserted;
   bool is_state = output_is_state(cell, arc.output);
+  double wait = stimulus.flip_flop_wait();
 
   // reset, released before anything else moves
   double released_at = lead + setup;
@@ -240,6 +304,7 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
     Edge second = is_state ? Edge::fall : Edge::rise;
     plan.windows.push_back({first_clock, data_falls, first_clock, true, first, WindowMode::full});
     plan.windows.push_back({second_clock, plan.stop, second_clock, true, second, WindowMode::full});
+    clock_wave.insert(clock_wave.end(), {plan.stop - SequenceStimulus::kEndCorner, vdd});
     plan.sources = {{clock, clock_wave}, {data, data_wave}, {reset, reset_wave}};
     return plan;
   }
@@ -259,7 +324,8 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
   clock_wave = {0.0, 0.0, first_clock, 0.0, first_clock + setup, vdd};
   if (!clock_held_high) clock_wave.insert(clock_wave.end(), {clock_moves, vdd, clock_moves + setup, 0.0});
   data_wave = data_held_high ? constant(vdd) : ramp_at(vdd, 0.0, data_moves, setup);
-  reset_wave.insert(reset_wave.end(), {cleared, released, cleared + ramp, asserted});
+  reset_wave.insert(reset_wave.end(),
+                    {cleared, released, cleared + ramp, asserted, plan.stop - SequenceStimulus::kEndCorner, asserted});
   plan.windows.push_back({cleared, plan.stop, cleared, reset_high, edge, WindowMode::full});
   plan.sources = {{reset, reset_wave}, {clock, clock_wave}, {data, data_wave}};
   return plan;
@@ -348,19 +414,28 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     stimulus.slew = points[i].first;
     stimulus.load = disable ? kLoadLeast : points[i].second;
     SequencePlan plan = plan_sequence(state, stimulus);
-    double step = ArcStimulus{stimulus.vdd, stimulus.slew, stimulus.load}.step();
 
     spice::Job job;
     job.id = corner.name + "/" + cell.name + "/" + state.key() + "/" + set + "/" + std::to_string(i);
-    job.measure = "windows";
+    job.measure = three_state ? "windows" : "flip_flop";
     job.deck = three_state ? "three_state.sp" : "flip_flop.sp";
     job.deck_values = values;
     job.alters = {{"cload", "capacitance", {stimulus.load}}};
     for (const auto& [pin, wave] : plan.sources) job.alters.push_back({element_of.at(pin), "pwl", wave});
-    if (three_state) job.alters.push_back({"vswitch", "pwl", plan.control});
-    job.analysis = transient_analysis(plan.stop, step);
+    if (three_state) {
+      double step = ArcStimulus{stimulus.vdd, stimulus.slew, stimulus.load}.step();
+      job.alters.push_back({"vswitch", "pwl", plan.control});
+      job.analysis = transient_analysis(plan.stop, step);
+      job.max_points = transient_points(plan.stop, step);
+    } else {
+      // the first run finds the output edges at the longest step, and its measurement asks
+      // for guides around each edge that is too fast for it
+      for (int k = 0; k < kStepGuides; ++k)
+        job.alters.push_back({guide_element(k), "pulse", guide_pulse(StepGuide{}, plan.stop)});
+      job.analysis = transient_analysis(plan.stop, ArcStimulus::kLongestStep);
+      job.max_points = guided_points(plan.stop, {});
+    }
     job.saves = {"v(in)", "v(out)"};
-    job.max_points = transient_points(plan.stop, step);
     json windows = json::array();
     for (const auto& window : plan.windows) windows.push_back(to_json(window));
     job.context = {{"corner", corner.name}, {"cell", cell.name},         {"arc", state.name()},
@@ -456,7 +531,27 @@ std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescri
 void add_cell_measurements(spice::Measurements& registry) {
   registry["arc"] = {kArcMeasurementVersion, measure_arc_job};
   registry["windows"] = {kWindowMeasurementVersion, measure_window_job};
+  registry["flip_flop"] = {kFlipFlopMeasurementVersion, measure_flip_flop_job};
   registry["pin_cap"] = {kPinCapMeasurementVersion, measure_pin_cap_job};
+}
+
+spice::Job flip_flop_job_as_run(const spice::Job& job, const nlohmann::json& values) {
+  if (!job.context.contains("stop") || !job.context.at("stop").is_number() || !values.contains("guides") ||
+      !values.at("guides").is_array() || values.at("guides").size() > static_cast<size_t>(kStepGuides))
+    throw PointError(job.id + ": no stop or no guides to run the point as measured");
+  double stop = job.context.at("stop").get<double>();
+  spice::Job run = job;
+  std::vector<StepGuide> guides(kStepGuides);
+  for (size_t k = 0; k < values.at("guides").size(); ++k) {
+    const json& placed = values.at("guides")[k];
+    if (!placed.is_array() || placed.size() != 3) throw PointError(job.id + ": a garbled guide " + placed.dump());
+    guides[k] = {placed[0].get<double>(), placed[1].get<double>(), placed[2].get<double>()};
+  }
+  for (int k = 0; k < kStepGuides; ++k)
+    for (spice::Alter& alter : run.alters)
+      if (alter.element == guide_element(k) && alter.parameter == "pulse") alter.values = guide_pulse(guides[k], stop);
+  run.max_points = guided_points(stop, guides);
+  return run;
 }
 
 }  // namespace rove

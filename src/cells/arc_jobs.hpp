@@ -69,11 +69,26 @@ struct SequenceStimulus {
 
   static constexpr double kLead = 100e-12;
   static constexpr double kSetupSlew = 100e-12;
+
+  // A flip-flop's edges that move no loaded output are followed by kSetupWait, and those
+  // that move one by flip_flop_wait(), which grows with the load at kFlipFlopWaitPerFarad.
+  // Its outputs are driven harder than the arcs' slowest (whose settling sizes wait()).
   static constexpr double kSetupWait = 2e-9;
+  static constexpr double kFlipFlopWaitPerFarad = 2e4;  // s/F
+
+  // The related pin's waveform has a last corner this long before a flip-flop run's stop.
+  // Steps of exactly the longest step through a quiet wait can end a hair before the stop,
+  // and ngspice then fails on the sliver of a step left (seen at ss); from a corner it steps
+  // up in short steps and lands on the stop.
+  static constexpr double kEndCorner = 10e-12;
+
+  double gap = kSetupWait;                             // s
+  double wait_per_farad = kFlipFlopWaitPerFarad;       // s/F
 
   double ramp() const { return slew / 0.6; }
   double setup_ramp() const { return kSetupSlew / 0.6; }
   double wait() const { return ArcStimulus::kWaitBase + ArcStimulus::kWaitPerFarad * load; }
+  double flip_flop_wait() const { return ArcStimulus::kWaitBase + wait_per_farad * load; }
 };
 
 // A source's piecewise-linear waveform, as ngspice's pwl vector (time, value, ...)
@@ -96,8 +111,14 @@ inline constexpr double kPinCapSlew = 100e-12;
 std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescription& cell,
                                           const CellLibrary& library, const CellDecks& decks);
 
-// Measurement kinds "arc", "windows" and "pin_cap"
+// Measurement kinds "arc", "windows", "flip_flop" and "pin_cap"
 void add_cell_measurements(spice::Measurements& registry);
+
+// A flip-flop job as its measured values say it last ran: the guides they give and the
+// longest step; throws PointError on values without them
+spice::Job flip_flop_job_as_run(const spice::Job& job, const nlohmann::json& values);
+
+inline constexpr int kFlipFlopMeasurementVersion = 1;
 
 inline constexpr int kPinCapMeasurementVersion = 1;
 

@@ -41,6 +41,8 @@ struct EdgeMeasurement {
   Edge edge = Edge::rise;
   double delay = 0;       // s
   double transition = 0;  // s
+  double related_middle = 0;              // s, the related pin's 50 % crossing
+  double output_from = 0, output_to = 0;  // s, the output's first and last slew crossing
 };
 
 struct ArcMeasurement {

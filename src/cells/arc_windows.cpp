@@ -77,6 +77,9 @@ EdgeMeasurement measure_one(const std::vector<double>& time, const std::vector<d
   check_rail(time, output, vdd, window.to, rising, "at the end of its window");
   edge.delay = middle.time - in.time;
   edge.transition = rising ? high.time - low.time : low.time - high.time;
+  edge.related_middle = in.time;
+  edge.output_from = std::min(low.time, high.time);
+  edge.output_to = std::max(low.time, high.time);
   return edge;
 }
 

@@ -208,6 +208,16 @@ nlohmann::json run_and_measure(Simulator& simulator, const Job& job, const std::
                          finer.what());
       run.analysis = finer.analysis;
       run.max_points = finer.max_points;
+      for (const Alter& replacement : finer.alters) {
+        auto same = [&](const Alter& alter) {
+          return alter.element == replacement.element && alter.parameter == replacement.parameter;
+        };
+        auto found = std::find_if(run.alters.begin(), run.alters.end(), same);
+        if (found == run.alters.end())
+          throw PointError(job.id + ": a finer run alters " + replacement.element + " " + replacement.parameter +
+                           ", which the job does not set");
+        *found = replacement;
+      }
     }
   }
 }

@@ -16,7 +16,7 @@ namespace rove::spice {
 // A measurement kind turns one run's vectors into numbers and throws PointError when a
 // point check fails. Its version enters the cache key, so it must change with the code.
 // A measurement that finds the run's time step too coarse for what it measured throws
-// FinerStep, and the worker runs the point again with the analysis it names.
+// FinerStep, and the worker runs the point again with the analysis and element values it names.
 struct Measurement {
   int version;
   std::function<nlohmann::json(const Job&, const Result&)> measure;
@@ -24,10 +24,11 @@ struct Measurement {
 using Measurements = std::map<std::string, Measurement>;
 
 struct FinerStep : PointError {
-  FinerStep(const std::string& why, std::string analysis, long max_points)
-      : PointError(why), analysis(std::move(analysis)), max_points(max_points) {}
+  FinerStep(const std::string& why, std::string analysis, long max_points, std::vector<Alter> alters = {})
+      : PointError(why), analysis(std::move(analysis)), max_points(max_points), alters(std::move(alters)) {}
   std::string analysis;
   long max_points;
+  std::vector<Alter> alters;  // replace the job's alters of the same element and parameter
 };
 
 // Reruns of one point on a finer step before it fails

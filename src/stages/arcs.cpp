@@ -3,6 +3,7 @@
 
 #include "cells/arc_files.hpp"
 #include "cells/arc_jobs.hpp"
+#include "cells/step_guide.hpp"
 #include "cells/arc_measure.hpp"
 #include "core/error.hpp"
 #include "core/histogram.hpp"
@@ -184,12 +185,17 @@ std::string arc_stamp(const std::string& device_file_stamp, const CellDescriptio
                                [](const ArcDescription& arc) { return arc.kind != ArcKind::combinational; });
   if (sequences) {
     inputs["measurement"]["windows"] = kWindowMeasurementVersion;
+    inputs["measurement"]["flip_flop"] = kFlipFlopMeasurementVersion;
     inputs["sequence"] = {{"setup_slew", SequenceStimulus::kSetupSlew},
                           {"setup_wait", SequenceStimulus::kSetupWait},
+                          {"flip_flop_wait_per_farad", SequenceStimulus::kFlipFlopWaitPerFarad},
                           {"disable_share", kDisableShare},
                           {"disable_pull", kDisablePull},
                           {"hold_switch", kHoldSwitch},
-                          {"slew_curve", kSlewCurvePoints}};
+                          {"slew_curve", kSlewCurvePoints},
+                          {"guide_lead", kGuideLead},
+                          {"guide_reach", kGuideReach},
+                          {"guide_steps_per_spacing", kGuideStepsPerSpacing}};
   }
   return sha256_hex(inputs.dump());
 }

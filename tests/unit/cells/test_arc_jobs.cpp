@@ -1,9 +1,11 @@
 #include "cells/arc_jobs.hpp"
+#include "cells/step_guide.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <set>
 
 using namespace rove;
@@ -172,8 +174,14 @@ TEST(SequencePlans, ClockToQTimesBothRisingClockEdges) {
   auto data = ramps(waves.at("D"));
   ASSERT_EQ(data.size(), 1u);
   EXPECT_EQ(waves.at("D")[1], 1.2);
-  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.wait() * 0.99);
+  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.flip_flop_wait() * 0.99);
   EXPECT_LT(data[0].first, clock[1].first);  // D falls while CLK is high
+  EXPECT_LT(stimulus.flip_flop_wait(), stimulus.wait());
+
+  // the clock's last corner lies kEndCorner before the stop, after the last ramp
+  EXPECT_DOUBLE_EQ(waves.at("CLK")[waves.at("CLK").size() - 2], plan.stop - SequenceStimulus::kEndCorner);
+  EXPECT_DOUBLE_EQ(waves.at("CLK").back(), 1.2);
+  EXPECT_NEAR(plan.stop, clock[2].first + clock[2].second + stimulus.flip_flop_wait(), 1e-18);
 
   ASSERT_EQ(plan.windows.size(), 2u);
   EXPECT_EQ(plan.windows[0].output_edge, Edge::rise);
@@ -222,8 +230,136 @@ TEST(SequencePlans, ClearClocksQToOneFirst) {
   ASSERT_EQ(reset.size(), 2u);
   EXPECT_EQ(waves.at("CLK").back(), 1.2);
   EXPECT_EQ(waves.at("D").back(), 0.0);
-  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.wait() * 0.99);
+  EXPECT_GT(data[0].first, clock[0].first + clock[0].second + stimulus.flip_flop_wait() * 0.99);
   EXPECT_GT(reset[1].first, data[0].first + data[0].second);
+  EXPECT_DOUBLE_EQ(waves.at("RESET_B")[waves.at("RESET_B").size() - 2], held.stop - SequenceStimulus::kEndCorner);
+  EXPECT_NEAR(held.stop, reset[1].first + reset[1].second + stimulus.flip_flop_wait(), 1e-18);
+}
+
+namespace {
+
+// One run of a clear point sampled every step and at RESET_B's corners: RESET_B as the job's waveform and Q falling as
+// a tanh edge of the given 20 to 80 % transition, 300 ps after RESET_B's 50 % crossing
+spice::Result clear_run(const spice::Job& job, double step, double transition) {
+  const spice::Alter* related = nullptr;
+  for (const spice::Alter& alter : job.alters)
+    if (alter.element == "vin") related = &alter;
+  EXPECT_NE(related, nullptr);
+  const Waveform& wave = related->values;
+  double stop = job.context.at("stop").get<double>();
+  MeasuredWindow window = window_from_json(job.context.at("windows").at(0));
+  double ramp = job.context.at("ramp").get<double>();
+  double tau = transition / (2 * std::atanh(0.6));
+  double middle = window.related_start + ramp / 2 + 300e-12;
+
+  spice::Result result;
+  auto& time = result.vectors["time"];
+  auto& in = result.vectors["v(in)"];
+  auto& out = result.vectors["v(out)"];
+  // the waveform's corners are samples, as ngspice's breakpoints make them
+  std::set<double> instants;
+  long count = static_cast<long>(std::ceil(stop / step));
+  for (long i = 0; i <= count; ++i) instants.insert(std::min(i * step, stop));
+  for (size_t i = 0; i < wave.size(); i += 2)
+    if (wave[i] < stop) instants.insert(wave[i]);
+  for (double at : instants) {
+    time.push_back(at);
+    double level = wave.back();
+    for (size_t i = 2; i < wave.size(); i += 2)
+      if (at <= wave[i]) {
+        level = wave[i - 1] + (wave[i + 1] - wave[i - 1]) * (at - wave[i - 2]) / (wave[i] - wave[i - 2]);
+        break;
+      }
+    in.push_back(level);
+    out.push_back(0.6 * (1 - std::tanh((at - middle) / tau)));
+  }
+  return result;
+}
+
+}  // namespace
+
+// A flip-flop point runs first at the longest step with its guides off. An output edge just
+// over 20 longest steps passes; one just under asks for a guide around the edge, and the lead
+// of a ramp that sets a longest step needs none.
+TEST(FlipFlopJobs, EdgeJustFasterThanTwentyStepsAsksForAGuide) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0"), library,
+                                 {{kSlewGreatest, kLoadLeast}}, "holdout", decks())
+                       .front();
+  EXPECT_EQ(job.measure, "flip_flop");
+  EXPECT_EQ(job.analysis, transient_analysis(job.context.at("stop").get<double>(), ArcStimulus::kLongestStep));
+  double stop = job.context.at("stop").get<double>();
+  for (const StepGuide& guide : job_guides(job, stop)) EXPECT_FALSE(guide.on());
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+
+  double step = ArcStimulus::kLongestStep;
+  double least = step * ArcStimulus::kStepsPerOutputEdge;
+  nlohmann::json values = registry.at("flip_flop").measure(job, clear_run(job, step, 1.01 * least));
+  EXPECT_NEAR(values.at("transition_fall").get<double>(), 1.01 * least, 0.01 * least);
+  EXPECT_NEAR(values.at("step").get<double>(), step, 1e-18);
+
+  try {
+    registry.at("flip_flop").measure(job, clear_run(job, step, 0.99 * least));
+    ADD_FAILURE() << "an edge under 20 steps was measured";
+  } catch (const spice::FinerStep& finer) {
+    EXPECT_NE(std::string(finer.what()).find("window 1 edge"), std::string::npos) << finer.what();
+    EXPECT_EQ(std::string(finer.what()).find("window 1 lead"), std::string::npos) << finer.what();
+    ASSERT_EQ(finer.alters.size(), static_cast<size_t>(kStepGuides));
+    StepGuide lead = guide_of(finer.alters[0].values, stop), edge = guide_of(finer.alters[1].values, stop);
+    EXPECT_FALSE(lead.on());
+    ASSERT_TRUE(edge.on());
+    double wanted = 0.99 * least / ArcStimulus::kStepsPerOutputRerun;
+    EXPECT_NEAR(edge.spacing, kGuideStepsPerSpacing * wanted, 0.02 * wanted);
+    EXPECT_EQ(finer.analysis, job.analysis);
+    EXPECT_GT(finer.max_points, job.max_points);
+  }
+}
+
+// A fast ramp sets a lead step under the longest, and its lead asks for a guide of its own
+TEST(FlipFlopJobs, FastRampAsksForALeadGuide) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0"), library,
+                                 {{kSlewLeast, kLoadLeast}}, "holdout", decks())
+                       .front();
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  double stop = job.context.at("stop").get<double>();
+  try {
+    registry.at("flip_flop").measure(job, clear_run(job, ArcStimulus::kLongestStep, 100e-12));
+    ADD_FAILURE() << "a 31 ps ramp was measured at the longest step";
+  } catch (const spice::FinerStep& finer) {
+    EXPECT_NE(std::string(finer.what()).find("window 1 lead"), std::string::npos) << finer.what();
+    StepGuide lead = guide_of(finer.alters[0].values, stop);
+    ASSERT_TRUE(lead.on());
+    EXPECT_LT(lead.spacing, ArcStimulus::kLongestStep);
+  }
+}
+
+// A flip-flop job whose guides are missing or garbled fails its point by name
+TEST(FlipFlopJobs, MissingOrGarbledGuideFailsThePoint) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_dfrbp_1", "CLK->Q rising_edge"), library,
+                                 {{kSlewGreatest, kLoadLeast}}, "holdout", decks())
+                       .front();
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  spice::Result empty;
+  empty.vectors["time"] = {0, 1e-9};
+  empty.vectors["v(in)"] = {0, 0};
+  empty.vectors["v(out)"] = {0, 0};
+  spice::Job garbled = job;
+  garbled.alters.back().values = {0, 0, 1e-9};
+  for (const spice::Job& bad : {garbled}) {
+    try {
+      registry.at("flip_flop").measure(bad, empty);
+      ADD_FAILURE() << "a garbled job was measured";
+    } catch (const PointError& e) {
+      EXPECT_NE(std::string(e.what()).find(job.id), std::string::npos) << e.what();
+    }
+  }
+  EXPECT_THROW(flip_flop_job_as_run(job, nlohmann::json::object()), PointError);
+  EXPECT_THROW(flip_flop_job_as_run(job, {{"guides", {{1, 2}}}}), PointError);
 }
 
 // A window job whose context lacks a value it needs fails its point by name

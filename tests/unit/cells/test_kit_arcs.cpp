@@ -3,15 +3,18 @@
 #include "cells/arc_jobs.hpp"
 #include "cells/delay_fit.hpp"
 #include "cells/pin_capacitance.hpp"
+#include "cells/step_guide.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "spice/driver.hpp"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <ctime>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -149,15 +152,15 @@ struct KitArcs : ::testing::Test {
       std::string& line = line_starting(lines, alter.element + " ");
       if (alter.parameter == "capacitance" && alter.values.size() == 1) {
         line = line.substr(0, line.find_last_of(' ') + 1) + exact(alter.values.front());
-      } else if (alter.parameter == "pwl") {
+      } else if (alter.parameter == "pwl" || alter.parameter == "pulse") {
         std::istringstream words(line);
         std::string element, node;
         words >> element >> node;
         std::string values;
         for (double value : alter.values) values += (values.empty() ? "" : " ") + exact(value);
-        line = element + " " + node + " 0 pwl(" + values + ")";
+        line = element + " " + node + " 0 " + alter.parameter + "(" + values + ")";
       } else {
-        throw FatalError(job.id + ": only capacitance and pwl alters go into the batch deck");
+        throw FatalError(job.id + ": only capacitance, pwl and pulse alters go into the batch deck");
       }
     }
 
@@ -480,7 +483,10 @@ TEST_F(KitArcs, SequenceStatesGiveTheirOwnEdges) {
   std::vector<Measured> measured = simulate(jobs, kDecks, "sequence_edges");
   for (size_t k = 0; k < jobs.size(); ++k) {
     ASSERT_EQ(measured[k].error, "") << jobs[k].id;
-    EXPECT_EQ(measured[k].values.size(), cases[k].values.size() + 1) << measured[k].values.dump();
+    size_t measures = 0;
+    for (const auto& [key, value] : measured[k].values.items())
+      if (key.rfind("delay_", 0) == 0 || key.rfind("transition_", 0) == 0) ++measures;
+    EXPECT_EQ(measures, cases[k].values.size()) << measured[k].values.dump();
     for (const char* name : cases[k].values) {
       ASSERT_TRUE(measured[k].values.contains(name)) << jobs[k].id << " " << name;
       double value = measured[k].values.at(name).get<double>();
@@ -535,9 +541,8 @@ TEST_F(KitArcs, ClockToQAgreesWithTheCommandLineMeas) {
   ASSERT_EQ(measured.error, "") << job.id;
   const json& driver = measured.values;
 
-  spice::Job batch = job;
-  double step = driver.at("step").get<double>();
-  batch.analysis = "tran " + exact(step) + " " + exact(job.context.at("stop").get<double>()) + " 0 " + exact(step);
+  // the command line runs with the guides and the longest step that the driver's point ended on
+  spice::Job batch = flip_flop_job_as_run(job, driver);
   std::string half = exact(0.5 * kTypical.vdd), low = exact(0.2 * kTypical.vdd), high = exact(0.8 * kTypical.vdd);
   std::vector<std::string> measures = {
       ".meas tran delay_rise trig v(in) val=" + half + " rise=1 targ v(out) val=" + half + " rise=1",
@@ -640,5 +645,122 @@ TEST_F(KitArcs, DisableAgreesWithTheCommandLineMeas) {
     EXPECT_NEAR(measured.values.at(value).get<double>(), values.at(value), kAgreement) << name;
     std::cout << name << " " << value << ": driver " << picoseconds(measured.values.at(value).get<double>()) << ", batch "
               << picoseconds(values.at(value)) << "\n";
+  }
+}
+
+namespace {
+
+// The flip-flop job as it last ran, and the same point as one run at the finest step its
+// guides used, with no guide
+// The point as the flip-flop sequence ran before its step was guided and its waits cut:
+// 2 ns gaps and waits at 100 kOhm, one run at the ramp's step or, where the fastest output
+// edge asked for it, at that edge's transition over kStepsPerOutputRerun, with no guide
+spice::Job single_long_run(const ArcState& state, const spice::Job& job, const json& values, double vdd) {
+  SequenceStimulus stimulus;
+  stimulus.vdd = vdd;
+  stimulus.slew = job.context.at("slew").get<double>();
+  stimulus.load = job.context.at("load").get<double>();
+  stimulus.gap = 2e-9;
+  stimulus.wait_per_farad = ArcStimulus::kWaitPerFarad;
+  SequencePlan plan = plan_sequence(state, stimulus);
+
+  double fastest = 1;
+  for (const char* name : {"transition_rise", "transition_fall"})
+    if (values.contains(name)) fastest = std::min(fastest, values.at(name).get<double>());
+  ArcStimulus ramp{vdd, stimulus.slew, stimulus.load};
+  double step = ramp.step();
+  if (step > fastest / ArcStimulus::kStepsPerOutputEdge) step = fastest / ArcStimulus::kStepsPerOutputRerun;
+
+  spice::Job single = job;
+  single.id += "/single";
+  EXPECT_GE(single.alters.size(), 1 + plan.sources.size());
+  for (size_t k = 0; k < plan.sources.size(); ++k) single.alters[1 + k].values = plan.sources[k].second;
+  for (spice::Alter& alter : single.alters)
+    if (alter.parameter == "pulse") alter.values = guide_pulse(StepGuide{}, plan.stop);
+  json windows = json::array();
+  for (const auto& window : plan.windows) windows.push_back(to_json(window));
+  single.context["windows"] = windows;
+  single.context["stop"] = plan.stop;
+  single.analysis = transient_analysis(plan.stop, step);
+  single.max_points = transient_points(plan.stop, step);
+  return single;
+}
+
+}  // namespace
+
+// One point of each flip-flop arc kind at the fastest input and least load, where the lead
+// and the edge both need the fine step, against the sequence as it ran before (waits at
+// 100 kOhm, one step over the whole run)
+TEST_F(KitArcs, GuidedFlipFlopRunAgreesWithTheSingleLongRun) {
+  const char* const names[] = {"CLK->Q rising_edge", "RESET_B->Q clear CLK=1 D=0", "RESET_B->Q_N preset CLK=0 D=1"};
+  std::vector<ArcState> states;
+  std::vector<spice::Job> jobs, singles;
+  for (const char* name : names) {
+    states.push_back(state_of("sg13g2_dfrbp_1", name));
+    jobs.push_back(arc_job(states.back(), kSlewLeast, kLoadLeast));
+  }
+  std::vector<Measured> guided = simulate(jobs, kDecks, "guided_flip_flop");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(guided[k].error, "") << jobs[k].id;
+    singles.push_back(single_long_run(states[k], jobs[k], guided[k].values, kTypical.vdd));
+  }
+  std::vector<Measured> single = simulate(singles, kDecks, "single_flip_flop");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(single[k].error, "") << singles[k].id;
+    int compared = 0;
+    for (const char* name : kArcValues) {
+      if (!guided[k].values.contains(name)) continue;
+      ++compared;
+      double at_guides = guided[k].values.at(name).get<double>();
+      double at_single = single[k].values.at(name).get<double>();
+      double ratio = error_ratio(at_guides, at_single);
+      EXPECT_LT(ratio, 0.05) << jobs[k].id << " " << name;
+      std::cout << jobs[k].id << " " << name << ": guided " << picoseconds(at_guides) << ", single run "
+                << picoseconds(at_single) << ", " << ratio << " of the bound\n";
+    }
+    EXPECT_GE(compared, 2) << jobs[k].id;
+  }
+}
+
+// The slowest input into the least load, as the worker runs it, and again with every guide's
+// spacing and the longest step at an eighth
+TEST_F(KitArcs, EighthOfTheFlipFlopStepMovesNoValueByATwentiethOfTheBound) {
+  const char* const names[] = {"CLK->Q rising_edge", "RESET_B->Q clear CLK=1 D=0", "RESET_B->Q_N preset CLK=0 D=1"};
+  std::vector<spice::Job> jobs, eighths;
+  for (const char* name : names) jobs.push_back(arc_job(state_of("sg13g2_dfrbp_1", name), kSlewGreatest, kLoadLeast));
+  std::vector<Measured> measured = simulate(jobs, kDecks, "flip_flop_step");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(measured[k].error, "") << jobs[k].id;
+    spice::Job eighth = flip_flop_job_as_run(jobs[k], measured[k].values);
+    eighth.id += "/eighth";
+    double stop = jobs[k].context.at("stop").get<double>();
+    int guided = 0;
+    for (spice::Alter& alter : eighth.alters) {
+      if (alter.parameter != "pulse") continue;
+      StepGuide guide = guide_of(alter.values, stop);
+      if (!guide.on()) continue;
+      ++guided;
+      guide.spacing /= 8;
+      alter.values = guide_pulse(guide, stop);
+    }
+    EXPECT_GE(guided, 1) << jobs[k].id << ": a 15 ps output edge at the longest step should have asked for a guide";
+    eighth.analysis = transient_analysis(stop, ArcStimulus::kLongestStep / 8);
+    eighth.max_points = 8 * eighth.max_points;
+    eighths.push_back(eighth);
+  }
+  std::vector<Measured> fine = simulate(eighths, kDecks, "flip_flop_eighth");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(fine[k].error, "") << eighths[k].id;
+    EXPECT_LT(fine[k].values.at("step").get<double>(), measured[k].values.at("step").get<double>() / 4);
+    for (const char* name : kArcValues) {
+      if (!measured[k].values.contains(name)) continue;
+      double at_step = measured[k].values.at(name).get<double>();
+      double at_eighth = fine[k].values.at(name).get<double>();
+      double ratio = error_ratio(at_step, at_eighth);
+      EXPECT_LT(ratio, 0.05) << jobs[k].id << " " << name;
+      std::cout << jobs[k].id << " step " << picoseconds(measured[k].values.at("step").get<double>()) << " " << name
+                << ": " << picoseconds(at_step) << ", at an eighth " << picoseconds(at_eighth) << ", " << ratio
+                << " of the bound\n";
+    }
   }
 }
