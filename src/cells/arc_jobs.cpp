@@ -108,12 +108,38 @@ json measure_window_job(const spice::Job& job, const spice::Result& result) {
 
   double fastest = 0;
   for (size_t k = 0; k < windows.size(); ++k)
-    if (windows[k].mode == WindowMode::full && (fastest == 0 || measured[k].transition < fastest))
-      fastest = measured[k].transition;
+    if (fastest == 0 || measured[k].transition < fastest) fastest = measured[k].transition;
   if (fastest > 0) check_step(job, step, fastest, context.at("stop").get<double>());
   json values = window_values(windows, measured);
   values["step"] = step;
   return values;
+}
+
+json measure_disable_job(const spice::Job& job, const spice::Result& result) {
+  if (!job.context.contains("vdd") || !job.context.at("vdd").is_number())
+    throw PointError(job.id + ": the job context gives no supply");
+  if (!job.context.contains("window")) throw PointError(job.id + ": the job context gives no window");
+  const auto& time = spice::vector_of(job, result, "time");
+  const auto& related = spice::vector_of(job, result, "v(in)");
+  const auto& current = spice::vector_of(job, result, "i(vhold)");
+  DisableWindow window;
+  DisableMeasurement measured;
+  double step = 0;
+  try {
+    window = disable_window_from_json(job.context.at("window"));
+    measured = measure_disable(time, related, current, job.context.at("vdd").get<double>(), window);
+    step = max_step_of(job.analysis);
+  } catch (const PointError& e) {
+    throw PointError(job.id + ": " + e.what());
+  }
+
+  // The current's fall from 90% to 10% of its value before the edge stands for the output
+  // transition, because the 10% crossing is interpolated on that stretch.
+  check_step(job, step, measured.fall, window.stop);
+  return {{"delay_" + to_string(window.edge), measured.delay},
+          {"drive_current", measured.before},
+          {"current_fall", measured.fall},
+          {"step", step}};
 }
 
 json measure_pin_cap_job(const spice::Job& job, const spice::Result& result) {
@@ -192,25 +218,24 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
   Edge edge = state.edges().front();
   SequencePlan plan;
 
-  if (arc.kind == ArcKind::three_state_enable || arc.kind == ArcKind::three_state_disable) {
+  if (arc.kind == ArcKind::three_state_enable) {
     auto [pin, off_high] = active_pin(cell.pin(arc.output).three_state, where + " three_state");
     if (pin != arc.related) throw FatalError(where + ": the output is switched by " + pin);
-    bool enable = arc.kind == ArcKind::three_state_enable;
     double off = off_high ? vdd : 0.0, on = vdd - off;
-    plan.sources.push_back({arc.related, enable ? ramp_at(off, on, lead, ramp) : ramp_at(on, off, lead, ramp)});
-    plan.control = enable ? Waveform{0.0, 1.0, lead, 1.0, lead + 1e-12, 0.0} : Waveform{0.0, 0.0, lead, 0.0, lead + 1e-12, 1.0};
+    plan.sources.push_back({arc.related, ramp_at(off, on, lead, ramp)});
+    plan.control = Waveform{0.0, 1.0, lead, 1.0, lead + 1e-12, 0.0};
     plan.stop = lead + ramp + wait;
     MeasuredWindow window;
     window.from = lead;
     window.to = plan.stop;
     window.related_start = lead;
-    window.related_rising = enable ? !off_high : off_high;
+    window.related_rising = !off_high;
     window.output_edge = edge;
-    window.mode = enable ? WindowMode::full : WindowMode::share;
     plan.windows.push_back(window);
     return plan;
   }
 
+  if (arc.kind == ArcKind::three_state_disable) throw FatalError(where + ": a disable is planned by plan_disable");
   if (arc.kind == ArcKind::combinational) throw FatalError(where + ": a combinational arc has no sequence");
   const FlipFlopDescription& ff = *cell.ff;
   if (!ff.preset.empty()) throw FatalError(where + ": a flip-flop with a preset pin is not characterised");
@@ -265,6 +290,27 @@ SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimul
   return plan;
 }
 
+DisablePlan plan_disable(const ArcState& state, double vdd, double slew) {
+  const CellDescription& cell = *state.cell;
+  const ArcDescription& arc = *state.arc;
+  const std::string where = cell.name + " " + state.name();
+  if (arc.kind != ArcKind::three_state_disable) throw FatalError(where + ": not a three-state disable");
+  auto [pin, off_high] = active_pin(cell.pin(arc.output).three_state, where + " three_state");
+  if (pin != arc.related) throw FatalError(where + ": the output is switched by " + pin);
+
+  DisablePlan plan;
+  double lead = SequenceStimulus::kLead, ramp = slew / 0.6, off = off_high ? vdd : 0.0;
+  plan.related = ramp_at(vdd - off, off, lead, ramp);
+  plan.window.ramp_start = lead;
+  plan.window.ramp = ramp;
+  plan.window.stop = lead + ramp + ArcStimulus::kWaitBase;
+  plan.window.related_rising = off_high;
+  plan.window.edge = state.edges().front();
+  bool data = LogicFunction::parse(cell.pin(arc.output).function).evaluate(state.side_state);
+  plan.rail = data ? 0.0 : vdd;
+  return plan;
+}
+
 std::vector<ArcState> arc_states(const CellDescription& cell) {
   std::vector<ArcState> states;
   for (const auto& arc : cell.arcs) {
@@ -299,17 +345,14 @@ std::vector<ArcState> corner_arc_states(const CellLibrary& library, const std::v
 
 namespace {
 
-// Three-state points on decks/three_state.sp and flip-flop points on decks/flip_flop.sp. The
+// Enable points on decks/three_state.sp and flip-flop points on decks/flip_flop.sp. The
 // related pin is on `in` and the measured output on `out`; a flip-flop's other inputs have
-// sources of their own and its other output is on `other`. A disable is run at the least
-// load whatever the point's load, because a released output moves as fast as the pull
-// resistor charges the load, and that is the deck's, not the cell's.
+// sources of their own and its other output is on `other`.
 std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
                                            const std::vector<SlewLoad>& points, const std::string& set,
                                            const CellDecks& decks) {
   const CellDescription& cell = *state.cell;
   bool three_state = !is_sequential(state.arc->kind);
-  bool disable = state.arc->kind == ArcKind::three_state_disable;
   std::map<std::string, std::string> nodes = {{state.arc->output, "out"},
                                               {library.power_pin, "vdd"},
                                               {library.ground_pin, "vss"}};
@@ -338,7 +381,7 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
   if (three_state) {
     bool data = LogicFunction::parse(cell.pin(state.arc->output).function).evaluate(state.side_state);
     values["rail"] = data ? 0.0 : corner.vdd;
-    values["rpull"] = state.arc->kind == ArcKind::three_state_enable ? kHoldSwitch : kDisablePull;
+    values["rpull"] = kHoldSwitch;
   }
 
   std::vector<spice::Job> jobs;
@@ -346,7 +389,7 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     SequenceStimulus stimulus;
     stimulus.vdd = corner.vdd;
     stimulus.slew = points[i].first;
-    stimulus.load = disable ? kLoadLeast : points[i].second;
+    stimulus.load = points[i].second;
     SequencePlan plan = plan_sequence(state, stimulus);
     double step = ArcStimulus{stimulus.vdd, stimulus.slew, stimulus.load}.step();
 
@@ -363,10 +406,54 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
     job.max_points = transient_points(plan.stop, step);
     json windows = json::array();
     for (const auto& window : plan.windows) windows.push_back(to_json(window));
+    // deck_load stays in the context, which keys the simulation cache
     job.context = {{"corner", corner.name}, {"cell", cell.name},         {"arc", state.name()},
                    {"vdd", corner.vdd},     {"ramp", stimulus.ramp()},   {"stop", plan.stop},
                    {"windows", windows},    {"slew", stimulus.slew},     {"load", points[i].second},
                    {"deck_load", stimulus.load}};
+    jobs.push_back(job);
+  }
+  return jobs;
+}
+
+// Disable points on decks/three_state_disable.sp: the related pin on `in` and Z on `out`,
+// held by vhold, whose current is saved. The point's load enters no part of the job.
+std::vector<spice::Job> plan_disable_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
+                                          const std::vector<SlewLoad>& points, const std::string& set,
+                                          const CellDecks& decks) {
+  const CellDescription& cell = *state.cell;
+  std::map<std::string, std::string> nodes = {{state.arc->related, "in"},
+                                              {state.arc->output, "out"},
+                                              {library.power_pin, "vdd"},
+                                              {library.ground_pin, "vss"}};
+  for (const auto& [pin, high] : state.side_state) nodes[pin] = high ? "vdd" : "vss";
+
+  json values = common_values(corner, cell, decks);
+  values["arc"] = state.arc->name();
+  values["state"] = describe_state(state.side_state);
+  values["ports"] = instance_nodes(cell, nodes);
+
+  std::vector<spice::Job> jobs;
+  for (size_t i = 0; i < points.size(); ++i) {
+    double slew = points[i].first;
+    DisablePlan plan = plan_disable(state, corner.vdd, slew);
+    ArcStimulus stimulus;
+    stimulus.vdd = corner.vdd;
+    stimulus.slew = slew;
+    double step = stimulus.step();
+
+    spice::Job job;
+    job.id = corner.name + "/" + cell.name + "/" + state.key() + "/" + set + "/" + std::to_string(i);
+    job.measure = "disable";
+    job.deck = "three_state_disable.sp";
+    job.deck_values = values;
+    job.deck_values["rail"] = plan.rail;
+    job.alters = {{"vin", "pwl", plan.related}};
+    job.analysis = transient_analysis(plan.window.stop, step);
+    job.saves = {"v(in)", "i(vhold)"};
+    job.max_points = transient_points(plan.window.stop, step);
+    job.context = {{"corner", corner.name}, {"cell", cell.name}, {"arc", state.name()},
+                   {"vdd", corner.vdd},     {"slew", slew},      {"window", to_json(plan.window)}};
     jobs.push_back(job);
   }
   return jobs;
@@ -377,6 +464,8 @@ std::vector<spice::Job> plan_sequence_jobs(const Corner& corner, const ArcState&
 std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& state, const CellLibrary& library,
                                       const std::vector<SlewLoad>& points, const std::string& set,
                                       const CellDecks& decks) {
+  if (state.arc->kind == ArcKind::three_state_disable)
+    return plan_disable_jobs(corner, state, library, points, set, decks);
   if (state.arc->kind != ArcKind::combinational)
     return plan_sequence_jobs(corner, state, library, points, set, decks);
   const CellDescription& cell = *state.cell;
@@ -456,6 +545,7 @@ std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescri
 void add_cell_measurements(spice::Measurements& registry) {
   registry["arc"] = {kArcMeasurementVersion, measure_arc_job};
   registry["windows"] = {kWindowMeasurementVersion, measure_window_job};
+  registry["disable"] = {kDisableMeasurementVersion, measure_disable_job};
   registry["pin_cap"] = {kPinCapMeasurementVersion, measure_pin_cap_job};
 }
 

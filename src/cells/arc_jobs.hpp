@@ -1,4 +1,5 @@
 #pragma once
+#include "cells/arc_disable.hpp"
 #include "cells/arc_model.hpp"
 #include "cells/arc_plan.hpp"
 #include "cells/arc_windows.hpp"
@@ -13,8 +14,8 @@
 
 namespace rove {
 
-// Simulation jobs of the arcs stage: transient points of decks/arc.sp for each arc, side
-// state and (slew, load) point, and pin capacitance runs of decks/pin_cap.sp.
+// Simulation jobs of the arcs stage: transient points of each arc, side state and (slew, load)
+// point on the deck of its arc kind, and pin capacitance runs of decks/pin_cap.sp.
 
 struct CellDecks {
   std::string models;      // the .lib line of the corner
@@ -40,8 +41,8 @@ struct ArcState {
   // falling for clear and rising for preset
   std::vector<Edge> edges() const;
 
-  // A disable is timed to a share of the swing and has no transition. It is flat in load and
-  // has a corner in slew, so it is held as a measured slew curve.
+  // A disable is timed on the driver's current into a held Z, so it has no transition and no
+  // load. It has a corner in slew, so it is held as a measured slew curve.
   bool has_transition() const { return arc->kind != ArcKind::three_state_disable; }
   bool slew_curve() const { return arc->kind == ArcKind::three_state_disable; }
 };
@@ -86,9 +87,20 @@ struct SequencePlan {
   double stop = 0;  // s
 };
 
-// The sources and windows of one point of a three-state or flip-flop arc state; throws
-// FatalError for a combinational arc
+// The sources and windows of one point of a three-state enable or flip-flop arc state; throws
+// FatalError for a combinational arc or a disable
 SequencePlan plan_sequence(const ArcState& state, const SequenceStimulus& stimulus);
+
+// One disable point: the related pin's ramp after SequenceStimulus::kLead, the run going on
+// ArcStimulus::kWaitBase after it, and the rail that Z is held at
+struct DisablePlan {
+  Waveform related;
+  DisableWindow window;
+  double rail = 0;  // V
+};
+
+// Throws FatalError for an arc that is not a three-state disable
+DisablePlan plan_disable(const ArcState& state, double vdd, double slew);
 
 // The input slew of every pin capacitance run
 inline constexpr double kPinCapSlew = 100e-12;
@@ -96,7 +108,7 @@ inline constexpr double kPinCapSlew = 100e-12;
 std::vector<spice::Job> plan_pin_cap_jobs(const Corner& corner, const CellDescription& cell,
                                           const CellLibrary& library, const CellDecks& decks);
 
-// Measurement kinds "arc", "windows" and "pin_cap"
+// Measurement kinds "arc", "windows", "disable" and "pin_cap"
 void add_cell_measurements(spice::Measurements& registry);
 
 inline constexpr int kPinCapMeasurementVersion = 1;

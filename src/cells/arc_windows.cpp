@@ -35,17 +35,6 @@ void check_rail(const std::vector<double>& time, const std::vector<double>& outp
                      ", limit " + number(100 * kSettleFraction) + " %");
 }
 
-void check_related(const std::vector<double>& time, const std::vector<double>& related, double vdd, double ramp,
-                   const MeasuredWindow& window) {
-  for (double fraction : {kSlewLow, kDelayThreshold, kSlewHigh}) {
-    Crossing found = one_crossing(time, related, fraction * vdd, window, window.related_rising, "related pin");
-    double expected = window.related_start + (window.related_rising ? fraction : 1 - fraction) * ramp;
-    if (std::abs(found.time - expected) > 1e-3 * ramp)
-      throw PointError("read-back check: the related pin crossed " + number(fraction * vdd) + " V at " +
-                       number(found.time) + " s where the job's ramp puts it at " + number(expected) + " s");
-  }
-}
-
 // A window may end on the run's last instant, which the simulator gives to within a part in a
 // million
 EdgeMeasurement measure_one(const std::vector<double>& time, const std::vector<double>& related,
@@ -61,20 +50,12 @@ EdgeMeasurement measure_one(const std::vector<double>& time, const std::vector<d
   check_related(time, related, vdd, ramp, window);
   Crossing in = one_crossing(time, related, kDelayThreshold * vdd, window, window.related_rising, "related pin");
 
-  EdgeMeasurement edge;
-  edge.edge = window.output_edge;
-  if (window.mode == WindowMode::share) {
-    double level = rising ? kDisableShare * vdd : (1 - kDisableShare) * vdd;
-    Crossing moved = one_crossing(time, output, level, window, rising, "output");
-    edge.delay = moved.time - in.time;
-    edge.transition = 0;
-    return edge;
-  }
-
   Crossing low = one_crossing(time, output, kSlewLow * vdd, window, rising, "output");
   Crossing middle = one_crossing(time, output, kDelayThreshold * vdd, window, rising, "output");
   Crossing high = one_crossing(time, output, kSlewHigh * vdd, window, rising, "output");
   check_rail(time, output, vdd, window.to, rising, "at the end of its window");
+  EdgeMeasurement edge;
+  edge.edge = window.output_edge;
   edge.delay = middle.time - in.time;
   edge.transition = rising ? high.time - low.time : low.time - high.time;
   return edge;
@@ -82,13 +63,25 @@ EdgeMeasurement measure_one(const std::vector<double>& time, const std::vector<d
 
 }  // namespace
 
+void check_related(const std::vector<double>& time, const std::vector<double>& related, double vdd, double ramp,
+                   const MeasuredWindow& window) {
+  for (double fraction : {kSlewLow, kDelayThreshold, kSlewHigh}) {
+    Crossing found = one_crossing(time, related, fraction * vdd, window, window.related_rising, "related pin");
+    double expected = window.related_start + (window.related_rising ? fraction : 1 - fraction) * ramp;
+    if (std::abs(found.time - expected) > 1e-3 * ramp)
+      throw PointError("read-back check: the related pin crossed " + number(fraction * vdd) + " V at " +
+                       number(found.time) + " s where the job's ramp puts it at " + number(expected) + " s");
+  }
+}
+
+// The mode stays in the job context, which keys the simulation cache
 nlohmann::json to_json(const MeasuredWindow& window) {
   return {{"from", window.from},
           {"to", window.to},
           {"related_start", window.related_start},
           {"related_rising", window.related_rising},
           {"edge", to_string(window.output_edge)},
-          {"mode", window.mode == WindowMode::share ? "share" : "full"}};
+          {"mode", "full"}};
 }
 
 MeasuredWindow window_from_json(const nlohmann::json& j) {
@@ -100,10 +93,9 @@ MeasuredWindow window_from_json(const nlohmann::json& j) {
     window.related_rising = j.at("related_rising").get<bool>();
     std::string edge = j.at("edge").get<std::string>();
     std::string mode = j.at("mode").get<std::string>();
-    if ((edge != "rise" && edge != "fall") || (mode != "full" && mode != "share"))
+    if ((edge != "rise" && edge != "fall") || mode != "full")
       throw PointError("edge '" + edge + "', mode '" + mode + "'");
     window.output_edge = edge == "rise" ? Edge::rise : Edge::fall;
-    window.mode = mode == "share" ? WindowMode::share : WindowMode::full;
     return window;
   } catch (const std::exception& e) {
     throw PointError(std::string("garbled measured window: ") + e.what());
@@ -145,7 +137,7 @@ nlohmann::json window_values(const std::vector<MeasuredWindow>& windows,
     std::string edge = to_string(windows[k].output_edge);
     if (values.contains("delay_" + edge)) throw PointError("two windows measure the " + edge + " edge");
     values["delay_" + edge] = measured[k].delay;
-    if (windows[k].mode == WindowMode::full) values["transition_" + edge] = measured[k].transition;
+    values["transition_" + edge] = measured[k].transition;
   }
   return values;
 }

@@ -9,20 +9,15 @@
 
 namespace rove {
 
-// Three-state and flip-flop points. One run sets up a state with edges of its own and then
-// moves the related pin through one or two measured edges; each measured edge has a window
-// of the run in which the related pin crosses 50% once and the output makes exactly the
-// expected edge. A disabled three-state output is timed to the point where it has moved a
-// share of the supply from its rail, and it is not required to settle afterwards.
+// Three-state enable and flip-flop points. One run sets up a state with edges of its own and
+// then moves the related pin through one or two measured edges; each measured edge has a
+// window of the run in which the related pin crosses 50% once and the output makes exactly
+// the expected edge.
 
-// Share of the supply a disabled output must move from its rail, under the pull resistor
-inline constexpr double kDisableShare = 0.1;
-inline constexpr double kDisablePull = 100e3;  // Ohm, switched onto the output at the edge
-inline constexpr double kHoldSwitch = 1;       // Ohm, holding an output before an enable
+inline constexpr double kHoldSwitch = 1;  // Ohm, holding an output before an enable
 
 enum class WindowMode {
-  full,    // 50% to 50% delay and 20 to 80% transition; the output settles at the end
-  share,   // delay to the output having moved kDisableShare; it floats afterwards
+  full,  // 50% to 50% delay and 20 to 80% transition; the output settles at the end
 };
 
 struct MeasuredWindow {
@@ -36,15 +31,20 @@ struct MeasuredWindow {
 nlohmann::json to_json(const MeasuredWindow& window);
 MeasuredWindow window_from_json(const nlohmann::json& j);  // throws PointError on a garbled one
 
-// Delay of every window, and the transition of every full one. Throws PointError naming the
-// check: garbled vectors, a window outside the run, the output not within 1% of the supply
-// of its starting rail when the window opens (an output already at its new level has no edge
-// to measure), a threshold crossed other than once or in the other direction, a full window
-// whose output ends more than 1% from its new rail, or the related pin's 20, 50 and 80%
-// crossings more than 0.1% of the ramp from where the ramp puts them.
+// Delay and transition of every window. Throws PointError naming the check: garbled vectors,
+// a window outside the run, the output not within 1% of the supply of its starting rail when
+// the window opens (an output already at its new level has no edge to measure), a threshold
+// crossed other than once or in the other direction, an output that ends more than 1% from
+// its new rail, or the related pin's 20, 50 and 80% crossings more than 0.1% of the ramp from
+// where the ramp puts them.
 std::vector<EdgeMeasurement> measure_windows(const std::vector<double>& time, const std::vector<double>& related,
                                              const std::vector<double>& output, double vdd, double ramp,
                                              const std::vector<MeasuredWindow>& windows);
+
+// Throws PointError unless the related pin crosses 20, 50 and 80% of the supply once each in
+// the window, in the window's direction, within 0.1% of the ramp of where the ramp puts them
+void check_related(const std::vector<double>& time, const std::vector<double>& related, double vdd, double ramp,
+                   const MeasuredWindow& window);
 
 // delay_rise, transition_rise and so on for the windows' edges only; two windows of one edge
 // are refused

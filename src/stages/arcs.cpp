@@ -184,10 +184,12 @@ std::string arc_stamp(const std::string& device_file_stamp, const CellDescriptio
                                [](const ArcDescription& arc) { return arc.kind != ArcKind::combinational; });
   if (sequences) {
     inputs["measurement"]["windows"] = kWindowMeasurementVersion;
+    inputs["measurement"]["disable"] = kDisableMeasurementVersion;
     inputs["sequence"] = {{"setup_slew", SequenceStimulus::kSetupSlew},
                           {"setup_wait", SequenceStimulus::kSetupWait},
-                          {"disable_share", kDisableShare},
-                          {"disable_pull", kDisablePull},
+                          {"disable_fraction", kDisableFraction},
+                          {"disable_least_current", kDisableLeastCurrent},
+                          {"disable_wait", ArcStimulus::kWaitBase},
                           {"hold_switch", kHoldSwitch},
                           {"slew_curve", kSlewCurvePoints}};
   }
@@ -303,8 +305,11 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         corner_cached[task.corner] += outcome.cached;
         if (!outcome.cached) point_seconds.push_back(outcome.cpu_seconds);
         if (!outcome.ok) {
-          errors.push_back(outcome.error + " (deck arc.sp, slew " + fixed(jobs[i].context.at("slew").get<double>() * 1e12, 2) +
-                           " ps, load " + fixed(jobs[i].context.at("load").get<double>() * 1e15, 3) + " fF)");
+          // a disable point has no load
+          const json& context = jobs[i].context;
+          std::string load = context.contains("load") ? ", load " + fixed(context.at("load").get<double>() * 1e15, 3) + " fF" : "";
+          errors.push_back(outcome.error + " (deck " + jobs[i].deck + ", slew " +
+                           fixed(context.at("slew").get<double>() * 1e12, 2) + " ps" + load + ")");
           continue;
         }
         task.cpu_seconds += outcome.cpu_seconds;

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <set>
 
 using namespace rove;
@@ -125,31 +126,29 @@ std::vector<std::pair<double, double>> ramps(const Waveform& wave) {
 
 }  // namespace
 
-// An enable's switch opens and a disable's closes where the TE_B ramp starts; the enable's
-// window is timed in full and the disable's to the share
-TEST(SequencePlans, ThreeStateSwitchMovesAtTheRelatedRamp) {
+// An enable's switch opens where the TE_B ramp starts, and its window is timed in full
+TEST(SequencePlans, EnableSwitchOpensAtTheRelatedRamp) {
   CellLibrary library = small_library();
   SequenceStimulus stimulus{1.2, 300e-12, 50e-15};
-  for (const char* name : {"TE_B->Z three_state_enable A=1", "TE_B->Z three_state_disable A=0"}) {
-    bool enable = std::string(name).find("enable") != std::string::npos;
-    SequencePlan plan = plan_sequence(state_named(library, "sg13g2_ebufn_2", name), stimulus);
-    ASSERT_EQ(plan.sources.size(), 1u);
-    EXPECT_EQ(plan.sources[0].first, "TE_B");
-    auto te = ramps(plan.sources[0].second);
-    ASSERT_EQ(te.size(), 1u);
-    EXPECT_NEAR(te[0].second, stimulus.ramp(), 1e-18);
-    EXPECT_EQ(plan.sources[0].second[1], enable ? 1.2 : 0.0) << name;  // TE_B starts off for an enable
-    auto control = ramps(plan.control);
-    ASSERT_EQ(control.size(), 1u);
-    EXPECT_DOUBLE_EQ(control[0].first, te[0].first);
-    EXPECT_EQ(plan.control[1], enable ? 1.0 : 0.0) << name;  // closed first for an enable
-    ASSERT_EQ(plan.windows.size(), 1u);
-    EXPECT_EQ(plan.windows[0].mode, enable ? WindowMode::full : WindowMode::share);
-    EXPECT_EQ(plan.windows[0].output_edge, Edge::rise);  // enable toward A at 1, disable from 0 to Z
-    EXPECT_EQ(plan.windows[0].related_rising, !enable);
-    EXPECT_DOUBLE_EQ(plan.windows[0].from, te[0].first);
-    EXPECT_DOUBLE_EQ(plan.stop, te[0].first + stimulus.ramp() + stimulus.wait());
-  }
+  SequencePlan plan = plan_sequence(state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1"), stimulus);
+  ASSERT_EQ(plan.sources.size(), 1u);
+  EXPECT_EQ(plan.sources[0].first, "TE_B");
+  auto te = ramps(plan.sources[0].second);
+  ASSERT_EQ(te.size(), 1u);
+  EXPECT_NEAR(te[0].second, stimulus.ramp(), 1e-18);
+  EXPECT_EQ(plan.sources[0].second[1], 1.2);  // TE_B starts off
+  auto control = ramps(plan.control);
+  ASSERT_EQ(control.size(), 1u);
+  EXPECT_DOUBLE_EQ(control[0].first, te[0].first);
+  EXPECT_EQ(plan.control[1], 1.0);  // closed first
+  ASSERT_EQ(plan.windows.size(), 1u);
+  EXPECT_EQ(plan.windows[0].output_edge, Edge::rise);
+  EXPECT_FALSE(plan.windows[0].related_rising);
+  EXPECT_DOUBLE_EQ(plan.windows[0].from, te[0].first);
+  EXPECT_DOUBLE_EQ(plan.stop, te[0].first + stimulus.ramp() + stimulus.wait());
+
+  EXPECT_THROW(plan_sequence(state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_disable A=0"), stimulus),
+               FatalError);
 }
 
 // Clock to Q: the reset ramp and D's fall take the setup slew, both clock rises the point's,
@@ -241,5 +240,159 @@ TEST(SequenceJobs, ContextWithoutItsStopFailsThePoint) {
     ADD_FAILURE() << "a context without its stop was measured";
   } catch (const PointError& e) {
     EXPECT_NE(std::string(e.what()).find("the job context gives no stop"), std::string::npos) << e.what();
+  }
+}
+
+namespace {
+
+// A disable run as the simulator would return it for the job: TE_B's ramp as planned, and the
+// driver's current into Z held until the ramp ends, then falling linearly to 0 over fall
+spice::Result disable_run(const spice::Job& job, double current, double fall) {
+  DisableWindow window = disable_window_from_json(job.context.at("window"));
+  spice::Result result;
+  auto& time = result.vectors["time"];
+  auto& related = result.vectors["v(in)"];
+  auto& driven = result.vectors["i(vhold)"];
+  double end = window.ramp_start + window.ramp;
+  for (int k = 0; k * 1e-12 <= window.stop * (1 + 1e-12); ++k) {
+    double t = k * 1e-12;
+    time.push_back(t);
+    double share = std::clamp((t - window.ramp_start) / window.ramp, 0.0, 1.0);
+    related.push_back(1.2 * (window.related_rising ? share : 1 - share));
+    driven.push_back(current * std::clamp(1 - (t - end) / fall, 0.0, 1.0));
+  }
+  return result;
+}
+
+std::string measure_failure(const spice::Job& job, const spice::Result& result) {
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  try {
+    registry.at(job.measure).measure(job, result);
+  } catch (const PointError& e) {
+    return e.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+// Z is held by vhold at the rail opposite to A, the job saves its current, and the point's
+// load enters no part of the job
+TEST(DisableJobs, HoldZAtTheRailOppositeToAAndTakeNoLoad) {
+  CellLibrary library = small_library();
+  for (bool a_high : {false, true}) {
+    std::string name = std::string("TE_B->Z three_state_disable A=") + (a_high ? "1" : "0");
+    ArcState state = state_named(library, "sg13g2_ebufn_2", name);
+    auto jobs = plan_arc_jobs(kTypical, state, library, {{60e-12, 1e-15}, {60e-12, 300e-15}}, "holdout", decks());
+    ASSERT_EQ(jobs.size(), 2u);
+    const spice::Job& job = jobs[0];
+    EXPECT_EQ(job.measure, "disable");
+    EXPECT_EQ(job.deck, "three_state_disable.sp");
+    EXPECT_EQ(job.saves, (std::vector<std::string>{"v(in)", "i(vhold)"}));
+    ASSERT_EQ(job.alters.size(), 1u);
+    EXPECT_EQ(job.alters[0].element, "vin");
+    EXPECT_TRUE(job.parameters.empty());
+    EXPECT_FALSE(job.context.contains("load"));
+    EXPECT_EQ(job.context.at("window").at("edge"), a_high ? "fall" : "rise") << name;
+    EXPECT_EQ(job.context.at("window").at("related_rising"), true);
+    EXPECT_EQ(job.analysis, transient_analysis(100e-12 + 100e-12 + 1e-9, 2e-12));
+
+    // the second point differs in its load alone, so the jobs are the same but for the id
+    nlohmann::json first = job, second = jobs[1];
+    first.erase("id");
+    second.erase("id");
+    EXPECT_EQ(first, second);
+
+    std::string deck = render_template(read_text(kSource / "decks/three_state_disable.sp"), job.deck_values);
+    EXPECT_NE(deck.find(std::string("\nvhold out 0 dc ") + (a_high ? "0" : "1.2") + "\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("\nvin in 0 pwl("), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("cload"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find('{'), std::string::npos) << deck;
+  }
+  EXPECT_THROW(plan_disable(state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1"), 1.2, 60e-12),
+               FatalError);
+}
+
+// A at 0 is 0 to Z, the driver sinking from Z held at Vdd, and gives delay_rise (cell_rise);
+// A at 1 gives delay_fall (cell_fall). A job whose edge is swapped fails its drive check.
+TEST(DisableJobs, AAtZeroIsCellRiseAndASwapFails) {
+  CellLibrary library = small_library();
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  for (bool a_high : {false, true}) {
+    std::string name = std::string("TE_B->Z three_state_disable A=") + (a_high ? "1" : "0");
+    spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_ebufn_2", name), library, {{60e-12, 1e-15}},
+                                   "holdout", decks())
+                         .front();
+    double rail = job.deck_values.at("rail").get<double>();
+    EXPECT_EQ(rail, a_high ? 0.0 : 1.2) << name;
+    double current = a_high ? 220e-6 : -307e-6;
+    spice::Result run = disable_run(job, current, 100e-12);
+    nlohmann::json values = registry.at("disable").measure(job, run);
+    const char* value = a_high ? "delay_fall" : "delay_rise";
+    ASSERT_TRUE(values.contains(value)) << values.dump();
+    EXPECT_FALSE(values.contains(a_high ? "delay_rise" : "delay_fall"));
+    EXPECT_NEAR(values.at(value).get<double>(), 60e-12 / 0.6 / 2 + 90e-12, 1e-15);  // TE_B's 50% to the current's 10%
+    EXPECT_DOUBLE_EQ(values.at("drive_current").get<double>(), current);
+
+    spice::Job swapped = job;
+    swapped.context["window"]["edge"] = a_high ? "rise" : "fall";
+    std::string message = measure_failure(swapped, run);
+    EXPECT_NE(message.find(job.id + ": drive check"), std::string::npos) << message;
+  }
+}
+
+TEST(DisableJobs, CurrentThatNeverFallsFailsThePointByName) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_disable A=0"),
+                                 library, {{60e-12, 1e-15}}, "holdout", decks())
+                       .front();
+  spice::Result held = disable_run(job, -307e-6, 1e-6);  // falls by 0.1% over the run
+  std::string message = measure_failure(job, held);
+  EXPECT_EQ(message.find(job.id + ": threshold check: the driver's current never fell to 10 %"), 0u) << message;
+}
+
+TEST(DisableJobs, MissingOrGarbledInputFailsThePoint) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1"),
+                                 library, {{60e-12, 1e-15}}, "holdout", decks())
+                       .front();
+  spice::Result run = disable_run(job, 220e-6, 100e-12);
+  EXPECT_EQ(measure_failure(job, run), "");
+  spice::Result no_current = run;
+  no_current.vectors.erase("i(vhold)");
+  EXPECT_EQ(measure_failure(job, no_current), job.id + ": no vector i(vhold)");
+  spice::Result short_current = run;
+  short_current.vectors["i(vhold)"].pop_back();
+  EXPECT_NE(measure_failure(job, short_current).find(job.id + ": disable vectors"), std::string::npos);
+  spice::Job no_window = job;
+  no_window.context.erase("window");
+  EXPECT_EQ(measure_failure(no_window, run), job.id + ": the job context gives no window");
+  spice::Job garbled = job;
+  garbled.context["window"].erase("stop");
+  EXPECT_NE(measure_failure(garbled, run).find(job.id + ": garbled disable window"), std::string::npos);
+}
+
+// The current's 90 to 10% fall stands for the output transition: 20 steps of 2 ps need 40 ps
+TEST(DisableJobs, CoarseStepForAFastCurrentAsksForAFinerOne) {
+  CellLibrary library = small_library();
+  spice::Job job = plan_arc_jobs(kTypical, state_named(library, "sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1"),
+                                 library, {{60e-12, 1e-15}}, "holdout", decks())
+                       .front();
+  spice::Measurements registry;
+  add_cell_measurements(registry);
+  for (double fall : {51e-12, 49e-12}) {  // 90 to 10% is 0.8 of it: 40.8 and 39.2 ps
+    spice::Result run = disable_run(job, 220e-6, fall);
+    if (fall > 50e-12) {
+      EXPECT_NO_THROW(registry.at("disable").measure(job, run));
+      continue;
+    }
+    try {
+      registry.at("disable").measure(job, run);
+      ADD_FAILURE() << "a 2 ps step on a 39.2 ps current fall was measured";
+    } catch (const spice::FinerStep& finer) {
+      EXPECT_NEAR(max_step_of(finer.analysis), 0.8 * fall / ArcStimulus::kStepsPerOutputRerun, 1e-15);
+    }
   }
 }

@@ -43,10 +43,6 @@ Waves built(const std::vector<std::pair<double, double>>& related, const std::ve
 // TE_B rises from 100 ps over a 100 ps ramp (60 ps slew), crossing 50% at 150 ps
 const std::vector<std::pair<double, double>> kRisingRelated = {{100 * ps, 0}, {200 * ps, kVdd}};
 
-MeasuredWindow disable_window(Edge edge) {
-  return {100 * ps, 2000 * ps, 100 * ps, true, edge, WindowMode::share};
-}
-
 std::string failure(const Waves& w, const std::vector<MeasuredWindow>& windows, double ramp = 100 * ps) {
   try {
     measure_windows(w.time, w.related, w.output, kVdd, ramp, windows);
@@ -59,24 +55,6 @@ std::string failure(const Waves& w, const std::vector<MeasuredWindow>& windows, 
 #define EXPECT_MESSAGE(message, part) EXPECT_NE((message).find(part), std::string::npos) << (message)
 
 }  // namespace
-
-// Z held at Vdd until 250 ps, then falling at 1.2 V per ns: 10% of the supply (0.12 V) is
-// left behind at 350 ps, 200 ps after TE_B's 50% crossing
-TEST(MeasureWindows, DisableDelayByHand) {
-  Waves w = built(kRisingRelated, {{250 * ps, kVdd}, {1250 * ps, 0}});
-  auto measured = measure_windows(w.time, w.related, w.output, kVdd, 100 * ps, {disable_window(Edge::fall)});
-  ASSERT_EQ(measured.size(), 1u);
-  EXPECT_EQ(measured[0].edge, Edge::fall);
-  EXPECT_NEAR(measured[0].delay, 200 * ps, 1e-3 * ps);
-  nlohmann::json values = window_values({disable_window(Edge::fall)}, measured);
-  EXPECT_EQ(values.size(), 1u);
-  EXPECT_NEAR(values.at("delay_fall").get<double>(), 200 * ps, 1e-3 * ps);
-
-  // the same from 0: 0 to Z is the rising edge
-  Waves up = built(kRisingRelated, {{250 * ps, 0}, {1250 * ps, kVdd}});
-  EXPECT_NEAR(measure_windows(up.time, up.related, up.output, kVdd, 100 * ps, {disable_window(Edge::rise)})[0].delay,
-              200 * ps, 1e-3 * ps);
-}
 
 // A full window: 50% to 50% delay and the 20 to 80% transition, settled at its end
 TEST(MeasureWindows, FullWindowGivesDelayAndTransition) {
@@ -120,10 +98,6 @@ TEST(MeasureWindows, SettleLimitOnBothSides) {
     else
       EXPECT_MESSAGE(message, "at the end of its window");
   }
-
-  // a disabled output floats, so its end is not checked
-  Waves floating = built(kRisingRelated, {{250 * ps, kVdd}, {1000 * ps, 0.5 * kVdd}});
-  EXPECT_EQ(failure(floating, {disable_window(Edge::fall)}), "");
 }
 
 TEST(MeasureWindows, WrongDirectionOrSecondCrossingFails) {
@@ -161,6 +135,9 @@ TEST(MeasureWindows, GarbledInputFails) {
   EXPECT_THROW(window_from_json({{"from", 0}}), PointError);
   nlohmann::json bad = to_json(window);
   bad["edge"] = "up";
+  EXPECT_THROW(window_from_json(bad), PointError);
+  bad = to_json(window);
+  bad["mode"] = "share";
   EXPECT_THROW(window_from_json(bad), PointError);
   EXPECT_EQ(window_from_json(to_json(window)).output_edge, Edge::rise);
 

@@ -9,6 +9,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -458,29 +459,31 @@ TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {
             << capacitance[steps / 2] * 1e15 << " fF, at Vdd " << capacitance.back() * 1e15 << " fF\n";
 }
 
-// Every three-state and flip-flop state at one point gives exactly its own edges
+// Every three-state and flip-flop state at one point gives exactly its own edges, and a
+// disable also its drive current and that current's fall
 TEST_F(KitArcs, SequenceStatesGiveTheirOwnEdges) {
   struct Case {
     const char* cell;
     const char* state;
     std::vector<const char*> values;
+    size_t others;  // step, and a disable's drive current
   };
   const Case cases[] = {
-      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1", {"delay_rise", "transition_rise"}},
-      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=0", {"delay_fall", "transition_fall"}},
-      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=0", {"delay_rise"}},
-      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1", {"delay_fall"}},
-      {"sg13g2_dfrbp_1", "CLK->Q rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
-      {"sg13g2_dfrbp_1", "CLK->Q_N rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}},
-      {"sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0", {"delay_fall", "transition_fall"}},
-      {"sg13g2_dfrbp_1", "RESET_B->Q_N preset CLK=0 D=1", {"delay_rise", "transition_rise"}},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=1", {"delay_rise", "transition_rise"}, 1},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_enable A=0", {"delay_fall", "transition_fall"}, 1},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=0", {"delay_rise", "current_fall"}, 2},
+      {"sg13g2_ebufn_2", "TE_B->Z three_state_disable A=1", {"delay_fall", "current_fall"}, 2},
+      {"sg13g2_dfrbp_1", "CLK->Q rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}, 1},
+      {"sg13g2_dfrbp_1", "CLK->Q_N rising_edge", {"delay_rise", "delay_fall", "transition_rise", "transition_fall"}, 1},
+      {"sg13g2_dfrbp_1", "RESET_B->Q clear CLK=1 D=0", {"delay_fall", "transition_fall"}, 1},
+      {"sg13g2_dfrbp_1", "RESET_B->Q_N preset CLK=0 D=1", {"delay_rise", "transition_rise"}, 1},
   };
   std::vector<spice::Job> jobs;
   for (const Case& c : cases) jobs.push_back(arc_job(state_of(c.cell, c.state), 100e-12, 10e-15));
   std::vector<Measured> measured = simulate(jobs, kDecks, "sequence_edges");
   for (size_t k = 0; k < jobs.size(); ++k) {
     ASSERT_EQ(measured[k].error, "") << jobs[k].id;
-    EXPECT_EQ(measured[k].values.size(), cases[k].values.size() + 1) << measured[k].values.dump();
+    EXPECT_EQ(measured[k].values.size(), cases[k].values.size() + cases[k].others) << measured[k].values.dump();
     for (const char* name : cases[k].values) {
       ASSERT_TRUE(measured[k].values.contains(name)) << jobs[k].id << " " << name;
       double value = measured[k].values.at(name).get<double>();
@@ -617,28 +620,129 @@ TEST_F(KitArcs, ThreeStateOutputCapacitanceAgreesWithAnAcSweep) {
 }
 
 // signoff does not simulate disable arcs, so one disable point of each data state is checked
-// against ngspice -b with .meas on the same deck: Z leaving Vdd is timed to 90% of the supply
-// and Z leaving 0 to 10%
+// against ngspice -b on the same deck. The command line finds the current at the ramp start
+// and the crossing of a tenth of it with its own meas, in the direction that the held rail
+// gives: the sinking current from Vdd rises through its level and the sourcing one falls.
 TEST_F(KitArcs, DisableAgreesWithTheCommandLineMeas) {
-  const double slew = 300e-12, load = 50e-15;
+  const double slew = 300e-12;
+  const CellDescription& ebufn = library.cell("sg13g2_ebufn_2");
+  std::map<std::string, double> delays;
   for (const char* name : {"TE_B->Z three_state_disable A=1", "TE_B->Z three_state_disable A=0"}) {
-    bool from_high = std::string(name).find("A=1") != std::string::npos;
-    spice::Job job = arc_job(state_of("sg13g2_ebufn_2", name), slew, load);
+    bool a_high = std::string(name).find("A=1") != std::string::npos;
+    spice::Job job = arc_job(state_of("sg13g2_ebufn_2", name), slew, 50e-15);
     Measured measured = simulate({job}, kDecks, "disable").front();
     ASSERT_EQ(measured.error, "") << job.id;
-    const char* value = from_high ? "delay_fall" : "delay_rise";
+    const char* value = a_high ? "delay_fall" : "delay_rise";
     ASSERT_TRUE(measured.values.contains(value)) << measured.values.dump();
 
+    // A on the rail of its state in the deck's instance line
     spice::Job batch = job;
+    std::string deck = spice::render_deck(kDecks, job);
+    size_t a_port = std::find(ebufn.spice_ports.begin(), ebufn.spice_ports.end(), "A") - ebufn.spice_ports.begin();
+    ASSERT_LT(a_port, ebufn.spice_ports.size());
+    std::istringstream instance(deck.substr(deck.find("\nxcell ") + 1));
+    std::vector<std::string> nodes(ebufn.spice_ports.size() + 1);
+    for (std::string& node : nodes) instance >> node;
+    EXPECT_EQ(nodes[a_port + 1], a_high ? "vdd" : "vss") << deck;
+
     double step = measured.values.at("step").get<double>();
-    batch.analysis = "tran " + exact(step) + " " + exact(job.context.at("stop").get<double>()) + " 0 " + exact(step);
-    std::string level = exact((from_high ? 0.9 : 0.1) * kTypical.vdd);
-    std::vector<std::string> measures = {".meas tran " + std::string(value) + " trig v(in) val=" + exact(0.5 * kTypical.vdd) +
-                                         " rise=1 targ v(out) val=" + level + (from_high ? " fall=1" : " rise=1")};
+    double stop = job.context.at("window").at("stop").get<double>();
+    double start = job.context.at("window").at("ramp_start").get<double>();
+    batch.analysis = "tran " + exact(step) + " " + exact(stop) + " 0 " + exact(step);
+    std::vector<std::string> measures = {
+        ".control",
+        "run",
+        "meas tran before find i(vhold) at=" + exact(start),
+        "let level = " + exact(kDisableFraction) + " * before",
+        "meas tran " + std::string(value) + " trig v(in) val=" + exact(0.5 * kTypical.vdd) +
+            " rise=1 targ i(vhold) val=$&level " + (a_high ? "fall=1" : "rise=1"),
+        ".endc"};
     std::map<std::string, double> values = run_batch(batch_deck(batch, measures), "disable_batch");
+    ASSERT_EQ(values.count("before"), 1u) << "before missing from the batch run";
     ASSERT_EQ(values.count(value), 1u) << value << " missing from the batch run";
-    EXPECT_NEAR(measured.values.at(value).get<double>(), values.at(value), kAgreement) << name;
-    std::cout << name << " " << value << ": driver " << picoseconds(measured.values.at(value).get<double>()) << ", batch "
-              << picoseconds(values.at(value)) << "\n";
+
+    // the driver sinks from Z held at Vdd with A at 0 and sources into Z held at 0 with A at 1
+    EXPECT_EQ(values.at("before") > 0, a_high) << values.at("before");
+    EXPECT_NEAR(measured.values.at("drive_current").get<double>(), values.at("before"), 1e-3 * std::fabs(values.at("before")));
+    double driver = measured.values.at(value).get<double>();
+    EXPECT_NEAR(driver, values.at(value), kAgreement) << name;
+    delays[value] = driver;
+    std::cout << name << " " << value << ": driver " << picoseconds(driver) << ", batch " << picoseconds(values.at(value))
+              << "; current before the edge: driver " << measured.values.at("drive_current").get<double>() * 1e6
+              << " uA, batch " << values.at("before") * 1e6 << " uA\n";
+  }
+
+  // the data states far enough apart that a swap could not agree
+  ASSERT_EQ(delays.size(), 2u);
+  EXPECT_GT(std::fabs(delays.at("delay_rise") - delays.at("delay_fall")), 10 * kAgreement);
+}
+
+// The disable at tt at the kit's two least slews. A at 0 (0 to Z, cell_rise) is the slower
+// state, because the stack's lower nMOS is switched through an inverter from TE_B while the
+// upper pMOS of A at 1 takes TE_B at its gate.
+TEST_F(KitArcs, DisableAtTheKitsLeastSlews) {
+  std::vector<spice::Job> jobs;
+  for (const char* name : {"TE_B->Z three_state_disable A=0", "TE_B->Z three_state_disable A=1"})
+    for (double slew : {kSlewLeast, 174e-12}) jobs.push_back(arc_job(state_of("sg13g2_ebufn_2", name), slew, kLoadLeast));
+  std::vector<Measured> measured = simulate(jobs, kDecks, "disable_slews");
+  std::vector<double> delay(jobs.size());
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    ASSERT_EQ(measured[k].error, "") << jobs[k].id;
+    bool a_high = k >= 2;
+    const char* value = a_high ? "delay_fall" : "delay_rise";
+    ASSERT_TRUE(measured[k].values.contains(value)) << measured[k].values.dump();
+    double current = measured[k].values.at("drive_current").get<double>();
+    EXPECT_EQ(current > 0, a_high) << jobs[k].id;
+    EXPECT_GT(std::fabs(current), 100 * kDisableLeastCurrent) << jobs[k].id;
+    delay[k] = measured[k].values.at(value).get<double>();
+    EXPECT_GT(delay[k], 0) << jobs[k].id;
+    std::cout << jobs[k].id << " at " << picoseconds(jobs[k].context.at("slew").get<double>()) << ": " << value << " "
+              << picoseconds(delay[k]) << ", current before the edge " << current * 1e6 << " uA, its 90 to 10% fall "
+              << picoseconds(measured[k].values.at("current_fall").get<double>()) << ", step "
+              << picoseconds(measured[k].values.at("step").get<double>()) << "\n";
+  }
+  for (size_t k = 0; k < 2; ++k) EXPECT_GT(delay[k], delay[k + 2] + 5e-12) << jobs[k].id;
+}
+
+// Z held at A's own level gives the driver nothing to drive, so the point fails its drive check
+TEST_F(KitArcs, DisableWithZHeldAtItsOwnLevelFailsItsPoint) {
+  std::vector<spice::Job> jobs;
+  for (const char* name : {"TE_B->Z three_state_disable A=0", "TE_B->Z three_state_disable A=1"}) {
+    spice::Job job = arc_job(state_of("sg13g2_ebufn_2", name), 100e-12, kLoadLeast);
+    job.deck_values["rail"] = job.deck_values.at("rail").get<double>() > 0 ? 0.0 : kTypical.vdd;
+    jobs.push_back(job);
+  }
+  std::vector<Measured> measured = simulate(jobs, kDecks, "disable_own_level");
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    EXPECT_TRUE(measured[k].values.is_null()) << jobs[k].id;
+    EXPECT_EQ(measured[k].error.find(jobs[k].id + ": drive check: the driver's current into Z at the ramp start is "), 0u)
+        << measured[k].error;
+    std::cout << measured[k].error << "\n";
+  }
+}
+
+// The step's test on the disable: at the fastest and the slowest TE_B slew an eighth of the
+// step the point ended on moves the delay by no more than a twentieth of the bound
+TEST_F(KitArcs, EighthOfTheStepMovesNoDisableByATwentiethOfTheBound) {
+  for (const char* name : {"TE_B->Z three_state_disable A=0", "TE_B->Z three_state_disable A=1"}) {
+    for (double slew : {kSlewLeast, kSlewGreatest}) {
+      spice::Job job = arc_job(state_of("sg13g2_ebufn_2", name), slew, kLoadLeast);
+      Measured measured = simulate({job}, kDecks, "disable_eighth").front();
+      ASSERT_EQ(measured.error, "") << job.id;
+      double step = measured.values.at("step").get<double>();
+      double stop = job.context.at("window").at("stop").get<double>();
+      spice::Job fine = job;
+      fine.id += "/eighth";
+      fine.analysis = transient_analysis(stop, step / 8);
+      fine.max_points = transient_points(stop, step / 8);
+      Measured fine_measured = simulate({fine}, kDecks, "disable_eighth").front();
+      ASSERT_EQ(fine_measured.error, "") << fine.id;
+      const char* value = std::string(name).find("A=1") != std::string::npos ? "delay_fall" : "delay_rise";
+      double at_step = measured.values.at(value).get<double>(), at_eighth = fine_measured.values.at(value).get<double>();
+      double ratio = error_ratio(at_step, at_eighth);
+      EXPECT_LT(ratio, 0.05) << job.id;
+      std::cout << job.id << " at " << picoseconds(slew) << ", step " << picoseconds(step) << ": " << picoseconds(at_step)
+                << ", at an eighth " << picoseconds(at_eighth) << ", " << ratio << " of the bound\n";
+    }
   }
 }

@@ -10,6 +10,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <tuple>
 #include <cstdio>
 #include <iostream>
 #include <unistd.h>
@@ -348,7 +349,10 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
   EXPECT_DOUBLE_EQ(disable.transition_rise(900e-12, 5e-15), ebufn->arcs[1].transition_rise(900e-12, 5e-15));
   EXPECT_DOUBLE_EQ(disable.transition_ratio, ebufn->arcs[1].transition_ratio);
   ArcModel zero_to_z = arc_model_of(models.at("sg13g2_ebufn_2"), "TE_B->Z:three_state_disable:A=0");
+  ArcModel one_to_z = arc_model_of(models.at("sg13g2_ebufn_2"), "TE_B->Z:three_state_disable:A=1");
   EXPECT_DOUBLE_EQ(disable.delay_rise(300e-12, 50e-15), zero_to_z.delay(Edge::rise, 300e-12, 50e-15));
+  EXPECT_DOUBLE_EQ(disable.delay_fall(300e-12, 50e-15), one_to_z.delay(Edge::fall, 300e-12, 50e-15));
+  EXPECT_GT(std::fabs(zero_to_z.delay(Edge::rise, 300e-12, 50e-15) - one_to_z.delay(Edge::fall, 300e-12, 50e-15)), 1e-12);
   EXPECT_TRUE(ebufn->pins.count("Z"));
 
   std::optional<CellTiming> flop = cell_timing(library.cell("sg13g2_dfrbp_1"), models.at("sg13g2_dfrbp_1"), "tt", missing);
@@ -370,6 +374,22 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
   // ebufn_2 A, enable and disable with four tables each; dfrbp_1 two clock arcs of four, and
   // clear and preset of two in four states and a default each
   EXPECT_EQ(check.tables, 3 * 4 + 2 * 4 + 2 * 5 * 2);
+
+  // the written disable takes cell_rise from A at 0 and cell_fall from A at 1, flat in load
+  WrittenLibrary written = read_written_liberty(folder / "two.lib");
+  const WrittenArc* written_disable = nullptr;
+  for (const WrittenArc& arc : written.cell("sg13g2_ebufn_2").pin("Z").arcs)
+    if (arc.timing_type == "three_state_disable") written_disable = &arc;
+  ASSERT_NE(written_disable, nullptr);
+  for (const auto& [table, model, edge] : {std::make_tuple("cell_rise", &zero_to_z, Edge::rise),
+                                           std::make_tuple("cell_fall", &one_to_z, Edge::fall)}) {
+    const LibertyTable& values = written_disable->tables.at(table);
+    for (size_t i = 0; i < values.index_1.size(); ++i)
+      for (size_t j = 0; j < values.index_2.size(); ++j) {
+        double expected = model->delay(edge, values.index_1[i], kLoadLeast);
+        EXPECT_NEAR(values.values[i][j], expected, 1e-5 * expected) << table << " " << i << " " << j;
+      }
+  }
   fs::remove_all(folder);
 }
 
