@@ -461,8 +461,12 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
     if (delay_shares.empty()) continue;
     report << "\n## " << corner.name << "\n\n" << corner_points[c] << " points (" << corner_cached[c]
            << " from the cache), " << fixed(corner_seconds[c], 1) << " s of one core.\n\n```\n"
-           << text_histogram(delay_shares, 10, "held-out delay error", "of the bound") << "\n"
-           << text_histogram(transition_shares, 10, "held-out transition error", "of the bound") << "```\n";
+           << text_histogram(delay_shares, 10, "held-out delay error", "of the bound") << "\n";
+    // a corner that samples only disable arcs has no transition
+    if (transition_shares.empty())
+      report << "held-out transition error: none measured\n```\n";
+    else
+      report << text_histogram(transition_shares, 10, "held-out transition error", "of the bound") << "```\n";
   }
   if (!point_seconds.empty())
     report << "\nPoint cost: median " << fixed(median(point_seconds), 3) << " s of one core over "
