@@ -186,15 +186,16 @@ Three-state and flip-flop arcs
 input, so each arc kind has its own deck and stimulus, and each run measures only its active
 edges. Every other check of the arc deck stands: one 50% crossing of the related pin per
 measured edge, one crossing of each output threshold in the expected direction, and the
-output within 1% of its rail at the start of each measured window and at its end. The one
-exemption is a three-state output after a disabling edge, which floats.
+output within 1% of its rail at the start of each measured window and at its end. The
+disable is timed on the driver's current instead of on Z, and has checks of its own (below).
 
 .. list-table::
    :header-rows: 1
 
    * - arc
      - Liberty timing_type
-     - stimulus (``decks/three_state.sp``, ``decks/flip_flop.sp``)
+     - stimulus (``decks/three_state.sp``, ``decks/three_state_disable.sp``,
+       ``decks/flip_flop.sp``)
      - measured
    * - ebufn_2 A to Z
      - combinational
@@ -207,10 +208,10 @@ exemption is a three-state output after a disabling edge, which floats.
      - Z rising (falling): 50% to 50% delay, 20 to 80% transition
    * - ebufn_2 TE_B to Z disable, A at 1 (A at 0)
      - three_state_disable
-     - TE_B low, Z driven to Vdd (0) into the least load (1 fF); a 100 kOhm resistor to
-       the opposite rail is switched onto Z at the start of the rising TE_B ramp
-     - delay from TE_B's 50% to Z having moved 10% of the supply from its rail (1 to Z,
-       ``cell_fall``; 0 to Z, ``cell_rise``)
+     - TE_B low, then rising; Z held at 0 (Vdd) by a voltage source through the whole run,
+       with no load
+     - delay from TE_B's 50% to the driver's current into Z falling to 10% of its value at
+       the start of the TE_B ramp (1 to Z, ``cell_fall``; 0 to Z, ``cell_rise``)
    * - dfrbp_1 CLK to Q and to Q_N
      - rising_edge
      - RESET_B low, then high; D at 1, CLK rises (Q rises); D falls while CLK is high, CLK
@@ -233,38 +234,124 @@ cross. At slow TE_B slews the output stage turns on before TE_B reaches 50%, so 
 first and the enable delay is negative (the review below measured -188.6 ps at tt, 2.5 ns and
 1 fF). The window opens at the start of the TE_B ramp, so such a point is measured as it is.
 
-The disable's pull resistor is sized against the driver it fights. At ss the driver held Z
-within 2.5% of Vdd (1.5% of 0) against 100 kOhm, and 10% of the supply clears that droop with
-room, which is the share that the TI and JEDEC data sheets use for tPLZ and tPHZ (0.3 V of
-3.3 V). The resistor is switched in only at the edge, because against a resistor that small
-the driven level sits outside the 1% settle limit. A released output then moves as fast as
-the resistor charges the load (10.5 ps per fF at 100 kOhm in the review's runs, 6.4 ns at
-600 fF), and that figure belongs to the deck and not to the cell. The disable is therefore run
-at the least load at every point, so its surface is flat along the load axis as the kit's
-tables are, and what remains of the deck in it is the 1 fF and Z's own capacitance under the
-pull (about 60 ps). ``signoff`` does not simulate disable arcs (its note lists
-``three_state_disable`` as not simulated), so these tables stand on our hold-out alone.
-OpenSTA warns about a disable arc without transition tables, so the Liberty writes the
-disable delay in the transition tables too, as the kit does. That value is not a slew that
-anything measured.
-
-The enable, clock-to-Q, clear and preset arcs are fitted with the multi-stage form in the
-related pin's slew and the load. The disable is not. Its delay against the TE_B slew has a
-corner where Z's crossing meets the end of the TE_B ramp, because after that instant the
-driver weakens with TE_B's level and before it TE_B is already at its rail. At tt with A at 1
-the delay rises to 138.6 ps at 167.6 ps and falls to 134.0 ps at 180 ps and 129.0 ps at
-198.4 ps, and an eighth of the time step moves none of these by more than 0.3 ps. The smooth
-form missed that corner by 1.5 to 6.3 times the bound at tt, ss, sf and fs in the first
-release run. Since the disable is flat along the load axis anyway, it is held as a measured
-curve instead: 24 log-spaced slews over the whole range at the least load, joined piecewise
-linearly in ln(slew), and held out at the 23 geometric midpoints and 10 slews drawn with the
-hold-out seed, all at the least load. The hold-out gate is the same 5% or 2 ps.
-
 An arc that gives only one output edge (enable and disable in one data state, clear,
 preset) has only that edge's surfaces. The Liberty arc joins the two data states of a
 three-state arc into one group: an enable takes ``cell_rise`` from A at 1 and ``cell_fall``
 from A at 0, and a disable takes ``cell_rise`` (0 to Z) from A at 0 and ``cell_fall`` (1 to
 Z) from A at 1.
+
+Disable
+~~~~~~~
+
+A disabled Z floats, so its voltage after the edge says more about whatever is connected to
+it than about the cell. We time the disable on the driver's current instead, which is tPLZ
+and tPHZ of a data sheet taken to a stiff pull. A voltage source (``vhold``) holds Z at the
+rail opposite to A's level through the whole run, so the driver pushes its full current into
+it until TE_B turns it off: with A at 0 Z is held at Vdd and the driver sinks, with A at 1 Z
+is held at 0 and the driver sources. The delay runs from TE_B's 50% crossing to the moment
+the driver's current into Z has fallen to 10% of its value before the edge. No load or
+resistor enters the deck, so the delay is flat in load by definition, and the job carries no
+load at all. The run ends 1 ns after the TE_B ramp.
+
+The value before the edge is the current at the instant the TE_B ramp starts. That instant
+is a corner of the source's waveform, which ngspice takes as a breakpoint, so the value is a
+sample and not an interpolation. The 10% crossing is interpolated linearly between samples.
+
+The disable has its own measurement kind (``disable``), and every point passes these checks
+before its numbers are used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - fails the point when
+   * - vectors
+     - ``time``, ``v(in)`` or ``i(vhold)`` is missing, of another length, not finite, or
+       time does not increase
+   * - related pin
+     - TE_B crosses 20, 50 or 80% other than once, in the other direction, or more than 0.1%
+       of the ramp from where the job's ramp puts it
+   * - drive
+     - the current at the ramp start has the other sign than the held rail gives, or is under
+       1 uA
+   * - crossing
+     - the current falls through 10% other than once between the ramp start and the end of
+       the run, or never gets there
+   * - step
+     - the step is longer than a twentieth of the current's fall from 90% to 10% of its value
+       before the edge; the point then runs again at a twenty-fifth of it
+
+The current's 90 to 10% fall stands in for the output transition of the other arc kinds in
+the step check, because it is the stretch on which the 10% crossing is interpolated. Z held
+at A's own level gives the driver nothing to drive, and such a point fails its drive check
+(``KitArcs.DisableWithZHeldAtItsOwnLevelFailsItsPoint``). Over the five corners the drive
+currents before the edge run from 125.5 uA (ss, A at 1) to 494.5 uA (ff, A at 0), so the
+1 uA floor leaves a factor of more than 100.
+
+The table gives our disable at tt from ``KitArcs.DisableAtTheKitsLeastSlews`` on ``3545115``
+next to the kit's shipped tables at the same slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - current before the edge
+     - 18.6 ps
+     - 174 ps
+     - kit at 18.6 ps
+     - kit at 174 ps
+   * - A at 0 (0 to Z, ``cell_rise``)
+     - -307.1 uA
+     - 38.69 ps
+     - 80.71 ps
+     - 46.07 ps
+     - 88.75 ps
+   * - A at 1 (1 to Z, ``cell_fall``)
+     - 220.1 uA
+     - 24.64 ps
+     - 25.41 ps
+     - 27.57 ps
+     - 27.73 ps
+
+A at 0 is the slower state because TE_B reaches the stack's lower nMOS through an inverter,
+while it drives the gate of the upper pMOS of A at 1 directly. Both states lie 8 to 16% under
+the kit's values, against +81% and +273% at the median under the earlier definition
+(design review P-4). With A at 0 the current does not drop straight to zero when the lower
+nMOS turns off, because the node between the two nMOS of the stack then charges from Z
+through the upper one, and that tail is part of what the 10% crossing times.
+
+ngspice's command line agrees with these values. On the same commit,
+``KitArcs.DisableAgreesWithTheCommandLineMeas`` runs one point of each state at 300 ps
+through ``ngspice -b`` on the same deck and step, where a ``meas`` finds the current at the ramp start and the crossing of a tenth of it. It gave
+98.2536 ps against 98.2536 ps with A at 0 and 29.5648 against 29.5649 ps with A at 1, and the
+current before the edge has the sign of its held rail in both runs. An eighth of the step
+moved no delay by more than 0.15 ps at 18.6 ps and 2.5 ns
+(``KitArcs.EighthOfTheStepMovesNoDisableByATwentiethOfTheBound``).
+
+``signoff`` does not simulate disable arcs (its note lists ``three_state_disable`` as not
+simulated), so these tables stand on our hold-out and the command-line check alone. OpenSTA
+warns about a disable arc without transition tables, so the Liberty gives the disable the
+enable's transition tables of the same edge (design review P-1). They are no slew that the
+disable measured.
+
+The enable, clock-to-Q, clear and preset arcs are fitted with the multi-stage form in the
+related pin's slew and the load. The disable is not. Its delay against the TE_B slew has a
+corner where the current's 10% crossing meets the end of the TE_B ramp, because after that
+instant the driver weakens with TE_B's level and before it TE_B is already at its rail. In
+the run below, with A at 1 at tt the delay rises from 24.6 ps at 18.6 ps to 29.4 ps at
+35.3 ps and falls to 23.7 ps at 82.7 ps, and the same peak lies between 28.5 and 54 ps at
+every corner. Under the earlier definition the smooth form missed such a corner by 1.5 to 6.3
+times the bound at tt, ss, sf and fs in the first release run. Since the disable is flat in load, it is held as a
+measured curve instead: 24 log-spaced slews over the whole range, joined piecewise linearly
+in ln(slew), and held out at the 23 geometric midpoints and 10 slews drawn with the hold-out
+seed. The job takes no load, and the points sit at the least load of the range only because
+the fit and the hold-out name a load. The hold-out gate is the same 5% or 2 ps.
+
+We ran ``rove-bench devices`` and ``rove-bench arcs`` on ``6ebb65f`` with a profile cut down
+to ebufn_2's disable at the five corners of ``profiles/sg13g2.toml``. Every state passed its
+hold-out. The worst held-out delay was 0.54 of the bound with A at 1 at tt (3.93%, 1.08 ps at
+32.3 ps, next to the corner), then 0.52 at fs and 0.42 at ss in the same state, and no worse
+than 0.10 with A at 0. The 570 points took a median of 0.078 s of one core.
 
 Three-state index
 ~~~~~~~~~~~~~~~~~
@@ -635,12 +722,16 @@ dense line of the arcs that have one (every arc but the disable).
      - 0.49, CLK to Q_N fall at 1643.5 ps, 1.08 fF
      - 0.77, CLK to Q_N transition fall at 2025.9 ps
 
-The disable's curves hold 0.46 of the bound at worst (sf, 1 to Z at 174.5 ps, next to its
-corner). In the first release run, with the disable fitted by the smooth form over the 8 by 8
-grid, the 1 to Z state missed at tt, ss, sf and fs (1.52, 3.21, 6.31 and 1.48 of the bound),
-and that run is why it is held as a curve. The sf A to Z delay holds 0.88 on its dense line,
-which leaves its tables almost no interpolation margin, and the enable delay nears zero at slow
-TE_B slews, where the tolerance is the 0.5 ps floor. ebufn_2's grid then needs 26 by 24 points
+The disable rows of this table were measured under the definition that DR-31 replaced, and
+the current definition's hold-out is given under Disable above. The disable's curves held
+0.46 of the bound at worst there (sf, 1 to Z at 174.5 ps, next to its corner). In the first
+release run, with the disable fitted by the smooth form over the 8 by 8 grid, the 1 to Z
+state missed at tt, ss, sf and fs (1.52, 3.21, 6.31 and 1.48 of the bound), and that run is
+why it is held as a curve.
+
+The sf A to Z delay holds 0.88 on its dense line, which leaves its tables almost no
+interpolation margin, and the enable delay nears zero at slow TE_B slews, where the tolerance
+is the 0.5 ps floor. ebufn_2's grid then needs 26 by 24 points
 at tt, 27 by 28 at ff and more than 32 slews at sf, where the cell is left out of the library
 (``rove:liberty:sg13g2_ebufn_2/sf/present``).
 

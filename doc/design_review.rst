@@ -35,13 +35,14 @@ here to a unit test, a run or a row of ``signoff/pending`` named by its key.
      - Enable starts Z at the opposite rail through a switch released before the edge, disable
        pulls Z toward the opposite rail through a resistor, and a floating output is exempt
        from the settle check.
-     - Built (``doc/arc_model.rst``, Three-state and flip-flop arcs). A 1 Ohm switch holds Z at
-       the opposite rail until the TE_B ramp starts, and a 100 kOhm pull is switched in at a
-       disabling edge, timed to 10% of the supply. ``KitArcs.SequenceStatesGiveTheirOwnEdges``
-       measures every ebufn_2 state at tt, ``KitArcs.EnableWithoutTheReleaseFailsItsPoint``
-       fails the enable whose switch never opens ("output crossed 0.24 V 0 times"), and
-       ``MeasureWindows.DisableDelayByHand`` and ``MeasureWindows.SettleLimitOnBothSides``
-       check the disable's share and its exemption from the end settle check.
+     - Built (Arc model, Three-state and flip-flop arcs). A 1 Ohm switch holds Z at the
+       opposite rail until the TE_B ramp starts. A disable holds Z at the opposite rail
+       through the whole run and is timed on the driver's current (DR-31), so Z never
+       floats in a measured run. ``KitArcs.SequenceStatesGiveTheirOwnEdges`` measures every
+       ebufn_2 state at tt, ``KitArcs.EnableWithoutTheReleaseFailsItsPoint`` fails the
+       enable whose switch never opens ("output crossed 0.24 V 0 times"), and
+       ``MeasureDisable.DelayByHandOnBothEdges`` checks the disable's delay on built
+       waveforms.
    * - DR-3
      - An SDF that gives the flip-flop only setup, hold, recovery and removal leaves two width
        checks unannotated in OpenSTA. Port nets without INTERCONNECT count as unannotated
@@ -484,14 +485,16 @@ every clear.
        against 10.54 from 100 kOhm times ln(10/9).
      - high
      - The disable is run at the least load at every point, so its tables are flat along the
-       load axis.
+       load axis. Since DR-31 no load enters the disable's deck.
    * - T-3
      - The join rule "rise from A at 1 and fall from A at 0" holds for the enable only. For
        the disable it would swap 0 to Z and 1 to Z, which differ 27 times at ss, 2.5 ns and
        1 fF (367.4 against 13.5 ps).
      - high
      - The document gives each kind its own rule. The code takes each state's edge from
-       ``ArcState::edges`` (``CellDescriptions.HoldThreeStateAndFlipFlopCells``).
+       ``ArcState::edges`` (``CellDescriptions.HoldThreeStateAndFlipFlopCells``), and a
+       disable whose edge is swapped against its held rail fails its drive check
+       (``DisableJobs.AAtZeroIsCellRiseAndASwapFails``).
    * - T-4
      - At slow TE_B slews the output stage turns on before TE_B's 50%, and the enable delay is
        negative: -188.6 ps at tt, 2.5 ns and 1 fF, and -435.7 ps at ff.
@@ -550,8 +553,8 @@ OpenSTA.
        released Z moves with the load (165.4 ps at 1 fF to 6529 ps at 604.5 fF, tt, 18.6 ps),
        and the specification holds arcs at unseen slew and load points.
      - medium
-     - Open in the pending row ``rove-bench:disable-load`` until the specification names the
-       disable's definition.
+     - Built by DR-31: the disable is timed on the driver's current into a Z held at the
+       opposite rail, so it is flat in load by definition (Arc model, Disable).
    * - P-4
      - Against the kit's disable tables at tt our values are +81% (0 to Z) and +273% (1 to Z)
        off at the median, with 165.4 ps against the kit's 27.6 ps at 18.6 ps.

@@ -43,8 +43,10 @@ The flip-flop and the three-state buffer add their own groups:
 - ``sg13g2_ebufn_2``'s Z gets ``three_state : "TE_B"``, its capacitance measured with the
   driver off, the A to Z arc, a ``three_state_enable`` arc (``negative_unate``) and a
   ``three_state_disable`` arc (``positive_unate``), each joining the two data states into one
-  group (``doc/arc_model.rst``). The disable's transition tables repeat its delay, because
-  OpenSTA warns about a disable arc without them.
+  group (Arc model, Three-state and flip-flop arcs). The disable's delay tables are flat in
+  load by definition, because the disable is timed on the driver's current into a Z held by
+  a source, with no load in the deck (Arc model, Disable). Its transition tables repeat the
+  enable's of the same edge, because OpenSTA warns about a disable arc without them.
 - Every table of Z is indexed by the external load plus Z's own capacitance for that table's
   edge, because OpenSTA adds that capacitance to the net's load, and holds the model at the
   external load. The cell's grid, its refinement and ``max_capacitance`` stay on the external

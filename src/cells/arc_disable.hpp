@@ -14,8 +14,8 @@ namespace rove {
 
 inline constexpr double kDisableFraction = 0.1;
 
-// A drive current smaller than this is no drive current. ebufn_2 held against its rail gives
-// 220 and 307 uA at tt, and a driver held at its own level gives no current to speak of.
+// A smaller current before the edge is no drive current. ebufn_2 held against its rail gives
+// 125 to 495 uA over the five corners, and held at its own level well under 1 nA at tt.
 inline constexpr double kDisableLeastCurrent = 1e-6;  // A
 
 struct DisableWindow {
