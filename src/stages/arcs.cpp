@@ -186,11 +186,14 @@ std::string arc_stamp(const std::string& device_file_stamp, const CellDescriptio
   if (sequences) {
     inputs["measurement"]["windows"] = kWindowMeasurementVersion;
     inputs["measurement"]["flip_flop"] = kFlipFlopMeasurementVersion;
+    inputs["measurement"]["disable"] = kDisableMeasurementVersion;
     inputs["sequence"] = {{"setup_slew", SequenceStimulus::kSetupSlew},
                           {"setup_wait", SequenceStimulus::kSetupWait},
                           {"flip_flop_wait_per_farad", SequenceStimulus::kFlipFlopWaitPerFarad},
-                          {"disable_share", kDisableShare},
-                          {"disable_pull", kDisablePull},
+                          {"end_corner", SequenceStimulus::kEndCorner},
+                          {"disable_fraction", kDisableFraction},
+                          {"disable_least_current", kDisableLeastCurrent},
+                          {"disable_wait", ArcStimulus::kWaitBase},
                           {"hold_switch", kHoldSwitch},
                           {"slew_curve", kSlewCurvePoints},
                           {"guide_lead", kGuideLead},
@@ -309,8 +312,11 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         corner_cached[task.corner] += outcome.cached;
         if (!outcome.cached) point_seconds.push_back(outcome.cpu_seconds);
         if (!outcome.ok) {
-          errors.push_back(outcome.error + " (deck arc.sp, slew " + fixed(jobs[i].context.at("slew").get<double>() * 1e12, 2) +
-                           " ps, load " + fixed(jobs[i].context.at("load").get<double>() * 1e15, 3) + " fF)");
+          // a disable point has no load
+          const json& context = jobs[i].context;
+          std::string load = context.contains("load") ? ", load " + fixed(context.at("load").get<double>() * 1e15, 3) + " fF" : "";
+          errors.push_back(outcome.error + " (deck " + jobs[i].deck + ", slew " +
+                           fixed(context.at("slew").get<double>() * 1e12, 2) + " ps" + load + ")");
           continue;
         }
         task.cpu_seconds += outcome.cpu_seconds;
@@ -462,8 +468,12 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
     if (delay_shares.empty()) continue;
     report << "\n## " << corner.name << "\n\n" << corner_points[c] << " points (" << corner_cached[c]
            << " from the cache), " << fixed(corner_seconds[c], 1) << " s of one core.\n\n```\n"
-           << text_histogram(delay_shares, 10, "held-out delay error", "of the bound") << "\n"
-           << text_histogram(transition_shares, 10, "held-out transition error", "of the bound") << "```\n";
+           << text_histogram(delay_shares, 10, "held-out delay error", "of the bound") << "\n";
+    // a corner that samples only disable arcs has no transition
+    if (transition_shares.empty())
+      report << "held-out transition error: none measured\n```\n";
+    else
+      report << text_histogram(transition_shares, 10, "held-out transition error", "of the bound") << "```\n";
   }
   if (!point_seconds.empty())
     report << "\nPoint cost: median " << fixed(median(point_seconds), 3) << " s of one core over "
