@@ -299,6 +299,7 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
            " jobs on " + std::to_string(run.pool.workers) + " workers");
   auto outcomes = spice::run_jobs(jobs, run.pool);
   std::vector<double> corner_seconds(corners.size(), 0.0), point_seconds;
+  std::map<std::string, std::vector<double>> kind_seconds;
   std::vector<int> corner_points(corners.size(), 0), corner_cached(corners.size(), 0);
 
   // measurements of each state; a failed point fails its arc, named with its deck and values
@@ -310,7 +311,10 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
         corner_seconds[task.corner] += outcome.cpu_seconds;
         corner_points[task.corner] += 1;
         corner_cached[task.corner] += outcome.cached;
-        if (!outcome.cached) point_seconds.push_back(outcome.cpu_seconds);
+        if (!outcome.cached) {
+          point_seconds.push_back(outcome.cpu_seconds);
+          kind_seconds[to_string(task.state.arc->kind)].push_back(outcome.cpu_seconds);
+        }
         if (!outcome.ok) {
           // a disable point has no load
           const json& context = jobs[i].context;
@@ -475,9 +479,17 @@ ArcsOutcome stage_arcs(const RunContext& run, bool release) {
     else
       report << text_histogram(transition_shares, 10, "held-out transition error", "of the bound") << "```\n";
   }
-  if (!point_seconds.empty())
+  if (!point_seconds.empty()) {
     report << "\nPoint cost: median " << fixed(median(point_seconds), 3) << " s of one core over "
-           << point_seconds.size() << " simulated points.\n";
+           << point_seconds.size() << " simulated points.\n\n| arc kind | simulated points | median | mean |\n"
+           << "| --- | --- | --- | --- |\n";
+    for (const auto& [kind, seconds] : kind_seconds) {
+      double total = 0;
+      for (double value : seconds) total += value;
+      report << "| " << kind << " | " << seconds.size() << " | " << fixed(median(seconds), 3) << " s | "
+             << fixed(total / seconds.size(), 3) << " s |\n";
+    }
+  }
   if (!cross_lines.empty()) {
     report << "\n## Cross-corner figure\n\nCoefficients fitted at tt with the other corner's device parameters, "
               "against that corner's held-out runs. It gates nothing.\n\n";
