@@ -223,8 +223,11 @@ disable is timed on the driver's current instead of on Z, and has checks of its 
      - Q falling (Q_N rising)
 
 The edges that set up a state (the first reset, the clock pulse before a clear, D) have a
-fixed 100 ps slew and a wait of their own, and only the related pin's measured edges take
-the point's slew. The output being measured carries the point's load and the other output of
+fixed 100 ps slew and a wait of 2 ns, and only the related pin's measured edges take the
+point's slew. An edge that moves the loaded output of the flip-flop is followed by 1 ns plus
+20 kOhm times the load (``SequenceStimulus::kFlipFlopWaitPerFarad``), not by the 100 kOhm that
+sizes the combinational waits for a21oi_1's slowest edge. At ss, 2.5 ns and 300 fF every
+flip-flop arc kind still settled within 1% with half of that, 10 kOhm. The output being measured carries the point's load and the other output of
 the flip-flop carries 1 fF. A run whose output is already at the new level when its measured
 edge comes (a clock-to-Q with Q at D's level, a clear of a Q that is already 0, an enable with
 Z left at A's level) has no crossing in the window and fails the point by name.
@@ -239,6 +242,56 @@ preset) has only that edge's surfaces. The Liberty arc joins the two data states
 three-state arc into one group: an enable takes ``cell_rise`` from A at 1 and ``cell_fall``
 from A at 0, and a disable takes ``cell_rise`` (0 to Z) from A at 0 and ``cell_fall`` (1 to
 Z) from A at 1.
+
+Flip-flop time step
+~~~~~~~~~~~~~~~~~~~
+
+A flip-flop run spends most of its length setting up a state, and a single maximum step over
+the whole run, set by its fastest measured edge, made a clear or preset point cost a median of
+2.9 s of one core in the first release run. The flip-flop deck therefore runs at the longest
+step (20 ps) and carries four step guides, two for each measured edge. A guide is a pulse
+source of no amplitude whose corners are breakpoints every spacing over a stretch. ngspice
+cannot step over a breakpoint and restarts at a tenth of the spacing after each one, so the
+longest step under a guide is about half its spacing (0.52 to 0.53 on dfrbp_1 at tt).
+
+Each measured edge has two stretches, and the step in each is read from the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stretch
+     - from, to
+     - longest step allowed
+   * - lead
+     - start of the related pin's ramp, start of the edge stretch
+     - the ramp over 50, at most 20 ps (the combinational arcs' first step)
+   * - edge
+     - two output transitions and 20 ps before the output's first slew crossing, as far
+       after its last
+     - the output transition over 20
+
+The first run has no guide. A stretch whose step is too long sends the point back with a guide
+there, 40 ps wider on each side, at 1.5 times the transition over 25 (or the ramp's step over
+1.25); a guide that was already there but still too coarse is scaled down by the measured step.
+The lead is needed because the flip-flop's internal nodes switch between the clock and Q: with
+the edge guided alone, a clock-to-Q at tt, 18.6 ps and 1 fF came out 1.0 ps short (0.11 of the
+bound) and a clear 1.6 ps short. No guide corner lies within 20 ps of the stop, and the related
+pin's waveform has a last corner 10 ps before the stop. Runs of exactly 20 ps steps through the
+final wait can end a hair before the stop, and ngspice then fails on the sliver of a step left
+(``Timestep too small`` at the stop time, seen at ss on the clear with CLK at 1 and D at 0 at
+2.5 ns and 1 fF, also with the deck as it was before the guides); from a corner it steps up in
+short steps and lands on the stop.
+
+``KitArcs.GuidedFlipFlopRunAgreesWithTheSingleLongRun`` compares one point of each flip-flop
+arc kind at tt, 18.6 ps and 1 fF, with the sequence as it ran before (waits at 100 kOhm, one run
+at the ramp's step or at the fastest transition over 25 where that asked for it). The largest
+difference was 0.0052 of the bound (preset rising transition, 35.485 against 35.475 ps); the
+clock-to-Q delays were 178.877 against 178.900 ps and 158.878 against 158.891 ps.
+``KitArcs.EighthOfTheFlipFlopStepMovesNoValueByATwentiethOfTheBound`` runs the slowest clock or
+reset into 1 fF as the worker does, then with every guide's spacing and the longest step at an
+eighth. No value moved by more than 0.015 of its bound (clear, 740.14 against 740.68 ps, edge
+step 0.61 ps). ``FlipFlopJobs.*`` show on built waveforms an edge just over 20 longest steps
+passing and one just under asking for an edge guide, and a 31 ps ramp asking for a lead guide.
 
 Disable
 ~~~~~~~

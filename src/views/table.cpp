@@ -204,7 +204,14 @@ Grid refine_grid(const std::vector<GridSurface>& surfaces, std::vector<double> s
       }
       return ratio;
     };
-    bool split_slew = miss_after_split(true) <= miss_after_split(false);
+    // A split that leaves the worst cell's miss exactly as it was makes no progress (a disable
+    // is flat in load), so the other axis is taken even where its split leaves a larger miss
+    // at the new midpoints for a while.
+    double by_slew = miss_after_split(true), by_load = miss_after_split(false);
+    auto unchanged = [&](double ratio) { return std::fabs(ratio - worst.ratio) <= 1e-12 * worst.ratio; };
+    bool split_slew = by_slew <= by_load;
+    if (unchanged(by_load) && !unchanged(by_slew)) split_slew = true;
+    if (unchanged(by_slew) && !unchanged(by_load)) split_slew = false;
     std::vector<double>& axis = split_slew ? slews : loads;
     if (static_cast<int>(axis.size()) >= max_points_per_axis)
       throw GridLimitError("table grid: the " + std::string(split_slew ? "slew" : "load") + " axis would pass " +

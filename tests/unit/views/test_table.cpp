@@ -332,6 +332,26 @@ TEST(RefineGrid, SplitsOnlyTheAxisThatHelps) {
   EXPECT_GT(by_load.loads.size(), kLoads.size());
 }
 
+// A disable is flat in load and its measured slew curve has corners. Here the worst cell has a
+// spike at its midpoint and a taller one at the midpoint of its lower half, so splitting its
+// slew leaves a larger miss at the new midpoints, while splitting its load leaves the miss
+// exactly as it was. The load split makes no progress and must not be chosen.
+TEST(RefineGrid, SurfaceFlatInLoadWithCornersInSlewGetsSlewPoints) {
+  double low = std::log(kSlews[2]), high = std::log(kSlews[3]);
+  double middle = (low + high) / 2, quarter = (low + middle) / 2, width = 0.08;
+  auto spike = [&](double x, double at, double height) {
+    return height * std::max(0.0, 1 - std::fabs(x - at) / width);
+  };
+  Surface surface = [=](double s, double) {
+    double x = std::log(s);
+    return 25 * ps + spike(x, middle, 1 * ps) + spike(x, quarter, 2 * ps);
+  };
+  rove::Grid grid = rove::refine_grid(full({surface}), kSlews, kLoads);
+  EXPECT_EQ(grid.loads, kLoads);
+  EXPECT_GT(grid.slews.size(), kSlews.size());
+  EXPECT_TRUE(rove::check_interpolation(rove::tabulate(surface, grid.slews, grid.loads), surface).pass);
+}
+
 TEST(RefineGrid, RefinesJustPastTheLimitButNotJustInside) {
   std::vector<double> slews = {20 * ps, 200 * ps}, loads = {2 * fF, 20 * fF};
   auto bumped = [](double base, double height) {
