@@ -2,6 +2,7 @@
 #include "cells/cell_library.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -191,8 +192,7 @@ TEST(CellDescriptions, RefuseACellMissingFromTheSpiceNetlist) {
 
 TEST(CellDescriptions, RefuseACellMissingFromTheLef) {
   rove::Kit kit = small_kit();
-  const fs::path folder = fs::temp_directory_path() / "rove_test_cell_library_lef";
-  fs::create_directories(folder);
+  rove::test::ScratchFolder folder("cells_lef");
   std::string lef = rove::read_text(kit.cell_lef);
   lef = replaced(replaced(lef, "MACRO sg13g2_inv_1", "MACRO sg13g2_other"), "END sg13g2_inv_1",
                  "END sg13g2_other");
@@ -206,7 +206,6 @@ TEST(CellDescriptions, RefuseACellMissingFromTheLef) {
   } catch (const FatalError& e) {
     message = e.what();
   }
-  fs::remove_all(folder);
   EXPECT_MESSAGE(message, "sg13g2_inv_1");
   EXPECT_MESSAGE(message, "no_inv.lef");
 }
@@ -435,7 +434,7 @@ TEST(CellDescriptions, HoldThreeStateAndFlipFlopCells) {
 }
 
 TEST(Kit, RefusesAKitOtherThanIhpSg13g2) {
-  const fs::path root = fs::temp_directory_path() / "rove_test_nokit";
+  rove::test::ScratchFolder root("cells_nokit");
   fs::create_directories(root / "nokit");
   try {
     rove::open_kit(root, "nokit");
@@ -443,7 +442,6 @@ TEST(Kit, RefusesAKitOtherThanIhpSg13g2) {
   } catch (const FatalError& e) {
     EXPECT_MESSAGE(std::string(e.what()), "nokit");
   }
-  fs::remove_all(root);
 }
 
 // CI always sets PDK_ROOT, so a missing kit fails here instead of skipping

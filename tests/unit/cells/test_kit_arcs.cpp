@@ -118,7 +118,7 @@ struct KitArcs : ::testing::Test {
   static std::vector<Measured> simulate(const std::vector<spice::Job>& jobs, const fs::path& decks_dir,
                                         const std::string& name) {
     std::vector<Measured> outcomes;
-    fs::path folder = test::scratch(name);
+    test::ScratchFolder folder("cells_" + name);
     {
       spice::Simulator simulator(folder, kit.spiceinit, {});
       for (const spice::Job& job : jobs) {
@@ -132,7 +132,6 @@ struct KitArcs : ::testing::Test {
         outcomes.push_back(outcome);
       }
     }
-    fs::remove_all(folder);
     return outcomes;
   }
 
@@ -188,10 +187,10 @@ struct KitArcs : ::testing::Test {
 
   // ngspice -b on the deck in a scratch folder holding the kit's .spiceinit; the .meas values
   static std::map<std::string, double> run_batch(const std::string& deck, const std::string& name) {
-    fs::path folder = test::scratch(name);
+    test::ScratchFolder folder("cells_" + name);
     write_text_atomic(folder / ".spiceinit", read_text(kit.spiceinit) + "set num_threads=1\n");
     write_text_atomic(folder / "deck.sp", deck);
-    std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > batch.log 2>&1";
+    std::string command = "cd '" + folder.path().string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > batch.log 2>&1";
     int status = std::system(command.c_str());
     std::string log = read_text(folder / "batch.log");
     EXPECT_EQ(status, 0) << log;
@@ -204,7 +203,6 @@ struct KitArcs : ::testing::Test {
       double value;
       if (words >> key >> equals >> value && equals == "=") values[key] = value;
     }
-    fs::remove_all(folder);
     return values;
   }
 
@@ -413,7 +411,7 @@ TEST_F(KitArcs, CoarseStepForAFastOutputAsksForAFinerOne) {
   spice::Job job =
       plan_arc_jobs(fast, state_of("sg13g2_inv_1", "A->Y"), library, {{734e-12, 1.07e-15}}, "holdout", corner_decks)
           .front();
-  fs::path folder = test::scratch("coarse_step");
+  test::ScratchFolder folder("cells_coarse_step");
   {
     spice::Simulator simulator(folder, kit.spiceinit, {});
     spice::Result result = simulator.run(job, spice::render_deck(kDecks, job));
@@ -426,7 +424,6 @@ TEST_F(KitArcs, CoarseStepForAFastOutputAsksForAFinerOne) {
       EXPECT_GT(step, 82e-12 / (2 * ArcStimulus::kStepsPerOutputRerun));
     }
   }
-  fs::remove_all(folder);
 }
 
 TEST_F(KitArcs, PinCapacitanceAgreesWithAnAcSweep) {

@@ -3,6 +3,7 @@
 #include "core/kit.hpp"
 #include "core/parallel.hpp"
 #include "core/profile.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -27,13 +28,6 @@ std::string refusal(const std::string& text) {
     return e.what();
   }
   return "";
-}
-
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_core_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
 }
 
 }  // namespace
@@ -104,7 +98,7 @@ TEST(Kit, MadeUpKitNameIsRefused) {
 }
 
 TEST(Kit, KitUnderAFolderWithoutItIsRefused) {
-  fs::path empty = scratch("kit");
+  test::ScratchFolder empty("core_kit");
   EXPECT_THROW(open_kit(empty, kKitName), FatalError);
 }
 
@@ -118,7 +112,7 @@ TEST(Kit, InstalledKitOpens) {
 
 // files
 TEST(Io, GarbledJsonFailsNamingTheFile) {
-  fs::path folder = scratch("io");
+  test::ScratchFolder folder("core_io");
   write_text_atomic(folder / "bad.json", "{\"a\": ");
   try {
     read_json(folder / "bad.json");
@@ -130,7 +124,7 @@ TEST(Io, GarbledJsonFailsNamingTheFile) {
 }
 
 TEST(Io, AtomicWriteLeavesNoTemporaryFile) {
-  fs::path folder = scratch("atomic");
+  test::ScratchFolder folder("core_atomic");
   write_json_atomic(folder / "a.json", json{{"x", 1}});
   int files = 0;
   for (const auto& entry : fs::directory_iterator(folder)) files += entry.is_regular_file();

@@ -17,7 +17,6 @@ namespace {
 
 const Corner kTypical{"tt", "tt", 1.2, 25, "", {}};
 
-using test::scratch;
 
 // The reference sweeps at tt run through libngspice as the stage runs them, and both fits
 struct KitFit : ::testing::Test {
@@ -35,14 +34,13 @@ struct KitFit : ::testing::Test {
     jobs.resize(3);  // the reference I-V, C-V and threshold sweeps
 
     std::vector<nlohmann::json> values;
-    fs::path folder = scratch("sweeps");
+    test::ScratchFolder folder("device_sweeps");
     {
       spice::Simulator simulator(folder, kit.spiceinit, {});
       for (const auto& job : jobs)
         values.push_back(measurements.at(job.measure).measure(
             job, simulator.run(job, spice::render_deck(fs::path(ROVE_SOURCE_DIR) / "decks", job))));
     }
-    fs::remove_all(folder);
     sweeps = reference_sweeps({{"devices", assemble_sweeps(jobs, values)}}, kTypical);
     for (const auto& sweep : sweeps) fits.push_back(fit_device(sweep.iv, sweep.cv, sweep.thresholds));
   }
@@ -119,7 +117,7 @@ TEST_F(KitFit, PlaybackAgreesWithTheModelAtOneBiasPoint) {
   add_playback_measurements(measurements);
   auto jobs = plan_playback_jobs(kTypical, fits, sweeps, decks);
   ASSERT_EQ(jobs.size(), 2u);
-  fs::path folder = scratch("playback");
+  test::ScratchFolder folder("device_playback");
   {
     spice::Simulator simulator(folder, kit.spiceinit, {});
     for (size_t k = 0; k < jobs.size(); ++k) {
@@ -137,7 +135,6 @@ TEST_F(KitFit, PlaybackAgreesWithTheModelAtOneBiasPoint) {
       EXPECT_LE(std::fabs(figures.worst.error_pct), kCurrentBoundPct);
     }
   }
-  fs::remove_all(folder);
 }
 
 // Second simulation of Cg: the gate current of an AC run at Vgs = Vdd
@@ -149,13 +146,12 @@ TEST_F(KitFit, GateCapacitanceAgreesWithAnAcRun) {
   job.deck_values = {{"corner", "tt"}, {"models", decks.models}, {"temp", 25}, {"vdd", 1.2}};
   job.analysis = "ac lin 1 1meg 1meg";
   job.saves = {"i(vgn)", "i(vgp)"};
-  fs::path folder = scratch("ac");
+  test::ScratchFolder folder("device_ac");
   spice::Result result;
   {
     spice::Simulator simulator(folder, kit.spiceinit, {});
     result = simulator.run(job, spice::render_deck(fs::path(ROVE_SOURCE_DIR) / "tests/cases/device", job));
   }
-  fs::remove_all(folder);
   for (const auto& [vector, k] : {std::pair{"i(vgn)#imag", 0}, std::pair{"i(vgp)#imag", 1}}) {
     ASSERT_EQ(result.vectors.count(vector), 1u) << vector;
     double ac = -result.vectors.at(vector).at(0) / (2 * M_PI * 1e6);

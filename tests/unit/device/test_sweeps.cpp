@@ -21,7 +21,6 @@ namespace {
 const Corner kTypical{"tt", "tt", 1.2, 25, "", {}};
 
 using test::kit;
-using test::scratch;
 
 SweepDecks kit_decks(const Kit& kit, const std::string& process) {
   return {".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_" + process, {}};
@@ -313,7 +312,7 @@ TEST_F(TypicalSweeps, NegativeCapacitanceOrShortRampFails) {
 // Second simulation of the driver: the stage's I-V point against the ngspice command line
 TEST_F(TypicalSweeps, IvPointAgrees) {
   std::string deck = spice::render_deck(decks_dir(), jobs[0]);
-  fs::path folder = scratch("iv");
+  test::ScratchFolder folder("device_iv");
 
   nlohmann::json values = stage_values(jobs[0], folder / "driver");
 
@@ -334,12 +333,11 @@ TEST_F(TypicalSweeps, IvPointAgrees) {
   EXPECT_GT(stage_n, 1e-6);
   EXPECT_NEAR(stage_n, in, 1e-3 * std::fabs(in));
   EXPECT_NEAR(stage_p, -ip, 1e-3 * std::fabs(ip));
-  fs::remove_all(folder);
 }
 
 TEST_F(TypicalSweeps, CvPointAgrees) {
   std::string deck = spice::render_deck(decks_dir(), jobs[1]);
-  fs::path folder = scratch("cv");
+  test::ScratchFolder folder("device_cv");
 
   nlohmann::json values = stage_values(jobs[1], folder / "driver");
 
@@ -351,5 +349,4 @@ TEST_F(TypicalSweeps, CvPointAgrees) {
   double stage = values[kNmos][30];
   EXPECT_GT(stage, 1e-16);
   EXPECT_NEAR(stage, batch, 1e-3 * batch);
-  fs::remove_all(folder);
 }

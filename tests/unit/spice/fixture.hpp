@@ -1,5 +1,6 @@
 #pragma once
 #include "spice/job.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -27,12 +28,6 @@ inline fs::path kit_spiceinit() {
   fs::path path = fs::path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit";
   if (!fs::is_regular_file(path)) ADD_FAILURE() << "kit .spiceinit missing: " << path;
   return path;
-}
-
-inline fs::path fresh_folder(const std::string& name) {
-  std::string pattern = (fs::temp_directory_path() / ("rove-spice-" + name + "-XXXXXX")).string();
-  if (!::mkdtemp(pattern.data())) ADD_FAILURE() << "cannot make " << pattern;
-  return pattern;
 }
 
 // First time the vector crosses level in the given direction after from, linearly interpolated

@@ -13,14 +13,13 @@ using namespace testing;
 
 // A copy of the small include tree, so files can be changed freely
 struct CacheKeyTest : ::testing::Test {
-  fs::path tree = fresh_folder("tree");
+  test::ScratchFolder tree{"spice_tree"};
   Job job = rc_job("tree/point", 10e-15);
 
   void SetUp() override {
     fs::copy(cases_dir() / "tree", tree, fs::copy_options::recursive | fs::copy_options::overwrite_existing);
-    ::setenv("ROVE_TREE", tree.c_str(), 1);
+    ::setenv("ROVE_TREE", tree.path().c_str(), 1);
   }
-  void TearDown() override { fs::remove_all(tree); }
 
   std::string key() {
     return cache_key(read_text(tree / "top.sp"), tree, tree / "spiceinit", {"option reltol=1e-4"},
@@ -133,9 +132,8 @@ TEST(CacheKitTest, KitInverterDeckHashes) {
 
 // store
 struct CacheStoreTest : ::testing::Test {
-  fs::path dir = fresh_folder("cache");
+  test::ScratchFolder dir{"spice_cache"};
   std::string key = sha256_hex("point");
-  void TearDown() override { fs::remove_all(dir); }
 };
 
 TEST_F(CacheStoreTest, PutThenGet) {

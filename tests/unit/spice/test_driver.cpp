@@ -16,7 +16,7 @@ using namespace testing;
 
 struct DriverTest : ::testing::Test {
   fs::path spiceinit = kit_spiceinit();
-  fs::path run_folder = fresh_folder("driver");
+  test::ScratchFolder run_folder{"spice_driver"};
 
   std::string deck(const Job& job) { return render_deck(cases_dir(), job); }
 
@@ -26,8 +26,6 @@ struct DriverTest : ::testing::Test {
     double out = crossing(time, result.vectors.at("v(out)"), 0.5, true);
     return out - in;
   }
-
-  void TearDown() override { fs::remove_all(run_folder); }
 };
 
 std::string message_of(const std::function<void()>& action) {
@@ -210,15 +208,17 @@ TEST_F(DriverTest, OperatingPoint) {
 // instance rules
 TEST_F(DriverTest, OneSimulatorAtATime) {
   Simulator simulator(run_folder, spiceinit, {});
-  EXPECT_THROW(Simulator(fresh_folder("second"), spiceinit, {}), FatalError);
+  test::ScratchFolder second("spice_second");
+  EXPECT_THROW(Simulator(second, spiceinit, {}), FatalError);
 }
 
 TEST_F(DriverTest, OtherSpiceinitIsRefused) {
   { Simulator simulator(run_folder, spiceinit, {}); }
   fs::path other = run_folder / "other.spiceinit";
   write_text_atomic(other, "set ngbehavior=hsa\n");
-  EXPECT_THROW(Simulator(fresh_folder("other"), other, {}), FatalError);
-  EXPECT_THROW(Simulator(fresh_folder("none"), run_folder / "missing.spiceinit", {}), FatalError);
+  test::ScratchFolder elsewhere("spice_other");
+  EXPECT_THROW(Simulator(elsewhere, other, {}), FatalError);
+  EXPECT_THROW(Simulator(elsewhere, run_folder / "missing.spiceinit", {}), FatalError);
 }
 
 TEST_F(DriverTest, OptionsSurviveReset) {
@@ -244,7 +244,11 @@ TEST_F(DriverTest, ControlledExitLosesTheInstance) {
         } catch (const FatalError&) {
           refused = true;
         }
-        std::exit(!simulator.alive() && refused ? 7 : 1);
+        bool lost = !simulator.alive() && refused;
+        // std::exit skips the fixture's destructor, so the death test's child removes its own folder
+        std::error_code ignored;
+        fs::remove_all(run_folder.path(), ignored);
+        std::exit(lost ? 7 : 1);
       },
       ::testing::ExitedWithCode(7), "");
 }

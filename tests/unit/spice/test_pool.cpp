@@ -46,7 +46,7 @@ const int worker_hook = [] {
 }();
 
 struct PoolTest : ::testing::Test {
-  fs::path root = fresh_folder("pool");
+  test::ScratchFolder root{"spice_pool"};
   PoolOptions options;
 
   void SetUp() override {
@@ -58,7 +58,6 @@ struct PoolTest : ::testing::Test {
     options.model_dir = options.spiceinit.parent_path() / "models";
     options.workers = 2;
   }
-  void TearDown() override { fs::remove_all(root); }
 };
 
 TEST_F(PoolTest, OutcomesComeBackInJobOrder) {

@@ -3,31 +3,23 @@
 #include "core/io.hpp"
 #include "device/device_models.hpp"
 #include "stages/stages.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
-
-#include <unistd.h>
 
 using namespace rove;
 
 namespace {
-
-fs::path scratch() {
-  fs::path path = fs::temp_directory_path() / ("rove_arc_loader_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
 
 CellDescription inverter() {
   CellLibrary library = parse_cell_descriptions(read_text(fs::path(ROVE_SOURCE_DIR) / "cells/sg13g2.toml"), "sg13g2.toml");
   return library.cell("sg13g2_inv_1");
 }
 
-// A run whose committed device model for ss is in place
-RunContext small_run() {
+// A run under root whose committed device model for ss is in place
+RunContext small_run(const fs::path& root) {
   RunContext run;
-  run.root = scratch();
+  run.root = root;
   run.build = run.root / "build";
   run.profile.corners = {{"ss", "ss", 1.08, 125, "", {}}};
   run.model_hash = sha256_hex("kit models");
@@ -101,14 +93,16 @@ TEST(ArcStamp, FollowsTheLoadRangeAndTheMultiStageForm) {
 // The CI sample names arcs per corner; the sample must not enter the stamp, or the fresh
 // sample could never be compared with the committed model
 TEST(ArcStamp, DoesNotDependOnTheCornerSample) {
-  RunContext run = small_run();
+  test::ScratchFolder root("arc_loader");
+  RunContext run = small_run(root);
   RunContext sampled = run;
   sampled.profile.corners[0].arcs = {"sg13g2_inv_1 A->Y"};
   EXPECT_EQ(device_stamp(run, run.profile.corners[0]), device_stamp(sampled, sampled.profile.corners[0]));
 }
 
 TEST(CellModelLoader, ServesTheCommittedModelWhereNoFreshOneIs) {
-  RunContext run = small_run();
+  test::ScratchFolder root("arc_loader");
+  RunContext run = small_run(root);
   CellDescription cell = inverter();
   const Corner& corner = run.profile.corners[0];
   EXPECT_THROW(load_cell_model(run, corner, cell), FatalError);
@@ -118,7 +112,8 @@ TEST(CellModelLoader, ServesTheCommittedModelWhereNoFreshOneIs) {
 }
 
 TEST(CellModelLoader, PutsAFreshSampleInPlaceOfItsCommittedArcs) {
-  RunContext run = small_run();
+  test::ScratchFolder root("arc_loader");
+  RunContext run = small_run(root);
   CellDescription cell = inverter();
   const Corner& corner = run.profile.corners[0];
   std::string stamp = expected_stamp(run, cell);
@@ -138,7 +133,8 @@ TEST(CellModelLoader, PutsAFreshSampleInPlaceOfItsCommittedArcs) {
 
 // An arc file made from other device fits is refused, fresh or committed, never passed over
 TEST(CellModelLoader, RefusesAnArcFileFromOtherDeviceFits) {
-  RunContext run = small_run();
+  test::ScratchFolder root("arc_loader");
+  RunContext run = small_run(root);
   CellDescription cell = inverter();
   const Corner& corner = run.profile.corners[0];
   std::string other = arc_stamp("device fits of another model card", cell, sha256_hex(read_text(run.kit.cell_spice)),
@@ -158,7 +154,8 @@ TEST(CellModelLoader, RefusesAnArcFileFromOtherDeviceFits) {
 }
 
 TEST(CellModelLoader, RefusesAGarbledArcFile) {
-  RunContext run = small_run();
+  test::ScratchFolder root("arc_loader");
+  RunContext run = small_run(root);
   CellDescription cell = inverter();
   const Corner& corner = run.profile.corners[0];
   fs::path committed = run.root / "models/ss/sg13g2_inv_1.json";

@@ -1,21 +1,13 @@
 #include "core/error.hpp"
 #include "core/io.hpp"
 #include "stages/kit_median.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
-
-#include <unistd.h>
 
 using namespace rove;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_kit_median_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path / "models");
-  return path;
-}
 
 Profile two_corners() {
   Profile profile;
@@ -37,17 +29,16 @@ const std::string kRows =
 }  // namespace
 
 TEST(KitMedian, TakesSignoffsFigureAndHistogramsTheErrors) {
-  fs::path folder = scratch("good");
+  test::ScratchFolder folder("kit_median_good");
   write_signoff(folder, "\"kit_median_error_tt_plain_pct\": 4.785", kRows);
   std::string section = kit_median_section(two_corners(), folder);
   EXPECT_NE(section.find("Median 4.79% (bound 25% from plain netlists), 3 values"), std::string::npos) << section;
   EXPECT_NE(section.find("count 3, median 5 %, worst absolute 10 %"), std::string::npos) << section;
   EXPECT_NE(section.find("## sf\n\nNo kit tables"), std::string::npos) << section;
-  fs::remove_all(folder);
 }
 
 TEST(KitMedian, ReplacesAnEarlierSectionAndKeepsTheRest) {
-  fs::path folder = scratch("replace");
+  test::ScratchFolder folder("kit_median_replace");
   write_signoff(folder, "\"kit_median_error_tt_plain_pct\": 4.785", kRows);
   fs::path accuracy = folder / "accuracy.md";
   write_text_atomic(accuracy, "# Device model accuracy\n\nkept\n\n" + std::string(kKitMedianTitle) +
@@ -57,11 +48,10 @@ TEST(KitMedian, ReplacesAnEarlierSectionAndKeepsTheRest) {
   EXPECT_EQ(text.find("old"), std::string::npos) << text;
   EXPECT_NE(text.find("kept too"), std::string::npos) << text;
   EXPECT_NE(text.find("Median 4.79%"), std::string::npos) << text;
-  fs::remove_all(folder);
 }
 
 TEST(KitMedian, MissingReportFigureOrFileFails) {
-  fs::path folder = scratch("missing");
+  test::ScratchFolder folder("kit_median_missing");
   EXPECT_THROW(kit_median_section(two_corners(), folder), FatalError);
   write_signoff(folder, "\"kit_median_error_ss_plain_pct\": 3.6", kRows);
   EXPECT_THROW(kit_median_section(two_corners(), folder), FatalError);
@@ -70,11 +60,10 @@ TEST(KitMedian, MissingReportFigureOrFileFails) {
   EXPECT_THROW(kit_median_section(two_corners(), folder), FatalError);
   write_text_atomic(folder / "report.json", "{\"verdict\": ");
   EXPECT_THROW(kit_median_section(two_corners(), folder), std::exception);
-  fs::remove_all(folder);
 }
 
 TEST(KitMedian, GarbledReferenceRowFails) {
-  fs::path folder = scratch("garbled");
+  test::ScratchFolder folder("kit_median_garbled");
   const char* const bad[] = {"sg13g2_inv_1,A-Y,combinational,cell_fall,0 0,ten,10\r\n",
                              "sg13g2_inv_1,A-Y,combinational,cell_fall,0 0,10\r\n",
                              "sg13g2_inv_1,A-Y,combinational,cell_fall,0 0,10,0\r\n"};
@@ -86,5 +75,4 @@ TEST(KitMedian, GarbledReferenceRowFails) {
   EXPECT_THROW(kit_median_section(two_corners(), folder), FatalError);
   write_text_atomic(folder / "models/reference.tt.csv", "cell,arc,own_ps,kit_ps\r\n" + kRows);
   EXPECT_THROW(kit_median_section(two_corners(), folder), FatalError);
-  fs::remove_all(folder);
 }

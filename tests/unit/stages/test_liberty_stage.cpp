@@ -6,26 +6,19 @@
 #include "stages/liberty.hpp"
 #include "views/liberty_reader.hpp"
 #include "../views/tool_runs.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
 #include <iostream>
-#include <unistd.h>
 
 using namespace rove;
 
 namespace {
 
 const fs::path kSource = ROVE_SOURCE_DIR;
-
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_liberty_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
 
 // The committed tt models and the kit's cell descriptions, read once
 struct LibertyStage : ::testing::Test {
@@ -117,13 +110,13 @@ TEST_F(LibertyStage, CellWhoseArcMissesIsAbsentAndListed) {
   EXPECT_NO_THROW(written.cell("sg13g2_nand2_1"));
 
   RunContext run;
-  run.root = scratch("pending");
+  test::ScratchFolder root("liberty_pending");
+  run.root = root;
   run.build = run.root / "build";
   write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/tt/present   arc B1 missed\n");
   EXPECT_EQ(report_missing(run, "liberty", missing), 0);
   write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/ss/present   another corner\n");
   EXPECT_EQ(report_missing(run, "liberty", missing), 1);
-  fs::remove_all(run.root);
 }
 
 // A ratio of 0.93 passes the hold-out gate but leaves no room for interpolation
@@ -264,7 +257,7 @@ TEST_F(LibertyStage, SpecifyDelayIsTheTableAtTheMiddleGridPoint) {
 TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"}, missing);
-  fs::path folder = scratch("interpolation");
+  test::ScratchFolder folder("liberty_interpolation");
   write_text_atomic(folder / "good.lib", write_liberty(library_built));
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "good.lib");
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
@@ -275,20 +268,18 @@ TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
   EXPECT_EQ(check.cells[2].tables, 4 * 6);
   EXPECT_DOUBLE_EQ(check.cells[2].tightest.pct, 1.5);
   EXPECT_LE(check.cells[2].worst.worst_ratio, check.worst.worst_ratio);
-  fs::remove_all(folder);
 }
 
 // A tighter tolerance on one arc is the one its tables are checked against
 TEST_F(LibertyStage, InterpolationCheckUsesEachArcsOwnTolerance) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1"}, missing);
-  fs::path folder = scratch("own_tolerance");
+  test::ScratchFolder folder("liberty_own_tolerance");
   write_text_atomic(folder / "inv.lib", write_liberty(library_built));
   LibraryInterpolation full = check_library_interpolation(library_built, folder / "inv.lib");
   for (Pin& pin : library_built.cells[0].pins)
     for (TimingArc& arc : pin.arcs) arc.delay_tolerance = arc.transition_tolerance = arc_tolerance(0.8);
   LibraryInterpolation tight = check_library_interpolation(library_built, folder / "inv.lib");
-  fs::remove_all(folder);
   EXPECT_NEAR(tight.worst.worst_ratio, 3 * full.worst.worst_ratio, 1e-6 * full.worst.worst_ratio);
   EXPECT_NEAR(tight.cells[0].tightest.pct, 0.5, 1e-9);
 }
@@ -309,25 +300,23 @@ TEST_F(LibertyStage, InterpolationCheckFindsATamperedTable) {
   size_t at = text.find(old_value, table);
   ASSERT_NE(at, std::string::npos) << old_value;
   text.replace(at, std::string(old_value).size(), new_value);
-  fs::path folder = scratch("tampered");
+  test::ScratchFolder folder("liberty_tampered");
   write_text_atomic(folder / "tampered.lib", text);
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "tampered.lib");
   EXPECT_FALSE(check.worst.pass);
   EXPECT_NE(check.where.find("fall_transition"), std::string::npos) << check.where;
-  fs::remove_all(folder);
 }
 
 TEST_F(LibertyStage, InterpolationCheckRefusesAMissingOrGarbledFile) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1"}, missing);
-  fs::path folder = scratch("refused");
+  test::ScratchFolder folder("liberty_refused");
   EXPECT_THROW(check_library_interpolation(library_built, folder / "absent.lib"), FatalError);
   write_text_atomic(folder / "garbled.lib", "library (x) { cell (");
   EXPECT_THROW(check_library_interpolation(library_built, folder / "garbled.lib"), FatalError);
   Library one = built({"sg13g2_inv_1"}, missing);
   write_text_atomic(folder / "short.lib", write_liberty(one));
   EXPECT_THROW(check_library_interpolation(library_built, folder / "short.lib"), FatalError);
-  fs::remove_all(folder);
 }
 
 // The three-state and flip-flop cells from their committed models: one Liberty arc for each
@@ -363,14 +352,13 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
 
   Library library_built = built({"sg13g2_ebufn_2", "sg13g2_dfrbp_1"}, missing);
   ASSERT_EQ(library_built.cells.size(), 2u);
-  fs::path folder = scratch("sequence_cells");
+  test::ScratchFolder folder("liberty_sequence_cells");
   write_text_atomic(folder / "two.lib", write_liberty(library_built));
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "two.lib");
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
   // ebufn_2 A, enable and disable with four tables each; dfrbp_1 two clock arcs of four, and
   // clear and preset of two in four states and a default each
   EXPECT_EQ(check.tables, 3 * 4 + 2 * 4 + 2 * 5 * 2);
-  fs::remove_all(folder);
 }
 
 // OpenSTA reads ebufn_2's A to Z delay at a training load, which is the first point of the
@@ -392,7 +380,7 @@ TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
   const Pin& z = cell.pins[0];
   ASSERT_EQ(z.name, "Z");
 
-  fs::path folder = scratch("ebufn_dcalc");
+  test::ScratchFolder folder("liberty_ebufn_dcalc");
   write_text_atomic(folder / "rove_sg13g2_tt.lib", write_liberty(library_built));
   write_text_atomic(folder / "one.v", "module one (a, te, z);\n  input a, te;\n  output z;\n"
                                       "  sg13g2_ebufn_2 u1 (.Z(z), .A(a), .TE_B(te));\nendmodule\n");
@@ -414,5 +402,4 @@ TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
               << " ps at " << report.load_f * 1e15 << " fF, model " << at_load * 1e12 << " ps, model at the whole index "
               << at_index * 1e12 << " ps\n";
   }
-  fs::remove_all(folder);
 }

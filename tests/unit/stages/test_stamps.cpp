@@ -3,11 +3,11 @@
 #include "core/kit.hpp"
 #include "device/device_models.hpp"
 #include "stages/stages.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cstdlib>
-#include <unistd.h>
 
 using namespace rove;
 
@@ -21,13 +21,6 @@ RunContext small_run() {
   run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
   run.decks_hash = sha256_hex("decks");
   return run;
-}
-
-fs::path scratch() {
-  fs::path path = fs::temp_directory_path() / ("rove_stamps_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
 }
 
 }  // namespace
@@ -56,7 +49,8 @@ TEST(Stamps, DeviceStampFollowsModelsCornerAndOptions) {
 TEST(Stamps, StaleFileIsRefusedAndCurrentOneRead) {
   RunContext run = small_run();
   const Corner& corner = run.profile.corners[0];
-  fs::path file = scratch() / "ss.json";
+  test::ScratchFolder folder("stamps_stale");
+  fs::path file = folder / "ss.json";
 
   RunContext old_models = run;
   old_models.model_hash = sha256_hex("last release models");
@@ -70,7 +64,7 @@ TEST(Stamps, StaleFileIsRefusedAndCurrentOneRead) {
 TEST(Stamps, MissingUnstampedOrGarbledFileIsRefused) {
   RunContext run = small_run();
   std::string stamp = device_stamp(run, run.profile.corners[0]);
-  fs::path folder = scratch();
+  test::ScratchFolder folder("stamps_garbled");
   EXPECT_THROW(read_stage_file(folder / "absent.json", stamp), FatalError);
 
   write_json_atomic(folder / "unstamped.json", json{{"devices", json::object()}});
@@ -83,7 +77,8 @@ TEST(Stamps, MissingUnstampedOrGarbledFileIsRefused) {
 // a miss passes the stage only when signoff/pending holds its key
 TEST(Missing, ListedKeyPassesAndUnlistedOneFails) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_pending");
+  run.root = root;
   run.build = run.root / "build";
   write_text_atomic(run.root / "signoff/pending",
                     "rove:liberty:sg13g2_inv_1/ss/present   arc missed by 6%\n# a comment line\n");
@@ -100,7 +95,8 @@ TEST(Missing, ListedKeyPassesAndUnlistedOneFails) {
 
 TEST(Missing, NoPendingFileListsNothing) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_no_pending");
+  run.root = root;
   run.build = run.root / "build";
   EXPECT_EQ(report_missing(run, "devices", {{"rove:liberty:ss/present", "fit missed"}}), 1);
 }
@@ -119,7 +115,7 @@ fs::path copy_of(const fs::path& file, const fs::path& folder) {
 TEST(Stamps, ChangedModelFileSpiceinitOrOptionChangesTheStamp) {
   ::setenv("PDK", "ihp-sg13g2", 1);
   Kit kit = open_kit();
-  fs::path folder = scratch();
+  test::ScratchFolder folder("stamps_changed");
   fs::path models = folder / "models";
   copy_of(kit.models / "cornerMOSlv.lib", models);
   copy_of(kit.models / "sg13g2_moslv_parm.lib", models);
@@ -168,7 +164,8 @@ TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
   ::setenv("PDK", "ihp-sg13g2", 1);
 
   RunContext run;
-  run.root = scratch();
+  test::ScratchFolder root("stamps_devices");
+  run.root = root;
   run.build = run.root / "build";
   run.kit = open_kit();
   run.profile.corners = {{"tt", "tt", 1.2, 25, "", {}}, {"ss", "ss", 1.08, 125, "", {}}};
@@ -219,7 +216,8 @@ TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
 // loader serves the committed model where the run made no fresh one
 TEST(DeviceModels, LoaderRefusesAStaleCommittedModel) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_loader");
+  run.root = root;
   run.build = run.root / "build";
   const Corner& corner = run.profile.corners[0];
   std::string stamp = fit_stamp(device_stamp(run, corner), FitOptions{});

@@ -1,3 +1,4 @@
+#include "../scratch_folder.hpp"
 #include "../views/sample_library.hpp"
 #include "verify/tools.hpp"
 #include "core/error.hpp"
@@ -7,7 +8,6 @@
 #include <cstdlib>
 #include <string>
 #include <vector>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -23,16 +23,6 @@ fs::path shipped_liberty(const std::string& name) {
 }
 
 const fs::path kTypical = shipped_liberty("sg13g2_stdcell_typ_1p20V_25C");
-
-// a fresh folder per test, because ctest runs the tests in parallel
-fs::path work_folder() {
-  const auto* test = testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = fs::temp_directory_path() /
-                    ("rove_tools_" + std::string(test->name()) + "_" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
 
 // A small library of our own, for the cases the kit's library cannot show. Its flip-flop has
 // an active-low clear, as the mapping design's register needs.
@@ -109,7 +99,7 @@ std::string small_liberty(bool with_buffer, bool with_flip_flop = true) {
 }  // namespace
 
 TEST(RunTool, ReportsExitStatusAndLog) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto exit = rove::run_tool({"sh", "-c", "echo out; echo err >&2; exit 3"}, folder / "sh.log",
                              folder);
   EXPECT_EQ(exit.code, 3);
@@ -118,22 +108,22 @@ TEST(RunTool, ReportsExitStatusAndLog) {
 }
 
 TEST(RunTool, PassesEnvironmentAndFolder) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto exit = rove::run_tool({"sh", "-c", "echo $ROVE_PROBE; pwd"}, folder / "sh.log", folder,
                              {"ROVE_PROBE=seen"});
   EXPECT_TRUE(exit.clean());
-  EXPECT_EQ(rove::read_text(folder / "sh.log"), "seen\n" + folder.string() + "\n");
+  EXPECT_EQ(rove::read_text(folder / "sh.log"), "seen\n" + folder.path().string() + "\n");
 }
 
 TEST(RunTool, ReportsSignal) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto exit = rove::run_tool({"sh", "-c", "kill -SEGV $$"}, folder / "sh.log", folder);
   EXPECT_EQ(exit.signal, 11);
   EXPECT_FALSE(exit.clean());
 }
 
 TEST(RunTool, MissingToolThrows) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   EXPECT_THROW(rove::run_tool({"rove-no-such-tool"}, folder / "x.log", folder), rove::FatalError);
   EXPECT_THROW(rove::run_tool({(folder / "absent").string()}, folder / "x.log", folder),
                rove::FatalError);
@@ -251,7 +241,7 @@ TEST(LibertyBufferCell, UnreadableTextFails) {
 
 TEST(YosysMap, DesignOntoShippedTypicalLibrary) {
   ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto result = rove::run_yosys_map(kTypical, kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
   EXPECT_NE(result.summary.find("Yosys mapped map_logic onto sg13g2_stdcell_typ_1p20V_25C.lib"),
@@ -264,7 +254,7 @@ TEST(YosysMap, DesignOntoShippedTypicalLibrary) {
 }
 
 TEST(YosysMap, DesignOntoOwnSmallLibrary) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true));
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
@@ -275,7 +265,7 @@ TEST(YosysMap, DesignOntoOwnSmallLibrary) {
 
 // our writer's library with sg13g2_dfrbp_1, its clear on RESET_B
 TEST(YosysMap, DesignOntoAWrittenLibrary) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", rove::write_liberty(sample::library()));
   auto result = rove::run_yosys_map(folder / "rove_sg13g2_tt.lib", kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
@@ -285,7 +275,7 @@ TEST(YosysMap, DesignOntoAWrittenLibrary) {
 
 // the design's register has an active-low clear, which no cell of such a library gives
 TEST(YosysMap, DesignOntoALibraryWithoutFlipFlopFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true, false));
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
   EXPECT_FALSE(result.pass);
@@ -295,7 +285,7 @@ TEST(YosysMap, DesignOntoALibraryWithoutFlipFlopFails) {
 
 // dfflibmap leaves a dont_use flip-flop alone, as the search does
 TEST(YosysMap, DontUseFlipFlopFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   std::string text = small_liberty(true);
   text.insert(text.find("area", text.find("cell (small_dfrq)")), "dont_use : true;\n    ");
   rove::write_text_atomic(folder / "small.lib", text);
@@ -305,7 +295,7 @@ TEST(YosysMap, DontUseFlipFlopFails) {
 }
 
 TEST(YosysMap, CellOutsideTheLibraryFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true));
   rove::write_text_atomic(folder / "outside.v",
                           "(* blackbox *) module foreign_gate (input A, output Y); endmodule\n"
@@ -320,7 +310,7 @@ TEST(YosysMap, CellOutsideTheLibraryFails) {
 }
 
 TEST(YosysMap, FlipFlopWithoutOneInTheLibraryFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true, false));
   rove::write_text_atomic(folder / "register.v",
                           "module register (input clk, d, output reg q);\n"
@@ -333,7 +323,7 @@ TEST(YosysMap, FlipFlopWithoutOneInTheLibraryFails) {
 }
 
 TEST(YosysMap, EmptyNetlistFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true));
   rove::write_text_atomic(folder / "wires.v", "module wires (input a, output y);\n"
                                               "  assign y = a;\n"
@@ -344,7 +334,7 @@ TEST(YosysMap, EmptyNetlistFails) {
 }
 
 TEST(YosysMap, LibraryWithBufferUsesDefaultMapper) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(true));
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
@@ -356,7 +346,7 @@ TEST(YosysMap, LibraryWithBufferUsesDefaultMapper) {
 
 // the default mapper crashes on such a library, ABC's classic map only warns
 TEST(YosysMap, LibraryWithoutBufferMapsWithClassicMap) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(false));
   auto result = rove::run_yosys_map(folder / "small.lib", kDesign, folder);
   EXPECT_TRUE(result.pass) << result.summary;
@@ -370,7 +360,7 @@ TEST(YosysMap, LibraryWithoutBufferMapsWithClassicMap) {
 }
 
 TEST(YosysMap, DontUseBufferMapsWithClassicMap) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   std::string text = small_liberty(true);
   text.insert(text.find("area", text.find("cell (small_buf)")), "dont_use : true;\n    ");
   rove::write_text_atomic(folder / "small.lib", text);
@@ -382,7 +372,7 @@ TEST(YosysMap, DontUseBufferMapsWithClassicMap) {
 }
 
 TEST(YosysMap, LibraryWithoutBufferAndAnotherWarningFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "small.lib", small_liberty(false));
   rove::write_text_atomic(folder / "undriven.v", "module undriven (input a, b, output y, z);\n"
                                                  "  wire n;\n"
@@ -403,7 +393,7 @@ TEST(YosysMap, LibraryWithoutBufferAndAnotherWarningFails) {
 
 TEST(YosysMap, GarbledLibraryFails) {
   ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   std::string text = rove::read_text(kTypical).substr(0, 3000) + "\n  cell (x) { area : ; \n";
   rove::write_text_atomic(folder / "garbled.lib", text);
   auto result = rove::run_yosys_map(folder / "garbled.lib", kDesign, folder);
@@ -413,7 +403,7 @@ TEST(YosysMap, GarbledLibraryFails) {
 }
 
 TEST(YosysMap, MissingLibraryFails) {
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto result = rove::run_yosys_map(folder / "absent.lib", kDesign, folder);
   EXPECT_FALSE(result.pass);
   EXPECT_NE(result.summary.find("cannot read " + (folder / "absent.lib").string()),
@@ -423,7 +413,7 @@ TEST(YosysMap, MissingLibraryFails) {
 
 TEST(YosysMap, MissingDesignFails) {
   ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto result = rove::run_yosys_map(kTypical, folder / "absent.v", folder);
   EXPECT_FALSE(result.pass);
   EXPECT_NE(result.summary.find("exit status 1"), std::string::npos) << result.summary;
@@ -431,7 +421,7 @@ TEST(YosysMap, MissingDesignFails) {
 
 TEST(YosysMap, UnusableWorkFolderFails) {
   ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   rove::write_text_atomic(folder / "plain_file", "x\n");
   auto result = rove::run_yosys_map(kTypical, kDesign, folder / "plain_file/sub");
   EXPECT_FALSE(result.pass);
@@ -439,7 +429,7 @@ TEST(YosysMap, UnusableWorkFolderFails) {
 
 TEST(YosysMap, MissingToolFails) {
   ASSERT_TRUE(fs::exists(kTypical)) << kTypical;
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("verify_tools");
   auto result = rove::run_yosys_map(kTypical, kDesign, folder, folder / "no-yosys");
   EXPECT_FALSE(result.pass);
   EXPECT_NE(result.summary.find("tool not found"), std::string::npos) << result.summary;

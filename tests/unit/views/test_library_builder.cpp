@@ -4,13 +4,13 @@
 #include "views/table.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <string>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 using sample::fF;
@@ -485,11 +485,9 @@ TEST(BuildLibrary, CellsOfDifferentRangesGetTheirOwnGridsAndTemplates) {
     ++templates;
   EXPECT_EQ(templates, 2u);
 
-  fs::path folder = fs::temp_directory_path() / ("rove-ranges-" + std::to_string(::getpid()));
-  fs::create_directories(folder);
+  rove::test::ScratchFolder folder("views_ranges");
   rove::write_text_atomic(folder / "ranges.lib", text);
   rove::WrittenLibrary written = rove::read_written_liberty(folder / "ranges.lib");
-  fs::remove_all(folder);
   const rove::LibertyTable& wide_table = find_arc(written.cell("sg13g2_buf_8").pin("X"), "A", "").tables.at("cell_fall");
   const rove::LibertyTable& narrow_table = find_arc(written.cell("sg13g2_inv_1").pin("Y"), "A", "").tables.at("cell_fall");
   ASSERT_EQ(wide_table.index_2.size(), wide.load_grid.size());
@@ -599,17 +597,15 @@ TEST(WriteVerilogCell, SpecifyDelayIsTheTableAtTheMiddleGridPoint) {
 TEST(WriteVerilogCell, IcarusAcceptsEveryCellWithSpecify) {
   ASSERT_EQ(std::system("command -v iverilog > /dev/null"), 0) << "Icarus Verilog (iverilog) is not on PATH";
   rove::Library library = reference();
-  fs::path folder = fs::temp_directory_path() / ("rove-builder-" + std::to_string(::getpid()));
-  fs::create_directories(folder);
+  rove::test::ScratchFolder folder("views_builder");
   std::string modules;
   for (const rove::Cell& cell : library.cells) modules += rove::write_verilog_cell(library, cell.name);
   rove::write_text_atomic(folder / "cells.v", modules);
-  std::string command = "cd '" + folder.string() + "' && iverilog -gspecify -o cells.vvp cells.v > iverilog.log 2>&1";
+  std::string command = "cd '" + folder.path().string() + "' && iverilog -gspecify -o cells.vvp cells.v > iverilog.log 2>&1";
   int status = std::system(command.c_str());
   std::string log = rove::read_text(folder / "iverilog.log");
   EXPECT_EQ(status, 0) << log;
   EXPECT_TRUE(log.empty()) << log;
-  fs::remove_all(folder);
 }
 
 // Partial arcs
@@ -785,11 +781,9 @@ TEST(FlipFlopView, FfGroupClockAndThreeStatePinReadBackAsDescribed) {
   std::vector<rove::CellView> views = {ebufn_view(), flip_flop_view()};
   std::vector<rove::CellTiming> timings = {ebufn_timing(), flip_flop_timing()};
   rove::Library library = build(views, timings);
-  fs::path folder = fs::temp_directory_path() / ("rove-ff-" + std::to_string(::getpid()));
-  fs::create_directories(folder);
+  rove::test::ScratchFolder folder("views_flip_flop");
   rove::write_text_atomic(folder / "ff.lib", rove::write_liberty(library));
   rove::WrittenLibrary written = rove::read_written_liberty(folder / "ff.lib");
-  fs::remove_all(folder);
 
   const rove::WrittenCell& flip_flop = written.cell("sg13g2_dfrbp_1");
   const rove::FlipFlop& described = *views[1].ff;
@@ -869,11 +863,10 @@ TEST(WriteVerilogCell, IcarusSimulatesTheThreeStateBufferAndTheFlipFlop) {
              std::to_string(k) + "\");\n";
   bench += "    $display(\"DONE " + std::to_string(steps.size()) + "\");\n    $finish;\n  end\nendmodule\n";
 
-  fs::path folder = fs::temp_directory_path() / ("rove-simulate-" + std::to_string(::getpid()));
-  fs::create_directories(folder);
+  rove::test::ScratchFolder folder("views_simulate");
   rove::write_text_atomic(folder / "cells.v", modules);
   rove::write_text_atomic(folder / "bench.v", bench);
-  std::string in_folder = "cd '" + folder.string() + "' && ";
+  std::string in_folder = "cd '" + folder.path().string() + "' && ";
   int compiled = std::system((in_folder + "iverilog -gspecify -o bench.vvp cells.v bench.v > iverilog.log 2>&1").c_str());
   std::string compile_log = rove::read_text(folder / "iverilog.log");
   ASSERT_EQ(compiled, 0) << compile_log;
@@ -883,5 +876,4 @@ TEST(WriteVerilogCell, IcarusSimulatesTheThreeStateBufferAndTheFlipFlop) {
   EXPECT_EQ(simulated, 0) << run_log;
   EXPECT_EQ(run_log.find("MISMATCH"), std::string::npos) << run_log;
   EXPECT_NE(run_log.find("DONE " + std::to_string(steps.size())), std::string::npos) << run_log;
-  fs::remove_all(folder);
 }

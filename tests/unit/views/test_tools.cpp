@@ -1,6 +1,7 @@
 // OpenSTA and Icarus Verilog on what the writers produce; a missing tool fails
 #include "sample_library.hpp"
 #include "tool_runs.hpp"
+#include "../scratch_folder.hpp"
 #include "views/function.hpp"
 #include "views/library_builder.hpp"
 #include "views/liberty_reader.hpp"
@@ -14,7 +15,6 @@
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 using namespace test_tools;
@@ -41,7 +41,7 @@ std::string joined(const std::vector<std::string>& lines) {
 
 TEST(Tools, OpenStaInterpolatesAsWeDo) {
   ASSERT_TRUE(have_tool("sta")) << "OpenSTA (sta) is not on PATH";
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("views_interpolation");
   rove::Library library = sample::library();
   std::string text = rove::write_liberty(library);
   rove::write_text_atomic(folder / "rove_sg13g2_tt.lib", text);
@@ -77,7 +77,6 @@ TEST(Tools, OpenStaInterpolatesAsWeDo) {
       EXPECT_NEAR(reported[k], ours, 1e-6 * std::fabs(ours) + 1e-16) << names[k] << " at " << slew_ns << " ns";
     }
   }
-  fs::remove_all(folder);
 }
 
 namespace {
@@ -131,7 +130,7 @@ rove::Library three_state_library() {
 // the slew a grid point, so no interpolation blurs the comparison.
 TEST(Tools, OpenStaGivesTheModelAtTheExternalLoadOfAThreeStateOutput) {
   ASSERT_TRUE(have_tool("sta")) << "OpenSTA (sta) is not on PATH";
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("views_three_state");
   rove::Library library = three_state_library();
   ASSERT_EQ(library.cells.size(), 1u);
   const rove::Cell& cell = library.cells[0];
@@ -173,13 +172,12 @@ TEST(Tools, OpenStaGivesTheModelAtTheExternalLoadOfAThreeStateOutput) {
   EXPECT_NEAR(without["^"].load_f, load + 4.5 * fF, 1e-6 * fF);
   EXPECT_GT(std::fabs(without["^"].delay_s - rise_model), 0.01 * rise_model);
   EXPECT_GT(std::fabs(without["v"].delay_s - fall_model), 0.01 * fall_model);
-  fs::remove_all(folder);
 }
 
 TEST(Tools, IcarusCompilesAndSimulatesEveryModule) {
   ASSERT_TRUE(have_tool("iverilog")) << "Icarus Verilog (iverilog) is not on PATH";
   ASSERT_TRUE(have_tool("vvp")) << "Icarus Verilog (vvp) is not on PATH";
-  fs::path folder = work_folder();
+  rove::test::ScratchFolder folder("views_icarus");
   rove::Library library = sample::library();
   std::string modules;
   for (const rove::Cell& cell : library.cells) modules += rove::write_verilog(cell);
@@ -239,5 +237,4 @@ TEST(Tools, IcarusCompilesAndSimulatesEveryModule) {
   EXPECT_EQ(simulate.status, 0) << simulate.output;
   EXPECT_EQ(simulate.output.find("MISMATCH"), std::string::npos) << simulate.output;
   EXPECT_NE(simulate.output.find("DONE " + std::to_string(checks)), std::string::npos) << simulate.output;
-  fs::remove_all(folder);
 }

@@ -9,7 +9,6 @@
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
-#include <unistd.h>
 
 namespace test_tools {
 
@@ -35,16 +34,6 @@ inline ToolRun run(const std::string& command, const fs::path& folder) {
 
 inline bool have_tool(const std::string& name) {
   return run("command -v " + name + " > /dev/null", fs::temp_directory_path()).status == 0;
-}
-
-// a fresh folder per test, because ctest runs tests in parallel
-inline fs::path work_folder() {
-  const auto* test = testing::UnitTest::GetInstance()->current_test_info();
-  fs::path folder = fs::temp_directory_path() /
-                    ("rove_views_" + std::string(test->name()) + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
 }
 
 struct EdgeReport {
