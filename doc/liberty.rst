@@ -15,6 +15,11 @@ repeats them. Before writing, the stage compares them with the shipped library o
 that has one (``kit_lib``) and stops on any difference. ``HeaderFacts.WrittenHeaderEqualsEveryShippedHeader``
 compares them with all six shipped files.
 
+The library's ``comment`` attribute names the stamps of the run that made it: the kit files, the
+device and arc models, the corner's conditions with the simulator options (never the profile's
+name or arc sample), the measurement versions and the ngspice banner. The stage reads it back
+after writing and fails on a missing, garbled or different one.
+
 Each library holds the operating conditions of its corner (process 1, the corner's supply and
 temperature) and, for every cell whose arcs all passed their hold-out gate:
 

@@ -3,9 +3,13 @@
 
 #include "cells/arc_files.hpp"
 #include "cells/arc_jobs.hpp"
+#include "cells/arc_measure.hpp"
 #include "cells/arc_model.hpp"
+#include "cells/arc_windows.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "device/device_models.hpp"
+#include "device/sweeps.hpp"
 #include "verify/tools.hpp"
 #include "views/liberty_reader.hpp"
 #include "views/table.hpp"
@@ -93,7 +97,135 @@ std::string arc_label(const std::string& cell, const std::string& pin, const std
   return cell + " " + related + " to " + pin + " (" + type + (when.empty() ? "" : " when " + when) + ")";
 }
 
+const char* const kStampHead = "rove-bench stamps: ";
+
+bool is_hash(const std::string& text) {
+  return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
+}
+
+std::vector<std::string> split_at(const std::string& text, const std::string& separator) {
+  std::vector<std::string> parts;
+  size_t start = 0;
+  for (size_t at; (at = text.find(separator, start)) != std::string::npos; start = at + separator.size())
+    parts.push_back(text.substr(start, at - start));
+  parts.push_back(text.substr(start));
+  return parts;
+}
+
+// "NAME VALUE" with one blank, the value without blanks
+std::pair<std::string, std::string> name_and_value(const std::string& text, const std::string& where) {
+  size_t blank = text.find(' ');
+  if (blank == 0 || blank == std::string::npos || text.find(' ', blank + 1) != std::string::npos ||
+      blank + 1 == text.size())
+    throw FatalError(where + ": '" + text + "' is not a name and a value");
+  return {text.substr(0, blank), text.substr(blank + 1)};
+}
+
 }  // namespace
+
+bool LibraryStamps::operator==(const LibraryStamps& other) const {
+  return std::tie(kit, devices, arcs, profile, measurements, ngspice) ==
+         std::tie(other.kit, other.devices, other.arcs, other.profile, other.measurements, other.ngspice);
+}
+
+std::string profile_stamp(const RunContext& run, const Corner& corner) {
+  json inputs = {{"process", corner.process},
+                 {"vdd", corner.vdd},
+                 {"temp", corner.temp},
+                 {"options", run.profile.simulator_options}};
+  return sha256_hex(inputs.dump());
+}
+
+LibraryStamps library_stamps(const RunContext& run, const Corner& corner, const std::string& kit,
+                             const std::vector<std::pair<std::string, std::string>>& arcs) {
+  LibraryStamps stamps;
+  stamps.kit = kit;
+  stamps.devices = fit_stamp(device_stamp(run, corner), FitOptions{});
+  stamps.arcs = arcs;
+  stamps.profile = profile_stamp(run, corner);
+  stamps.measurements = {{"sweep", kSweepMeasurementVersion},
+                         {"arc", kArcMeasurementVersion},
+                         {"pin_cap", kPinCapMeasurementVersion},
+                         {"windows", kWindowMeasurementVersion}};
+  stamps.ngspice = run.ngspice_version;
+  return stamps;
+}
+
+std::string stamp_comment(const LibraryStamps& stamps) {
+  std::string arcs, measurements;
+  for (const auto& [cell, stamp] : stamps.arcs) arcs += (arcs.empty() ? "" : ", ") + cell + " " + stamp;
+  for (const auto& [name, version] : stamps.measurements)
+    measurements += (measurements.empty() ? "" : ", ") + name + " " + std::to_string(version);
+  return kStampHead + std::string("kit ") + stamps.kit + "; devices " + stamps.devices + "; arcs " + arcs +
+         "; profile " + stamps.profile + "; measurements " + measurements + "; ngspice " + stamps.ngspice;
+}
+
+LibraryStamps parse_stamp_comment(const std::string& comment, const std::string& where) {
+  if (comment.empty()) throw FatalError(where + " has no stamp comment");
+  if (comment.rfind(kStampHead, 0) != 0)
+    throw FatalError(where + ": the comment does not start with '" + kStampHead + "'");
+
+  // five parts, then the ngspice banner, which may hold "; " itself
+  std::vector<std::string> parts = split_at(comment.substr(std::string(kStampHead).size()), "; ");
+  const char* const names[] = {"kit", "devices", "arcs", "profile", "measurements", "ngspice"};
+  if (parts.size() < 6) throw FatalError(where + ": the stamp comment has " + std::to_string(parts.size()) + " parts, not 6");
+  std::vector<std::string> values;
+  for (size_t k = 0; k < 6; ++k) {
+    std::string head = std::string(names[k]) + " ";
+    if (parts[k].rfind(head, 0) != 0 || parts[k].size() == head.size())
+      throw FatalError(where + ": part " + std::to_string(k + 1) + " of the stamp comment is not '" + names[k] +
+                       " VALUE'");
+    values.push_back(parts[k].substr(head.size()));
+  }
+  for (size_t k = 6; k < parts.size(); ++k) values[5] += "; " + parts[k];
+
+  LibraryStamps stamps;
+  auto hash = [&](const std::string& value, const std::string& name) {
+    if (!is_hash(value)) throw FatalError(where + ": the " + name + " stamp '" + value + "' is not 64 hex digits");
+    return value;
+  };
+  stamps.kit = hash(values[0], "kit");
+  stamps.devices = hash(values[1], "devices");
+  for (const std::string& entry : split_at(values[2], ", ")) {
+    auto [cell, stamp] = name_and_value(entry, where + " arcs");
+    stamps.arcs.emplace_back(cell, hash(stamp, "arcs " + cell));
+  }
+  stamps.profile = hash(values[3], "profile");
+  for (const std::string& entry : split_at(values[4], ", ")) {
+    auto [name, version] = name_and_value(entry, where + " measurements");
+    if (version.find_first_not_of("0123456789") != std::string::npos || version.size() > 9 || std::stoi(version) < 1)
+      throw FatalError(where + ": measurement version " + name + " '" + version + "' is not a positive whole number");
+    stamps.measurements.emplace_back(name, std::stoi(version));
+  }
+  stamps.ngspice = values[5];
+  return stamps;
+}
+
+std::vector<std::string> stamp_comment_differences(const fs::path& written, const LibraryStamps& expected) {
+  LibraryStamps found = parse_stamp_comment(read_written_liberty(written).comment, written.string());
+  std::vector<std::string> differences;
+  auto compare = [&](const std::string& part, const std::string& value, const std::string& run_value) {
+    if (value != run_value) differences.push_back(part + " is '" + value + "', the run's is '" + run_value + "'");
+  };
+  compare("kit", found.kit, expected.kit);
+  compare("devices", found.devices, expected.devices);
+  size_t arcs = std::max(found.arcs.size(), expected.arcs.size());
+  for (size_t k = 0; k < arcs; ++k) {
+    std::string value = k < found.arcs.size() ? found.arcs[k].first + " " + found.arcs[k].second : "nothing";
+    std::string run_value = k < expected.arcs.size() ? expected.arcs[k].first + " " + expected.arcs[k].second : "nothing";
+    compare("arcs entry " + std::to_string(k + 1), value, run_value);
+  }
+  compare("profile", found.profile, expected.profile);
+  size_t measurements = std::max(found.measurements.size(), expected.measurements.size());
+  for (size_t k = 0; k < measurements; ++k) {
+    auto text = [](const std::vector<std::pair<std::string, int>>& list, size_t k) {
+      return k < list.size() ? list[k].first + " " + std::to_string(list[k].second) : std::string("nothing");
+    };
+    compare("measurements entry " + std::to_string(k + 1), text(found.measurements, k), text(expected.measurements, k));
+  }
+  compare("ngspice", found.ngspice, expected.ngspice);
+  return differences;
+}
 
 CellView cell_view(const CellDescription& cell, const CellLibrary& library) {
   CellView view;
@@ -347,6 +479,7 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
     return std::to_string(cell.slew_grid.size()) + " by " + std::to_string(cell.load_grid.size());
   };
 
+  const std::string kit = kit_hash(run);
   const Tolerance full;
   std::ostringstream corner_rows, cell_rows;
   corner_rows << "| corner | cells | left out | tables | worst interpolation | where | Yosys |\n"
@@ -360,6 +493,7 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
 
     std::vector<CellView> views;
     std::vector<CellTiming> timings;
+    std::map<std::string, std::string> arc_stamps;
     for (const std::string& name : run.profile.cells) {
       const CellDescription& cell = library.cell(name);
       json model;
@@ -373,6 +507,7 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
       if (!timing) continue;
       views.push_back(cell_view(cell, library));
       timings.push_back(std::move(*timing));
+      arc_stamps[name] = string_member(model, "stamp", "arc model of " + name + " at " + corner.name);
     }
 
     Library built;
@@ -390,11 +525,17 @@ LibertyOutcome stage_liberty(const RunContext& run, bool release) {
       continue;
     }
 
-    built.comment = "Generated by rove-bench (liberty stage) from its own device and arc models of corner " +
-                    corner.name + " (mos_" + corner.process + ", " + fixed(corner.vdd, 2) + " V, " +
-                    fixed(corner.temp, 0) + " C). Every table is the fitted arc model on its cell's grid. Do not edit.";
+    built.banner = "Generated by rove-bench (liberty stage) from its own device and arc models of corner " +
+                   corner.name + " (mos_" + corner.process + ", " + fixed(corner.vdd, 2) + " V, " +
+                   fixed(corner.temp, 0) + " C). Every table is the fitted arc model on its cell's grid. Do not edit.";
+    std::vector<std::pair<std::string, std::string>> cell_stamps;
+    for (const Cell& cell : built.cells) cell_stamps.emplace_back(cell.name, arc_stamps.at(cell.name));
+    LibraryStamps stamps = library_stamps(run, corner, kit, cell_stamps);
+    built.comment = stamp_comment(stamps);
     fs::path written = folder / (built.name + ".lib");
     write_text_atomic(written, write_liberty(built));
+    for (const std::string& difference : stamp_comment_differences(written, stamps))
+      result.failures.push_back(corner.name + " stamp comment: " + difference);
 
     LibraryInterpolation interpolation = check_library_interpolation(built, written);
     const InterpolationCheck& worst = interpolation.worst;

@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace rove {
@@ -42,6 +43,41 @@ struct LibraryInterpolation {
   std::vector<CellInterpolation> cells;  // in library order
 };
 LibraryInterpolation check_library_interpolation(const Library& built, const std::filesystem::path& written);
+
+// The stamps that a written library names in its comment attribute, so that the library can
+// be traced to the run that made it. Runs of one corner on the same kit, models and simulator
+// give the same stamps whatever their profile's name or arc sample, so a CI run's library
+// and the committed release sample carry the same comment.
+struct LibraryStamps {
+  std::string kit;      // kit_hash
+  std::string devices;  // stamp of the corner's device model file
+  std::vector<std::pair<std::string, std::string>> arcs;  // each cell's arc model file stamp, in library order
+  std::string profile;  // profile_stamp
+  std::vector<std::pair<std::string, int>> measurements;  // name and version
+  std::string ngspice;  // the version banner
+
+  bool operator==(const LibraryStamps& other) const;
+};
+
+// Hash of the corner's process, supply and temperature and the simulator options; the
+// profile's name and the corner's arc sample stay out of it
+std::string profile_stamp(const RunContext& run, const Corner& corner);
+
+// The stamps of a corner's library from the run and the arc model stamps of its cells
+LibraryStamps library_stamps(const RunContext& run, const Corner& corner, const std::string& kit,
+                             const std::vector<std::pair<std::string, std::string>>& arcs);
+
+// One line: "rove-bench stamps: kit K; devices D; arcs CELL S, CELL S; profile P;
+// measurements sweep 2, arc 3; ngspice V"
+std::string stamp_comment(const LibraryStamps& stamps);
+
+// Reads that line back. An empty, reordered or garbled one (a part missing, a hash that is not
+// 64 hex digits, a version that is not a positive whole number) throws FatalError naming where.
+LibraryStamps parse_stamp_comment(const std::string& comment, const std::string& where);
+
+// The comment of a written library against the run's stamps: each part that differs,
+// empty when they agree. A missing or garbled comment throws FatalError.
+std::vector<std::string> stamp_comment_differences(const std::filesystem::path& written, const LibraryStamps& expected);
 
 struct LibertyOutcome {
   std::vector<Missing> missing;       // cells and corners left out, with the reason

@@ -67,13 +67,31 @@ std::string hash_folder(const fs::path& folder) {
   return sha256_hex(digest);
 }
 
-std::string simulator_hash(const fs::path& spiceinit, const std::string& ngspice_version) {
+namespace {
+
+// The .spiceinit and each OSDI file it loads, by name and content
+std::string spiceinit_digest(const fs::path& spiceinit) {
   std::string digest = "spiceinit " + sha256_hex(read_text(spiceinit)) + "\n";
   for (const fs::path& file : spice::osdi_files(spiceinit)) {
     if (!fs::is_regular_file(file)) throw FatalError("OSDI file missing: " + file.string());
     digest += "osdi " + file.filename().string() + " " + sha256_hex(read_text(file)) + "\n";
   }
-  digest += "ngspice " + ngspice_version + "\n";
+  return digest;
+}
+
+}  // namespace
+
+std::string simulator_hash(const fs::path& spiceinit, const std::string& ngspice_version) {
+  return sha256_hex(spiceinit_digest(spiceinit) + "ngspice " + ngspice_version + "\n");
+}
+
+std::string kit_hash(const RunContext& run) {
+  std::string digest = "models " + run.model_hash + "\n" + spiceinit_digest(run.kit.spiceinit);
+  for (const auto& [name, file] : {std::pair<const char*, fs::path>{"netlist", run.kit.cell_spice},
+                                   {"cdl", run.kit.cell_cdl},
+                                   {"lef", run.kit.cell_lef},
+                                   {"header", run.kit.liberty(run.profile.header_lib)}})
+    digest += std::string(name) + " " + file.filename().string() + " " + sha256_hex(read_text(file)) + "\n";
   return sha256_hex(digest);
 }
 
@@ -93,7 +111,8 @@ RunContext open_run(const fs::path& profile_path, const fs::path& executable) {
   run.model_dir = run.kit.models;
   run.model_hash = hash_folder(run.model_dir);
   run.decks_hash = hash_folder(run.root / "decks");
-  run.simulator_hash = simulator_hash(run.kit.spiceinit, probe_ngspice_version(run.build / "run/main", run.kit.spiceinit));
+  run.ngspice_version = probe_ngspice_version(run.build / "run/main", run.kit.spiceinit);
+  run.simulator_hash = simulator_hash(run.kit.spiceinit, run.ngspice_version);
 
   run.pool.executable = executable;
   run.pool.run_root = run.build / "run";

@@ -26,6 +26,7 @@ struct RunContext {
   std::filesystem::path model_dir;
   std::string model_hash;      // model files as given
   std::string simulator_hash;  // the .spiceinit, each OSDI file it loads, the ngspice version
+  std::string ngspice_version;  // the banner libngspice prints
   std::string decks_hash;      // every deck template
   spice::PoolOptions pool;
   std::string command;  // the command line, written into every model file
@@ -46,6 +47,10 @@ std::string hash_folder(const std::filesystem::path& folder);
 
 // Hash of the .spiceinit, every OSDI file it names and the ngspice version string
 std::string simulator_hash(const std::filesystem::path& spiceinit, const std::string& ngspice_version);
+
+// Hash of the kit files a run reads: the model folder as model_hash gives it, the .spiceinit
+// and each OSDI file it loads, the cell netlist, CDL and LEF, and the profile's header Liberty
+std::string kit_hash(const RunContext& run);
 
 std::string device_stamp(const RunContext& run, const Corner& corner);
 

@@ -116,7 +116,8 @@ struct Cell {
 };
 
 struct Library {
-  std::string comment;      // written as a block comment above the library group
+  std::string banner;       // written as a block comment above the library group
+  std::string comment;      // the library's comment attribute, one line without quotes or backslashes
   std::string name;         // rove_sg13g2_CORNER
   std::string corner;
   double voltage = 0, temperature = 0, process = 1;

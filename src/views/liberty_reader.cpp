@@ -56,6 +56,8 @@ class Reader {
         seen.once(s);
       } else if (s.name == "delay_model") {
         result.delay_model = simple(s, seen);
+      } else if (s.name == "comment") {
+        result.comment = simple(s, seen);
       } else if (s.name == "nom_process") {
         result.nom_process = number(s, simple(s, seen));
       } else if (s.name == "nom_voltage") {

@@ -37,6 +37,7 @@ struct WrittenCell {
 
 struct WrittenLibrary {
   std::string name, delay_model, operating_conditions;
+  std::string comment;  // empty when the library has none
   HeaderFacts header;
   double nom_process = 0, nom_voltage = 0, nom_temperature = 0;
   std::vector<WrittenCell> cells;

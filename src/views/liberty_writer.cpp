@@ -111,11 +111,16 @@ class Writer {
     width_template_ = "rove_width_" + std::to_string(lib.constraint_grid.size());
 
     const HeaderFacts& h = lib.header;
-    if (!lib.comment.empty()) {
-      if (lib.comment.find("*/") != std::string::npos) throw FatalError("the library comment holds '*/'");
-      out_ << "/* " << lib.comment << " */\n";
+    if (!lib.banner.empty()) {
+      if (lib.banner.find("*/") != std::string::npos) throw FatalError("the library banner holds '*/'");
+      out_ << "/* " << lib.banner << " */\n";
     }
     out_ << "library (" << lib.name << ") {\n";
+    if (!lib.comment.empty()) {
+      if (lib.comment.find_first_of("\"\\\n") != std::string::npos)
+        throw FatalError("the comment of library " + lib.name + " holds a quote, a backslash or a line break");
+      line(1, "comment : \"" + lib.comment + "\";");
+    }
     line(1, "delay_model : table_lookup;");
     line(1, "time_unit : \"" + h.time_unit + "\";");
     line(1, "voltage_unit : \"" + h.voltage_unit + "\";");

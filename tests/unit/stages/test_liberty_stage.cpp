@@ -1,8 +1,13 @@
 #include "cells/arc_files.hpp"
+#include "cells/arc_jobs.hpp"
+#include "cells/arc_measure.hpp"
 #include "cells/arc_model.hpp"
 #include "cells/arc_plan.hpp"
+#include "cells/arc_windows.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "device/device_models.hpp"
+#include "device/sweeps.hpp"
 #include "stages/liberty.hpp"
 #include "views/liberty_reader.hpp"
 #include "../views/tool_runs.hpp"
@@ -12,6 +17,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <iostream>
 
 using namespace rove;
@@ -401,5 +407,180 @@ TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
     std::cout << "ebufn_2 A to Z " << to_string(edge) << " at " << slew_text << " ns and 1 fF: OpenSTA " << report.delay_s * 1e12
               << " ps at " << report.load_f * 1e15 << " fF, model " << at_load * 1e12 << " ps, model at the whole index "
               << at_index * 1e12 << " ps\n";
+  }
+}
+
+namespace {
+
+LibraryStamps sample_stamps() {
+  LibraryStamps stamps;
+  stamps.kit = sha256_hex("kit");
+  stamps.devices = sha256_hex("devices");
+  stamps.arcs = {{"sg13g2_inv_1", sha256_hex("inv")}, {"sg13g2_nand2_1", sha256_hex("nand")}};
+  stamps.profile = sha256_hex("profile");
+  stamps.measurements = {{"sweep", 2}, {"arc", 3}};
+  stamps.ngspice = "ngspice-45 shared library; Creation Date: unit";
+  return stamps;
+}
+
+// The written library with its comment's text replaced
+fs::path with_comment(const fs::path& folder, const std::string& name, std::string text, const std::string& comment,
+                      const std::string& replacement) {
+  size_t at = text.find(comment);
+  EXPECT_NE(at, std::string::npos);
+  text.replace(at, comment.size(), replacement);
+  write_text_atomic(folder / name, text);
+  return folder / name;
+}
+
+}  // namespace
+
+// A stage run on copies of the committed tt models, stamped for this run: the written
+// library's comment names the run's kit, device and arc stamps, profile, measurements and
+// ngspice, each computed here from the stamp functions
+TEST_F(LibertyStage, WrittenLibraryNamesTheRunsStamps) {
+  test::ScratchFolder root("liberty_stamps");
+  RunContext run;
+  run.root = root;
+  run.build = root / "build";
+  run.kit = open_kit();
+  run.profile.name = "unit";
+  run.profile.header_lib = "sg13g2_stdcell_typ_1p20V_25C";
+  run.profile.cells = {"sg13g2_inv_1", "sg13g2_nand2_1"};
+  run.profile.corners = {{"tt", "tt", 1.2, 25, "", {"sg13g2_inv_1 A->Y"}}};
+  run.model_hash = sha256_hex("kit models");
+  run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
+  run.decks_hash = sha256_hex("decks");
+  run.ngspice_version = "ngspice-45 shared library; Creation Date: unit";
+  run.command = "rove-bench liberty unit";
+  const Corner& corner = run.profile.corners[0];
+  for (const fs::path& file : {fs::path("cells/sg13g2.toml"), fs::path(kMappedDesign)})
+    write_text_atomic(root / file, read_text(kSource / file));
+
+  std::string devices = fit_stamp(device_stamp(run, corner), FitOptions{});
+  write_json_atomic(root / "models/tt/devices.json", json{{"stamp", devices}, {"devices", json::array()}});
+  std::vector<std::pair<std::string, std::string>> arcs;
+  for (const std::string& name : run.profile.cells) {
+    const CellDescription& cell = library.cell(name);
+    arcs.emplace_back(name, arc_stamp(devices, cell, sha256_hex(read_text(run.kit.cell_spice)), cell_load_range(run, cell)));
+    json model = models.at(name);
+    model["stamp"] = arcs.back().second;
+    write_json_atomic(root / "models/tt" / (name + ".json"), model);
+  }
+
+  LibertyOutcome outcome = stage_liberty(run, false);
+  EXPECT_TRUE(outcome.missing.empty()) << outcome.missing[0].reason;
+  // Yosys cannot map the design's register onto these two cells; that failure is not ours here
+  for (const std::string& failure : outcome.failures) EXPECT_EQ(failure.find("Yosys mapping"), 3u) << failure;
+  WrittenLibrary written = read_written_liberty(run.build / "lib/tt/rove_sg13g2_tt.lib");
+  LibraryStamps named = parse_stamp_comment(written.comment, "rove_sg13g2_tt.lib");
+  EXPECT_EQ(named.kit, kit_hash(run));
+  EXPECT_EQ(named.devices, devices);
+  EXPECT_EQ(named.arcs, arcs);
+  EXPECT_EQ(named.profile, profile_stamp(run, corner));
+  std::vector<std::pair<std::string, int>> measurements = {{"sweep", kSweepMeasurementVersion},
+                                                           {"arc", kArcMeasurementVersion},
+                                                           {"pin_cap", kPinCapMeasurementVersion},
+                                                           {"windows", kWindowMeasurementVersion}};
+  EXPECT_EQ(named.measurements, measurements);
+  EXPECT_EQ(named.ngspice, run.ngspice_version);
+  EXPECT_TRUE(stamp_comment_differences(run.build / "lib/tt/rove_sg13g2_tt.lib",
+                                        library_stamps(run, corner, kit_hash(run), arcs))
+                  .empty());
+}
+
+TEST_F(LibertyStage, MissingGarbledOrOtherStampCommentIsCaught) {
+  test::ScratchFolder folder("liberty_comment");
+  LibraryStamps stamps = sample_stamps();
+  EXPECT_EQ(parse_stamp_comment(stamp_comment(stamps), "round trip"), stamps);
+
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  library_built.comment = stamp_comment(stamps);
+  std::string text = write_liberty(library_built);
+  write_text_atomic(folder / "good.lib", text);
+  EXPECT_TRUE(stamp_comment_differences(folder / "good.lib", stamps).empty());
+
+  // missing
+  Library without = library_built;
+  without.comment.clear();
+  write_text_atomic(folder / "without.lib", write_liberty(without));
+  try {
+    stamp_comment_differences(folder / "without.lib", stamps);
+    ADD_FAILURE() << "a library without a comment passed";
+  } catch (const FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("has no stamp comment"), std::string::npos) << e.what();
+  }
+
+  // garbled
+  const std::string comment = stamp_comment(stamps);
+  const std::string short_hash = sha256_hex("devices").substr(1);
+  const std::pair<std::string, std::string> garbled[] = {
+      {sha256_hex("devices"), short_hash},
+      {"; profile " + sha256_hex("profile"), ""},
+      {"arc 3", "arc three"},
+      {"arc 3", "arc 0"},
+      {"sg13g2_nand2_1 " + sha256_hex("nand"), "sg13g2_nand2_1"},
+      {"rove-bench stamps: ", "stamps: "},
+      {"kit ", "models "}};
+  for (const auto& [part, replacement] : garbled) {
+    std::string changed = comment;
+    changed.replace(changed.find(part), part.size(), replacement);
+    fs::path file = with_comment(folder, "garbled.lib", text, comment, changed);
+    EXPECT_THROW(stamp_comment_differences(file, stamps), FatalError) << changed;
+  }
+  EXPECT_THROW(stamp_comment_differences(with_comment(folder, "twice.lib", text, "  comment : ",
+                                                      "  comment : \"again\";\n  comment : "),
+                                         stamps),
+               FatalError);
+
+  // well formed, but another run's, in either order
+  LibraryStamps other = stamps;
+  other.arcs[1].second = sha256_hex("another nand");
+  std::vector<std::string> differences = stamp_comment_differences(folder / "good.lib", other);
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_NE(differences[0].find("arcs entry 2"), std::string::npos) << differences[0];
+  library_built.comment = stamp_comment(other);
+  write_text_atomic(folder / "other.lib", write_liberty(library_built));
+  EXPECT_EQ(stamp_comment_differences(folder / "other.lib", stamps).size(), 1u);
+
+  LibraryStamps fewer = stamps;
+  fewer.arcs.pop_back();
+  fewer.ngspice = "ngspice-46";
+  differences = stamp_comment_differences(folder / "good.lib", fewer);
+  ASSERT_EQ(differences.size(), 2u);
+  EXPECT_NE(differences[0].find("the run's is 'nothing'"), std::string::npos) << differences[0];
+  EXPECT_NE(differences[1].find("ngspice"), std::string::npos) << differences[1];
+
+  Library quoted = library_built;
+  quoted.comment = "rove-bench stamps: \"kit\"";
+  EXPECT_THROW(write_liberty(quoted), FatalError);
+}
+
+// The release and CI profiles differ in their name and arc samples only, so each corner's
+// profile stamp, and so the library comment that signoff's rebuilt check compares, agree
+TEST(LibraryStampsTest, ProfileStampLeavesOutTheProfilesNameAndArcSample) {
+  RunContext release, ci;
+  release.profile = load_profile(kSource / "profiles/sg13g2.toml");
+  ci.profile = load_profile(kSource / "profiles/ci.toml");
+  ASSERT_NE(release.profile.name, ci.profile.name);
+  ASSERT_EQ(release.profile.corners.size(), ci.profile.corners.size());
+  for (size_t k = 0; k < ci.profile.corners.size(); ++k) {
+    const Corner& corner = ci.profile.corners[k];
+    EXPECT_FALSE(corner.arcs.empty()) << corner.name;
+    EXPECT_EQ(profile_stamp(ci, corner), profile_stamp(release, find_corner(release.profile, corner.name)))
+        << corner.name;
+  }
+
+  const Corner& typical = find_corner(release.profile, "tt");
+  std::string stamp = profile_stamp(release, typical);
+  for (auto change : std::vector<std::function<void(RunContext&, Corner&)>>{
+           [](RunContext&, Corner& c) { c.temp += 1; }, [](RunContext&, Corner& c) { c.vdd += 0.01; },
+           [](RunContext&, Corner& c) { c.process = "ss"; },
+           [](RunContext& r, Corner&) { r.profile.simulator_options.push_back("reltol=1e-4"); }}) {
+    RunContext run = release;
+    Corner corner = typical;
+    change(run, corner);
+    EXPECT_NE(profile_stamp(run, corner), stamp);
   }
 }

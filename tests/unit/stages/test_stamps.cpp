@@ -156,6 +156,43 @@ TEST(Stamps, ChangedModelFileSpiceinitOrOptionChangesTheStamp) {
   EXPECT_THROW(hash_folder(folder / "absent"), FatalError);
 }
 
+// The kit hash reads the files by name and content wherever they lie, and changes with the
+// model folder, the netlist and the header Liberty
+TEST(Stamps, KitHashFollowsTheKitFilesNotTheirFolder) {
+  ::setenv("PDK", "ihp-sg13g2", 1);
+  RunContext run = small_run();
+  run.kit = open_kit();
+  run.profile.header_lib = "sg13g2_stdcell_typ_1p20V_25C";
+  std::string kit = kit_hash(run);
+  EXPECT_EQ(kit.size(), 64u);
+
+  test::ScratchFolder folder("stamps_kit");
+  RunContext moved = run;
+  moved.kit.cell_spice = copy_of(run.kit.cell_spice, folder / "spice");
+  moved.kit.cell_cdl = copy_of(run.kit.cell_cdl, folder / "cdl");
+  moved.kit.cell_lef = copy_of(run.kit.cell_lef, folder / "lef");
+  moved.kit.liberty_dir = folder / "lib";
+  copy_of(run.kit.liberty(run.profile.header_lib), moved.kit.liberty_dir);
+  EXPECT_EQ(kit_hash(moved), kit);
+
+  RunContext models = run;
+  models.model_hash = sha256_hex("dropped models");
+  EXPECT_NE(kit_hash(models), kit);
+
+  write_text_atomic(moved.kit.cell_spice, read_text(moved.kit.cell_spice) + "\n* edited\n");
+  EXPECT_NE(kit_hash(moved), kit);
+
+  RunContext header = run;
+  header.kit.liberty_dir = moved.kit.liberty_dir;
+  fs::path copied = header.kit.liberty(header.profile.header_lib);
+  write_text_atomic(copied, read_text(copied) + "\n/* edited */\n");
+  EXPECT_NE(kit_hash(header), kit);
+
+  RunContext absent = run;
+  absent.kit.cell_lef = folder / "absent.lef";
+  EXPECT_THROW(kit_hash(absent), FatalError);
+}
+
 // second review, case 1: a corner whose sweeps fail keeps no file from an earlier run,
 // while a corner that runs is written with its stamp
 TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
