@@ -8,6 +8,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <unistd.h>
 
 using namespace rove;
 
@@ -103,6 +104,22 @@ TEST(Missing, NoPendingFileListsNothing) {
 
 namespace {
 
+// The rove-bench executable that ROVE_BENCH names (ctest sets it), else the one next to this
+// test binary in the build folder; empty, with the reason, when neither is there
+fs::path rove_bench(std::string& why) {
+  auto runnable = [](const fs::path& path) { return fs::is_regular_file(path) && ::access(path.c_str(), X_OK) == 0; };
+  if (const char* named = std::getenv("ROVE_BENCH"); named && *named) {
+    if (runnable(named)) return named;
+    why = std::string("ROVE_BENCH names ") + named + ", which is no executable file";
+    return {};
+  }
+  fs::path beside = fs::read_symlink("/proc/self/exe").parent_path() / "rove-bench";
+  if (runnable(beside)) return beside;
+  why = "ROVE_BENCH is not set and there is no executable rove-bench next to the test binary (" + beside.string() +
+        "); build rove-bench there or set ROVE_BENCH to it";
+  return {};
+}
+
 fs::path copy_of(const fs::path& file, const fs::path& folder) {
   fs::create_directories(folder);
   fs::copy_file(file, folder / file.filename(), fs::copy_options::overwrite_existing);
@@ -196,8 +213,9 @@ TEST(Stamps, KitHashFollowsTheKitFilesNotTheirFolder) {
 // second review, case 1: a corner whose sweeps fail keeps no file from an earlier run,
 // while a corner that runs is written with its stamp
 TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
-  const char* executable = std::getenv("ROVE_BENCH");
-  ASSERT_TRUE(executable) << "ROVE_BENCH must name the rove-bench executable (ctest sets it)";
+  std::string why;
+  fs::path executable = rove_bench(why);
+  ASSERT_FALSE(executable.empty()) << why;
   ::setenv("PDK", "ihp-sg13g2", 1);
 
   RunContext run;
