@@ -7,15 +7,22 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <chrono>
+#include <cmath>
+#include <condition_variable>
 #include <csignal>
 #include <cstring>
+#include <fstream>
 #include <iostream>
 #include <memory>
+#include <mutex>
 #include <numeric>
 #include <regex>
 #include <spawn.h>
 #include <sys/wait.h>
+#include <thread>
 #include <time.h>
+#include <unistd.h>
 
 extern char** environ;
 
@@ -70,7 +77,112 @@ std::vector<JobOutcome> failed(size_t count, const std::string& message) {
   return std::vector<JobOutcome>(count, outcome);
 }
 
+// "40 s", "4 min 40 s", "1 h 05 min"
+std::string duration_text(double seconds) {
+  long whole = static_cast<long>(std::ceil(seconds));
+  if (whole < 60) return std::to_string(whole) + " s";
+  if (whole < 3600) return std::to_string(whole / 60) + " min " + std::to_string(whole % 60) + " s";
+  long minutes = (whole + 59) / 60;
+  std::string within = std::to_string(minutes % 60);
+  return std::to_string(minutes / 60) + " h " + (within.size() < 2 ? "0" : "") + within + " min";
+}
+
+// Each worker writes its counts to progress.json in its run folder after every point, and a
+// thread of the parent adds them to what earlier rounds settled and prints the line every
+// kProgressInterval while the parent waits for the workers.
+class ProgressReporter {
+ public:
+  explicit ProgressReporter(long total)
+      : total_(total), start_(std::chrono::steady_clock::now()), terminal_(::isatty(STDERR_FILENO) == 1) {
+    thread_ = std::thread([this] { loop(); });
+  }
+
+  ~ProgressReporter() {
+    {
+      std::lock_guard<std::mutex> lock(mutex_);
+      stop_ = true;
+    }
+    wake_.notify_all();
+    thread_.join();
+    if (terminal_ && width_ > 0) std::cerr << "\n" << std::flush;
+  }
+
+  ProgressReporter(const ProgressReporter&) = delete;
+  ProgressReporter& operator=(const ProgressReporter&) = delete;
+
+  // The progress files of a round's workers, removed before the workers start
+  void start_round(std::vector<fs::path> files) {
+    std::lock_guard<std::mutex> lock(mutex_);
+    for (const fs::path& file : files) fs::remove(file);
+    files_ = std::move(files);
+  }
+
+  // Outcomes of the round, except the jobs that go to the next one
+  void end_round(const std::vector<JobOutcome>& outcomes) {
+    std::lock_guard<std::mutex> lock(mutex_);
+    for (const JobOutcome& outcome : outcomes) {
+      if (outcome.not_run) continue;
+      ++settled_.done;
+      settled_.cached += outcome.cached;
+      settled_.failed += !outcome.ok;
+    }
+    files_.clear();
+  }
+
+ private:
+  void loop() {
+    std::unique_lock<std::mutex> lock(mutex_);
+    while (!wake_.wait_for(lock, std::chrono::seconds(kProgressInterval), [this] { return stop_; })) print();
+  }
+
+  void print() {
+    Progress progress = settled_;
+    progress.total = total_;
+    progress.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count();
+    // a worker that has finished no point yet has no file
+    for (const fs::path& file : files_) {
+      std::ifstream in(file);
+      nlohmann::json counts = nlohmann::json::parse(in, nullptr, false);
+      if (!in || counts.is_discarded() || !counts.is_object()) continue;
+      progress.done += counts.value("done", 0L);
+      progress.cached += counts.value("cached", 0L);
+      progress.failed += counts.value("failed", 0L);
+    }
+    std::string line = progress_line(progress);
+    if (terminal_) {
+      std::cerr << "\r" << line << std::string(width_ > line.size() ? width_ - line.size() : 0, ' ') << std::flush;
+      width_ = line.size();
+    } else {
+      std::cerr << line << std::endl;
+    }
+  }
+
+  const long total_;
+  const std::chrono::steady_clock::time_point start_;
+  const bool terminal_;
+  std::mutex mutex_;
+  std::condition_variable wake_;
+  bool stop_ = false;
+  Progress settled_;
+  std::vector<fs::path> files_;
+  size_t width_ = 0;
+  std::thread thread_;
+};
+
 }  // namespace
+
+std::string progress_line(const Progress& progress) {
+  if (progress.total <= 0) return "pool: no points";
+  std::string line = "pool: " + std::to_string(progress.done) + " of " + std::to_string(progress.total) +
+                     " points done, " + std::to_string(progress.cached) + " from the cache, " +
+                     std::to_string(progress.failed) + " failed, ";
+  long left = progress.total - progress.done;
+  long simulated = progress.done - progress.cached;
+  if (left <= 0) return line + "none left";
+  if (simulated <= 0) return line + "time left not known yet";
+  return line + "about " + duration_text(progress.seconds / static_cast<double>(simulated) * static_cast<double>(left)) +
+         " left";
+}
 
 void to_json(nlohmann::json& j, const PoolOptions& options) {
   j = {{"executable", options.executable.string()}, {"run_root", options.run_root.string()},
@@ -106,7 +218,8 @@ void from_json(const nlohmann::json& j, JobOutcome& outcome) {
 namespace {
 
 // One round: every job of the list through at most options.workers worker processes
-std::vector<JobOutcome> run_round(const std::vector<Job>& jobs, const PoolOptions& options) {
+std::vector<JobOutcome> run_round(const std::vector<Job>& jobs, const PoolOptions& options,
+                                  ProgressReporter& reporter) {
   std::vector<size_t> order(jobs.size());
   std::iota(order.begin(), order.end(), 0);
   std::vector<std::string> deck_keys;
@@ -126,6 +239,9 @@ std::vector<JobOutcome> run_round(const std::vector<Job>& jobs, const PoolOption
     for (const auto& entry : fs::directory_iterator(options.run_root))
       if (entry.is_directory() && std::regex_match(entry.path().filename().string(), worker_folder))
         fs::remove(entry.path() / "results.json");
+  std::vector<fs::path> progress_files;
+  for (size_t w = 0; w < workers; ++w) progress_files.push_back(options.run_root / ("w" + std::to_string(w)) / "progress.json");
+  reporter.start_round(progress_files);
 
   std::vector<pid_t> pids;
   for (size_t w = 0; w < workers; ++w) {
@@ -180,10 +296,12 @@ std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolOptions
   std::vector<JobOutcome> outcomes(jobs.size());
   std::vector<size_t> left(jobs.size());
   std::iota(left.begin(), left.end(), 0);
+  ProgressReporter reporter(static_cast<long>(jobs.size()));
   while (!left.empty()) {
     std::vector<Job> round;
     for (size_t index : left) round.push_back(jobs[index]);
-    std::vector<JobOutcome> results = run_round(round, options);
+    std::vector<JobOutcome> results = run_round(round, options, reporter);
+    reporter.end_round(results);
     std::vector<size_t> again;
     for (size_t k = 0; k < left.size(); ++k) {
       if (results[k].not_run) again.push_back(left[k]);
@@ -226,6 +344,8 @@ int run_worker(const fs::path& shard_file, const Measurements& measurements) {
   }
   std::string worker = shard.value("worker", shard_file.parent_path().filename().string());
   fs::path results_file = shard_file.parent_path() / "results.json";
+  fs::path progress_file = shard_file.parent_path() / "progress.json";
+  long cached = 0, failed_points = 0;
 
   std::vector<JobOutcome> outcomes;
   auto finish = [&](int status) {
@@ -269,6 +389,9 @@ int run_worker(const fs::path& shard_file, const Measurements& measurements) {
       if (outcome.error.find(job.id) == std::string::npos) outcome.error = job.id + ": " + outcome.error;
     }
     outcomes.push_back(outcome);
+    cached += outcome.cached;
+    failed_points += !outcome.ok;
+    write_json_atomic(progress_file, {{"done", outcomes.size()}, {"cached", cached}, {"failed", failed_points}});
 
     if (!simulator->alive()) {
       JobOutcome lost;

@@ -55,8 +55,24 @@ struct JobOutcome {
 
 // Outcomes come back in the order of jobs, whatever the sharding. Jobs that a worker could
 // not run because its ngspice exited go to a fresh worker process, so one point that makes
-// ngspice exit fails alone.
+// ngspice exit fails alone. While the workers run, a progress line goes to standard error
+// every kProgressInterval, rewritten in place on a terminal and one line each otherwise.
 std::vector<JobOutcome> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
+
+inline constexpr int kProgressInterval = 10;  // s between progress lines, a print interval only
+
+struct Progress {
+  long total = 0;      // points of the run_jobs call
+  long done = 0;       // points finished, failed ones and cache hits included
+  long cached = 0;     // of done, served from the cache
+  long failed = 0;     // of done
+  double seconds = 0;  // since the pool started
+};
+
+// "pool: 120 of 400 points done, 30 from the cache, 2 failed, about 4 min 40 s left". The
+// time left is the time per simulated point so far times the points left, because a cache
+// hit costs next to nothing; it is not known before the first simulated point.
+std::string progress_line(const Progress& progress);
 
 class Simulator;
 

@@ -146,6 +146,68 @@ TEST_F(PoolTest, FailedPointsNameTheJobAndAreNotCached) {
   }
 }
 
+// The counts the progress line adds up: each worker's points, cache hits and failures
+TEST_F(PoolTest, WorkersCountTheirPointsCacheHitsAndFailures) {
+  Job unknown = rc_job("rc/count-unknown", 10e-15);
+  unknown.measure = "nosuch";
+  std::vector<Job> jobs = {unknown, rc_job("rc/count-a", 10e-15), rc_job("rc/count-b", 20e-15),
+                           rc_job("rc/count-c", 30e-15)};
+  for (int round = 0; round < 2; ++round) {
+    run_jobs(jobs, options);
+    long done = 0, cached = 0, failed = 0;
+    for (const char* worker : {"w0", "w1"}) {
+      nlohmann::json counts = read_json(options.run_root / worker / "progress.json");
+      done += counts.at("done").get<long>();
+      cached += counts.at("cached").get<long>();
+      failed += counts.at("failed").get<long>();
+    }
+    EXPECT_EQ(done, 4);
+    EXPECT_EQ(cached, round == 0 ? 0 : 3);
+    EXPECT_EQ(failed, 1);
+  }
+}
+
+TEST_F(PoolTest, StaleProgressIsRemovedBeforeTheWorkersStart) {
+  write_json_atomic(options.run_root / "w0/progress.json", {{"done", 99}, {"cached", 0}, {"failed", 0}});
+  options.executable = "/bin/false";
+  run_jobs({rc_job("rc/stale-progress", 10e-15)}, options);
+  EXPECT_FALSE(fs::exists(options.run_root / "w0/progress.json"));
+}
+
+TEST(ProgressLine, NoEstimateBeforeTheFirstSimulatedPoint) {
+  EXPECT_EQ(progress_line({400, 0, 0, 0, 30}),
+            "pool: 0 of 400 points done, 0 from the cache, 0 failed, time left not known yet");
+  EXPECT_EQ(progress_line({400, 50, 50, 0, 30}),
+            "pool: 50 of 400 points done, 50 from the cache, 0 failed, time left not known yet");
+}
+
+TEST(ProgressLine, NoPointsAndNoneLeft) {
+  EXPECT_EQ(progress_line({0, 0, 0, 0, 0}), "pool: no points");
+  EXPECT_EQ(progress_line({3, 3, 1, 1, 12}), "pool: 3 of 3 points done, 1 from the cache, 1 failed, none left");
+}
+
+// 50 points done in 100 s, of which 40 from the cache: 10 s a simulated point for the 50 left
+TEST(ProgressLine, CacheHitsAreCountedApart) {
+  EXPECT_EQ(progress_line({100, 50, 40, 1, 100}),
+            "pool: 50 of 100 points done, 40 from the cache, 1 failed, about 8 min 20 s left");
+  EXPECT_EQ(progress_line({100, 50, 0, 1, 100}),
+            "pool: 50 of 100 points done, 0 from the cache, 1 failed, about 1 min 40 s left");
+}
+
+// one point left, so the time left is the time per point
+TEST(ProgressLine, TimeLeftInSecondsMinutesAndHours) {
+  auto left = [](double seconds) {
+    std::string line = progress_line({2, 1, 0, 0, seconds});
+    return line.substr(line.find("about "));
+  };
+  EXPECT_EQ(left(59), "about 59 s left");
+  EXPECT_EQ(left(59.2), "about 1 min 0 s left");
+  EXPECT_EQ(left(3599), "about 59 min 59 s left");
+  EXPECT_EQ(left(3600), "about 1 h 00 min left");
+  EXPECT_EQ(left(3601), "about 1 h 01 min left");
+  EXPECT_EQ(left(5 * 3600 + 39 * 60), "about 5 h 39 min left");
+}
+
 TEST_F(PoolTest, StaleResultsAreNeverRead) {
   std::vector<Job> jobs = {rc_job("rc/stale", 10e-15)};
   write_json_atomic(options.run_root / "w0/results.json",

@@ -43,7 +43,7 @@ Both commands work on a fresh Debian machine that has the kit under `$PDK_ROOT` 
 
 `rove-bench run PROFILE` runs the stages in order, and `rove-bench devices PROFILE`, `rove-bench arcs PROFILE` or `rove-bench liberty PROFILE` runs one. `rove-bench run profiles/sg13g2.toml --release` also writes the release models, `models/CORNER/devices.json` and `models/CORNER/CELL.json`, and the typical library `models/liberty/rove_sg13g2_tt.lib`, which are committed as generated files. A cell whose arc model misses its gate, or that has no model, is left out of that corner's library and reported as `rove:liberty:CELL/CORNER/present` with its measured error, and the stage fails unless `signoff/pending` lists that key. A run without `--release` compares each fresh model with the committed one and fails, naming the device or arc and corner, when a derived parameter or the model's current at a held-out point differs by more than 0.1%, or an arc model's delay or transition at a held-out point, or a pin capacitance, does. `profiles/ci.toml` characterises every arc of inv_1, nand2_1 and a21oi_1 at tt and, at each other corner, one arc of a single-stage cell and one arc of buf_8 (ss), xor2_1 and dfrbp_1 CLK to Q (ff), mux2_1 (sf) or the ebufn_2 enable (fs); a corner's `arcs` key names its sample. Downstream stages read device and arc models through one loader each, which takes the fresh file from `build/` where there is one and the committed model otherwise, and refuses a model whose stamp does not match the current inputs. Each stage file carries a stamp over the corner, the simulator options, the model files as given, the `.spiceinit`, every OSDI file it loads, the ngspice version, the deck templates and the measurement version. A stage deletes its old outputs for the corners it runs before it simulates, and a reader refuses a file whose stamp does not match, so a file left from an earlier run is never taken as current.
 
-Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`, one worker for each core the process may use (`taskset` counts) unless the profile sets `workers`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
+Simulations run in worker processes (`rove-bench worker SHARD`), one ngspice instance and one thread each, in `build/run/wN/`, one worker for each core the process may use (`taskset` counts) unless the profile sets `workers`. A point sets parameters with `alterparam` and `reset` first and element values with `alter` after, and the driver reads the values back before the run. A worker whose ngspice exits fails that point, and its remaining points run in a fresh worker. While the workers run, the pool prints the points done of the total, those from the cache, the failed ones and an estimate of the time left to standard error every 10 s, as one line rewritten in place on a terminal and as plain lines otherwise. Results are cached in `build/cache/` under a SHA-256 of the rendered deck, every file it includes, the `.spiceinit`, the OSDI files, the options, the ngspice version, the point and the measurement version.
 
 ## Layout
 
