@@ -1,32 +1,31 @@
 #include "cells/arc_files.hpp"
+#include "cells/arc_jobs.hpp"
+#include "cells/arc_measure.hpp"
 #include "cells/arc_model.hpp"
 #include "cells/arc_plan.hpp"
+#include "cells/arc_windows.hpp"
 #include "core/error.hpp"
 #include "core/io.hpp"
+#include "device/device_models.hpp"
+#include "device/sweeps.hpp"
 #include "stages/liberty.hpp"
 #include "views/liberty_reader.hpp"
 #include "../views/tool_runs.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <tuple>
 #include <cstdio>
+#include <functional>
 #include <iostream>
-#include <unistd.h>
 
 using namespace rove;
 
 namespace {
 
 const fs::path kSource = ROVE_SOURCE_DIR;
-
-fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("rove_liberty_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
 
 // The committed tt models and the kit's cell descriptions, read once
 struct LibertyStage : ::testing::Test {
@@ -118,13 +117,13 @@ TEST_F(LibertyStage, CellWhoseArcMissesIsAbsentAndListed) {
   EXPECT_NO_THROW(written.cell("sg13g2_nand2_1"));
 
   RunContext run;
-  run.root = scratch("pending");
+  test::ScratchFolder root("liberty_pending");
+  run.root = root;
   run.build = run.root / "build";
   write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/tt/present   arc B1 missed\n");
   EXPECT_EQ(report_missing(run, "liberty", missing), 0);
   write_text_atomic(run.root / "signoff/pending", "rove:liberty:sg13g2_a21oi_1/ss/present   another corner\n");
   EXPECT_EQ(report_missing(run, "liberty", missing), 1);
-  fs::remove_all(run.root);
 }
 
 // A ratio of 0.93 passes the hold-out gate but leaves no room for interpolation
@@ -265,7 +264,7 @@ TEST_F(LibertyStage, SpecifyDelayIsTheTableAtTheMiddleGridPoint) {
 TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"}, missing);
-  fs::path folder = scratch("interpolation");
+  test::ScratchFolder folder("liberty_interpolation");
   write_text_atomic(folder / "good.lib", write_liberty(library_built));
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "good.lib");
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
@@ -276,20 +275,18 @@ TEST_F(LibertyStage, WrittenTablesPassTheInterpolationCheck) {
   EXPECT_EQ(check.cells[2].tables, 4 * 6);
   EXPECT_DOUBLE_EQ(check.cells[2].tightest.pct, 1.5);
   EXPECT_LE(check.cells[2].worst.worst_ratio, check.worst.worst_ratio);
-  fs::remove_all(folder);
 }
 
 // A tighter tolerance on one arc is the one its tables are checked against
 TEST_F(LibertyStage, InterpolationCheckUsesEachArcsOwnTolerance) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1"}, missing);
-  fs::path folder = scratch("own_tolerance");
+  test::ScratchFolder folder("liberty_own_tolerance");
   write_text_atomic(folder / "inv.lib", write_liberty(library_built));
   LibraryInterpolation full = check_library_interpolation(library_built, folder / "inv.lib");
   for (Pin& pin : library_built.cells[0].pins)
     for (TimingArc& arc : pin.arcs) arc.delay_tolerance = arc.transition_tolerance = arc_tolerance(0.8);
   LibraryInterpolation tight = check_library_interpolation(library_built, folder / "inv.lib");
-  fs::remove_all(folder);
   EXPECT_NEAR(tight.worst.worst_ratio, 3 * full.worst.worst_ratio, 1e-6 * full.worst.worst_ratio);
   EXPECT_NEAR(tight.cells[0].tightest.pct, 0.5, 1e-9);
 }
@@ -310,25 +307,23 @@ TEST_F(LibertyStage, InterpolationCheckFindsATamperedTable) {
   size_t at = text.find(old_value, table);
   ASSERT_NE(at, std::string::npos) << old_value;
   text.replace(at, std::string(old_value).size(), new_value);
-  fs::path folder = scratch("tampered");
+  test::ScratchFolder folder("liberty_tampered");
   write_text_atomic(folder / "tampered.lib", text);
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "tampered.lib");
   EXPECT_FALSE(check.worst.pass);
   EXPECT_NE(check.where.find("fall_transition"), std::string::npos) << check.where;
-  fs::remove_all(folder);
 }
 
 TEST_F(LibertyStage, InterpolationCheckRefusesAMissingOrGarbledFile) {
   std::vector<Missing> missing;
   Library library_built = built({"sg13g2_inv_1", "sg13g2_nand2_1"}, missing);
-  fs::path folder = scratch("refused");
+  test::ScratchFolder folder("liberty_refused");
   EXPECT_THROW(check_library_interpolation(library_built, folder / "absent.lib"), FatalError);
   write_text_atomic(folder / "garbled.lib", "library (x) { cell (");
   EXPECT_THROW(check_library_interpolation(library_built, folder / "garbled.lib"), FatalError);
   Library one = built({"sg13g2_inv_1"}, missing);
   write_text_atomic(folder / "short.lib", write_liberty(one));
   EXPECT_THROW(check_library_interpolation(library_built, folder / "short.lib"), FatalError);
-  fs::remove_all(folder);
 }
 
 // The three-state and flip-flop cells from their committed models: one Liberty arc for each
@@ -367,7 +362,7 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
 
   Library library_built = built({"sg13g2_ebufn_2", "sg13g2_dfrbp_1"}, missing);
   ASSERT_EQ(library_built.cells.size(), 2u);
-  fs::path folder = scratch("sequence_cells");
+  test::ScratchFolder folder("liberty_sequence_cells");
   write_text_atomic(folder / "two.lib", write_liberty(library_built));
   LibraryInterpolation check = check_library_interpolation(library_built, folder / "two.lib");
   EXPECT_TRUE(check.worst.pass) << check.where << " " << check.worst.worst_ratio;
@@ -390,7 +385,6 @@ TEST_F(LibertyStage, ThreeStateAndFlipFlopArcsFromTheirModels) {
         EXPECT_NEAR(values.values[i][j], expected, 1e-5 * expected) << table << " " << i << " " << j;
       }
   }
-  fs::remove_all(folder);
 }
 
 // OpenSTA reads ebufn_2's A to Z delay at a training load, which is the first point of the
@@ -412,7 +406,7 @@ TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
   const Pin& z = cell.pins[0];
   ASSERT_EQ(z.name, "Z");
 
-  fs::path folder = scratch("ebufn_dcalc");
+  test::ScratchFolder folder("liberty_ebufn_dcalc");
   write_text_atomic(folder / "rove_sg13g2_tt.lib", write_liberty(library_built));
   write_text_atomic(folder / "one.v", "module one (a, te, z);\n  input a, te;\n  output z;\n"
                                       "  sg13g2_ebufn_2 u1 (.Z(z), .A(a), .TE_B(te));\nendmodule\n");
@@ -434,5 +428,179 @@ TEST_F(LibertyStage, OpenStaReadsTheEbufnDelayAtATrainingLoadAsTheModel) {
               << " ps at " << report.load_f * 1e15 << " fF, model " << at_load * 1e12 << " ps, model at the whole index "
               << at_index * 1e12 << " ps\n";
   }
-  fs::remove_all(folder);
+}
+
+namespace {
+
+LibraryStamps sample_stamps() {
+  LibraryStamps stamps;
+  stamps.kit = sha256_hex("kit");
+  stamps.devices = sha256_hex("devices");
+  stamps.arcs = {{"sg13g2_inv_1", sha256_hex("inv")}, {"sg13g2_nand2_1", sha256_hex("nand")}};
+  stamps.profile = sha256_hex("profile");
+  stamps.measurements = {{"sweep", 2}, {"arc", 3}};
+  stamps.ngspice = "ngspice-45 shared library; Creation Date: unit";
+  return stamps;
+}
+
+// The written library with its comment's text replaced
+fs::path with_comment(const fs::path& folder, const std::string& name, std::string text, const std::string& comment,
+                      const std::string& replacement) {
+  size_t at = text.find(comment);
+  EXPECT_NE(at, std::string::npos);
+  text.replace(at, comment.size(), replacement);
+  write_text_atomic(folder / name, text);
+  return folder / name;
+}
+
+}  // namespace
+
+// A stage run on copies of the committed tt models, stamped for this run: the written
+// library's comment names the run's kit, device and arc stamps, profile, measurements and
+// ngspice, each computed here from the stamp functions
+TEST_F(LibertyStage, WrittenLibraryNamesTheRunsStamps) {
+  test::ScratchFolder root("liberty_stamps");
+  RunContext run;
+  run.root = root;
+  run.build = root / "build";
+  run.kit = open_kit();
+  run.profile.name = "unit";
+  run.profile.header_lib = "sg13g2_stdcell_typ_1p20V_25C";
+  run.profile.cells = {"sg13g2_inv_1", "sg13g2_nand2_1"};
+  run.profile.corners = {{"tt", "tt", 1.2, 25, "", {"sg13g2_inv_1 A->Y"}}};
+  run.model_hash = sha256_hex("kit models");
+  run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
+  run.decks_hash = sha256_hex("decks");
+  run.ngspice_version = "ngspice-45 shared library; Creation Date: unit";
+  run.command = "rove-bench liberty unit";
+  const Corner& corner = run.profile.corners[0];
+  for (const fs::path& file : {fs::path("cells/sg13g2.toml"), fs::path(kMappedDesign)})
+    write_text_atomic(root / file, read_text(kSource / file));
+
+  std::string devices = fit_stamp(device_stamp(run, corner), FitOptions{});
+  write_json_atomic(root / "models/tt/devices.json", json{{"stamp", devices}, {"devices", json::array()}});
+  std::vector<std::pair<std::string, std::string>> arcs;
+  for (const std::string& name : run.profile.cells) {
+    const CellDescription& cell = library.cell(name);
+    arcs.emplace_back(name, arc_stamp(devices, cell, sha256_hex(read_text(run.kit.cell_spice)), cell_load_range(run, cell)));
+    json model = models.at(name);
+    model["stamp"] = arcs.back().second;
+    write_json_atomic(root / "models/tt" / (name + ".json"), model);
+  }
+
+  LibertyOutcome outcome = stage_liberty(run, false);
+  EXPECT_TRUE(outcome.missing.empty()) << outcome.missing[0].reason;
+  // Yosys cannot map the design's register onto these two cells; that failure is not ours here
+  for (const std::string& failure : outcome.failures) EXPECT_EQ(failure.find("Yosys mapping"), 3u) << failure;
+  WrittenLibrary written = read_written_liberty(run.build / "lib/tt/rove_sg13g2_tt.lib");
+  LibraryStamps named = parse_stamp_comment(written.comment, "rove_sg13g2_tt.lib");
+  EXPECT_EQ(named.kit, kit_hash(run));
+  EXPECT_EQ(named.devices, devices);
+  EXPECT_EQ(named.arcs, arcs);
+  EXPECT_EQ(named.profile, profile_stamp(run, corner));
+  std::vector<std::pair<std::string, int>> measurements = {{"sweep", kSweepMeasurementVersion},
+                                                           {"arc", kArcMeasurementVersion},
+                                                           {"pin_cap", kPinCapMeasurementVersion},
+                                                           {"windows", kWindowMeasurementVersion}};
+  EXPECT_EQ(named.measurements, measurements);
+  EXPECT_EQ(named.ngspice, run.ngspice_version);
+  EXPECT_TRUE(stamp_comment_differences(run.build / "lib/tt/rove_sg13g2_tt.lib",
+                                        library_stamps(run, corner, kit_hash(run), arcs))
+                  .empty());
+}
+
+TEST_F(LibertyStage, MissingGarbledOrOtherStampCommentIsCaught) {
+  test::ScratchFolder folder("liberty_comment");
+  LibraryStamps stamps = sample_stamps();
+  EXPECT_EQ(parse_stamp_comment(stamp_comment(stamps), "round trip"), stamps);
+
+  std::vector<Missing> missing;
+  Library library_built = built({"sg13g2_inv_1"}, missing);
+  library_built.comment = stamp_comment(stamps);
+  std::string text = write_liberty(library_built);
+  write_text_atomic(folder / "good.lib", text);
+  EXPECT_TRUE(stamp_comment_differences(folder / "good.lib", stamps).empty());
+
+  // missing
+  Library without = library_built;
+  without.comment.clear();
+  write_text_atomic(folder / "without.lib", write_liberty(without));
+  try {
+    stamp_comment_differences(folder / "without.lib", stamps);
+    ADD_FAILURE() << "a library without a comment passed";
+  } catch (const FatalError& e) {
+    EXPECT_NE(std::string(e.what()).find("has no stamp comment"), std::string::npos) << e.what();
+  }
+
+  // garbled
+  const std::string comment = stamp_comment(stamps);
+  const std::string short_hash = sha256_hex("devices").substr(1);
+  const std::pair<std::string, std::string> garbled[] = {
+      {sha256_hex("devices"), short_hash},
+      {"; profile " + sha256_hex("profile"), ""},
+      {"arc 3", "arc three"},
+      {"arc 3", "arc 0"},
+      {"sg13g2_nand2_1 " + sha256_hex("nand"), "sg13g2_nand2_1"},
+      {"rove-bench stamps: ", "stamps: "},
+      {"kit ", "models "}};
+  for (const auto& [part, replacement] : garbled) {
+    std::string changed = comment;
+    changed.replace(changed.find(part), part.size(), replacement);
+    fs::path file = with_comment(folder, "garbled.lib", text, comment, changed);
+    EXPECT_THROW(stamp_comment_differences(file, stamps), FatalError) << changed;
+  }
+  EXPECT_THROW(stamp_comment_differences(with_comment(folder, "twice.lib", text, "  comment : ",
+                                                      "  comment : \"again\";\n  comment : "),
+                                         stamps),
+               FatalError);
+
+  // well formed, but another run's, in either order
+  LibraryStamps other = stamps;
+  other.arcs[1].second = sha256_hex("another nand");
+  std::vector<std::string> differences = stamp_comment_differences(folder / "good.lib", other);
+  ASSERT_EQ(differences.size(), 1u);
+  EXPECT_NE(differences[0].find("arcs entry 2"), std::string::npos) << differences[0];
+  library_built.comment = stamp_comment(other);
+  write_text_atomic(folder / "other.lib", write_liberty(library_built));
+  EXPECT_EQ(stamp_comment_differences(folder / "other.lib", stamps).size(), 1u);
+
+  LibraryStamps fewer = stamps;
+  fewer.arcs.pop_back();
+  fewer.ngspice = "ngspice-46";
+  differences = stamp_comment_differences(folder / "good.lib", fewer);
+  ASSERT_EQ(differences.size(), 2u);
+  EXPECT_NE(differences[0].find("the run's is 'nothing'"), std::string::npos) << differences[0];
+  EXPECT_NE(differences[1].find("ngspice"), std::string::npos) << differences[1];
+
+  Library quoted = library_built;
+  quoted.comment = "rove-bench stamps: \"kit\"";
+  EXPECT_THROW(write_liberty(quoted), FatalError);
+}
+
+// The release and CI profiles differ in their name and arc samples only, so each corner's
+// profile stamp, and so the library comment that signoff's rebuilt check compares, agree
+TEST(LibraryStampsTest, ProfileStampLeavesOutTheProfilesNameAndArcSample) {
+  RunContext release, ci;
+  release.profile = load_profile(kSource / "profiles/sg13g2.toml");
+  ci.profile = load_profile(kSource / "profiles/ci.toml");
+  ASSERT_NE(release.profile.name, ci.profile.name);
+  ASSERT_EQ(release.profile.corners.size(), ci.profile.corners.size());
+  for (size_t k = 0; k < ci.profile.corners.size(); ++k) {
+    const Corner& corner = ci.profile.corners[k];
+    EXPECT_FALSE(corner.arcs.empty()) << corner.name;
+    EXPECT_EQ(profile_stamp(ci, corner), profile_stamp(release, find_corner(release.profile, corner.name)))
+        << corner.name;
+  }
+
+  const Corner& typical = find_corner(release.profile, "tt");
+  std::string stamp = profile_stamp(release, typical);
+  for (auto change : std::vector<std::function<void(RunContext&, Corner&)>>{
+           [](RunContext&, Corner& c) { c.temp += 1; }, [](RunContext&, Corner& c) { c.vdd += 0.01; },
+           [](RunContext&, Corner& c) { c.process = "ss"; },
+           [](RunContext& r, Corner&) { r.profile.simulator_options.push_back("reltol=1e-4"); }}) {
+    RunContext run = release;
+    Corner corner = typical;
+    change(run, corner);
+    EXPECT_NE(profile_stamp(run, corner), stamp);
+  }
 }

@@ -3,6 +3,7 @@
 #include "core/kit.hpp"
 #include "device/device_models.hpp"
 #include "stages/stages.hpp"
+#include "../scratch_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -21,13 +22,6 @@ RunContext small_run() {
   run.simulator_hash = sha256_hex("kit spiceinit and ngspice-45");
   run.decks_hash = sha256_hex("decks");
   return run;
-}
-
-fs::path scratch() {
-  fs::path path = fs::temp_directory_path() / ("rove_stamps_" + std::to_string(::getpid()));
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
 }
 
 }  // namespace
@@ -56,7 +50,8 @@ TEST(Stamps, DeviceStampFollowsModelsCornerAndOptions) {
 TEST(Stamps, StaleFileIsRefusedAndCurrentOneRead) {
   RunContext run = small_run();
   const Corner& corner = run.profile.corners[0];
-  fs::path file = scratch() / "ss.json";
+  test::ScratchFolder folder("stamps_stale");
+  fs::path file = folder / "ss.json";
 
   RunContext old_models = run;
   old_models.model_hash = sha256_hex("last release models");
@@ -70,7 +65,7 @@ TEST(Stamps, StaleFileIsRefusedAndCurrentOneRead) {
 TEST(Stamps, MissingUnstampedOrGarbledFileIsRefused) {
   RunContext run = small_run();
   std::string stamp = device_stamp(run, run.profile.corners[0]);
-  fs::path folder = scratch();
+  test::ScratchFolder folder("stamps_garbled");
   EXPECT_THROW(read_stage_file(folder / "absent.json", stamp), FatalError);
 
   write_json_atomic(folder / "unstamped.json", json{{"devices", json::object()}});
@@ -83,7 +78,8 @@ TEST(Stamps, MissingUnstampedOrGarbledFileIsRefused) {
 // a miss passes the stage only when signoff/pending holds its key
 TEST(Missing, ListedKeyPassesAndUnlistedOneFails) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_pending");
+  run.root = root;
   run.build = run.root / "build";
   write_text_atomic(run.root / "signoff/pending",
                     "rove:liberty:sg13g2_inv_1/ss/present   arc missed by 6%\n# a comment line\n");
@@ -100,12 +96,29 @@ TEST(Missing, ListedKeyPassesAndUnlistedOneFails) {
 
 TEST(Missing, NoPendingFileListsNothing) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_no_pending");
+  run.root = root;
   run.build = run.root / "build";
   EXPECT_EQ(report_missing(run, "devices", {{"rove:liberty:ss/present", "fit missed"}}), 1);
 }
 
 namespace {
+
+// The rove-bench executable that ROVE_BENCH names (ctest sets it), else the one next to this
+// test binary in the build folder; empty, with the reason, when neither is there
+fs::path rove_bench(std::string& why) {
+  auto runnable = [](const fs::path& path) { return fs::is_regular_file(path) && ::access(path.c_str(), X_OK) == 0; };
+  if (const char* named = std::getenv("ROVE_BENCH"); named && *named) {
+    if (runnable(named)) return named;
+    why = std::string("ROVE_BENCH names ") + named + ", which is no executable file";
+    return {};
+  }
+  fs::path beside = fs::read_symlink("/proc/self/exe").parent_path() / "rove-bench";
+  if (runnable(beside)) return beside;
+  why = "ROVE_BENCH is not set and there is no executable rove-bench next to the test binary (" + beside.string() +
+        "); build rove-bench there or set ROVE_BENCH to it";
+  return {};
+}
 
 fs::path copy_of(const fs::path& file, const fs::path& folder) {
   fs::create_directories(folder);
@@ -119,7 +132,7 @@ fs::path copy_of(const fs::path& file, const fs::path& folder) {
 TEST(Stamps, ChangedModelFileSpiceinitOrOptionChangesTheStamp) {
   ::setenv("PDK", "ihp-sg13g2", 1);
   Kit kit = open_kit();
-  fs::path folder = scratch();
+  test::ScratchFolder folder("stamps_changed");
   fs::path models = folder / "models";
   copy_of(kit.models / "cornerMOSlv.lib", models);
   copy_of(kit.models / "sg13g2_moslv_parm.lib", models);
@@ -160,15 +173,54 @@ TEST(Stamps, ChangedModelFileSpiceinitOrOptionChangesTheStamp) {
   EXPECT_THROW(hash_folder(folder / "absent"), FatalError);
 }
 
+// The kit hash reads the files by name and content wherever they lie, and changes with the
+// model folder, the netlist and the header Liberty
+TEST(Stamps, KitHashFollowsTheKitFilesNotTheirFolder) {
+  ::setenv("PDK", "ihp-sg13g2", 1);
+  RunContext run = small_run();
+  run.kit = open_kit();
+  run.profile.header_lib = "sg13g2_stdcell_typ_1p20V_25C";
+  std::string kit = kit_hash(run);
+  EXPECT_EQ(kit.size(), 64u);
+
+  test::ScratchFolder folder("stamps_kit");
+  RunContext moved = run;
+  moved.kit.cell_spice = copy_of(run.kit.cell_spice, folder / "spice");
+  moved.kit.cell_cdl = copy_of(run.kit.cell_cdl, folder / "cdl");
+  moved.kit.cell_lef = copy_of(run.kit.cell_lef, folder / "lef");
+  moved.kit.liberty_dir = folder / "lib";
+  copy_of(run.kit.liberty(run.profile.header_lib), moved.kit.liberty_dir);
+  EXPECT_EQ(kit_hash(moved), kit);
+
+  RunContext models = run;
+  models.model_hash = sha256_hex("dropped models");
+  EXPECT_NE(kit_hash(models), kit);
+
+  write_text_atomic(moved.kit.cell_spice, read_text(moved.kit.cell_spice) + "\n* edited\n");
+  EXPECT_NE(kit_hash(moved), kit);
+
+  RunContext header = run;
+  header.kit.liberty_dir = moved.kit.liberty_dir;
+  fs::path copied = header.kit.liberty(header.profile.header_lib);
+  write_text_atomic(copied, read_text(copied) + "\n/* edited */\n");
+  EXPECT_NE(kit_hash(header), kit);
+
+  RunContext absent = run;
+  absent.kit.cell_lef = folder / "absent.lef";
+  EXPECT_THROW(kit_hash(absent), FatalError);
+}
+
 // second review, case 1: a corner whose sweeps fail keeps no file from an earlier run,
 // while a corner that runs is written with its stamp
 TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
-  const char* executable = std::getenv("ROVE_BENCH");
-  ASSERT_TRUE(executable) << "ROVE_BENCH must name the rove-bench executable (ctest sets it)";
+  std::string why;
+  fs::path executable = rove_bench(why);
+  ASSERT_FALSE(executable.empty()) << why;
   ::setenv("PDK", "ihp-sg13g2", 1);
 
   RunContext run;
-  run.root = scratch();
+  test::ScratchFolder root("stamps_devices");
+  run.root = root;
   run.build = run.root / "build";
   run.kit = open_kit();
   run.profile.corners = {{"tt", "tt", 1.2, 25, "", {}}, {"ss", "ss", 1.08, 125, "", {}}};
@@ -219,7 +271,8 @@ TEST(DevicesStage, FailedCornerLeavesNoOldFile) {
 // loader serves the committed model where the run made no fresh one
 TEST(DeviceModels, LoaderRefusesAStaleCommittedModel) {
   RunContext run = small_run();
-  run.root = scratch();
+  test::ScratchFolder root("stamps_loader");
+  run.root = root;
   run.build = run.root / "build";
   const Corner& corner = run.profile.corners[0];
   std::string stamp = fit_stamp(device_stamp(run, corner), FitOptions{});
