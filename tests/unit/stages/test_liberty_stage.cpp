@@ -1,3 +1,4 @@
+#include "cells/arc_disable.hpp"
 #include "cells/arc_files.hpp"
 #include "cells/arc_jobs.hpp"
 #include "cells/arc_measure.hpp"
@@ -501,7 +502,9 @@ TEST_F(LibertyStage, WrittenLibraryNamesTheRunsStamps) {
   std::vector<std::pair<std::string, int>> measurements = {{"sweep", kSweepMeasurementVersion},
                                                            {"arc", kArcMeasurementVersion},
                                                            {"pin_cap", kPinCapMeasurementVersion},
-                                                           {"windows", kWindowMeasurementVersion}};
+                                                           {"windows", kWindowMeasurementVersion},
+                                                           {"flip_flop", kFlipFlopMeasurementVersion},
+                                                           {"disable", kDisableMeasurementVersion}};
   EXPECT_EQ(named.measurements, measurements);
   EXPECT_EQ(named.ngspice, run.ngspice_version);
   EXPECT_TRUE(stamp_comment_differences(run.build / "lib/tt/rove_sg13g2_tt.lib",
