@@ -17,10 +17,6 @@ std::string text(double value) {
   return out.str();
 }
 
-json surface_figures(const SurfaceFit& fit) {
-  return {{"training_worst_ratio", fit.worst_ratio}, {"base_worst_ratio", fit.base_worst_ratio}, {"start", fit.start}};
-}
-
 double change_pct(double fresh, double committed) {
   return 100 * std::fabs(fresh - committed) / std::fabs(committed);
 }
@@ -99,7 +95,7 @@ json arc_entry(const std::string& name, const std::string& key, const std::strin
                const std::string& sense, const LogicState& side_state, const ArcFit& fit,
                const HoldoutSummary& holdout) {
   json surfaces = json::object();
-  for (const auto& [name, surface] : fit.surfaces) surfaces[name] = surface_figures(surface);
+  for (const auto& [name, surface] : fit.surfaces) surfaces[name] = to_json(surface);
   return {{"name", name},
           {"key", key},
           {"related", related},

@@ -16,7 +16,7 @@ namespace rove {
 // errors, and each input pin's capacitance.
 
 inline constexpr int kArcFitVersion = 3;
-inline constexpr int kMultiStageFitVersion = 1;  // stamps of multi-stage cells only
+inline constexpr int kMultiStageFitVersion = 2;  // stamps of multi-stage cells only
 
 // Members of a model file; a missing or mistyped one throws FatalError naming where and key
 const nlohmann::json& array_member(const nlohmann::json& j, const std::string& key, const std::string& where);

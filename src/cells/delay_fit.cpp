@@ -5,9 +5,11 @@
 #include <Eigen/Dense>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <optional>
 #include <limits>
+#include <sstream>
 
 namespace rove {
 
@@ -61,21 +63,19 @@ bool all_finite(const SurfaceCoefficients& surface) {
 }
 
 // t0 and k1 s trade almost freely against the base's own constant and linear terms, and
-// without a prior LM walked t0 to -11 ns against an equal and opposite base, which met the
-// training points and missed the dense line by up to twice the bound between them. Three
-// more residuals, kStagePrior times t0 over 1 ns, k1 and k2, hold the stage near zero
+// without a prior LM walked t0 to -11 ns against an equal and opposite base. Three more
+// residuals, the prior's weight times t0 over 1 ns, k1 and k2, hold the stage near zero
 // unless the data ask for it.
-constexpr double kStagePrior = 15;
 constexpr int kStagePriorResiduals = 3;
 
 int residual_count(size_t samples, bool stage) {
   return static_cast<int>(samples) + 1 + (stage ? kStagePriorResiduals : 0);
 }
 
-void add_stage_prior(const SurfaceCoefficients& surface, Eigen::VectorXd& r, int at) {
-  r[at] = kStagePrior * surface.stage[0] / 1e-9;
-  r[at + 1] = kStagePrior * surface.stage[1];
-  r[at + 2] = kStagePrior * surface.stage[2];
+void add_stage_prior(const SurfaceCoefficients& surface, double weight, Eigen::VectorXd& r, int at) {
+  r[at] = weight * surface.stage[0] / 1e-9;
+  r[at + 1] = weight * surface.stage[1];
+  r[at + 2] = weight * surface.stage[2];
 }
 
 // Which coefficients an LM run moves: the base always, then the first `corrections` of the
@@ -116,11 +116,21 @@ SurfaceCoefficients coefficients_from(const Eigen::VectorXd& x, const Layout& la
   return surface;
 }
 
-double worst_ratio_of(const SurfaceCoefficients& surface, const std::vector<ArcSample>& samples,
-                      const SurfaceDevice& device, const LogRange& range) {
+// Correction terms of each sample, which depend on the point alone
+using Terms = std::vector<std::array<double, kCorrectionCoefficients>>;
+
+Terms terms_of(const std::vector<ArcSample>& samples, const LogRange& range) {
+  Terms terms;
+  for (const auto& sample : samples) terms.push_back(correction_terms(range, sample.slew, sample.load));
+  return terms;
+}
+
+double worst_ratio_of(const SurfaceCoefficients& surface, const std::vector<ArcSample>& samples, const Terms& terms,
+                      const SurfaceDevice& device) {
   double worst = 0;
-  for (const auto& sample : samples) {
-    double ratio = error_ratio(surface_value(surface, device, range, sample.slew, sample.load), sample.value);
+  for (size_t i = 0; i < samples.size(); ++i) {
+    const ArcSample& sample = samples[i];
+    double ratio = error_ratio(surface_value(surface, device, terms[i], sample.slew, sample.load), sample.value);
     if (std::isnan(ratio)) return std::numeric_limits<double>::infinity();
     worst = std::max(worst, ratio);
   }
@@ -169,7 +179,7 @@ std::vector<SurfaceCoefficients> base_starts(const std::vector<ArcSample>& sampl
 
 // The base, and the input stage where the start has one, with no correction
 SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
-                             const SurfaceDevice& device, const LogRange& range) {
+                             const SurfaceDevice& device, const LogRange& range, double prior) {
   Layout layout{0, !start.stage.empty()};
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     SurfaceCoefficients surface = coefficients_from(x, layout, start);
@@ -180,7 +190,7 @@ SurfaceCoefficients fit_base(const std::vector<ArcSample>& samples, const Surfac
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
     r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
-    if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
+    if (layout.stage) add_stage_prior(surface, prior, r, static_cast<int>(samples.size()) + 1);
   };
   LmResult result =
       levenberg_marquardt(residuals, variables_from(start, layout), residual_count(samples.size(), layout.stage));
@@ -217,8 +227,8 @@ std::vector<double> fit_correction(const std::vector<ArcSample>& samples, const 
   return std::vector<double>(solution.data(), solution.data() + kCorrectionCoefficients);
 }
 
-SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const SurfaceCoefficients& start,
-                              const SurfaceDevice& device, const LogRange& range, bool quartic,
+SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const Terms& terms, const SurfaceCoefficients& start,
+                              const SurfaceDevice& device, const LogRange& range, double prior, bool quartic,
                               const std::vector<double>& weights = {}) {
   SurfaceCoefficients held = start;
   if (!quartic) held.correction.back() = 0;
@@ -226,13 +236,13 @@ SurfaceCoefficients fit_joint(const std::vector<ArcSample>& samples, const Surfa
   auto residuals = [&](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     SurfaceCoefficients surface = coefficients_from(x, layout, held);
     for (size_t i = 0; i < samples.size(); ++i) {
-      double value = surface_value(surface, device, range, samples[i].slew, samples[i].load);
+      double value = surface_value(surface, device, terms[i], samples[i].slew, samples[i].load);
       double weight = weights.empty() ? 1.0 : weights[i];
       double residual = weight * (value - samples[i].value) / error_bound(samples[i].value);
       r[static_cast<int>(i)] = std::isfinite(residual) ? residual : kUndefinedResidual;
     }
     r[static_cast<int>(samples.size())] = denominator_residual(surface.base, device, range);
-    if (layout.stage) add_stage_prior(surface, r, static_cast<int>(samples.size()) + 1);
+    if (layout.stage) add_stage_prior(surface, prior, r, static_cast<int>(samples.size()) + 1);
   };
   LmResult result =
       levenberg_marquardt(residuals, variables_from(held, layout), residual_count(samples.size(), layout.stage));
@@ -271,8 +281,9 @@ bool StartPicker::offer(const SurfaceCoefficients& candidate, double worst_ratio
   return true;
 }
 
-SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
-                       const LogRange& range, ArcForm form) {
+namespace {
+
+void check_samples(const std::vector<ArcSample>& samples, const SurfaceDevice& device, ArcForm form) {
   int variables = kVariables + (form == ArcForm::multi_stage ? kStageCoefficients : 0);
   if (samples.size() < static_cast<size_t>(variables))
     throw PointError("arc fit: " + std::to_string(samples.size()) + " samples for " +
@@ -283,13 +294,18 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
       throw PointError("arc fit: a sample is not finite with positive slew and load");
   if (!(device.vdd > 0) || !(device.drive > 0) || !std::isfinite(device.vth))
     throw PointError("arc fit: the driving device has no positive supply and drive");
+}
 
+SurfaceFit fit_with_prior(const std::vector<ArcSample>& samples, const SurfaceDevice& device, const LogRange& range,
+                          ArcForm form, double prior) {
+  check_samples(samples, device, form);
+  const Terms terms = terms_of(samples, range);
   SurfaceFit fit;
   fit.base_worst_ratio = std::numeric_limits<double>::infinity();
   StartPicker picker;
   auto keep = [&](const SurfaceCoefficients& candidate, int start) {
     if (!all_finite(candidate) || !(least_denominator(candidate.base, device, range) >= kLeastDenominator)) return;
-    picker.offer(candidate, worst_ratio_of(candidate, samples, device, range), start);
+    picker.offer(candidate, worst_ratio_of(candidate, samples, terms, device), start);
   };
   SurfaceCoefficients unfitted;
   if (form == ArcForm::multi_stage) unfitted.stage = {0, 0, 0, kStageKnees[0]};
@@ -308,18 +324,18 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
     }
   }
   for (size_t k = 0; k < starts.size(); ++k) {
-    SurfaceCoefficients base = fit_base(samples, starts[k], device, range);
-    fit.base_worst_ratio = std::min(fit.base_worst_ratio, worst_ratio_of(base, samples, device, range));
+    SurfaceCoefficients base = fit_base(samples, starts[k], device, range, prior);
+    fit.base_worst_ratio = std::min(fit.base_worst_ratio, worst_ratio_of(base, samples, terms, device));
     SurfaceCoefficients sequential = base;
     sequential.correction = fit_correction(samples, base, device, range);
     keep(sequential, static_cast<int>(k));
-    keep(fit_joint(samples, sequential, device, range, true), static_cast<int>(k));
+    keep(fit_joint(samples, terms, sequential, device, range, prior, true), static_cast<int>(k));
   }
 
   // nested start: the best so far without the (ln s)^4 term, then with it
-  SurfaceCoefficients without = fit_joint(samples, best(), device, range, false);
+  SurfaceCoefficients without = fit_joint(samples, terms, best(), device, range, prior, false);
   keep(without, static_cast<int>(starts.size()));
-  keep(fit_joint(samples, without, device, range, true), static_cast<int>(starts.size()));
+  keep(fit_joint(samples, terms, without, device, range, prior, true), static_cast<int>(starts.size()));
 
   // Lawson rounds: each point's weight grows with its error, which pulls the least-squares
   // fit toward the smallest worst case
@@ -328,7 +344,7 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
   for (int round = 0; round < kLawsonRounds; ++round) {
     double sum = 0;
     for (size_t i = 0; i < samples.size(); ++i) {
-      double ratio = error_ratio(surface_value(current, device, range, samples[i].slew, samples[i].load), samples[i].value);
+      double ratio = error_ratio(surface_value(current, device, terms[i], samples[i].slew, samples[i].load), samples[i].value);
       weights[i] *= std::isfinite(ratio) ? std::max(ratio, 1e-3) : 1.0;
       sum += weights[i];
     }
@@ -336,14 +352,127 @@ SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevic
       weights[i] *= static_cast<double>(samples.size()) / sum;
       scales[i] = std::sqrt(weights[i]);
     }
-    current = fit_joint(samples, current, device, range, true, scales);
+    current = fit_joint(samples, terms, current, device, range, prior, true, scales);
     keep(current, static_cast<int>(starts.size()) + 1);
   }
 
   fit.coefficients = best();
   fit.worst_ratio = picker.empty() ? std::numeric_limits<double>::infinity() : picker.worst_ratio();
   fit.start = picker.start();
+  fit.stage_prior = form == ArcForm::multi_stage ? prior : 0;
   return fit;
+}
+
+std::string number_text(double value) {
+  std::ostringstream out;
+  out << value;
+  return out.str();
+}
+
+}  // namespace
+
+std::vector<int> sample_folds(const std::vector<ArcSample>& samples) {
+  std::vector<double> slews, loads;
+  for (const auto& sample : samples) {
+    slews.push_back(sample.slew);
+    loads.push_back(sample.load);
+  }
+  for (auto* axis : {&slews, &loads}) {
+    std::sort(axis->begin(), axis->end());
+    axis->erase(std::unique(axis->begin(), axis->end()), axis->end());
+  }
+  auto rank = [](const std::vector<double>& axis, double value) {
+    return static_cast<int>(std::lower_bound(axis.begin(), axis.end(), value) - axis.begin());
+  };
+  std::vector<int> folds;
+  for (const auto& sample : samples) {
+    int i = rank(slews, sample.slew), j = rank(loads, sample.load);
+    bool slew_end = i == 0 || i + 1 == static_cast<int>(slews.size());
+    bool load_end = j == 0 || j + 1 == static_cast<int>(loads.size());
+    folds.push_back(slew_end && load_end ? -1 : 2 * (i % 2) + j % 2);
+  }
+  return folds;
+}
+
+size_t pick_weight(const std::vector<WeightTrial>& trials) {
+  if (trials.empty()) throw PointError("cross-validation: no candidate weight");
+  size_t chosen = 0;
+  for (size_t k = 0; k < trials.size(); ++k) {
+    if (!std::isfinite(trials[k].ratio) || !std::isfinite(trials[k].weight))
+      throw PointError("cross-validation: candidate weight " + number_text(trials[k].weight) + " has ratio " +
+                       number_text(trials[k].ratio));
+    const WeightTrial& best = trials[chosen];
+    if (trials[k].ratio < best.ratio || (trials[k].ratio == best.ratio && trials[k].weight > best.weight)) chosen = k;
+  }
+  return chosen;
+}
+
+WeightChoice cross_validate(const std::vector<ArcSample>& samples, const std::vector<double>& weights,
+                            const FoldFitter& fit) {
+  if (weights.empty()) throw PointError("cross-validation: no candidate weight");
+  std::vector<int> folds = sample_folds(samples);
+  WeightChoice choice;
+  for (double weight : weights) {
+    WeightTrial trial;
+    trial.weight = weight;
+    trial.ratio = 0;
+    for (int fold = 0; fold < kFolds; ++fold) {
+      std::string where = "cross-validation fold " + std::to_string(fold + 1) + " of " + std::to_string(kFolds) +
+                          " with stage-prior weight " + number_text(weight) + ": ";
+      std::vector<ArcSample> part, held;
+      for (size_t i = 0; i < samples.size(); ++i) (folds[i] == fold ? held : part).push_back(samples[i]);
+      if (held.empty()) throw PointError(where + "the fold holds no point");
+      FoldModel model;
+      try {
+        model = fit(part, weight);
+      } catch (const PointError& e) {
+        throw PointError(where + e.what());
+      }
+      double worst = 0;
+      for (const auto& sample : held) {
+        double ratio = error_ratio(model(sample.slew, sample.load), sample.value);
+        if (!std::isfinite(ratio))
+          throw PointError(where + "no finite error at " + number_text(sample.slew * 1e12) + " ps and " +
+                           number_text(sample.load * 1e15) + " fF");
+        worst = std::max(worst, ratio);
+      }
+      trial.fold_ratios.push_back(worst);
+      trial.ratio = std::max(trial.ratio, worst);
+    }
+    choice.trials.push_back(trial);
+  }
+  choice.chosen = pick_weight(choice.trials);
+  return choice;
+}
+
+SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
+                       const LogRange& range, ArcForm form) {
+  if (form == ArcForm::single_stage) return fit_with_prior(samples, device, range, form, 0);
+
+  auto fold_fit = [&](const std::vector<ArcSample>& part, double weight) -> FoldModel {
+    SurfaceFit fold = fit_with_prior(part, device, range, form, weight);
+    if (!std::isfinite(fold.worst_ratio)) throw PointError("no start kept a fit with a finite training error");
+    return [coefficients = fold.coefficients, device, range](double slew, double load) {
+      return surface_value(coefficients, device, range, slew, load);
+    };
+  };
+  // a garbled input fails before any fold
+  check_samples(samples, device, form);
+  WeightChoice choice = cross_validate(
+      samples, std::vector<double>(std::begin(kStagePriorWeights), std::end(kStagePriorWeights)), fold_fit);
+  SurfaceFit fit = fit_with_prior(samples, device, range, form, choice.trials[choice.chosen].weight);
+  fit.trials = choice.trials;
+  return fit;
+}
+
+nlohmann::json to_json(const SurfaceFit& fit) {
+  nlohmann::json j = {{"training_worst_ratio", fit.worst_ratio}, {"base_worst_ratio", fit.base_worst_ratio}, {"start", fit.start}};
+  if (fit.trials.empty()) return j;
+  nlohmann::json candidates = nlohmann::json::array();
+  for (const auto& trial : fit.trials)
+    candidates.push_back({{"weight", trial.weight}, {"fold_ratios", trial.fold_ratios}, {"ratio", trial.ratio}});
+  j["stage_prior"] = {{"weight", fit.stage_prior}, {"folds", kFolds}, {"candidates", candidates}};
+  return j;
 }
 
 nlohmann::json model_json(const SurfaceDevice& rise_driver, const SurfaceDevice& fall_driver,

@@ -5,6 +5,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <functional>
 #include <limits>
 #include <string>
 #include <vector>
@@ -35,14 +36,57 @@ struct ArcSample {
 // when either is not physical
 SurfaceDevice driving_device(const DerivedParams& derived, double vdd);
 
+// One candidate stage-prior weight and the worst held-part ratio of each fold
+struct WeightTrial {
+  double weight = 0;
+  std::vector<double> fold_ratios;
+  double ratio = 0;  // the worst of the folds
+};
+
 struct SurfaceFit {
   SurfaceCoefficients coefficients;
   double base_worst_ratio = 0;  // the best base alone, before the correction
   double worst_ratio = 0;       // on the samples it was fitted to
   int start = 0;                // the start that won: base starts, then nested, then Lawson
+  double stage_prior = 0;       // the weight fitted with; zero for a single-stage surface
+  std::vector<WeightTrial> trials;  // every candidate weight, empty for a single-stage surface
 };
 
+// Training figures of one surface as the arc file holds them
+nlohmann::json to_json(const SurfaceFit& fit);
+
 enum class ArcForm { single_stage, multi_stage };
+
+// Candidate weights of the multi-stage stage prior, in half-decade steps from a decade below
+// to a decade above the 15 of the first release
+inline constexpr double kStagePriorWeights[] = {1.5, 5, 15, 50, 150};
+inline constexpr int kFolds = 4;
+
+// Fold of each training sample, or -1 for one that every fold trains on. The indices i and j
+// rank a sample's slew and load among the distinct ones, and the fold is 2 (i mod 2) + (j mod 2),
+// so each fold holds out every other slew of every other load and keeps all eight neighbours
+// of a held point. The four corners of the grid are trained on in every fold, because a fold
+// without one would judge an extrapolation that no table needs.
+std::vector<int> sample_folds(const std::vector<ArcSample>& samples);
+
+// The model that one fold's fit gives, as a value at (slew, load)
+using FoldModel = std::function<double(double slew, double load)>;
+using FoldFitter = std::function<FoldModel(const std::vector<ArcSample>& part, double weight)>;
+
+struct WeightChoice {
+  std::vector<WeightTrial> trials;  // in the order of the candidates
+  size_t chosen = 0;
+};
+
+// The candidate with the least ratio wins, and of equal ratios the greater weight, which holds
+// the stage nearer zero. Throws PointError on an empty list or a ratio that is not finite.
+size_t pick_weight(const std::vector<WeightTrial>& trials);
+
+// Fits each fold's training part with each candidate weight and takes the worst ratio over
+// its held part. Only the samples given enter. Throws PointError naming the fold and weight
+// when a fold holds no point, its fit throws, or its model is not finite at a held point.
+WeightChoice cross_validate(const std::vector<ArcSample>& samples, const std::vector<double>& weights,
+                            const FoldFitter& fit);
 
 // Keeps the candidate with the smallest worst training ratio; the first offered wins a tie,
 // and a ratio that is not a number is never kept
@@ -72,9 +116,11 @@ inline constexpr double kLeastDenominator = 0.1;
 // simulated value before the log. One more start refits the best of those with the (ln s)^4
 // term held at zero and then free, and eight Lawson rounds reweight the joint fit toward the
 // smallest worst case. Of the candidates whose denominator stays at kLeastDenominator or
-// above over the range, the one with the smallest worst training ratio wins.
-// Throws PointError on fewer samples than coefficients or a sample that is not finite and
-// positive in slew and load.
+// above over the range, the one with the smallest worst training ratio wins. A multi-stage
+// surface runs all of this for each fold and each of kStagePriorWeights, and then once on
+// every sample with the weight that cross_validate picks.
+// Throws PointError on fewer samples than coefficients, a sample that is not finite and
+// positive in slew and load, or a fold that cannot be fitted.
 SurfaceFit fit_surface(const std::vector<ArcSample>& samples, const SurfaceDevice& device,
                        const LogRange& range, ArcForm form = ArcForm::single_stage);
 

@@ -53,12 +53,19 @@ std::array<double, kCorrectionCoefficients> correction_terms(const LogRange& ran
   return {1, u, v, u * u, u * v, v * v, u * u * u, u * u * v, u * v * v, v * v * v, u * u * u * u};
 }
 
-double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,
-                        double load) {
-  auto terms = correction_terms(range, slew, load);
+namespace {
+
+double correction_sum(const std::vector<double>& correction, const std::array<double, kCorrectionCoefficients>& terms) {
   double sum = 0;
   for (int i = 0; i < kCorrectionCoefficients; ++i) sum += correction[i] * terms[i];
   return sum;
+}
+
+}  // namespace
+
+double correction_value(const std::vector<double>& correction, const LogRange& range, double slew,
+                        double load) {
+  return correction_sum(correction, correction_terms(range, slew, load));
 }
 
 double stage_value(const std::vector<double>& stage, double slew) {
@@ -69,8 +76,12 @@ double stage_value(const std::vector<double>& stage, double slew) {
 
 double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
                      const LogRange& range, double slew, double load) {
-  return base_value(surface.base, device, slew, load) *
-             std::exp(correction_value(surface.correction, range, slew, load)) +
+  return surface_value(surface, device, correction_terms(range, slew, load), slew, load);
+}
+
+double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
+                     const std::array<double, kCorrectionCoefficients>& terms, double slew, double load) {
+  return base_value(surface.base, device, slew, load) * std::exp(correction_sum(surface.correction, terms)) +
          stage_value(surface.stage, slew);
 }
 

@@ -59,4 +59,8 @@ double stage_value(const std::vector<double>& stage, double slew);
 double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
                      const LogRange& range, double slew, double load);
 
+// The same value from the point's correction terms, which a fit computes once per sample
+double surface_value(const SurfaceCoefficients& surface, const SurfaceDevice& device,
+                     const std::array<double, kCorrectionCoefficients>& terms, double slew, double load);
+
 }  // namespace rove
