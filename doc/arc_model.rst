@@ -125,7 +125,9 @@ linear least squares on ln((simulated - stage) / base), and then everything toge
 by the nested start without the u^4 term and the Lawson rounds. The candidate with the smallest
 worst training error wins, as for a single-stage arc. In the fit's own units the stage slopes
 are in ps per ns and the knee is moved as ln(knee / 1 ps), held between 1 fs and 10 us. Three
-more residuals, 15 times t0 over 1 ns, k1 and k2, act as a weak prior on the stage term.
+more residuals, a weight w times t0 over 1 ns, k1 and k2, act as a weak prior on the stage
+term. Each surface picks its own w by cross-validation on its training grid, as described
+below.
 
 The prior is there because t0 and k1 s trade almost freely against the base's own constant
 and linear terms. Without it, on the training points of this release's run, the fit of ss
@@ -167,17 +169,117 @@ misses by prior weight were:
      - 13, 12
      - 1.09, 1.50
 
-The weight of 15 was chosen from this table, so for that one choice the held-out and
-dense-line points of this release were not unseen. The miss count moves by one or two
-surfaces between neighbouring weights, which shows how little room the 8 by 8 training grid
-leaves around the knee. Before the slopes were scaled to ps per ns the joint fit stopped after
-one Jacobian on two mux2 arcs (training 1.26 and 1.36 of the bound).
+The first release fitted every surface with w = 15, taken from this table. The miss count
+moves by one or two surfaces between neighbouring weights, which shows how little room the 8
+by 8 training grid leaves around the knee. Before the slopes were scaled to ps per ns the
+joint fit stopped after one Jacobian on two mux2 arcs (training 1.26 and 1.36 of the bound).
 
 Every multi-stage arc is also held out on a dense line of 24 log-spaced slews over the whole
 slew range at the least load, next to the 59 held-out points. The midpoints alone miss the
 knee, which lies between two training slews (75.5 and 152 ps above). The training grid, the
 held-out points, the dense line and the written tables all run over the cell's own load range,
 so no table column of buf_8 lies outside what was fitted and checked.
+
+Every cell marked ``multi_stage`` takes this form and this fit: buf_8, mux2_1 and xor2_1, and
+also ebufn_2 and dfrbp_1, whose arcs are described below.
+
+Cross-validation of the stage prior
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each surface with an input stage picks w from five candidates, 1.5, 5, 15, 50 and 150, by
+4-fold cross-validation on its own 64 training points. The held-out points and the dense line
+enter no fold. They serve only as the gate.
+
+The folds are fixed by the position on the grid. With i and j the indices of a point's slew
+and load (0 to 7), the four corners of the grid stay in the training part of every fold, and
+every other point belongs to fold 2 (i mod 2) + (j mod 2). Each fold therefore holds out 15
+points, every other slew of every other load, and trains on the other 49, among them all eight
+neighbours of each point it holds out. A fold that held out a corner would judge an
+extrapolation past the characterised range, which no table needs.
+
+For each candidate and each fold the whole fit runs on the fold's 49 points: every start, the
+nested start and the Lawson rounds, with the start picked by its worst training error. The
+fold's error is the worst of its 15 held points as a share of the bound (5% or 2 ps), and a
+candidate's error is the worst of its four folds. The candidate with the least error wins,
+and of two equal errors the greater weight wins, because it holds the stage nearer zero. The
+surface is then fitted on all 64 points with that weight, so a surface costs 21 fits. The
+delay and transition surfaces of an arc have stage terms of their own and are fitted apart,
+so each picks its weight from its own folds.
+
+A fold that cannot be fitted fails the arc and names the fold and the weight. That is a
+training part with fewer points than the 24 coefficients, a fit in which no start keeps the
+denominator floor with a finite error, or a model that is not finite at a held point. No fold
+is skipped.
+
+The arc file records the choice under each surface's training figures, as ``stage_prior``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - content
+   * - ``weight``
+     - the weight the surface was fitted with
+   * - ``folds``
+     - the number of folds, 4
+   * - ``candidates``
+     - for each candidate in the order above, its ``weight``, its ``fold_ratios`` (the worst
+       held point of each fold as a share of the bound) and its ``ratio`` (the worst fold)
+
+The multi-stage fit version in the stamp went from 1 to 2 with this change, so the reader
+refuses arc files of the five multi-stage cells that were fitted with w = 15. The single-stage
+fit is unchanged and keeps its version, so the committed models of inv_1, nand2_1 and a21oi_1
+stay valid. ``rove-bench arcs`` on a profile of inv_1, nand2_1 and a21oi_1 at ss and sf, every
+point from the same cache, wrote identical arc files (cost and command aside) with the
+binaries of ``414f1b7`` and ``fa1c578``.
+
+Choices of the fit
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - choice
+     - how it is made
+     - points it reads
+   * - w, the stage-prior weight of a surface with an input stage
+     - 4-fold cross-validation over five candidates
+     - the training points
+   * - the winning start (base shape and knee, nested start or Lawson round)
+     - the smallest worst training error of the kept candidates, in every fold fit and in
+       the final fit
+     - the training points of that fit
+   * - the denominator floor (0.1), its margin (0.15) and its residual weight (100)
+     - fixed for every arc, a constraint on the form
+     - none
+   * - the four base shapes, the three knee starts, the nested start, eight Lawson rounds
+       and the Levenberg-Marquardt limits
+     - fixed for every arc
+     - none
+   * - the candidate weights
+     - fixed for every arc
+     - none when the fit runs (see below)
+
+The start is not picked by cross-validation. Every start minimises the same weighted training
+error from another point, so keeping the best of them finishes that minimisation. The prior
+weight instead changes what is minimised, and the training error alone would favour the
+weakest prior, so its choice needs points that its fit has not seen. A start also names a
+path, not a model. Its fits on four folds are other minimisations than its fit on all 64
+points, and their fold errors would not describe the candidate that it gives there. Because
+every fold fit repeats the start pick on its own training part, each weight's
+cross-validation error already contains what that pick does at points it has not seen.
+
+What still depends on the held-out and dense-line points is the method, not a choice made for
+an arc. The input-stage term, the u^4 term, the prior itself, the 1 ns knee and the nested
+start were added after held-out and dense-line figures of the prototypes and of the first
+release (design review DR-24 and the table above). The candidate set was first 1.5 to 150.
+Its cross-validation picked the least weight on 48 of the 88 surfaces of buf_8, mux2_1 and
+xor2_1 at ss and sf, so we widened it to seven candidates from 0.15 to 150, a step taken on
+training figures alone. On the same points (the working tree of ``fa1c578`` with only the
+candidates changed) that set picked 0.15 or 0.5 on 53 of 84 surfaces,
+and ss mux2 A1 with A0 = 1 and S = 1 missed its dense line at 1.80 of the bound (transition
+fall, 8.98%, at 2025.9 ps and 1 fF) and was left out. We went back to 1.5 to 150, so the
+lower end of the candidate set was set with that dense line in view.
 
 Three-state and flip-flop arcs
 ------------------------------
@@ -327,7 +429,8 @@ Stage files and release models
 
 The stage writes ``build/arcs/CORNER/CELL.json`` for each cell it ran at a corner: each arc
 and side state that passed with its model, the driving devices' Id,sat and threshold, the
-worst training error of each surface and the start that won, every held-out point with its
+worst training error of each surface and the start that won (and for a surface with an input
+stage its ``stage_prior`` choice), every held-out point with its
 direct run and model value, and each input pin's capacitance. Its stamp is a SHA-256 over the
 device file's stamp, the cell's description, the kit's cell netlist, the arc and pin
 measurement versions, the fit version and the grid, so an arc file made from other device fits
@@ -566,7 +669,7 @@ larger at ff than at ss, where the plan's review found 12 to 16% on the referenc
 multiplies the gate-drain capacitance (``KitArcs.PinCapacitanceAgreesWithAnAcSweep``).
 
 Three-state and flip-flop results
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures are from ``rove-bench run profiles/sg13g2.toml --release`` on a clone of
 ``d847b40``, which simulated the clear and preset in their four states of CLK and D and took
@@ -661,8 +764,85 @@ point's slew sets. The disable's 330 curve points took a median of 0.085 s. The 
 preset in their four states of CLK and D, 5807 points with three settle gaps each, took a
 median of 2.879 s of one core (3693 to 5900 s of one core a corner, 51 minutes on 8 workers).
 
+Stage-prior cross-validation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``rove-bench arcs`` on commit ``fa1c578`` with a profile of buf_8,
+mux2_1, xor2_1 and ebufn_2 at ss and sf (the three cells in one run, ebufn_2 in another),
+every point from the cache of an arcs run of every cell but dfrbp_1 on commit ``414f1b7`` at
+the same measurement version. Every arc and state passes its gate. The table gives per corner
+and cell the worst over the arcs with an input stage, as a share of the bound, with the
+committed model of the first release (w = 15) in parentheses. ebufn_2's disable is a measured
+slew curve and is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - held-out delay
+     - held-out transition
+     - dense-line delay
+     - dense-line transition
+   * - ss
+     - sg13g2_buf_8
+     - 0.48 (0.51)
+     - 0.41 (0.45)
+     - 0.34 (0.59)
+     - 0.42 (0.45)
+   * - ss
+     - sg13g2_mux2_1
+     - 0.30 (0.44)
+     - 0.70 (0.77)
+     - 0.29 (0.58)
+     - 0.72 (0.72)
+   * - ss
+     - sg13g2_xor2_1
+     - 0.23 (0.32)
+     - 0.30 (0.35)
+     - 0.22 (0.27)
+     - 0.35 (0.51)
+   * - ss
+     - sg13g2_ebufn_2
+     - 0.36 (0.32)
+     - 0.27 (0.41)
+     - 0.83 (0.29)
+     - 0.27 (0.33)
+   * - sf
+     - sg13g2_buf_8
+     - 0.39 (0.48)
+     - 0.60 (0.60)
+     - 0.50 (0.62)
+     - 0.53 (0.46)
+   * - sf
+     - sg13g2_mux2_1
+     - 0.34 (0.34)
+     - 0.53 (0.61)
+     - 0.34 (0.46)
+     - 0.67 (0.76)
+   * - sf
+     - sg13g2_xor2_1
+     - 0.27 (0.33)
+     - 0.30 (0.40)
+     - 0.53 (0.53)
+     - 0.31 (0.52)
+   * - sf
+     - sg13g2_ebufn_2
+     - 0.35 (0.44)
+     - 0.34 (0.34)
+     - 0.50 (0.88)
+     - 0.66 (0.66)
+
+Over these 28 arcs the worst figure is 0.83 against 0.88 of the committed models, and 9 arcs
+use more than 0.6 of the bound against 8. The cross-validation picked w = 1.5 on 56 of the 104
+surfaces, 5 on 21, 15 on 17, 50 on 5 and 150 on 5. The fold errors are noisy. For ss ebufn_2's
+enable with A = 1, the delay rise gave 2.02, 0.45, 1.02, 1.77 and 2.80 over the five
+candidates, took w = 5, and then reached 0.83 of the bound on the dense line (4.17% at
+2025.9 ps and 1 fF), where the committed model with w = 15 held 0.19. The run of the three
+cells refuses their committed models, because the multi-stage fit version changed.
+
 Cross-corner figure
-^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~
 
 Each arc's coefficients fitted at tt were evaluated with the other corner's supply, Id,sat
 and threshold and compared with that corner's held-out runs, in the same run. The figure gates
@@ -699,7 +879,7 @@ Id,sat and the threshold alone do not carry a corner change either. Each corner 
 its own fitted coefficients.
 
 Cost
-^^^^
+~~~~
 
 The run with the empty cache (commit ``e4f7dee``, 8 workers) simulated 4920 arc points (984 a
 corner) and 85 pin capacitance points. A point took a median of 0.137 s of one core, against
@@ -713,10 +893,20 @@ points and 85 pin capacitance points, 1617 arc points a corner, at a median of 0
 core over the 7830 points simulated, and 1091 to 1452 s of one core a corner. The multi-stage
 points cost about three times a single-stage one, because their runs are longer (the wait
 grows with the load, to 241 ns for buf_8 at 2.4 pF) and each arc adds 24 dense-line points.
-Fitting the 220 multi-stage surfaces took 144 s of one core.
+Fitting the 220 multi-stage surfaces took 144 s of one core with w = 15.
+
+The cross-validation runs 21 fits a surface. On the points of the cross-validation run above,
+fitting the 88 surfaces of buf_8, mux2_1 and xor2_1 at ss and sf took 368 s of one core on
+``fa1c578`` against 54 s on ``414f1b7`` (4.2 against 0.61 s a surface), and the 24 surfaces
+of ebufn_2 took 69 against 11 s. Each fit now computes the correction terms of its samples
+once, where it computed them at every residual, which cut the multi-stage unit test's fit from
+7.2 to 3.9 s with the cross-validation in place. A release has 380 surfaces with an input stage
+(20 of buf_8, 120 of mux2_1, 80 of xor2_1, 40 of ebufn_2 and 120 of dfrbp_1). At 4.2 s a
+surface its fitting would take about 1600 s of one core, against about 230 s before. dfrbp_1's
+surfaces were not timed.
 
 Time step
-^^^^^^^^^
+~~~~~~~~~
 
 ``KitArcs.EighthOfTheStepMovesNoValueByATwentiethOfTheBound`` runs the slowest input into the
 smallest load, where the output is fastest against its step, as the worker runs it, finer step
@@ -756,6 +946,23 @@ Evidence
      - ``InputStage.MatchesAHandCalculation``, ``InputStage.WholeValueMatchesAHandCalculation``
    * - the start with the smaller worst training error wins, in either order
      - ``StartPicker.*``
+   * - cross-validation picks the weight with the lower fold error and gives a tie to the
+       greater weight, each in either order, and refuses no candidate or a ratio that is not
+       finite
+     - ``CrossValidation.PicksTheWeightWithTheLowerFoldErrorInEitherOrder``,
+       ``CrossValidation.GivesATieToTheGreaterWeightInEitherOrder``,
+       ``CrossValidation.RefusesNoCandidateOrARatioThatIsNotFinite``
+   * - the folds partition the training points other than the corners, train on the corners
+       in every fold, and see no held-out or dense-line point
+     - ``CrossValidation.FoldsPartitionTheTrainingPointsAndTrainOnTheCorners``,
+       ``CrossValidation.SeesNoHeldOutOrDensePoint``
+   * - a fold that cannot be fitted fails the arc with the fold and weight named
+     - ``CrossValidation.FailsAFoldThatCannotBeFitted``,
+       ``CrossValidation.FailsASurfaceWhoseFoldHasTooFewSamplesForItsCoefficients``
+   * - every candidate's fold errors and the chosen weight reach the arc file, and a
+       single-stage surface's figures stay as they were
+     - ``CrossValidation.MultiStageFitRecordsEveryCandidateAndFitsWithThePickedOne``,
+       ``CrossValidation.FileHoldsTheChosenWeightAndEveryCandidate``
    * - a multi-stage arc gets the dense line and a single-stage arc does not; buf_8's
        training and held-out points reach 2.4 pF
      - ``ArcPoints.*``, ``MaxCapacitance.*``
@@ -779,10 +986,18 @@ Known weaknesses
 - The cross-corner figure above is poor, and undefined where the rational base meets a pole.
 - The single-stage arcs have no dense slew line. The plan asks for one only for multi-stage
   arcs.
-- The multi-stage fit is sensitive: a neighbouring prior weight moves one or two of 220
-  surfaces past the bound, and the chosen weight was read off this release's held-out and
-  dense-line figures. A new model drop can therefore miss an arc here first, which the gate
-  then leaves out and lists.
+- The multi-stage fit is sensitive to the prior weight, and the cross-validation that picks it
+  judges the fold fits at grid points alone. It does not see how the final fit bends between
+  neighbouring training points, which is what the dense line catches. It picked the least
+  candidate on 56 of 104 surfaces, a set widened to 0.15 lost an arc on the dense line, and a
+  pick can raise an arc's worst figure (ss ebufn_2 enable with A = 1 from 0.19 to 0.83 on its
+  dense line). A new model drop can therefore miss an arc here first, which the gate then
+  leaves out and lists.
+- The lower end of the candidate weights was set with the dense line in view (see Choices of
+  the fit).
+- The cross-validation makes the multi-stage fit about seven times dearer. ``profiles/ci.toml``
+  fits 28 surfaces with an input stage (buf_8 at ss, xor2_1 A and dfrbp_1 CLK to Q at ff, mux2_1
+  S at sf, the ebufn_2 enable at fs), which at the cost above adds about 100 s of one core.
 - The Liberty margin rule (``doc/liberty.rst``) keeps a tenth of the bound for model error
   between held-out points. That tenth is an allowance, not a measured figure.
 - The denominator floor is tested on a known surface only. The pole it removed was found by
