@@ -4,7 +4,7 @@ rove-bench characterises the lv MOS devices and the standard cells of the IHP SG
 
 Every number in the written views comes from our own ngspice runs through libngspice. No table is taken from the kit's shipped Liberty.
 
-This release builds the simulation core and the `devices`, `arcs` and `liberty` stages. `devices` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` (I-V, C-V and threshold) at the five MOS corners and fits a 13-parameter compact model to each, held to 5% of drain current and 10 mV of threshold at bias points the fit never saw. `arcs` characterises every arc and side state of `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_a21oi_1`, of the multi-stage cells `sg13g2_buf_8`, `sg13g2_mux2_1` and `sg13g2_xor2_1`, of the three-state buffer `sg13g2_ebufn_2` (A to Z, TE_B to Z enable and disable) and of the flip-flop `sg13g2_dfrbp_1` (CLK to Q and Q_N, RESET_B to Q as clear and to Q_N as preset) at the same corners with transient runs of the kit's cell netlist, each arc kind with its own stimulus, each over its own load range up to its `max_capacitance` in the kit, fits a delay and transition model per arc on the fitted devices (with a slew-only input-stage term for the multi-stage cells), holds it to 5% or 2 ps at slew and load points the fit never saw, and measures each input's capacitance and the three-state output's with its driver off. The flip-flop's setup, hold, recovery, removal and pulse-width tables are not built yet. `liberty` writes one Liberty library per corner and one Verilog model per cell from those models. The release's device and arc models and the typical Liberty are committed under `models/`. Everything not built yet is listed in `signoff/pending`.
+This release builds the simulation core and the `devices`, `arcs` and `liberty` stages. `devices` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` (I-V, C-V and threshold) at the five MOS corners and fits a 13-parameter compact model to each, held to 5% of drain current and 10 mV of threshold at bias points the fit never saw. `arcs` characterises every arc and side state of `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_a21oi_1`, of the multi-stage cells `sg13g2_buf_8`, `sg13g2_mux2_1` and `sg13g2_xor2_1`, of the three-state buffer `sg13g2_ebufn_2` (A to Z, TE_B to Z enable, and the disable timed to the driver's current into a Z held at the opposite rail falling to 10%, so flat in load) and of the flip-flop `sg13g2_dfrbp_1` (CLK to Q and Q_N, RESET_B to Q as clear and to Q_N as preset, run at the longest step with step guides around each measured edge) at the same corners with transient runs of the kit's cell netlist, each arc kind with its own stimulus, each over its own load range up to its `max_capacitance` in the kit, fits a delay and transition model per arc on the fitted devices (with a slew-only input-stage term for the multi-stage cells, whose prior weight is picked by 4-fold cross-validation on the training grid), holds it to 5% or 2 ps at slew and load points the fit never saw, and measures each input's capacitance and the three-state output's with its driver off. The flip-flop's setup, hold, recovery, removal and pulse-width tables are not built yet. `liberty` writes one Liberty library per corner and one Verilog model per cell from those models. The release's device and arc models and the typical Liberty are committed under `models/`. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
