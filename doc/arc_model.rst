@@ -900,6 +900,50 @@ comparison asks, and the AC average over the bias comes within 1.5% with A at 0 
 with A at 1, where the driver's floating internal nodes start the rising edge from their
 operating point. Both cases are listed misses in ``tests/known_misses``.
 
+The disable and the flip-flop were characterised again for this release. The disable's
+570 points and the flip-flop's 7251 were simulated by ``rove-bench run`` on a clone of
+``2e94e51`` (7 workers, beside builds and tests of other work), whose arcs report gives the
+cost per arc kind, and the release run took them from its cache. Against the kit's disable
+tables the disable's median error is 7.8% at tt (7.1% for 0 to Z, 7.8% for 1 to Z), 12.4% at ss
+and 5.4% at ff, against +81% and +273% at tt under the 100 kOhm pull. That figure gates
+nothing, and sf and fs have no kit tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc kind
+     - points at five corners
+     - median, one core
+     - mean, one core
+     - before, median
+   * - clear
+     - 2900
+     - 0.829 s
+     - 0.893 s
+     - 2.879 s (clear and preset)
+   * - preset
+     - 2900
+     - 0.760 s
+     - 0.740 s
+     - 2.879 s (clear and preset)
+   * - rising_edge
+     - 1451
+     - 1.120 s
+     - 1.169 s
+     - not kept apart
+   * - three_state_disable
+     - 570
+     - 0.102 s
+     - 0.127 s
+     - 0.085 s
+
+At tt alone, ``rove-bench arcs`` on a profile of dfrbp_1 at tt on a clone of ``2211003`` (4
+workers on four cores, beside a CI run on two others) simulated every point afresh: clear
+0.797 s median and 0.802 s mean over 580 points, preset 0.741 s and 0.708 s over 580, and
+clock-to-Q 1.017 s and 0.973 s over 290. These are CPU times on a shared machine and serve as
+a benchmark, not as a timed test. Before,
+the first release run's figures follow.
+
 The first release run simulated the two cells' 6380 points at five corners at a median of
 0.599 s of one core (2258 to 3592 s of one core a corner, 32 minutes on 8 workers beside
 other work), about four times a single-stage point. A flip-flop point runs through a reset, two
@@ -984,6 +1028,47 @@ enable with A = 1, the delay rise gave 2.02, 0.45, 1.02, 1.77 and 2.80 over the 
 candidates, took w = 5, and then reached 0.83 of the bound on the dense line (4.17% at
 2025.9 ps and 1 fF), where the committed model with w = 15 held 0.19. The run of the three
 cells refuses their committed models, because the multi-stage fit version changed.
+
+The release models were then written by ``rove-bench run profiles/sg13g2.toml --release`` on a
+clone of ``e3ad35b``, with every arc point from the cache of an earlier run of the same
+measurements. Over the 380 stage-prior surfaces of the five multi-stage cells at five corners
+the cross-validation picked w = 1.5 on 204, 5 on 82, 15 on 63, 50 on 20 and 150 on 11. Every
+arc and state passed its gate. The held-out and dense-line points entered no choice, so their
+figures are unseen for the weight. The table gives the worst share of the bound per cell over
+the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - held-out delay
+     - held-out transition
+     - dense line
+   * - sg13g2_buf_8
+     - 0.52 (ff, A to X rise at 1766.5 ps, 1.74 fF)
+     - 0.60 (sf, A to X rise at 107.2 ps, 48.99 fF)
+     - 0.68 (fs, delay fall at 2025.9 ps)
+   * - sg13g2_mux2_1
+     - 0.36 (tt, A1 to X, A0 = 1, S = 1, fall at 1766.5 ps, 1.50 fF)
+     - 0.70 (ss, A1 to X, A0 = 0, S = 1, fall at 216.0 ps, 1.50 fF)
+     - 0.86 (tt, A1 to X, A0 = 1, S = 1, transition rise at 2025.9 ps)
+   * - sg13g2_xor2_1
+     - 0.53 (fs, B to X, A = 0, fall at 1766.5 ps, 1.50 fF)
+     - 0.37 (fs, B to X, A = 0, rise at 107.2 ps, 1.50 fF)
+     - 0.69 (fs, B to X, A = 0, delay fall at 2025.9 ps)
+   * - sg13g2_ebufn_2
+     - 0.54 (tt, disable A = 1 at 32.3 ps)
+     - 0.34 (sf, A to Z fall at 1643.5 ps, 1.09 fF)
+     - 0.83 (ss, enable A = 1, delay rise at 2025.9 ps)
+   * - sg13g2_dfrbp_1
+     - 0.46 (tt, CLK to Q_N fall at 1643.5 ps, 1.08 fF)
+     - 0.44 (fs, CLK to Q_N fall at 1643.5 ps, 1.08 fF)
+     - 0.80 (tt, CLK to Q_N delay fall at 2025.9 ps)
+
+The ss enable with A = 1 at 0.83 leaves its table a tolerance of 0.33 ps at the slow TE_B
+slews, and ebufn_2's ss grid would pass 32 slews there, so ebufn_2 is left out of the ss
+library (``rove:liberty:sg13g2_ebufn_2/ss/present``). The same run put ebufn_2 back into the sf
+library, whose grid had passed 32 slews with the models fitted at w = 15.
 
 Cross-corner figure
 ~~~~~~~~~~~~~~~~~~~
