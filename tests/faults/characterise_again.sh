@@ -12,10 +12,16 @@ shift 3
 export PDK=ihp-sg13g2
 export TMPDIR=/tmp
 
-# a copied build folder names the original source folder in its cache
+# A copied build folder names the original source folder in its cache, so the build folder is
+# fresh. The compiler cache serves every file that the patch leaves alone, and its counts show
+# how many were compiled.
+root="$(pwd)"
+source scripts/ccache.sh
 rm -rf build/fault-cmake
-cmake -S . -B build/fault-cmake -DCMAKE_BUILD_TYPE=Release
+cmake -S . -B build/fault-cmake -DCMAKE_BUILD_TYPE=Release "${compiler_launcher[@]}"
+export CCACHE_STATSLOG="$root/build/fault-cmake/ccache.log"
 cmake --build build/fault-cmake -j2 --target rove-bench
+if [ "${#compiler_launcher[@]}" -gt 0 ]; then ccache --show-log-stats; fi
 
 # exit status 1 is the expected difference from the committed models
 status=0
