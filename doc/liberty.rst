@@ -80,6 +80,10 @@ the range that the cell was fitted and held out over, and the builder refuses on
 The grid then gains geometric midpoints until the bilinear interpolation of every table lies
 within its arc's tolerance of the model at the midpoint of every grid cell. Each step splits the
 worst cell along the axis that leaves the smaller miss, and an axis may hold 32 points at most.
+A split that leaves the worst cell's miss exactly as it was is never taken, because it makes no
+progress. The disable is flat in load, and at the corner of its slew curve a slew split can
+leave a larger miss at the new midpoints for a while, so without that rule the load axis of
+ebufn_2 filled up at tt and the cell was left out.
 A cell whose grid would pass that is left out of the library and listed with its worst midpoint.
 The cap was 24 until ebufn_2 came in. Its enable delay crosses zero at slow TE_B slews, where
 the tolerance is the 0.5 ps floor, and its tt and ff grids needed 26 by 24 and 27 by 28 points
