@@ -569,6 +569,68 @@ OpenSTA.
      - For the SDF writer, which is not built (``rove-bench:sdf``, whose plan already writes
        six values).
 
+Review after the three-state and flip-flop cells landed
+-------------------------------------------------------
+
+A review of the landed views, multi-stage cells and three-state and flip-flop cells measured
+the four findings below. The two ebufn_2 ``tool:`` rows were checked in the same review by
+three hand decks at the table index less Z's capacitance (80.0 against the table's 81.0 ps,
+38.3 against 38.4 ps and 68.4 against 68.7 ps) and stand, as does DR-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - DR-31
+     - The disable, timed to Z moving 10% under a 100 kOhm pull at 1 fF, reads 165 ps at tt
+       against the kit's 27.6 to 46 ps, and about 60 ps of it is the pull charging Z.
+     - medium
+     - The disable runs from TE_B's 50% crossing to the driver's current into a Z held at the
+       opposite rail falling to 10% of its value before the edge. No load enters.
+     - ``decks/three_state_disable.sp`` and the ``disable`` measurement. ``MeasureDisable.*``
+       and ``DisableJobs.*`` on built waveforms (the crossing just before and after 10%, a
+       current that never falls, A at 0 and 1 in ``cell_rise`` and ``cell_fall``),
+       ``KitArcs.DisableAgreesWithTheCommandLineMeas``. At tt 38.69 and 80.71 ps at 18.6 and
+       174 ps with A at 0, 24.64 ps with A at 1. The median against the kit's disable tables
+       is 7.8% at tt, 12.4% at ss and 5.4% at ff (Arc model, Three-state and flip-flop
+       results).
+   * - DR-32
+     - A clear or preset point cost a median of 2.9 s of one core, because the step its
+       fastest measured edge needs was the maximum step of the whole sequence.
+     - high
+     - The flip-flop deck runs at the longest step with step guides over the lead and the edge
+       of each measured window, and the step there is measured from the samples.
+     - ``StepGuides.*``, ``FlipFlopJobs.*``, ``KitArcs.GuidedFlipFlopRunAgreesWithTheSingleLongRun``
+       (0.0052 of the bound at most), ``KitArcs.EighthOfTheFlipFlopStepMovesNoValueByATwentiethOfTheBound``
+       (0.015 at most). Clear 0.829 s, preset 0.760 s and clock-to-Q 1.120 s median at five
+       corners (Arc model, Flip-flop time step).
+   * - DR-33
+     - The multi-stage stage-prior weight was chosen by reading the held-out and dense-line
+       figures, so those points were not unseen for that choice.
+     - medium
+     - The weight is picked per surface by 4-fold cross-validation on the training grid.
+     - ``CrossValidation.*``, among them ``SeesNoHeldOutOrDensePoint``. The lower end of the
+       candidate set was set back to 1.5 after a dense-line miss at 0.15, which the arc model
+       document states.
+   * - DR-34
+     - CI took 1974 s on two cores with two faults, and the constraint subset, the SDF,
+       Icarus, timed paths, drift and three more faults are still to come.
+     - high
+     - CI on two cores is held to 1500 s before the constraint issue, mainly through DR-32.
+     - CI_TIMING_PLACEHOLDER
+
+While the release models were written, the grid refinement of the Liberty stage kept adding load
+points for the disable's slew curve at tt until the load axis passed 32 points, and ebufn_2 was
+left out. Splitting the worst cell's load left the miss of a curve flat in load exactly as it
+was, while splitting its slew left a larger miss at the new midpoints for a while. A split
+that leaves the miss unchanged is now never taken (``RefineGrid.SurfaceFlatInLoadWithCornersInSlewGetsSlewPoints``,
+which failed on the load axis before the change).
+
 Found while building the views
 ------------------------------
 

@@ -23,6 +23,24 @@ json common_values(const Corner& corner, const CellDescription& cell, const Cell
           {"cell", cell.name}};
 }
 
+// Deck values of a run whose related pin is on `in` and measured output on `out`, with the side
+// pins at their rails
+json related_deck_values(const Corner& corner, const ArcState& state, const CellLibrary& library,
+                         const CellDecks& decks) {
+  const CellDescription& cell = *state.cell;
+  std::map<std::string, std::string> nodes = {{state.arc->related, "in"},
+                                              {state.arc->output, "out"},
+                                              {library.power_pin, "vdd"},
+                                              {library.ground_pin, "vss"}};
+  for (const auto& [pin, high] : state.side_state) nodes[pin] = high ? "vdd" : "vss";
+
+  json values = common_values(corner, cell, decks);
+  values["arc"] = state.arc->name();
+  values["state"] = describe_state(state.side_state);
+  values["ports"] = instance_nodes(cell, nodes);
+  return values;
+}
+
 // Lower-case node of an input pin that a source drives
 std::string source_node(const std::string& pin) {
   std::string node = "n_";
@@ -86,32 +104,49 @@ json measure_arc_job(const spice::Job& job, const spice::Result& result) {
   return values;
 }
 
-json measure_window_job(const spice::Job& job, const spice::Result& result) {
+// The windows of a three-state or flip-flop job and their edges in its run; a context without
+// what the windows need, or a failed window check, fails the point by name
+struct WindowRun {
+  double stop = 0, ramp = 0;
+  std::vector<MeasuredWindow> windows;
+  std::vector<EdgeMeasurement> measured;
+};
+
+WindowRun measure_job_windows(const spice::Job& job, const spice::Result& result) {
   const json& context = job.context;
   for (const char* key : {"vdd", "ramp", "stop"})
     if (!context.contains(key) || !context.at(key).is_number())
       throw PointError(job.id + ": the job context gives no " + key);
   if (!context.contains("windows") || !context.at("windows").is_array())
     throw PointError(job.id + ": the job context gives no windows");
-  double vdd = job.context.at("vdd").get<double>();
-  std::vector<MeasuredWindow> windows;
-  std::vector<EdgeMeasurement> measured;
+  WindowRun run;
+  run.stop = context.at("stop").get<double>();
+  run.ramp = context.at("ramp").get<double>();
+  try {
+    for (const auto& window : context.at("windows")) run.windows.push_back(window_from_json(window));
+    const auto& time = spice::vector_of(job, result, "time");
+    run.measured = measure_windows(time, spice::vector_of(job, result, "v(in)"), spice::vector_of(job, result, "v(out)"),
+                                   context.at("vdd").get<double>(), run.ramp, run.windows);
+  } catch (const PointError& e) {
+    throw PointError(job.id + ": " + e.what());
+  }
+  return run;
+}
+
+json measure_window_job(const spice::Job& job, const spice::Result& result) {
+  WindowRun run = measure_job_windows(job, result);
   double step = 0;
   try {
-    for (const auto& window : job.context.at("windows")) windows.push_back(window_from_json(window));
-    const auto& time = spice::vector_of(job, result, "time");
-    measured = measure_windows(time, spice::vector_of(job, result, "v(in)"), spice::vector_of(job, result, "v(out)"),
-                               vdd, job.context.at("ramp").get<double>(), windows);
     step = max_step_of(job.analysis);
   } catch (const PointError& e) {
     throw PointError(job.id + ": " + e.what());
   }
 
   double fastest = 0;
-  for (size_t k = 0; k < windows.size(); ++k)
-    if (fastest == 0 || measured[k].transition < fastest) fastest = measured[k].transition;
-  if (fastest > 0) check_step(job, step, fastest, context.at("stop").get<double>());
-  json values = window_values(windows, measured);
+  for (const EdgeMeasurement& edge : run.measured)
+    if (fastest == 0 || edge.transition < fastest) fastest = edge.transition;
+  if (fastest > 0) check_step(job, step, fastest, run.stop);
+  json values = window_values(run.windows, run.measured);
   values["step"] = step;
   return values;
 }
@@ -120,30 +155,21 @@ json measure_window_job(const spice::Job& job, const spice::Result& result) {
 // and around its edge. A stretch whose step is too long sends the point back with a guide
 // there.
 json measure_flip_flop_job(const spice::Job& job, const spice::Result& result) {
-  const json& context = job.context;
-  for (const char* key : {"vdd", "ramp", "stop"})
-    if (!context.contains(key) || !context.at(key).is_number())
-      throw PointError(job.id + ": the job context gives no " + key);
-  if (!context.contains("windows") || !context.at("windows").is_array())
-    throw PointError(job.id + ": the job context gives no windows");
-  double stop = context.at("stop").get<double>(), ramp = context.at("ramp").get<double>();
-  std::vector<MeasuredWindow> windows;
-  std::vector<EdgeMeasurement> measured;
+  WindowRun run = measure_job_windows(job, result);
+  const std::vector<MeasuredWindow>& windows = run.windows;
+  double stop = run.stop;
   std::vector<StepGuide> guides;
   std::vector<Stretch> stretches;
   std::vector<double> steps;
   try {
-    for (const auto& window : context.at("windows")) windows.push_back(window_from_json(window));
     if (windows.size() * kGuidesPerWindow > static_cast<size_t>(kStepGuides))
       throw PointError(std::to_string(windows.size()) + " windows and " + std::to_string(kStepGuides) + " step guides");
-    const auto& time = spice::vector_of(job, result, "time");
-    measured = measure_windows(time, spice::vector_of(job, result, "v(in)"), spice::vector_of(job, result, "v(out)"),
-                               context.at("vdd").get<double>(), ramp, windows);
     guides = job_guides(job, stop);
     for (size_t k = 0; k < windows.size(); ++k) {
-      stretches.push_back(lead_stretch(measured[k], windows[k], ramp));
-      stretches.push_back(edge_stretch(measured[k]));
+      stretches.push_back(lead_stretch(run.measured[k], windows[k], run.ramp));
+      stretches.push_back(edge_stretch(run.measured[k]));
     }
+    const auto& time = spice::vector_of(job, result, "time");
     for (const Stretch& stretch : stretches)
       steps.push_back(stretch.end > stretch.start ? longest_step(time, stretch.start, stretch.end) : 0.0);
   } catch (const PointError& e) {
@@ -165,7 +191,7 @@ json measure_flip_flop_job(const spice::Job& job, const spice::Result& result) {
     throw spice::FinerStep(job.id + ": " + why, job.analysis, guided_points(stop, wanted), alters);
   }
 
-  json values = window_values(windows, measured);
+  json values = window_values(windows, run.measured);
   double coarsest = 0;
   json placed = json::array();
   for (size_t g = 0; g < stretches.size(); ++g) {
@@ -497,16 +523,7 @@ std::vector<spice::Job> plan_disable_jobs(const Corner& corner, const ArcState& 
                                           const std::vector<SlewLoad>& points, const std::string& set,
                                           const CellDecks& decks) {
   const CellDescription& cell = *state.cell;
-  std::map<std::string, std::string> nodes = {{state.arc->related, "in"},
-                                              {state.arc->output, "out"},
-                                              {library.power_pin, "vdd"},
-                                              {library.ground_pin, "vss"}};
-  for (const auto& [pin, high] : state.side_state) nodes[pin] = high ? "vdd" : "vss";
-
-  json values = common_values(corner, cell, decks);
-  values["arc"] = state.arc->name();
-  values["state"] = describe_state(state.side_state);
-  values["ports"] = instance_nodes(cell, nodes);
+  json values = related_deck_values(corner, state, library, decks);
 
   std::vector<spice::Job> jobs;
   for (size_t i = 0; i < points.size(); ++i) {
@@ -544,16 +561,7 @@ std::vector<spice::Job> plan_arc_jobs(const Corner& corner, const ArcState& stat
   if (state.arc->kind != ArcKind::combinational)
     return plan_sequence_jobs(corner, state, library, points, set, decks);
   const CellDescription& cell = *state.cell;
-  std::map<std::string, std::string> nodes = {{state.arc->related, "in"},
-                                              {state.arc->output, "out"},
-                                              {library.power_pin, "vdd"},
-                                              {library.ground_pin, "vss"}};
-  for (const auto& [pin, high] : state.side_state) nodes[pin] = high ? "vdd" : "vss";
-
-  json values = common_values(corner, cell, decks);
-  values["arc"] = state.arc->name();
-  values["state"] = describe_state(state.side_state);
-  values["ports"] = instance_nodes(cell, nodes);
+  json values = related_deck_values(corner, state, library, decks);
   bool follows = state.sense() == TimingSense::positive_unate;
 
   std::vector<spice::Job> jobs;
