@@ -622,7 +622,10 @@ three hand decks at the table index less Z's capacitance (80.0 against the table
        Icarus, timed paths, drift and three more faults are still to come.
      - high
      - CI on two cores is held to 1500 s before the constraint issue, mainly through DR-32.
-     - CI_TIMING_PLACEHOLDER
+     - Not met. CI on two cores took 2061 s on ``663d0e2`` (below), so the row
+       ``rove-bench:ci-timing`` stays open with the figure. The flip-flop arc of the sample fell
+       from 1422 s to 212 s of one core, and the fault builds share a compiler cache
+       (``scripts/ccache.sh``).
 
 While the release models were written, the grid refinement of the Liberty stage kept adding load
 points for the disable's slew curve at tt until the load axis passed 32 points, and ebufn_2 was
@@ -696,7 +699,18 @@ Most findings are still covered only by a pending row, because their parts are n
 This table is updated as each part is built, when its pending row gives way to the test or run
 that covers the finding.
 
-CI was timed on two cores for this release, with ``taskset -c 0,1 .ci/run`` on a clean clone
+CI was timed again on two cores after DR-31 to DR-33, with ``taskset -c 0,1 .ci/run`` on a
+clean clone of ``663d0e2`` and an empty HOME. The whole run took 2061 s (34 min 21 s) and ended
+in SIGNOFF OPEN with only rows of ``signoff/pending`` open. The setup, build and unit tests took
+387 s, ``rove-bench run profiles/ci.toml`` about 890 s (2636 arc points simulated, combinational
+ones at a median of 0.209 s and a mean of 0.477 s of one core, the ff clock-to-Q at a median of
+1.199 s), and ``signoff run`` the rest, 651 s of it for the two faults. The fault builds found
+only 2 of their 44 files in the compiler cache there, because it lay under the temporary folder,
+which ``signoff`` sets apart for them, so the cache folder is now fixed. A run of the same commit
+beside other work of ours, on a clone of ``2211003``, took 2065 s. This is over the 1500 s that
+DR-34 sets, and ``rove-bench:ci-timing`` stays open.
+
+CI was timed on two cores for the release before, with ``taskset -c 0,1 .ci/run`` on a clean clone
 of commit ``99d3ad7`` (2026-12-23) and an empty HOME, with two workers. The whole run took
 1974 s (32 min 54 s), including the package setup, the build, the unit tests, the device
 sweeps, fits and playback at five corners, the arc sample (every arc of inv_1, nand2_1 and
