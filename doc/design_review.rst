@@ -705,9 +705,10 @@ in SIGNOFF OPEN with only rows of ``signoff/pending`` open. The setup, build and
 387 s, ``rove-bench run profiles/ci.toml`` about 890 s (2636 arc points simulated, combinational
 ones at a median of 0.209 s and a mean of 0.477 s of one core, the ff clock-to-Q at a median of
 1.199 s), and ``signoff run`` the rest, 651 s of it for the two faults. The fault builds found
-only 2 of their 44 files in the compiler cache there, because it lay under the temporary folder,
-which ``signoff`` sets apart for them, so the cache folder is now fixed. A run of the same commit
-beside other work of ours, on a clone of ``2211003``, took 2065 s. This is over the 1500 s that
+only 2 of their 44 files in the compiler cache there, which then lay under TMPDIR, while a copy
+of the same commit built in another folder with TMPDIR at /tmp found all of them, so the cache
+folder is now fixed. A run of ``2211003``, before the compiler cache, took 2065 s beside other
+work of ours. This is over the 1500 s that
 DR-34 sets, and ``rove-bench:ci-timing`` stays open.
 
 CI was timed on two cores for the release before, with ``taskset -c 0,1 .ci/run`` on a clean clone
