@@ -622,10 +622,10 @@ three hand decks at the table index less Z's capacitance (80.0 against the table
        Icarus, timed paths, drift and three more faults are still to come.
      - high
      - CI on two cores is held to 1500 s before the constraint issue, mainly through DR-32.
-     - Not met. CI on two cores took 2061 s on ``663d0e2`` (below), so the row
+     - Not met. CI on two cores took 1951 s on ``e40cce6`` (below), so the row
        ``rove-bench:ci-timing`` stays open with the figure. The flip-flop arc of the sample fell
-       from 1422 s to 212 s of one core, and the fault builds share a compiler cache
-       (``scripts/ccache.sh``).
+       from 1422 s to 212 s of one core. The builds share a compiler cache
+       (``scripts/ccache.sh``), but the fault builds under ``signoff`` find almost nothing in it.
 
 While the release models were written, the grid refinement of the Liberty stage kept adding load
 points for the disable's slew curve at tt until the load axis passed 32 points, and ebufn_2 was
@@ -706,9 +706,12 @@ in SIGNOFF OPEN with only rows of ``signoff/pending`` open. The setup, build and
 ones at a median of 0.209 s and a mean of 0.477 s of one core, the ff clock-to-Q at a median of
 1.199 s), and ``signoff run`` the rest, 651 s of it for the two faults. The fault builds found
 only 2 of their 44 files in the compiler cache there, which then lay under TMPDIR, while a copy
-of the same commit built in another folder with TMPDIR at /tmp found all of them, so the cache
-folder is now fixed. A run of ``2211003``, before the compiler cache, took 2065 s beside other
-work of ours. This is over the 1500 s that
+of the same commit built in another folder with TMPDIR at /tmp found all of them. With the cache
+folder fixed, CI on a clean clone of ``e40cce6`` took 1951 s (setup, build and tests 356 s, the
+run step about 905 s, ``signoff run`` about 690 s with 601 s for the faults), again SIGNOFF OPEN
+with only pending rows open, and the fault builds found 0 to 5 of 44 files. Why they miss under
+``signoff`` is not known yet. A run of ``2211003``, before the compiler cache, took 2065 s beside
+other work of ours. This is over the 1500 s that
 DR-34 sets, and ``rove-bench:ci-timing`` stays open.
 
 CI was timed on two cores for the release before, with ``taskset -c 0,1 .ci/run`` on a clean clone
